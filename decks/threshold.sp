@@ -1,0 +1,16 @@
+* abmis threshold bench: constant-current threshold at low drain bias
+.lib "{{models}}" {{section}}
+.option seed={{seed}}
+.temp {{temperature}}
+
+vgate gate 0 0
+{{devices}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vgate 0 {{stop}} {{step}}
+wrdata {{data}} {{currents}}
+quit
+.endc
+.end

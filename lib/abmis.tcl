@@ -1,0 +1,12 @@
+package require Tcl 8.6
+package provide abmis 0.1
+
+namespace eval ::abmis {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable library [file dirname [file normalize [info script]]]
+}
+
+foreach part {config kit deck session wave threshold arcs nldm liberty report} {
+    source [file join $::abmis::library $part.tcl]
+}
+unset part

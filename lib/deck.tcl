@@ -1,0 +1,45 @@
+namespace eval ::abmis::deck {
+    namespace export template fill header
+}
+
+# DECK TEMPLATES
+
+proc ::abmis::deck::template {name} {
+    set file [file join $::abmis::root decks $name.sp]
+    if {![file readable $file]} {
+        return -code error "abmis: no deck template $name (looked for $file)"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Fields are written {{name}}. A field left unfilled is an error, so a deck
+# never reaches ngspice with a hole in it.
+proc ::abmis::deck::fill {name fields} {
+    set mapping {}
+    dict for {key value} $fields {
+        lappend mapping "{{$key}}" $value
+    }
+    set text [string map $mapping [template $name]]
+    if {[regexp {\{\{([A-Za-z_]+)\}\}} $text -> missing]} {
+        return -code error "abmis: deck $name: field $missing not filled"
+    }
+    return $text
+}
+
+# Model library, cell netlist, seed and temperature of a session
+proc ::abmis::deck::header {kit mode seed temperature} {
+    return [dict create \
+        models [dict get $kit models] \
+        section [::abmis::kit::section $kit $mode] \
+        cells [dict get $kit cells] \
+        seed $seed \
+        temperature $temperature]
+}
+
+# Engineering notation for SPICE cards
+proc ::abmis::deck::number {value} {
+    return [format %.6g $value]
+}

@@ -1,0 +1,57 @@
+namespace eval ::abmis::report {
+    namespace export threshold budget stage_minutes
+}
+
+# STAGE TIME
+
+proc ::abmis::report::stage_minutes {stage pattern label} {
+    lassign [::abmis::session::minutes $stage $pattern] count minutes
+    puts [format "%s: %d sessions, %.2f core-minutes" $label $count $minutes]
+}
+
+proc ::abmis::report::budget {stages} {
+    set total 0.0
+    foreach stage $stages {
+        lassign [::abmis::session::minutes $stage] count minutes
+        puts [format "%-12s %4d sessions %8.2f core-minutes" $stage $count $minutes]
+        set total [expr {$total + $minutes}]
+    }
+    puts [format "%-12s %4s          %8.2f core-minutes" total {} $total]
+}
+
+# THRESHOLDS AND SUPPLIES
+
+proc ::abmis::report::threshold {kit} {
+    set results [::abmis::threshold::measure $kit]
+    set criterion [::abmis::config::value devices threshold]
+    puts [format "constant-current thresholds at VDS = %g V, %g A per square (section %s)" \
+        [dict get $criterion vds] [dict get $criterion current_per_square] [::abmis::kit::section $kit nominal]]
+    set values {}
+    foreach result $results {
+        puts [format "  %-14s %5.2f/%-5.2f  %.4f V" [dict get $result device] \
+            [dict get $result width] [dict get $result length] [dict get $result threshold]]
+        lappend values [dict get $result threshold]
+    }
+
+    set rule [::abmis::config::value devices supplies]
+    lassign [::abmis::threshold::supplies $values $rule] near sub
+    puts [format "largest threshold %.4f V: near-threshold supply %s V (rounded up to %g V)" \
+        [tcl::mathfunc::max {*}$values] $near [dict get $rule near_round]]
+    puts [format "sub-threshold supply %s V (%g of %s V, rounded down to %g V)" \
+        $sub [dict get $rule sub_share] $near [dict get $rule sub_round]]
+
+    set file [file join $::abmis::root build threshold supplies.tcl]
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts $channel [list set thresholds $results]
+    puts $channel [list set near $near]
+    puts $channel [list set sub $sub]
+    close $channel
+
+    stage_minutes threshold * "threshold stage"
+    set problems [::abmis::threshold::rule_check $near $sub [::abmis::config::value corners corners]]
+    if {[llength $problems]} {
+        return -code error "abmis threshold: supplies do not follow the measured thresholds: [join $problems {; }]"
+    }
+    puts "corners follow the rule"
+}

@@ -1,0 +1,119 @@
+namespace eval ::abmis::threshold {
+    namespace export measure supplies rule_check
+}
+
+# THRESHOLD BENCH
+
+# Each device has its own drain source, so each current is read alone. The
+# pMOS source and body sit on the swept node with the gate at ground, which
+# gives VGS = -vgate and VDS = -vds for the same sweep.
+proc ::abmis::threshold::deck {kit devices settings} {
+    set vds [dict get $settings vds]
+    set lines {}
+    set currents {}
+    set index 0
+    dict for {device spec} $devices {
+        foreach size [dict get $spec sizes] {
+            lassign $size width length
+            set source vdrain_$index
+            if {[dict get $spec type] eq "n"} {
+                lappend lines "$source drain_$index 0 $vds"
+                lappend lines "xdevice_$index drain_$index gate 0 0 sky130_fd_pr__$device w=$width l=$length"
+            } else {
+                lappend lines "$source drain_$index gate -$vds"
+                lappend lines "xdevice_$index drain_$index 0 gate gate sky130_fd_pr__$device w=$width l=$length"
+            }
+            lappend currents "i($source)"
+            incr index
+        }
+    }
+    set fields [::abmis::deck::header $kit nominal [::abmis::session::seed threshold 0] 25]
+    dict set fields devices [join $lines \n]
+    dict set fields currents [join $currents]
+    dict set fields stop [dict get $settings sweep_stop]
+    dict set fields step [dict get $settings sweep_step]
+    dict set fields data threshold.txt
+    return [list [::abmis::deck::fill threshold $fields] $index]
+}
+
+# Gate voltage where the drain current reaches the criterion, interpolated
+# in log current between the two sweep points around it
+proc ::abmis::threshold::crossing {voltages currents target} {
+    set previous_voltage {}
+    foreach voltage $voltages current $currents {
+        set current [expr {abs($current)}]
+        if {$previous_voltage ne {} && $previous_current < $target && $current >= $target} {
+            if {$previous_current <= 0} {
+                return -code error "abmis: threshold: current $previous_current at $previous_voltage V has no logarithm"
+            }
+            set share [expr {log($target / $previous_current) / log($current / $previous_current)}]
+            return [expr {$previous_voltage + $share * ($voltage - $previous_voltage)}]
+        }
+        set previous_voltage $voltage
+        set previous_current $current
+    }
+    return -code error "abmis: threshold: the current never reaches [format %.3g $target] A in the sweep"
+}
+
+proc ::abmis::threshold::measure {kit} {
+    set devices [::abmis::config::value devices cell_devices]
+    set settings [::abmis::config::value devices threshold]
+    lassign [deck $kit $devices $settings] text count
+
+    set here [::abmis::session::run threshold nominal $text $count]
+    set rows [expr {int(round([dict get $settings sweep_stop] / [dict get $settings sweep_step])) + 1}]
+    set table [::abmis::session::read_table threshold/nominal [file join $here threshold.txt] -columns $count -rows $rows]
+    set voltages [::abmis::session::column $table v-sweep]
+
+    set results {}
+    set index 0
+    dict for {device spec} $devices {
+        foreach size [dict get $spec sizes] {
+            lassign $size width length
+            set currents [::abmis::session::column $table i(vdrain_$index)]
+            set target [expr {[dict get $settings current_per_square] * $width / $length}]
+            lappend results [dict create device $device type [dict get $spec type] width $width length $length \
+                threshold [crossing $voltages $currents $target]]
+            incr index
+        }
+    }
+    return $results
+}
+
+# SUPPLY RULE
+
+# Near threshold: the largest threshold rounded up to the step. Sub threshold:
+# a share of that, rounded down. A guard of 1e-9 V keeps a value that sits on
+# an edge from moving by floating-point noise.
+proc ::abmis::threshold::supplies {thresholds rule} {
+    if {[llength $thresholds] == 0} {
+        return -code error "abmis: supply rule: no thresholds"
+    }
+    foreach value $thresholds {
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "abmis: supply rule: threshold '$value' is not a positive number"
+        }
+    }
+    set largest [tcl::mathfunc::max {*}$thresholds]
+    set near_step [dict get $rule near_round]
+    set sub_step [dict get $rule sub_round]
+    set near [expr {$near_step * ceil($largest / $near_step - 1e-9)}]
+    set sub [expr {$sub_step * floor([dict get $rule sub_share] * $near / $sub_step + 1e-9)}]
+    return [list [format %.3f $near] [format %.3f $sub]]
+}
+
+# The corners of config/corners.tcl must carry the supplies that the rule
+# gives from the thresholds just measured.
+proc ::abmis::threshold::rule_check {near sub corners} {
+    set problems {}
+    dict for {name corner} $corners {
+        set role [dict get $corner role]
+        if {$role eq "near_threshold" && abs([dict get $corner vdd] - $near) > 1e-6} {
+            lappend problems "corner $name has vdd [dict get $corner vdd], the rule gives $near"
+        }
+        if {$role eq "sub_threshold" && abs([dict get $corner vdd] - $sub) > 1e-6} {
+            lappend problems "corner $name has vdd [dict get $corner vdd], the rule gives $sub"
+        }
+    }
+    return $problems
+}
