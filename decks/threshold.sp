@@ -1,5 +1,5 @@
 * abmis threshold bench: constant-current threshold at low drain bias
-.lib "{{models}}" {{section}}
+{{models}}
 .option seed={{seed}}
 .temp {{temperature}}
 

@@ -6,7 +6,7 @@ namespace eval ::abmis {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {config kit deck session wave threshold arcs nldm liberty report} {
+foreach part {config kit deck session wave threshold arcs nldm disable liberty report} {
     source [file join $::abmis::library $part.tcl]
 }
 unset part

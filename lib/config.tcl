@@ -1,5 +1,5 @@
 namespace eval ::abmis::config {
-    namespace export load value path
+    namespace export load value path read_values
 }
 
 # CONFIGURATION FILES
@@ -8,13 +8,18 @@ proc ::abmis::config::path {name} {
     return [file join $::abmis::root config $name.tcl]
 }
 
-# Each file under config/ is a Tcl script of plain set commands. It is run in a
-# safe interpreter so that a configuration can state values but never act.
+# Each file under config/ is a Tcl script of plain set commands.
 proc ::abmis::config::load {name} {
     set file [path $name]
     if {![file readable $file]} {
         return -code error "abmis: no configuration $name (looked for $file)"
     }
+    return [read_values $file "configuration $file"]
+}
+
+# Runs a file of set commands in a safe interpreter, so that it can state
+# values but never act, and returns the variables that it set
+proc ::abmis::config::read_values {file label} {
     set channel [open $file]
     set text [read $channel]
     close $channel
@@ -31,7 +36,7 @@ proc ::abmis::config::load {name} {
             dict set values $variable [$reader eval [list set $variable]]
         }
     } on error message {
-        return -code error "abmis: configuration $file: $message"
+        return -code error "abmis: $label: $message"
     } finally {
         interp delete $reader
     }

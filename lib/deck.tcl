@@ -29,11 +29,10 @@ proc ::abmis::deck::fill {name fields} {
     return $text
 }
 
-# Model library, cell netlist, seed and temperature of a session
+# Model cards, cell netlist, seed and temperature of a session
 proc ::abmis::deck::header {kit mode seed temperature} {
     return [dict create \
-        models [dict get $kit models] \
-        section [::abmis::kit::section $kit $mode] \
+        models [::abmis::kit::model_lines $kit $mode] \
         cells [dict get $kit cells] \
         seed $seed \
         temperature $temperature]
@@ -41,5 +40,5 @@ proc ::abmis::deck::header {kit mode seed temperature} {
 
 # Engineering notation for SPICE cards
 proc ::abmis::deck::number {value} {
-    return [format %.6g $value]
+    return [format %.9g $value]
 }

@@ -1,5 +1,5 @@
 namespace eval ::abmis::kit {
-    namespace export locate section
+    namespace export locate section model_lines
     variable known {sky130A}
 }
 
@@ -38,4 +38,61 @@ proc ::abmis::kit::section {kit mode} {
         return -code error "abmis: kit [dict get $kit name] has no $mode library section"
     }
     return [dict get $sections $mode]
+}
+
+# The cards of a library section of the model file: its parameters as they
+# are and the includes that model_includes keeps, with whole paths
+proc ::abmis::kit::model_lines {kit mode} {
+    set section [section $kit $mode]
+    set file [dict get $kit models]
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside && [string tolower [lindex $words 0]] eq ".lib" && [lindex $words 1] eq $section && [llength $words] == 2} {
+            set inside 1
+        } elseif {$inside && [string tolower [lindex $words 0]] eq ".endl"} {
+            set inside 2
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {$inside != 2} {
+        return -code error "abmis: kit [dict get $kit name] has no section $section in $file"
+    }
+
+    set kept [::abmis::config::value kit model_includes]
+    set lines {}
+    set matched {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $words 0]] {
+            .param {
+                lappend lines $line
+            }
+            .include {
+                set name [string trim [lindex $words 1] {"'}]
+                foreach pattern $kept {
+                    if {[string match $pattern $name]} {
+                        lappend lines ".include \"[file join [file dirname $file] $name]\""
+                        dict incr matched $pattern
+                        break
+                    }
+                }
+            }
+            .lib {
+                return -code error "abmis: section $section of $file calls another section, which the kit layer does not follow"
+            }
+        }
+    }
+    foreach pattern $kept {
+        if {![dict exists $matched $pattern]} {
+            return -code error "abmis: section $section of $file includes no $pattern"
+        }
+    }
+    return [join $lines \n]
 }

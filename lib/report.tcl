@@ -9,14 +9,19 @@ proc ::abmis::report::stage_minutes {stage pattern label} {
     puts [format "%s: %d sessions, %.2f core-minutes" $label $count $minutes]
 }
 
+# Core-minutes of the sessions under build/run, as a Markdown table
 proc ::abmis::report::budget {stages} {
+    puts "| stage | sessions | core-minutes |"
+    puts "|---|---|---|"
     set total 0.0
+    set sessions 0
     foreach stage $stages {
         lassign [::abmis::session::minutes $stage] count minutes
-        puts [format "%-12s %4d sessions %8.2f core-minutes" $stage $count $minutes]
+        puts [format "| %s | %d | %.2f |" $stage $count $minutes]
         set total [expr {$total + $minutes}]
+        incr sessions $count
     }
-    puts [format "%-12s %4s          %8.2f core-minutes" total {} $total]
+    puts [format "| total | %d | %.2f |" $sessions $total]
 }
 
 # THRESHOLDS AND SUPPLIES
@@ -40,7 +45,7 @@ proc ::abmis::report::threshold {kit} {
     puts [format "sub-threshold supply %s V (%g of %s V, rounded down to %g V)" \
         $sub [dict get $rule sub_share] $near [dict get $rule sub_round]]
 
-    set file [file join $::abmis::root build threshold supplies.tcl]
+    set file [::abmis::threshold::supplies_file]
     file mkdir [file dirname $file]
     set channel [open $file w]
     puts $channel [list set thresholds $results]

@@ -2,7 +2,7 @@ namespace eval ::abmis::session {
     namespace export run folder read_table seed jobs transistors minutes
     variable limit 600
     variable errors {
-        {^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {^\s*(Error|ERROR|Fatal|FATAL)\y}
         {\merror:}
         {Timestep too small}
         {simulation\(s\) aborted}
@@ -33,7 +33,7 @@ proc ::abmis::session::seed {stage index} {
         return -code error "abmis: config/seeds.tcl has no offset for stage $stage"
     }
     if {![string is integer -strict $index] || $index < 0 || $index >= [dict get $seeds stride]} {
-        return -code error "abmis: job index $index of stage $stage lies outside 0 to [dict get $seeds stride]"
+        return -code error "abmis: job index $index of stage $stage lies outside 0 to [expr {[dict get $seeds stride] - 1}]"
     }
     return [expr {[dict get $seeds base] + [dict get $offsets $stage] + $index}]
 }
@@ -181,7 +181,7 @@ proc ::abmis::session::read_table {job file args} {
     set until [dict get $options -until]
     if {$until ne {}} {
         set last [lindex $rows end 0]
-        if {$last < $until * (1.0 - 1e-9)} {
+        if {$last < $until * (1.0 - 1e-6)} {
             return -code error "abmis: job $job: $file ends at $last, before $until: rows are missing"
         }
     }
@@ -202,7 +202,7 @@ proc ::abmis::session::column {table name} {
 proc ::abmis::session::minutes {stage {pattern *}} {
     set total 0.0
     set count 0
-    foreach file [glob -nocomplain -directory [file join $::abmis::root build run $stage] $pattern/cost] {
+    foreach file [cost_files [file join $::abmis::root build run $stage] $pattern] {
         set channel [open $file]
         set seconds [lindex [read $channel] 0]
         close $channel
@@ -210,4 +210,24 @@ proc ::abmis::session::minutes {stage {pattern *}} {
         incr count
     }
     return [list $count [expr {$total / 60.0}]]
+}
+
+# Cost files of the job folders under a stage whose path from the stage
+# folder matches pattern
+proc ::abmis::session::cost_files {root pattern {folder {}}} {
+    if {$folder eq {}} {
+        set folder $root
+    }
+    set files {}
+    foreach job [glob -nocomplain -types d -directory $folder *] {
+        set name [file join $job cost]
+        if {[file exists $name]} {
+            if {[string match $pattern [string range $job [string length $root]+1 end]]} {
+                lappend files $name
+            }
+        } else {
+            lappend files {*}[cost_files $root $pattern $job]
+        }
+    }
+    return $files
 }

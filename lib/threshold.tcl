@@ -117,3 +117,23 @@ proc ::abmis::threshold::rule_check {near sub corners} {
     }
     return $problems
 }
+
+# MEASURED SUPPLIES
+
+proc ::abmis::threshold::supplies_file {} {
+    return [file join $::abmis::root build threshold supplies.tcl]
+}
+
+proc ::abmis::threshold::load_supplies {} {
+    set file [supplies_file]
+    if {![file readable $file]} {
+        return -code error "abmis: no measured supplies (looked for $file); run abmis threshold"
+    }
+    set values [::abmis::config::read_values $file $file]
+    foreach name {thresholds near sub} {
+        if {![dict exists $values $name]} {
+            return -code error "abmis: $file sets no $name"
+        }
+    }
+    return $values
+}

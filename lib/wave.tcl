@@ -40,7 +40,13 @@ proc ::abmis::wave::integral {times values from to} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         return -code error "abmis: integral: [llength $times] times against [llength $values] values"
     }
-    if {$from >= $to || $from < [lindex $times 0] || $to > [lindex $times end]} {
+    # Data files print times to nine digits, so an end within that of the
+    # last sample is taken as the last sample.
+    set last [lindex $times end]
+    if {$to > $last && $to <= $last * (1.0 + 1e-6)} {
+        set to $last
+    }
+    if {$from >= $to || $from < [lindex $times 0] || $to > $last} {
         return -code error "abmis: integral: window $from to $to lies outside [lindex $times 0] to [lindex $times end]"
     }
     set sum 0.0

@@ -1,0 +1,71 @@
+ABMIS := bin/abmis
+CORNERS := tt_025C_1v80 tt_025C_0v90
+CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1
+CI_CELL := sky130_fd_sc_hd__einvp_1
+JOBS := $(shell $(ABMIS) jobs)
+MAKEFLAGS += -j$(JOBS) --output-sync=target
+SOURCES := bin/abmis $(wildcard lib/*.tcl decks/*.sp config/*.tcl)
+
+export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
+
+.PHONY: all library ci test signoff budget reports clean
+.SECONDARY:
+all: library
+
+# THRESHOLDS
+
+build/threshold/supplies.tcl: $(SOURCES)
+	$(ABMIS) threshold
+
+# TABLES AND LIBERTY
+
+corner_of = $(patsubst %/,%,$(dir $(1)))
+
+build/nldm/%.tcl: build/threshold/supplies.tcl
+	$(ABMIS) nldm $(notdir $*) $(call corner_of,$*)
+
+build/liberty/%.lib: build/nldm/%.tcl
+	$(ABMIS) liberty $(notdir $*) $(call corner_of,$*)
+
+define corner_library
+liberty/$(1)/abmis_$(1).lib: $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib)
+	$(ABMIS) merge $(1) $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
+
+library: $(foreach corner,$(CORNERS),liberty/$(corner)/abmis_$(corner).lib)
+
+# CI SAMPLE
+
+ci: $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
+	$(foreach corner,$(CORNERS),$(ABMIS) disable $(corner) &&) true
+	$(ABMIS) budget threshold nldm
+
+# REPORTS
+
+reports: reports/three_state.md
+
+reports/three_state.md: $(foreach corner,$(CORNERS),build/nldm/$(corner)/$(CI_CELL).tcl)
+	{ echo "# Three-state disable entries"; echo; \
+	  echo "Written by make reports/three_state.md from build/nldm/ of run '$(ABMIS_RUN)', the run that wrote liberty/."; \
+	  echo "Each block is the output of bin/abmis disable for one corner."; echo; \
+	  $(foreach corner,$(CORNERS),echo '```'; $(ABMIS) disable $(corner); echo '```'; echo;) } > $@
+
+reports/budget.md: ci
+	{ echo "# Core-minutes of the CI sample"; echo; \
+	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; echo; \
+	  $(ABMIS) budget threshold nldm; } > $@
+
+# CHECKS
+
+test:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/abmis.toml
+
+budget:
+	$(ABMIS) budget threshold nldm
+
+clean:
+	rm -rf build

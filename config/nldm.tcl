@@ -1,0 +1,47 @@
+# Table size and axis span around the fanout-of-four transition
+set points 7
+set slew_low 0.1
+set slew_high 10.0
+set load_low 0.5e-15
+
+# The largest useful load gives an output transition of this many fanout-of-four transitions.
+set load_transition 10.0
+
+# Transient step count per edge, checked against five times as many
+set steps 1000
+set step_check_factor 5
+set step_check_limit 0.005
+
+# Between-point check at the middle of every grid cell. A miss exceeds both
+# limits, as in signoff's arc check.
+set between_limit 0.05
+set between_limit_s 2e-12
+set between_rounds 3
+
+# A disable delay passes through zero at slow inputs, where no relative
+# error exists. There a miss must also exceed this share of the
+# fanout-of-four transition.
+set disable_floor 0.05
+
+# Slew and delay thresholds are read from the kit's tt_025C_1v80 header.
+# Three-state disable: swing to measure, and driver current over pull resistor current
+set disable_swing 0.1
+set disable_drive_ratio 20.0
+
+# Enable runs: Z is pulled to the other rail for this many fanout-of-four
+# transitions after the disable and before the edge.
+set enable_pull_transitions 10
+
+# Disable runs need only the 10% swing, a small part of the pull resistor's
+# time constant; a window that misses it is doubled.
+set disable_settle 0.3
+
+# Transient window: settle time in estimated output transitions, and retries.
+# The window sets the step of every load in a run, so it is kept short and
+# doubled when an output has not settled.
+set settle_transitions 1.5
+set window_retries 3
+
+# Loads share a window only within a band of this ratio, so that every
+# edge keeps close to the stated step count.
+set load_band_ratio 6.0

@@ -1,0 +1,272 @@
+Design review findings
+======================
+
+The design review of the first plan raised twelve findings, R1 to R12. This
+table keeps each one in our own words, with its severity, the fix, the test or
+run that covers it and whether that test exists today. A finding whose test
+comes with a later part has a row in ``signoff/pending``, which CI prints.
+
+Method A is the matched-pair method of "Measurement of MOS Current Mismatch in
+the Weak Inversion Region". Method B is the structure of "A Self-Amplifying
+Four-Transistor MOSFET Mismatch Test Structure".
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 20 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - At the nfet_01v8 cell sizes the spread of x = ln(I1/I2) is above one
+       (about 1.2 at 0.65/0.15 and 2.1 at 0.42/0.15), where the relative
+       difference delta = 2 tanh(x/2) saturates. A sigma VT read from delta
+       came out at 0.80 of the read-back value at 0.65/0.15 and 0.61 to 0.66
+       at 0.42/0.15, so a clean build would fail the truth check.
+     - critical
+     - Sigma VT comes from the standard deviation of x divided by gm/ID, as
+       in section 3 of method A's paper. delta is printed beside it for
+       comparison with the paper only.
+     - A unit case with synthetic pairs at sigma(x) of 1.2 and 2.1. Method A
+       against the truth bench at both nMOS cell sizes in CI.
+     - pending: later part, row plan:method_a in signoff/pending
+   * - R2
+     - For pfet_01v8_hvt at both cell sizes the log current ratio moves by
+       only 0.95 of gm/ID per volt of delvto. A sigma referred through gm/ID
+       is then 5% away from the kit's delvto sigma and would bias every
+       pull-up arc by as much when fed back as delvto steps.
+     - medium
+     - A nominal session steps delvto on one device of a pair and measures
+       kappa = (dx/d delvto)/(gm/ID) per size. The kit-referred sigma feeds
+       the prediction and the truth comparison. The gm/ID-referred sigma is
+       kept as the paper's figure.
+     - kappa printed per size. The pfet_01v8_hvt sizes against the truth
+       bench in CI.
+     - pending: later part, row plan:method_a in signoff/pending
+   * - R3
+     - With an exact model and three points a class, the RMS of the point
+       errors broke the 9.8% bound in 88% of simulated CI runs. Monte Carlo
+       noise of a log-normal delay at 200 copies, method A's sampling error
+       shared by every point and one-sided steps add up past the bound and
+       do not shrink with more points.
+     - critical
+     - The gate takes the class mean of ln(sigma_ln predicted/sigma_ln
+       Monte Carlo). The Monte Carlo uses 400 copies a point, method A runs
+       1000 pairs at the four cell sizes to feed the prediction, and delvto
+       steps are central. Linear sigma is compared and misses go on the
+       findings list.
+     - The gate itself in CI with its noise budget printed. A unit case of
+       the pooled statistic with unequal point errors in both orders.
+     - pending: later part, rows plan:delay_sigma and
+       plan:direct_monte_carlo in signoff/pending
+   * - R4
+     - The gate bound came from the same code as the confidence interval of
+       a parent sigma. At 95% and 200 samples that interval is 10.9% wide on
+       its far side, which the tool's own 10% ceiling rejects, while the
+       intended bound is the sampling interval of s/sigma.
+     - high
+     - The sampling bound has its own named function, tested against scipy.
+       The confidence-interval function is used for reporting only.
+     - pytest against scipy for both functions at n = 200 and at n just past
+       a tabulated edge.
+     - pending: later part, row plan:delay_sigma in signoff/pending
+   * - R5
+     - Every 1.8 V method B structure clips at every supply. B1 at 1.7 V
+       with nMOS 0.42/0.15 and pMOS 1.0/0.15 leaves a third of its samples
+       within 10% of a rail, far more than the plan allowed, so method B gave
+       no figure for the cell devices. Only B4 has unclipped supplies.
+     - high
+     - The input-referred offset sigma is a censored-normal maximum
+       likelihood fit through the nominal V2(V1) curve, with the central
+       fraction of section V of method B's paper beside it. Half-normal and
+       sample sigma are printed only where under 2% of samples clip.
+     - pytest of the censored fit against scipy on synthetic data at 30% and
+       60% censoring. B1 to B3 give estimates in CI.
+     - pending: later part, row plan:method_b in signoff/pending
+   * - R6
+     - B1's sizings take nfet_01v8 from the smallest to the largest size,
+       where the kit's sigma differs more than tenfold, yet the plan fitted
+       one nMOS sigma per structure. With threshold-only mismatch and
+       weights that do not change with supply, three sizings cannot give
+       four size-specific sigmas.
+     - high
+     - Four sizings (small and large nMOS by small and large pMOS) with one
+       unknown per size, weights from a delvto step on the nominal bench,
+       and A against B per sizing in the input-offset domain. Case 4 of the
+       second review below changes this fix.
+     - A synthetic inversion with known sigmas recovered to 1%. The
+       per-sizing comparison table in the method B report.
+     - pending: later part, row plan:method_b in signoff/pending
+   * - R7
+     - With TE low and a small capacitive load, leakage holds the undriven Z
+       of einvp_1 far from both rails and past 50% for one state of A. An
+       enable run starts beyond the delay threshold, a disable run drifts on
+       picoamps and never reaches it, and signoff's arcs check skips disable
+       arcs.
+     - high
+     - The three-state convention of doc/three_state.md. Enable runs start Z
+       at the opposite rail by an initial condition. Disable runs pull Z to
+       the opposite rail through a resistor and measure to a 10% swing. One
+       disable entry per corner is held to a hand calculation.
+     - einvp_1 characterised at tt_025C_1v80 and tt_025C_0v90 in CI.
+       ``bin/abmis disable CORNER`` checks the disable entry of each of
+       these corners in CI.
+     - exists now at tt_025C_1v80 and tt_025C_0v90. tt_025C_0v60 is not
+       built yet, row plan:corner_tt_025C_0v60 in signoff/pending.
+   * - R8
+     - The supply rule was to read thresholds from a nominal method A sweep
+       at VDS = 50 mV, but method A runs only in tt_mm and only at VDS of
+       0.9 and 1.8 V. Thresholds taken at 0.9 V (0.625 and 0.805 V) would
+       have moved both low-voltage corners down by 50 mV while the rule's
+       own test still passed.
+     - medium
+     - ``bin/abmis threshold`` is a nominal tt session at VDS = 50 mV. It
+       prints the four thresholds and the supplies, and fails when
+       config/corners.tcl disagrees with the rule.
+     - tests/unit/threshold.test holds the rule on and just past each
+       rounding edge. The threshold stage of the CI run.
+     - exists now
+   * - R9
+     - Parse time grows as the square of the instance count, and each
+       nfet_01v8 instance holds its own copy of 48 model bins. The plan's
+       4000 transistors a session meant about 4 GB and 7 minutes of parse
+       each, and eight parallel jobs would have needed 32 GB.
+     - high
+     - lib/session.tcl refuses a session of more than 600 transistor
+       instances. make's job count is the smaller of the cores and the free
+       memory in GB, printed by ``bin/abmis jobs``. Large benches are split
+       by count into sessions with consecutive seeds.
+     - tests/unit/session.test, with its case at 601 instances.
+     - exists now for the cap and the job count. The split by count is
+       pending: later part, row plan:method_a in signoff/pending
+   * - R10
+     - Summed from the measured unit costs, the planned CI took 183 to 202
+       core-minutes, which is 91 to 101 minutes on 2 cores. The path Monte
+       Carlo alone took about 70 of them.
+     - high
+     - Truth at 400 devices a size in small sessions, CI rebuilds einvp_1
+       only since it holds all four arc classes, the path Monte Carlo moves
+       to the full build, step counts are fixed, each planted fault reruns
+       only what it touches, and every stage prints its core-minutes.
+     - reports/budget.md, with the CI core-minutes of a CI run on a clean
+       clone, against 50 minutes on 2 cores.
+     - exists now. reports/budget.md is written with this issue.
+   * - R11
+     - The full build's sensitivity stage needed about 166 minutes on 8
+       cores. fa_1 alone, with 12 edge tables of 49 points, 29 copies of 28
+       transistors and 4000 steps an edge, took about 137 of them.
+     - medium
+     - Every device group is stepped at five points a table. A group under
+       0.5% of the variance at all five is dropped at the other points, with
+       the largest dropped share printed. The step count per edge is stated
+       and checked against a run with five times the steps.
+     - The full build's budget report and the dropped share per arc.
+     - pending: later part, row plan:sensitivity in signoff/pending
+   * - R12
+     - Seven points an axis may not hold 5% between grid points. The kit's
+       own nand3_1 transition table at ss_n40C_1v28 is 5.6 to 14% off at the
+       middle of its last slew interval, depending on the interpolant, and
+       the low-voltage tables are steeper.
+     - medium
+     - The characterisation stage checks the middle of every grid cell, not
+       only the last interval, because signoff's arcs check picks its
+       between point anywhere in the table. Where a table misses both 5% and
+       2 ps, the middles of the intervals that hold the miss join the axes,
+       for up to two rounds.
+     - The between-point check on every table. signoff's arcs check at
+       every built corner.
+     - exists now
+
+The threshold stage of the CI run at the commit that adds this file printed
+these constant-current thresholds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Threshold (V)
+   * - nfet_01v8
+     - 0.42/0.15
+     - 0.7012
+   * - nfet_01v8
+     - 0.65/0.15
+     - 0.6938
+   * - pfet_01v8_hvt
+     - 0.42/0.15
+     - 0.8697
+   * - pfet_01v8_hvt
+     - 1.0/0.15
+     - 0.8970
+
+The largest of them rounds up to a near-threshold supply of 0.90 V, and 0.7 of
+that rounds down to a sub-threshold supply of 0.60 V.
+
+Second review
+-------------
+
+A second reading of the plan raised five more cases. Nothing was simulated for
+them when they were raised. Cases 1 to 4 concern parts not built yet, so each
+rule goes into the description of its part and the case stays on the pending
+list until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - What goes wrong
+     - Rule
+     - Status
+   * - 1
+     - The delay-sigma gate averages signed log errors over a class. A point
+       at +0.336 and another at -0.336 cancel, so a sigma 30 to 40% wrong
+       at every point ships. Only three cells had validation points.
+     - In the full build every cell, arc and corner of all six cells is
+       gated on its own ratio to Monte Carlo. The class mean stays as an
+       extra check. A miss leaves that arc out of the library and lists it.
+     - pending: later part, row plan:review2_case1 in signoff/pending
+   * - 2
+     - The gate judges sigma of ln(delay), but the Liberty carries the linear
+       sigma d0 exp(s^2/2) sqrt(exp(s^2) - 1). A predicted sigma_ln of 0.87
+       against 0.80 from Monte Carlo passes the log gate, while the linear
+       sigma it ships is 19% high.
+     - The linear sigma read back from the written Liberty is also gated
+       against the Monte Carlo linear sigma, with a sample count sized for
+       skewed data. A miss leaves the arc out and lists it.
+     - pending: later part, row plan:review2_case2 in signoff/pending
+   * - 3
+     - kappa times gm/ID is dx/d delvto, so gm/ID cancels from the
+       kit-referred sigma. A log10 fault in gm/ID passes the truth check,
+       while the paper's sigma VT is off by a factor of 2.3.
+     - The computed gm/ID is compared with ngspice's operating-point gm/id
+       at one bias for each device type. That comparison is named as the
+       check that catches the log10 fault.
+     - pending: later part, row plan:review2_case3 in signoff/pending
+   * - 4
+     - Method B's four sizings give only three independent equations. Adding
+       c/beta_n to both nMOS variances and taking c/beta_p from both pMOS
+       variances leaves every result as it was. In weak inversion the
+       weights are nearly constant, which gives the same degeneracy.
+     - Sizings are added in which one device type is so large that its
+       mismatch is negligible, which isolates the other type. Only the
+       combined beta variance of each sizing is reported.
+     - pending: later part, row plan:review2_case4 in signoff/pending
+   * - 5
+     - At slow inputs a disable delay goes negative. At tt_025C_0v90 the
+       nMOS releases Z as TE falls through its threshold, long before TE reaches
+       50%, so ln(delay) does not exist.
+     - Disable arcs take their sigma from the slope of the delay itself
+       against delvto, gated against the Monte Carlo standard deviation of
+       the delay. Negative disable delays are legal in the NLDM table.
+     - see doc/three_state.md; the disable table at tt_025C_0v90 shows the
+       sign of the delay at slow inputs
+
+The measured disable delays of case 5 are in reports/three_state.md, which
+names its run.

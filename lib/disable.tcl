@@ -1,0 +1,93 @@
+namespace eval ::abmis::disable {
+    namespace export hand_check
+}
+
+# THREE-STATE DISABLE HAND CALCULATION
+
+# The 0 to Z entry at the smallest input transition and the largest load.
+# The turn-off device lets go of Z when the enable ramp reaches its
+# threshold, and Z then charges through the pull-up resistor from its
+# starting level to the measured swing.
+proc ::abmis::disable::hand_value {vdd slew derate slew_share threshold resistance load pin_capacitance start swing} {
+    set full [expr {$slew * $derate / $slew_share}]
+    set release [expr {(0.5 - $threshold / $vdd) * $full}]
+    set target [expr {$swing * $vdd}]
+    if {$start >= $target} {
+        return -code error "abmis: disable hand check: Z starts at $start V, past the $target V it is timed to"
+    }
+    set charge [expr {$resistance * ($load + $pin_capacitance) * log(($vdd - $start) / ($vdd - $target))}]
+    return [expr {$release + $charge}]
+}
+
+proc ::abmis::disable::hand_check {kit corner_name} {
+    set settings [::abmis::nldm::settings]
+    set cells [::abmis::config::value cells cells]
+    set check [::abmis::config::value cells disable_check]
+    set cell [dict get $check cell]
+    set result [::abmis::nldm::load_result $corner_name $cell]
+    set thresholds [::abmis::nldm::thresholds $kit]
+
+    set device [dict get $check device]
+    set threshold {}
+    foreach entry [dict get [::abmis::threshold::load_supplies] thresholds] {
+        if {[dict get $entry device] eq $device && abs([dict get $entry width] - [dict get $check width]) < 1e-9
+            && abs([dict get $entry length] - [dict get $check length]) < 1e-9} {
+            set threshold [dict get $entry threshold]
+        }
+    }
+    if {$threshold eq {}} {
+        return -code error "abmis: disable hand check: the threshold stage did not measure $device [dict get $check width]/[dict get $check length]"
+    }
+
+    set arc {}
+    foreach candidate [dict get $result arcs] {
+        if {[dict get $candidate timing_type] eq "three_state_disable"} {
+            set arc $candidate
+        }
+    }
+    if {$arc eq {}} {
+        return -code error "abmis: disable hand check: $cell at $corner_name has no three_state_disable arc"
+    }
+    set vdd [dict get $result vdd]
+    set slews [dict get $result slews]
+    set loads [dict get $result loads]
+    set table [dict get $arc tables cell_rise values]
+    set measured [lindex $table 0 end]
+    set hand [hand_value $vdd [lindex $slews 0] [dict get $thresholds derate] \
+        [expr {[dict get $thresholds slew_upper_fall] - [dict get $thresholds slew_lower_fall]}] \
+        $threshold [dict get $result pull up] [lindex $loads end] [dict get $result pins [dict get $arc output] capacitance] \
+        [dict get $arc tables start_rise] [dict get $settings disable_swing]]
+    set error [expr {abs($measured - $hand) / abs($hand)}]
+    set limit [dict get $check limit]
+
+    puts [format "%s %s three_state_disable cell_rise at %.4g ns, %.4g fF: table %.4g ns, hand %.4g ns (threshold %.4f V, pull-up %.4g kohm), %.1f%% apart, limit %.0f%%" \
+        $cell $corner_name [expr {1e9 * [lindex $slews 0]}] [expr {1e15 * [lindex $loads end]}] [expr {1e9 * $measured}] \
+        [expr {1e9 * $hand}] $threshold [expr {1e-3 * [dict get $result pull up]}] [expr {100 * $error}] [expr {100 * $limit}]]
+    report_signs $arc $slews $loads
+    if {$error > $limit} {
+        return -code error "abmis: disable hand check fails at $corner_name: [format %.1f [expr {100 * $error}]]% apart"
+    }
+    return $error
+}
+
+# Negative disable delays, which the log-domain sigma cannot take
+proc ::abmis::disable::report_signs {arc slews loads} {
+    foreach name {cell_rise cell_fall} {
+        set values [dict get $arc tables $name values]
+        set negative 0
+        set least {}
+        foreach slew $slews row $values {
+            foreach load $loads value $row {
+                if {$value < 0} {
+                    incr negative
+                }
+                if {$least eq {} || $value < [lindex $least 0]} {
+                    set least [list $value $slew $load]
+                }
+            }
+        }
+        lassign $least value slew load
+        puts [format "  %s: %d of %d entries negative; least %.4g ns at %.4g ns, %.4g fF" $name $negative \
+            [expr {[llength $slews] * [llength $loads]}] [expr {1e9 * $value}] [expr {1e9 * $slew}] [expr {1e15 * $load}]]
+    }
+}

@@ -1,0 +1,44 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. lib]
+package require abmis
+
+# SCRATCH FOLDER
+
+# tcltest writes its files into the working folder unless told otherwise, so
+# a test file run alone gets a scratch folder of its own under the system
+# temporary folder and removes it when it ends.
+if {[temporaryDirectory] eq [workingDirectory]} {
+    close [file tempfile probe]
+    file delete $probe
+    set scratch [file join [file dirname $probe] abmis-unit-[pid]]
+    file mkdir $scratch
+    configure -tmpdir $scratch
+    proc ::tcltest::cleanupTestsHook {} [list file delete -force $scratch]
+    unset probe scratch
+}
+
+# CONSTRAINTS
+
+testConstraint knownMiss [expr {"knownMiss" in [configure -constraints]}]
+testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
+
+# NUMBER MATCH
+
+# Lists of numbers agree when each pair lies within a part in a billion.
+proc close_numbers {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected have $actual {
+        if {![string is double -strict $have]} {
+            return 0
+        }
+        if {abs($want - $have) > 1e-9 * max(abs($want), abs($have)) + 1e-18} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close close_numbers

@@ -1,0 +1,144 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+# INTERPOLATION
+
+# The entries all differ and follow no single bilinear function, so a
+# point read from the wrong grid cell or with the axes swapped comes out
+# wrong. The axes are unevenly spaced for the same reason.
+set slews {1 2 4}
+set loads {10 30 40}
+set table {
+    {2 5 7}
+    {3 8 11}
+    {6 13 20}
+}
+
+test interpolate-first {a point inside the first cell weighs its four corners} -body {
+    ::abmis::nldm::interpolate $slews $loads $table 1.25 25
+} -match close -result [expr {0.75 * 0.25 * 2 + 0.75 * 0.75 * 5 + 0.25 * 0.25 * 3 + 0.25 * 0.75 * 8}]
+
+test interpolate-last {a point inside the last cell of both axes weighs its four corners} -body {
+    ::abmis::nldm::interpolate $slews $loads $table 3.5 32.5
+} -match close -result [expr {0.25 * 0.75 * 8 + 0.25 * 0.25 * 11 + 0.75 * 0.75 * 13 + 0.75 * 0.25 * 20}]
+
+test interpolate-grid {a grid point gives its entry} -body {
+    concat {*}[lmap slew $slews {
+        lmap load $loads {::abmis::nldm::interpolate $slews $loads $table $slew $load}
+    }]
+} -match close -result {2.0 5.0 7.0 3.0 8.0 11.0 6.0 13.0 20.0}
+
+test interpolate-outside {a point past either axis fails} -body {
+    list [catch {::abmis::nldm::interpolate $slews $loads $table 0.5 20} slew_message] $slew_message \
+        [catch {::abmis::nldm::interpolate $slews $loads $table 2 45} load_message] $load_message
+} -match glob -result {1 {*0.5 lies outside 1 to 4} 1 {*45 lies outside 10 to 40}}
+
+test interpolate-single {an axis of one point fails} -body {
+    ::abmis::nldm::interpolate {1} $loads {{2 5 7}} 1 20
+} -returnCodes error -match glob -result "*an axis needs two points, it has 1"
+
+test interpolate-repeated {a repeated point under the value fails} -body {
+    ::abmis::nldm::interpolate {1 1 4} $loads $table 1 20
+} -returnCodes error -match glob -result "*axis is not increasing at 1, 1"
+
+# Only the two points around the value are compared, so an axis that falls
+# back anywhere else is read without complaint.
+test interpolate-decreasing {an axis that falls back fails wherever the value lies} -body {
+    ::abmis::nldm::interpolate {1 4 2} $loads $table 1.5 20
+} -returnCodes error -match glob -result "*axis is not increasing*"
+
+# GRID REFINEMENT
+
+test middles-axis {middles lie halfway along each interval} -body {
+    ::abmis::nldm::middles {1 2 4}
+} -match close -result {1.5 3}
+
+proc miss {slew_interval load_interval} {
+    return [dict create slew_interval $slew_interval load_interval $load_interval]
+}
+
+test refine-concentrated {misses in one slew and one load interval add one middle on each axis} -body {
+    ::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 2 1] [miss 2 1] [miss 2 1]]
+} -result {{1 2 4 6.0 8} {10 20 30.0 40 80}}
+
+test refine-spread {every interval holding a miss gains its middle once, in either order} -body {
+    set misses [list [miss 0 2] [miss 1 2] [miss 1 0]]
+    list [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} $misses] \
+        [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [lreverse $misses]]
+} -result {{{1 1.5 2 3.0 4 8} {10 15.0 20 40 60.0 80}} {{1 1.5 2 3.0 4 8} {10 15.0 20 40 60.0 80}}}
+
+# AXES
+
+test geometric-decades {three points from 0.1 to 10 are a decade apart} -body {
+    ::abmis::nldm::geometric 0.1 10 3
+} -match close -result {0.1 1 10}
+
+set settings [::abmis::nldm::settings]
+set fo4 {four {rise 100e-12 fall 60e-12} sixteen {rise 340e-12 fall 220e-12}}
+set input_capacitance 2e-15
+
+# config/nldm.tcl gives load_transition 10 and disable_drive_ratio 20. The
+# fanout-of-four transition is 80 ps and fanout of sixteen 280 ps, so the
+# line rises 200 ps over twelve input loads.
+test axes-hand {axes give the hand transition, slope and largest load} -body {
+    set axes [::abmis::nldm::axes $fo4 $input_capacitance $settings]
+    list [dict get $axes transition] [dict get $axes slope] [dict get $axes largest_load] \
+        [lindex [dict get $axes slews] 0] [lindex [dict get $axes slews] end] \
+        [lindex [dict get $axes loads] 0] [lindex [dict get $axes loads] end]
+} -match close -result [list 80e-12 [expr {200e-12 / 24e-15}] [expr {8e-15 + 9 * 80e-12 * 24e-15 / 200e-12}] \
+    8e-12 800e-12 0.5e-15 [expr {8e-15 + 9 * 80e-12 * 24e-15 / 200e-12}]]
+
+test axes-flat {a fanout of sixteen no slower than four fails} -body {
+    ::abmis::nldm::axes {four {rise 100e-12 fall 60e-12} sixteen {rise 90e-12 fall 70e-12}} $input_capacitance $settings
+} -returnCodes error -match glob -result "*fanout of sixteen gives 8e-11 s, no slower than fanout of four 8e-11 s"
+
+# The pull-up replaces a driver that pulls Z down, so it takes the fall
+# transition, and the pull-down takes the rise.
+test pull_resistors-hand {each pull resistor comes from the opposite edge} -body {
+    set pull [::abmis::nldm::pull_resistors $fo4 $input_capacitance $settings]
+    list [dict get $pull up] [dict get $pull down]
+} -match close -result [list [expr {20 * 60e-12 / (log(4) * 8e-15)}] [expr {20 * 100e-12 / (log(4) * 8e-15)}]]
+
+# RAMPS AND TRANSITIONS
+
+set thresholds {
+    slew_lower_rise 0.2 slew_upper_rise 0.8
+    slew_lower_fall 0.2 slew_upper_fall 0.8
+    derate 1.0
+}
+
+# Time between the 20% and 80% crossings of a ramp's corner points
+proc ramp_slew {edge slew} {
+    lassign [::abmis::nldm::ramp $edge $slew 1.8 50e-12 $::thresholds] full points
+    set times [lmap {time value} $points {set time}]
+    set values [lmap {time value} $points {set value}]
+    set low [::abmis::wave::crossing $times $values 0.36 $edge]
+    set high [::abmis::wave::crossing $times $values 1.44 $edge]
+    return [expr {abs($high - $low)}]
+}
+
+test ramp-crossings {the slew thresholds of a ramp lie the slew apart} -body {
+    list [ramp_slew rise 100e-12] [ramp_slew fall 100e-12] [ramp_slew rise 7e-9]
+} -match close -result {100e-12 100e-12 7e-9}
+
+test transition-ramp {a straight ramp has the slew of its thresholds} -body {
+    list [::abmis::nldm::transition {0 1e-9 2e-9 3e-9} {0 0 1.8 1.8} rise 1.8 $thresholds] \
+        [::abmis::nldm::transition {0 1e-9 2e-9 3e-9} {1.8 1.8 0 0} fall 1.8 $thresholds]
+} -match close -result {0.6e-9 0.6e-9}
+
+# LOAD BANDS
+
+test bands-ratio {a band closes just past the ratio} -body {
+    list [::abmis::nldm::bands {1 2 6 6.01 20 36.06} 6.0] [::abmis::nldm::bands {1} 6.0]
+} -result {{{0 1 2} {3 4 5}} 0}
+
+test bands-edge {a load exactly ratio times the first stays in the band} -body {
+    ::abmis::nldm::bands {1 6 6.0000001} 6.0
+} -result {{0 1} 2}
+
+test join-band {a band's loads follow the earlier ones in every row} -body {
+    set first {rise {delay {0 {1 2} 1 {3 4}} transition {0 {5 6} 1 {7 8}}}}
+    set second {rise {delay {0 9 1 10} transition {0 11 1 12}}}
+    list [::abmis::nldm::join_band {} $first] [::abmis::nldm::join_band $first $second]
+} -result {{rise {delay {0 {1 2} 1 {3 4}} transition {0 {5 6} 1 {7 8}}}} {rise {delay {0 {1 2 9} 1 {3 4 10}} transition {0 {5 6 11} 1 {7 8 12}}}}}
+
+cleanupTests

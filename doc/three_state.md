@@ -1,0 +1,67 @@
+# Three-state arcs
+
+## The cell
+
+sky130_fd_sc_hd__einvp_1 is an inverter whose output Z is driven only while the enable pin TE is high. TE drives the nMOS footer (nfet_01v8 0.65/0.15) directly and the pMOS header through an internal inverter.
+
+| pin | direction | Liberty |
+|---|---|---|
+| A | input | data |
+| TE | input | enable, active high |
+| Z | output | function "!A", three_state "!TE" |
+
+We follow the kit's timing_sense convention. TE rising enables Z, so the enable group is positive_unate and the disable group negative_unate.
+
+| related pin | timing_type | timing_sense | tables |
+|---|---|---|---|
+| A | combinational | negative_unate | cell_rise, cell_fall, rise_transition, fall_transition |
+| TE | three_state_enable | positive_unate | cell_rise, cell_fall, rise_transition, fall_transition |
+| TE | three_state_disable | negative_unate | cell_rise, cell_fall |
+
+## Enable runs
+
+An enable run starts with Z at the rail opposite to the one it is enabled to. Without that, leakage leaves the undriven Z at 24 to 75% of the supply, depending on A, which is already past 50% for one of the two directions.
+
+We reach that start the way a shared bus does. The run opens with the cell enabled and driving Z, disables it with a fast edge, and pulls Z to the other rail through a switch for ten fanout-of-four transitions. The switch lets go one transition before the table's enable edge. The cell's inner nodes then hold the charge that a real disable leaves behind. An initial condition on Z alone leaves the node between the A and TE nMOS at its DC leakage level instead. At slow enable edges and small loads that moves the delay by several picoseconds. The deck tests/cases/enable_history.sp runs both starts at 1.80 V with a 1.325 ns enable edge and 1.2 fF, and prints -5.2 ps with the initial condition against -9.6 ps with the history. Delay and transition are measured from the table's edge, after the history.
+
+The history adds simulated time, so enable groups run in sessions of their own, and the step count applies to the part after the history.
+
+## Disable runs
+
+After the driver lets go, a floating Z moves only by leakage and never crosses 50%. A disable run therefore loads Z with a pull resistor to the rail opposite its driven level, and measures the delay from TE at 50% to a 10% swing of Z.
+
+Liberty's rise tables of a disable arc describe 0 to Z and its fall tables 1 to Z.
+
+| table | Z before the edge | A | pull resistor to |
+|---|---|---|---|
+| cell_rise | low | high | VPWR |
+| cell_fall | high | low | VGND |
+
+Disable transitions are not tabled.
+
+The pull resistor of each direction is set per corner so that the driver carries 20 times the resistor's current. We take the drive resistance from the fanout-of-four run that also sets the table axes. An RC edge takes RC ln 4 from 20% to 80%, so
+
+    R_pull = 20 T_fo4 / (ln 4 x C_fo4)
+
+with T_fo4 the output transition at fanout of four and C_fo4 that load. The pull-up resistor fights the nMOS driver, so it takes the falling T_fo4, and the pull-down resistor takes the rising one. The ratio 20 is disable_drive_ratio in config/nldm.tcl, and each corner's resistors are kept with its tables in build/nldm/.
+
+## Pin capacitance
+
+Pin capacitance is charge over swing on a ramped input. Z's capacitance C_Z is measured with the driver off (TE low).
+
+## Disable check
+
+signoff does not simulate disable arcs, so `bin/abmis disable CORNER`, which CI runs, holds one entry per corner to a hand calculation. The entry is cell_rise at the smallest input transition and the largest load, where the pull resistor's charge time dominates and the device that turns off is the TE nMOS.
+
+    delay = t_off + R_pull (C_load + C_Z) ln((V_DD - V_0)/(0.9 V_DD))
+    t_off = (0.5 - V_tn/V_DD) T_in / 0.6
+
+t_off is the time the enable ramp takes to fall from 50% to V_tn, the threshold of nfet_01v8 0.65/0.15 measured by the threshold stage. T_in is the input transition, over which the ramp covers 20% to 80% of the supply. t_off is negative when V_tn lies above half the supply. The second term is the pull resistor moving Z from its starting level V_0 to a tenth of the supply against the load and Z's own capacitance. V_0 is the level at which the driver holds Z against the resistor, about a twenty-first of the supply, read from the first sample of the run.
+
+The table entry must lie within 25% of the hand value. That catches a factor of 2, and it catches a swapped rise and fall entry because the two directions use different resistors.
+
+## Special cases
+
+At slow inputs and low supply a disable delay can be negative. The TE nMOS releases Z as TE falls through its threshold, and when that threshold lies above half the supply this happens before TE reaches 50%. Negative entries are legal in NLDM tables, and we write them as measured.
+
+The log-domain sigma does not exist for a negative delay. The sigma stage, which comes later, therefore takes the sigma of disable arcs from the linear slope of delay against delvto. The measured disable tables are in reports/three_state.md, which names its run.
