@@ -51,9 +51,11 @@ reports/three_state.md: $(foreach corner,$(CORNERS),build/nldm/$(corner)/$(CI_CE
 	  echo "Each block is the output of bin/abmis disable for one corner."; echo; \
 	  $(foreach corner,$(CORNERS),echo '```'; $(ABMIS) disable $(corner); echo '```'; echo;) } > $@
 
+# CI_WALL is the wall time that .ci/run printed for the same build folder.
 reports/budget.md: ci
 	{ echo "# Core-minutes of the CI sample"; echo; \
-	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; echo; \
+	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; \
+	  echo "The whole .ci/run took $(CI_WALL) on that machine."; echo; \
 	  $(ABMIS) budget threshold nldm; } > $@
 
 # CHECKS

@@ -214,7 +214,8 @@ Second review
 A second reading of the plan raised five more cases. Nothing was simulated for
 them when they were raised. Cases 1 to 4 concern parts not built yet, so each
 rule goes into the description of its part and the case stays on the pending
-list until that part lands.
+list until that part lands. Case 5 touches the disable tables built now, and
+the characterisation run shows it.
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +266,10 @@ list until that part lands.
      - Disable arcs take their sigma from the slope of the delay itself
        against delvto, gated against the Monte Carlo standard deviation of
        the delay. Negative disable delays are legal in the NLDM table.
-     - see doc/three_state.md; the disable table at tt_025C_0v90 shows the
-       sign of the delay at slow inputs
+     - The NLDM part holds: reports/three_state.md counts the negative
+       disable entries of each built corner, and doc/three_state.md states
+       the convention. The sigma rule is pending: later part, row
+       plan:review2_case5 in signoff/pending
 
 The measured disable delays of case 5 are in reports/three_state.md, which
 names its run.
