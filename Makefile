@@ -55,7 +55,8 @@ reports/three_state.md: $(foreach corner,$(CORNERS),build/nldm/$(corner)/$(CI_CE
 reports/budget.md: ci
 	{ echo "# Core-minutes of the CI sample"; echo; \
 	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; \
-	  echo "The whole .ci/run took $(CI_WALL) on that machine."; echo; \
+	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores."; \
+	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes."; echo; \
 	  $(ABMIS) budget threshold nldm; } > $@
 
 # CHECKS

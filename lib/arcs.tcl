@@ -142,14 +142,6 @@ proc ::abmis::arcs::unate {cases} {
     return [lindex $senses 0]_unate
 }
 
-# Cases of an arc that make one output edge
-proc ::abmis::arcs::cases_for {arc edge} {
-    return [lmap case [dict get $arc cases] {
-        if {[dict get $case output] ne $edge} continue
-        set case
-    }]
-}
-
 # SLOWEST SIDE STATE
 
 # values: one number per state. Returns the index of the largest; on a tie

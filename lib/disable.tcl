@@ -75,19 +75,36 @@ proc ::abmis::disable::report_signs {arc slews loads} {
     foreach name {cell_rise cell_fall} {
         set values [dict get $arc tables $name values]
         set negative 0
-        set least {}
-        foreach slew $slews row $values {
-            foreach load $loads value $row {
+        foreach row $values {
+            foreach value $row {
                 if {$value < 0} {
                     incr negative
                 }
-                if {$least eq {} || $value < [lindex $least 0]} {
-                    set least [list $value $slew $load]
-                }
             }
         }
+        set least [least_entry $slews $loads $values]
         lassign $least value slew load
         puts [format "  %s: %d of %d entries negative; least %.4g ns at %.4g ns, %.4g fF" $name $negative \
             [expr {[llength $slews] * [llength $loads]}] [expr {1e9 * $value}] [expr {1e9 * $slew}] [expr {1e15 * $load}]]
     }
+}
+
+# The smallest entry of a table with its slew and load; the first stands on
+# a tie
+proc ::abmis::disable::least_entry {slews loads values} {
+    set least {}
+    foreach slew $slews row $values {
+        foreach load $loads value $row {
+            if {![string is double -strict $value]} {
+                return -code error "abmis: least entry: '$value' is not a number"
+            }
+            if {$least eq {} || $value < [lindex $least 0]} {
+                set least [list $value $slew $load]
+            }
+        }
+    }
+    if {$least eq {}} {
+        return -code error "abmis: least entry: the table is empty"
+    }
+    return $least
 }

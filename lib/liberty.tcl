@@ -1,4 +1,5 @@
 namespace eval ::abmis::liberty {
+    namespace path ::abmis
     namespace export kit_header cell_area write_cell merge library_text
     variable copied {
         time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit
@@ -120,14 +121,6 @@ proc ::abmis::liberty::header_lines {kit name corner_name results} {
             "        index_2 (\"[join [lmap index [range $columns] {expr {$index + 1}}] {, }]\");" "    \}"
     }
     return $lines
-}
-
-proc ::abmis::liberty::range {count} {
-    set values {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend values $index
-    }
-    return $values
 }
 
 proc ::abmis::liberty::cell_lines {kit result} {

@@ -1,5 +1,6 @@
 namespace eval ::abmis::nldm {
-    namespace export characterise interpolate axis load_result
+    namespace path ::abmis
+    namespace export characterise interpolate axes load_result
     variable netlists [dict create]
 }
 
@@ -791,11 +792,13 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
                     set read [interpolate $slews $loads [dict get $entry values] $slew $load]
                     set difference [expr {abs($read - $simulated)}]
                     set error [expr {$difference / abs($simulated)}]
-                    set largest [expr {max($largest, $error)}]
-                    set largest_s [expr {max($largest_s, $difference)}]
                     set floor [dict get $settings between_limit_s]
                     if {[dict get $arc timing_type] eq "three_state_disable"} {
                         set floor [expr {max($floor, [dict get $settings disable_floor] * [dict get $context transition])}]
+                    }
+                    set largest_s [expr {max($largest_s, $difference)}]
+                    if {$difference > $floor} {
+                        set largest [expr {max($largest, $error)}]
                     }
                     if {$error > [dict get $settings between_limit] && $difference > $floor} {
                         lappend misses [dict create arc [arc_name $arc] table $name slew_interval $slew_index \
@@ -811,14 +814,6 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
 
 proc ::abmis::nldm::middles {axis} {
     return [lmap low [lrange $axis 0 end-1] high [lrange $axis 1 end] {expr {($low + $high) / 2.0}}]
-}
-
-proc ::abmis::nldm::range {count} {
-    set values {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend values $index
-    }
-    return $values
 }
 
 # Adds the middle of every slew interval and every load interval that
@@ -848,28 +843,41 @@ proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads con
     set coarse [grid $kit $cell $corner_name $corner $batch [list $slew] $band_loads $context steps_$steps $steps]
     set finer [grid $kit $cell $corner_name $corner $batch [list $slew] $band_loads $context steps_$fine $fine]
 
-    set check [dict create slew $slew steps $steps fine_steps $fine difference 0.0]
+    set compared {}
     foreach group $batch coarse_result $coarse fine_result $finer {
         set edge [dict get $group case output]
         foreach quantity {delay transition} {
             foreach load $band_loads value [dict get $coarse_result $edge $quantity 0] fine_value [dict get $fine_result $edge $quantity 0] {
-                if {$value eq {}} {
-                    continue
-                }
-                set difference [expr {abs($value - $fine_value) / abs($fine_value)}]
-                if {$difference >= [dict get $check difference]} {
-                    set check [dict merge $check [dict create arc [arc_name [dict get $group arc]] edge $edge load $load \
-                        quantity $quantity value $value fine_value $fine_value difference $difference]]
+                if {$value ne {}} {
+                    lappend compared [dict create arc [arc_name [dict get $group arc]] edge $edge load $load \
+                        quantity $quantity value $value fine_value $fine_value]
                 }
             }
         }
     }
+    set check [dict merge [largest_difference $compared] [dict create slew $slew steps $steps fine_steps $fine]]
     if {[dict get $check difference] > [dict get $settings step_check_limit]} {
         return -code error [format "abmis: nldm %s %s: %d steps give a %s of %.4g s against %.4g s at %d steps, %.2f%% apart (limit %.2f%%)" \
             $cell $corner_name $steps [dict get $check quantity] [dict get $check value] [dict get $check fine_value] $fine \
             [expr {100 * [dict get $check difference]}] [expr {100 * [dict get $settings step_check_limit]}]]
     }
     return $check
+}
+
+# The comparison whose value lies relatively furthest from its fine_value,
+# with that difference added; the first stands on a tie
+proc ::abmis::nldm::largest_difference {comparisons} {
+    if {![llength $comparisons]} {
+        return -code error "abmis: step check: nothing to compare"
+    }
+    set largest {}
+    foreach comparison $comparisons {
+        set difference [expr {abs([dict get $comparison value] - [dict get $comparison fine_value]) / abs([dict get $comparison fine_value])}]
+        if {$largest eq {} || $difference > [dict get $largest difference]} {
+            set largest [dict merge $comparison [list difference $difference]]
+        }
+    }
+    return $largest
 }
 
 proc ::abmis::nldm::arc_name {arc} {
@@ -905,7 +913,7 @@ proc ::abmis::nldm::load_result {corner cell} {
 proc ::abmis::nldm::report_round {round} {
     set largest [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry error}]]
     set largest_s [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry difference}]]
-    puts [format "  between-point check on a %d by %d grid: %d cell middles miss; largest error %.2f%%, largest difference %.3f ps" \
+    puts [format "  between-point check on a %d by %d grid: %d cell middles miss; largest error past the absolute floor %.2f%%, largest difference %.3f ps" \
         [llength [dict get $round slews]] [llength [dict get $round loads]] [llength [dict get $round misses]] \
         [expr {100 * $largest}] [expr {1e12 * $largest_s}]]
     foreach miss [dict get $round misses] {

@@ -15,4 +15,15 @@ test hand_value-start {a start past the swing fails} -body {
     ::abmis::disable::hand_value 0.9 100e-12 1.0 0.6 0.694 1e6 10e-15 1.5e-15 0.1 0.1
 } -returnCodes error -match glob -result "*Z starts at 0.1 V, past the 0.09* V it is timed to"
 
+# LEAST ENTRY
+
+test least-entry-orders {the least entry and its axes are found wherever it lies} -body {
+    list [::abmis::disable::least_entry {1 2} {10 20} {{5 -3} {4 6}}] \
+        [::abmis::disable::least_entry {1 2} {10 20} {{5 4} {-3 6}}]
+} -result {{-3 1 20} {-3 2 10}}
+
+test least-entry-garbled {a non-numeric entry fails} -body {
+    ::abmis::disable::least_entry {1} {10} {{x}}
+} -returnCodes error -result {abmis: least entry: 'x' is not a number}
+
 cleanupTests

@@ -141,4 +141,21 @@ test join-band {a band's loads follow the earlier ones in every row} -body {
     list [::abmis::nldm::join_band {} $first] [::abmis::nldm::join_band $first $second]
 } -result {{rise {delay {0 {1 2} 1 {3 4}} transition {0 {5 6} 1 {7 8}}}} {rise {delay {0 {1 2 9} 1 {3 4 10}} transition {0 {5 6 11} 1 {7 8 12}}}}}
 
+# STEP CHECK SELECTION
+
+test largest-difference-orders {the furthest comparison is picked in either order} -body {
+    set near {arc a value 1.00 fine_value 1.01}
+    set far {arc b value 1.10 fine_value 1.00}
+    list [dict get [::abmis::nldm::largest_difference [list $near $far]] arc] \
+        [dict get [::abmis::nldm::largest_difference [list $far $near]] arc]
+} -result {b b}
+
+test largest-difference-value {the difference is relative to the finer run} -body {
+    dict get [::abmis::nldm::largest_difference {{value 1.005 fine_value 1.0}}] difference
+} -match close -result 0.005
+
+test largest-difference-empty {nothing to compare fails} -body {
+    ::abmis::nldm::largest_difference {}
+} -returnCodes error -result {abmis: step check: nothing to compare}
+
 cleanupTests
