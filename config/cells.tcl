@@ -26,9 +26,6 @@ set cells {
     }
 }
 
-# Cells characterised so far
-set built {sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1}
-
 # Supply and bias pins, in the kit's names
 set supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
 

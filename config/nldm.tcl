@@ -4,8 +4,11 @@ set slew_low 0.1
 set slew_high 10.0
 set load_low 0.5e-15
 
-# The largest useful load gives an output transition of this many fanout-of-four transitions.
+# The largest useful load gives an output transition of this many
+# fanout-of-four transitions, on a line through fanout of four and
+# far_fanout. Eight keeps fa_1's far chain within 600 transistors.
 set load_transition 10.0
+set far_fanout 8
 
 # Transient step count per edge, checked against five times as many
 set steps 1000

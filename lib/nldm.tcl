@@ -170,43 +170,49 @@ proc ::abmis::nldm::edge_of {values} {
 
 # FANOUT OF FOUR
 
-# Two chains of the cell on its first arc. In both, stages 0 and 1 drive
-# four cell inputs each. Stage 2 of the first chain drives four, stage 2 of
-# the second drives sixteen, so both stage-2 cells see the same input slew.
+# Two chains of the cell on its first arc, each in a session of its own. In
+# both, stages 0 and 1 drive four cell inputs each. Stage 2 of the first
+# chain drives four and stage 2 of the second drives far_fanout, so both
+# stage-2 cells see the same input slew.
 proc ::abmis::nldm::fanout_of_four {kit cell corner_name corner spec arcs thresholds settings} {
-    set arc [lindex $arcs 0]
-    set case [lindex [dict get $arc cases] 0]
+    set result [dict create far_fanout [dict get $settings far_fanout]]
+    foreach {name fanouts} [list four {4 4 4 1} far [list 4 4 [dict get $settings far_fanout]]] {
+        set instances [chain_instances $kit $cell [lindex $arcs 0] $fanouts]
+        dict set result $name [chain_transitions $kit $cell $corner_name $corner $instances $name $thresholds $settings]
+    }
+    return $result
+}
+
+proc ::abmis::nldm::chain_instances {kit cell arc fanouts} {
     set related [dict get $arc related]
     set output [dict get $arc output]
-    set sides [side_nodes [dict get $case state]]
-    set vdd [dict get $corner vdd]
-
+    set sides [side_nodes [dict get [lindex [dict get $arc cases] 0] state]]
     set instances {}
-    set count 0
-    foreach {chain fanouts} {a {4 4 4 1} b {4 4 16}} {
-        set node in
-        set stage 0
-        foreach fanout $fanouts {
-            set out ${chain}$stage
-            lappend instances [instance $kit $cell ${chain}_stage$stage [dict merge $sides [list $related $node $output $out]]]
-            incr count
-            if {$stage == [llength $fanouts] - 1} {
-                break
-            }
-            for {set load 1} {$load < $fanout} {incr load} {
-                lappend instances [instance $kit $cell ${chain}_load${stage}_$load [dict merge $sides [list $related $out]]]
-                incr count
-            }
-            set node $out
-            incr stage
+    set node in
+    set stage 0
+    foreach fanout $fanouts {
+        set out stage$stage
+        lappend instances [instance $kit $cell stage$stage [dict merge $sides [list $related $node $output $out]]]
+        if {$stage == [llength $fanouts] - 1} {
+            break
         }
-        for {set load 0} {$load < [lindex $fanouts end]} {incr load} {
-            lappend instances [instance $kit $cell ${chain}_load${stage}_$load [dict merge $sides [list $related $out]]]
-            incr count
+        for {set load 1} {$load < $fanout} {incr load} {
+            lappend instances [instance $kit $cell load${stage}_$load [dict merge $sides [list $related $out]]]
         }
+        set node $out
+        incr stage
     }
+    for {set load 0} {$load < [lindex $fanouts end]} {incr load} {
+        lappend instances [instance $kit $cell load${stage}_$load [dict merge $sides [list $related $out]]]
+    }
+    return $instances
+}
 
-    set transistors [expr {$count * [dict get [netlist $kit $cell] transistors]}]
+# Rise and fall transitions at stage 2, in a window doubled until the
+# chain settles
+proc ::abmis::nldm::chain_transitions {kit cell corner_name corner instances name thresholds settings} {
+    set vdd [dict get $corner vdd]
+    set transistors [expr {[llength $instances] * [dict get [netlist $kit $cell] transistors]}]
     set window [expr {1e-9 * (1.8 / $vdd) ** 4}]
     for {set attempt 0} {$attempt <= [dict get $settings window_retries] + 3} {incr attempt} {
         set fields [fields $kit fanout_of_four $cell $corner_name $corner]
@@ -216,28 +222,26 @@ proc ::abmis::nldm::fanout_of_four {kit cell corner_name corner spec arcs thresh
         set runs {}
         foreach edge {rise fall} {
             lassign [ramp $edge [expr {$window / 100.0}] $vdd [expr {$window / 100.0}] $thresholds] full points
-            lappend runs {*}[run_lines [list vinput $points] $window [expr {$window / [dict get $settings steps]}] fo4_$edge.txt {v(a2) v(b2)}]
+            lappend runs {*}[run_lines [list vinput $points] $window [expr {$window / [dict get $settings steps]}] fo4_$edge.txt {v(stage2)}]
         }
         dict set fields runs [join $runs \n]
-        set here [::abmis::session::run nldm $corner_name/$cell/fanout_of_four [::abmis::deck::fill cell_transient $fields] $transistors]
+        set job fanout_of_$name
+        set here [::abmis::session::run nldm $corner_name/$cell/$job [::abmis::deck::fill cell_transient $fields] $transistors]
 
         if {![catch {
             set result {}
             foreach edge {rise fall} {
-                set table [::abmis::session::read_table nldm/fanout_of_four [file join $here fo4_$edge.txt] -columns 2 -until $window]
-                set times [::abmis::session::column $table time]
-                foreach {name vector} {four v(a2) sixteen v(b2)} {
-                    set values [::abmis::session::column $table $vector]
-                    set out_edge [edge_of $values]
-                    dict set result $name $out_edge [transition $times $values $out_edge $vdd $thresholds]
-                }
+                set table [::abmis::session::read_table nldm/$job [file join $here fo4_$edge.txt] -columns 1 -until $window]
+                set values [::abmis::session::column $table v(stage2)]
+                set out_edge [edge_of $values]
+                dict set result $out_edge [transition [::abmis::session::column $table time] $values $out_edge $vdd $thresholds]
             }
         } message]} {
             return $result
         }
         set window [expr {$window * 2}]
     }
-    return -code error "abmis: nldm $cell $corner_name: fanout-of-four chain never settled: $message"
+    return -code error "abmis: nldm $cell $corner_name: the $name fanout chain never settled: $message"
 }
 
 # PIN CAPACITANCE
@@ -324,14 +328,15 @@ proc ::abmis::nldm::geometric {low high count} {
 
 # Loads reach the largest useful load, where the output transition at the
 # fanout-of-four input slew reaches load_transition times the fanout-of-four
-# transition, by a straight line through the four and sixteen fanout points.
+# transition, by a straight line through the four and far fanout points.
 proc ::abmis::nldm::axes {fo4 input_capacitance settings} {
     set four [expr {([dict get $fo4 four rise] + [dict get $fo4 four fall]) / 2.0}]
-    set sixteen [expr {([dict get $fo4 sixteen rise] + [dict get $fo4 sixteen fall]) / 2.0}]
-    if {$sixteen <= $four} {
-        return -code error "abmis: fanout of sixteen gives [format %.3g $sixteen] s, no slower than fanout of four [format %.3g $four] s"
+    set far [expr {([dict get $fo4 far rise] + [dict get $fo4 far fall]) / 2.0}]
+    set fanout [dict get $fo4 far_fanout]
+    if {$far <= $four} {
+        return -code error "abmis: fanout of $fanout gives [format %.3g $far] s, no slower than fanout of four [format %.3g $four] s"
     }
-    set slope [expr {($sixteen - $four) / (12.0 * $input_capacitance)}]
+    set slope [expr {($far - $four) / (($fanout - 4.0) * $input_capacitance)}]
     set largest [expr {4.0 * $input_capacitance + ([dict get $settings load_transition] - 1.0) * $four / $slope}]
     set points [dict get $settings points]
     set slews [geometric [expr {[dict get $settings slew_low] * $four}] [expr {[dict get $settings slew_high] * $four}] $points]

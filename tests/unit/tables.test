@@ -73,7 +73,7 @@ test geometric-decades {three points from 0.1 to 10 are a decade apart} -body {
 } -match close -result {0.1 1 10}
 
 set settings [::abmis::nldm::settings]
-set fo4 {four {rise 100e-12 fall 60e-12} sixteen {rise 340e-12 fall 220e-12}}
+set fo4 {far_fanout 16 four {rise 100e-12 fall 60e-12} far {rise 340e-12 fall 220e-12}}
 set input_capacitance 2e-15
 
 # config/nldm.tcl gives load_transition 10 and disable_drive_ratio 20. The
@@ -87,9 +87,9 @@ test axes-hand {axes give the hand transition, slope and largest load} -body {
 } -match close -result [list 80e-12 [expr {200e-12 / 24e-15}] [expr {8e-15 + 9 * 80e-12 * 24e-15 / 200e-12}] \
     8e-12 800e-12 0.5e-15 [expr {8e-15 + 9 * 80e-12 * 24e-15 / 200e-12}]]
 
-test axes-flat {a fanout of sixteen no slower than four fails} -body {
-    ::abmis::nldm::axes {four {rise 100e-12 fall 60e-12} sixteen {rise 90e-12 fall 70e-12}} $input_capacitance $settings
-} -returnCodes error -match glob -result "*fanout of sixteen gives 8e-11 s, no slower than fanout of four 8e-11 s"
+test axes-flat {a far fanout no slower than four fails} -body {
+    ::abmis::nldm::axes {far_fanout 8 four {rise 100e-12 fall 60e-12} far {rise 90e-12 fall 70e-12}} $input_capacitance $settings
+} -returnCodes error -match glob -result "*fanout of 8 gives 8e-11 s, no slower than fanout of four 8e-11 s"
 
 # The pull-up replaces a driver that pulls Z down, so it takes the fall
 # transition, and the pull-down takes the rise.

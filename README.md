@@ -33,6 +33,21 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | `abmis disable CORNER` | nothing | one three-state disable entry against a hand calculation |
 | `abmis jobs` | nothing | make's job count, the smaller of cores and free memory in GB |
 
+## Cells
+
+The cells are simulated from the kit's own netlist. Arcs come from each output's function, one timing group for every output and related pin, and every table entry keeps the slowest side-input state.
+
+| cell | function | arcs |
+|---|---|---|
+| sky130_fd_sc_hd__einvp_1 | Z = !A, three-state while TE is low | A combinational, TE three_state_enable and three_state_disable |
+| sky130_fd_sc_hd__nand3_1 | Y = !(A & B & C) | A, B, C negative_unate |
+| sky130_fd_sc_hd__a21oi_2 | Y = !((A1 & A2) \| B1) | A1, A2, B1 negative_unate |
+| sky130_fd_sc_hd__mux2i_1 | Y = !((A0 & !S) \| (A1 & S)) | A0, A1 negative_unate, S non_unate |
+| sky130_fd_sc_hd__fa_1 | COUT majority, SUM = A ^ B ^ CIN | COUT positive_unate, SUM non_unate, from A, B and CIN |
+| sky130_fd_sc_hd__buf_8 | X = A | A positive_unate |
+
+fa_1 is not characterised yet, and mux2i_1 is left out of tt_025C_1v80. signoff/pending gives the reason and the measured error of each.
+
 ## Corners
 
 | corner | supply | purpose |
