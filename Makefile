@@ -1,12 +1,15 @@
 ABMIS := bin/abmis
 CORNERS := tt_025C_1v80 tt_025C_0v90
-CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__buf_8
+CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__buf_8
 CI_CELL := sky130_fd_sc_hd__einvp_1
 JOBS := $(shell $(ABMIS) jobs)
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 SOURCES := bin/abmis $(wildcard lib/*.tcl decks/*.sp config/*.tcl)
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
+
+# Sessions each stage runs at once, on top of make's own jobs
+export ABMIS_SESSIONS ?= 2
 
 .PHONY: all library ci test signoff budget reports clean
 .SECONDARY:

@@ -247,7 +247,7 @@ proc ::abmis::liberty::merge {kit corner cells} {
     foreach cell $cells {
         set result [::abmis::nldm::load_result $corner $cell]
         if {[llength [dict get $result misses]]} {
-            puts "left out $cell at $corner: [llength [dict get $result misses]] tables miss the between-point check"
+            puts "left out $cell at $corner: [llength [dict get $result misses]] cell middles miss the between-point check"
             continue
         }
         lappend results $result

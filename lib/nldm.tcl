@@ -476,14 +476,11 @@ proc ::abmis::nldm::input_points {case slew vdd history thresholds} {
     return [list $start $full $points]
 }
 
-# Runs a batch of groups over the slews and loads and returns, for each
-# group, delays and transitions by output edge and slew index.
-proc ::abmis::nldm::grid {kit cell corner_name corner batch slews loads context tag {steps {}}} {
-    set settings [dict get $context settings]
+# The deck of one batch of groups over the slews and loads, with its
+# transistor count and the plan of its runs. Each retry doubles the settle
+# time.
+proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads context steps attempt} {
     set thresholds [dict get $context thresholds]
-    if {$steps eq {}} {
-        set steps [dict get $settings steps]
-    }
     set vdd [dict get $corner vdd]
 
     set sources {}
@@ -508,40 +505,73 @@ proc ::abmis::nldm::grid {kit cell corner_name corner batch slews loads context 
     lappend conditions {*}[dict get $history lines]
     set transistors [expr {[llength $batch] * [llength $loads] * [dict get [netlist $kit $cell] transistors]}]
 
-    for {set attempt 0} {$attempt <= [dict get $settings window_retries]} {incr attempt} {
-        set runs {}
-        set plan {}
-        foreach slew $slews slew_index [range [llength $slews]] {
-            set alters {}
-            set window 0.0
-            set active {}
-            foreach group $batch index [range [llength $batch]] {
-                set case [dict get $group case]
-                lassign [input_points $case $slew $vdd $history $thresholds] start full points
-                lappend alters vin_$index $points
-                set window [expr {max($window, $start + 2.0 * $full + $settle * 2 ** $attempt)}]
-                lappend active $index $case
-            }
-            set file run_$slew_index.txt
-            set after [dict get $history length]
-            lappend runs {*}[run_lines $alters $window [expr {($window - $after) / $steps}] $file $vectors]
-            lappend plan [list $slew_index $file $window $after $active]
+    set runs {}
+    set plan {}
+    foreach slew $slews slew_index [range [llength $slews]] {
+        set alters {}
+        set window 0.0
+        set active {}
+        foreach group $batch index [range [llength $batch]] {
+            set case [dict get $group case]
+            lassign [input_points $case $slew $vdd $history $thresholds] start full points
+            lappend alters vin_$index $points
+            set window [expr {max($window, $start + 2.0 * $full + $settle * 2 ** $attempt)}]
+            lappend active $index $case
         }
-        set fields [fields $kit arc $cell $corner_name $corner]
-        dict set fields sources [join $sources \n]
-        dict set fields instances [join $instances \n]
-        dict set fields loads [join $load_lines \n]
-        dict set fields conditions [join $conditions \n]
-        dict set fields runs [join $runs \n]
-        set job $corner_name/$cell/$tag
-        set here [::abmis::session::run nldm $job [::abmis::deck::fill cell_transient $fields] $transistors]
-
-        if {![catch {measure_runs nldm/$job $here $plan $batch $loads $vdd $thresholds $settings} result]} {
-            return $result
-        }
-        set failure $result
+        set file run_$slew_index.txt
+        set after [dict get $history length]
+        lappend runs {*}[run_lines $alters $window [expr {($window - $after) / $steps}] $file $vectors]
+        lappend plan [list $slew_index $file $window $after $active]
     }
-    return -code error "abmis: nldm job $corner_name/$cell/$tag: $failure after [expr {[dict get $settings window_retries] + 1}] windows"
+    set fields [fields $kit arc $cell $corner_name $corner]
+    dict set fields sources [join $sources \n]
+    dict set fields instances [join $instances \n]
+    dict set fields loads [join $load_lines \n]
+    dict set fields conditions [join $conditions \n]
+    dict set fields runs [join $runs \n]
+    return [list [::abmis::deck::fill cell_transient $fields] $transistors $plan]
+}
+
+# Runs grid jobs, each {batch slews loads tag steps}, side by side, and
+# returns for each job and group the delays and transitions by output edge
+# and slew index. A job whose outputs have not settled is run again with a
+# longer window, up to window_retries times.
+proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
+    set settings [dict get $context settings]
+    set vdd [dict get $corner vdd]
+    set results [lrepeat [llength $jobs] {}]
+    set waiting [range [llength $jobs]]
+    for {set attempt 0} {$attempt <= [dict get $settings window_retries]} {incr attempt} {
+        set sessions {}
+        set plans {}
+        foreach index $waiting {
+            set job [lindex $jobs $index]
+            set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [dict get $settings steps]}]
+            lassign [grid_deck $kit $cell $corner_name $corner [dict get $job batch] [dict get $job slews] \
+                [dict get $job loads] $context $steps $attempt] deck transistors plan
+            lappend sessions [list nldm $corner_name/$cell/[dict get $job tag] $deck $transistors]
+            lappend plans $plan
+        }
+        set folders [::abmis::session::run_many $sessions [::abmis::session::width]]
+
+        set next {}
+        set failures {}
+        foreach index $waiting folder $folders plan $plans {
+            set job [lindex $jobs $index]
+            if {[catch {measure_runs nldm/$corner_name/$cell/[dict get $job tag] $folder $plan [dict get $job batch] \
+                    [dict get $job loads] $vdd [dict get $context thresholds] $settings} result]} {
+                lappend next $index
+                lappend failures $result
+            } else {
+                lset results $index $result
+            }
+        }
+        if {![llength $next]} {
+            return $results
+        }
+        set waiting $next
+    }
+    return -code error "abmis: nldm $cell $corner_name: [join $failures {; }] after [expr {[dict get $settings window_retries] + 1}] windows"
 }
 
 # Delay and transition of every load of every active group in every run
@@ -631,17 +661,17 @@ proc ::abmis::nldm::bracket {axis value} {
 proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads context tag} {
     set groups [groups_of $arcs]
     set measured [lrepeat [llength $groups] {}]
-    set batch_index 0
+    set jobs {}
     foreach band [bands $loads [dict get $context settings load_band_ratio]] {
         set band_loads [lmap index $band {lindex $loads $index}]
-        set first 0
         foreach batch [batches $groups $band_loads [dict get [netlist $kit $cell] transistors]] {
-            set results [grid $kit $cell $corner_name $corner $batch $slews $band_loads $context ${tag}_$batch_index]
-            foreach group $batch result $results {
-                set index [lsearch -exact $groups $group]
-                lset measured $index [join_band [lindex $measured $index] $result]
-            }
-            incr batch_index
+            lappend jobs [dict create batch $batch slews $slews loads $band_loads tag ${tag}_[llength $jobs]]
+        }
+    }
+    foreach job $jobs results [grids $kit $cell $corner_name $corner $jobs $context] {
+        foreach group [dict get $job batch] result $results {
+            set index [lsearch -exact $groups $group]
+            lset measured $index [join_band [lindex $measured $index] $result]
         }
     }
 
@@ -845,8 +875,9 @@ proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads con
     set slew [lindex $slews 0]
     set steps [dict get $settings steps]
     set fine [expr {$steps * [dict get $settings step_check_factor]}]
-    set coarse [grid $kit $cell $corner_name $corner $batch [list $slew] $band_loads $context steps_$steps $steps]
-    set finer [grid $kit $cell $corner_name $corner $batch [list $slew] $band_loads $context steps_$fine $fine]
+    lassign [grids $kit $cell $corner_name $corner [list \
+        [dict create batch $batch slews [list $slew] loads $band_loads tag steps_$steps steps $steps] \
+        [dict create batch $batch slews [list $slew] loads $band_loads tag steps_$fine steps $fine]] $context] coarse finer
 
     set compared {}
     foreach group $batch coarse_result $coarse fine_result $finer {

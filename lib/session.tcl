@@ -71,6 +71,46 @@ proc ::abmis::session::meminfo {field} {
 # SESSIONS
 
 proc ::abmis::session::run {stage job deck transistors} {
+    return [lindex [run_many [list [list $stage $job $deck $transistors]] 1] 0]
+}
+
+# Runs sessions, each {stage job deck transistors}, at most width at a time,
+# and returns their run folders in order. Every session runs to its end; a
+# failed one then fails the call, naming each failed job.
+proc ::abmis::session::run_many {sessions width} {
+    variable running 0
+    variable statuses
+    if {![string is integer -strict $width] || $width < 1} {
+        return -code error "abmis: session width '$width' is not a positive whole number"
+    }
+    set folders [lmap session $sessions {prepare {*}$session}]
+
+    array unset statuses
+    foreach session $sessions folder $folders {
+        while {$running >= $width} {
+            vwait ::abmis::session::running
+        }
+        start $folder
+    }
+    while {$running > 0} {
+        vwait ::abmis::session::running
+    }
+
+    set failures {}
+    foreach session $sessions folder $folders {
+        lassign $session stage job - transistors
+        if {[catch {finish $stage/$job $folder $transistors} message]} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures]} {
+        return -code error [join $failures \n]
+    }
+    return $folders
+}
+
+# Checks the count and writes the run folder, before any session starts
+proc ::abmis::session::prepare {stage job deck transistors} {
     variable limit
     if {![string is integer -strict $transistors] || $transistors < 1} {
         return -code error "abmis: job $stage/$job: transistor count '$transistors' is not a positive whole number"
@@ -78,33 +118,57 @@ proc ::abmis::session::run {stage job deck transistors} {
     if {$transistors > $limit} {
         return -code error "abmis: job $stage/$job: $transistors transistor instances, more than $limit a session; split the bench"
     }
-
     set here [folder $stage $job]
     file delete -force $here
     file mkdir $here
     write [file join $here .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     write [file join $here deck.sp] $deck
+    return $here
+}
 
-    set start [clock milliseconds]
-    set status 0
-    try {
-        exec sh -c {cd "$1" && exec ngspice -b -o ngspice.log deck.sp >/dev/null 2>&1} sh $here
-    } trap CHILDSTATUS {- options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } trap CHILDKILLED {- options} {
-        set status "killed by [lindex [dict get $options -errorcode] 2]"
-    } on error message {
-        return -code error "abmis: job $stage/$job: ngspice could not be started: $message"
+proc ::abmis::session::start {here} {
+    variable running
+    variable statuses
+    set command [list sh -c {cd "$1" && exec ngspice -b -o ngspice.log deck.sp >/dev/null 2>&1} sh $here]
+    if {[catch {open |$command r} channel]} {
+        set statuses($here) [list "could not be started: $channel" 0]
+        return
     }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    write [file join $here cost] "$seconds $transistors\n"
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::abmis::session::ended $channel $here [clock milliseconds]]
+    incr running
+}
 
+proc ::abmis::session::ended {channel here started} {
+    variable running
+    variable statuses
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set status "exited [lindex $code 2]" }
+            CHILDKILLED { set status "was killed by [lindex $code 2]" }
+            default { set status $message }
+        }
+    }
+    set statuses($here) [list $status [expr {([clock milliseconds] - $started) / 1000.0}]]
+    incr running -1
+}
+
+proc ::abmis::session::finish {job here transistors} {
+    variable statuses
+    lassign $statuses($here) status seconds
+    write [file join $here cost] "$seconds $transistors\n"
     set log [file join $here ngspice.log]
     if {$status ne 0} {
-        return -code error "abmis: job $stage/$job: ngspice exited $status (log $log)"
+        return -code error "abmis: job $job: ngspice $status (log $log)"
     }
-    check_log $stage/$job $log
-    return $here
+    check_log $job $log
 }
 
 proc ::abmis::session::check_log {job log} {
@@ -130,6 +194,18 @@ proc ::abmis::session::write {file text} {
     set channel [open $file w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# Sessions a stage may run at once, from ABMIS_SESSIONS; one by default
+proc ::abmis::session::width {} {
+    if {![info exists ::env(ABMIS_SESSIONS)] || $::env(ABMIS_SESSIONS) eq {}} {
+        return 1
+    }
+    set width $::env(ABMIS_SESSIONS)
+    if {![string is integer -strict $width] || $width < 1} {
+        return -code error "abmis: ABMIS_SESSIONS '$width' is not a positive whole number"
+    }
+    return $width
 }
 
 # DATA FILES
@@ -198,7 +274,9 @@ proc ::abmis::session::column {table name} {
 
 # CORE TIME
 
-# Sessions run on one thread each, so a session's wall time is its core time.
+# Sessions run on one thread each, so a session's wall time is its core
+# time as long as sessions do not share cores. A build that runs more
+# sessions than cores reports more core-minutes than it used.
 proc ::abmis::session::minutes {stage {pattern *}} {
     set total 0.0
     set count 0

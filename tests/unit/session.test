@@ -156,6 +156,68 @@ test run-clean {a clean log returns the run folder with the deck} -setup {
     clear_session
 } -result {1 1 1}
 
+# SESSIONS SIDE BY SIDE
+
+# This fake ngspice exits 5 in a folder whose deck names a failure, and
+# writes a clean log elsewhere.
+proc fake_ngspice_by_deck {} {
+    set folder [makeDirectory fake]
+    set script [file join $folder ngspice]
+    set channel [open $script w]
+    puts $channel "#!/bin/sh"
+    puts $channel "printf 'Circuit: unittest\\n' > ngspice.log"
+    puts $channel "if grep -q failure deck.sp; then exit 5; fi"
+    puts $channel "exit 0"
+    close $channel
+    file attributes $script -permissions 0755
+    set ::env(PATH) $folder:$::saved_path
+}
+
+test run-many-order {folders come back in the order given, two at a time} -setup {
+    fake_ngspice_by_deck
+} -body {
+    set sessions {}
+    foreach job {first second third} {
+        lappend sessions [list unittest $job "* $job\n.end\n" 10]
+    }
+    set folders [::abmis::session::run_many $sessions 2]
+    list [lmap folder $folders {file tail $folder}] [lmap folder $folders {file exists [file join $folder cost]}]
+} -cleanup {
+    clear_session
+} -result {{first second third} {1 1 1}}
+
+test run-many-failures {every failed job is named, after all have run} -setup {
+    fake_ngspice_by_deck
+} -body {
+    set sessions [list [list unittest good "* good\n.end\n" 10] [list unittest bad "* failure\n.end\n" 10] \
+        [list unittest worse "* failure\n.end\n" 10]]
+    list [catch {::abmis::session::run_many $sessions 3} message] \
+        [regexp {unittest/bad: ngspice exited 5} $message] [regexp {unittest/worse: ngspice exited 5} $message] \
+        [file exists [file join [::abmis::session::folder unittest good] cost]]
+} -cleanup {
+    clear_session
+} -result {1 1 1 1}
+
+test run-many-width {a width below one fails} -body {
+    ::abmis::session::run_many {} 0
+} -returnCodes error -result {abmis: session width '0' is not a positive whole number}
+
+test width-setting {ABMIS_SESSIONS sets the width, and a garbled value fails} -setup {
+    set saved [expr {[info exists env(ABMIS_SESSIONS)] ? [list $env(ABMIS_SESSIONS)] : {}}]
+} -body {
+    set env(ABMIS_SESSIONS) 3
+    set three [::abmis::session::width]
+    unset env(ABMIS_SESSIONS)
+    set default [::abmis::session::width]
+    set env(ABMIS_SESSIONS) two
+    list $three $default [catch {::abmis::session::width}]
+} -cleanup {
+    unset -nocomplain env(ABMIS_SESSIONS)
+    if {[llength $saved]} {
+        set env(ABMIS_SESSIONS) [lindex $saved 0]
+    }
+} -result {3 1 1}
+
 # SEEDS
 
 test seed-sum {a seed is base, stage offset and index} -body {

@@ -13,7 +13,7 @@ Both work from a fresh clone with no step before them. `make` measures the thres
 | `make` | measures the thresholds, characterises every built cell at every built corner, and writes liberty/CORNER/ |
 | `make test` | runs every unit test and prints "N passed, N failed" |
 
-Other targets are `make ci` (the CI sample, einvp_1 at every built corner, with the disable hand check and the core-minutes), `make signoff` and `make clean`.
+Each stage runs up to ABMIS_SESSIONS ngspice sessions at once (2 by default, one thread each) on top of make's own jobs. Other targets are `make ci` (the CI sample, einvp_1 at every built corner, with the disable hand check and the core-minutes), `make signoff` and `make clean`.
 
 ## Tools
 

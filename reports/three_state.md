@@ -1,6 +1,6 @@
 # Three-state disable entries
 
-Written by make reports/three_state.md from build/nldm/ of run 'make all reports on 2026-12-20; the tables of a21oi_2, mux2i_1 and buf_8 come from bin/abmis nldm runs of the same sources that day', the run that wrote liberty/.
+Written by make reports/three_state.md from build/nldm/ of run 'make all reports on 2026-12-20', the run that wrote liberty/.
 Each block is the output of bin/abmis disable for one corner.
 
 ```
