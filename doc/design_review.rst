@@ -143,8 +143,11 @@ Findings
      - high
      - lib/session.tcl refuses a session of more than 600 transistor
        instances. make's job count is the smaller of the cores and the free
-       memory in GB, printed by ``bin/abmis jobs``. Large benches are split
-       by count into sessions with consecutive seeds.
+       memory in GB, printed by ``bin/abmis jobs``, and a stage runs at most
+       ABMIS_SESSIONS sessions at once. Large benches are split by count
+       into sessions with consecutive seeds. The characterisation stage
+       already splits its tables by count, and sessions load only the FET
+       part of the kit's library section.
      - tests/unit/session.test, with its case at 601 instances.
      - exists now for the cap and the job count. The split by count is
        pending: later part, row plan:method_a in signoff/pending
@@ -181,7 +184,8 @@ Findings
        only the last interval, because signoff's arcs check picks its
        between point anywhere in the table. Where a table misses both 5% and
        2 ps, the middles of the intervals that hold the miss join the axes,
-       for up to two rounds.
+       for up to three rounds. A table that still misses leaves its cell
+       out of that corner and on the pending list.
      - The between-point check on every table. signoff's arcs check at
        every built corner.
      - exists now

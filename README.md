@@ -46,7 +46,7 @@ The cells are simulated from the kit's own netlist. Arcs come from each output's
 | sky130_fd_sc_hd__fa_1 | COUT majority, SUM = A ^ B ^ CIN | COUT positive_unate, SUM non_unate, from A, B and CIN |
 | sky130_fd_sc_hd__buf_8 | X = A | A positive_unate |
 
-fa_1 is not characterised yet, and mux2i_1 is left out of tt_025C_1v80. signoff/pending gives the reason and the measured error of each.
+mux2i_1 is left out of tt_025C_1v80, and signoff/pending gives the reason and its measured error. reports/full_build.md records the build that wrote liberty/.
 
 ## Corners
 
