@@ -158,4 +158,31 @@ test largest-difference-empty {nothing to compare fails} -body {
     ::abmis::nldm::largest_difference {}
 } -returnCodes error -result {abmis: step check: nothing to compare}
 
+# STORED RESULTS
+
+test load-result-missing {a corner with no tables fails naming the file} -body {
+    ::abmis::nldm::load_result unit_corner unit_cell
+} -returnCodes error -match glob -result {abmis: no tables for unit_cell at unit_corner (looked for *unit_corner*unit_cell.tcl)*}
+
+test load-result-garbled {a garbled table file fails} -setup {
+    set file [::abmis::nldm::result_file unit_corner unit_cell]
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts $channel "set result \{unclosed"
+    close $channel
+} -body {
+    ::abmis::nldm::load_result unit_corner unit_cell
+} -cleanup {
+    file delete -force [file dirname $file]
+} -returnCodes error -match glob -result {abmis: *unit_cell.tcl: *}
+
+test load-result-round-trip {a saved result reads back unchanged} -setup {
+    set result {cell unit_cell corner unit_corner slews {1 2} misses {}}
+} -body {
+    ::abmis::nldm::save_result $result
+    ::abmis::nldm::load_result unit_corner unit_cell
+} -cleanup {
+    file delete -force [file dirname [::abmis::nldm::result_file unit_corner unit_cell]]
+} -result {cell unit_cell corner unit_corner slews {1 2} misses {}}
+
 cleanupTests
