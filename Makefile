@@ -5,6 +5,7 @@ CI_CELL := sky130_fd_sc_hd__einvp_1
 JOBS := $(shell $(ABMIS) jobs)
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 SOURCES := bin/abmis $(wildcard lib/*.tcl decks/*.sp config/*.tcl)
+BUDGET_STAGES := threshold nldm
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
 
@@ -42,7 +43,7 @@ library: $(foreach corner,$(CORNERS),liberty/$(corner)/abmis_$(corner).lib)
 
 ci: $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
 	$(foreach corner,$(CORNERS),$(ABMIS) disable $(corner) &&) true
-	$(ABMIS) budget threshold nldm
+	$(ABMIS) budget $(BUDGET_STAGES)
 
 # REPORTS
 
@@ -60,7 +61,7 @@ reports/budget.md: ci
 	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; \
 	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores."; \
 	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes."; echo; \
-	  $(ABMIS) budget threshold nldm; } > $@
+	  $(ABMIS) budget $(BUDGET_STAGES); } > $@
 
 # CHECKS
 
@@ -71,7 +72,7 @@ signoff:
 	signoff run signoff/abmis.toml
 
 budget:
-	$(ABMIS) budget threshold nldm
+	$(ABMIS) budget $(BUDGET_STAGES)
 
 clean:
 	rm -rf build

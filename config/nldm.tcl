@@ -45,6 +45,11 @@ set disable_settle 0.3
 set settle_transitions 1.5
 set window_retries 3
 
+# Fanout chains start from a window guessed from the supply alone, this at
+# 1.8 V and growing as (1.8/vdd)^4, and so may need more doublings.
+set chain_window 1e-9
+set chain_retries 6
+
 # Loads share a window only within a band of this ratio, so that every
 # edge keeps close to the stated step count.
 set load_band_ratio 6.0

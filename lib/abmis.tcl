@@ -6,6 +6,34 @@ namespace eval ::abmis {
     variable library [file dirname [file normalize [info script]]]
 }
 
+# Data files print numbers to nine digits, so a time within this share of
+# another is taken as equal to it.
+namespace eval ::abmis {
+    variable printed 1e-6
+}
+
+# FILES
+
+proc ::abmis::read_file {file} {
+    set channel [open $file]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# Writes text to a file, making its folder
+proc ::abmis::write_file {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
 # Indices 0 to count - 1
 proc ::abmis::range {count} {
     set values {}

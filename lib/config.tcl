@@ -20,9 +20,7 @@ proc ::abmis::config::load {name} {
 # Runs a file of set commands in a safe interpreter, so that it can state
 # values but never act, and returns the variables that it set
 proc ::abmis::config::read_values {file label} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [::abmis::read_file $file]
 
     set reader [interp create -safe]
     try {

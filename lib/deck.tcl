@@ -9,10 +9,7 @@ proc ::abmis::deck::template {name} {
     if {![file readable $file]} {
         return -code error "abmis: no deck template $name (looked for $file)"
     }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::abmis::read_file $file]
 }
 
 # Fields are written {{name}}. A field left unfilled is an error, so a deck

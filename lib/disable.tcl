@@ -21,7 +21,6 @@ proc ::abmis::disable::hand_value {vdd slew derate slew_share threshold resistan
 
 proc ::abmis::disable::hand_check {kit corner_name} {
     set settings [::abmis::nldm::settings]
-    set cells [::abmis::config::value cells cells]
     set check [::abmis::config::value cells disable_check]
     set cell [dict get $check cell]
     set result [::abmis::nldm::load_result $corner_name $cell]

@@ -45,9 +45,7 @@ proc ::abmis::kit::section {kit mode} {
 proc ::abmis::kit::model_lines {kit mode} {
     set section [section $kit $mode]
     set file [dict get $kit models]
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [::abmis::read_file $file]
     set body {}
     set inside 0
     foreach line [split $text \n] {

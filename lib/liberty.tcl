@@ -219,20 +219,13 @@ proc ::abmis::liberty::run_name {} {
     return "bin/abmis [join $::argv]"
 }
 
-proc ::abmis::liberty::write_file {file text} {
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # ONE CELL, ONE CORNER
 
 proc ::abmis::liberty::write_cell {kit cell corner} {
     set result [::abmis::nldm::load_result $corner $cell]
     set file [file join $::abmis::root build liberty $corner $cell.lib]
     set source [file join build nldm $corner $cell.tcl]
-    write_file $file [library_text $kit abmis_${corner}_$cell $corner [list $result] $source]
+    ::abmis::write_file $file [library_text $kit abmis_${corner}_$cell $corner [list $result] $source]
     puts "wrote $file"
     ::abmis::report::stage_minutes liberty * "liberty $cell $corner, no simulation"
     return $file
@@ -262,7 +255,7 @@ proc ::abmis::liberty::merge {kit corner cells} {
     }
     set name abmis_$corner
     set file [file join $::abmis::root liberty $corner $name.lib]
-    write_file $file [library_text $kit $name $corner $results "build/nldm/$corner"]
+    ::abmis::write_file $file [library_text $kit $name $corner $results "build/nldm/$corner"]
     puts "wrote $file with [llength $kept] cells: [join $kept {, }]"
     ::abmis::report::stage_minutes liberty * "merge $corner, no simulation"
     return $file

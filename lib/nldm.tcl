@@ -213,8 +213,8 @@ proc ::abmis::nldm::chain_instances {kit cell arc fanouts} {
 proc ::abmis::nldm::chain_transitions {kit cell corner_name corner instances name thresholds settings} {
     set vdd [dict get $corner vdd]
     set transistors [expr {[llength $instances] * [dict get [netlist $kit $cell] transistors]}]
-    set window [expr {1e-9 * (1.8 / $vdd) ** 4}]
-    for {set attempt 0} {$attempt <= [dict get $settings window_retries] + 3} {incr attempt} {
+    set window [expr {[dict get $settings chain_window] * (1.8 / $vdd) ** 4}]
+    for {set attempt 0} {$attempt <= [dict get $settings chain_retries]} {incr attempt} {
         set fields [fields $kit fanout_of_four $cell $corner_name $corner]
         lassign [ramp rise [expr {$window / 100.0}] $vdd [expr {$window / 100.0}] $thresholds] full points
         dict set fields sources "vinput in 0 pwl([pwl $points])"
@@ -326,11 +326,16 @@ proc ::abmis::nldm::geometric {low high count} {
     return $values
 }
 
+# The fanout-of-four transition: the mean of its rise and fall
+proc ::abmis::nldm::fo4_transition {fo4} {
+    return [expr {([dict get $fo4 four rise] + [dict get $fo4 four fall]) / 2.0}]
+}
+
 # Loads reach the largest useful load, where the output transition at the
 # fanout-of-four input slew reaches load_transition times the fanout-of-four
 # transition, by a straight line through the four and far fanout points.
 proc ::abmis::nldm::axes {fo4 input_capacitance settings} {
-    set four [expr {([dict get $fo4 four rise] + [dict get $fo4 four fall]) / 2.0}]
+    set four [fo4_transition $fo4]
     set far [expr {([dict get $fo4 far rise] + [dict get $fo4 far fall]) / 2.0}]
     set fanout [dict get $fo4 far_fanout]
     if {$far <= $four} {
@@ -362,18 +367,8 @@ proc ::abmis::nldm::pull_resistors {fo4 input_capacitance settings} {
 proc ::abmis::nldm::groups_of {arcs} {
     set groups {}
     foreach arc $arcs {
-        set states {}
         foreach case [dict get $arc cases] {
-            if {[dict get $case state] ni $states} {
-                lappend states [dict get $case state]
-            }
-        }
-        foreach state $states {
-            foreach case [dict get $arc cases] {
-                if {[dict get $case state] eq $state} {
-                    lappend groups [dict create arc $arc state $state case $case]
-                }
-            }
+            lappend groups [dict create arc $arc state [dict get $case state] case $case]
         }
     }
     return $groups
@@ -758,8 +753,7 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
     file delete -force [file join $::abmis::root build run nldm $corner_name $cell]
 
     set fo4 [fanout_of_four $kit $cell $corner_name $corner $spec $arcs $thresholds $settings]
-    set fo4_slew [expr {([dict get $fo4 four rise] + [dict get $fo4 four fall]) / 2.0}]
-    set pins [capacitance $kit $cell $corner_name $corner $spec $arcs $fo4_slew $thresholds $settings]
+    set pins [capacitance $kit $cell $corner_name $corner $spec $arcs [fo4_transition $fo4] $thresholds $settings]
     set related [dict get [lindex $arcs 0] related]
     set input_capacitance [dict get $pins $related capacitance]
     set axes [axes $fo4 $input_capacitance $settings]
@@ -927,11 +921,7 @@ proc ::abmis::nldm::result_file {corner cell} {
 }
 
 proc ::abmis::nldm::save_result {result} {
-    set file [result_file [dict get $result corner] [dict get $result cell]]
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts $channel [list set result $result]
-    close $channel
+    ::abmis::write_file [result_file [dict get $result corner] [dict get $result cell]] "[list set result $result]\n"
 }
 
 proc ::abmis::nldm::load_result {corner cell} {

@@ -45,13 +45,8 @@ proc ::abmis::report::threshold {kit} {
     puts [format "sub-threshold supply %s V (%g of %s V, rounded down to %g V)" \
         $sub [dict get $rule sub_share] $near [dict get $rule sub_round]]
 
-    set file [::abmis::threshold::supplies_file]
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts $channel [list set thresholds $results]
-    puts $channel [list set near $near]
-    puts $channel [list set sub $sub]
-    close $channel
+    ::abmis::write_file [::abmis::threshold::supplies_file] \
+        "[list set thresholds $results]\n[list set near $near]\n[list set sub $sub]\n"
 
     stage_minutes threshold * "threshold stage"
     set problems [::abmis::threshold::rule_check $near $sub [::abmis::config::value corners corners]]

@@ -59,9 +59,7 @@ proc ::abmis::session::jobs {{cores {}} {free_kb {}}} {
 }
 
 proc ::abmis::session::meminfo {field} {
-    set channel [open /proc/meminfo]
-    set text [read $channel]
-    close $channel
+    set text [::abmis::read_file /proc/meminfo]
     if {![regexp -line "^$field:\\s+(\\d+) kB" $text -> value]} {
         return -code error "abmis: /proc/meminfo has no $field line"
     }
@@ -121,8 +119,8 @@ proc ::abmis::session::prepare {stage job deck transistors} {
     set here [folder $stage $job]
     file delete -force $here
     file mkdir $here
-    write [file join $here .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-    write [file join $here deck.sp] $deck
+    ::abmis::write_file [file join $here .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    ::abmis::write_file [file join $here deck.sp] $deck
     return $here
 }
 
@@ -163,7 +161,7 @@ proc ::abmis::session::ended {channel here started} {
 proc ::abmis::session::finish {job here transistors} {
     variable statuses
     lassign $statuses($here) status seconds
-    write [file join $here cost] "$seconds $transistors\n"
+    ::abmis::write_file [file join $here cost] "$seconds $transistors\n"
     set log [file join $here ngspice.log]
     if {$status ne 0} {
         return -code error "abmis: job $job: ngspice $status (log $log)"
@@ -190,12 +188,6 @@ proc ::abmis::session::check_log {job log} {
     close $channel
 }
 
-proc ::abmis::session::write {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Sessions a stage may run at once, from ABMIS_SESSIONS; one by default
 proc ::abmis::session::width {} {
     if {![info exists ::env(ABMIS_SESSIONS)] || $::env(ABMIS_SESSIONS) eq {}} {
@@ -218,9 +210,7 @@ proc ::abmis::session::read_table {job file args} {
     if {![file readable $file]} {
         return -code error "abmis: job $job: no data file $file"
     }
-    set channel [open $file]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [::abmis::read_file $file] \n] \n]
 
     set names [lindex $lines 0]
     if {[llength $names] < 2} {
@@ -257,7 +247,7 @@ proc ::abmis::session::read_table {job file args} {
     set until [dict get $options -until]
     if {$until ne {}} {
         set last [lindex $rows end 0]
-        if {$last < $until * (1.0 - 1e-6)} {
+        if {$last < $until * (1.0 - $::abmis::printed)} {
             return -code error "abmis: job $job: $file ends at $last, before $until: rows are missing"
         }
     }
@@ -281,9 +271,7 @@ proc ::abmis::session::minutes {stage {pattern *}} {
     set total 0.0
     set count 0
     foreach file [cost_files [file join $::abmis::root build run $stage] $pattern] {
-        set channel [open $file]
-        set seconds [lindex [read $channel] 0]
-        close $channel
+        set seconds [lindex [::abmis::read_file $file] 0]
         set total [expr {$total + $seconds}]
         incr count
     }

@@ -40,10 +40,9 @@ proc ::abmis::wave::integral {times values from to} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         return -code error "abmis: integral: [llength $times] times against [llength $values] values"
     }
-    # Data files print times to nine digits, so an end within that of the
-    # last sample is taken as the last sample.
+    # An end within the printed precision of the last sample is that sample.
     set last [lindex $times end]
-    if {$to > $last && $to <= $last * (1.0 + 1e-6)} {
+    if {$to > $last && $to <= $last * (1.0 + $::abmis::printed)} {
         set to $last
     }
     if {$from >= $to || $from < [lindex $times 0] || $to > $last} {
