@@ -9,11 +9,9 @@ BUDGET_STAGES := threshold nldm
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
 
-# Sessions each stage runs at once, on top of make's own jobs
-export ABMIS_SESSIONS ?= 2
-
 .PHONY: all library ci test signoff budget reports clean
 .SECONDARY:
+.DELETE_ON_ERROR:
 all: library
 
 # THRESHOLDS
@@ -31,13 +29,15 @@ build/nldm/%.tcl: build/threshold/supplies.tcl
 build/liberty/%.lib: build/nldm/%.tcl
 	$(ABMIS) liberty $(notdir $*) $(call corner_of,$*)
 
+# The merged library is built under build/, which a fresh clone lacks, and
+# its recipe then refreshes the committed copies under liberty/.
 define corner_library
-liberty/$(1)/abmis_$(1).lib: $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib)
+build/liberty/$(1)/abmis_$(1).lib: $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib)
 	$(ABMIS) merge $(1) $(CELLS)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
 
-library: $(foreach corner,$(CORNERS),liberty/$(corner)/abmis_$(corner).lib)
+library: $(foreach corner,$(CORNERS),build/liberty/$(corner)/abmis_$(corner).lib)
 
 # CI SAMPLE
 

@@ -34,6 +34,32 @@ proc ::abmis::write_file {file text} {
     }
 }
 
+# A stage's result appears under its own name only once it is whole: the
+# text goes to a file beside it, which is then renamed over it.
+proc ::abmis::publish {file text} {
+    set partial $file.partial
+    write_file $partial $text
+    file rename -force $partial $file
+    return $file
+}
+
+# NUMBERS
+
+# Every entry must be a finite number. A NaN compares false with everything,
+# so a selection that met one would keep it silently.
+proc ::abmis::finite {values label} {
+    if {![llength $values]} {
+        return -code error "abmis: $label: no values"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || abs(double($value)) == Inf} {
+            return -code error "abmis: $label: '$value' is not a finite number"
+        }
+    }
+    return $values
+}
+
 # Indices 0 to count - 1
 proc ::abmis::range {count} {
     set values {}

@@ -147,15 +147,10 @@ proc ::abmis::arcs::unate {cases} {
 # values: one number per state. Returns the index of the largest; on a tie
 # the first state stands.
 proc ::abmis::arcs::slowest {values} {
-    if {[llength $values] == 0} {
-        return -code error "abmis: slowest: no values"
-    }
+    ::abmis::finite $values slowest
     set best 0
     set index 0
     foreach value $values {
-        if {![string is double -strict $value]} {
-            return -code error "abmis: slowest: '$value' is not a number"
-        }
         if {$value > [lindex $values $best]} {
             set best $index
         }
@@ -167,6 +162,9 @@ proc ::abmis::arcs::slowest {values} {
 # tables: one matrix (list of rows) per state, all the same shape. Returns
 # the entry-wise worst matrix and the matrix of state indices that gave it.
 proc ::abmis::arcs::worst_table {tables} {
+    if {![llength $tables]} {
+        return -code error "abmis: worst_table: no tables"
+    }
     set shape [lmap row [lindex $tables 0] {llength $row}]
     foreach table $tables {
         if {[lmap row $table {llength $row}] ne $shape} {

@@ -20,33 +20,14 @@ proc ::abmis::disable::hand_value {vdd slew derate slew_share threshold resistan
 }
 
 proc ::abmis::disable::hand_check {kit corner_name} {
+    ::abmis::nldm::corner $corner_name
     set settings [::abmis::nldm::settings]
     set check [::abmis::config::value cells disable_check]
     set cell [dict get $check cell]
     set result [::abmis::nldm::load_result $corner_name $cell]
     set thresholds [::abmis::nldm::thresholds $kit]
-
-    set device [dict get $check device]
-    set threshold {}
-    foreach entry [dict get [::abmis::threshold::load_supplies] thresholds] {
-        if {[dict get $entry device] eq $device && abs([dict get $entry width] - [dict get $check width]) < 1e-9
-            && abs([dict get $entry length] - [dict get $check length]) < 1e-9} {
-            set threshold [dict get $entry threshold]
-        }
-    }
-    if {$threshold eq {}} {
-        return -code error "abmis: disable hand check: the threshold stage did not measure $device [dict get $check width]/[dict get $check length]"
-    }
-
-    set arc {}
-    foreach candidate [dict get $result arcs] {
-        if {[dict get $candidate timing_type] eq "three_state_disable"} {
-            set arc $candidate
-        }
-    }
-    if {$arc eq {}} {
-        return -code error "abmis: disable hand check: $cell at $corner_name has no three_state_disable arc"
-    }
+    set threshold [device_threshold [dict get [::abmis::threshold::load_supplies] thresholds] $check]
+    set arc [disable_arc $result]
     set vdd [dict get $result vdd]
     set slews [dict get $result slews]
     set loads [dict get $result loads]
@@ -63,10 +44,35 @@ proc ::abmis::disable::hand_check {kit corner_name} {
         $cell $corner_name [expr {1e9 * [lindex $slews 0]}] [expr {1e15 * [lindex $loads end]}] [expr {1e9 * $measured}] \
         [expr {1e9 * $hand}] $threshold [expr {1e-3 * [dict get $result pull up]}] [expr {100 * $error}] [expr {100 * $limit}]]
     report_signs $arc $slews $loads
-    if {$error > $limit} {
-        return -code error "abmis: disable hand check fails at $corner_name: [format %.1f [expr {100 * $error}]]% apart"
-    }
+    verdict $error $limit $corner_name
     return $error
+}
+
+proc ::abmis::disable::verdict {error limit corner_name} {
+    if {$error > $limit} {
+        return -code error "abmis: disable hand check fails at $corner_name: [format %.1f [expr {100 * $error}]]% apart, limit [format %.0f [expr {100 * $limit}]]%"
+    }
+}
+
+# The measured threshold of the check's device and size
+proc ::abmis::disable::device_threshold {measured check} {
+    set device [dict get $check device]
+    foreach entry $measured {
+        if {[dict get $entry device] eq $device && abs([dict get $entry width] - [dict get $check width]) < 1e-9
+            && abs([dict get $entry length] - [dict get $check length]) < 1e-9} {
+            return [dict get $entry threshold]
+        }
+    }
+    return -code error "abmis: disable hand check: the threshold stage did not measure $device [dict get $check width]/[dict get $check length]"
+}
+
+proc ::abmis::disable::disable_arc {result} {
+    foreach arc [dict get $result arcs] {
+        if {[dict get $arc timing_type] eq "three_state_disable"} {
+            return $arc
+        }
+    }
+    return -code error "abmis: disable hand check: [dict get $result cell] at [dict get $result corner] has no three_state_disable arc"
 }
 
 # Negative disable delays, which the log-domain sigma cannot take
@@ -94,9 +100,7 @@ proc ::abmis::disable::least_entry {slews loads values} {
     set least {}
     foreach slew $slews row $values {
         foreach load $loads value $row {
-            if {![string is double -strict $value]} {
-                return -code error "abmis: least entry: '$value' is not a number"
-            }
+            ::abmis::finite [list $value] "least entry"
             if {$least eq {} || $value < [lindex $least 0]} {
                 set least [list $value $slew $load]
             }

@@ -222,41 +222,48 @@ proc ::abmis::liberty::run_name {} {
 # ONE CELL, ONE CORNER
 
 proc ::abmis::liberty::write_cell {kit cell corner} {
-    set result [::abmis::nldm::load_result $corner $cell]
     set file [file join $::abmis::root build liberty $corner $cell.lib]
+    file delete $file
+    set result [::abmis::nldm::load_result $corner $cell]
     set source [file join build nldm $corner $cell.tcl]
-    ::abmis::write_file $file [library_text $kit abmis_${corner}_$cell $corner [list $result] $source]
-    puts "wrote $file"
-    ::abmis::report::stage_minutes liberty * "liberty $cell $corner, no simulation"
+    ::abmis::publish $file [library_text $kit abmis_${corner}_$cell $corner [list $result] $source]
+    puts "wrote $file, no simulation"
     return $file
 }
 
 # MERGED LIBRARY
 
-# Cells whose tables missed the between-point check stay out, and are named.
+# The merged library is written under build/ first. Only then are the
+# committed copies under liberty/ refreshed from build/. Cells whose tables
+# missed the between-point check stay out, and are named.
 proc ::abmis::liberty::merge {kit corner cells} {
+    set name abmis_$corner
+    set file [file join $::abmis::root build liberty $corner $name.lib]
+    file delete $file
     set results {}
     set kept {}
     foreach cell $cells {
         set result [::abmis::nldm::load_result $corner $cell]
         if {[llength [dict get $result misses]]} {
             puts "left out $cell at $corner: [llength [dict get $result misses]] cell middles miss the between-point check"
+            file delete [file join $::abmis::root liberty $corner cells $cell.lib]
             continue
         }
-        lappend results $result
-        lappend kept $cell
         set built [file join $::abmis::root build liberty $corner $cell.lib]
         if {![file readable $built]} {
             return -code error "abmis merge: $built is missing; run abmis liberty $cell $corner"
         }
-        set copy [file join $::abmis::root liberty $corner cells $cell.lib]
-        file mkdir [file dirname $copy]
-        file copy -force $built $copy
+        lappend results $result
+        lappend kept $cell
     }
-    set name abmis_$corner
-    set file [file join $::abmis::root liberty $corner $name.lib]
-    ::abmis::write_file $file [library_text $kit $name $corner $results "build/nldm/$corner"]
-    puts "wrote $file with [llength $kept] cells: [join $kept {, }]"
-    ::abmis::report::stage_minutes liberty * "merge $corner, no simulation"
+    set text [library_text $kit $name $corner $results "build/nldm/$corner"]
+
+    foreach cell $kept {
+        set copy [file join $::abmis::root liberty $corner cells $cell.lib]
+        ::abmis::publish $copy [::abmis::read_file [file join $::abmis::root build liberty $corner $cell.lib]]
+    }
+    ::abmis::publish [file join $::abmis::root liberty $corner $name.lib] $text
+    ::abmis::publish $file $text
+    puts "wrote $file and refreshed liberty/$corner/ with [llength $kept] cells, no simulation: [join $kept {, }]"
     return $file
 }

@@ -164,6 +164,29 @@ proc ::abmis::nldm::transition {times values edge vdd thresholds {after -inf}} {
     return [expr {($second - $first) / [dict get $thresholds derate]}]
 }
 
+# The output's transition, failing with ABMIS UNCROSSED and the file and
+# vector named when the output has not crossed a slew threshold
+proc ::abmis::nldm::output_transition {file vector times values edge vdd thresholds {after -inf}} {
+    try {
+        return [transition $times $values $edge $vdd $thresholds $after]
+    } trap {ABMIS UNCROSSED} message {
+        return -code error -errorcode {ABMIS UNCROSSED} "$file: $vector: $message"
+    }
+}
+
+proc ::abmis::nldm::output_crossing {file vector times values level sense after} {
+    try {
+        return [::abmis::wave::crossing $times $values $level $sense $after]
+    } trap {ABMIS UNCROSSED} message {
+        return -code error -errorcode {ABMIS UNCROSSED} "$file: $vector: $message"
+    }
+}
+
+proc ::abmis::nldm::report_retry {job message doubled} {
+    puts "  retry: job $job: $message; the job runs again with its $doubled doubled"
+    flush stdout
+}
+
 proc ::abmis::nldm::edge_of {values} {
     return [expr {[lindex $values end] > [lindex $values 0] ? "rise" : "fall"}]
 }
@@ -228,16 +251,19 @@ proc ::abmis::nldm::chain_transitions {kit cell corner_name corner instances nam
         set job fanout_of_$name
         set here [::abmis::session::run nldm $corner_name/$cell/$job [::abmis::deck::fill cell_transient $fields] $transistors]
 
-        if {![catch {
-            set result {}
+        set result {}
+        try {
             foreach edge {rise fall} {
-                set table [::abmis::session::read_table nldm/$job [file join $here fo4_$edge.txt] -columns 1 -until $window]
+                set file [file join $here fo4_$edge.txt]
+                set table [::abmis::session::read_table nldm/$job $file -columns 1 -until $window]
                 set values [::abmis::session::column $table v(stage2)]
                 set out_edge [edge_of $values]
-                dict set result $out_edge [transition [::abmis::session::column $table time] $values $out_edge $vdd $thresholds]
+                dict set result $out_edge [output_transition $file v(stage2) [::abmis::session::column $table time] $values \
+                    $out_edge $vdd $thresholds]
             }
-        } message]} {
             return $result
+        } trap {ABMIS UNCROSSED} message {
+            report_retry nldm/$job $message window
         }
         set window [expr {$window * 2}]
     }
@@ -529,8 +555,9 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
 
 # Runs grid jobs, each {batch slews loads tag steps}, side by side, and
 # returns for each job and group the delays and transitions by output edge
-# and slew index. A job whose outputs have not settled is run again with a
-# longer window, up to window_retries times.
+# and slew index. A job with an output that has not crossed its threshold
+# in the window is run again with a longer window, up to window_retries
+# times. Any other measurement error fails the stage.
 proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
     set settings [dict get $context settings]
     set vdd [dict get $corner vdd]
@@ -553,12 +580,14 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
         set failures {}
         foreach index $waiting folder $folders plan $plans {
             set job [lindex $jobs $index]
-            if {[catch {measure_runs nldm/$corner_name/$cell/[dict get $job tag] $folder $plan [dict get $job batch] \
-                    [dict get $job loads] $vdd [dict get $context thresholds] $settings} result]} {
+            set name nldm/$corner_name/$cell/[dict get $job tag]
+            try {
+                lset results $index [measure_runs $name $folder $plan [dict get $job batch] \
+                    [dict get $job loads] $vdd [dict get $context thresholds] $settings]
+            } trap {ABMIS UNCROSSED} message {
+                report_retry $name $message "settle time"
                 lappend next $index
-                lappend failures $result
-            } else {
-                lset results $index $result
+                lappend failures $message
             }
         }
         if {![llength $next]} {
@@ -574,27 +603,31 @@ proc ::abmis::nldm::measure_runs {job here plan batch loads vdd thresholds setti
     set results [lrepeat [llength $batch] {}]
     foreach item $plan {
         lassign $item slew_index file window after active
-        set table [::abmis::session::read_table $job [file join $here $file] -columns [expr {[llength $batch] * ([llength $loads] + 1)}] -until $window]
+        set path [file join $here $file]
+        set table [::abmis::session::read_table $job $path -columns [expr {[llength $batch] * ([llength $loads] + 1)}] -until $window]
         set times [::abmis::session::column $table time]
         foreach {index case} $active {
             set type [dict get [lindex $batch $index] arc timing_type]
             set input_edge [dict get $case input]
             set out_edge [dict get $case output]
-            set input_time [::abmis::wave::crossing $times [::abmis::session::column $table v(in_$index)] \
-                [level $thresholds input $input_edge $vdd] $input_edge $after]
+            set level [level $thresholds input $input_edge $vdd]
+            if {[catch {::abmis::wave::crossing $times [::abmis::session::column $table v(in_$index)] $level $input_edge $after} input_time]} {
+                return -code error "abmis: job $job: $path: the input v(in_$index) never passes $level V: $input_time"
+            }
             set delays {}
             set transitions {}
             foreach load_index [range [llength $loads]] {
-                set values [::abmis::session::column $table v(out_${index}_$load_index)]
+                set vector v(out_${index}_$load_index)
+                set values [::abmis::session::column $table $vector]
                 if {$type eq "three_state_disable"} {
                     set swing [dict get $settings disable_swing]
                     set target [expr {$out_edge eq "rise" ? $swing * $vdd : (1.0 - $swing) * $vdd}]
-                    lappend delays [expr {[::abmis::wave::crossing $times $values $target $out_edge $after] - $input_time}]
+                    lappend delays [expr {[output_crossing $path $vector $times $values $target $out_edge $after] - $input_time}]
                     lappend transitions {}
                 } else {
-                    set output_time [::abmis::wave::crossing $times $values [level $thresholds output $out_edge $vdd] $out_edge $after]
+                    set output_time [output_crossing $path $vector $times $values [level $thresholds output $out_edge $vdd] $out_edge $after]
                     lappend delays [expr {$output_time - $input_time}]
-                    lappend transitions [transition $times $values $out_edge $vdd $thresholds $after]
+                    lappend transitions [output_transition $path $vector $times $values $out_edge $vdd $thresholds $after]
                 }
                 if {$load_index == 0} {
                     set start [lindex $values 0]
@@ -750,7 +783,8 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
     set settings [settings]
     set thresholds [thresholds $kit]
     set arcs [::abmis::arcs::derive $spec]
-    file delete -force [file join $::abmis::root build run nldm $corner_name $cell]
+    set here [::abmis::session::claim nldm $corner_name/$cell]
+    file delete [result_file $corner_name $cell]
 
     set fo4 [fanout_of_four $kit $cell $corner_name $corner $spec $arcs $thresholds $settings]
     set pins [capacitance $kit $cell $corner_name $corner $spec $arcs [fo4_transition $fo4] $thresholds $settings]
@@ -794,8 +828,9 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
             timing_type [dict get $arc timing_type] timing_sense [dict get $arc timing_sense] tables $table]
     }
     dict set result arcs $arc_results
+    report $result $here
     save_result $result
-    report $result
+    ::abmis::session::complete $here
     return $result
 }
 
@@ -819,17 +854,16 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
             foreach slew $middle_slews row [dict get $points $name values] slew_index [range [llength $middle_slews]] {
                 foreach load $middle_loads simulated $row load_index [range [llength $middle_loads]] {
                     set read [interpolate $slews $loads [dict get $entry values] $slew $load]
-                    set difference [expr {abs($read - $simulated)}]
-                    set error [expr {$difference / abs($simulated)}]
                     set floor [dict get $settings between_limit_s]
                     if {[dict get $arc timing_type] eq "three_state_disable"} {
                         set floor [expr {max($floor, [dict get $settings disable_floor] * [dict get $context transition])}]
                     }
+                    lassign [between_miss $read $simulated [dict get $settings between_limit] $floor] missed error difference
                     set largest_s [expr {max($largest_s, $difference)}]
                     if {$difference > $floor} {
                         set largest [expr {max($largest, $error)}]
                     }
-                    if {$error > [dict get $settings between_limit] && $difference > $floor} {
+                    if {$missed} {
                         lappend misses [dict create arc [arc_name $arc] table $name slew_interval $slew_index \
                             load_interval $load_index slew $slew load $load table_value $read simulated $simulated error $error]
                     }
@@ -839,6 +873,16 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
         }
     }
     return [list $misses $worst]
+}
+
+# A table value misses its simulation when it lies past both the relative
+# limit and the absolute floor. Returns the verdict, the relative error and
+# the difference.
+proc ::abmis::nldm::between_miss {read simulated limit floor} {
+    lassign [::abmis::finite [list $read $simulated] "between-point check"] read simulated
+    set difference [expr {abs($read - $simulated)}]
+    set error [expr {$simulated == 0 ? Inf : $difference / abs($simulated)}]
+    return [list [expr {$error > $limit && $difference > $floor}] $error $difference]
 }
 
 proc ::abmis::nldm::middles {axis} {
@@ -886,11 +930,7 @@ proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads con
         }
     }
     set check [dict merge [largest_difference $compared] [dict create slew $slew steps $steps fine_steps $fine]]
-    if {[dict get $check difference] > [dict get $settings step_check_limit]} {
-        return -code error [format "abmis: nldm %s %s: %d steps give a %s of %.4g s against %.4g s at %d steps, %.2f%% apart (limit %.2f%%)" \
-            $cell $corner_name $steps [dict get $check quantity] [dict get $check value] [dict get $check fine_value] $fine \
-            [expr {100 * [dict get $check difference]}] [expr {100 * [dict get $settings step_check_limit]}]]
-    }
+    step_verdict $check [dict get $settings step_check_limit] "$cell $corner_name"
     return $check
 }
 
@@ -902,12 +942,24 @@ proc ::abmis::nldm::largest_difference {comparisons} {
     }
     set largest {}
     foreach comparison $comparisons {
-        set difference [expr {abs([dict get $comparison value] - [dict get $comparison fine_value]) / abs([dict get $comparison fine_value])}]
+        lassign [::abmis::finite [list [dict get $comparison value] [dict get $comparison fine_value]] "step check"] value fine_value
+        if {$fine_value == 0} {
+            return -code error "abmis: step check: the finer run gives 0 for [dict get $comparison value], no relative difference"
+        }
+        set difference [expr {abs($value - $fine_value) / abs($fine_value)}]
         if {$largest eq {} || $difference > [dict get $largest difference]} {
             set largest [dict merge $comparison [list difference $difference]]
         }
     }
     return $largest
+}
+
+proc ::abmis::nldm::step_verdict {check limit label} {
+    if {[dict get $check difference] > $limit} {
+        return -code error [format "abmis: nldm %s: %d steps give a %s of %.4g s against %.4g s at %d steps, %.2f%% apart (limit %.2f%%)" \
+            $label [dict get $check steps] [dict get $check quantity] [dict get $check value] [dict get $check fine_value] \
+            [dict get $check fine_steps] [expr {100 * [dict get $check difference]}] [expr {100 * $limit}]]
+    }
 }
 
 proc ::abmis::nldm::arc_name {arc} {
@@ -921,7 +973,7 @@ proc ::abmis::nldm::result_file {corner cell} {
 }
 
 proc ::abmis::nldm::save_result {result} {
-    ::abmis::write_file [result_file [dict get $result corner] [dict get $result cell]] "[list set result $result]\n"
+    ::abmis::publish [result_file [dict get $result corner] [dict get $result cell]] "[list set result $result]\n"
 }
 
 proc ::abmis::nldm::load_result {corner cell} {
@@ -933,7 +985,13 @@ proc ::abmis::nldm::load_result {corner cell} {
     if {![dict exists $values result]} {
         return -code error "abmis: $file sets no result"
     }
-    return [dict get $values result]
+    set result [dict get $values result]
+    set vdd [dict get [corner $corner] vdd]
+    if {![dict exists $result vdd] || abs([dict get $result vdd] - $vdd) > 1e-6} {
+        return -code error "abmis: $file holds tables at [expr {[dict exists $result vdd] ? "[dict get $result vdd] V" : "no supply"}],\
+            corner $corner is at $vdd V; run abmis nldm $cell $corner"
+    }
+    return $result
 }
 
 proc ::abmis::nldm::report_round {round} {
@@ -950,7 +1008,7 @@ proc ::abmis::nldm::report_round {round} {
     flush stdout
 }
 
-proc ::abmis::nldm::report {result} {
+proc ::abmis::nldm::report {result here} {
     set cell [dict get $result cell]
     set corner [dict get $result corner]
     puts "$cell at $corner ([dict get $result vdd] V)"
@@ -965,5 +1023,5 @@ proc ::abmis::nldm::report {result} {
         [expr {1e9 * [dict get $steps slew]}] [dict get $steps steps] [dict get $steps fine_steps] \
         [expr {100 * [dict get $steps difference]}] [dict get $steps quantity] [dict get $steps arc] [dict get $steps edge] \
         [expr {1e15 * [dict get $steps load]}]]
-    ::abmis::report::stage_minutes nldm $corner/$cell/* "nldm $cell $corner"
+    ::abmis::report::stage_minutes $here "nldm $cell $corner"
 }

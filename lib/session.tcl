@@ -1,5 +1,5 @@
 namespace eval ::abmis::session {
-    namespace export run folder read_table seed jobs transistors minutes
+    namespace export run run_many folder claim release complete read_table column seed jobs minutes at_once
     variable limit 600
     variable errors {
         {^\s*(Error|ERROR|Fatal|FATAL)\y}
@@ -16,12 +16,128 @@ namespace eval ::abmis::session {
         {measure .* failed}
         {^\s*singular matrix}
     }
+    variable claims {}
+    variable guarded 0
+    variable running [dict create]
+    variable statuses
+    variable tokens {}
+    variable event {}
 }
 
 # RUN FOLDERS
 
 proc ::abmis::session::folder {stage job} {
-    return [file join $::abmis::root build run $stage $job]
+    return [file join $::abmis::root build run $stage {*}[split $job /]]
+}
+
+# A stage claims its run folder before it writes there. The lock file
+# beside the folder names the holder, so a second run of the same stage
+# stops at once instead of sharing the folder. A lock whose holder has
+# ended is taken over, and that is printed.
+proc ::abmis::session::claim {stage {unit {}}} {
+    variable claims
+    guard
+    set here [folder $stage $unit]
+    set lock $here.lock
+    file mkdir [file dirname $lock]
+    if {[catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+        set holder [holder $lock]
+        if {[alive [dict get $holder pid]]} {
+            return -code error "abmis: $here is held by process [dict get $holder pid]\
+                ([dict get $holder command], since [dict get $holder started]); a second run of this stage stops here"
+        }
+        puts "abmis: $here was held by process [dict get $holder pid], which has ended; taking it over"
+        file delete $lock
+        if {[catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+            return -code error "abmis: $here was taken by another run while this one took over an ended lock"
+        }
+    }
+    set record [list pid [pid] command "bin/abmis [join $::argv]" \
+        started [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ]]
+    puts $channel $record
+    close $channel
+    lappend claims $lock
+
+    file delete -force $here
+    file mkdir $here
+    ::abmis::write_file [file join $here claimed] "$record\n"
+    return $here
+}
+
+proc ::abmis::session::holder {lock} {
+    if {[catch {::abmis::read_file $lock} text] || [catch {dict get [string trim $text] pid}]} {
+        return -code error "abmis: lock $lock cannot be read; remove it once no run holds it"
+    }
+    return [dict merge {command unknown started unknown} [string trim $text]]
+}
+
+proc ::abmis::session::alive {pid} {
+    return [expr {[string is integer -strict $pid] && [file isdirectory /proc/$pid]}]
+}
+
+# Marks a claimed folder as a complete run, which the budget counts
+proc ::abmis::session::complete {here} {
+    ::abmis::write_file [file join $here complete] "[clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ]\n"
+}
+
+proc ::abmis::session::release {} {
+    variable claims
+    foreach lock $claims {
+        file delete $lock
+    }
+    set claims {}
+}
+
+proc ::abmis::session::claimed {here} {
+    variable claims
+    foreach lock $claims {
+        set root [string range $lock 0 end-5]
+        if {$here eq $root || [string first $root/ $here] == 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# INTERRUPTS
+
+# Tcl has no signal handling of its own. Tclx is loaded into an interpreter
+# of its own, because it would otherwise add read_file, max and a hundred
+# more commands to the global namespace.
+proc ::abmis::session::guard {} {
+    variable guarded
+    if {$guarded} {
+        return
+    }
+    set signals [interp create]
+    if {[catch {$signals eval {package require Tclx}} message]} {
+        interp delete $signals
+        return -code error "abmis: Tclx is missing ($message); a stage needs it to end its sessions when interrupted"
+    }
+    # Tclx may run the trap in whichever interpreter is active when the
+    # signal lands, so the handler has the same full name in both.
+    $signals eval {namespace eval ::abmis::session {}}
+    interp alias $signals ::abmis::session::interrupted {} ::abmis::session::interrupted
+    $signals eval {signal trap {SIGINT SIGTERM SIGHUP} {::abmis::session::interrupted %S}}
+    set guarded 1
+}
+
+proc ::abmis::session::interrupted {name} {
+    set ended [stop_sessions]
+    return_tokens
+    release
+    puts stderr "abmis: interrupted by $name; ended $ended ngspice sessions"
+    exit [dict get {SIGHUP 129 SIGINT 130 SIGTERM 143} $name]
+}
+
+proc ::abmis::session::stop_sessions {} {
+    variable running
+    set pids [concat {*}[dict values $running]]
+    if {[llength $pids]} {
+        catch {exec kill -TERM {*}$pids 2>/dev/null}
+    }
+    set running [dict create]
+    return [llength $pids]
 }
 
 # SEEDS
@@ -44,7 +160,7 @@ proc ::abmis::session::seed {stage index} {
 # full session of 600 instances takes about 0.6 GB and the library 0.4 GB.
 proc ::abmis::session::jobs {{cores {}} {free_kb {}}} {
     if {$cores eq {}} {
-        set cores [exec nproc]
+        set cores [cores]
     }
     if {$free_kb eq {}} {
         set free_kb [meminfo MemAvailable]
@@ -58,12 +174,100 @@ proc ::abmis::session::jobs {{cores {}} {free_kb {}}} {
     return [expr {max(1, min($cores, $by_memory))}]
 }
 
+proc ::abmis::session::cores {} {
+    return [exec nproc]
+}
+
 proc ::abmis::session::meminfo {field} {
     set text [::abmis::read_file /proc/meminfo]
     if {![regexp -line "^$field:\\s+(\\d+) kB" $text -> value]} {
         return -code error "abmis: /proc/meminfo has no $field line"
     }
     return $value
+}
+
+# SESSION SLOTS
+
+# Sessions a stage may run at once: ABMIS_SESSIONS, or else one a core.
+# Under make, a session past the first takes a token from make's job
+# server and gives it back when it ends, so the sessions of all make jobs
+# together never outnumber make's jobs.
+proc ::abmis::session::width {} {
+    if {![info exists ::env(ABMIS_SESSIONS)] || $::env(ABMIS_SESSIONS) eq {}} {
+        return [cores]
+    }
+    set width $::env(ABMIS_SESSIONS)
+    if {![string is integer -strict $width] || $width < 1} {
+        return -code error "abmis: ABMIS_SESSIONS '$width' is not a positive whole number"
+    }
+    return [expr {min($width, [cores])}]
+}
+
+# The job server's fifo, {} outside make's parallel runs, or none where
+# make passes its job server as inherited pipe descriptors, which a stage
+# cannot read; it then runs one session at a time.
+proc ::abmis::session::job_server {} {
+    variable server
+    if {[info exists server]} {
+        return $server
+    }
+    set server {}
+    if {![info exists ::env(MAKEFLAGS)] || ![regexp -- {--jobserver-auth=(\S+)} $::env(MAKEFLAGS) -> auth]} {
+        return $server
+    }
+    if {![regexp {^fifo:(.+)$} $auth -> path]} {
+        set server none
+        return $server
+    }
+    if {[catch {open $path {RDWR NONBLOCK}} channel]} {
+        return -code error "abmis: make's job server $path cannot be opened: $channel"
+    }
+    # A token read into Tcl's buffer and not taken would be lost to make
+    # when the stage exits, so the channel reads one byte at a time.
+    fconfigure $channel -blocking 0 -translation binary -buffering none -buffersize 1
+    set server $channel
+    return $server
+}
+
+# A free slot: the stage's own while nothing runs, else a job server token
+proc ::abmis::session::take_slot {width} {
+    variable running
+    variable tokens
+    set count [dict size $running]
+    if {$count >= $width} {
+        return 0
+    }
+    if {$count < 1 + [llength $tokens]} {
+        return 1
+    }
+    set server [job_server]
+    if {$server eq "none"} {
+        return 0
+    }
+    if {$server eq {}} {
+        return 1
+    }
+    set token [read $server 1]
+    if {$token ne {}} {
+        lappend tokens $token
+        return 1
+    }
+    fileevent $server readable [list ::abmis::session::token_ready $server]
+    return 0
+}
+
+proc ::abmis::session::token_ready {server} {
+    fileevent $server readable {}
+    set ::abmis::session::event token
+}
+
+proc ::abmis::session::return_tokens {{keep 0}} {
+    variable tokens
+    set server [job_server]
+    while {[llength $tokens] > $keep} {
+        puts -nonewline $server [lindex $tokens end]
+        set tokens [lrange $tokens 0 end-1]
+    }
 }
 
 # SESSIONS
@@ -76,22 +280,33 @@ proc ::abmis::session::run {stage job deck transistors} {
 # and returns their run folders in order. Every session runs to its end; a
 # failed one then fails the call, naming each failed job.
 proc ::abmis::session::run_many {sessions width} {
-    variable running 0
+    variable running
     variable statuses
     if {![string is integer -strict $width] || $width < 1} {
         return -code error "abmis: session width '$width' is not a positive whole number"
     }
+    if {[llength $sessions] && ![on_path ngspice]} {
+        return -code error "abmis: ngspice was not found on PATH"
+    }
     set folders [lmap session $sessions {prepare {*}$session}]
 
     array unset statuses
-    foreach session $sessions folder $folders {
-        while {$running >= $width} {
-            vwait ::abmis::session::running
+    set waiting $folders
+    try {
+        while {[llength $waiting] || [dict size $running]} {
+            while {[llength $waiting] && [take_slot $width]} {
+                start [lindex $waiting 0]
+                set waiting [lrange $waiting 1 end]
+            }
+            if {[dict size $running]} {
+                vwait ::abmis::session::event
+            }
         }
-        start $folder
-    }
-    while {$running > 0} {
-        vwait ::abmis::session::running
+    } finally {
+        if {[job_server] ni {{} none}} {
+            fileevent [job_server] readable {}
+        }
+        return_tokens
     }
 
     set failures {}
@@ -107,6 +322,19 @@ proc ::abmis::session::run_many {sessions width} {
     return $folders
 }
 
+# auto_execok would keep an answer from before PATH changed.
+proc ::abmis::session::on_path {program} {
+    if {![info exists ::env(PATH)]} {
+        return 0
+    }
+    foreach folder [split $::env(PATH) :] {
+        if {$folder ne {} && [file executable [file join $folder $program]] && [file isfile [file join $folder $program]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Checks the count and writes the run folder, before any session starts
 proc ::abmis::session::prepare {stage job deck transistors} {
     variable limit
@@ -117,6 +345,9 @@ proc ::abmis::session::prepare {stage job deck transistors} {
         return -code error "abmis: job $stage/$job: $transistors transistor instances, more than $limit a session; split the bench"
     }
     set here [folder $stage $job]
+    if {![claimed $here]} {
+        return -code error "abmis: job $stage/$job: its run folder $here lies outside every folder this stage claimed"
+    }
     file delete -force $here
     file mkdir $here
     ::abmis::write_file [file join $here .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -127,14 +358,18 @@ proc ::abmis::session::prepare {stage job deck transistors} {
 proc ::abmis::session::start {here} {
     variable running
     variable statuses
-    set command [list sh -c {cd "$1" && exec ngspice -b -o ngspice.log deck.sp >/dev/null 2>&1} sh $here]
+    # The session's output stays on the pipe, which then reaches its end only
+    # when ngspice exits. A closed pipe would make close wait for ngspice,
+    # and no interrupt is handled while close waits.
+    set command [list sh -c {cd "$1" && exec ngspice -b -o ngspice.log deck.sp 2>&1} sh $here]
+    set started [clock milliseconds]
     if {[catch {open |$command r} channel]} {
-        set statuses($here) [list "could not be started: $channel" 0]
+        set statuses($here) [list "could not be started: $channel" $started $started]
         return
     }
     fconfigure $channel -blocking 0
-    fileevent $channel readable [list ::abmis::session::ended $channel $here [clock milliseconds]]
-    incr running
+    fileevent $channel readable [list ::abmis::session::ended $channel $here $started]
+    dict set running $here [pid $channel]
 }
 
 proc ::abmis::session::ended {channel here started} {
@@ -154,17 +389,26 @@ proc ::abmis::session::ended {channel here started} {
             default { set status $message }
         }
     }
-    set statuses($here) [list $status [expr {([clock milliseconds] - $started) / 1000.0}]]
-    incr running -1
+    set statuses($here) [list $status $started [clock milliseconds]]
+    dict unset running $here
+    return_tokens [expr {max(0, [dict size $running] - 1)}]
+    set ::abmis::session::event ended
 }
 
+# The cost file holds the session's seconds, transistors, and start and end
+# in epoch milliseconds, from which the budget counts sessions at once.
 proc ::abmis::session::finish {job here transistors} {
     variable statuses
-    lassign $statuses($here) status seconds
-    ::abmis::write_file [file join $here cost] "$seconds $transistors\n"
+    lassign $statuses($here) status started ended
+    set seconds [expr {($ended - $started) / 1000.0}]
+    ::abmis::write_file [file join $here cost] "$seconds $transistors $started $ended\n"
     set log [file join $here ngspice.log]
+    if {$status eq "exited 127"} {
+        return -code error "abmis: job $job: ngspice was not found on PATH"
+    }
     if {$status ne 0} {
-        return -code error "abmis: job $job: ngspice $status (log $log)"
+        set where [expr {[file exists $log] ? "log $log" : "no log written"}]
+        return -code error "abmis: job $job: ngspice $status ($where)"
     }
     check_log $job $log
 }
@@ -188,23 +432,12 @@ proc ::abmis::session::check_log {job log} {
     close $channel
 }
 
-# Sessions a stage may run at once, from ABMIS_SESSIONS; one by default
-proc ::abmis::session::width {} {
-    if {![info exists ::env(ABMIS_SESSIONS)] || $::env(ABMIS_SESSIONS) eq {}} {
-        return 1
-    }
-    set width $::env(ABMIS_SESSIONS)
-    if {![string is integer -strict $width] || $width < 1} {
-        return -code error "abmis: ABMIS_SESSIONS '$width' is not a positive whole number"
-    }
-    return $width
-}
-
 # DATA FILES
 
 # A wrdata file written with wr_singlescale and wr_vecnames: one line of
-# vector names, then rows of numbers. Options: -columns N (without the scale),
-# -rows N (exact count) and -until T (the scale reaches T).
+# vector names, then rows of numbers whose first column, the scale, rises
+# strictly. Options: -columns N (without the scale), -rows N (exact count)
+# and -until T (the scale ends at T).
 proc ::abmis::session::read_table {job file args} {
     set options [dict merge {-columns {} -rows {} -until {}} $args]
     if {![file readable $file]} {
@@ -223,6 +456,7 @@ proc ::abmis::session::read_table {job file args} {
 
     set rows {}
     set number 1
+    set previous {}
     foreach line [lrange $lines 1 end] {
         incr number
         if {[catch {llength $line} count] || $count != [llength $names]} {
@@ -233,6 +467,11 @@ proc ::abmis::session::read_table {job file args} {
                 return -code error "abmis: job $job: $file line $number: non-numeric field '$field'"
             }
         }
+        set scale [lindex $line 0]
+        if {$previous ne {} && $scale <= $previous} {
+            return -code error "abmis: job $job: $file line $number: [lindex $names 0] $scale does not rise from $previous"
+        }
+        set previous $scale
         lappend rows $line
     }
 
@@ -241,7 +480,7 @@ proc ::abmis::session::read_table {job file args} {
     if {$wanted ne {} && $count != $wanted} {
         return -code error "abmis: job $job: $file has $count rows, expected $wanted"
     }
-    if {$count < 2} {
+    if {$wanted eq {} && $count < 2} {
         return -code error "abmis: job $job: $file has $count rows, too few for a waveform"
     }
     set until [dict get $options -until]
@@ -249,6 +488,9 @@ proc ::abmis::session::read_table {job file args} {
         set last [lindex $rows end 0]
         if {$last < $until * (1.0 - $::abmis::printed)} {
             return -code error "abmis: job $job: $file ends at $last, before $until: rows are missing"
+        }
+        if {$last > $until * (1.0 + $::abmis::printed)} {
+            return -code error "abmis: job $job: $file ends at $last, past $until"
         }
     }
     return [dict create names $names rows $rows]
@@ -264,35 +506,68 @@ proc ::abmis::session::column {table name} {
 
 # CORE TIME
 
-# Sessions run on one thread each, so a session's wall time is its core
-# time as long as sessions do not share cores. A build that runs more
-# sessions than cores reports more core-minutes than it used.
+# Sessions run on one thread each and never outnumber the cores, so a
+# session's wall time is its core time. Only claimed folders marked
+# complete count; a run that failed or was interrupted is left out and
+# named. Returns sessions, core-minutes, start and end events, and the
+# incomplete folders.
 proc ::abmis::session::minutes {stage {pattern *}} {
+    set root [file join $::abmis::root build run $stage]
     set total 0.0
     set count 0
-    foreach file [cost_files [file join $::abmis::root build run $stage] $pattern] {
-        set seconds [lindex [::abmis::read_file $file] 0]
-        set total [expr {$total + $seconds}]
-        incr count
+    set events {}
+    set incomplete {}
+    foreach unit [units $root] {
+        set name [string range $unit [string length $root]+1 end]
+        if {![string match $pattern $name] && ![string match $pattern $name/]} {
+            continue
+        }
+        if {![file exists [file join $unit complete]]} {
+            lappend incomplete [file join build run $stage $name]
+            continue
+        }
+        foreach file [cost_files $unit] {
+            lassign [::abmis::read_file $file] seconds transistors started ended
+            set total [expr {$total + $seconds}]
+            incr count
+            lappend events [list $started 1] [list $ended -1]
+        }
     }
-    return [list $count [expr {$total / 60.0}]]
+    return [dict create sessions $count minutes [expr {$total / 60.0}] events $events incomplete $incomplete]
 }
 
-# Cost files of the job folders under a stage whose path from the stage
-# folder matches pattern
-proc ::abmis::session::cost_files {root pattern {folder {}}} {
-    if {$folder eq {}} {
-        set folder $root
+# The most sessions running at one time, from start and end events of +1
+# and -1; an end and a start at the same millisecond do not overlap.
+proc ::abmis::session::at_once {events} {
+    set most 0
+    set now 0
+    foreach event [lsort -index 0 -integer [lsort -index 1 -integer $events]] {
+        incr now [lindex $event 1]
+        set most [expr {max($most, $now)}]
     }
+    return $most
+}
+
+# Claimed folders under a stage folder, the stage folder itself included
+proc ::abmis::session::units {folder} {
+    if {[file exists [file join $folder claimed]]} {
+        return [list $folder]
+    }
+    set found {}
+    foreach child [lsort [glob -nocomplain -types d -directory $folder *]] {
+        lappend found {*}[units $child]
+    }
+    return $found
+}
+
+proc ::abmis::session::cost_files {folder} {
     set files {}
     foreach job [glob -nocomplain -types d -directory $folder *] {
         set name [file join $job cost]
         if {[file exists $name]} {
-            if {[string match $pattern [string range $job [string length $root]+1 end]]} {
-                lappend files $name
-            }
+            lappend files $name
         } else {
-            lappend files {*}[cost_files $root $pattern $job]
+            lappend files {*}[cost_files $job]
         }
     }
     return $files

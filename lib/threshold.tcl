@@ -1,5 +1,5 @@
 namespace eval ::abmis::threshold {
-    namespace export measure supplies rule_check
+    namespace export stage measure supplies rule_check load_supplies
 }
 
 # THRESHOLD BENCH
@@ -116,6 +116,31 @@ proc ::abmis::threshold::rule_check {near sub corners} {
         }
     }
     return $problems
+}
+
+# STAGE
+
+# The measured supplies are written only once every configured corner
+# follows them. The old file goes as soon as the run folder is claimed, so
+# a failed run leaves none that make could take as built.
+proc ::abmis::threshold::stage {kit} {
+    set here [::abmis::session::claim threshold]
+    set file [supplies_file]
+    file delete $file
+
+    set results [measure $kit]
+    set rule [::abmis::config::value devices supplies]
+    lassign [supplies [lmap result $results {dict get $result threshold}] $rule] near sub
+    ::abmis::report::thresholds $kit $results $near $sub $rule
+    ::abmis::report::stage_minutes $here "threshold stage"
+
+    set problems [rule_check $near $sub [::abmis::config::value corners corners]]
+    if {[llength $problems]} {
+        return -code error "abmis threshold: the configured supplies do not follow the measured thresholds: [join $problems {; }]"
+    }
+    ::abmis::publish $file "[list set thresholds $results]\n[list set near $near]\n[list set sub $sub]\n"
+    ::abmis::session::complete $here
+    puts "corners follow the rule"
 }
 
 # MEASURED SUPPLIES

@@ -5,7 +5,9 @@ namespace eval ::abmis::wave {
 # WAVEFORM MEASUREMENTS
 
 # Time at which values pass level in the given sense (rise or fall), by
-# linear interpolation between samples, searching from time after.
+# linear interpolation between samples, searching from time after. A level
+# never passed fails with the error code ABMIS UNCROSSED, the one failure
+# that a longer window can mend.
 proc ::abmis::wave::crossing {times values level sense {after -inf}} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         return -code error "abmis: crossing: [llength $times] times against [llength $values] values"
@@ -32,7 +34,7 @@ proc ::abmis::wave::crossing {times values level sense {after -inf}} {
         set previous_time $time
         set previous_value $value
     }
-    return -code error "abmis: crossing: no $sense through $level after $after"
+    return -code error -errorcode {ABMIS UNCROSSED} "abmis: crossing: no $sense through $level after $after"
 }
 
 # Trapezoidal integral of values over times between from and to

@@ -109,7 +109,11 @@ test slowest-empty {no values fail} -body {
 
 test slowest-text {a word among the values fails} -body {
     ::abmis::arcs::slowest {1 slow}
-} -returnCodes error -match glob -result "*slowest: 'slow' is not a number"
+} -returnCodes error -match glob -result "*slowest: 'slow' is not a finite number"
+
+test slowest-nan {a NaN or Inf fails wherever it lies} -body {
+    list [catch {::abmis::arcs::slowest {NaN 1 3}} first] $first [catch {::abmis::arcs::slowest {1 3 Inf}} last] $last
+} -result {1 {abmis: slowest: 'NaN' is not a finite number} 1 {abmis: slowest: 'Inf' is not a finite number}}
 
 # The larger entry alternates between the two tables, so every entry of
 # the chosen matrix shows which table it came from.
@@ -119,6 +123,14 @@ set second {{3 2} {1 6}}
 test worst_table-order {entries and chosen states follow the tables in either order} -body {
     list [::abmis::arcs::worst_table [list $first $second]] [::abmis::arcs::worst_table [list $second $first]]
 } -result {{{{3 4} {5 6}} {{1 0} {0 1}}} {{{3 4} {5 6}} {{0 1} {1 0}}}}
+
+test worst_table-empty {no tables fail} -body {
+    ::abmis::arcs::worst_table {}
+} -returnCodes error -result {abmis: worst_table: no tables}
+
+test worst_table-nan {a NaN entry fails} -body {
+    ::abmis::arcs::worst_table [list $first {{3 NaN} {1 6}}]
+} -returnCodes error -result {abmis: slowest: 'NaN' is not a finite number}
 
 test worst_table-columns {tables with different column counts fail} -body {
     ::abmis::arcs::worst_table [list $first {{3 2 1} {1 6 1}}]

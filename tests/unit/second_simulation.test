@@ -23,7 +23,11 @@ proc measured_by_ngspice {} {
     return $values
 }
 
-test threshold-second-simulation {the stage's thresholds match ngspice's measure} -constraints {kit ngspice} -body {
+# The measurement runs in a claimed folder of its own stage name, so it
+# never shares build/run/threshold with a running threshold stage.
+test threshold-second-simulation {the stage's thresholds match ngspice's measure} -constraints {kit ngspice} -setup {
+    ::abmis::session::claim threshold
+} -body {
     set results [::abmis::threshold::measure [::abmis::kit::locate]]
     set stage {}
     foreach result $results {
@@ -38,6 +42,8 @@ test threshold-second-simulation {the stage's thresholds match ngspice's measure
     }
     lassign [measured_by_ngspice] nmos pmos
     list [expr {abs([lindex $stage 0] - $nmos) < 1e-3}] [expr {abs([lindex $stage 1] - $pmos) < 1e-3}]
+} -cleanup {
+    ::abmis::session::release
 } -result {1 1}
 
 cleanupTests

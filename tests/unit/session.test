@@ -57,6 +57,70 @@ test read_table-until {a file that stops early fails} -setup {
     removeFile early.txt
 } -returnCodes error -match glob -result "*early.txt ends at 2e-9, before 3e-9: rows are missing"
 
+test read_table-vectors {a file with another vector count than asked fails} -setup {
+    set file [makeFile "$header\n0 0 0\n1e-9 0.9 0" vectors.txt]
+} -body {
+    ::abmis::session::read_table unit $file -columns 3
+} -cleanup {
+    removeFile vectors.txt
+} -returnCodes error -match glob -result "*vectors.txt line 1: 2 vectors, expected 3"
+
+test read_table-extra {more rows than asked for fails} -setup {
+    set file [makeFile "$header\n0 0 0\n1e-9 0.9 0\n2e-9 1.8 0\n3e-9 1.8 0" extra.txt]
+} -body {
+    ::abmis::session::read_table unit $file -rows 3
+} -cleanup {
+    removeFile extra.txt
+} -returnCodes error -match glob -result "*extra.txt has 4 rows, expected 3"
+
+test read_table-single {a single row fails as a waveform and passes when one row is asked for} -setup {
+    set file [makeFile "$header\n0 0.9 -1e-6" single.txt]
+} -body {
+    list [catch {::abmis::session::read_table unit $file} message] $message \
+        [dict get [::abmis::session::read_table unit $file -rows 1] rows]
+} -cleanup {
+    removeFile single.txt
+} -match glob -result {1 {*single.txt has 1 rows, too few for a waveform} {{0 0.9 -1e-6}}}
+
+test read_table-inf {an inf field fails} -setup {
+    set file [makeFile "$header\n0 0 0\n1e-9 -inf 0\n2e-9 1.8 0" inf.txt]
+} -body {
+    ::abmis::session::read_table unit $file
+} -cleanup {
+    removeFile inf.txt
+} -returnCodes error -match glob -result "*inf.txt line 3: non-numeric field '-inf'"
+
+test read_table-repeated-time {a time equal to the one before fails without a row count} -setup {
+    set file [makeFile "$header\n0 0 0\n1e-9 0.9 0\n1e-9 1.8 0" repeated.txt]
+} -body {
+    ::abmis::session::read_table unit $file
+} -cleanup {
+    removeFile repeated.txt
+} -returnCodes error -match glob -result "*repeated.txt line 4: time 1e-9 does not rise from 1e-9"
+
+test read_table-falling-time {a time below the one before fails} -setup {
+    set file [makeFile "$header\n0 0 0\n2e-9 0.9 0\n1e-9 1.8 0" falling.txt]
+} -body {
+    ::abmis::session::read_table unit $file -until 2e-9
+} -cleanup {
+    removeFile falling.txt
+} -returnCodes error -match glob -result "*falling.txt line 4: time 1e-9 does not rise from 2e-9"
+
+# The end may lie a printed part in a million from the window, no further.
+test read_table-until-edge {an end just inside the printed precision passes, just outside fails on either side} -setup {
+    set inside [makeFile "$header\n0 0 0\n0.9999991e-9 1.8 0" inside.txt]
+    set short [makeFile "$header\n0 0 0\n0.9999989e-9 1.8 0" short_end.txt]
+    set long [makeFile "$header\n0 0 0\n1.0000011e-9 1.8 0" long_end.txt]
+} -body {
+    list [llength [dict get [::abmis::session::read_table unit $inside -until 1e-9] rows]] \
+        [catch {::abmis::session::read_table unit $short -until 1e-9} short_message] $short_message \
+        [catch {::abmis::session::read_table unit $long -until 1e-9} long_message] $long_message
+} -cleanup {
+    removeFile inside.txt
+    removeFile short_end.txt
+    removeFile long_end.txt
+} -match glob -result {2 1 {*short_end.txt ends at 0.9999989e-9, before 1e-9: rows are missing} 1 {*long_end.txt ends at 1.0000011e-9, past 1e-9}}
+
 test read_table-header {a file of names alone fails} -setup {
     set file [makeFile $header header.txt]
 } -body {
@@ -83,6 +147,39 @@ test check_log-timestep {a timestep failure fails} -setup {
     removeFile timestep.log
 } -returnCodes error -match glob -result "*timestep.log line 2: *Timestep too small*"
 
+# One line for each pattern of the runner's list, in its order
+set error_lines {
+    "Error: unknown model nfet"
+    "line 12: parse error: unknown token"
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09"
+    "tran simulation(s) aborted"
+    "tran interrupted due to error"
+    "no such command wrdat"
+    "Unable to open file deck.sp"
+    "Could not find include file models.spice"
+    "Undefined parameter mc_mm_switch"
+    "unknown subckt: xdut a b sky130_fd_sc_hd__nothing"
+    "v(out) is not a valid vector"
+    "measure delay failed"
+    "singular matrix:  check nodes out and in"
+}
+
+test check_log-patterns {each line matches its own pattern alone and fails a log} -body {
+    set matched {}
+    set caught {}
+    foreach line $error_lines {
+        lappend matched [lsearch -all [lmap pattern $::abmis::session::errors {regexp -- $pattern $line}] 1]
+        set log [makeFile "Circuit: inverter\n$line" pattern.log]
+        lappend caught [catch {::abmis::session::check_log unit $log}]
+        removeFile pattern.log
+    }
+    list [expr {[llength $::abmis::session::errors] == [llength $error_lines]}] $matched $caught
+} -result [list 1 [::abmis::range [llength $error_lines]] [lrepeat [llength $error_lines] 1]]
+
+test check_log-missing {a missing log fails} -body {
+    ::abmis::session::check_log unit [file join [temporaryDirectory] absent.log]
+} -returnCodes error -match glob -result "*ngspice left no log *absent.log"
+
 test check_log-warnings {warnings alone pass} -setup {
     set lines {
         "Note: No compatibility mode selected!"
@@ -99,15 +196,14 @@ test check_log-warnings {warnings alone pass} -setup {
 
 # SESSIONS
 
-# The fake ngspice writes the given log text into its run folder and exits
-# with the given status, so a session runs without the simulator.
-proc fake_ngspice {status text} {
+# A fake ngspice is a shell script placed first on PATH. It runs in the job
+# folder, so it can write a log, record its pid, or read its deck.
+proc fake_ngspice {body} {
     set folder [makeDirectory fake]
     set script [file join $folder ngspice]
     set channel [open $script w]
     puts $channel "#!/bin/sh"
-    puts $channel "printf '%s\\n' '$text' > ngspice.log"
-    puts $channel "exit $status"
+    puts $channel $body
     close $channel
     file attributes $script -permissions 0755
     set ::env(PATH) $folder:$::saved_path
@@ -116,30 +212,52 @@ proc fake_ngspice {status text} {
 proc clear_session {} {
     set ::env(PATH) $::saved_path
     removeDirectory fake
-    file delete -force [file dirname [::abmis::session::folder unittest job]]
+    ::abmis::session::release
+    file delete -force [::abmis::session::folder unittest {}] [::abmis::session::folder unittest {}].lock
 }
 
 set saved_path $env(PATH)
 
 test run-limit {601 transistors fail before a folder is written} -setup {
     clear_session
+    ::abmis::session::claim unittest
 } -body {
     list [catch {::abmis::session::run unittest job "* deck\n.end\n" 601} message] $message \
-        [file exists [file dirname [::abmis::session::folder unittest job]]]
+        [file exists [::abmis::session::folder unittest job]]
 } -cleanup {
     clear_session
 } -match glob -result {1 {*601 transistor instances, more than 600 a session*} 0}
 
 test run-status {an ngspice exit status fails} -setup {
-    fake_ngspice 3 "Circuit: unittest"
+    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log; exit 3"
+    ::abmis::session::claim unittest
 } -body {
     ::abmis::session::run unittest job "* deck\n.end\n" 600
 } -cleanup {
     clear_session
-} -returnCodes error -match glob -result "*unittest/job: ngspice exited 3 *"
+} -returnCodes error -match glob -result "*unittest/job: ngspice exited 3 (log *ngspice.log)"
+
+test run-status-no-log {an exit status without a log says that no log was written} -setup {
+    fake_ngspice "exit 4"
+    ::abmis::session::claim unittest
+} -body {
+    ::abmis::session::run unittest job "* deck\n.end\n" 600
+} -cleanup {
+    clear_session
+} -returnCodes error -match glob -result "*unittest/job: ngspice exited 4 (no log written)"
+
+test run-killed {a session killed by a signal fails naming it} -setup {
+    fake_ngspice {kill -KILL $$}
+    ::abmis::session::claim unittest
+} -body {
+    ::abmis::session::run unittest job "* deck\n.end\n" 600
+} -cleanup {
+    clear_session
+} -returnCodes error -match glob -result "*unittest/job: ngspice was killed by SIGKILL (no log written)"
 
 test run-log {an error in the log fails} -setup {
-    fake_ngspice 0 "Error: no such vector v(out)"
+    fake_ngspice "printf 'Error: no such vector v(out)\\n' > ngspice.log"
+    ::abmis::session::claim unittest
 } -body {
     ::abmis::session::run unittest job "* deck\n.end\n" 600
 } -cleanup {
@@ -147,34 +265,47 @@ test run-log {an error in the log fails} -setup {
 } -returnCodes error -match glob -result "*ngspice.log line 1: Error: no such vector v(out)"
 
 test run-clean {a clean log returns the run folder with the deck} -setup {
-    fake_ngspice 0 "Circuit: unittest"
+    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log"
+    ::abmis::session::claim unittest
 } -body {
     set here [::abmis::session::run unittest job "* deck\n.end\n" 600]
     list [expr {$here eq [::abmis::session::folder unittest job]}] \
-        [file exists [file join $here deck.sp]] [file exists [file join $here cost]]
+        [file exists [file join $here deck.sp]] [llength [::abmis::read_file [file join $here cost]]]
 } -cleanup {
     clear_session
-} -result {1 1 1}
+} -result {1 1 4}
+
+test run-no-ngspice {without ngspice on PATH the session says so and writes no folder} -setup {
+    set empty [makeDirectory empty]
+    set env(PATH) $empty
+    ::abmis::session::claim unittest
+} -body {
+    list [catch {::abmis::session::run unittest job "* deck\n.end\n" 600} message] $message \
+        [file exists [::abmis::session::folder unittest job]]
+} -cleanup {
+    removeDirectory empty
+    clear_session
+} -result {1 {abmis: ngspice was not found on PATH} 0}
+
+test run-unclaimed {a job outside every claimed folder fails} -setup {
+    clear_session
+} -body {
+    ::abmis::session::run unittest job "* deck\n.end\n" 600
+} -cleanup {
+    clear_session
+} -returnCodes error -match glob -result "*job unittest/job: its run folder * lies outside every folder this stage claimed"
 
 # SESSIONS SIDE BY SIDE
 
 # This fake ngspice exits 5 in a folder whose deck names a failure, and
 # writes a clean log elsewhere.
 proc fake_ngspice_by_deck {} {
-    set folder [makeDirectory fake]
-    set script [file join $folder ngspice]
-    set channel [open $script w]
-    puts $channel "#!/bin/sh"
-    puts $channel "printf 'Circuit: unittest\\n' > ngspice.log"
-    puts $channel "if grep -q failure deck.sp; then exit 5; fi"
-    puts $channel "exit 0"
-    close $channel
-    file attributes $script -permissions 0755
-    set ::env(PATH) $folder:$::saved_path
+    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log\nif grep -q failure deck.sp; then exit 5; fi\nexit 0"
 }
 
 test run-many-order {folders come back in the order given, two at a time} -setup {
     fake_ngspice_by_deck
+    ::abmis::session::claim unittest
 } -body {
     set sessions {}
     foreach job {first second third} {
@@ -188,6 +319,7 @@ test run-many-order {folders come back in the order given, two at a time} -setup
 
 test run-many-failures {every failed job is named, after all have run} -setup {
     fake_ngspice_by_deck
+    ::abmis::session::claim unittest
 } -body {
     set sessions [list [list unittest good "* good\n.end\n" 10] [list unittest bad "* failure\n.end\n" 10] \
         [list unittest worse "* failure\n.end\n" 10]]
@@ -202,21 +334,231 @@ test run-many-width {a width below one fails} -body {
     ::abmis::session::run_many {} 0
 } -returnCodes error -result {abmis: session width '0' is not a positive whole number}
 
-test width-setting {ABMIS_SESSIONS sets the width, and a garbled value fails} -setup {
+test width-setting {ABMIS_SESSIONS sets the width up to the cores, one a core by default, and a garbled value fails} -setup {
     set saved [expr {[info exists env(ABMIS_SESSIONS)] ? [list $env(ABMIS_SESSIONS)] : {}}]
 } -body {
-    set env(ABMIS_SESSIONS) 3
-    set three [::abmis::session::width]
+    set env(ABMIS_SESSIONS) 1
+    set one [::abmis::session::width]
+    set env(ABMIS_SESSIONS) 100000
+    set many [::abmis::session::width]
     unset env(ABMIS_SESSIONS)
     set default [::abmis::session::width]
     set env(ABMIS_SESSIONS) two
-    list $three $default [catch {::abmis::session::width}]
+    list $one [expr {$many == [::abmis::session::cores]}] [expr {$default == [::abmis::session::cores]}] \
+        [catch {::abmis::session::width}]
 } -cleanup {
     unset -nocomplain env(ABMIS_SESSIONS)
     if {[llength $saved]} {
         set env(ABMIS_SESSIONS) [lindex $saved 0]
     }
-} -result {3 1 1}
+} -result {1 1 1 1}
+
+# JOB SERVER
+
+# make's job server is a fifo of tokens named in MAKEFLAGS. With one token
+# in it, a stage runs its own session and one more, whatever its width,
+# and puts the token back when it is done. With three tokens and a width
+# of two, the stage takes only one and leaves the others to make.
+proc job_server {tokens} {
+    set fifo [file join [temporaryDirectory] jobserver]
+    file delete $fifo
+    exec mkfifo $fifo
+    set channel [open $fifo {RDWR NONBLOCK}]
+    fconfigure $channel -translation binary -buffering none
+    puts -nonewline $channel $tokens
+    set ::env(MAKEFLAGS) " -j4 --jobserver-auth=fifo:$fifo"
+    unset -nocomplain ::abmis::session::server
+    return $channel
+}
+
+proc close_job_server {channel} {
+    close $channel
+    file delete [file join [temporaryDirectory] jobserver]
+    unset -nocomplain ::env(MAKEFLAGS) ::abmis::session::server
+    set ::abmis::session::server {}
+}
+
+proc sessions_at_once {folders} {
+    set events {}
+    foreach folder $folders {
+        lassign [::abmis::read_file [file join $folder cost]] seconds transistors started ended
+        lappend events [list $started 1] [list $ended -1]
+    }
+    return [::abmis::session::at_once $events]
+}
+
+test job-server-tokens {one token lets two sessions run at once, and goes back} -setup {
+    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log\nsleep 0.3"
+    set server [job_server +]
+    ::abmis::session::claim unittest
+} -body {
+    set sessions [lmap job {a b c d} {list unittest $job "* $job\n.end\n" 10}]
+    set folders [::abmis::session::run_many $sessions 8]
+    fconfigure $server -blocking 0
+    list [sessions_at_once $folders] [read $server] $::abmis::session::tokens
+} -cleanup {
+    close_job_server $server
+    clear_session
+} -result {2 + {}}
+
+test job-server-width {a stage takes no more tokens than its width needs, and all go back} -setup {
+    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log\nsleep 0.3"
+    set server [job_server +++]
+    ::abmis::session::claim unittest
+} -body {
+    set sessions [lmap job {a b c d} {list unittest $job "* $job\n.end\n" 10}]
+    set folders [::abmis::session::run_many $sessions 2]
+    fconfigure $server -blocking 0
+    list [sessions_at_once $folders] [read $server]
+} -cleanup {
+    close_job_server $server
+    clear_session
+} -result {2 +++}
+
+test job-server-pipes {a job server of inherited pipes runs one session at a time} -setup {
+    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log\nsleep 0.2"
+    set env(MAKEFLAGS) " -j4 --jobserver-auth=3,4"
+    unset -nocomplain ::abmis::session::server
+    ::abmis::session::claim unittest
+} -body {
+    set sessions [lmap job {a b c} {list unittest $job "* $job\n.end\n" 10}]
+    sessions_at_once [::abmis::session::run_many $sessions 8]
+} -cleanup {
+    unset -nocomplain env(MAKEFLAGS) ::abmis::session::server
+    clear_session
+} -result 1
+
+test at-once-events {overlaps are counted in either order, and an end and a start at one time do not overlap} -body {
+    set events {{0 1} {10 -1} {10 1} {20 -1} {5 1} {15 -1}}
+    list [::abmis::session::at_once $events] [::abmis::session::at_once [lreverse $events]] [::abmis::session::at_once {}]
+} -result {2 2 0}
+
+# CLAIMS
+
+test claim-held {a second claim of a folder held by a live process names the holder} -setup {
+    clear_session
+    set holder [open "|sleep 30" r]
+    set lock [::abmis::session::folder unittest {}].lock
+    file mkdir [file dirname $lock]
+    ::abmis::write_file $lock "pid [pid $holder] command {bin/abmis nldm x y} started 2026-12-20T10:00:00Z\n"
+} -body {
+    ::abmis::session::claim unittest
+} -cleanup {
+    exec kill [pid $holder]
+    catch {close $holder}
+    file delete $lock
+    clear_session
+} -returnCodes error -match glob -result "*unittest is held by process * (bin/abmis nldm x y, since 2026-12-20T10:00:00Z); a second run of this stage stops here"
+
+test claim-ended {the lock of an ended process is taken over and the old folder cleared} -setup {
+    clear_session
+    set ended [exec sh -c {sh -c 'echo $$' }]
+    set lock [::abmis::session::folder unittest {}].lock
+    file mkdir [file join [::abmis::session::folder unittest {}] old]
+    ::abmis::write_file $lock "pid $ended command {bin/abmis nldm x y} started 2026-12-20T10:00:00Z\n"
+} -body {
+    set here [::abmis::session::claim unittest]
+    list [file exists [file join $here old]] [dict get [::abmis::read_file $lock] pid]
+} -cleanup {
+    clear_session
+} -result [list 0 [pid]]
+
+test claim-garbled {an unreadable lock fails} -setup {
+    clear_session
+    set lock [::abmis::session::folder unittest {}].lock
+    file mkdir [file dirname $lock]
+    ::abmis::write_file $lock "held\n"
+} -body {
+    ::abmis::session::claim unittest
+} -cleanup {
+    file delete $lock
+    clear_session
+} -returnCodes error -match glob -result "*lock *unittest.lock cannot be read*"
+
+test claim-release {a released folder can be claimed again} -setup {
+    clear_session
+} -body {
+    ::abmis::session::claim unittest
+    ::abmis::session::release
+    file tail [::abmis::session::claim unittest]
+} -cleanup {
+    clear_session
+} -result unittest
+
+# INTERRUPTS
+
+# A stage process that runs a session of a fake ngspice which records its
+# pid and sleeps. The stage is sent a signal once the pid is written.
+proc interrupted_stage {signal} {
+    fake_ngspice "echo \$\$ > ngspice.pid\nexec sleep 30"
+    set script [makeFile [join [list \
+        [list lappend auto_path [file join $::abmis::root lib]] \
+        {package require abmis} \
+        {::abmis::session::claim unittest} \
+        {::abmis::session::run unittest job "* deck\n.end\n" 10}] \n] stage.tcl]
+    set stage [open |[list [info nameofexecutable] $script 2>@1] r]
+    set pidfile [file join [::abmis::session::folder unittest job] ngspice.pid]
+    for {set poll 0} {$poll < 100 && ![file exists $pidfile]} {incr poll} {
+        after 50
+    }
+    after 100
+    set session [string trim [::abmis::read_file $pidfile]]
+    exec kill -$signal [pid $stage]
+    set output [read $stage]
+    set status 0
+    if {[catch {close $stage} message options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    for {set poll 0} {$poll < 100 && [file isdirectory /proc/$session]} {incr poll} {
+        after 50
+    }
+    removeFile stage.tcl
+    return [list $status [string trim $output] [file isdirectory /proc/$session] \
+        [file exists [::abmis::session::folder unittest {}].lock]]
+}
+
+test interrupt-term {a terminated stage ends its session, frees its folder and exits non-zero} -setup {
+    clear_session
+} -body {
+    interrupted_stage TERM
+} -cleanup {
+    clear_session
+} -result {143 {abmis: interrupted by SIGTERM; ended 1 ngspice sessions} 0 0}
+
+test interrupt-int-hup {an interrupt and a hangup do the same} -setup {
+    clear_session
+} -body {
+    set int [interrupted_stage INT]
+    clear_session
+    list $int [interrupted_stage HUP]
+} -cleanup {
+    clear_session
+} -result {{130 {abmis: interrupted by SIGINT; ended 1 ngspice sessions} 0 0} {129 {abmis: interrupted by SIGHUP; ended 1 ngspice sessions} 0 0}}
+
+# CORE TIME
+
+proc cost_file {folder seconds started ended} {
+    ::abmis::write_file [file join $folder cost] "$seconds 10 $started $ended\n"
+}
+
+test minutes-complete {only complete runs count, and an incomplete one is named} -setup {
+    set saved_root $::abmis::root
+    set ::abmis::root [makeDirectory budget]
+    set stage [file join $::abmis::root build run nldm]
+    foreach unit {corner/done corner/broken} {
+        file mkdir [file join $stage $unit job]
+        ::abmis::write_file [file join $stage $unit claimed] "pid 1\n"
+    }
+    ::abmis::write_file [file join $stage corner/done complete] "done\n"
+    cost_file [file join $stage corner/done job] 60.0 0 60000
+    cost_file [file join $stage corner/broken job] 9.0 0 9000
+} -body {
+    set tally [::abmis::session::minutes nldm]
+    list [dict get $tally sessions] [dict get $tally minutes] [dict get $tally incomplete]
+} -cleanup {
+    set ::abmis::root $saved_root
+    removeDirectory budget
+} -result {1 1.0 build/run/nldm/corner/broken}
 
 # SEEDS
 

@@ -19,6 +19,13 @@ if {[temporaryDirectory] eq [workingDirectory]} {
     unset probe scratch
 }
 
+# JOB SERVER
+
+# Under make the tests would take session slots from make's job server.
+# They run beside make's jobs instead, and the job server tests make a
+# server of their own.
+unset -nocomplain env(MAKEFLAGS) env(MAKELEVEL) env(MFLAGS)
+
 # CONSTRAINTS
 
 testConstraint knownMiss [expr {"knownMiss" in [configure -constraints]}]

@@ -158,6 +158,53 @@ test largest-difference-empty {nothing to compare fails} -body {
     ::abmis::nldm::largest_difference {}
 } -returnCodes error -result {abmis: step check: nothing to compare}
 
+test largest-difference-tie {the first of two equal differences stands} -body {
+    set first {arc a value 1.01 fine_value 1.00}
+    set second {arc b value 2.02 fine_value 2.00}
+    list [dict get [::abmis::nldm::largest_difference [list $first $second]] arc] \
+        [dict get [::abmis::nldm::largest_difference [list $second $first]] arc]
+} -result {a b}
+
+test largest-difference-zero {a finer value of zero fails} -body {
+    ::abmis::nldm::largest_difference {{arc a value 1e-12 fine_value 0}}
+} -returnCodes error -match glob -result "*the finer run gives 0 for 1e-12, no relative difference"
+
+test largest-difference-garbled {a non-numeric or NaN finer value fails} -body {
+    list [catch {::abmis::nldm::largest_difference {{arc a value 1.0 fine_value slow}}} text] $text \
+        [catch {::abmis::nldm::largest_difference {{arc a value 1.0 fine_value NaN}}} nan] $nan
+} -result {1 {abmis: step check: 'slow' is not a finite number} 1 {abmis: step check: 'NaN' is not a finite number}}
+
+proc step_result {difference} {
+    return [dict create difference $difference steps 1000 fine_steps 5000 quantity delay value 1.0 fine_value 1.0]
+}
+
+test step-verdict-limit {a difference at the limit passes and just past it fails} -body {
+    list [catch {::abmis::nldm::step_verdict [step_result 0.005] 0.005 cell} at] \
+        [catch {::abmis::nldm::step_verdict [step_result 0.0050001] 0.005 cell} past] $past
+} -match glob -result {0 1 {abmis: nldm cell: 1000 steps give a delay of 1 s against 1 s at 5000 steps, 0.50% apart (limit 0.50%)}}
+
+# BETWEEN-POINT MISS RULE
+
+# 5% and 2 ps, as config/nldm.tcl states them
+test between-miss-relative {past 5% and past 2 ps is a miss, just inside 5% is not} -body {
+    list [lindex [::abmis::nldm::between_miss 105.01e-12 100e-12 0.05 2e-12] 0] \
+        [lindex [::abmis::nldm::between_miss 104.99e-12 100e-12 0.05 2e-12] 0] \
+        [lindex [::abmis::nldm::between_miss 94.99e-12 100e-12 0.05 2e-12] 0]
+} -result {1 0 1}
+
+test between-miss-absolute {past 5% but within 2 ps is no miss, just past 2 ps is} -body {
+    list [lindex [::abmis::nldm::between_miss 21.99e-12 20e-12 0.05 2e-12] 0] \
+        [lindex [::abmis::nldm::between_miss 22.01e-12 20e-12 0.05 2e-12] 0]
+} -result {0 1}
+
+test between-miss-one-limit {a point past only one of the two limits passes, in either sense} -body {
+    concat [::abmis::nldm::between_miss 1.04e-9 1e-9 0.05 2e-12] [::abmis::nldm::between_miss 11.5e-12 10e-12 0.05 2e-12]
+} -match close -result {0 0.04 40e-12 0 0.15 1.5e-12}
+
+test between-miss-garbled {a NaN simulation fails} -body {
+    ::abmis::nldm::between_miss 1e-9 NaN 0.05 2e-12
+} -returnCodes error -result {abmis: between-point check: 'NaN' is not a finite number}
+
 # STORED RESULTS
 
 test load-result-missing {a corner with no tables fails naming the file} -body {
@@ -176,13 +223,72 @@ test load-result-garbled {a garbled table file fails} -setup {
     file delete -force [file dirname $file]
 } -returnCodes error -match glob -result {abmis: *unit_cell.tcl: *}
 
+# The kit corner takes its supply from config/corners.tcl alone.
 test load-result-round-trip {a saved result reads back unchanged} -setup {
-    set result {cell unit_cell corner unit_corner slews {1 2} misses {}}
+    set result {cell unit_cell corner tt_025C_1v80 vdd 1.8 slews {1 2} misses {}}
 } -body {
     ::abmis::nldm::save_result $result
-    ::abmis::nldm::load_result unit_corner unit_cell
+    ::abmis::nldm::load_result tt_025C_1v80 unit_cell
 } -cleanup {
-    file delete -force [file dirname [::abmis::nldm::result_file unit_corner unit_cell]]
-} -result {cell unit_cell corner unit_corner slews {1 2} misses {}}
+    file delete [::abmis::nldm::result_file tt_025C_1v80 unit_cell]
+} -result {cell unit_cell corner tt_025C_1v80 vdd 1.8 slews {1 2} misses {}}
+
+test load-result-supply {tables made at another supply than the corner's fail} -setup {
+    ::abmis::nldm::save_result {cell unit_cell corner tt_025C_1v80 vdd 1.75 slews {1 2} misses {}}
+} -body {
+    ::abmis::nldm::load_result tt_025C_1v80 unit_cell
+} -cleanup {
+    file delete [::abmis::nldm::result_file tt_025C_1v80 unit_cell]
+} -returnCodes error -match glob -result "*unit_cell.tcl holds tables at 1.75 V, corner tt_025C_1v80 is at 1.80 V*"
+
+# MEASUREMENT RETRIES
+
+# A run file of one group with one load: the input rises at 1 ns, and the
+# output falls through 0.9 V at 2 ns unless told to stay high.
+proc run_file {name output} {
+    set rows [list "time v(in_0) v(out_0_0)"]
+    foreach time {0 1e-9 2e-9 3e-9 4e-9} input {0 0.9 1.8 1.8 1.8} falling {1.8 1.8 0.9 0 0} {
+        lappend rows "$time $input [expr {$output eq "high" ? 1.8 : $falling}]"
+    }
+    if {$output eq "garbled"} {
+        lset rows 3 "2e-9 1.8 0.x9"
+    }
+    return [makeFile [join $rows \n] $name]
+}
+
+set batch [list [dict create arc {timing_type combinational} case {input rise output fall}]]
+set plan_thresholds {
+    input_rise 0.5 input_fall 0.5 output_rise 0.5 output_fall 0.5
+    slew_lower_rise 0.2 slew_upper_rise 0.8 slew_lower_fall 0.2 slew_upper_fall 0.8 derate 1.0
+}
+
+proc measure_file {name} {
+    set plan [list [list 0 $name 4e-9 0 {0 {input rise output fall}}]]
+    return [::abmis::nldm::measure_runs unit [temporaryDirectory] $plan $::batch {1e-15} 1.8 $::plan_thresholds $::settings]
+}
+
+test measure-runs-good {a crossing output gives its delay} -setup {
+    run_file good_run.txt falling
+} -body {
+    dict get [lindex [measure_file good_run.txt] 0] fall delay 0
+} -cleanup {
+    removeFile good_run.txt
+} -match close -result 1e-9
+
+test measure-runs-uncrossed {an output that never crosses is the one failure a longer window may mend} -setup {
+    run_file high_run.txt high
+} -body {
+    list [catch {measure_file high_run.txt} message options] [dict get $options -errorcode] $message
+} -cleanup {
+    removeFile high_run.txt
+} -match glob -result {1 {ABMIS UNCROSSED} {*high_run.txt: v(out_0_0): abmis: crossing: no fall through 0.9 after 0}}
+
+test measure-runs-garbled {a garbled field fails with its file and line and is not retried} -setup {
+    run_file garbled_run.txt garbled
+} -body {
+    list [catch {measure_file garbled_run.txt} message options] [dict get $options -errorcode] $message
+} -cleanup {
+    removeFile garbled_run.txt
+} -match glob -result {1 NONE {*garbled_run.txt line 4: non-numeric field '0.x9'}}
 
 cleanupTests

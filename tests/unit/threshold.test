@@ -73,4 +73,13 @@ test rule_check-differ {a corner off the rule is named} -body {
     ::abmis::threshold::rule_check 0.900 0.550 $corners
 } -result {{corner tt_025C_0v60 has vdd 0.60, the rule gives 0.550}}
 
+test rule_check-near {a near-threshold corner off the rule is named with both values} -body {
+    ::abmis::threshold::rule_check 0.950 0.600 $corners
+} -result {{corner tt_025C_0v90 has vdd 0.90, the rule gives 0.950}}
+
+# A supply within a microvolt of the rule follows it.
+test rule_check-tolerance {just inside a microvolt passes, just past it fails} -body {
+    list [::abmis::threshold::rule_check 0.9000009 0.600 $corners] [::abmis::threshold::rule_check 0.9000011 0.600 $corners]
+} -result {{} {{corner tt_025C_0v90 has vdd 0.90, the rule gives 0.9000011}}}
+
 cleanupTests

@@ -6,18 +6,28 @@ The design is kept in doc/. doc/design_review.rst tracks the review findings, an
 
 ## Commands
 
-Both work from a fresh clone with no step before them. `make` measures the thresholds first, so the low-voltage corners always take their supply from this kit.
+Both work from a fresh clone with no step before them.
 
 | command | does |
 |---|---|
-| `make` | measures the thresholds, characterises every built cell at every built corner, and writes liberty/CORNER/ |
+| `make` | measures the thresholds, characterises every built cell at every built corner under build/, then refreshes the committed liberty/CORNER/ from build/ |
 | `make test` | runs every unit test and prints "N passed, N failed" |
 
-Each stage runs up to ABMIS_SESSIONS ngspice sessions at once (2 by default, one thread each) on top of make's own jobs. Other targets are `make ci` (the CI sample, einvp_1 at every built corner, with the disable hand check and the core-minutes), `make signoff` and `make clean`.
+Other targets are `make ci` (the CI sample, einvp_1 at every built corner, with the disable hand check and the core-minutes), `make signoff` and `make clean`.
+
+make runs as many jobs as the smaller of the cores and the free memory in GB. A stage runs its ngspice sessions side by side, one thread each. Under make, every session past a job's first takes a token from make's job server and returns it when it ends, so the sessions of all jobs together never outnumber make's jobs. ABMIS_SESSIONS caps the sessions of one stage, and a stage run by hand takes one a core.
+
+## Runs
+
+- A stage claims its run folder under build/run/ with a lock file that names the holder. A second run of the same stage stops at once with that name. A lock left by a process that has ended is taken over, and that is printed.
+- An interrupt, a termination or a hangup ends the stage's ngspice sessions, frees its folder and exits non-zero.
+- A stage writes its result under a temporary name and renames it only after all its checks pass, and removes its old result before it starts. The Makefile declares .DELETE_ON_ERROR, so make never takes a failed stage's output as built.
+- A measurement is run again with a longer window only when an output has not crossed its threshold inside the window, and each retry is printed with its reason. Any other read error fails the job with its file and line.
+- `abmis budget` counts only runs that completed, names any run folder that did not, and gives the most sessions that ran at once.
 
 ## Tools
 
-abmis needs Tcl 8.6, GNU make, ngspice 45, the sky130A kit at $PDK_ROOT, and `signoff`. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
+abmis needs Tcl 8.6 with Tclx (for interrupts), GNU make, ngspice 45, the sky130A kit at $PDK_ROOT, and `signoff`. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
 
 ## Stages
 
@@ -26,12 +36,13 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | command | writes | what it does |
 |---|---|---|
 | `abmis kit` | nothing | finds the kit and its files, or stops with the path it looked for |
-| `abmis threshold` | build/threshold/supplies.tcl | constant-current thresholds of the cell devices at VDS = 50 mV, and the low-voltage supplies |
+| `abmis threshold` | build/threshold/supplies.tcl | constant-current thresholds of the cell devices at VDS = 50 mV, the low-voltage supplies, and the check of every configured supply against them |
 | `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | arcs from the cell's function, fanout-of-four axes, pin capacitance, 7 by 7 tables refined by our between-point check, and the step check |
 | `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file |
-| `abmis merge CORNER CELL ...` | liberty/CORNER/ | the corner's merged library and the committed copy of each cell's file |
+| `abmis merge CORNER CELL ...` | build/liberty/CORNER/abmis_CORNER.lib, then liberty/CORNER/ | the corner's merged library, then the committed copies of it and of each cell's file |
 | `abmis disable CORNER` | nothing | one three-state disable entry against a hand calculation |
 | `abmis jobs` | nothing | make's job count, the smaller of cores and free memory in GB |
+| `abmis budget STAGE ...` | nothing | core-minutes of the complete runs of the stages, and the most sessions at once |
 
 ## Cells
 
@@ -53,8 +64,10 @@ mux2i_1 is left out of tt_025C_1v80, and signoff/pending gives the reason and it
 | corner | supply | purpose |
 |---|---|---|
 | tt_025C_1v80 | 1.80 V | proves the characteriser against the kit's shipped tables |
-| tt_025C_0v90 | near threshold, from the threshold stage | the sensor programme's corner |
-| tt_025C_0v60 | sub threshold, from the threshold stage | not built yet |
+| tt_025C_0v90 | 0.90 V, near threshold | the sensor programme's corner |
+| tt_025C_0v60 | 0.60 V, sub threshold | not built yet |
+
+The corner names and their supplies are fixed in config/corners.tcl and signoff/abmis.toml. The threshold stage measures the thresholds of the cell devices and applies the supply rule: the largest threshold rounded up to 50 mV near threshold, and 0.7 of that rounded down to 50 mV sub threshold. It checks every configured supply against the rule. When the kit's thresholds call for another supply, the stage stops the build and names the corner, its configured supply and the supply the rule gives, and it writes no supplies file. Every later stage, `abmis disable` included, reads the measured supplies and stops when a corner's configured supply differs from them.
 
 The kit ships no Liberty below 1.28 V, so the low-voltage corners are marked unlike_kit in signoff/abmis.toml.
 
@@ -70,4 +83,4 @@ The kit ships no Liberty below 1.28 V, so the low-voltage corners are marked unl
 | signoff/ | signoff configuration, the locked limits, the pending list |
 | reports/ | short reports, each naming its run |
 | doc/ | design notes |
-| tests/ | unit tests, cases/, fixtures/ and faults/ |
+| tests/ | unit tests, cases/ (decks of our own) and faults/ (planted test bugs) |
