@@ -5,19 +5,32 @@ CI_CELL := sky130_fd_sc_hd__einvp_1
 JOBS := $(shell $(ABMIS) jobs)
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 SOURCES := bin/abmis $(wildcard lib/*.tcl decks/*.sp config/*.tcl)
-BUDGET_STAGES := threshold nldm
+BUDGET_STAGES := threshold truth methoda nldm
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
 
-.PHONY: all library ci test signoff budget reports clean
+.PHONY: all library mismatch ci test signoff budget reports clean
 .SECONDARY:
 .DELETE_ON_ERROR:
-all: library
+all: library mismatch
 
 # THRESHOLDS
 
 build/threshold/supplies.tcl: $(SOURCES)
 	$(ABMIS) threshold
+
+# DEVICE MISMATCH
+
+build/truth/sigmas.tcl: $(SOURCES)
+	$(ABMIS) truth
+
+# The pair sessions and their analysis; the result is written only when
+# method A meets the truth bench at every size.
+build/methoda/result.tcl: build/truth/sigmas.tcl
+	$(ABMIS) pairs
+	$(ABMIS) methoda
+
+mismatch: build/methoda/result.tcl
 
 # TABLES AND LIBERTY
 
@@ -41,13 +54,16 @@ library: $(foreach corner,$(CORNERS),build/liberty/$(corner)/abmis_$(corner).lib
 
 # CI SAMPLE
 
-ci: $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
+ci: build/methoda/result.tcl $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
 	$(foreach corner,$(CORNERS),$(ABMIS) disable $(corner) &&) true
 	$(ABMIS) budget $(BUDGET_STAGES)
 
 # REPORTS
 
-reports: reports/three_state.md
+reports: reports/three_state.md reports/method_a.md
+
+reports/method_a.md: build/methoda/result.tcl
+	$(ABMIS) report method_a > $@
 
 reports/three_state.md: $(foreach corner,$(CORNERS),build/nldm/$(corner)/$(CI_CELL).tcl)
 	{ echo "# Three-state disable entries"; echo; \
@@ -60,13 +76,15 @@ reports/budget.md: ci
 	{ echo "# Core-minutes of the CI sample"; echo; \
 	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; \
 	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores."; \
-	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes."; echo; \
+	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes."; \
+	  echo "Threshold, truth and method A together are held to 17 core-minutes."; echo; \
 	  $(ABMIS) budget $(BUDGET_STAGES); } > $@
 
 # CHECKS
 
 test:
 	tclsh tests/all.tcl
+	python3 -m pytest -q tests/scipy
 
 signoff:
 	signoff run signoff/abmis.toml

@@ -35,7 +35,10 @@ Findings
        comparison with the paper only.
      - A unit case with synthetic pairs at sigma(x) of 1.2 and 2.1. Method A
        against the truth bench at both nMOS cell sizes in CI.
-     - pending: later part, row plan:method_a in signoff/pending
+     - exists now: tests/unit/methoda.test cases pair-curves-weak-1.2 and
+       pair-curves-weak-2.1, and the truth check of ``bin/abmis methoda`` at
+       every size in CI. reports/method_a.md prints sigma(delta) beside
+       sigma(x).
    * - R2
      - For pfet_01v8_hvt at both cell sizes the log current ratio moves by
        only 0.95 of gm/ID per volt of delvto. A sigma referred through gm/ID
@@ -48,7 +51,8 @@ Findings
        kept as the paper's figure.
      - kappa printed per size. The pfet_01v8_hvt sizes against the truth
        bench in CI.
-     - pending: later part, row plan:method_a in signoff/pending
+     - exists now: kappa per size in reports/method_a.md, and the truth
+       check of every pfet_01v8_hvt size in CI.
    * - R3
      - With an exact model and three points a class, the RMS of the point
        errors broke the 9.8% bound in 88% of simulated CI runs. Monte Carlo
@@ -75,7 +79,10 @@ Findings
        The confidence-interval function is used for reporting only.
      - pytest against scipy for both functions at n = 200 and at n just past
        a tabulated edge.
-     - pending: later part, row plan:delay_sigma in signoff/pending
+     - exists now: sampling_interval and gate_bound in lib/stats.tcl, apart
+       from sigma_interval, checked by tests/scipy/test_stats.py. The gate
+       that takes the bound is pending with the delay-sigma stage, row
+       plan:delay_sigma in signoff/pending.
    * - R5
      - Every 1.8 V method B structure clips at every supply. B1 at 1.7 V
        with nMOS 0.42/0.15 and pMOS 1.0/0.15 leaves a third of its samples
@@ -149,8 +156,9 @@ Findings
        already splits its tables by count, and sessions load only the FET
        part of the kit's library section.
      - tests/unit/session.test, with its case at 601 instances.
-     - exists now for the cap and the job count. The split by count is
-       pending: later part, row plan:method_a in signoff/pending
+     - exists now. Method A splits its 1000-pair runs into sessions of 250
+       pairs with seeds of their own, and every truth and method A session
+       holds at most 600 transistor instances.
    * - R10
      - Summed from the measured unit costs, the planned CI took 183 to 202
        core-minutes, which is 91 to 101 minutes on 2 cores. The path Monte
@@ -256,7 +264,9 @@ the characterisation run shows it.
      - The computed gm/ID is compared with ngspice's operating-point gm/id
        at one bias for each device type. That comparison is named as the
        check that catches the log10 fault.
-     - pending: later part, row plan:review2_case3 in signoff/pending
+     - exists now: ``bin/abmis methoda`` holds the gm/ID of each device's
+       smallest size to ngspice's gm/id within 2% at 1 nA per square, and
+       the planted fault log10_gm_id must fail it.
    * - 4
      - Method B's four sizings give only three independent equations. Adding
        c/beta_n to both nMOS variances and taking c/beta_p from both pMOS

@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package provide abmis 0.1
+package require math::statistics
 
 namespace eval ::abmis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -69,7 +70,7 @@ proc ::abmis::range {count} {
     return $values
 }
 
-foreach part {config kit deck session wave threshold arcs nldm disable liberty report} {
+foreach part {config kit deck session wave stats threshold truth methoda arcs nldm disable liberty report} {
     source [file join $::abmis::library $part.tcl]
 }
 unset part

@@ -1,5 +1,5 @@
 namespace eval ::abmis::kit {
-    namespace export locate section model_lines
+    namespace export locate section model_lines bins check_sizes
     variable known {sky130A}
 }
 
@@ -93,4 +93,85 @@ proc ::abmis::kit::model_lines {kit mode} {
         }
     }
     return [join $lines \n]
+}
+
+# MODEL BINS
+
+# The length and width ranges, in metres, of every binned model inside a
+# device's subcircuit in the FET model file
+proc ::abmis::kit::bins {kit device} {
+    set file [file join [file dirname [dict get $kit models]] continuous models_fet.spice]
+    set channel [open $file]
+    set inside 0
+    set bins {}
+    set bin {}
+    while {[gets $channel line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "sky130_fd_pr__$device"}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            break
+        }
+        if {$first eq ".model"} {
+            if {[dict size $bin]} {
+                lappend bins $bin
+            }
+            set bin [dict create name [lindex $words 1]]
+        }
+        if {[dict size $bin]} {
+            foreach match [regexp -all -inline {\m(?:lmin|lmax|wmin|wmax)\s*=\s*[0-9.eE+-]+} $line] {
+                regexp {(\w+)\s*=\s*(\S+)} $match -> key value
+                dict set bin $key $value
+            }
+        }
+    }
+    close $channel
+    if {[dict size $bin]} {
+        lappend bins $bin
+    }
+    set complete {}
+    foreach bin $bins {
+        if {[llength [dict keys $bin]] == 5} {
+            lappend complete $bin
+        }
+    }
+    if {![llength $complete]} {
+        return -code error "abmis: kit [dict get $kit name] has no binned model of sky130_fd_pr__$device in $file"
+    }
+    return $complete
+}
+
+# Every size, W/L in um at the kit's scale of 1e-6, must fall in a bin,
+# lmin <= L < lmax and wmin <= W < wmax, as ngspice selects them. The
+# smallest sizes sit on a bin edge (0.42 um on wmin = 4.2E-7), so the
+# comparison allows a part in a billion.
+proc ::abmis::kit::check_sizes {kit devices} {
+    set missing {}
+    dict for {device spec} $devices {
+        set bins [bins $kit $device]
+        foreach size [dict get $spec sizes] {
+            lassign $size width length
+            set found 0
+            foreach bin $bins {
+                set w [expr {$width * 1e-6 * (1 + 1e-9)}]
+                set l [expr {$length * 1e-6 * (1 + 1e-9)}]
+                if {$l >= [dict get $bin lmin] && $l < [dict get $bin lmax] && $w >= [dict get $bin wmin] && $w < [dict get $bin wmax]} {
+                    set found 1
+                    break
+                }
+            }
+            if {!$found} {
+                lappend missing "$device $width/$length"
+            }
+        }
+    }
+    if {[llength $missing]} {
+        return -code error "abmis: kit [dict get $kit name] has no model bin for [join $missing {, }]"
+    }
 }

@@ -57,3 +57,160 @@ proc ::abmis::report::thresholds {kit results near sub rule} {
     puts [format "sub-threshold supply %s V (%g of %s V, rounded down to %g V)" \
         $sub [dict get $rule sub_share] $near [dict get $rule sub_round]]
 }
+
+# TRUTH BENCH
+
+proc ::abmis::report::truth {results} {
+    puts "truth bench: per-device sigma of delvto read back, with its [format %.0f [expr {100 * [dict get [lindex [dict values $results] 0] level]}]]% interval"
+    dict for {job entry} $results {
+        puts [format "  %-15s %5s/%-5s %4d devices  sigma %7.3f mV (%.3f to %.3f)  mean %7.3f mV" \
+            [dict get $entry device] [dict get $entry width] [dict get $entry length] [dict get $entry count] \
+            [expr {1e3 * [dict get $entry sigma]}] [expr {1e3 * [dict get $entry low]}] [expr {1e3 * [dict get $entry high]}] \
+            [expr {1e3 * [dict get $entry mean]}]]
+    }
+}
+
+# METHOD A
+
+proc ::abmis::report::millivolts {value} {
+    return [format %.2f [expr {1e3 * $value}]]
+}
+
+proc ::abmis::report::interval_text {entry} {
+    lassign [dict get $entry interval] low high
+    return "[millivolts [dict get $entry value]] ([millivolts $low] to [millivolts $high])"
+}
+
+# Markdown tables of method A, printed by the stage and kept in
+# reports/method_a.md
+proc ::abmis::report::method_a {result} {
+    set settings [dict get $result settings]
+    set paper [dict get $settings paper]
+    set runs [dict get $result runs]
+    set reference [dict get $settings reference_current]
+
+    puts "## Sigma VT at [format %g [expr {1e9 * $reference}]] nA per square, base bias"
+    puts ""
+    puts "Pair and device sigma are the paper's, sigma(x) over gm/ID. The kit-referred sigma divides by kappa as well. Intervals are 68%, from the chi-squared distribution. The truth ratio is the kit-referred sigma over the truth bench's, with its [format %.1f [expr {100 * [dict get $settings truth_level]}]]% interval from the F distribution."
+    puts ""
+    puts "| run | pairs | gm/ID (1/V) | kappa | pair sigma (mV) | device sigma (mV) | kit-referred sigma (mV) | truth (mV) | truth ratio | interval | check |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    dict for {run entry} $runs {
+        set truth [dict get $entry truth]
+        puts [format "| %s | %d | %.2f | %.4f | %s | %s | %s | %s | %.3f | %.3f to %.3f | %s |" $run [dict get $entry pairs] \
+            [dict get $entry gm_id] [dict get $entry kappa] [interval_text [dict get $entry sigma_pair]] \
+            [interval_text [dict get $entry sigma_device]] [interval_text [dict get $entry sigma_kit]] \
+            [millivolts [dict get $truth sigma]] [dict get $truth ratio] [dict get $truth low] [dict get $truth high] \
+            [expr {[dict get $truth passed] ? "pass" : "MISS"}]]
+    }
+
+    puts ""
+    puts "## gm/ID against ngspice"
+    puts ""
+    puts "Our gm/ID, the second-order log derivative of the nominal sweep, against ngspice's gm/id of the same sweep, at the reading point of each device's smallest size. The limit is [format %.0f [expr {100 * [dict get $settings gm_id_limit]}]]%."
+    puts ""
+    puts "| device | size | ours (1/V) | ngspice (1/V) | difference | check |"
+    puts "|---|---|---|---|---|---|"
+    foreach check [dict get $result gm_id] {
+        puts [format "| %s | %s/%s | %.3f | %.3f | %.2f%% | %s |" [dict get $check device] [dict get $check width] \
+            [dict get $check length] [dict get $check ours] [dict get $check spice] [expr {100 * [dict get $check difference]}] \
+            [expr {[dict get $check passed] ? "pass" : "MISS"}]]
+    }
+
+    puts ""
+    puts "## Current mismatch and delta"
+    puts ""
+    puts "sigma(x) is the working quantity. sigma(delta) is the paper's, which saturates as 2 tanh(x/2) once sigma(x) nears one. The low-pass corner I0 fits sigma(x) = sigma0 (1 + I/I0)^(-1/2) above the leakage floor, with a jackknife interval over [dict get $settings jackknife_groups] groups of pairs. The paper found I0 between [format %g [expr {1e6 * [dict get $paper corner_low]}]] and [format %g [expr {1e6 * [dict get $paper corner_high]}]] uA per square."
+    puts ""
+    puts "| run | sigma(x) | sigma(delta) | delta over x | sigma0 | I0 (uA per square) | I0 interval | corner inside the data |"
+    puts "|---|---|---|---|---|---|---|---|"
+    dict for {run entry} $runs {
+        set fit [dict get $entry lowpass]
+        puts [format "| %s | %.4f | %.4f | %.3f | %.4f | %.4g | %.4g to %.4g | %s |" $run [dict get $entry sigma_x] \
+            [dict get $entry sigma_delta] [expr {[dict get $entry sigma_delta] / [dict get $entry sigma_x]}] \
+            [dict get $fit sigma0] [expr {1e6 * [dict get $fit corner]}] [expr {1e6 * [dict get $fit low]}] \
+            [expr {1e6 * [dict get $fit high]}] [expr {[dict get $fit at_edge] ? "no" : "yes"}]]
+    }
+
+    puts ""
+    puts "## Sigma VT against current per square"
+    puts ""
+    puts "Device sigma VT (mV), the paper's quantity, at each decade of current per square above the leakage floor, base bias."
+    puts ""
+    set decades {}
+    dict for {run entry} $runs {
+        foreach decade [dict get $entry decades] {
+            dict set decades [dict get $decade current] 1
+        }
+    }
+    set columns [lsort -real [dict keys $decades]]
+    puts "| run | [join [lmap current $columns {format "%g A" $current}] { | }] |"
+    puts "|---|[string repeat ---| [llength $columns]]"
+    dict for {run entry} $runs {
+        set cells [lmap current $columns {
+            set text {}
+            foreach decade [dict get $entry decades] {
+                if {[dict get $decade current] == $current} {
+                    set text [millivolts [dict get $decade sigma_device]]
+                }
+            }
+            expr {$text eq {} ? "below floor" : $text}
+        }]
+        puts "| $run | [join $cells { | }] |"
+    }
+
+    puts ""
+    puts "## Bias sets"
+    puts ""
+    puts "Ratios of sigma(x) at the reading point to the base bias, with jackknife errors, and the same ratio of device sigma VT. The paper saw hardly any drain dependence and a mean worsening of [format %.0f [expr {100 * ([dict get $paper body_ratio] - 1)}]]% with 1 V of substrate bias."
+    puts ""
+    puts "| run | VDS (V) | VSB (V) | kind | sigma(x) ratio | error | sigma VT ratio |"
+    puts "|---|---|---|---|---|---|---|"
+    dict for {run entry} $runs {
+        foreach ratio [dict get $entry ratios] {
+            puts [format "| %s | %g | %g | %s | %.3f | %.4f | %.3f |" $run [dict get $ratio vds] [dict get $ratio vsb] \
+                [dict get $ratio kind] [dict get $ratio ratio] [dict get $ratio error] [dict get $ratio vt_ratio]]
+        }
+    }
+
+    puts ""
+    puts "## Area scaling"
+    puts ""
+    puts "Slope of ln(kit-referred sigma) against ln(WL) over the study runs at the reading point, with its jackknife error, and each size's departure from the fitted line. 1/sqrt(WL) is a slope of [dict get $paper area_slope]."
+    puts ""
+    puts "| device | slope | error | departures |"
+    puts "|---|---|---|---|"
+    dict for {device entry} [dict get $result devices] {
+        set area [dict get $entry area]
+        puts [format "| %s | %.3f | %.3f | %s |" $device [dict get $area slope] [dict get $area error] \
+            [join [lmap departure [dict get $area departures] {format "%s %+.1f%%" [lindex $departure 0] [expr {100 * [lindex $departure 1]}]}] {, }]]
+    }
+
+    puts ""
+    puts "## Same-sample extraction"
+    puts ""
+    puts "Each pair's threshold difference inferred from x at the reading point, against the difference of the delvto values read back from the same two instances, in units of the read-back spread. The histogram counts pairs by the size of that error."
+    puts ""
+    set edges $::abmis::methoda::extraction_edges
+    set bins [list "below [lindex $edges 0]"]
+    foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
+        lappend bins "$low to $high"
+    }
+    lappend bins "[lindex $edges end] and above"
+    puts "| run | read-back spread (mV) | mean error | RMS error | largest error | [join $bins { | }] |"
+    puts "|---|---|---|---|---|[string repeat ---| [llength $bins]]"
+    dict for {run entry} $runs {
+        set extraction [dict get $entry extraction]
+        puts [format "| %s | %s | %+.4f | %.4f | %.4f | %s |" $run [millivolts [dict get $extraction spread]] \
+            [dict get $extraction mean] [dict get $extraction rms] [dict get $extraction largest] \
+            [join [dict get $extraction histogram] { | }]]
+    }
+}
+
+proc ::abmis::report::method_a_document {result} {
+    puts "# Method A"
+    puts ""
+    puts "Written by bin/abmis report method_a from build/methoda/result.tcl and build/truth/sigmas.tcl of run '[::abmis::liberty::run_name]'. Every figure below comes from that run's ngspice sessions."
+    puts ""
+    method_a $result
+}

@@ -462,8 +462,9 @@ proc ::abmis::session::read_table {job file args} {
         if {[catch {llength $line} count] || $count != [llength $names]} {
             return -code error "abmis: job $job: $file line $number: wrong column count, expected [llength $names]"
         }
+        set garbled [regexp -nocase {nan|inf} $line]
         foreach field $line {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+            if {![string is double -strict $field] || ($garbled && [regexp -nocase {nan|inf} $field])} {
                 return -code error "abmis: job $job: $file line $number: non-numeric field '$field'"
             }
         }

@@ -1,0 +1,236 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+# SYNTHETIC PAIRS
+
+# Normal deviates from a fixed seed by the Box-Muller transform
+proc normals {count seed} {
+    expr {srand($seed)}
+    set values {}
+    while {[llength $values] < $count} {
+        set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+        set angle [expr {6.283185307179586 * rand()}]
+        lappend values [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]
+    }
+    return [lrange $values 0 $count-1]
+}
+
+# Pairs in pure weak inversion: I = 1 nA exp(g (V - VT)) with g = 25 per
+# volt, so gm/ID is g at every voltage and x = g (VTb - VTa) exactly. The
+# device sigma is chosen so that sigma(x) is about target.
+proc weak_pairs {pairs target seed} {
+    set slope 25.0
+    set sigma [expr {$target / ($slope * sqrt(2.0))}]
+    set draws [normals [expr {2 * $pairs}] $seed]
+    set voltages [lmap index [::abmis::range 41] {expr {0.2 + 0.005 * $index}}]
+    set side_a {}
+    set side_b {}
+    set thresholds {}
+    foreach {a b} $draws {
+        set threshold_a [expr {0.3 + $sigma * $a}]
+        set threshold_b [expr {0.3 + $sigma * $b}]
+        lappend side_a [lmap voltage $voltages {expr {1e-9 * exp($slope * ($voltage - $threshold_a))}}]
+        lappend side_b [lmap voltage $voltages {expr {1e-9 * exp($slope * ($voltage - $threshold_b))}}]
+        lappend thresholds [expr {$threshold_b - $threshold_a}]
+    }
+    return [list $voltages $side_a $side_b $thresholds]
+}
+
+# Finding R1: at sigma(x) of 1.2 and 2.1, sigma VT from x recovers the drawn
+# pair threshold spread exactly, while delta = 2 tanh(x/2) reads 15 to 45%
+# low.
+foreach {target seed low high} {1.2 11 0.75 0.85 2.1 12 0.55 0.70} {
+    test pair-curves-weak-$target "sigma VT from x is exact at sigma(x) near $target and delta reads low" -body {
+        lassign [weak_pairs 200 $target $seed] voltages side_a side_b differences
+        set curves [::abmis::methoda::pair_curves $voltages $side_a $side_b 2.0 10]
+        set gm_id [lindex [dict get $curves gm_id] 20]
+        set sigma_x [lindex [dict get $curves sigma_x] 20]
+        set sigma_delta [::abmis::stats::sigma [::abmis::methoda::deltas [lmap x [dict get $curves x] {lindex $x 20}]]]
+        set pair_sigma [::abmis::stats::sigma $differences]
+        list [expr {abs($gm_id - 25.0) < 1e-6}] [expr {abs($sigma_x / $gm_id - $pair_sigma) < 1e-9}] \
+            [expr {abs($sigma_x - $target) < 0.15 * $target}] [expr {$sigma_delta / $sigma_x > $low && $sigma_delta / $sigma_x < $high}]
+    } -result {1 1 1 1}
+}
+
+test pair-curves-current {the current per square is the mean current over W/L} -body {
+    set curves [::abmis::methoda::pair_curves {0 0.1 0.2} {{1e-9 2e-9 4e-9} {3e-9 6e-9 12e-9}} \
+        {{1e-9 2e-9 4e-9} {1e-9 2e-9 4e-9}} 2.0 2]
+    dict get $curves current
+} -match close -result {0.75e-9 1.5e-9 3e-9}
+
+test pair-curves-sides {unequal side counts fail} -body {
+    ::abmis::methoda::pair_curves {0 0.1 0.2} {{1 2 3} {1 2 3}} {{1 2 3}} 1.0 2
+} -returnCodes error -result {abmis: method A: 2 pairs on side a and 1 on side b}
+
+test pair-curves-garbled {a current of zero fails} -body {
+    ::abmis::methoda::pair_curves {0 0.1 0.2} {{1 2 3} {1 0 3}} {{1 2 3} {1 2 3}} 1.0 2
+} -returnCodes error -result {abmis: method A: pair 1 has a current of zero or one that is no number}
+
+test sigma-without {leaving a group out gives the sigma of the rest} -body {
+    set side_a {{1.0 1.0 1.0} {2.0 2.0 2.0} {4.0 4.0 4.0} {7.0 7.0 7.0}}
+    set side_b [lrepeat 4 {1.0 1.0 1.0}]
+    set curves [::abmis::methoda::pair_curves {0 0.1 0.2} $side_a $side_b 1.0 2]
+    list [lindex [::abmis::methoda::sigma_without $curves 0] 0] [lindex [::abmis::methoda::sigma_without $curves 1] 0]
+} -match close -result [list [expr {abs(log(2.0) - log(7.0)) / sqrt(2.0)}] [expr {abs(log(1.0) - log(4.0)) / sqrt(2.0)}]]
+
+# KIT-REFERRED SIGMA
+
+# 1.2 of x at 25 per volt and kappa 0.95 is 1.2/(0.95 x 25)/sqrt(2) V.
+test kit-sigma-hand {the kit-referred sigma divides by kappa gm/ID and sqrt(2)} -body {
+    ::abmis::methoda::kit_sigma 1.2 25.0 0.95
+} -match close -result [expr {1.2 / (0.95 * 25.0) / sqrt(2.0)}]
+
+# LEAKAGE FLOOR
+
+# gm/ID is negative while leakage falls, then peaks at 30; the first index
+# at half the peak is the first that counts.
+test first-usable-share {the first voltage at the share of the peak gm/ID opens the range} -body {
+    set current {5e-12 4e-12 6e-12 1e-11 1e-10 1e-9}
+    list [::abmis::methoda::first_usable $current {-2 -1 14.9 15.0 30 25} 0.5] \
+        [::abmis::methoda::first_usable $current {-2 -1 15.0 15.1 30 25} 0.5]
+} -result {3 2}
+
+test first-usable-falling {a current that falls above the floor fails} -body {
+    ::abmis::methoda::first_usable {1e-12 1e-11 1e-10 0.9e-10 1e-9} {10 20 30 20 30} 0.5
+} -returnCodes error -match glob -result {*falls from 1e-10*to 0.9e-10 A above the leakage floor}
+
+# The reading point lies off the grid in the last interval, and between
+# grid points lower down, of currents and values that all differ.
+test at-current-log {a value is read in log current, off grid and in the last interval} -body {
+    set curves {current {1e-12 1e-11 1e-10 1e-9} gm_id {20 25 30 28}}
+    list [::abmis::methoda::at_current $curves {1.0 2.0 4.0 7.0} [expr {sqrt(10.0) * 1e-10}] 0.5] \
+        [::abmis::methoda::at_current $curves {1.0 2.0 4.0 7.0} [expr {sqrt(10.0) * 1e-12}] 0.5]
+} -match close -result {5.5 1.5}
+
+test at-current-outside {a reading point past the sweep fails} -body {
+    ::abmis::methoda::at_current {current {1e-12 1e-11 1e-10} gm_id {20 25 30}} {1 2 3} 1e-9 0.5
+} -returnCodes error -match glob -result {*1e-9 lies outside*}
+
+# CHECKS
+
+test within-edges {a ratio on an edge passes and just past either edge fails} -body {
+    list [::abmis::methoda::within 0.812 0.812 1.218] [::abmis::methoda::within 1.218 0.812 1.218] \
+        [::abmis::methoda::within 0.8119 0.812 1.218] [::abmis::methoda::within 1.2181 0.812 1.218]
+} -result {1 1 0 0}
+
+test within-garbled {a NaN ratio fails} -body {
+    ::abmis::methoda::within NaN 0.812 1.218
+} -returnCodes error -result {abmis: method A check: 'NaN' is not a finite number}
+
+proc run_entry {name passed} {
+    return [dict create sigma_kit {value 0.030} truth [dict create passed $passed ratio 0.70 sigma 0.0429 low 0.812 high 1.218]]
+}
+
+test failures-named {every missed truth ratio and gm/ID check is named, in either order} -body {
+    set runs [dict create good [run_entry good 1] bad [run_entry bad 0]]
+    set checks [list {device nfet_01v8 width 0.42 length 0.15 ours 11.7 spice 27.0 difference 0.567 passed 0} \
+        {device pfet_01v8 width 0.42 length 0.15 ours 14.25 spice 14.26 difference 0.0007 passed 1}]
+    set result [dict create runs $runs gm_id $checks settings {gm_id_limit 0.02}]
+    set reversed [dict create runs [dict create bad [run_entry bad 0] good [run_entry good 1]] gm_id [lreverse $checks] \
+        settings {gm_id_limit 0.02}]
+    list [::abmis::methoda::failures $result] [llength [::abmis::methoda::failures $reversed]]
+} -result {{{bad: kit-referred sigma 30 mV is 0.700 of the truth bench's 42.9 mV, outside 0.812 to 1.218} {nfet_01v8 0.42/0.15: gm/ID 11.7 per volt against ngspice's 27, 56.7% apart (limit 2%)}} 2}
+
+# EXTRACTION AND RATIOS
+
+# Inferred differences lie 1, -1, 2 and 0 mV from read-back differences
+# whose spread is that of {10 20 30 40} mV.
+test extraction-hand {errors are in units of the read-back spread} -body {
+    set readback {0.010 0.020 0.030 0.040}
+    set inferred {0.011 0.019 0.032 0.040}
+    set spread [::abmis::stats::sigma $readback]
+    set result [::abmis::methoda::extraction $inferred $readback]
+    list [dict get $result mean] [dict get $result rms] [dict get $result largest]
+} -match close -result [list [expr {0.0005 / 0.012909944487358056}] [expr {sqrt(6e-6 / 4) / 0.012909944487358056}] \
+    [expr {0.002 / 0.012909944487358056}]]
+
+test extraction-histogram {errors fall in the bins of their size, in either order} -body {
+    set readback {0.010 0.020 0.030 0.040}
+    set spread [::abmis::stats::sigma $readback]
+    set inferred [lmap value $readback error {0.001 -0.007 0.03 -0.3} {expr {$value + $error * $spread}}]
+    list [dict get [::abmis::methoda::extraction $inferred $readback] histogram] \
+        [dict get [::abmis::methoda::extraction [lreverse $inferred] [lreverse $readback]] histogram]
+} -result {{1 1 0 1 0 0 1} {1 1 0 1 0 0 1}}
+
+test bias-ratios-kinds {drain, body and both ratios against the base bias} -body {
+    set entries [list \
+        {vds 0.9 vsb 0 sigma_x 2.0 sigma_device 0.05 jackknife {2.0 2.0}} \
+        {vds 1.8 vsb 0 sigma_x 1.9 sigma_device 0.05 jackknife {1.9 1.9}} \
+        {vds 0.9 vsb 0.9 sigma_x 2.2 sigma_device 0.051 jackknife {2.2 2.2}} \
+        {vds 1.8 vsb 0.9 sigma_x 2.1 sigma_device 0.052 jackknife {2.1 2.1}}]
+    lmap ratio [::abmis::methoda::bias_ratios $entries] {list [dict get $ratio kind] [format %.3f [dict get $ratio ratio]] \
+        [format %.3f [dict get $ratio vt_ratio]]}
+} -result {{drain 0.950 1.000} {body 1.100 1.020} {both 1.050 1.040}}
+
+# Sigma falls as 1/sqrt(WL) over sizes given in either order, so the slope
+# is -0.5 and no size departs from the line.
+test area-slope-hand {a 1/sqrt(WL) set gives a slope of -0.5 in either order} -body {
+    set runs {}
+    foreach {width length} {0.42 0.15 1.0 0.15 3.0 0.5} {
+        set sigma [expr {0.006 / sqrt($width * $length)}]
+        lappend runs [dict create width $width length $length sigma_kit [dict create value $sigma] \
+            kit_jackknife [list [expr {1.01 * $sigma}] [expr {0.99 * $sigma}]]]
+    }
+    set forward [::abmis::methoda::area_slope $runs 2]
+    set backward [::abmis::methoda::area_slope [lreverse $runs] 2]
+    list [format %.9f [dict get $forward slope]] [format %.9f [dict get $backward slope]] \
+        [expr {[tcl::mathfunc::max {*}[lmap departure [dict get $forward departures] {expr {abs([lindex $departure 1])}}]] < 1e-12}]
+} -result {-0.500000000 -0.500000000 1}
+
+# JOBS
+
+test jobs-counts {the stage's sessions cover every size within 600 transistors each} -body {
+    set jobs [::abmis::methoda::jobs]
+    set pairs [dict create]
+    set largest 0
+    foreach job $jobs {
+        if {[dict get $job kind] ne "kappa"} {
+            dict incr pairs [dict get $job run] [dict get $job pairs]
+            set largest [expr {max($largest, 2 * [dict get $job pairs])}]
+        }
+    }
+    set study [dict filter $pairs key study_*]
+    set cell [dict filter $pairs key cell_*]
+    list [llength [lsearch -all [lmap job $jobs {dict get $job kind}] kappa]] [dict size $study] [lsort -unique [dict values $study]] \
+        [dict size $cell] [lsort -unique [dict values $cell]] [expr {$largest <= 600}] \
+        [llength [lsort -unique [lmap job $jobs {dict get $job name}]]] [llength $jobs]
+} -result {5 17 200 4 1000 1 38 38}
+
+test sources-polarity {pMOS sources put the gate, drain and body at minus their values} -body {
+    list [::abmis::methoda::sources n 0.9] [::abmis::methoda::sources p 0.9]
+} -result {{{vgate gate 0 0} {vdrain drain 0 0.9} {vbody 0 body 0}} {{vgate 0 gate 0} {vdrain 0 drain 0.9} {vbody body 0 0}}}
+
+# READING
+
+test session-missing {a job without a complete run fails naming it} -setup {
+    set saved $::abmis::root
+    set ::abmis::root [makeDirectory project]
+} -body {
+    ::abmis::methoda::session_folder study_nfet_01v8_0.42_0.15_0
+} -cleanup {
+    set ::abmis::root $saved
+    removeDirectory project
+} -returnCodes error -match glob -result {*method A job study_nfet_01v8_0.42_0.15_0 has no complete run*}
+
+test read-sweep-scale {chunks on different gate scales fail} -setup {
+    set folder [makeDirectory sweep]
+    makeFile " v-sweep i(a)\n 0 1\n 0.005 2\n" bias_0_0.txt $folder
+    makeFile " v-sweep i(b)\n 0 1\n 0.006 2\n" bias_0_1.txt $folder
+    set saved $::abmis::methoda::chunk
+    set ::abmis::methoda::chunk 1
+} -body {
+    ::abmis::methoda::read_sweep unit $folder bias_0 {i(a) i(b)} 2
+} -cleanup {
+    set ::abmis::methoda::chunk $saved
+    removeDirectory sweep
+} -returnCodes error -match glob -result {*bias_0_1.txt has another gate scale than its first chunk}
+
+test read-sweep-garbled {a garbled chunk fails with its line} -setup {
+    set folder [makeDirectory sweep]
+    makeFile " v-sweep i(a)\n 0 1\n 0.005 x2\n" bias_0_0.txt $folder
+} -body {
+    ::abmis::methoda::read_sweep unit $folder bias_0 {i(a)} 2
+} -cleanup {
+    removeDirectory sweep
+} -returnCodes error -match glob -result {*bias_0_0.txt line 3: non-numeric field 'x2'}
+
+cleanupTests

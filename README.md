@@ -1,8 +1,8 @@
 # abmis
 
-abmis measures how far random mismatch in sky130_fd_pr transistors spreads the delay of sky130_fd_sc_hd cells run near and below threshold. It characterises the cells with ngspice 45 from the kit's own netlist and writes a low-voltage Liberty corner. Later parts add the two device mismatch methods, after "Measurement of MOS Current Mismatch in the Weak Inversion Region" (method A) and "A Self-Amplifying Four-Transistor MOSFET Mismatch Test Structure" (method B), and the ocv_sigma tables that they feed.
+abmis measures how far random mismatch in sky130_fd_pr transistors spreads the delay of sky130_fd_sc_hd cells run near and below threshold. It characterises the cells with ngspice 45 from the kit's own netlist and writes a low-voltage Liberty corner. It measures device mismatch with the matched pairs of "Measurement of MOS Current Mismatch in the Weak Inversion Region" (method A) and holds them to a truth bench that reads back the kit's own draws. Later parts add the structure of "A Self-Amplifying Four-Transistor MOSFET Mismatch Test Structure" (method B) and the ocv_sigma tables that the methods feed.
 
-The design is kept in doc/. doc/design_review.rst tracks the review findings, and doc/three_state.md states the three-state convention.
+The design is kept in doc/. doc/design_review.rst tracks the review findings, doc/kit_mismatch.md records how the kit switches on mismatch, and doc/three_state.md states the three-state convention.
 
 ## Commands
 
@@ -10,10 +10,10 @@ Both work from a fresh clone with no step before them.
 
 | command | does |
 |---|---|
-| `make` | measures the thresholds, characterises every built cell at every built corner under build/, then refreshes the committed liberty/CORNER/ from build/ |
-| `make test` | runs every unit test and prints "N passed, N failed" |
+| `make` | measures the thresholds and the device mismatch, characterises every built cell at every built corner under build/, then refreshes the committed liberty/CORNER/ from build/ |
+| `make test` | runs every unit test (tcltest, then the scipy comparisons under pytest) and prints their counts |
 
-Other targets are `make ci` (the CI sample, einvp_1 at every built corner, with the disable hand check and the core-minutes), `make signoff` and `make clean`.
+Other targets are `make ci` (the CI sample: truth bench, method A, einvp_1 at every built corner, the disable hand check and the core-minutes), `make reports`, `make signoff` and `make clean`.
 
 make runs as many jobs as the smaller of the cores and the free memory in GB. A stage runs its ngspice sessions side by side, one thread each. Under make, every session past a job's first takes a token from make's job server and returns it when it ends, so the sessions of all jobs together never outnumber make's jobs. ABMIS_SESSIONS caps the sessions of one stage, and a stage run by hand takes one a core.
 
@@ -27,7 +27,7 @@ make runs as many jobs as the smaller of the cores and the free memory in GB. A 
 
 ## Tools
 
-abmis needs Tcl 8.6 with Tclx (for interrupts), GNU make, ngspice 45, the sky130A kit at $PDK_ROOT, and `signoff`. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
+abmis needs Tcl 8.6 with tcllib and Tclx (for interrupts), GNU make, ngspice 45, the sky130A kit at $PDK_ROOT, and `signoff`. The tests need Python 3 with scipy and pytest. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
 
 ## Stages
 
@@ -37,12 +37,27 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 |---|---|---|
 | `abmis kit` | nothing | finds the kit and its files, or stops with the path it looked for |
 | `abmis threshold` | build/threshold/supplies.tcl | constant-current thresholds of the cell devices at VDS = 50 mV, the low-voltage supplies, and the check of every configured supply against them |
+| `abmis truth` | build/truth/sigmas.tcl | 400 single devices a size with mismatch on, and the sigma of the delvto each drew |
+| `abmis pairs [JOB ...]` | build/run/methoda/ | method A's sessions: matched pairs at every size and four bias sets, and a nominal kappa bench a device; all, or the named jobs |
+| `abmis methoda` | build/methoda/result.tcl | sigma VT, kappa, I0, area slope and bias ratios, held to the truth bench and to ngspice's gm/id |
+| `abmis report method_a` | nothing | prints reports/method_a.md from the method A result |
 | `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | arcs from the cell's function, fanout-of-four axes, pin capacitance, 7 by 7 tables refined by our between-point check, and the step check |
 | `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file |
 | `abmis merge CORNER CELL ...` | build/liberty/CORNER/abmis_CORNER.lib, then liberty/CORNER/ | the corner's merged library, then the committed copies of it and of each cell's file |
 | `abmis disable CORNER` | nothing | one three-state disable entry against a hand calculation |
 | `abmis jobs` | nothing | make's job count, the smaller of cores and free memory in GB |
 | `abmis budget STAGE ...` | nothing | core-minutes of the complete runs of the stages, and the most sessions at once |
+
+## Device mismatch
+
+The device set is in config/devices.tcl, five devices and 17 sizes, each inside a model bin of the kit. The truth bench reads back the delvto that each of 400 instances a size drew in the kit's tt_mm section, which gives the kit's own sigma VT. Method A runs 200 matched pairs at every size and 1000 pairs at the four cell sizes, which the cell prediction reads, with the gate ramped from 0 V to the rated supply in 5 mV steps at four bias sets. reports/method_a.md holds its tables and names its run.
+
+| check | passes when |
+|---|---|
+| truth | the kit-referred sigma over the truth bench's lies inside the 99.9% interval of the F distribution for the two sample counts, at every size |
+| gm/ID | our gm/ID of each device's smallest size lies within 2% of ngspice's gm/id at 1 nA per square |
+
+Two planted faults in signoff/abmis.toml prove that the checks bite: gm/ID taken with log10 and mismatch on one transistor of each pair.
 
 ## Cells
 
