@@ -355,30 +355,35 @@ proc ::abmis::session::prepare {stage job deck transistors} {
     return $here
 }
 
+# ngspice writes its output to the pipe, and the runner copies it into
+# ngspice.log. With -o ngspice would close the pipe at once and run on, so
+# the end of the pipe would no longer mark its exit, and close would wait
+# for it with no interrupt handled meanwhile.
 proc ::abmis::session::start {here} {
     variable running
     variable statuses
-    # The session's output stays on the pipe, which then reaches its end only
-    # when ngspice exits. A closed pipe would make close wait for ngspice,
-    # and no interrupt is handled while close waits.
-    set command [list sh -c {cd "$1" && exec ngspice -b -o ngspice.log deck.sp 2>&1} sh $here]
+    set command [list sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1 </dev/null} sh $here]
     set started [clock milliseconds]
+    set log [open [file join $here ngspice.log] w]
     if {[catch {open |$command r} channel]} {
+        close $log
         set statuses($here) [list "could not be started: $channel" $started $started]
         return
     }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list ::abmis::session::ended $channel $here $started]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    fileevent $channel readable [list ::abmis::session::ended $channel $log $here $started]
     dict set running $here [pid $channel]
 }
 
-proc ::abmis::session::ended {channel here started} {
+proc ::abmis::session::ended {channel log here started} {
     variable running
     variable statuses
-    read $channel
+    puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
     }
+    close $log
     fconfigure $channel -blocking 1
     set status 0
     if {[catch {close $channel} message options]} {
@@ -407,8 +412,7 @@ proc ::abmis::session::finish {job here transistors} {
         return -code error "abmis: job $job: ngspice was not found on PATH"
     }
     if {$status ne 0} {
-        set where [expr {[file exists $log] ? "log $log" : "no log written"}]
-        return -code error "abmis: job $job: ngspice $status ($where)"
+        return -code error "abmis: job $job: ngspice $status (log $log)"
     }
     check_log $job $log
 }

@@ -229,7 +229,7 @@ test run-limit {601 transistors fail before a folder is written} -setup {
 } -match glob -result {1 {*601 transistor instances, more than 600 a session*} 0}
 
 test run-status {an ngspice exit status fails} -setup {
-    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log; exit 3"
+    fake_ngspice "printf 'Circuit: unittest\\n'; exit 3"
     ::abmis::session::claim unittest
 } -body {
     ::abmis::session::run unittest job "* deck\n.end\n" 600
@@ -237,14 +237,15 @@ test run-status {an ngspice exit status fails} -setup {
     clear_session
 } -returnCodes error -match glob -result "*unittest/job: ngspice exited 3 (log *ngspice.log)"
 
-test run-status-no-log {an exit status without a log says that no log was written} -setup {
+test run-status-silent {an exit status with no output fails naming the empty log} -setup {
     fake_ngspice "exit 4"
     ::abmis::session::claim unittest
 } -body {
-    ::abmis::session::run unittest job "* deck\n.end\n" 600
+    list [catch {::abmis::session::run unittest job "* deck\n.end\n" 600} message] $message \
+        [file size [file join [::abmis::session::folder unittest job] ngspice.log]]
 } -cleanup {
     clear_session
-} -returnCodes error -match glob -result "*unittest/job: ngspice exited 4 (no log written)"
+} -match glob -result "1 {*unittest/job: ngspice exited 4 (log *ngspice.log)} 0"
 
 test run-killed {a session killed by a signal fails naming it} -setup {
     fake_ngspice {kill -KILL $$}
@@ -253,10 +254,28 @@ test run-killed {a session killed by a signal fails naming it} -setup {
     ::abmis::session::run unittest job "* deck\n.end\n" 600
 } -cleanup {
     clear_session
-} -returnCodes error -match glob -result "*unittest/job: ngspice was killed by SIGKILL (no log written)"
+} -returnCodes error -match glob -result "*unittest/job: ngspice was killed by SIGKILL (log *ngspice.log)"
+
+# ngspice run with -o closes its output at once and runs on. The runner
+# must take a session's end from its exit, so a short session that starts
+# beside a long one ends first, and its cost is its own.
+testConstraint ngspice [expr {![catch {exec sh -c {command -v ngspice}}]}]
+
+test run-many-ends {each real session ends at its own exit, not at the longest one's} -constraints ngspice -setup {
+    ::abmis::session::claim unittest
+} -body {
+    set long "* long\nv1 a 0 1\nr1 a 0 1k\nc1 a 0 1n\n.control\ntran 1n 2m\nquit\n.endc\n.end\n"
+    set short "* short\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    set folders [::abmis::session::run_many [list [list unittest long $long 1] [list unittest short $short 1] \
+        [list unittest other $short 1]] 3]
+    lassign [lmap folder $folders {lindex [::abmis::read_file [file join $folder cost]] 0}] long_seconds short_seconds other_seconds
+    list [expr {$long_seconds > 1.0}] [expr {$short_seconds < 0.5 * $long_seconds}] [expr {$other_seconds < 0.5 * $long_seconds}]
+} -cleanup {
+    clear_session
+} -result {1 1 1}
 
 test run-log {an error in the log fails} -setup {
-    fake_ngspice "printf 'Error: no such vector v(out)\\n' > ngspice.log"
+    fake_ngspice "printf 'Error: no such vector v(out)\\n'"
     ::abmis::session::claim unittest
 } -body {
     ::abmis::session::run unittest job "* deck\n.end\n" 600
@@ -265,7 +284,7 @@ test run-log {an error in the log fails} -setup {
 } -returnCodes error -match glob -result "*ngspice.log line 1: Error: no such vector v(out)"
 
 test run-clean {a clean log returns the run folder with the deck} -setup {
-    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log"
+    fake_ngspice "printf 'Circuit: unittest\\n'"
     ::abmis::session::claim unittest
 } -body {
     set here [::abmis::session::run unittest job "* deck\n.end\n" 600]
@@ -300,7 +319,7 @@ test run-unclaimed {a job outside every claimed folder fails} -setup {
 # This fake ngspice exits 5 in a folder whose deck names a failure, and
 # writes a clean log elsewhere.
 proc fake_ngspice_by_deck {} {
-    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log\nif grep -q failure deck.sp; then exit 5; fi\nexit 0"
+    fake_ngspice "printf 'Circuit: unittest\\n'\nif grep -q failure deck.sp; then exit 5; fi\nexit 0"
 }
 
 test run-many-order {folders come back in the order given, two at a time} -setup {
@@ -388,7 +407,7 @@ proc sessions_at_once {folders} {
 }
 
 test job-server-tokens {one token lets two sessions run at once, and goes back} -setup {
-    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log\nsleep 0.3"
+    fake_ngspice "printf 'Circuit: unittest\\n'\nsleep 0.3"
     set server [job_server +]
     ::abmis::session::claim unittest
 } -body {
@@ -402,7 +421,7 @@ test job-server-tokens {one token lets two sessions run at once, and goes back} 
 } -result {2 + {}}
 
 test job-server-width {a stage takes no more tokens than its width needs, and all go back} -setup {
-    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log\nsleep 0.3"
+    fake_ngspice "printf 'Circuit: unittest\\n'\nsleep 0.3"
     set server [job_server +++]
     ::abmis::session::claim unittest
 } -body {
@@ -416,7 +435,7 @@ test job-server-width {a stage takes no more tokens than its width needs, and al
 } -result {2 +++}
 
 test job-server-pipes {a job server of inherited pipes runs one session at a time} -setup {
-    fake_ngspice "printf 'Circuit: unittest\\n' > ngspice.log\nsleep 0.2"
+    fake_ngspice "printf 'Circuit: unittest\\n'\nsleep 0.2"
     set env(MAKEFLAGS) " -j4 --jobserver-auth=3,4"
     unset -nocomplain ::abmis::session::server
     ::abmis::session::claim unittest

@@ -128,7 +128,7 @@ test chain-garbled {a garbled fanout file fails without a retry} -constraints ki
     ::abmis::write_file [file join $fake ngspice] [join {
         "#!/bin/sh"
         "echo run >> ../runs"
-        "printf 'Circuit: chain\\n' > ngspice.log"
+        "printf 'Circuit: chain\\n'"
         "printf ' time v(stage2)\\n 0 0\\n 5e-10 0.x9\\n 1e-9 1.8\\n' > fo4_rise.txt"
         "printf ' time v(stage2)\\n 0 1.8\\n 5e-10 0.9\\n 1e-9 0\\n' > fo4_fall.txt"
     } \n]\n
