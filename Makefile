@@ -5,7 +5,7 @@ CI_CELL := sky130_fd_sc_hd__einvp_1
 JOBS := $(shell $(ABMIS) jobs)
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 SOURCES := bin/abmis $(wildcard lib/*.tcl decks/*.sp config/*.tcl)
-BUDGET_STAGES := threshold truth methoda nldm
+BUDGET_STAGES := threshold truth methoda methodb nldm
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
 
@@ -30,7 +30,13 @@ build/methoda/result.tcl: build/truth/sigmas.tcl
 	$(ABMIS) pairs
 	$(ABMIS) methoda
 
-mismatch: build/methoda/result.tcl
+# Method B's sessions and analysis; its comparison with method A needs
+# method A's result.
+build/methodb/result.tcl: build/methoda/result.tcl
+	$(ABMIS) structures
+	$(ABMIS) methodb
+
+mismatch: build/methodb/result.tcl
 
 # TABLES AND LIBERTY
 
@@ -54,16 +60,22 @@ library: $(foreach corner,$(CORNERS),build/liberty/$(corner)/abmis_$(corner).lib
 
 # CI SAMPLE
 
-ci: build/methoda/result.tcl $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
+ci: build/methodb/result.tcl $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
 	$(foreach corner,$(CORNERS),$(ABMIS) disable $(corner) &&) true
 	$(ABMIS) budget $(BUDGET_STAGES)
 
 # REPORTS
 
-reports: reports/three_state.md reports/method_a.md
+reports: reports/three_state.md reports/method_a.md reports/method_b.md reports/findings.md
 
 reports/method_a.md: build/methoda/result.tcl
 	$(ABMIS) report method_a > $@
+
+reports/method_b.md: build/methodb/result.tcl
+	$(ABMIS) report method_b > $@
+
+reports/findings.md: build/methodb/result.tcl
+	$(ABMIS) report findings > $@
 
 reports/three_state.md: $(foreach corner,$(CORNERS),build/nldm/$(corner)/$(CI_CELL).tcl)
 	{ echo "# Three-state disable entries"; echo; \
@@ -77,7 +89,7 @@ reports/budget.md: ci
 	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; \
 	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores."; \
 	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes."; \
-	  echo "Threshold, truth and method A together are held to 17 core-minutes."; echo; \
+	  echo "Threshold, truth and method A together are held to 17 core-minutes, and method B to 12."; echo; \
 	  $(ABMIS) budget $(BUDGET_STAGES); } > $@
 
 # CHECKS

@@ -95,7 +95,9 @@ Findings
        sample sigma are printed only where under 2% of samples clip.
      - pytest of the censored fit against scipy on synthetic data at 30% and
        60% censoring. B1 to B3 give estimates in CI.
-     - pending: later part, row plan:method_b in signoff/pending
+     - exists now: tests/scipy/test_estimators.py, and the censored fit and
+       central fraction of every sizing in reports/method_b.md, written by
+       ``bin/abmis methodb`` in CI.
    * - R6
      - B1's sizings take nfet_01v8 from the smallest to the largest size,
        where the kit's sigma differs more than tenfold, yet the plan fitted
@@ -109,7 +111,11 @@ Findings
        second review below changes this fix.
      - A synthetic inversion with known sigmas recovered to 1%. The
        per-sizing comparison table in the method B report.
-     - pending: later part, row plan:method_b in signoff/pending
+     - exists now: tests/unit/methodb.test case inversion-synthetic, and the
+       comparisons of reports/method_b.md. The inversion takes one VT
+       variance per device size and one combined beta variance per sizing,
+       since equation (6) gives the two beta terms of a sizing the same
+       coefficient. Case 4 of the second review stays pending.
    * - R7
      - With TE low and a small capacitive load, leakage holds the undriven Z
        of einvp_1 far from both rails and past 50% for one state of A. An

@@ -70,7 +70,7 @@ proc ::abmis::range {count} {
     return $values
 }
 
-foreach part {config kit deck session wave stats threshold truth methoda arcs nldm disable liberty report} {
+foreach part {config kit deck session wave stats estimators threshold truth methoda methodb arcs nldm disable liberty report} {
     source [file join $::abmis::library $part.tcl]
 }
 unset part

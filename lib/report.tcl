@@ -214,3 +214,120 @@ proc ::abmis::report::method_a_document {result} {
     puts ""
     method_a $result
 }
+
+# METHOD B
+
+# Supplies printed in the report: the first, the last, and those on the
+# report grid between them
+proc ::abmis::report::report_points {points spacing} {
+    set kept {}
+    set last {}
+    foreach point $points index [::abmis::range [llength $points]] {
+        set supply [dict get $point supply]
+        if {$index == 0 || $index == [llength $points] - 1 || $last eq {} || $supply >= $last + $spacing - 1e-9} {
+            lappend kept $point
+            set last $supply
+        }
+    }
+    return $kept
+}
+
+proc ::abmis::report::estimate_text {entry {low sigma_low} {high sigma_high}} {
+    if {[dict exists $entry reason]} {
+        return "none: [dict get $entry reason]"
+    }
+    return [format "%.2f (%.2f to %.2f)" [expr {1e3 * [dict get $entry sigma]}] [expr {1e3 * [dict get $entry $low]}] \
+        [expr {1e3 * [dict get $entry $high]}]]
+}
+
+proc ::abmis::report::method_b {result} {
+    set settings [dict get $result settings]
+    puts "## Structures"
+    puts ""
+    puts "Each sizing holds [dict get $settings samples] structures with mismatch on. The gain AV is the slope of the nominal stage-two curve where its output equals its input, and the operating-point gain is -(gm_n + gm_p)/(gds_n + gds_p) of the nominal structure. Weights are |dV1/d delvto| of the stage-one devices. A sample is clipped when V2 lies within [format %.0f [expr {100 * [dict get $settings rail_share]}]]% of the supply from a rail. Offsets u are input-referred through the nominal curve, in mV, with 68% intervals. The table shows every tenth of a volt of the 1.8 V sweeps and every half volt of the 5 V sweeps. The inversion uses every supply."
+    foreach sizing [dict get $result sizings] {
+        lassign [dict get $sizing n_size] nw nl
+        lassign [dict get $sizing p_size] pw pl
+        puts ""
+        puts [format "### %s: %s %s/%s and %s %s/%s" [dict get $sizing name] [dict get $sizing n] $nw $nl [dict get $sizing p] $pw $pl]
+        puts ""
+        puts "| VDD (V) | AV | AV operating point | wn | wp | clipped | censored fit of u | central fraction of u | sample sigma dV | half-normal sigma dV | mean dV |"
+        puts "|---|---|---|---|---|---|---|---|---|---|---|"
+        set spacing [expr {[dict get $sizing rating] > 2.0 ? 0.5 : 0.1}]
+        foreach point [report_points [dict get $sizing points] $spacing] {
+            set half [dict get $point half_normal]
+            set half_text [expr {[string is double -strict $half] ? [format %.2f [expr {1e3 * $half}]] : $half}]
+            puts [format "| %.3f | %.2f | %.2f | %.3f | %.3f | %.1f%% | %s | %s | %.2f | %s | %+.2f |" [dict get $point supply] \
+                [dict get $point gain] [dict get $point gain_operating] [dict get $point weight_n1] [dict get $point weight_p1] \
+                [expr {100 * [dict get $point clipped]}] [estimate_text [dict get $point censored]] \
+                [estimate_text [dict get $point central] low high] [expr {1e3 * [dict get $point sigma_dv]}] $half_text \
+                [expr {1e3 * [dict get $point mean_dv]}]]
+        }
+    }
+
+    puts ""
+    puts "## Inversion"
+    puts ""
+    puts "Device sigma VT from the weighted non-negative least squares over every usable supply of the four sizings of a structure, with 68% profile intervals. A beta entry is the combined current-factor sigma of one sizing, sqrt(sigma_beta_n^2 + sigma_beta_p^2), in percent; the kit has no current-factor mismatch, so a beta sigma above zero is the method's error. A sigma driven to zero is reported as zero with its bound."
+    dict for {structure inversion} [dict get $result inversions] {
+        puts ""
+        if {[dict exists $inversion reason]} {
+            puts "$structure: no inversion, [dict get $inversion reason]."
+            continue
+        }
+        puts "$structure: [dict get $inversion rows] supplies for [llength [dict get $inversion unknowns]] unknowns."
+        puts ""
+        puts "| unknown | sigma | interval |"
+        puts "|---|---|---|"
+        dict for {label entry} [dict get $inversion sigmas] {
+            lassign [expr {[string match "beta *" $label] ? {100 %} : {1e3 mV}}] scale unit
+            puts [format "| %s | %.3f %s%s | %.3f to %.3f |" $label [expr {$scale * [dict get $entry sigma]}] $unit \
+                [expr {[dict get $entry at_zero] ? " (zero)" : ""}] [expr {$scale * [dict get $entry low]}] [expr {$scale * [dict get $entry high]}]]
+        }
+    }
+
+    puts ""
+    puts "## Method A against method B"
+    puts ""
+    puts "Recovered sigma VT of each size against method A's kit-referred sigma of the same size, in mV with 68% intervals."
+    puts ""
+    puts "| structure | size | method B | method A | intervals overlap |"
+    puts "|---|---|---|---|---|"
+    foreach entry [dict get $result comparison sizes] {
+        set a [expr {[dict exists $entry method_a] ? [estimate_text [dict get $entry method_a] low high] : [dict get $entry reason]}]
+        set agree [expr {[dict exists $entry agree] ? ([dict get $entry agree] ? "yes" : "no") : "not compared"}]
+        puts "| [dict get $entry structure] | [dict get $entry label] | [estimate_text [dict get $entry recovered] low high] | $a | $agree |"
+    }
+    set offsets [dict get $result comparison offsets]
+    set agree 0
+    set total 0
+    foreach entry $offsets {
+        if {[dict exists $entry agree]} {
+            incr total
+            incr agree [dict get $entry agree]
+        }
+    }
+    puts ""
+    puts "The input-referred sigma measured by method B agrees with the value predicted from method A's sigmas, within the combined intervals, at $agree of $total sizing and supply points. reports/findings.md lists the others."
+}
+
+proc ::abmis::report::findings_text {comparison} {
+    set lines [list "# Findings" "" \
+        "Disagreements between method A and method B beyond their combined 68% intervals. They do not gate CI." ""]
+    set findings [dict get $comparison findings]
+    if {![llength $findings]} {
+        lappend lines "None."
+    }
+    foreach finding $findings {
+        lappend lines "- $finding"
+    }
+    return [join $lines \n]\n
+}
+
+proc ::abmis::report::method_b_document {result} {
+    puts "# Method B"
+    puts ""
+    puts "Written by bin/abmis report method_b from build/methodb/result.tcl of run '[::abmis::liberty::run_name]'. Every figure below comes from that run's ngspice sessions."
+    puts ""
+    method_b $result
+}

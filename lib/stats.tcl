@@ -3,7 +3,7 @@ package require math::statistics
 namespace eval ::abmis::stats {
     namespace path ::abmis
     namespace export sigma chisquare_quantile f_quantile sigma_interval sampling_interval \
-        gate_bound ratio_interval log_derivative derivative lowpass_fit slope_fit jackknife log_interpolate
+        gate_bound ratio_interval t_quantile log_derivative derivative lowpass_fit slope_fit jackknife log_interpolate
 
     # A quantile is found to this share of itself
     variable quantile_tolerance 1e-10
@@ -107,6 +107,16 @@ proc ::abmis::stats::chisquare_quantile {probability df} {
     probability $probability chisquare_quantile
     whole $df "chisquare_quantile degrees of freedom"
     return [invert chisquare_quantile $probability [list ::math::statistics::cdf-chisquare $df] [expr {double($df)}]]
+}
+
+# The upper Student t quantile, from t^2 with df degrees of freedom being
+# F with 1 and df
+proc ::abmis::stats::t_quantile {probability df} {
+    probability $probability t_quantile
+    if {$probability <= 0.5} {
+        return -code error "abmis: t_quantile: probability $probability is not an upper quantile"
+    }
+    return [expr {sqrt([f_quantile [expr {2.0 * $probability - 1.0}] 1 $df])}]
 }
 
 proc ::abmis::stats::f_quantile {probability df1 df2} {

@@ -55,14 +55,18 @@ proc ::abmis::threshold::crossing {voltages currents target} {
     return -code error "abmis: threshold: the current never reaches [format %.3g $target] A in the sweep"
 }
 
-proc ::abmis::threshold::measure {kit} {
-    set devices [::abmis::config::value devices cell_devices]
+# Thresholds of the cell devices, or of the devices given, in a session of
+# the stage and job given
+proc ::abmis::threshold::measure {kit {devices {}} {stage threshold} {job nominal}} {
+    if {$devices eq {}} {
+        set devices [::abmis::config::value devices cell_devices]
+    }
     set settings [::abmis::config::value devices threshold]
     lassign [deck $kit $devices $settings] text count
 
-    set here [::abmis::session::run threshold nominal $text $count]
+    set here [::abmis::session::run $stage $job $text $count]
     set rows [expr {int(round([dict get $settings sweep_stop] / [dict get $settings sweep_step])) + 1}]
-    set table [::abmis::session::read_table threshold/nominal [file join $here threshold.txt] -columns $count -rows $rows]
+    set table [::abmis::session::read_table $stage/$job [file join $here threshold.txt] -columns $count -rows $rows]
     set voltages [::abmis::session::column $table v-sweep]
 
     set results {}

@@ -230,3 +230,17 @@ GARBLED = [
 def test_garbled(tcl, command):
     with pytest.raises(tcl.Error, match=r"^abmis: "):
         tcl(command)
+
+
+# STUDENT T
+
+@pytest.mark.parametrize("df", [1, 9, 199, 999])
+@pytest.mark.parametrize("probability", [0.84, 0.975, 0.9995])
+def test_t_quantile(tcl, probability, df):
+    (quantile,) = tcl(f"::abmis::stats::t_quantile {probability} {df}")
+    assert quantile == pytest.approx(stats.t.ppf(probability, df), rel=QUANTILE)
+
+
+def test_t_quantile_lower(tcl):
+    with pytest.raises(tcl.Error):
+        tcl("::abmis::stats::t_quantile 0.5 10")

@@ -1,0 +1,715 @@
+package require math::statistics
+package require math::linearalgebra
+
+namespace eval ::abmis::estimators {
+    namespace path {::abmis ::abmis::stats}
+    namespace export half_normal censored_fit central_fraction nnls nnls_intervals
+
+    variable log_root_two_pi [expr {0.5 * log(2 * acos(-1))}]
+
+    # Below this z the normal tail comes from its power series, above it
+    # from the continued fraction of the Mills ratio. Each keeps the tail to
+    # a few parts in 1e14 on its own side.
+    variable fraction_start 3.0
+
+    # Newton searches stop once the expected rise of the log likelihood
+    # falls below this
+    variable decrement_tolerance 1e-24
+
+    variable newton_steps 100
+
+    # Below this Newton decrement a step is taken whole
+    variable full_step 1e-10
+
+    # Bisections stop at this width in ln(sigma)
+    variable log_tolerance 1e-9
+
+    # NNLS profile ends are found to this share of the larger of the end and
+    # the first bracketing step
+    variable profile_tolerance 1e-11
+}
+
+# HALF-NORMAL SIGMA
+
+proc ::abmis::estimators::half_normal {values} {
+    finite $values half_normal
+    if {[llength $values] < 2} {
+        return -code error "abmis: half_normal: [llength $values] value, at least two are needed"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + abs($value)}]
+    }
+    return [expr {sqrt(acos(-1) / 2) * $sum / [llength $values]}]
+}
+
+# NORMAL TAIL
+
+# Phi(z) - 1/2 as phi(z) (z + z^3/3 + z^5/(3 5) + ...), whose terms are all
+# of one sign
+proc ::abmis::estimators::half_central {z} {
+    variable log_root_two_pi
+
+    set z [expr {double($z)}]
+    set square [expr {$z * $z}]
+    set term $z
+    set sum $z
+    for {set k 3} {abs($term) > 1e-17 * abs($sum)} {incr k 2} {
+        set term [expr {$term * $square / $k}]
+        set sum [expr {$sum + $term}]
+    }
+    return [expr {$sum * exp(-0.5 * $square - $log_root_two_pi)}]
+}
+
+# phi(z)/Q(z) = z + 1/(z + 2/(z + 3/(z + ...))) by Lentz's method
+proc ::abmis::estimators::mills_fraction {z} {
+    set z [expr {double($z)}]
+    set fraction $z
+    set c $z
+    set d 0.0
+    for {set j 1} {$j <= 10000} {incr j} {
+        set d [expr {1.0 / ($z + $j * $d)}]
+        set c [expr {$z + $j / $c}]
+        set factor [expr {$c * $d}]
+        set fraction [expr {$fraction * $factor}]
+        if {abs($factor - 1) < 1e-16} {
+            return $fraction
+        }
+    }
+    return -code error "abmis: the Mills ratio fraction at z = $z did not converge"
+}
+
+# ln Q(z) and phi(z)/Q(z) for the upper tail Q of the standard normal
+proc ::abmis::estimators::upper_tail {z} {
+    variable fraction_start
+    variable log_root_two_pi
+
+    set log_density [expr {-0.5 * $z * $z - $log_root_two_pi}]
+    if {$z >= $fraction_start} {
+        set ratio [mills_fraction $z]
+        return [list [expr {$log_density - log($ratio)}] $ratio]
+    }
+    if {$z <= -$fraction_start} {
+        set tail [expr {1 - exp($log_density) / [mills_fraction [expr {-$z}]]}]
+    } else {
+        set tail [expr {0.5 - [half_central $z]}]
+    }
+    return [list [expr {log($tail)}] [expr {exp($log_density) / $tail}]]
+}
+
+proc ::abmis::estimators::tail {z} {
+    return [expr {exp([lindex [upper_tail $z] 0])}]
+}
+
+# ROOTS
+
+# Steps from a point where the test holds, doubling the step, to a point
+# where it fails
+proc ::abmis::estimators::reach {label test from step} {
+    set to [expr {$from + $step}]
+    while {[{*}$test $to]} {
+        set step [expr {2 * $step}]
+        set to [expr {$from + $step}]
+        if {abs($to) == Inf} {
+            return -code error "abmis: $label: no end within the range of doubles"
+        }
+    }
+    return $to
+}
+
+# Halves the bracket between a point where the test holds and one where it
+# fails until it is narrower than tolerance
+proc ::abmis::estimators::bisect {test inside outside tolerance} {
+    while {abs($outside - $inside) > $tolerance} {
+        set middle [expr {0.5 * ($inside + $outside)}]
+        if {$middle == $inside || $middle == $outside} {
+            break
+        }
+        if {[{*}$test $middle]} {
+            set inside $middle
+        } else {
+            set outside $middle
+        }
+    }
+    return [expr {0.5 * ($inside + $outside)}]
+}
+
+# CENSORED NORMAL FIT
+
+# The interval of sigma is the profile-likelihood interval, or with
+# interval wald the interval from the observed information at the maximum,
+# which costs one evaluation instead of a search.
+proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval profile}} {
+    variable decrement_tolerance
+    variable newton_steps
+    variable log_tolerance
+
+    probability $level "censored_fit level"
+    set groups [dict create exact {} below {} above {}]
+    foreach observation $observations {
+        if {[llength $observation] != 2} {
+            return -code error "abmis: censored_fit: observation '$observation' is not a kind and a value"
+        }
+        lassign $observation kind value
+        if {![dict exists $groups $kind]} {
+            return -code error "abmis: censored_fit: unknown kind '$kind', it must be exact, below or above"
+        }
+        finite [list $value] "censored_fit $kind value"
+        dict lappend groups $kind [expr {double($value)}]
+    }
+    set exact [dict get $groups exact]
+    if {[llength $exact] < 2} {
+        return -code error "abmis: censored_fit: [llength $exact] exact value, at least two are needed"
+    }
+
+    # UNBOUNDED LIKELIHOOD
+    # With two exact values or more the likelihood is bounded unless they
+    # are all equal and no bound excludes them. It then grows without limit
+    # as sigma falls to zero at that value.
+    set least [::tcl::mathfunc::min {*}$exact]
+    set greatest [::tcl::mathfunc::max {*}$exact]
+    if {$least == $greatest} {
+        set excluded 0
+        foreach bound [dict get $groups below] {
+            if {$bound < $least} {
+                set excluded 1
+            }
+        }
+        foreach bound [dict get $groups above] {
+            if {$bound > $least} {
+                set excluded 1
+            }
+        }
+        if {!$excluded} {
+            return -code error "abmis: censored_fit: the likelihood has no maximum, as every exact value is $least and every bound admits it"
+        }
+    }
+
+    # START
+    set mean [::math::statistics::mean $exact]
+    set spread [::math::statistics::stdev $exact]
+    if {$spread == 0} {
+        set spread [::math::statistics::stdev [concat {*}[dict values $groups]]]
+    }
+    set theta [expr {$mean / $spread}]
+    set r [expr {1.0 / $spread}]
+
+    # NEWTON ON mean/sigma AND 1/sigma
+    # In these coordinates the log likelihood is concave (Olsen, 1978), so
+    # a Newton step cut back until the likelihood rises reaches its one
+    # maximum from any start.
+    set converged 0
+    for {set step 0} {$step < $newton_steps} {incr step} {
+        lassign [censored_terms $groups $theta $r] likelihood g_theta g_r h_theta h_cross h_r
+        set determinant [expr {$h_theta * $h_r - $h_cross * $h_cross}]
+        set d_theta [expr {-($h_r * $g_theta - $h_cross * $g_r) / $determinant}]
+        set d_r [expr {-($h_theta * $g_r - $h_cross * $g_theta) / $determinant}]
+        set decrement [expr {$g_theta * $d_theta + $g_r * $d_r}]
+        if {$decrement < $decrement_tolerance} {
+            set converged 1
+            break
+        }
+        set next [ascend $groups $theta $r $d_theta $d_r $likelihood $decrement]
+        if {![llength $next]} {
+            set converged 1
+            break
+        }
+        lassign $next theta r
+    }
+    if {!$converged} {
+        return -code error "abmis: censored_fit: the Newton search did not settle in $newton_steps steps"
+    }
+    set likelihood [lindex [censored_terms $groups $theta $r 0] 0]
+    set mean [expr {$theta / $r}]
+    set sigma [expr {1.0 / $r}]
+
+    if {$interval ni {profile wald}} {
+        return -code error "abmis: censored_fit: interval '$interval' is neither profile nor wald"
+    }
+    if {$interval eq "wald"} {
+        lassign [censored_terms $groups $theta $r] - - - h_theta h_cross h_r
+        set determinant [expr {$h_theta * $h_r - $h_cross * $h_cross}]
+        if {$determinant <= 0 || $h_theta >= 0} {
+            return -code error "abmis: censored_fit: the information at the maximum is not positive definite"
+        }
+        set error [expr {sqrt(-$h_theta / $determinant) * $sigma * $sigma}]
+        set half [expr {sqrt([chisquare_quantile $level 1]) * $error}]
+        return [dict create mean $mean sigma $sigma log_likelihood $likelihood \
+            exact [llength $exact] below [llength [dict get $groups below]] above [llength [dict get $groups above]] \
+            sigma_low [expr {max(0.0, $sigma - $half)}] sigma_high [expr {$sigma + $half}]]
+    }
+
+    # PROFILE INTERVAL OF SIGMA
+    set target [expr {$likelihood - 0.5 * [chisquare_quantile $level 1]}]
+    set test [list [namespace current]::profile_holds $groups $mean $target]
+    set log_sigma [expr {log($sigma)}]
+    set ends {}
+    foreach direction {-1 1} {
+        set outside [reach censored_fit $test $log_sigma [expr {0.1 * $direction}]]
+        lappend ends [expr {exp([bisect $test $log_sigma $outside $log_tolerance])}]
+    }
+    lassign $ends sigma_low sigma_high
+
+    return [dict create mean $mean sigma $sigma log_likelihood $likelihood \
+        exact [llength $exact] below [llength [dict get $groups below]] above [llength [dict get $groups above]] \
+        sigma_low $sigma_low sigma_high $sigma_high]
+}
+
+# Log likelihood at theta = mean/sigma and r = 1/sigma, where each
+# standardised value z = r x - theta is linear, then its gradient and
+# Hessian in (theta, r) unless derivatives is 0
+proc ::abmis::estimators::censored_terms {groups theta r {derivatives 1}} {
+    variable log_root_two_pi
+
+    set likelihood 0.0
+    set g_theta 0.0
+    set g_r 0.0
+    set h_theta 0.0
+    set h_cross 0.0
+    set h_r 0.0
+
+    # EXACT VALUES
+    set exact [dict get $groups exact]
+    set log_r [expr {log($r)}]
+    foreach x $exact {
+        set z [expr {$r * $x - $theta}]
+        set likelihood [expr {$likelihood + $log_r - 0.5 * $z * $z - $log_root_two_pi}]
+        if {$derivatives} {
+            set g_theta [expr {$g_theta + $z}]
+            set g_r [expr {$g_r - $z * $x}]
+            set h_theta [expr {$h_theta - 1}]
+            set h_cross [expr {$h_cross + $x}]
+            set h_r [expr {$h_r - $x * $x}]
+        }
+    }
+    set count [llength $exact]
+    set g_r [expr {$g_r + $count / $r}]
+    set h_r [expr {$h_r - $count / ($r * $r)}]
+
+    # CENSORED VALUES
+    # Each term is ln Q(w) with w = -z below a bound and w = z above it.
+    # Its slope in z is -sign phi(w)/Q(w) with sign the slope of w in z.
+    foreach kind {below above} sign {-1 1} {
+        foreach x [dict get $groups $kind] {
+            set z [expr {$r * $x - $theta}]
+            lassign [upper_tail [expr {$sign * $z}]] log_tail ratio
+            set likelihood [expr {$likelihood + $log_tail}]
+            if {$derivatives} {
+                set slope [expr {-$sign * $ratio}]
+                set curvature [expr {-$ratio * ($ratio - $sign * $z)}]
+                set g_theta [expr {$g_theta - $slope}]
+                set g_r [expr {$g_r + $slope * $x}]
+                set h_theta [expr {$h_theta + $curvature}]
+                set h_cross [expr {$h_cross - $curvature * $x}]
+                set h_r [expr {$h_r + $curvature * $x * $x}]
+            }
+        }
+    }
+    return [list $likelihood $g_theta $g_r $h_theta $h_cross $h_r]
+}
+
+# Cuts a Newton step back until the likelihood rises by a share of the
+# Newton decrement. Gives {} when no cut of the step rises, which for a
+# concave function is the maximum to rounding.
+proc ::abmis::estimators::ascend {groups theta r d_theta d_r likelihood decrement} {
+    variable full_step
+
+    # Near the maximum the rise of a step is lost in the rounding of the
+    # summed likelihood, so a small enough step is taken whole
+    if {$decrement < $full_step && $r + $d_r > 0} {
+        return [list [expr {$theta + $d_theta}] [expr {$r + $d_r}]]
+    }
+
+    set share 1.0
+    for {set cut 0} {$cut < 60} {incr cut} {
+        set next_theta [expr {$theta + $share * $d_theta}]
+        set next_r [expr {$r + $share * $d_r}]
+        if {$next_r > 0} {
+            set next [lindex [censored_terms $groups $next_theta $next_r 0] 0]
+            if {$next >= $likelihood + 1e-4 * $share * $decrement && $next > $likelihood} {
+                return [list $next_theta $next_r]
+            }
+        }
+        set share [expr {$share / 2}]
+    }
+    return {}
+}
+
+# Whether the likelihood at sigma exp(log_sigma), maximised over the
+# mean, stays at or above target
+proc ::abmis::estimators::profile_holds {groups mean target log_sigma} {
+    variable decrement_tolerance
+    variable newton_steps
+
+    set r [expr {exp(-$log_sigma)}]
+    set theta [expr {$mean * $r}]
+    for {set step 0} {$step < $newton_steps} {incr step} {
+        lassign [censored_terms $groups $theta $r] likelihood g_theta - h_theta
+        if {$likelihood >= $target} {
+            return 1
+        }
+        set d_theta [expr {-$g_theta / $h_theta}]
+        set decrement [expr {$g_theta * $d_theta}]
+        if {$decrement < $decrement_tolerance} {
+            return 0
+        }
+        set next [ascend $groups $theta $r $d_theta 0.0 $likelihood $decrement]
+        if {![llength $next]} {
+            return 0
+        }
+        set theta [lindex $next 0]
+    }
+    return -code error "abmis: censored_fit: the profile search at sigma [expr {exp($log_sigma)}] did not settle in $newton_steps steps"
+}
+
+# CENTRAL FRACTION
+
+proc ::abmis::estimators::central_fraction {inside windows {level 0.68}} {
+    probability $level "central_fraction level"
+    set count [llength $windows]
+    if {!$count} {
+        return -code error "abmis: central_fraction: no windows"
+    }
+
+    # Samples that share a window share a term of the sum
+    set groups {}
+    foreach window $windows {
+        if {[llength $window] != 2} {
+            return -code error "abmis: central_fraction: window '$window' is not a pair of bounds"
+        }
+        finite $window "central_fraction window"
+        lassign $window low high
+        if {!($low < 0 && $high > 0)} {
+            return -code error "abmis: central_fraction: window {$window} does not hold zero"
+        }
+        dict incr groups [list [expr {double($low)}] [expr {double($high)}]]
+    }
+
+    whole $inside "central_fraction inside count" 0
+    if {$inside > $count} {
+        return -code error "abmis: central_fraction: $inside samples inside, more than the $count windows"
+    }
+    if {$inside == 0} {
+        return -code error "abmis: central_fraction: none of the $count samples lies inside its window, so sigma would be infinite"
+    }
+    if {$inside == $count} {
+        return -code error "abmis: central_fraction: all $count samples lie inside their windows, so sigma would be zero"
+    }
+
+    # CLOPPER-PEARSON LIMITS
+    # Beta(a, b) quantiles come from F(2a, 2b) ones, as b X / (a (1 - X))
+    # follows F(2a, 2b) when X follows Beta(a, b).
+    set outside [expr {$count - $inside}]
+    set a $inside
+    set b [expr {$outside + 1}]
+    set quantile [f_quantile [expr {(1 - $level) / 2.0}] [expr {2 * $a}] [expr {2 * $b}]]
+    set fraction_low [expr {$a * $quantile / ($a * $quantile + $b)}]
+    set a [expr {$inside + 1}]
+    set b $outside
+    set quantile [f_quantile [expr {(1 + $level) / 2.0}] [expr {2 * $a}] [expr {2 * $b}]]
+    set fraction_high [expr {$a * $quantile / ($a * $quantile + $b)}]
+
+    # A larger share inside means a smaller sigma
+    return [dict create sigma [fraction_sigma $groups $inside] \
+        low [fraction_sigma $groups [expr {$count * $fraction_high}]] \
+        high [fraction_sigma $groups [expr {$count * $fraction_low}]] \
+        inside $inside count $count]
+}
+
+proc ::abmis::estimators::fraction_sigma {groups target} {
+    variable log_tolerance
+
+    set widths 0.0
+    set count 0
+    dict for {window times} $groups {
+        lassign $window low high
+        set widths [expr {$widths + $times * ($high - $low) / 2}]
+        incr count $times
+    }
+    set start [expr {log($widths / $count)}]
+
+    set test [list [namespace current]::expected_above $groups $target]
+    if {[{*}$test $start]} {
+        set outside [reach central_fraction $test $start 1.0]
+    } else {
+        set test [list [namespace current]::expected_below $groups $target]
+        set outside [reach central_fraction $test $start -1.0]
+    }
+    return [expr {exp([bisect $test $start $outside $log_tolerance])}]
+}
+
+# Expected samples inside their windows at sigma exp(log_sigma)
+proc ::abmis::estimators::expected_inside {groups log_sigma} {
+    set sigma [expr {exp($log_sigma)}]
+    set expected 0.0
+    dict for {window times} $groups {
+        lassign $window low high
+        set outside [expr {[tail [expr {$high / $sigma}]] + [tail [expr {-$low / $sigma}]]}]
+        set expected [expr {$expected + $times * (1 - $outside)}]
+    }
+    return $expected
+}
+
+proc ::abmis::estimators::expected_above {groups target log_sigma} {
+    expr {[expected_inside $groups $log_sigma] > $target}
+}
+
+proc ::abmis::estimators::expected_below {groups target log_sigma} {
+    expr {[expected_inside $groups $log_sigma] <= $target}
+}
+
+# NON-NEGATIVE LEAST SQUARES
+
+proc ::abmis::estimators::nnls {matrix vector {weights {}}} {
+    lassign [weighted_system nnls $matrix $vector $weights] rows values
+    set fit [lawson_hanson nnls $rows $values]
+    set active {}
+    foreach value [dict get $fit solution] index [range [llength [dict get $fit solution]]] {
+        if {$value > 0} {
+            lappend active $index
+        }
+    }
+    dict set fit active $active
+    return $fit
+}
+
+# Rows and right-hand side scaled by the square roots of the weights
+proc ::abmis::estimators::weighted_system {label matrix vector weights} {
+    set count [llength $matrix]
+    if {!$count} {
+        return -code error "abmis: $label: no rows"
+    }
+    set unknowns [llength [lindex $matrix 0]]
+    foreach row $matrix {
+        finite $row "$label matrix row"
+        if {[llength $row] != $unknowns} {
+            return -code error "abmis: $label: a row of [llength $row] entries against $unknowns in the first row"
+        }
+    }
+    finite $vector "$label vector"
+    same_length $matrix $vector "$label matrix rows and vector"
+    if {$unknowns > $count} {
+        return -code error "abmis: $label: $unknowns unknowns, more than the $count rows"
+    }
+    if {![llength $weights]} {
+        set weights [lrepeat $count 1.0]
+    }
+    finite $weights "$label weights"
+    same_length $matrix $weights "$label matrix rows and weights"
+
+    set rows {}
+    set values {}
+    foreach row $matrix value $vector weight $weights {
+        if {$weight < 0} {
+            return -code error "abmis: $label: weight $weight is negative"
+        }
+        set root [expr {sqrt($weight)}]
+        lappend rows [lmap entry $row {expr {$root * $entry}}]
+        lappend values [expr {$root * $value}]
+    }
+    return [list $rows $values]
+}
+
+# The active-set method of Lawson and Hanson, "Solving Least Squares
+# Problems", chapter 23
+proc ::abmis::estimators::lawson_hanson {label rows values} {
+    set unknowns [llength [lindex $rows 0]]
+    set solution [lrepeat $unknowns 0.0]
+    set passive {}
+
+    # TOLERANCE
+    # A gradient entry counts as positive only above this, the share of
+    # rounding that MATLAB's lsqnonneg also allows
+    set largest 0.0
+    foreach index [range $unknowns] {
+        set sum 0.0
+        foreach row $rows {
+            set sum [expr {$sum + abs([lindex $row $index])}]
+        }
+        set largest [expr {max($largest, $sum)}]
+    }
+    set tolerance [expr {10 * 2.220446049250313e-16 * $largest * max([llength $rows], $unknowns)}]
+
+    set refused {}
+    set entries 0
+    while 1 {
+        # ENTERING VARIABLE
+        set gradient [gradient $rows $values $solution]
+        set entering -1
+        set best $tolerance
+        foreach index [range $unknowns] {
+            if {$index in $passive || $index in $refused} {
+                continue
+            }
+            if {[lindex $gradient $index] > $best} {
+                set best [lindex $gradient $index]
+                set entering $index
+            }
+        }
+        if {$entering < 0} {
+            break
+        }
+
+        # A column that enters by rounding alone gets no positive value, so
+        # it stays out until another column has entered.
+        set trial [subset_solution $rows $values [concat $passive $entering]]
+        if {[lindex $trial $entering] <= 0} {
+            lappend refused $entering
+            continue
+        }
+        if {[incr entries] > 3 * $unknowns} {
+            return -code error "abmis: $label: the active set did not settle in [expr {3 * $unknowns}] entries"
+        }
+        lappend passive $entering
+        set refused {}
+
+        # STEP BACK INTO THE FEASIBLE SET
+        while 1 {
+            set blocking -1
+            set share 1.0
+            foreach index $passive {
+                set to [lindex $trial $index]
+                if {$to <= 0} {
+                    set from [lindex $solution $index]
+                    set candidate [expr {$from / ($from - $to)}]
+                    if {$candidate < $share} {
+                        set share $candidate
+                        set blocking $index
+                    }
+                }
+            }
+            if {$blocking < 0} {
+                set solution $trial
+                break
+            }
+            set solution [lmap from $solution to $trial {expr {$from + $share * ($to - $from)}}]
+            lset solution $blocking 0.0
+            set kept {}
+            foreach index $passive {
+                if {[lindex $solution $index] > 0} {
+                    lappend kept $index
+                } else {
+                    lset solution $index 0.0
+                }
+            }
+            set passive $kept
+            set trial [subset_solution $rows $values $passive]
+        }
+    }
+
+    set residual 0.0
+    foreach row $rows value $values {
+        set fitted 0.0
+        foreach entry $row x $solution {
+            set fitted [expr {$fitted + $entry * $x}]
+        }
+        set residual [expr {$residual + ($value - $fitted) ** 2}]
+    }
+    return [dict create solution $solution residual $residual]
+}
+
+# A transposed times (b - A x)
+proc ::abmis::estimators::gradient {rows values solution} {
+    set gradient [lrepeat [llength $solution] 0.0]
+    foreach row $rows value $values {
+        set left $value
+        foreach entry $row x $solution {
+            set left [expr {$left - $entry * $x}]
+        }
+        set index 0
+        foreach entry $row {
+            lset gradient $index [expr {[lindex $gradient $index] + $entry * $left}]
+            incr index
+        }
+    }
+    return $gradient
+}
+
+# Least squares on the given columns, zero elsewhere. Singular values
+# below a part in 1e12 of the columns' norm are dropped, so columns that
+# rounding left nearly dependent share their value instead of blowing up.
+proc ::abmis::estimators::subset_solution {rows values columns} {
+    set solution [lrepeat [llength [lindex $rows 0]] 0.0]
+    if {![llength $columns]} {
+        return $solution
+    }
+    set norm 0.0
+    set part {}
+    foreach row $rows {
+        set entries [lmap index $columns {lindex $row $index}]
+        foreach entry $entries {
+            set norm [expr {$norm + $entry * $entry}]
+        }
+        lappend part $entries
+    }
+
+    # tcllib reads a matrix of one column as a vector, so one column is
+    # projected here instead
+    if {[llength $columns] == 1} {
+        set product 0.0
+        foreach entries $part value $values {
+            set product [expr {$product + $entries * $value}]
+        }
+        set least [list [expr {$norm > 0 ? $product / $norm : 0.0}]]
+    } else {
+        set least [::math::linearalgebra::leastSquaresSVD $part $values [expr {1e-12 * sqrt($norm)}]]
+    }
+    foreach index $columns value $least {
+        lset solution $index $value
+    }
+    return $solution
+}
+
+# PROFILE INTERVALS OF NNLS
+
+proc ::abmis::estimators::nnls_intervals {matrix vector weights {level 0.68}} {
+    variable profile_tolerance
+
+    probability $level "nnls_intervals level"
+    lassign [weighted_system nnls_intervals $matrix $vector $weights] rows values
+    set best [lawson_hanson nnls_intervals $rows $values]
+    set threshold [expr {[dict get $best residual] + [chisquare_quantile $level 1]}]
+
+    set intervals {}
+    foreach index [range [llength [lindex $rows 0]]] value [dict get $best solution] {
+        set column [lmap row $rows {lindex $row $index}]
+        set others [lmap row $rows {lreplace $row $index $index}]
+        set norm 0.0
+        foreach entry $column {
+            set norm [expr {$norm + $entry * $entry}]
+        }
+        if {$norm == 0} {
+            return -code error "abmis: nnls_intervals: unknown $index enters no row of nonzero weight"
+        }
+
+        # The profile rises no faster than the column's own norm squared,
+        # so the first step cannot overshoot the end by more than doubling.
+        set step [expr {sqrt(($threshold - [dict get $best residual]) / $norm)}]
+        set test [list [namespace current]::profile_within $others $values $column $threshold]
+
+        set outside [reach "nnls_intervals unknown $index" $test $value $step]
+        set high [bisect $test $value $outside [expr {$profile_tolerance * max($outside, $step)}]]
+        if {$value == 0 || [{*}$test 0.0]} {
+            set low 0.0
+        } else {
+            set low [bisect $test $value 0.0 [expr {$profile_tolerance * max($value, $step)}]]
+        }
+        lappend intervals [list $value $low $high]
+    }
+    return $intervals
+}
+
+# Whether the residual with one unknown fixed at fixed and the others
+# refitted stays within threshold
+proc ::abmis::estimators::profile_within {others values column threshold fixed} {
+    set shifted [lmap value $values entry $column {expr {$value - $fixed * $entry}}]
+    if {[llength [lindex $others 0]]} {
+        set residual [dict get [lawson_hanson nnls_intervals $others $shifted] residual]
+    } else {
+        set residual 0.0
+        foreach value $shifted {
+            set residual [expr {$residual + $value * $value}]
+        }
+    }
+    return [expr {$residual <= $threshold}]
+}

@@ -1,6 +1,6 @@
 # abmis
 
-abmis measures how far random mismatch in sky130_fd_pr transistors spreads the delay of sky130_fd_sc_hd cells run near and below threshold. It characterises the cells with ngspice 45 from the kit's own netlist and writes a low-voltage Liberty corner. It measures device mismatch with the matched pairs of "Measurement of MOS Current Mismatch in the Weak Inversion Region" (method A) and holds them to a truth bench that reads back the kit's own draws. Later parts add the structure of "A Self-Amplifying Four-Transistor MOSFET Mismatch Test Structure" (method B) and the ocv_sigma tables that the methods feed.
+abmis measures how far random mismatch in sky130_fd_pr transistors spreads the delay of sky130_fd_sc_hd cells run near and below threshold. It characterises the cells with ngspice 45 from the kit's own netlist and writes a low-voltage Liberty corner. It measures device mismatch two ways, with the matched pairs of "Measurement of MOS Current Mismatch in the Weak Inversion Region" (method A) and with the structure of "A Self-Amplifying Four-Transistor MOSFET Mismatch Test Structure" (method B), and holds method A to a truth bench that reads back the kit's own draws. Later parts add the ocv_sigma tables that the methods feed.
 
 The design is kept in doc/. doc/design_review.rst tracks the review findings, doc/kit_mismatch.md records how the kit switches on mismatch, and doc/three_state.md states the three-state convention.
 
@@ -10,10 +10,10 @@ Both work from a fresh clone with no step before them.
 
 | command | does |
 |---|---|
-| `make` | measures the thresholds and the device mismatch, characterises every built cell at every built corner under build/, then refreshes the committed liberty/CORNER/ from build/ |
+| `make` | measures the thresholds and the device mismatch by both methods, characterises every built cell at every built corner under build/, then refreshes the committed liberty/CORNER/ from build/ |
 | `make test` | runs every unit test (tcltest, then the scipy comparisons under pytest) and prints their counts |
 
-Other targets are `make ci` (the CI sample: truth bench, method A, einvp_1 at every built corner, the disable hand check and the core-minutes), `make reports`, `make signoff` and `make clean`.
+Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner, the disable hand check and the core-minutes), `make reports`, `make signoff` and `make clean`.
 
 make runs as many jobs as the smaller of the cores and the free memory in GB. A stage runs its ngspice sessions side by side, one thread each. Under make, every session past a job's first takes a token from make's job server and returns it when it ends, so the sessions of all jobs together never outnumber make's jobs. ABMIS_SESSIONS caps the sessions of one stage, and a stage run by hand takes one a core.
 
@@ -40,7 +40,9 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | `abmis truth` | build/truth/sigmas.tcl | 400 single devices a size with mismatch on, and the sigma of the delvto each drew |
 | `abmis pairs [JOB ...]` | build/run/methoda/ | method A's sessions: matched pairs at every size and four bias sets, and a nominal kappa bench a device; all, or the named jobs |
 | `abmis methoda` | build/methoda/result.tcl | sigma VT, kappa, I0, area slope and bias ratios, held to the truth bench and to ngspice's gm/id |
-| `abmis report method_a` | nothing | prints reports/method_a.md from the method A result |
+| `abmis structures [JOB ...]` | build/run/methodb/ | method B's sessions: thresholds of its devices, nominal and transfer benches a structure, and 200 samples a sizing; all, or the named jobs |
+| `abmis methodb` | build/methodb/result.tcl, findings.md | gain, weights and every estimator per sizing and supply, the inversion into device sigmas, and the comparison with method A |
+| `abmis report NAME` | nothing | prints reports/method_a.md, method_b.md or findings.md from a stage's result |
 | `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | arcs from the cell's function, fanout-of-four axes, pin capacitance, 7 by 7 tables refined by our between-point check, and the step check |
 | `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file |
 | `abmis merge CORNER CELL ...` | build/liberty/CORNER/abmis_CORNER.lib, then liberty/CORNER/ | the corner's merged library, then the committed copies of it and of each cell's file |
@@ -52,12 +54,17 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 
 The device set is in config/devices.tcl, five devices and 17 sizes, each inside a model bin of the kit. The truth bench reads back the delvto that each of 400 instances a size drew in the kit's tt_mm section, which gives the kit's own sigma VT. Method A runs 200 matched pairs at every size and 1000 pairs at the four cell sizes, which the cell prediction reads, with the gate ramped from 0 V to the rated supply in 5 mV steps at four bias sets. reports/method_a.md holds its tables and names its run.
 
+Method B builds four structures (nfet_01v8 with pfet_01v8_hvt, nfet_01v8 with pfet_01v8, nfet_01v8_lvt with pfet_01v8, and the 5 V pair) in four sizings each, small and large nMOS by small and large pMOS, with 200 samples a sizing swept over the supply from the threshold sum to the rated supply. Most 1.8 V samples clip at a rail, so the input-referred offset comes from a censored-normal fit, with the paper's central fraction beside it. The paper's equation (9), generalised to unequal sizes, is inverted by non-negative least squares into a VT sigma per device size and a combined current-factor sigma per sizing. reports/method_b.md holds its tables and reports/findings.md its disagreements with method A, which do not gate CI.
+
 | check | passes when |
 |---|---|
-| truth | the kit-referred sigma over the truth bench's lies inside the 99.9% interval of the F distribution for the two sample counts, at every size |
+| truth | method A's kit-referred sigma over the truth bench's lies inside the 99.9% interval of the F distribution for the two sample counts, at every size |
 | gm/ID | our gm/ID of each device's smallest size lies within 2% of ngspice's gm/id at 1 nA per square |
+| gain | the slope of method B's nominal transfer curve at its fixed point lies within 5% of -(gm_n + gm_p)/(gds_n + gds_p), at every supply |
+| half-normal | on the 5 V structure's unclipped supplies, the half-normal sigma of dV lies within 10% of its sample sigma |
+| mean | on the same supplies, mean dV lies inside its 99.9% interval about zero |
 
-Two planted faults in signoff/abmis.toml prove that the checks bite: gm/ID taken with log10 and mismatch on one transistor of each pair.
+Four planted faults in signoff/abmis.toml prove that the checks bite: gm/ID taken with log10, mismatch on one transistor of each pair, the half-normal estimate without sqrt(pi/2), and unequal method B stages.
 
 ## Cells
 
