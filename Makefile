@@ -2,17 +2,19 @@ ABMIS := bin/abmis
 CORNERS := tt_025C_1v80 tt_025C_0v90
 CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__buf_8
 CI_CELL := sky130_fd_sc_hd__einvp_1
+KIT_CORNERS := tt_025C_1v80
 JOBS := $(shell $(ABMIS) jobs)
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 SOURCES := bin/abmis $(wildcard lib/*.tcl decks/*.sp config/*.tcl)
-BUDGET_STAGES := threshold truth methoda methodb nldm
+BUDGET_STAGES := threshold truth methoda methodb axes closing nldm paths mapping
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
 
-.PHONY: all library mismatch ci test signoff budget reports clean
+.PHONY: all library mismatch mapping paths ci test signoff budget reports clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 all: library mismatch
+	$(MAKE) mapping paths
 
 # THRESHOLDS
 
@@ -42,7 +44,19 @@ mismatch: build/methodb/result.tcl
 
 corner_of = $(patsubst %/,%,$(dir $(1)))
 
-build/nldm/%.tcl: build/threshold/supplies.tcl
+build/axes/%.tcl: build/threshold/supplies.tcl
+	$(ABMIS) axes $(notdir $*) $(call corner_of,$*)
+
+# A corner's closing slew reads the axes of every cell of the corner, and
+# every cell's tables reach it.
+define corner_closing
+build/closing/$(1).tcl: $(foreach cell,$(CELLS),build/axes/$(1)/$(cell).tcl)
+	$(ABMIS) closing $(1) $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_closing,$(corner))))
+
+.SECONDEXPANSION:
+build/nldm/%.tcl: build/axes/%.tcl build/closing/$$(call corner_of,$$*).tcl
 	$(ABMIS) nldm $(notdir $*) $(call corner_of,$*)
 
 build/liberty/%.lib: build/nldm/%.tcl
@@ -58,15 +72,35 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
 
 library: $(foreach corner,$(CORNERS),build/liberty/$(corner)/abmis_$(corner).lib)
 
+# MAPPING AND TIMED PATHS
+
+# Both read the committed library of their corner, which signoff reads too.
+build/mapping/%.tcl: liberty/$$*/abmis_$$*.lib $(wildcard synth/*.v) $(SOURCES)
+	$(ABMIS) mapping $*
+
+build/paths/%.tcl: liberty/$$*/abmis_$$*.lib $(SOURCES)
+	$(ABMIS) paths $*
+
+mapping: $(foreach corner,$(CORNERS),build/mapping/$(corner).tcl)
+paths: $(foreach corner,$(CORNERS),build/paths/$(corner).tcl)
+
 # CI SAMPLE
 
-ci: build/methodb/result.tcl $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
+ci: build/methodb/result.tcl mapping paths $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
 	$(foreach corner,$(CORNERS),$(ABMIS) disable $(corner) &&) true
 	$(ABMIS) budget $(BUDGET_STAGES)
 
 # REPORTS
 
-reports: reports/three_state.md reports/method_a.md reports/method_b.md reports/findings.md
+reports: reports/three_state.md reports/method_a.md reports/method_b.md reports/findings.md reports/full_build.md reports/paths.md
+
+reports/paths.md: mapping paths
+	$(ABMIS) report paths "$(CORNERS)" > $@
+
+# The kit ships Liberty at tt_025C_1v80 only among our corners.
+reports/full_build.md: library
+	signoff run signoff/abmis.toml --only reference
+	{ $(ABMIS) report full_build "$(CORNERS)" "$(CELLS)"; echo; $(ABMIS) report kit_tables "$(KIT_CORNERS)"; } > $@
 
 reports/method_a.md: build/methoda/result.tcl
 	$(ABMIS) report method_a > $@
@@ -88,7 +122,8 @@ reports/budget.md: ci
 	{ echo "# Core-minutes of the CI sample"; echo; \
 	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; \
 	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores."; \
-	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes."; \
+	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes. The axes and closing rows give the slew axes of every cell, which the closing slew reads."; \
+	  echo "The mapping and paths rows work on the committed libraries of both corners."; \
 	  echo "Threshold, truth and method A together are held to 17 core-minutes, and method B to 12."; echo; \
 	  $(ABMIS) budget $(BUDGET_STAGES); } > $@
 

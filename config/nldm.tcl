@@ -53,3 +53,10 @@ set chain_retries 6
 # Loads share a window only within a band of this ratio, so that every
 # edge keeps close to the stated step count.
 set load_band_ratio 6.0
+
+# Closing slew: rounds of runs at each cell's largest load, the rise at
+# which they stop, and the headroom of every slew axis past it, which
+# covers the step differences between those runs and the table runs
+set closing_rounds 4
+set closing_tolerance 0.02
+set closing_headroom 0.05

@@ -198,11 +198,77 @@ Findings
        only the last interval, because signoff's arcs check picks its
        between point anywhere in the table. Where a table misses both 5% and
        2 ps, the middles of the intervals that hold the miss join the axes,
-       for up to three rounds. A table that still misses leaves its cell
-       out of that corner and on the pending list.
+       for up to three rounds. A table that still misses leaves its pin
+       pair out of that corner and on the pending list.
      - The between-point check on every table. signoff's arcs check at
        every built corner.
      - exists now
+
+Review of state-dependent arcs, limits and path chains
+-----------------------------------------------------
+
+A later review of the cell characterisation, the Liberty and the paths
+raised four more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 20 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R13
+     - signoff's arcs check takes a table's load index as the whole external
+       capacitor, with the cell's own output capacitance in the netlist. A
+       table indexed by total net capacitance put einvp_1's Z arcs 38 to 49%
+       off there, and its lowest point would need a negative external load.
+     - critical
+     - Tables stay indexed by external load. OpenSTA's addition of Z's own
+       capacitance is measured on the path chains through einvp_1, and their
+       class may get one measured bound of at most twice the
+       specification's.
+     - signoff's arcs check on einvp_1 at every corner. The chains enable
+       and inverting of config/paths.tcl, timed by ``bin/abmis paths`` on
+       the library and on a scratch copy without Z's capacitance.
+     - exists now: the arcs check, the chains, and tests/unit/paths.test
+       cases without-capacitance, without-capacitance-absent,
+       three-state-stages, chain-limit-bound, chain-limit-past-twice,
+       chain-limit-reasonless and chain-limit-garbled.
+   * - R14
+     - Groups for each side-input state roughly double the edge tables, and
+       fa_1's five-point sensitivity survey alone grows to about 163
+       core-minutes.
+     - high
+     - The survey is shared by the states of one pin pair, the sigma tables
+       get a coarser template of their own, and fa_1's cost is measured
+       first.
+     - The sigma stage's core-minutes per cell in reports/budget.md.
+     - pending: the sigma stage, row plan:sensitivity in signoff/pending
+   * - R15
+     - On a chain through TE, the edge that disables Z passes through
+       OpenSTA as an ordinary edge, while in ngspice Z floats and the next
+       stage never switches, so the path gate cannot run.
+     - medium
+     - A chain through TE is timed on the edge that enables Z only. The
+       disable arc keeps its hand calculation.
+     - The chain enable of config/paths.tcl, timed on its enabling edge
+       only.
+     - exists now: tests/unit/paths.test case chain-edges-enable, and
+       ``bin/abmis paths`` at both corners.
+   * - R16
+     - A library that keeps only the fast state of a pin pair is silently
+       optimistic, since OpenSTA uses that group whenever the side inputs
+       are not constant and signoff counts an edge as covered when any state
+       has it.
+     - medium
+     - When any state of a pin pair misses a check, every group of that pair
+       is left out and listed by name with its measured error.
+     - A unit case of the writer with one state missing.
+     - exists now: tests/unit/liberty.test case cell-lines-missing-state,
+       and ``bin/abmis merge`` names each pair it leaves out.
 
 The threshold stage of the CI run at the commit that adds this file printed
 these constant-current thresholds.
@@ -296,3 +362,57 @@ the characterisation run shows it.
 
 The measured disable delays of case 5 are in reports/three_state.md, which
 names its run.
+
+Mapping and timed paths
+-----------------------
+
+The repair that maps a design with Yosys and times whole paths against
+ngspice raised five cases. Every path's error, both corners and the mapped
+cell counts are in reports/paths.md, which names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - What goes wrong
+     - Rule
+     - Status
+   * - 1
+     - abc cannot map onto the six cells. Its genlib reader finds no
+       inverter or two-input gate among them, and then cannot match both
+       phases of an AIG node. The kit's own six cells fail the same way.
+     - Yosys maps synth/adder.v through its generic gates and techmap files
+       of our own onto the six cells, then runs ``stat -liberty`` and proves
+       the mapped netlist equal to the RTL. A warning, an unmapped cell or a
+       failed proof fails the stage.
+     - exists now: ``bin/abmis mapping`` at both corners, and
+       tests/unit/mapping.test, whose fault cases swap mux2i_1's data
+       inputs and einvp_1's A and TE.
+   * - 2
+     - Single arcs matched to SPICE say nothing of slew passed from stage to
+       stage, of ``when`` selection under constants or of wire load.
+     - OpenSTA times five chains a corner of five stages through every
+       cell, both timing senses and the enable arc, with side inputs tied in
+       several states, light and heavy loads and wire capacitance. ngspice
+       runs the same chains from the kit's netlists. Every path must lie
+       within 10% for both input edges.
+     - exists now: ``bin/abmis paths`` at both corners, and
+       tests/unit/paths.test.
+   * - 3
+     - OpenSTA adds einvp_1's Z capacitance to the load of its net, although
+       the tables already hold it (R13).
+     - The capacitance stays in the library and the tables stay indexed by
+       external load. The chains through einvp_1 are also timed on a scratch
+       copy without it, and both errors are printed. Their class may get one
+       measured bound, at most twice the specification's, with its reason.
+     - exists now, as R13.
+   * - 4
+     - On the edge that disables Z, the next stage never switches (R15).
+     - A chain through TE is timed on the enabling edge only.
+     - exists now, as R15.
+   * - 5
+     - The mapping and the path gate must run where CI runs.
+     - make ci runs both at both corners on the committed libraries, and
+       reports/budget.md adds their core-minutes.
+     - exists now.

@@ -24,7 +24,7 @@ proc ::abmis::read_file {file} {
     }
 }
 
-# Writes text to a file, making its folder
+# Write a file
 proc ::abmis::write_file {file text} {
     file mkdir [file dirname $file]
     set channel [open $file w]
@@ -35,8 +35,8 @@ proc ::abmis::write_file {file text} {
     }
 }
 
-# A stage's result appears under its own name only once it is whole: the
-# text goes to a file beside it, which is then renamed over it.
+# Write beside the file and rename over it, so a stage's result appears
+# under its own name only once it is whole.
 proc ::abmis::publish {file text} {
     set partial $file.partial
     write_file $partial $text
@@ -46,8 +46,8 @@ proc ::abmis::publish {file text} {
 
 # NUMBERS
 
-# Every entry must be a finite number. A NaN compares false with everything,
-# so a selection that met one would keep it silently.
+# Refuse NaN and infinity. A NaN compares false with everything, so a
+# selection that met one would keep it silently.
 proc ::abmis::finite {values label} {
     if {![llength $values]} {
         return -code error "abmis: $label: no values"
@@ -61,7 +61,7 @@ proc ::abmis::finite {values label} {
     return $values
 }
 
-# Indices 0 to count - 1
+# Indices from zero
 proc ::abmis::range {count} {
     set values {}
     for {set index 0} {$index < $count} {incr index} {
@@ -70,7 +70,8 @@ proc ::abmis::range {count} {
     return $values
 }
 
-foreach part {config kit deck session wave stats estimators threshold truth methoda methodb arcs nldm disable liberty report} {
+# Load the parts
+foreach part {config kit deck session wave stats estimators threshold truth methoda methodb arcs nldm bench axes capacitance grids between steps disable liberty paths mapping report} {
     source [file join $::abmis::library $part.tcl]
 }
 unset part

@@ -1,12 +1,10 @@
 namespace eval ::abmis::arcs {
-    namespace export evaluate derive slowest worst_table
+    namespace export evaluate derive when sdf_cond
 }
 
 # BOOLEAN FUNCTIONS
 
-# Liberty function syntax: ! and postfix ' for not, & or space for and, | or
-# + for or, ^ for exclusive or, parentheses. Pins are replaced by 0 or 1 and
-# the result is evaluated by expr.
+# Liberty function syntax, evaluated by expr
 proc ::abmis::arcs::evaluate {function values} {
     set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^+()']|\S} $function]
     set text {}
@@ -46,8 +44,7 @@ proc ::abmis::arcs::evaluate {function values} {
     return [expr {$result ? 1 : 0}]
 }
 
-# Splits the expression text before a postfix ' into the part it leaves
-# alone and the operand it inverts, which is the last group or pin.
+# Operand of a postfix not
 proc ::abmis::arcs::postfix_operand {name} {
     upvar 1 $name text
     set depth 0
@@ -81,9 +78,7 @@ proc ::abmis::arcs::states {pins} {
 
 # ARCS FROM FUNCTIONS
 
-# One arc for every output and related pin and timing type. Each arc lists,
-# for each output edge, the side-input states in which the related pin
-# makes that edge, with the input edge that does it.
+# One arc a sensitizing side-input state
 proc ::abmis::arcs::derive {spec} {
     set inputs [dict get $spec inputs]
     set arcs {}
@@ -92,9 +87,6 @@ proc ::abmis::arcs::derive {spec} {
         set disabled [expr {[dict exists $pin three_state] ? [dict get $pin three_state] : 0}]
         foreach related $inputs {
             set sides [lsearch -all -inline -not -exact $inputs $related]
-            set combinational {}
-            set enable {}
-            set disable {}
             foreach state [states $sides] {
                 set low [dict merge $state [list $related 0]]
                 set high [dict merge $state [list $related 1]]
@@ -105,10 +97,10 @@ proc ::abmis::arcs::derive {spec} {
 
                 if {!$off_low && !$off_high && $out_low != $out_high} {
                     set sense [expr {$out_high ? "positive" : "negative"}]
-                    lappend combinational [dict create state $state input rise \
-                        output [expr {$out_high ? "rise" : "fall"}] sense $sense]
-                    lappend combinational [dict create state $state input fall \
-                        output [expr {$out_low ? "rise" : "fall"}] sense $sense]
+                    set cases [list \
+                        [dict create state $state input rise output [expr {$out_high ? "rise" : "fall"}] sense $sense] \
+                        [dict create state $state input fall output [expr {$out_low ? "rise" : "fall"}] sense $sense]]
+                    lappend arcs [arc $output $related combinational $state $cases]
                 }
 
                 if {$off_low != $off_high} {
@@ -116,17 +108,10 @@ proc ::abmis::arcs::derive {spec} {
                     set off_input [expr {$off_low ? "fall" : "rise"}]
                     set on_value [expr {$off_low ? $out_high : $out_low}]
                     set sense [expr {$off_low ? "positive" : "negative"}]
-                    lappend enable [dict create state $state input $on_input \
-                        output [expr {$on_value ? "rise" : "fall"}] sense $sense]
-                    lappend disable [dict create state $state input $off_input \
-                        output [expr {$on_value ? "fall" : "rise"}] \
-                        sense [expr {$sense eq "positive" ? "negative" : "positive"}]]
-                }
-            }
-            foreach {type cases} [list combinational $combinational three_state_enable $enable three_state_disable $disable] {
-                if {[llength $cases]} {
-                    lappend arcs [dict create output $output related $related timing_type $type \
-                        timing_sense [unate $cases] cases $cases]
+                    lappend arcs [arc $output $related three_state_enable $state [list [dict create state $state input $on_input \
+                        output [expr {$on_value ? "rise" : "fall"}] sense $sense]]]
+                    lappend arcs [arc $output $related three_state_disable $state [list [dict create state $state input $off_input \
+                        output [expr {$on_value ? "fall" : "rise"}] sense [expr {$sense eq "positive" ? "negative" : "positive"}]]]]
                 }
             }
         }
@@ -134,56 +119,16 @@ proc ::abmis::arcs::derive {spec} {
     return $arcs
 }
 
-proc ::abmis::arcs::unate {cases} {
-    set senses [lsort -unique [lmap case $cases {dict get $case sense}]]
-    if {[llength $senses] > 1} {
-        return non_unate
-    }
-    return [lindex $senses 0]_unate
+proc ::abmis::arcs::arc {output related type state cases} {
+    return [dict create output $output related $related timing_type $type state $state \
+        timing_sense [dict get [lindex $cases 0] sense]_unate when [when $state] sdf_cond [sdf_cond $state] cases $cases]
 }
 
-# SLOWEST SIDE STATE
-
-# values: one number per state. Returns the index of the largest; on a tie
-# the first state stands.
-proc ::abmis::arcs::slowest {values} {
-    ::abmis::finite $values slowest
-    set best 0
-    set index 0
-    foreach value $values {
-        if {$value > [lindex $values $best]} {
-            set best $index
-        }
-        incr index
-    }
-    return $best
+# When and sdf_cond
+proc ::abmis::arcs::when {state} {
+    return [join [lmap {pin value} $state {expr {$value ? $pin : "!$pin"}}] &]
 }
 
-# tables: one matrix (list of rows) per state, all the same shape. Returns
-# the entry-wise worst matrix and the matrix of state indices that gave it.
-proc ::abmis::arcs::worst_table {tables} {
-    if {![llength $tables]} {
-        return -code error "abmis: worst_table: no tables"
-    }
-    set shape [lmap row [lindex $tables 0] {llength $row}]
-    foreach table $tables {
-        if {[lmap row $table {llength $row}] ne $shape} {
-            return -code error "abmis: worst_table: tables of different shapes"
-        }
-    }
-    set worst {}
-    set chosen {}
-    for {set row 0} {$row < [llength $shape]} {incr row} {
-        set worst_row {}
-        set chosen_row {}
-        for {set column 0} {$column < [lindex $shape $row]} {incr column} {
-            set values [lmap table $tables {lindex $table $row $column}]
-            set index [slowest $values]
-            lappend worst_row [lindex $values $index]
-            lappend chosen_row $index
-        }
-        lappend worst $worst_row
-        lappend chosen $chosen_row
-    }
-    return [list $worst $chosen]
+proc ::abmis::arcs::sdf_cond {state} {
+    return [join [lmap {pin value} $state {string cat $pin " == 1'b" $value}] { && }]
 }

@@ -1,5 +1,5 @@
 namespace eval ::abmis::config {
-    namespace export load value path read_values
+    namespace export load value path read_values corner cell supplies supplies_file
 }
 
 # CONFIGURATION FILES
@@ -8,7 +8,7 @@ proc ::abmis::config::path {name} {
     return [file join $::abmis::root config $name.tcl]
 }
 
-# Each file under config/ is a Tcl script of plain set commands.
+# Load by name
 proc ::abmis::config::load {name} {
     set file [path $name]
     if {![file readable $file]} {
@@ -17,8 +17,8 @@ proc ::abmis::config::load {name} {
     return [read_values $file "configuration $file"]
 }
 
-# Runs a file of set commands in a safe interpreter, so that it can state
-# values but never act, and returns the variables that it set
+# Read in a safe interpreter, so a configuration file can set values but
+# never act.
 proc ::abmis::config::read_values {file label} {
     set text [::abmis::read_file $file]
 
@@ -47,4 +47,53 @@ proc ::abmis::config::value {name key} {
         return -code error "abmis: configuration [path $name] sets no $key"
     }
     return [dict get $values $key]
+}
+
+# CORNERS AND CELLS
+
+# Corner with measured supply
+proc ::abmis::config::corner {name} {
+    set corners [value corners corners]
+    if {![dict exists $corners $name]} {
+        return -code error "abmis: unknown corner $name (config/corners.tcl has [dict keys $corners])"
+    }
+    set corner [dict get $corners $name]
+    set role [dict get $corner role]
+    if {$role in {near_threshold sub_threshold}} {
+        set measured [supplies]
+        set supply [dict get $measured [expr {$role eq "near_threshold" ? "near" : "sub"}]]
+        if {abs($supply - [dict get $corner vdd]) > 1e-6} {
+            return -code error "abmis: corner $name has vdd [dict get $corner vdd], the threshold stage measured $supply"
+        }
+        dict set corner vdd $supply
+    }
+    return $corner
+}
+
+proc ::abmis::config::cell {name} {
+    set cells [value cells cells]
+    if {![dict exists $cells $name]} {
+        return -code error "abmis: unknown cell $name (config/cells.tcl has [dict keys $cells])"
+    }
+    return [dict get $cells $name]
+}
+
+# MEASURED SUPPLIES
+
+proc ::abmis::config::supplies_file {} {
+    return [file join $::abmis::root build threshold supplies.tcl]
+}
+
+proc ::abmis::config::supplies {} {
+    set file [supplies_file]
+    if {![file readable $file]} {
+        return -code error "abmis: no measured supplies (looked for $file); run abmis threshold"
+    }
+    set values [read_values $file $file]
+    foreach name {thresholds near sub} {
+        if {![dict exists $values $name]} {
+            return -code error "abmis: $file sets no $name"
+        }
+    }
+    return $values
 }

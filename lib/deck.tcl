@@ -12,8 +12,8 @@ proc ::abmis::deck::template {name} {
     return [::abmis::read_file $file]
 }
 
-# Fields are written {{name}}. A field left unfilled is an error, so a deck
-# never reaches ngspice with a hole in it.
+# Refuse a {{name}} field left unfilled, so a deck never reaches ngspice
+# with a hole in it.
 proc ::abmis::deck::fill {name fields} {
     set mapping {}
     dict for {key value} $fields {
@@ -26,7 +26,7 @@ proc ::abmis::deck::fill {name fields} {
     return $text
 }
 
-# Model cards, cell netlist, seed and temperature of a session
+# Session header fields
 proc ::abmis::deck::header {kit mode seed temperature} {
     return [dict create \
         models [::abmis::kit::model_lines $kit $mode] \
@@ -35,7 +35,7 @@ proc ::abmis::deck::header {kit mode seed temperature} {
         temperature $temperature]
 }
 
-# Engineering notation for SPICE cards
+# Number for SPICE cards
 proc ::abmis::deck::number {value} {
     return [format %.9g $value]
 }

@@ -4,10 +4,8 @@ namespace eval ::abmis::disable {
 
 # THREE-STATE DISABLE HAND CALCULATION
 
-# The 0 to Z entry at the smallest input transition and the largest load.
-# The turn-off device lets go of Z when the enable ramp reaches its
-# threshold, and Z then charges through the pull-up resistor from its
-# starting level to the measured swing.
+# Z is let go when the enable ramp reaches the turn-off device's threshold,
+# then charges through the pull-up resistor from its start to the swing.
 proc ::abmis::disable::hand_value {vdd slew derate slew_share threshold resistance load pin_capacitance start swing} {
     set full [expr {$slew * $derate / $slew_share}]
     set release [expr {(0.5 - $threshold / $vdd) * $full}]
@@ -20,13 +18,13 @@ proc ::abmis::disable::hand_value {vdd slew derate slew_share threshold resistan
 }
 
 proc ::abmis::disable::hand_check {kit corner_name} {
-    ::abmis::nldm::corner $corner_name
+    ::abmis::config::corner $corner_name
     set settings [::abmis::nldm::settings]
     set check [::abmis::config::value cells disable_check]
     set cell [dict get $check cell]
     set result [::abmis::nldm::load_result $corner_name $cell]
-    set thresholds [::abmis::nldm::thresholds $kit]
-    set threshold [device_threshold [dict get [::abmis::threshold::load_supplies] thresholds] $check]
+    set thresholds [::abmis::kit::thresholds $kit]
+    set threshold [device_threshold [dict get [::abmis::config::supplies] thresholds] $check]
     set arc [disable_arc $result]
     set vdd [dict get $result vdd]
     set slews [dict get $result slews]
@@ -40,10 +38,11 @@ proc ::abmis::disable::hand_check {kit corner_name} {
     set error [expr {abs($measured - $hand) / abs($hand)}]
     set limit [dict get $check limit]
 
+    # Print and judge
     puts [format "%s %s three_state_disable cell_rise at %.4g ns, %.4g fF: table %.4g ns, hand %.4g ns (threshold %.4f V, pull-up %.4g kohm), %.1f%% apart, limit %.0f%%" \
         $cell $corner_name [expr {1e9 * [lindex $slews 0]}] [expr {1e15 * [lindex $loads end]}] [expr {1e9 * $measured}] \
         [expr {1e9 * $hand}] $threshold [expr {1e-3 * [dict get $result pull up]}] [expr {100 * $error}] [expr {100 * $limit}]]
-    report_signs $arc $slews $loads
+    report_signs [dict get $result arcs] $slews $loads
     verdict $error $limit $corner_name
     return $error
 }
@@ -54,7 +53,7 @@ proc ::abmis::disable::verdict {error limit corner_name} {
     }
 }
 
-# The measured threshold of the check's device and size
+# Measured threshold of the device
 proc ::abmis::disable::device_threshold {measured check} {
     set device [dict get $check device]
     foreach entry $measured {
@@ -66,19 +65,29 @@ proc ::abmis::disable::device_threshold {measured check} {
     return -code error "abmis: disable hand check: the threshold stage did not measure $device [dict get $check width]/[dict get $check length]"
 }
 
+# Disable arc with cell_rise
 proc ::abmis::disable::disable_arc {result} {
     foreach arc [dict get $result arcs] {
-        if {[dict get $arc timing_type] eq "three_state_disable"} {
+        if {[dict get $arc timing_type] eq "three_state_disable" && [dict exists $arc tables cell_rise]} {
             return $arc
         }
     }
-    return -code error "abmis: disable hand check: [dict get $result cell] at [dict get $result corner] has no three_state_disable arc"
+    return -code error "abmis: disable hand check: [dict get $result cell] at [dict get $result corner] has no three_state_disable arc with a cell_rise table"
 }
 
-# Negative disable delays, which the log-domain sigma cannot take
-proc ::abmis::disable::report_signs {arc slews loads} {
+# Count negative disable delays, which the log-domain sigma cannot take.
+proc ::abmis::disable::report_signs {arcs slews loads} {
     foreach name {cell_rise cell_fall} {
-        set values [dict get $arc tables $name values]
+        set found {}
+        foreach arc $arcs {
+            if {[dict get $arc timing_type] eq "three_state_disable" && [dict exists $arc tables $name]} {
+                set found $arc
+            }
+        }
+        if {$found eq {}} {
+            continue
+        }
+        set values [dict get $found tables $name values]
         set negative 0
         foreach row $values {
             foreach value $row {
@@ -94,8 +103,7 @@ proc ::abmis::disable::report_signs {arc slews loads} {
     }
 }
 
-# The smallest entry of a table with its slew and load; the first stands on
-# a tie
+# Smallest entry, first on ties
 proc ::abmis::disable::least_entry {slews loads values} {
     set least {}
     foreach slew $slews row $values {

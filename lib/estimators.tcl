@@ -7,25 +7,22 @@ namespace eval ::abmis::estimators {
 
     variable log_root_two_pi [expr {0.5 * log(2 * acos(-1))}]
 
-    # Below this z the normal tail comes from its power series, above it
-    # from the continued fraction of the Mills ratio. Each keeps the tail to
-    # a few parts in 1e14 on its own side.
+    # Switch from the power series to the Mills ratio fraction at this z,
+    # where each keeps the tail to a few parts in 1e14 on its own side.
     variable fraction_start 3.0
 
-    # Newton searches stop once the expected rise of the log likelihood
-    # falls below this
+    # Newton stop on the decrement
     variable decrement_tolerance 1e-24
 
     variable newton_steps 100
 
-    # Below this Newton decrement a step is taken whole
+    # Whole step below this decrement
     variable full_step 1e-10
 
-    # Bisections stop at this width in ln(sigma)
+    # Bisection width in ln(sigma)
     variable log_tolerance 1e-9
 
-    # NNLS profile ends are found to this share of the larger of the end and
-    # the first bracketing step
+    # Relative NNLS profile tolerance
     variable profile_tolerance 1e-11
 }
 
@@ -45,8 +42,8 @@ proc ::abmis::estimators::half_normal {values} {
 
 # NORMAL TAIL
 
-# Phi(z) - 1/2 as phi(z) (z + z^3/3 + z^5/(3 5) + ...), whose terms are all
-# of one sign
+# Sum Phi(z) - 1/2 as phi(z) (z + z^3/3 + z^5/(3 5) + ...), whose terms all
+# share one sign and so never cancel.
 proc ::abmis::estimators::half_central {z} {
     variable log_root_two_pi
 
@@ -61,7 +58,7 @@ proc ::abmis::estimators::half_central {z} {
     return [expr {$sum * exp(-0.5 * $square - $log_root_two_pi)}]
 }
 
-# phi(z)/Q(z) = z + 1/(z + 2/(z + 3/(z + ...))) by Lentz's method
+# Mills ratio by Lentz
 proc ::abmis::estimators::mills_fraction {z} {
     set z [expr {double($z)}]
     set fraction $z
@@ -79,7 +76,7 @@ proc ::abmis::estimators::mills_fraction {z} {
     return -code error "abmis: the Mills ratio fraction at z = $z did not converge"
 }
 
-# ln Q(z) and phi(z)/Q(z) for the upper tail Q of the standard normal
+# Log tail and Mills ratio
 proc ::abmis::estimators::upper_tail {z} {
     variable fraction_start
     variable log_root_two_pi
@@ -103,8 +100,7 @@ proc ::abmis::estimators::tail {z} {
 
 # ROOTS
 
-# Steps from a point where the test holds, doubling the step, to a point
-# where it fails
+# Step out by doubling
 proc ::abmis::estimators::reach {label test from step} {
     set to [expr {$from + $step}]
     while {[{*}$test $to]} {
@@ -117,8 +113,7 @@ proc ::abmis::estimators::reach {label test from step} {
     return $to
 }
 
-# Halves the bracket between a point where the test holds and one where it
-# fails until it is narrower than tolerance
+# Bisect to tolerance
 proc ::abmis::estimators::bisect {test inside outside tolerance} {
     while {abs($outside - $inside) > $tolerance} {
         set middle [expr {0.5 * ($inside + $outside)}]
@@ -136,14 +131,14 @@ proc ::abmis::estimators::bisect {test inside outside tolerance} {
 
 # CENSORED NORMAL FIT
 
-# The interval of sigma is the profile-likelihood interval, or with
-# interval wald the interval from the observed information at the maximum,
-# which costs one evaluation instead of a search.
+# The wald interval comes from the observed information at the maximum and
+# costs one evaluation instead of the profile search.
 proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval profile}} {
     variable decrement_tolerance
     variable newton_steps
     variable log_tolerance
 
+    # Group the observations
     probability $level "censored_fit level"
     set groups [dict create exact {} below {} above {}]
     foreach observation $observations {
@@ -162,10 +157,8 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
         return -code error "abmis: censored_fit: [llength $exact] exact value, at least two are needed"
     }
 
-    # UNBOUNDED LIKELIHOOD
-    # With two exact values or more the likelihood is bounded unless they
-    # are all equal and no bound excludes them. It then grows without limit
-    # as sigma falls to zero at that value.
+    # Refuse equal exact values that no bound excludes, since the likelihood
+    # then grows without limit as sigma falls to zero.
     set least [::tcl::mathfunc::min {*}$exact]
     set greatest [::tcl::mathfunc::max {*}$exact]
     if {$least == $greatest} {
@@ -185,7 +178,7 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
         }
     }
 
-    # START
+    # Starting point
     set mean [::math::statistics::mean $exact]
     set spread [::math::statistics::stdev $exact]
     if {$spread == 0} {
@@ -194,10 +187,9 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
     set theta [expr {$mean / $spread}]
     set r [expr {1.0 / $spread}]
 
-    # NEWTON ON mean/sigma AND 1/sigma
-    # In these coordinates the log likelihood is concave (Olsen, 1978), so
-    # a Newton step cut back until the likelihood rises reaches its one
-    # maximum from any start.
+    # Run Newton on mean/sigma and 1/sigma, where the log likelihood is
+    # concave (Olsen, 1978), so a step cut back until the likelihood rises
+    # reaches the one maximum from any start.
     set converged 0
     for {set step 0} {$step < $newton_steps} {incr step} {
         lassign [censored_terms $groups $theta $r] likelihood g_theta g_r h_theta h_cross h_r
@@ -223,6 +215,7 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
     set mean [expr {$theta / $r}]
     set sigma [expr {1.0 / $r}]
 
+    # Wald interval
     if {$interval ni {profile wald}} {
         return -code error "abmis: censored_fit: interval '$interval' is neither profile nor wald"
     }
@@ -239,7 +232,7 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
             sigma_low [expr {max(0.0, $sigma - $half)}] sigma_high [expr {$sigma + $half}]]
     }
 
-    # PROFILE INTERVAL OF SIGMA
+    # Profile interval of sigma
     set target [expr {$likelihood - 0.5 * [chisquare_quantile $level 1]}]
     set test [list [namespace current]::profile_holds $groups $mean $target]
     set log_sigma [expr {log($sigma)}]
@@ -255,9 +248,7 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
         sigma_low $sigma_low sigma_high $sigma_high]
 }
 
-# Log likelihood at theta = mean/sigma and r = 1/sigma, where each
-# standardised value z = r x - theta is linear, then its gradient and
-# Hessian in (theta, r) unless derivatives is 0
+# Likelihood, gradient and Hessian
 proc ::abmis::estimators::censored_terms {groups theta r {derivatives 1}} {
     variable log_root_two_pi
 
@@ -268,7 +259,7 @@ proc ::abmis::estimators::censored_terms {groups theta r {derivatives 1}} {
     set h_cross 0.0
     set h_r 0.0
 
-    # EXACT VALUES
+    # Exact values
     set exact [dict get $groups exact]
     set log_r [expr {log($r)}]
     foreach x $exact {
@@ -286,8 +277,7 @@ proc ::abmis::estimators::censored_terms {groups theta r {derivatives 1}} {
     set g_r [expr {$g_r + $count / $r}]
     set h_r [expr {$h_r - $count / ($r * $r)}]
 
-    # CENSORED VALUES
-    # Each term is ln Q(w) with w = -z below a bound and w = z above it.
+    # A censored term is ln Q(w) with w = -z below a bound and w = z above it.
     # Its slope in z is -sign phi(w)/Q(w) with sign the slope of w in z.
     foreach kind {below above} sign {-1 1} {
         foreach x [dict get $groups $kind] {
@@ -308,18 +298,17 @@ proc ::abmis::estimators::censored_terms {groups theta r {derivatives 1}} {
     return [list $likelihood $g_theta $g_r $h_theta $h_cross $h_r]
 }
 
-# Cuts a Newton step back until the likelihood rises by a share of the
-# Newton decrement. Gives {} when no cut of the step rises, which for a
-# concave function is the maximum to rounding.
+# Backtracking Newton step
 proc ::abmis::estimators::ascend {groups theta r d_theta d_r likelihood decrement} {
     variable full_step
 
-    # Near the maximum the rise of a step is lost in the rounding of the
-    # summed likelihood, so a small enough step is taken whole
+    # Take a small enough step whole, since near the maximum its rise is lost
+    # in the rounding of the summed likelihood.
     if {$decrement < $full_step && $r + $d_r > 0} {
         return [list [expr {$theta + $d_theta}] [expr {$r + $d_r}]]
     }
 
+    # Halve until it rises
     set share 1.0
     for {set cut 0} {$cut < 60} {incr cut} {
         set next_theta [expr {$theta + $share * $d_theta}]
@@ -335,8 +324,7 @@ proc ::abmis::estimators::ascend {groups theta r d_theta d_r likelihood decremen
     return {}
 }
 
-# Whether the likelihood at sigma exp(log_sigma), maximised over the
-# mean, stays at or above target
+# Profile likelihood above target
 proc ::abmis::estimators::profile_holds {groups mean target log_sigma} {
     variable decrement_tolerance
     variable newton_steps
@@ -371,7 +359,7 @@ proc ::abmis::estimators::central_fraction {inside windows {level 0.68}} {
         return -code error "abmis: central_fraction: no windows"
     }
 
-    # Samples that share a window share a term of the sum
+    # Group equal windows
     set groups {}
     foreach window $windows {
         if {[llength $window] != 2} {
@@ -385,6 +373,7 @@ proc ::abmis::estimators::central_fraction {inside windows {level 0.68}} {
         dict incr groups [list [expr {double($low)}] [expr {double($high)}]]
     }
 
+    # Inside count
     whole $inside "central_fraction inside count" 0
     if {$inside > $count} {
         return -code error "abmis: central_fraction: $inside samples inside, more than the $count windows"
@@ -396,9 +385,8 @@ proc ::abmis::estimators::central_fraction {inside windows {level 0.68}} {
         return -code error "abmis: central_fraction: all $count samples lie inside their windows, so sigma would be zero"
     }
 
-    # CLOPPER-PEARSON LIMITS
-    # Beta(a, b) quantiles come from F(2a, 2b) ones, as b X / (a (1 - X))
-    # follows F(2a, 2b) when X follows Beta(a, b).
+    # Take the Clopper-Pearson Beta(a, b) quantiles from F(2a, 2b), since
+    # b X / (a (1 - X)) follows F(2a, 2b) when X follows Beta(a, b).
     set outside [expr {$count - $inside}]
     set a $inside
     set b [expr {$outside + 1}]
@@ -409,7 +397,7 @@ proc ::abmis::estimators::central_fraction {inside windows {level 0.68}} {
     set quantile [f_quantile [expr {(1 + $level) / 2.0}] [expr {2 * $a}] [expr {2 * $b}]]
     set fraction_high [expr {$a * $quantile / ($a * $quantile + $b)}]
 
-    # A larger share inside means a smaller sigma
+    # Swap the limits, since a larger share inside means a smaller sigma.
     return [dict create sigma [fraction_sigma $groups $inside] \
         low [fraction_sigma $groups [expr {$count * $fraction_high}]] \
         high [fraction_sigma $groups [expr {$count * $fraction_low}]] \
@@ -419,6 +407,7 @@ proc ::abmis::estimators::central_fraction {inside windows {level 0.68}} {
 proc ::abmis::estimators::fraction_sigma {groups target} {
     variable log_tolerance
 
+    # Start at the mean half width
     set widths 0.0
     set count 0
     dict for {window times} $groups {
@@ -428,6 +417,7 @@ proc ::abmis::estimators::fraction_sigma {groups target} {
     }
     set start [expr {log($widths / $count)}]
 
+    # Bracket and bisect
     set test [list [namespace current]::expected_above $groups $target]
     if {[{*}$test $start]} {
         set outside [reach central_fraction $test $start 1.0]
@@ -438,7 +428,7 @@ proc ::abmis::estimators::fraction_sigma {groups target} {
     return [expr {exp([bisect $test $start $outside $log_tolerance])}]
 }
 
-# Expected samples inside their windows at sigma exp(log_sigma)
+# Expected count inside
 proc ::abmis::estimators::expected_inside {groups log_sigma} {
     set sigma [expr {exp($log_sigma)}]
     set expected 0.0
@@ -473,7 +463,7 @@ proc ::abmis::estimators::nnls {matrix vector {weights {}}} {
     return $fit
 }
 
-# Rows and right-hand side scaled by the square roots of the weights
+# Weighted least squares system
 proc ::abmis::estimators::weighted_system {label matrix vector weights} {
     set count [llength $matrix]
     if {!$count} {
@@ -497,6 +487,7 @@ proc ::abmis::estimators::weighted_system {label matrix vector weights} {
     finite $weights "$label weights"
     same_length $matrix $weights "$label matrix rows and weights"
 
+    # Scale by root weights
     set rows {}
     set values {}
     foreach row $matrix value $vector weight $weights {
@@ -510,16 +501,14 @@ proc ::abmis::estimators::weighted_system {label matrix vector weights} {
     return [list $rows $values]
 }
 
-# The active-set method of Lawson and Hanson, "Solving Least Squares
-# Problems", chapter 23
+# Active-set NNLS
 proc ::abmis::estimators::lawson_hanson {label rows values} {
     set unknowns [llength [lindex $rows 0]]
     set solution [lrepeat $unknowns 0.0]
     set passive {}
 
-    # TOLERANCE
-    # A gradient entry counts as positive only above this, the share of
-    # rounding that MATLAB's lsqnonneg also allows
+    # Count a gradient entry as positive only above this rounding allowance,
+    # the one that MATLAB's lsqnonneg also uses.
     set largest 0.0
     foreach index [range $unknowns] {
         set sum 0.0
@@ -530,10 +519,11 @@ proc ::abmis::estimators::lawson_hanson {label rows values} {
     }
     set tolerance [expr {10 * 2.220446049250313e-16 * $largest * max([llength $rows], $unknowns)}]
 
+    # Add columns until none gains
     set refused {}
     set entries 0
     while 1 {
-        # ENTERING VARIABLE
+        # Entering variable
         set gradient [gradient $rows $values $solution]
         set entering -1
         set best $tolerance
@@ -550,8 +540,8 @@ proc ::abmis::estimators::lawson_hanson {label rows values} {
             break
         }
 
-        # A column that enters by rounding alone gets no positive value, so
-        # it stays out until another column has entered.
+        # Keep out a column that gets no positive value until another column
+        # enters, since only rounding let it in.
         set trial [subset_solution $rows $values [concat $passive $entering]]
         if {[lindex $trial $entering] <= 0} {
             lappend refused $entering
@@ -563,7 +553,7 @@ proc ::abmis::estimators::lawson_hanson {label rows values} {
         lappend passive $entering
         set refused {}
 
-        # STEP BACK INTO THE FEASIBLE SET
+        # Back into the feasible set
         while 1 {
             set blocking -1
             set share 1.0
@@ -597,6 +587,7 @@ proc ::abmis::estimators::lawson_hanson {label rows values} {
         }
     }
 
+    # Residual sum of squares
     set residual 0.0
     foreach row $rows value $values {
         set fitted 0.0
@@ -608,7 +599,7 @@ proc ::abmis::estimators::lawson_hanson {label rows values} {
     return [dict create solution $solution residual $residual]
 }
 
-# A transposed times (b - A x)
+# Gradient A^T (b - Ax)
 proc ::abmis::estimators::gradient {rows values solution} {
     set gradient [lrepeat [llength $solution] 0.0]
     foreach row $rows value $values {
@@ -625,9 +616,9 @@ proc ::abmis::estimators::gradient {rows values solution} {
     return $gradient
 }
 
-# Least squares on the given columns, zero elsewhere. Singular values
-# below a part in 1e12 of the columns' norm are dropped, so columns that
-# rounding left nearly dependent share their value instead of blowing up.
+# Drop singular values below a part in 1e12 of the columns' norm, so
+# columns that rounding left nearly dependent share their value instead of
+# blowing up.
 proc ::abmis::estimators::subset_solution {rows values columns} {
     set solution [lrepeat [llength [lindex $rows 0]] 0.0]
     if {![llength $columns]} {
@@ -643,8 +634,8 @@ proc ::abmis::estimators::subset_solution {rows values columns} {
         lappend part $entries
     }
 
-    # tcllib reads a matrix of one column as a vector, so one column is
-    # projected here instead
+    # Project a single column by hand, because tcllib reads a matrix of one
+    # column as a vector.
     if {[llength $columns] == 1} {
         set product 0.0
         foreach entries $part value $values {
@@ -665,11 +656,13 @@ proc ::abmis::estimators::subset_solution {rows values columns} {
 proc ::abmis::estimators::nnls_intervals {matrix vector weights {level 0.68}} {
     variable profile_tolerance
 
+    # Best fit and threshold
     probability $level "nnls_intervals level"
     lassign [weighted_system nnls_intervals $matrix $vector $weights] rows values
     set best [lawson_hanson nnls_intervals $rows $values]
     set threshold [expr {[dict get $best residual] + [chisquare_quantile $level 1]}]
 
+    # Profile each unknown
     set intervals {}
     foreach index [range [llength [lindex $rows 0]]] value [dict get $best solution] {
         set column [lmap row $rows {lindex $row $index}]
@@ -687,6 +680,7 @@ proc ::abmis::estimators::nnls_intervals {matrix vector weights {level 0.68}} {
         set step [expr {sqrt(($threshold - [dict get $best residual]) / $norm)}]
         set test [list [namespace current]::profile_within $others $values $column $threshold]
 
+        # Upper and lower ends
         set outside [reach "nnls_intervals unknown $index" $test $value $step]
         set high [bisect $test $value $outside [expr {$profile_tolerance * max($outside, $step)}]]
         if {$value == 0 || [{*}$test 0.0]} {
@@ -699,8 +693,7 @@ proc ::abmis::estimators::nnls_intervals {matrix vector weights {level 0.68}} {
     return $intervals
 }
 
-# Whether the residual with one unknown fixed at fixed and the others
-# refitted stays within threshold
+# Refitted residual within threshold
 proc ::abmis::estimators::profile_within {others values column threshold fixed} {
     set shifted [lmap value $values entry $column {expr {$value - $fixed * $entry}}]
     if {[llength [lindex $others 0]]} {

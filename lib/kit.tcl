@@ -1,12 +1,22 @@
 namespace eval ::abmis::kit {
-    namespace export locate section model_lines bins check_sizes
+    namespace export locate section model_lines bins check_sizes header thresholds cell_netlist
     variable known {sky130A}
+    variable netlists [dict create]
+
+    # Copied header attributes in order
+    variable header_attributes {
+        time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit
+        input_threshold_pct_fall input_threshold_pct_rise
+        output_threshold_pct_fall output_threshold_pct_rise
+        slew_derate_from_library
+        slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
+    }
 }
 
 # KIT LAYER
 
-# Every file of the kit is checked before anything is written, so a wrong
-# kit name or a partial install stops the tool with the path it looked for.
+# Find and check the kit files
 proc ::abmis::kit::locate {{name {}}} {
     variable known
     set settings [::abmis::config::load kit]
@@ -40,8 +50,7 @@ proc ::abmis::kit::section {kit mode} {
     return [dict get $sections $mode]
 }
 
-# The cards of a library section of the model file: its parameters as they
-# are and the includes that model_includes keeps, with whole paths
+# Model cards of a section
 proc ::abmis::kit::model_lines {kit mode} {
     set section [section $kit $mode]
     set file [dict get $kit models]
@@ -63,6 +72,7 @@ proc ::abmis::kit::model_lines {kit mode} {
         return -code error "abmis: kit [dict get $kit name] has no section $section in $file"
     }
 
+    # Parameters and kept includes
     set kept [::abmis::config::value kit model_includes]
     set lines {}
     set matched {}
@@ -97,8 +107,7 @@ proc ::abmis::kit::model_lines {kit mode} {
 
 # MODEL BINS
 
-# The length and width ranges, in metres, of every binned model inside a
-# device's subcircuit in the FET model file
+# Bin ranges in metres
 proc ::abmis::kit::bins {kit device} {
     set file [file join [file dirname [dict get $kit models]] continuous models_fet.spice]
     set channel [open $file]
@@ -147,10 +156,9 @@ proc ::abmis::kit::bins {kit device} {
     return $complete
 }
 
-# Every size, W/L in um at the kit's scale of 1e-6, must fall in a bin,
-# lmin <= L < lmax and wmin <= W < wmax, as ngspice selects them. The
-# smallest sizes sit on a bin edge (0.42 um on wmin = 4.2E-7), so the
-# comparison allows a part in a billion.
+# Sizes are W/L in um and must fall in a bin as ngspice selects them, with
+# lmin <= L < lmax and wmin <= W < wmax. Widen them by a part in a billion,
+# because the smallest sit exactly on a bin edge (0.42 um on wmin 4.2e-7).
 proc ::abmis::kit::check_sizes {kit devices} {
     set missing {}
     dict for {device spec} $devices {
@@ -174,4 +182,75 @@ proc ::abmis::kit::check_sizes {kit devices} {
     if {[llength $missing]} {
         return -code error "abmis: kit [dict get $kit name] has no model bin for [join $missing {, }]"
     }
+}
+
+# KIT VIEWS
+
+# Library header attributes
+proc ::abmis::kit::header {kit} {
+    variable header_attributes
+    set file [dict get $kit header]
+    set channel [open $file]
+    set header [dict create]
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^\s*cell\s*\(} $line]} {
+            break
+        }
+        if {[regexp {^\s*capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)} $line -> value unit]} {
+            dict set header capacitive_load_unit [list $value $unit]
+        } elseif {[regexp {^\s*(\w+)\s*:\s*"?([^";]*?)"?\s*;} $line -> name value]} {
+            dict set header $name [string trim $value]
+        }
+    }
+    close $channel
+    foreach name [concat $header_attributes capacitive_load_unit] {
+        if {![dict exists $header $name]} {
+            return -code error "abmis: kit header $file has no $name"
+        }
+    }
+    return $header
+}
+
+# Thresholds as supply shares
+proc ::abmis::kit::thresholds {kit} {
+    set header [header $kit]
+    set result {}
+    foreach {name attribute} {
+        input_rise input_threshold_pct_rise input_fall input_threshold_pct_fall
+        output_rise output_threshold_pct_rise output_fall output_threshold_pct_fall
+        slew_lower_rise slew_lower_threshold_pct_rise slew_lower_fall slew_lower_threshold_pct_fall
+        slew_upper_rise slew_upper_threshold_pct_rise slew_upper_fall slew_upper_threshold_pct_fall
+    } {
+        dict set result $name [expr {[dict get $header $attribute] / 100.0}]
+    }
+    dict set result derate [dict get $header slew_derate_from_library]
+    return $result
+}
+
+# Cell ports and transistors
+proc ::abmis::kit::cell_netlist {kit cell} {
+    variable netlists
+    if {![dict exists $netlists $cell]} {
+        set channel [open [dict get $kit cells]]
+        set inside 0
+        set ports {}
+        set transistors 0
+        while {[gets $channel line] >= 0} {
+            set words [split [string trim $line]]
+            if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+                set inside 1
+                set ports [lrange $words 2 end]
+            } elseif {$inside && [string tolower [lindex $words 0]] eq ".ends"} {
+                break
+            } elseif {$inside && [regexp -nocase {^[xm]} [lindex $words 0]] && [string match *sky130_fd_pr__*fet* $line]} {
+                incr transistors
+            }
+        }
+        close $channel
+        if {![llength $ports]} {
+            return -code error "abmis: cell $cell is not in [dict get $kit cells]"
+        }
+        dict set netlists $cell [dict create ports $ports transistors $transistors]
+    }
+    return [dict get $netlists $cell]
 }

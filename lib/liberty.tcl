@@ -1,43 +1,10 @@
 namespace eval ::abmis::liberty {
     namespace path ::abmis
-    namespace export kit_header cell_area write_cell merge library_text
-    variable copied {
-        time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit
-        input_threshold_pct_fall input_threshold_pct_rise
-        output_threshold_pct_fall output_threshold_pct_rise
-        slew_derate_from_library
-        slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
-        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
-    }
+    namespace export cell_area write_cell merge library_text
 }
 
 # KIT VIEWS
 
-# Simple attributes of the library group, up to the first cell. Every
-# attribute that the writer copies must be there.
-proc ::abmis::liberty::kit_header {kit} {
-    variable copied
-    set file [dict get $kit header]
-    set channel [open $file]
-    set header [dict create]
-    while {[gets $channel line] >= 0} {
-        if {[regexp {^\s*cell\s*\(} $line]} {
-            break
-        }
-        if {[regexp {^\s*capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)} $line -> value unit]} {
-            dict set header capacitive_load_unit [list $value $unit]
-        } elseif {[regexp {^\s*(\w+)\s*:\s*"?([^";]*?)"?\s*;} $line -> name value]} {
-            dict set header $name [string trim $value]
-        }
-    }
-    close $channel
-    foreach name [concat $copied capacitive_load_unit] {
-        if {![dict exists $header $name]} {
-            return -code error "abmis: kit header $file has no $name"
-        }
-    }
-    return $header
-}
 
 proc ::abmis::liberty::unit_scale {text} {
     if {![regexp {^\s*([0-9.]+)\s*([a-zA-Z]*)\s*$} $text -> value unit] || ![string is double -strict $value]} {
@@ -84,9 +51,9 @@ proc ::abmis::liberty::template_name {slews loads} {
 }
 
 proc ::abmis::liberty::header_lines {kit name corner_name results} {
-    variable copied
-    set header [kit_header $kit]
-    set corner [::abmis::nldm::corner $corner_name]
+    set copied $::abmis::kit::header_attributes
+    set header [::abmis::kit::header $kit]
+    set corner [::abmis::config::corner $corner_name]
     set vdd [dict get $corner vdd]
     set temperature [dict get $corner temperature]
     set lines [list "library (\"$name\") \{"]
@@ -107,6 +74,11 @@ proc ::abmis::liberty::header_lines {kit name corner_name results} {
     foreach attribute [lrange $copied 5 end] {
         lappend lines "    $attribute : [dict get $header $attribute];"
     }
+    if {[llength $results]} {
+        set time_scale [unit_scale [dict get $header time_unit]]
+        set least [tcl::mathfunc::min {*}[lmap result $results {lindex [dict get $result slews] end}]]
+        lappend lines "    default_max_transition : [number [expr {$least / $time_scale}]];"
+    }
     set templates {}
     foreach result $results {
         dict set templates [template_name [dict get $result slews] [dict get $result loads]] \
@@ -124,17 +96,18 @@ proc ::abmis::liberty::header_lines {kit name corner_name results} {
 }
 
 proc ::abmis::liberty::cell_lines {kit result} {
-    set header [kit_header $kit]
+    set header [::abmis::kit::header $kit]
     set time_scale [unit_scale [dict get $header time_unit]]
     lassign [dict get $header capacitive_load_unit] value unit
     set load_scale [expr {$value * [unit_scale 1$unit]}]
 
     set cell [dict get $result cell]
-    set spec [::abmis::nldm::cell_spec $cell]
+    set spec [::abmis::config::cell $cell]
     set slews [dict get $result slews]
     set loads [dict get $result loads]
     set template [template_name $slews $loads]
 
+    # Cell and supply pins
     set lines [list "    cell (\"$cell\") \{" "        area : [number [cell_area $kit $cell]];"]
     foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
         lappend lines "        pg_pin (\"$pin\") \{" "            pg_type : \"$type\";" "            voltage_name : \"$pin\";"
@@ -144,31 +117,41 @@ proc ::abmis::liberty::cell_lines {kit result} {
         lappend lines "        \}"
     }
 
+    # Inputs
     set pins [dict get $result pins]
     foreach pin [dict get $spec inputs] {
         lappend lines "        pin (\"$pin\") \{" "            direction : \"input\";"
         lappend lines {*}[capacitance_lines [dict get $pins $pin] $load_scale]
+        lappend lines "            max_transition : [number [expr {[lindex $slews end] / $time_scale}]];"
         lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" "        \}"
     }
 
+    # Outputs and their groups
+    set excluded [excluded_pairs $result]
     dict for {output pin} [dict get $spec outputs] {
         lappend lines "        pin (\"$output\") \{" "            direction : \"output\";"
         if {[dict exists $pins $output]} {
             lappend lines {*}[capacitance_lines [dict get $pins $output] $load_scale]
         }
+        lappend lines "            max_capacitance : [number [expr {[lindex $loads end] / $load_scale}]];"
         lappend lines "            function : \"([dict get $pin function])\";"
         if {[dict exists $pin three_state]} {
             lappend lines "            three_state : \"([dict get $pin three_state])\";"
         }
         lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
-        foreach arc [dict get $result arcs] {
-            if {[dict get $arc output] ne $output} {
+        foreach arc [written_groups [dict get $result arcs]] {
+            if {[dict get $arc output] ne $output || [::abmis::nldm::pair $arc] in $excluded} {
                 continue
             }
-            lappend lines "            timing () \{" \
-                "                related_pin : \"[dict get $arc related]\";" \
-                "                timing_sense : \"[dict get $arc timing_sense]\";" \
+            lappend lines "            timing () \{" "                related_pin : \"[dict get $arc related]\";"
+            if {[dict get $arc when] ne {}} {
+                lappend lines "                sdf_cond : \"[dict get $arc sdf_cond]\";"
+            }
+            lappend lines "                timing_sense : \"[dict get $arc timing_sense]\";" \
                 "                timing_type : \"[dict get $arc timing_type]\";"
+            if {[dict get $arc when] ne {}} {
+                lappend lines "                when : \"[dict get $arc when]\";"
+            }
             foreach name {cell_rise rise_transition cell_fall fall_transition} {
                 if {![dict exists $arc tables $name]} {
                     # OpenSTA warns on a timing group without transitions. An
@@ -193,6 +176,43 @@ proc ::abmis::liberty::cell_lines {kit result} {
     return $lines
 }
 
+# Every group of a pair with a missed state stays out, since keeping only
+# the states that passed would time the pair optimistically.
+# The disable arcs of a pin pair are written as one group without when, as
+# the kit writes them, because OpenSTA warns on a disable group that lacks
+# cell_rise or cell_fall. Each output edge of a disable arc comes from one
+# side-input state, so no table is merged. Every other arc keeps its own
+# group.
+proc ::abmis::liberty::written_groups {arcs} {
+    set order {}
+    set groups [dict create]
+    foreach arc $arcs {
+        if {[dict get $arc timing_type] ne "three_state_disable"} {
+            set key [list [llength $order]]
+            lappend order $key
+            dict set groups $key $arc
+            continue
+        }
+        set key [list [dict get $arc output] [dict get $arc related] three_state_disable]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [dict merge $arc {state {} when {} sdf_cond {} tables {}}]
+        }
+        dict for {name table} [dict get $arc tables] {
+            if {[dict exists $groups $key tables $name]} {
+                return -code error "abmis: liberty: [dict get $arc related] to [dict get $arc output] three_state_disable\
+                    $name comes from more than one side-input state"
+            }
+            dict set groups $key tables $name $table
+        }
+    }
+    return [lmap key $order {dict get $groups $key}]
+}
+
+proc ::abmis::liberty::excluded_pairs {result} {
+    return [lsort -unique [lmap miss [dict get $result misses] {dict get $miss pair}]]
+}
+
 proc ::abmis::liberty::capacitance_lines {values scale} {
     return [list \
         "            capacitance : [number [expr {[dict get $values capacitance] / $scale}]];" \
@@ -210,13 +230,46 @@ proc ::abmis::liberty::library_text {kit name corner results source} {
     return [join $lines \n]\n
 }
 
-# The run is named by the ABMIS_RUN setting of the make target that wrote
-# the file, or else by the command line.
+# Run name
 proc ::abmis::liberty::run_name {} {
     if {[info exists ::env(ABMIS_RUN)] && $::env(ABMIS_RUN) ne {}} {
         return $::env(ABMIS_RUN)
     }
     return "bin/abmis [join $::argv]"
+}
+
+# Closing slew check
+# The largest transition in any table of the results, and where it lies
+proc ::abmis::liberty::largest_transition {results} {
+    set reached 0.0
+    set worst {}
+    foreach result $results {
+        foreach arc [dict get $result arcs] {
+            foreach name {rise_transition fall_transition} {
+                if {![dict exists $arc tables $name]} {
+                    continue
+                }
+                foreach row [dict get $arc tables $name values] {
+                    if {[lindex $row end] > $reached} {
+                        set reached [lindex $row end]
+                        set worst "[dict get $result cell] [::abmis::nldm::arc_name $arc] $name"
+                    }
+                }
+            }
+        }
+    }
+    return [list $reached $worst]
+}
+
+proc ::abmis::liberty::closure {corner results} {
+    lassign [largest_transition $results] reached worst
+    set shortest [tcl::mathfunc::min {*}[lmap result $results {lindex [dict get $result slews] end}]]
+    puts [format "closing slew of %s: the largest transition at a largest load is %.4g ns (%s), the shortest slew axis ends at %.4g ns" \
+        $corner [expr {1e9 * $reached}] $worst [expr {1e9 * $shortest}]]
+    if {$reached > $shortest} {
+        return -code error [format "abmis merge: %s does not close: %s reaches %.4g ns past the shortest slew axis end %.4g ns" \
+            $corner $worst [expr {1e9 * $reached}] [expr {1e9 * $shortest}]]
+    }
 }
 
 # ONE CELL, ONE CORNER
@@ -233,9 +286,8 @@ proc ::abmis::liberty::write_cell {kit cell corner} {
 
 # MERGED LIBRARY
 
-# The merged library is written under build/ first. Only then are the
-# committed copies under liberty/ refreshed from build/. Cells whose tables
-# missed the between-point check stay out, and are named.
+# Committed copies under liberty/ are refreshed only from a merged library
+# already written under build/.
 proc ::abmis::liberty::merge {kit corner cells} {
     set name abmis_$corner
     set file [file join $::abmis::root build liberty $corner $name.lib]
@@ -244,10 +296,14 @@ proc ::abmis::liberty::merge {kit corner cells} {
     set kept {}
     foreach cell $cells {
         set result [::abmis::nldm::load_result $corner $cell]
-        if {[llength [dict get $result misses]]} {
-            puts "left out $cell at $corner: [llength [dict get $result misses]] cell middles miss the between-point check"
-            file delete [file join $::abmis::root liberty $corner cells $cell.lib]
-            continue
+        foreach pair [excluded_pairs $result] {
+            set worst [lindex [lsort -real -decreasing -index 1 [lmap miss [dict get $result misses] {
+                if {[dict get $miss pair] ne $pair} continue
+                list $miss [dict get $miss error]
+            }]] 0 0]
+            puts [format "left out %s %s at %s: %s %s misses the between-point check by %.1f%% at %.4g ns, %.4g fF" \
+                $cell $pair $corner [dict get $worst arc] [dict get $worst table] [expr {100 * [dict get $worst error]}] \
+                [expr {1e9 * [dict get $worst slew]}] [expr {1e15 * [dict get $worst load]}]]
         }
         set built [file join $::abmis::root build liberty $corner $cell.lib]
         if {![file readable $built]} {
@@ -256,6 +312,8 @@ proc ::abmis::liberty::merge {kit corner cells} {
         lappend results $result
         lappend kept $cell
     }
+    # Closing slew
+    closure $corner $results
     set text [library_text $kit $name $corner $results "build/nldm/$corner"]
 
     foreach cell $kept {

@@ -21,9 +21,7 @@ proc ::abmis::methoda::biases {settings rating} {
 
 # JOBS
 
-# Every session of the stage: the nominal kappa bench of each device, then
-# the study pairs of every size, then the cell-size pairs in parts of at
-# most session_pairs. The position in this list is the job's seed index.
+# A job's position in this list is its seed index.
 proc ::abmis::methoda::jobs {} {
     set settings [settings]
     set per [dict get $settings session_pairs]
@@ -67,9 +65,8 @@ proc ::abmis::methoda::job {name} {
 
 # DECKS
 
-# Sources whose positive value is a magnitude: for pMOS the gate, drain
-# and body nodes sit at minus the swept or set value, so the sweep scale
-# rises from 0 for both types.
+# Reverse the pMOS sources, so every value is a magnitude and the sweep
+# scale rises from 0 for both types.
 proc ::abmis::methoda::sources {type vds} {
     if {$type eq "n"} {
         return [list "vgate gate 0 0" "vdrain drain 0 $vds" "vbody 0 body 0"]
@@ -81,8 +78,8 @@ proc ::abmis::methoda::delvto {instance device} {
     return "@m.$instance.msky130_fd_pr__$device\[delvto\]"
 }
 
-# wrdata lines of at most chunk vectors, since a very long command line is
-# a risk in ngspice's control language
+# Split wrdata into lines of at most chunk vectors, since a very long
+# command line is a risk in ngspice's control language.
 proc ::abmis::methoda::write_lines {prefix vectors} {
     variable chunk
     set lines {}
@@ -124,10 +121,8 @@ proc ::abmis::methoda::pairs_deck {kit job seed settings} {
     return [list [::abmis::deck::fill pairs $fields] [expr {2 * $pairs}]]
 }
 
-# One nominal device a size at the base bias, swept with its own delvto,
-# then with a step each way. ngspice's gm and id are saved on the first
-# sweep for the gm/ID check. The stepped values live in the const plot,
-# the one plot that destroy all leaves.
+# Keep the stepped delvto values in the const plot, the one plot that
+# destroy all leaves.
 proc ::abmis::methoda::kappa_deck {kit job seed settings} {
     set device [dict get $job device]
     set step [dict get $settings kappa_step]
@@ -165,8 +160,8 @@ proc ::abmis::methoda::kappa_deck {kit job seed settings} {
 
 # SESSIONS
 
-# Runs the named jobs, or every job, each in a claimed folder of its own,
-# so a planted fault or a review can rerun one session alone.
+# Give every job a claimed folder of its own, so one session can be rerun
+# alone.
 proc ::abmis::methoda::run_pairs {kit names} {
     set settings [settings]
     ::abmis::kit::check_sizes $kit [::abmis::config::value devices device_set]
@@ -208,8 +203,7 @@ proc ::abmis::methoda::session_folder {name} {
     return [file join $unit session]
 }
 
-# The columns of one sweep, from its wrdata chunks, which must share the
-# gate scale
+# Read a chunked sweep
 proc ::abmis::methoda::read_sweep {job here prefix vectors rows} {
     variable chunk
     set columns [dict create]
@@ -236,7 +230,7 @@ proc ::abmis::methoda::rows {settings rating} {
     return [expr {int(round($rating / [dict get $settings gate_step])) + 1}]
 }
 
-# Currents of side a and b of every pair, per bias, and the read-back delvto
+# Read pair currents and delvto
 proc ::abmis::methoda::read_pairs {job settings} {
     set name [dict get $job name]
     set here [session_folder $name]
@@ -263,7 +257,7 @@ proc ::abmis::methoda::read_pairs {job settings} {
         delvto_b [::abmis::session::column $table delvto_b]]
 }
 
-# Pairs of every part of a run, in part order
+# Merge run parts in order
 proc ::abmis::methoda::read_run {run settings} {
     set merged {}
     foreach job [jobs] {
@@ -295,12 +289,9 @@ proc ::abmis::methoda::read_run {run settings} {
 
 # ANALYSIS OF ONE SWEEP
 
-# Statistics of a set of pairs at every gate voltage. x = ln(Ia/Ib) is the
-# working quantity, kept for every pair. gm/ID is the mean over devices of
-# each device's d ln I/dVGS. The difference formula is linear, so that is
-# the log derivative of the geometric mean current. The current per square
-# is the mean current over W/L. Sums of x and x^2 per group of pairs give
-# sigma(x) and the jackknife.
+# Take gm/ID as the log derivative of the geometric mean current, which is
+# the mean of each device's d ln I/dVGS because the difference formula is
+# linear.
 proc ::abmis::methoda::pair_curves {voltages side_a side_b squares groups} {
     set pairs [llength $side_a]
     if {$pairs < 2 || [llength $side_b] != $pairs} {
@@ -339,19 +330,17 @@ proc ::abmis::methoda::pair_curves {voltages side_a side_b squares groups} {
     return $curves
 }
 
-# delta = (Ia - Ib)/mean = 2 tanh(x/2), the paper's quantity, kept for
-# comparison
+# Paper's delta from x
 proc ::abmis::methoda::deltas {x} {
     return [lmap value $x {expr {2.0 * tanh(0.5 * $value)}}]
 }
 
-# Sample standard deviations from running sums of values and their squares
+# Sigma from running sums
 proc ::abmis::methoda::spread {sums squares count} {
     return [lmap sum $sums square $squares {expr {sqrt(max(0.0, ($square - $sum * $sum / $count) / ($count - 1)))}}]
 }
 
-# Sigma of x at each gate voltage with one group of pairs left out, or
-# with none for a group of -1
+# Sigma of x without a group
 proc ::abmis::methoda::sigma_without {curves group} {
     set count 0
     set first [lrepeat [llength [dict get $curves voltages]] 0.0]
@@ -368,9 +357,8 @@ proc ::abmis::methoda::sigma_without {curves group} {
     return [spread $first $second $count]
 }
 
-# The first index above the leakage floor, where gm/ID first reaches share
-# of its largest value. Below it the current follows junction leakage more
-# than the gate. From there on the current must rise at every step.
+# Start where gm/ID first reaches share of its largest value, since below
+# it the current follows junction leakage more than the gate.
 proc ::abmis::methoda::first_usable {current gm_id share} {
     set largest [::tcl::mathfunc::max {*}$gm_id]
     set first -1
@@ -389,8 +377,7 @@ proc ::abmis::methoda::first_usable {current gm_id share} {
     return $first
 }
 
-# Values along the gate sweep read at a current per square, by
-# interpolation in log current above the leakage floor
+# Read at a current per square
 proc ::abmis::methoda::at_current {curves values target share} {
     set current [dict get $curves current]
     set first [first_usable $current [dict get $curves gm_id] $share]
@@ -399,9 +386,7 @@ proc ::abmis::methoda::at_current {curves values target share} {
 
 # KAPPA
 
-# Per size of a device: the nominal current per square, our gm/ID and
-# ngspice's gm/id along the sweep, and the slope d ln I/d delvto from the
-# steps each way. kappa is that slope's size over gm/ID.
+# Read the kappa sweeps
 proc ::abmis::methoda::read_kappa {job settings} {
     set name [dict get $job name]
     set here [session_folder $name]
@@ -425,6 +410,7 @@ proc ::abmis::methoda::read_kappa {job settings} {
         }
     }
 
+    # Slope and kappa per size
     set sizes {}
     foreach size [dict get $job sizes] index [range $count] {
         lassign $size width length
@@ -451,7 +437,7 @@ proc ::abmis::methoda::interval {sigma count level} {
     return [::abmis::stats::sigma_interval $sigma $count $level]
 }
 
-# Everything method A reports for one run of pairs of one size
+# Analyse one run
 proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
     set data [read_run $run $settings]
     set width [dict get $job width]
@@ -462,6 +448,7 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
     set reference [dict get $settings reference_current]
     set level 0.68
 
+    # Curves per bias
     set curves [lmap bias [dict get $data biases] {
         pair_curves [dict get $bias voltages] [dict get $bias a] [dict get $bias b] $squares $groups
     }]
@@ -469,13 +456,14 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
     set current [dict get $base current]
     set pairs [dict get $base pairs]
 
-    # READING POINT
+    # Reading point
     set sigma_x [at_current $base [dict get $base sigma_x] $reference $share]
     set gm_id [at_current $base [dict get $base gm_id] $reference $share]
     set nominal [dict get $kappa "$width $length"]
     set kappa_reference [at_current $nominal [dict get $nominal kappa] $reference $share]
     set slope_reference [at_current $nominal [dict get $nominal slope] $reference $share]
 
+    # Pair, device and kit sigma
     set result [dict create run $run device [dict get $job device] width $width length $length pairs $pairs \
         current_floor [lindex $current 0] gm_id $gm_id kappa $kappa_reference sigma_x $sigma_x]
     foreach {name value} [list pair [expr {$sigma_x / $gm_id}] device [expr {$sigma_x / $gm_id / sqrt(2)}] \
@@ -483,7 +471,7 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
         dict set result sigma_$name [dict create value $value interval [interval $value $pairs $level]]
     }
 
-    # SIGMA AGAINST CURRENT
+    # Sigma against current
     set first [first_usable $current [dict get $base gm_id] $share]
     set decades {}
     for {set exponent -12} {$exponent <= -4} {incr exponent} {
@@ -496,7 +484,7 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
     }
     dict set result decades $decades
 
-    # BIAS SETS
+    # Bias sets
     set bias_results {}
     foreach bias [dict get $data biases] bias_curves $curves {
         set x [at_current $bias_curves [dict get $bias_curves sigma_x] $reference $share]
@@ -510,7 +498,7 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
     dict set result biases [lmap entry $bias_results {dict remove $entry jackknife}]
     dict set result ratios [bias_ratios $bias_results]
 
-    # LOW-PASS FIT
+    # Low-pass fit
     set currents [lrange $current $first end]
     set fit [::abmis::stats::lowpass_fit $currents [lrange [dict get $base sigma_x] $first end]]
     set corners [lmap group [range $groups] {
@@ -520,7 +508,7 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
     dict set result lowpass [dict merge $fit [dict create low [expr {[dict get $fit corner] * exp(-$error)}] \
         high [expr {[dict get $fit corner] * exp($error)}]]]
 
-    # SAME-SAMPLE EXTRACTION
+    # Same-sample extraction
     set voltage [at_current $base [dict get $base voltages] $reference $share]
     set x_reference [pair_values_at $base $voltage]
     dict set result sigma_delta [::abmis::stats::sigma [deltas $x_reference]]
@@ -528,10 +516,10 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
     set readback [lmap a [dict get $data delvto_a] b [dict get $data delvto_b] {expr {$a - $b}}]
     dict set result extraction [extraction $inferred $readback]
 
-    # JACKKNIFE OF THE KIT SIGMA
+    # Kit sigma jackknife
     dict set result kit_jackknife [lmap x [dict get [lindex $bias_results 0] jackknife] {kit_sigma $x $gm_id $kappa_reference}]
 
-    # TRUTH
+    # Truth ratio
     set key "[dict get $job device]_${width}_$length"
     if {![dict exists $truth $key]} {
         return -code error "abmis: method A run $run: the truth bench has no $key"
@@ -549,12 +537,12 @@ proc ::abmis::methoda::within {value low high} {
     return [expr {$value >= $low && $value <= $high}]
 }
 
-# The kit-referred per-device sigma: sigma(x) over kappa gm/ID, over sqrt(2)
+# Kit-referred device sigma
 proc ::abmis::methoda::kit_sigma {sigma_x gm_id kappa} {
     return [expr {$sigma_x / ($kappa * $gm_id) / sqrt(2)}]
 }
 
-# Each pair's x at a gate voltage between grid points
+# Pair x at a voltage
 proc ::abmis::methoda::pair_values_at {curves voltage} {
     set voltages [dict get $curves voltages]
     set upper [lsearch -bisect -real $voltages $voltage]
@@ -569,9 +557,7 @@ proc ::abmis::methoda::pair_values_at {curves voltage} {
     }]
 }
 
-# Inferred against read-back pair threshold differences: the mean and RMS
-# error in units of the read-back spread, and a histogram of the error's
-# size over the edges of extraction_edges
+# Errors in read-back spreads
 proc ::abmis::methoda::extraction {inferred readback} {
     variable extraction_edges
     set spread [::abmis::stats::sigma $readback]
@@ -595,9 +581,7 @@ proc ::abmis::methoda::extraction {inferred readback} {
         histogram $histogram]
 }
 
-# Ratios of sigma(x) to the base bias at the reading point, with their
-# jackknife errors: the drain bias at zero body bias, and the body bias at
-# the base drain bias.
+# Ratios to the base bias
 proc ::abmis::methoda::bias_ratios {bias_results} {
     set base [lindex $bias_results 0]
     set ratios {}
@@ -619,9 +603,7 @@ proc ::abmis::methoda::result_file {} {
     return [file join $::abmis::root build methoda result.tcl]
 }
 
-# Reads every job's session, analyses every run, and holds each to the
-# truth bench and each device's gm/ID to ngspice. The result is written
-# only when every check passes; the report is printed either way.
+# Analyse the stage
 proc ::abmis::methoda::analyse {} {
     file delete [result_file]
     set settings [settings]
@@ -629,6 +611,7 @@ proc ::abmis::methoda::analyse {} {
     set reference [dict get $settings reference_current]
     set share [dict get $settings leakage_share]
 
+    # Kappa and gm/ID checks
     set kappas [dict create]
     set gm_id_checks {}
     foreach job [jobs] {
@@ -646,6 +629,7 @@ proc ::abmis::methoda::analyse {} {
             spice $spice difference $difference passed [within $difference 0 [dict get $settings gm_id_limit]]]
     }
 
+    # Analyse each run
     set runs [dict create]
     foreach job [jobs] {
         if {[dict get $job kind] eq "kappa" || [dict exists $runs [dict get $job run]]} {
@@ -656,6 +640,7 @@ proc ::abmis::methoda::analyse {} {
         dict set runs $run kind [dict get $job kind]
     }
 
+    # Area slope per device
     set devices [dict create]
     dict for {device spec} [::abmis::config::value devices device_set] {
         set study [dict filter $runs script {run entry} {
@@ -667,6 +652,7 @@ proc ::abmis::methoda::analyse {} {
             }]]]]
     }
 
+    # Report and publish
     set result [dict create settings $settings runs $runs devices $devices gm_id $gm_id_checks]
     ::abmis::report::method_a $result
     set failures [failures $result]
@@ -677,9 +663,7 @@ proc ::abmis::methoda::analyse {} {
     return $result
 }
 
-# Area scaling at the reading point: the slope of ln sigma against ln WL
-# over the study runs of a device, its jackknife error over groups of
-# pairs, and each size's departure from the line
+# Area scaling slope
 proc ::abmis::methoda::area_slope {runs groups} {
     set areas [lmap run $runs {expr {log([dict get $run width] * [dict get $run length])}}]
     set sigmas [lmap run $runs {expr {log([dict get $run sigma_kit value])}}]

@@ -10,8 +10,7 @@ proc ::abmis::methodb::settings {} {
     return [::abmis::config::load methodb]
 }
 
-# The smallest and largest size of a device, by area, from the device set or
-# from the partner sizes
+# Smallest and largest by area
 proc ::abmis::methodb::end_sizes {device settings} {
     set set [::abmis::config::value devices device_set]
     if {[dict exists $set $device]} {
@@ -33,8 +32,7 @@ proc ::abmis::methodb::rating {device} {
     return [dict get $set $device rating]
 }
 
-# Every sizing of every structure: small and large nMOS by small and large
-# pMOS, with both stages always identical
+# Four sizings a structure
 proc ::abmis::methodb::sizings {} {
     set settings [settings]
     set result {}
@@ -53,7 +51,7 @@ proc ::abmis::methodb::sizings {} {
     return $result
 }
 
-# The devices and sizes of the structures, as the threshold bench takes them
+# Structure devices for thresholds
 proc ::abmis::methodb::threshold_devices {} {
     set devices [dict create]
     foreach sizing [sizings] {
@@ -75,9 +73,7 @@ proc ::abmis::methodb::threshold_devices {} {
 
 # JOBS
 
-# The threshold bench, a nominal and a transfer bench a structure, then the samples of
-# every sizing in parts of at most session_structures. The position in
-# this list is the job's seed index.
+# A job's position in this list is its seed index.
 proc ::abmis::methodb::jobs {} {
     set settings [settings]
     set per [dict get $settings session_structures]
@@ -99,8 +95,7 @@ proc ::abmis::methodb::jobs {} {
 
 # DECKS
 
-# The two inverters of one structure: stage one self-biased at v1, stage
-# two driven by v1 with output v2
+# Two inverters of a structure
 proc ::abmis::methodb::structure_lines {tag sizing n_width} {
     lassign [dict get $sizing n_size] width length
     lassign [dict get $sizing p_size] p_width p_length
@@ -122,8 +117,7 @@ proc ::abmis::methodb::write_lines {prefix vectors} {
     return $lines
 }
 
-# The supply sweep of a sizing: from its threshold sum, rounded up to the
-# step, to the rated supply
+# Supply sweep from threshold sum
 proc ::abmis::methodb::supplies {sizing thresholds settings} {
     set rating [dict get $sizing rating]
     set step [dict get $settings supply_steps $rating]
@@ -180,12 +174,9 @@ proc ::abmis::methodb::samples_deck {kit job seed thresholds settings} {
     return [list [::abmis::deck::fill structure $fields] [expr {4 * $count}]]
 }
 
-# The nominal bench holds per sizing the nominal structure and one copy for
-# each device and sign of a delvto step, swept over the supply. The stepped
-# values live in the const plot, the one plot that destroy all leaves. The
-# transfer bench holds per sizing a stage-two copy on the input source,
-# swept at every supply of the sizing's sweep, in a session of its own so
-# that the fine input sweep solves only those copies.
+# Keep the stepped delvto values in the const plot, the one plot that
+# destroy all leaves. The transfer copies get a session of their own, so
+# the fine input sweep solves only them.
 proc ::abmis::methodb::nominal_deck {kit structure sizings seed thresholds settings part} {
     set step [dict get $settings weight_step]
     set lines {}
@@ -247,6 +238,7 @@ proc ::abmis::methodb::nominal_deck {kit structure sizings seed thresholds setti
         return [list [::abmis::deck::fill structure_nominal $fields] [llength $lines]]
     }
 
+    # Transfer session
     set input_step [dict get $settings input_steps $rating]
     set runs {}
     foreach index [range [llength $sizings]] {
@@ -285,9 +277,7 @@ proc ::abmis::methodb::load_thresholds {} {
     return [dict get $values thresholds]
 }
 
-# Runs the named jobs, or every job, each in a claimed folder of its own.
-# The threshold bench runs first when it is named, since every supply
-# sweep starts from its threshold sums.
+# Run method B jobs
 proc ::abmis::methodb::run_structures {kit names} {
     set settings [settings]
     set all [jobs]
@@ -303,6 +293,8 @@ proc ::abmis::methodb::run_structures {kit names} {
     set devices [threshold_devices]
     ::abmis::kit::check_sizes $kit $devices
 
+    # Run the threshold bench first when named, since every supply sweep
+    # starts from its threshold sums.
     if {"thresholds" in $names} {
         file delete [thresholds_file]
         set here [::abmis::session::claim methodb thresholds]
@@ -314,6 +306,7 @@ proc ::abmis::methodb::run_structures {kit names} {
     }
     set thresholds [load_thresholds]
 
+    # Run the other jobs
     set sessions {}
     set folders {}
     foreach name $names {
@@ -373,7 +366,7 @@ proc ::abmis::methodb::read_sweep {job here prefix vectors rows} {
     return $columns
 }
 
-# V1 and V2 of every sample of a sizing, per supply
+# Read sample V1 and V2
 proc ::abmis::methodb::read_samples {run thresholds settings} {
     set v1 {}
     set v2 {}
@@ -405,8 +398,7 @@ proc ::abmis::methodb::read_samples {run thresholds settings} {
     return [dict create supplies $supplies v1 $v1 v2 $v2]
 }
 
-# The nominal bench of one sizing: V1, V2 and the stage-two gain terms of
-# the nominal structure, and V1 and dV of each stepped copy, per supply
+# Read the nominal bench
 proc ::abmis::methodb::read_nominal {structure index sizing thresholds settings} {
     set name nominal_$structure
     lassign [supplies $sizing $thresholds $settings] low high step count
@@ -447,7 +439,7 @@ proc ::abmis::methodb::read_nominal {structure index sizing thresholds settings}
     return $result
 }
 
-# The stage-two transfer curve of one sizing at each supply point
+# Read the transfer curves
 proc ::abmis::methodb::read_transfer {structure index sizing thresholds settings} {
     set name transfer_$structure
     set here [session_folder $name]
@@ -464,9 +456,7 @@ proc ::abmis::methodb::read_transfer {structure index sizing thresholds settings
 
 # TRANSFER CURVE
 
-# The fixed point V* where the nominal stage-two output equals its input,
-# and the gain AV there, both from the cubic through the four grid points
-# about the crossing
+# Fixed point V* and gain AV
 proc ::abmis::methodb::fixed_point {inputs outputs} {
     set count [llength $inputs]
     if {$count < 4 || [llength $outputs] != $count} {
@@ -489,7 +479,7 @@ proc ::abmis::methodb::fixed_point {inputs outputs} {
     set share [expr {$here / ($here - $next)}]
     set fixed [expr {[lindex $inputs $found] + $share * ([lindex $inputs $found+1] - [lindex $inputs $found])}]
 
-    # Newton on the cubic through the four points about the crossing
+    # Newton on the local cubic
     set xs [lrange $inputs $found-1 $found+2]
     set ys [lrange $outputs $found-1 $found+2]
     for {set step 0} {$step < 20} {incr step} {
@@ -503,7 +493,7 @@ proc ::abmis::methodb::fixed_point {inputs outputs} {
     return [dict create fixed $fixed gain [cubic_slope $xs $ys $fixed]]
 }
 
-# The value at x of the cubic through four points
+# Lagrange cubic value
 proc ::abmis::methodb::cubic_value {xs ys x} {
     set value 0.0
     foreach i {0 1 2 3} {
@@ -518,9 +508,8 @@ proc ::abmis::methodb::cubic_value {xs ys x} {
     return $value
 }
 
-# The slope at x of the cubic through four points. Near the fixed point the
-# gain changes within a few input steps, where a central difference reads
-# several percent low.
+# Take the slope from the cubic, since near the fixed point the gain changes
+# within a few input steps and a central difference reads several percent low.
 proc ::abmis::methodb::cubic_slope {xs ys x} {
     set slope 0.0
     foreach i {0 1 2 3} {
@@ -542,8 +531,7 @@ proc ::abmis::methodb::cubic_slope {xs ys x} {
     return $slope
 }
 
-# The part of a falling transfer curve whose output lies between low and
-# high, as {outputs inputs} in rising output order for lookup
+# Falling curve reversed for lookup
 proc ::abmis::methodb::referral_curve {inputs outputs low high} {
     set kept_outputs {}
     set kept_inputs {}
@@ -562,9 +550,8 @@ proc ::abmis::methodb::referral_curve {inputs outputs low high} {
     return [list [lreverse $kept_outputs] [lreverse $kept_inputs]]
 }
 
-# The input at which the curve gives an output, by linear interpolation.
-# A censoring bound may clamp an output past the curve to its end: that
-# gives a weaker bound on the same side, which stays true.
+# Clamp a censoring bound past the curve to its end, which gives a weaker
+# bound on the same side that still holds.
 proc ::abmis::methodb::refer {curve output {clamp 0}} {
     lassign $curve outputs inputs
     if {$clamp} {
@@ -586,10 +573,9 @@ proc ::abmis::methodb::refer {curve output {clamp 0}} {
 
 # ESTIMATES AT ONE SUPPLY
 
-# The input-referred offset of each sample: the offset u at stage two's
-# input of the nominal structure that gives the sample's dV, so that
-# dV = g(V* + u) - V*. A sample whose V2 lies within rail_share of a rail
-# is censored at the window edge, referred the same way.
+# Refer each dV to stage two's input through dV = g(V* + u) - V*. A sample
+# within rail_share of a rail is censored at the window edge, and a high V2
+# bounds u from above because the curve falls.
 proc ::abmis::methodb::input_offsets {supply v1s v2s curve fixed settings} {
     set share [dict get $settings rail_share]
     set low [expr {$share * $supply}]
@@ -607,9 +593,7 @@ proc ::abmis::methodb::input_offsets {supply v1s v2s curve fixed settings} {
     return $observations
 }
 
-# The paper's central fraction: samples whose V2 lies between central_share
-# and 1 - central_share of the supply, each with its window referred to
-# the input
+# Paper's central fraction windows
 proc ::abmis::methodb::central_windows {supply v1s v2s curve fixed settings} {
     set share [dict get $settings central_share]
     set low [expr {$share * $supply}]
@@ -626,11 +610,8 @@ proc ::abmis::methodb::central_windows {supply v1s v2s curve fixed settings} {
     return [list $inside $windows]
 }
 
-# Every estimator of one sizing at one supply. An estimator that cannot be
-# formed is kept as its reason. At the report's supplies the censored fit
-# takes its profile interval and the central fraction is formed; between
-# them the fit takes the interval from its information, which is all that
-# the inversion's weights need.
+# Between report supplies use the wald interval and skip the central
+# fraction, since the inversion's weights need no more.
 proc ::abmis::methodb::supply_estimates {supply v1s v2s transfer settings {central 1}} {
     lassign $transfer inputs outputs
     set point [fixed_point $inputs $outputs]
@@ -639,6 +620,7 @@ proc ::abmis::methodb::supply_estimates {supply v1s v2s transfer settings {centr
     set count [llength $v1s]
     set differences [lmap v1 $v1s v2 $v2s {expr {$v2 - $v1}}]
 
+    # Offsets and plain statistics
     set observations [input_offsets $supply $v1s $v2s $curve $fixed $settings]
     set exact [llength [lsearch -all -index 0 $observations exact]]
     set clipped [expr {($count - $exact) / double($count)}]
@@ -646,6 +628,7 @@ proc ::abmis::methodb::supply_estimates {supply v1s v2s transfer settings {centr
         exact $exact clipped $clipped mean_dv [::math::statistics::mean $differences] \
         sigma_dv [::abmis::stats::sigma $differences]]
 
+    # Estimators or their reasons
     set interval [expr {$central ? "profile" : "wald"}]
     if {[catch {::abmis::estimators::censored_fit $observations 0.68 $interval} fit]} {
         dict set result censored [dict create reason $fit]
@@ -672,8 +655,7 @@ proc ::abmis::methodb::supply_estimates {supply v1s v2s transfer settings {centr
 
 # ANALYSIS OF A SIZING
 
-# Per supply: the nominal gain and its operating-point cross-check, the
-# weights, and every estimator of the samples
+# Analyse one sizing
 proc ::abmis::methodb::analyse_sizing {sizing index thresholds settings} {
     set structure [dict get $sizing structure]
     set nominal [read_nominal $structure $index $sizing $thresholds $settings]
@@ -685,6 +667,7 @@ proc ::abmis::methodb::analyse_sizing {sizing index thresholds settings} {
     }
     set threshold_sum [threshold_sum $sizing $thresholds]
 
+    # Estimates per supply
     set reported [lmap entry [::abmis::report::report_points [lmap supply $supplies {dict create supply $supply}] \
         [dict get $settings report_steps [dict get $sizing rating]]] {dict get $entry supply}]
     set points {}
@@ -707,23 +690,19 @@ proc ::abmis::methodb::analyse_sizing {sizing index thresholds settings} {
     return [dict merge $sizing [dict create threshold_sum $threshold_sum points $points]]
 }
 
-# The usable supplies of a sizing: a censored fit and at least least_inside
-# samples inside the window
+# Usable supply point
 proc ::abmis::methodb::usable {point settings} {
     return [expr {![dict exists $point censored reason] && [dict get $point exact] >= [dict get $settings least_inside]}]
 }
 
 # INVERSION
 
-# The paper's equation (9), generalised through equation (6) to unequal
-# sizes: at each usable supply of each sizing,
+# Fit the paper's equation (9), taken through equation (6) to unequal sizes,
+# with variances in mV^2.
 #   sigma_u^2 AV^2 / (2 (|AV| + 1)^2) = wn^2 XVTn + wp^2 XVTp + c^2 Xbeta
-# with c = VDDO wn wp / 2, one VT variance for each device size and one
-# combined beta variance for each sizing. Variances are solved in mV^2 by
-# weighted non-negative least squares. All supplies of a sizing share its
-# samples, so each row's weight is divided by the sizing's count of usable
-# supplies; a sizing then weighs as one measurement of its samples, and the
-# intervals do not shrink with the number of supplies.
+#   with c = VDDO wn wp / 2
+# Divide each row's weight by the sizing's count of usable supplies, because
+# those supplies share one set of samples and must not shrink the intervals.
 proc ::abmis::methodb::inversion {sizings settings} {
     set unknowns {}
     foreach sizing $sizings {
@@ -781,7 +760,7 @@ proc ::abmis::methodb::inversion {sizings settings} {
 
 # METHOD A AGAINST METHOD B
 
-# Method A's kit-referred sigma of a device size, from its study run
+# Method A kit-referred sigma
 proc ::abmis::methodb::method_a_sigma {methoda device size} {
     lassign $size width length
     set run study_${device}_${width}_$length
@@ -793,8 +772,7 @@ proc ::abmis::methodb::method_a_sigma {methoda device size} {
     return [dict create sigma [dict get $entry value] low $low high $high]
 }
 
-# sigma_u predicted from method A's sigmas through the weights and gain of
-# the nominal structure, with the interval from both ends of A's intervals
+# Predicted sigma_u from method A
 proc ::abmis::methodb::predicted_offset {point n_sigma p_sigma} {
     set gain [expr {abs([dict get $point gain])}]
     set factor [expr {sqrt(2.0) * ($gain + 1.0) / $gain}]
@@ -811,7 +789,7 @@ proc ::abmis::methodb::overlap {first second} {
     return [expr {[dict get $first low] <= [dict get $second high] && [dict get $second low] <= [dict get $first high]}]
 }
 
-# Both comparisons, and the disagreements beyond the combined intervals
+# Compare with method A
 proc ::abmis::methodb::compare {analysed inversions methoda} {
     set offsets {}
     set findings {}
@@ -878,9 +856,7 @@ proc ::abmis::methodb::compare {analysed inversions methoda} {
 
 # CHECKS
 
-# The gain's slope against the operating point at every supply; on B4's
-# unclipped supplies, half-normal against sample sigma and mean dV against
-# zero
+# Gain, half-normal and mean checks
 proc ::abmis::methodb::failures {analysed settings} {
     set failures {}
     set unclipped 0
@@ -933,6 +909,7 @@ proc ::abmis::methodb::analyse {} {
     set thresholds [load_thresholds]
     set methoda [::abmis::methoda::load_result]
 
+    # Analyse each sizing
     set analysed {}
     set indices [dict create]
     foreach sizing [sizings] {
@@ -953,6 +930,7 @@ proc ::abmis::methodb::analyse {} {
     set result [dict create settings $settings thresholds $thresholds sizings $analysed inversions $inversions \
         comparison $comparison]
 
+    # Report and publish
     ::abmis::report::method_b $result
     ::abmis::publish [findings_file] [::abmis::report::findings_text $comparison]
     set failures [failures $analysed $settings]

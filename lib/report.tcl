@@ -4,7 +4,7 @@ namespace eval ::abmis::report {
 
 # STAGE TIME
 
-# The sessions of one claimed run folder, complete or not
+# Folder cost, complete or not
 proc ::abmis::report::stage_minutes {here label} {
     set count 0
     set seconds 0.0
@@ -15,8 +15,7 @@ proc ::abmis::report::stage_minutes {here label} {
     puts [format "%s: %d sessions, %.2f core-minutes" $label $count [expr {$seconds / 60.0}]]
 }
 
-# Core-minutes of the complete runs under build/run, as a Markdown table,
-# with the most sessions that ran at once over all of them
+# Budget table
 proc ::abmis::report::budget {stages} {
     puts "| stage | sessions | core-minutes |"
     puts "|---|---|---|"
@@ -81,8 +80,7 @@ proc ::abmis::report::interval_text {entry} {
     return "[millivolts [dict get $entry value]] ([millivolts $low] to [millivolts $high])"
 }
 
-# Markdown tables of method A, printed by the stage and kept in
-# reports/method_a.md
+# Method A tables
 proc ::abmis::report::method_a {result} {
     set settings [dict get $result settings]
     set paper [dict get $settings paper]
@@ -217,8 +215,7 @@ proc ::abmis::report::method_a_document {result} {
 
 # METHOD B
 
-# Supplies printed in the report: the first, the last, and those on the
-# report grid between them
+# Supplies shown in the report
 proc ::abmis::report::report_points {points spacing} {
     set kept {}
     set last {}
@@ -330,4 +327,279 @@ proc ::abmis::report::method_b_document {result} {
     puts "Written by bin/abmis report method_b from build/methodb/result.tcl of run '[::abmis::liberty::run_name]'. Every figure below comes from that run's ngspice sessions."
     puts ""
     method_b $result
+}
+
+# CHARACTERISATION
+
+proc ::abmis::report::nldm_round {round} {
+    set largest [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry error}]]
+    set largest_s [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry difference}]]
+    puts [format "  between-point check on a %d by %d grid: %d cell middles miss; largest error past the absolute floor %.2f%%, largest difference %.3f ps" \
+        [llength [dict get $round slews]] [llength [dict get $round loads]] [llength [dict get $round misses]] \
+        [expr {100 * $largest}] [expr {1e12 * $largest_s}]]
+    foreach miss [dict get $round misses] {
+        puts [format "    %s %s at %.4g ns, %.4g fF: table %.4g ns, ngspice %.4g ns, %.1f%%" [dict get $miss arc] [dict get $miss table] \
+            [expr {1e9 * [dict get $miss slew]}] [expr {1e15 * [dict get $miss load]}] [expr {1e9 * [dict get $miss table_value]}] \
+            [expr {1e9 * [dict get $miss simulated]}] [expr {100 * [dict get $miss error]}]]
+    }
+    flush stdout
+}
+
+proc ::abmis::report::axes {result here} {
+    puts "[dict get $result cell] axes at [dict get $result corner] ([dict get $result vdd] V)"
+    puts [format "  fanout-of-four transition %.4g ns, largest useful load %.4g fF, slew axis to %.4g ns" \
+        [expr {1e9 * [dict get $result axes transition]}] [expr {1e15 * [dict get $result axes largest_load]}] \
+        [expr {1e9 * [lindex [dict get $result axes slews] end]}]]
+    dict for {pin value} [dict get $result pins] {
+        puts [format "  pin %-4s capacitance %.4f fF (rise %.4f, fall %.4f)" $pin \
+            [expr {1e15 * [dict get $value capacitance]}] [expr {1e15 * [dict get $value rise]}] [expr {1e15 * [dict get $value fall]}]]
+    }
+    stage_minutes $here "axes [dict get $result cell] [dict get $result corner]"
+}
+
+proc ::abmis::report::closing {result here} {
+    foreach round [dict get $result rounds] {
+        puts [format "  closing round at %.4g ns: largest transition at the largest load %s" [expr {1e9 * [dict get $round slew]}] \
+            [join [lmap {cell value} [dict get $round transitions] {format "%s %.4g ns" [string map {sky130_fd_sc_hd__ {}} $cell] [expr {1e9 * $value}]}] {, }]]
+    }
+    puts [format "closing slew of %s: %.4g ns; every slew axis reaches %.4g ns" [dict get $result corner] \
+        [expr {1e9 * [dict get $result slew]}] [expr {1e9 * [dict get $result axis_end]}]]
+    stage_minutes $here "closing [dict get $result corner]"
+}
+
+proc ::abmis::report::nldm {result here} {
+    set cell [dict get $result cell]
+    set corner [dict get $result corner]
+    puts [format "%s at %s (%s V): %d timing groups on a %d by %d grid, slews to %.4g ns, loads to %.4g fF" $cell $corner \
+        [dict get $result vdd] [llength [dict get $result arcs]] [llength [dict get $result slews]] [llength [dict get $result loads]] \
+        [expr {1e9 * [lindex [dict get $result slews] end]}] [expr {1e15 * [lindex [dict get $result loads] end]}]]
+    set steps [dict get $result steps]
+    puts [format "  step check at %.4g ns: %d steps against %d, at most %.3f%% apart (%s of %s %s at %.4g fF)" \
+        [expr {1e9 * [dict get $steps slew]}] [dict get $steps steps] [dict get $steps fine_steps] \
+        [expr {100 * [dict get $steps difference]}] [dict get $steps quantity] [dict get $steps arc] [dict get $steps edge] \
+        [expr {1e15 * [dict get $steps load]}]]
+    stage_minutes $here "nldm $cell $corner"
+}
+
+# FULL BUILD
+
+# Run folder cost
+proc ::abmis::report::folder_cost {stage unit} {
+    set count 0
+    set seconds 0.0
+    foreach file [::abmis::session::cost_files [::abmis::session::folder $stage $unit]] {
+        set seconds [expr {$seconds + [lindex [::abmis::read_file $file] 0]}]
+        incr count
+    }
+    return [list $count [expr {$seconds / 60.0}]]
+}
+
+proc ::abmis::report::full_build {corners cells} {
+    puts "# Full build"
+    puts ""
+    puts "Written by bin/abmis report full_build from build/axes, build/closing and build/nldm of run '[::abmis::liberty::run_name]', the run that wrote liberty/."
+    puts ""
+    puts "## Closing slews"
+    puts ""
+    puts "The closing slew comes from the runs of every cell at its largest load. The largest table transition is read from the final tables of the corner."
+    puts ""
+    puts "| corner | closing slew (ns) | rounds | slew axes reach (ns) | largest table transition (ns) |"
+    puts "|---|---|---|---|---|"
+    foreach corner $corners {
+        set closing [::abmis::nldm::load_closing $corner]
+        set results [lmap cell $cells {::abmis::nldm::load_result $corner $cell}]
+        lassign [::abmis::liberty::largest_transition $results] reached
+        puts [format "| %s | %.4g | %d | %.4g | %.4g |" $corner [expr {1e9 * [dict get $closing slew]}] \
+            [llength [dict get $closing rounds]] [expr {1e9 * [dict get $closing axis_end]}] [expr {1e9 * $reached}]]
+    }
+    puts ""
+    puts "## Cells"
+    puts ""
+    puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition between 1000 and 5000 steps an edge over every group. Sessions and core-minutes count the axes and table runs of the cell."
+    puts ""
+    set sessions 0
+    set minutes 0.0
+    puts "| cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | pairs left out | step check (%) | sessions | core-minutes |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        foreach cell $cells {
+            set result [::abmis::nldm::load_result $corner $cell]
+            lassign [folder_cost axes $corner/$cell] axes_sessions axes_minutes
+            lassign [folder_cost nldm $corner/$cell] table_sessions table_minutes
+            set left [::abmis::liberty::excluded_pairs $result]
+            puts [format "| %s | %s | %d | %.4g | %.4g | %d by %d | %d | %s | %.3f | %d | %.2f |" \
+                [string map {sky130_fd_sc_hd__ {}} $cell] $corner [llength [dict get $result arcs]] \
+                [expr {1e9 * [dict get $result axes transition]}] [expr {1e15 * [dict get $result axes largest_load]}] \
+                [llength [dict get $result slews]] [llength [dict get $result loads]] [llength [dict get $result rounds]] \
+                [expr {[llength $left] ? [join $left {, }] : "none"}] [expr {100 * [dict get $result steps difference]}] \
+                [expr {$axes_sessions + $table_sessions}] [expr {$axes_minutes + $table_minutes}]]
+            incr sessions [expr {$axes_sessions + $table_sessions}]
+            set minutes [expr {$minutes + $axes_minutes + $table_minutes}]
+        }
+        lassign [folder_cost closing $corner] closing_sessions closing_minutes
+        incr sessions $closing_sessions
+        set minutes [expr {$minutes + $closing_minutes}]
+    }
+    puts ""
+    puts [format "With the closing runs of both corners, the build ran %d sessions for %.1f core-minutes." $sessions $minutes]
+}
+
+# KIT TABLES
+
+proc ::abmis::report::reference_file {corner} {
+    return [file join $::abmis::root build signoff abmis models reference.$corner.csv]
+}
+
+# Median of |own / kit - 1| for each cell, in percent, from the entries
+# that signoff's reference check wrote when it compared the library with
+# the kit's tables
+proc ::abmis::report::kit_errors {file} {
+    set lines [split [string trimright [::abmis::read_file $file] \n] \n]
+    set columns {cell arc timing_type table index own_ps kit_ps}
+    if {[split [lindex $lines 0] ,] ne $columns} {
+        return -code error "abmis: report: $file: the header is not [join $columns ,]"
+    }
+    set errors [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        lassign $fields cell - - - - own kit
+        if {[llength $fields] != [llength $columns] || ![string is double -strict $own] || ![string is double -strict $kit]
+                || $kit == 0} {
+            return -code error "abmis: report: $file line $number: '$line' is no entry"
+        }
+        dict lappend errors $cell [expr {100.0 * abs(double($own) / $kit - 1.0)}]
+    }
+    if {![dict size $errors]} {
+        return -code error "abmis: report: $file holds no entry"
+    }
+    set medians [dict create]
+    dict for {cell values} $errors {
+        dict set medians $cell [list [llength $values] [::math::statistics::median $values]]
+    }
+    return $medians
+}
+
+proc ::abmis::report::kit_tables {corners} {
+    puts "## Kit tables"
+    puts ""
+    puts "signoff's reference check compares the library with the kit's tables of the same corner and gates the median error of all entries. The table splits that median by cell, from the entries the check wrote to build/signoff/abmis/models."
+    foreach corner $corners {
+        puts ""
+        puts "| cell | corner | entries | median error (%) |"
+        puts "|---|---|---|---|"
+        dict for {cell figures} [kit_errors [reference_file $corner]] {
+            lassign $figures count median
+            puts [format "| %s | %s | %d | %.2f |" [string map {sky130_fd_sc_hd__ {}} $cell] $corner $count $median]
+        }
+    }
+}
+
+# TIMED PATHS
+
+proc ::abmis::report::paths {result here} {
+    puts [format "timed paths at %s: OpenSTA on the merged library against ngspice on the kit's netlist, input transition %.4g ns, limit %.0f%%" \
+        [dict get $result corner] [expr {1e9 * [dict get $result transition]}] [expr {100 * [dict get $result limit]}]]
+    set worst 0.0
+    foreach path [dict get $result paths] {
+        set line [format "  %-10s input %-4s output %-4s OpenSTA %9.4g ns  ngspice %9.4g ns  %+6.2f%% (limit %.0f%%)" \
+            [dict get $path chain] [dict get $path edge] [dict get $path output] [expr {1e9 * [dict get $path sta]}] \
+            [expr {1e9 * [dict get $path ngspice]}] [expr {100 * [dict get $path error]}] [expr {100 * [dict get $path limit]}]]
+        if {[dict exists $path error_without]} {
+            append line [format ", %+.2f%% without the three-state output capacitance" [expr {100 * [dict get $path error_without]}]]
+        }
+        puts $line
+        set worst [expr {max($worst, abs([dict get $path error]))}]
+    }
+    if {[dict exists $result three_state_bound]} {
+        puts [format "  chains through a three-state output are held to %.0f%%: %s" \
+            [expr {100 * [dict get $result three_state_bound limit]}] [dict get $result three_state_bound reason]]
+    }
+    puts [format "  worst path error at %s: %.2f%%" [dict get $result corner] [expr {100 * $worst}]]
+    stage_minutes $here "paths [dict get $result corner]"
+}
+
+proc ::abmis::report::paths_document {corners} {
+    puts "# Timed paths and mapping"
+    puts ""
+    puts "Written by bin/abmis report paths from build/paths and build/mapping of run '[::abmis::liberty::run_name]'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance."
+    puts ""
+    puts "## Chains"
+    puts ""
+    puts "Each stage names its cell, the pin the chain enters and the side inputs tied, with any extra load or wire capacitance on its output net."
+    puts ""
+    puts "| chain | input edges | stages |"
+    puts "|---|---|---|"
+    dict for {name chain} [dict get [::abmis::paths::settings] chains] {
+        set stages [lmap stage [dict get $chain stages] {
+            set text "[string map {sky130_fd_sc_hd__ {}} [dict get $stage cell]] [dict get $stage pin]"
+            if {[llength [dict get $stage ties]]} {
+                append text " ([join [lmap {pin value} [dict get $stage ties] {string cat $pin = $value}] { }])"
+            }
+            if {[dict get $stage load] > 0} {
+                append text [format " %.3g fF load" [expr {1e15 * [dict get $stage load]}]]
+            }
+            if {[dict get $stage wire] > 0} {
+                append text [format " %.3g fF wire" [expr {1e15 * [dict get $stage wire]}]]
+            }
+            set text
+        }]
+        puts "| $name | [join [dict get $chain edges] { and }] | [join $stages {, }] |"
+    }
+
+    set bounds {}
+    foreach corner $corners {
+        set file [::abmis::paths::result_file $corner]
+        set result [dict get [::abmis::config::read_values $file $file] result]
+        puts ""
+        puts "## $corner"
+        puts ""
+        puts [format "Input transition %.4g ns." [expr {1e9 * [dict get $result transition]}]]
+        puts ""
+        puts "| chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | limit | error without Z capacitance |"
+        puts "|---|---|---|---|---|---|---|---|"
+        set worst 0.0
+        foreach path [dict get $result paths] {
+            set without -
+            if {[dict exists $path error_without]} {
+                set without [format %+.2f%% [expr {100 * [dict get $path error_without]}]]
+            }
+            puts [format "| %s | %s | %s | %.4g | %.4g | %+.2f%% | %.0f%% | %s |" [dict get $path chain] [dict get $path edge] \
+                [dict get $path output] [expr {1e9 * [dict get $path sta]}] [expr {1e9 * [dict get $path ngspice]}] \
+                [expr {100 * [dict get $path error]}] [expr {100 * [dict get $path limit]}] $without]
+            set worst [expr {max($worst, abs([dict get $path error]))}]
+        }
+        puts ""
+        puts [format "The worst path error at %s is %.2f%%." $corner [expr {100 * $worst}]]
+        if {[dict exists $result three_state_bound]} {
+            lappend bounds [dict get $result three_state_bound]
+        }
+    }
+
+    puts ""
+    puts "## Three-state chains"
+    puts ""
+    if {![llength [lsort -unique $bounds]]} {
+        puts "Every chain is held to the specification's limit."
+    }
+    foreach bound [lsort -unique $bounds] {
+        puts [format "Chains through a three-state output are held to %.0f%%. %s" [expr {100 * [dict get $bound limit]}] [dict get $bound reason]]
+    }
+
+    puts ""
+    puts "## Mapping"
+    puts ""
+    puts "Yosys maps synth/adder.v onto the committed library of each corner and proves the mapped netlist equal to the RTL."
+    puts ""
+    puts "| corner | [join [lmap cell [dict keys [::abmis::config::value cells cells]] {string map {sky130_fd_sc_hd__ {}} $cell}] { | }] | area (um2) | proof |"
+    puts "|---|[string repeat ---| [llength [dict keys [::abmis::config::value cells cells]]]]---|---|"
+    foreach corner $corners {
+        set file [::abmis::mapping::result_file $corner]
+        set mapped [dict get [::abmis::config::read_values $file $file] result]
+        set counts [lmap cell [dict keys [::abmis::config::value cells cells]] {
+            expr {[dict exists $mapped cells $cell] ? [dict get $mapped cells $cell] : 0}
+        }]
+        puts [format "| %s | %s | %.4f | %s |" $corner [join $counts { | }] [dict get $mapped area] [dict get $mapped equivalence]]
+    }
 }

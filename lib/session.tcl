@@ -30,10 +30,7 @@ proc ::abmis::session::folder {stage job} {
     return [file join $::abmis::root build run $stage {*}[split $job /]]
 }
 
-# A stage claims its run folder before it writes there. The lock file
-# beside the folder names the holder, so a second run of the same stage
-# stops at once instead of sharing the folder. A lock whose holder has
-# ended is taken over, and that is printed.
+# Claim a run folder
 proc ::abmis::session::claim {stage {unit {}}} {
     variable claims
     guard
@@ -58,6 +55,7 @@ proc ::abmis::session::claim {stage {unit {}}} {
     close $channel
     lappend claims $lock
 
+    # Start the folder afresh
     file delete -force $here
     file mkdir $here
     ::abmis::write_file [file join $here claimed] "$record\n"
@@ -75,7 +73,7 @@ proc ::abmis::session::alive {pid} {
     return [expr {[string is integer -strict $pid] && [file isdirectory /proc/$pid]}]
 }
 
-# Marks a claimed folder as a complete run, which the budget counts
+# Mark complete for the budget
 proc ::abmis::session::complete {here} {
     ::abmis::write_file [file join $here complete] "[clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ]\n"
 }
@@ -101,9 +99,8 @@ proc ::abmis::session::claimed {here} {
 
 # INTERRUPTS
 
-# Tcl has no signal handling of its own. Tclx is loaded into an interpreter
-# of its own, because it would otherwise add read_file, max and a hundred
-# more commands to the global namespace.
+# Load Tclx into a child interpreter, because it would otherwise add
+# read_file, max and a hundred more commands to the global namespace.
 proc ::abmis::session::guard {} {
     variable guarded
     if {$guarded} {
@@ -114,8 +111,8 @@ proc ::abmis::session::guard {} {
         interp delete $signals
         return -code error "abmis: Tclx is missing ($message); a stage needs it to end its sessions when interrupted"
     }
-    # Tclx may run the trap in whichever interpreter is active when the
-    # signal lands, so the handler has the same full name in both.
+    # Give the handler the same full name in both interpreters, since Tclx
+    # may run the trap in whichever one is active when the signal lands.
     $signals eval {namespace eval ::abmis::session {}}
     interp alias $signals ::abmis::session::interrupted {} ::abmis::session::interrupted
     $signals eval {signal trap {SIGINT SIGTERM SIGHUP} {::abmis::session::interrupted %S}}
@@ -156,8 +153,8 @@ proc ::abmis::session::seed {stage index} {
 
 # JOB COUNT
 
-# One job a core, and no more jobs than gigabytes of free memory, since a
-# full session of 600 instances takes about 0.6 GB and the library 0.4 GB.
+# Allow one job a core and one a gigabyte of free memory, since a full
+# session of 600 instances takes about 0.6 GB and the library 0.4 GB.
 proc ::abmis::session::jobs {{cores {}} {free_kb {}}} {
     if {$cores eq {}} {
         set cores [cores]
@@ -188,10 +185,7 @@ proc ::abmis::session::meminfo {field} {
 
 # SESSION SLOTS
 
-# Sessions a stage may run at once: ABMIS_SESSIONS, or else one a core.
-# Under make, a session past the first takes a token from make's job
-# server and gives it back when it ends, so the sessions of all make jobs
-# together never outnumber make's jobs.
+# Sessions at once
 proc ::abmis::session::width {} {
     if {![info exists ::env(ABMIS_SESSIONS)] || $::env(ABMIS_SESSIONS) eq {}} {
         return [cores]
@@ -203,9 +197,8 @@ proc ::abmis::session::width {} {
     return [expr {min($width, [cores])}]
 }
 
-# The job server's fifo, {} outside make's parallel runs, or none where
-# make passes its job server as inherited pipe descriptors, which a stage
-# cannot read; it then runs one session at a time.
+# Make may pass its job server as inherited pipe descriptors, which a stage
+# cannot read. Return none then, and the stage runs one session at a time.
 proc ::abmis::session::job_server {} {
     variable server
     if {[info exists server]} {
@@ -229,7 +222,8 @@ proc ::abmis::session::job_server {} {
     return $server
 }
 
-# A free slot: the stage's own while nothing runs, else a job server token
+# Take a job server token for every session past the first, so the
+# sessions of all make jobs together never outnumber make's jobs.
 proc ::abmis::session::take_slot {width} {
     variable running
     variable tokens
@@ -276,9 +270,7 @@ proc ::abmis::session::run {stage job deck transistors} {
     return [lindex [run_many [list [list $stage $job $deck $transistors]] 1] 0]
 }
 
-# Runs sessions, each {stage job deck transistors}, at most width at a time,
-# and returns their run folders in order. Every session runs to its end; a
-# failed one then fails the call, naming each failed job.
+# Run a batch of sessions
 proc ::abmis::session::run_many {sessions width} {
     variable running
     variable statuses
@@ -290,6 +282,7 @@ proc ::abmis::session::run_many {sessions width} {
     }
     set folders [lmap session $sessions {prepare {*}$session}]
 
+    # Start sessions as slots free
     array unset statuses
     set waiting $folders
     try {
@@ -309,6 +302,7 @@ proc ::abmis::session::run_many {sessions width} {
         return_tokens
     }
 
+    # Collect every failure
     set failures {}
     foreach session $sessions folder $folders {
         lassign $session stage job - transistors
@@ -322,7 +316,8 @@ proc ::abmis::session::run_many {sessions width} {
     return $folders
 }
 
-# auto_execok would keep an answer from before PATH changed.
+# Search PATH by hand, because auto_execok keeps an answer from before
+# PATH changed.
 proc ::abmis::session::on_path {program} {
     if {![info exists ::env(PATH)]} {
         return 0
@@ -335,7 +330,7 @@ proc ::abmis::session::on_path {program} {
     return 0
 }
 
-# Checks the count and writes the run folder, before any session starts
+# Prepare a run folder
 proc ::abmis::session::prepare {stage job deck transistors} {
     variable limit
     if {![string is integer -strict $transistors] || $transistors < 1} {
@@ -355,10 +350,9 @@ proc ::abmis::session::prepare {stage job deck transistors} {
     return $here
 }
 
-# ngspice writes its output to the pipe, and the runner copies it into
-# ngspice.log. With -o ngspice would close the pipe at once and run on, so
-# the end of the pipe would no longer mark its exit, and close would wait
-# for it with no interrupt handled meanwhile.
+# Copy ngspice's output from the pipe into ngspice.log instead of passing
+# -o. With -o ngspice closes the pipe at once and runs on, so the pipe's end
+# no longer marks its exit and close waits with no interrupt handled.
 proc ::abmis::session::start {here} {
     variable running
     variable statuses
@@ -400,13 +394,18 @@ proc ::abmis::session::ended {channel log here started} {
     set ::abmis::session::event ended
 }
 
-# The cost file holds the session's seconds, transistors, and start and end
-# in epoch milliseconds, from which the budget counts sessions at once.
+# The cost file holds seconds, transistors, and start and end in epoch
+# milliseconds. Runs of other tools record theirs with no transistors.
+proc ::abmis::session::record_cost {folder started ended {transistors 0}} {
+    file mkdir $folder
+    set seconds [expr {($ended - $started) / 1000.0}]
+    ::abmis::write_file [file join $folder cost] "$seconds $transistors $started $ended\n"
+}
+
 proc ::abmis::session::finish {job here transistors} {
     variable statuses
     lassign $statuses($here) status started ended
-    set seconds [expr {($ended - $started) / 1000.0}]
-    ::abmis::write_file [file join $here cost] "$seconds $transistors $started $ended\n"
+    record_cost $here $started $ended $transistors
     set log [file join $here ngspice.log]
     if {$status eq "exited 127"} {
         return -code error "abmis: job $job: ngspice was not found on PATH"
@@ -438,10 +437,7 @@ proc ::abmis::session::check_log {job log} {
 
 # DATA FILES
 
-# A wrdata file written with wr_singlescale and wr_vecnames: one line of
-# vector names, then rows of numbers whose first column, the scale, rises
-# strictly. Options: -columns N (without the scale), -rows N (exact count)
-# and -until T (the scale ends at T).
+# Read a wrdata table
 proc ::abmis::session::read_table {job file args} {
     set options [dict merge {-columns {} -rows {} -until {}} $args]
     if {![file readable $file]} {
@@ -449,6 +445,7 @@ proc ::abmis::session::read_table {job file args} {
     }
     set lines [split [string trimright [::abmis::read_file $file] \n] \n]
 
+    # Vector names
     set names [lindex $lines 0]
     if {[llength $names] < 2} {
         return -code error "abmis: job $job: $file line 1: no vector names"
@@ -458,6 +455,7 @@ proc ::abmis::session::read_table {job file args} {
         return -code error "abmis: job $job: $file line 1: [expr {[llength $names] - 1}] vectors, expected $expected"
     }
 
+    # Rows with a rising scale
     set rows {}
     set number 1
     set previous {}
@@ -480,6 +478,7 @@ proc ::abmis::session::read_table {job file args} {
         lappend rows $line
     }
 
+    # Row count and end
     set count [llength $rows]
     set wanted [dict get $options -rows]
     if {$wanted ne {} && $count != $wanted} {
@@ -511,11 +510,8 @@ proc ::abmis::session::column {table name} {
 
 # CORE TIME
 
-# Sessions run on one thread each and never outnumber the cores, so a
-# session's wall time is its core time. Only claimed folders marked
-# complete count; a run that failed or was interrupted is left out and
-# named. Returns sessions, core-minutes, start and end events, and the
-# incomplete folders.
+# Count wall time as core time, since sessions run one thread each and
+# never outnumber the cores. Runs not marked complete are left out and named.
 proc ::abmis::session::minutes {stage {pattern *}} {
     set root [file join $::abmis::root build run $stage]
     set total 0.0
@@ -541,8 +537,8 @@ proc ::abmis::session::minutes {stage {pattern *}} {
     return [dict create sessions $count minutes [expr {$total / 60.0}] events $events incomplete $incomplete]
 }
 
-# The most sessions running at one time, from start and end events of +1
-# and -1; an end and a start at the same millisecond do not overlap.
+# Sort ends before starts in the same millisecond, so that they do not
+# count as overlapping.
 proc ::abmis::session::at_once {events} {
     set most 0
     set now 0
@@ -553,7 +549,7 @@ proc ::abmis::session::at_once {events} {
     return $most
 }
 
-# Claimed folders under a stage folder, the stage folder itself included
+# Claimed folders under a stage
 proc ::abmis::session::units {folder} {
     if {[file exists [file join $folder claimed]]} {
         return [list $folder]

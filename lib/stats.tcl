@@ -5,16 +5,16 @@ namespace eval ::abmis::stats {
     namespace export sigma chisquare_quantile f_quantile sigma_interval sampling_interval \
         gate_bound ratio_interval t_quantile log_derivative derivative lowpass_fit slope_fit jackknife log_interpolate
 
-    # A quantile is found to this share of itself
+    # Relative quantile tolerance
     variable quantile_tolerance 1e-10
 
-    # The widest one-sided sampling error of a sample sigma that the gate takes
+    # Widest gate sampling bound
     variable bound_limit 0.10
 
-    # Steps of a voltage sweep may differ from their mean by this share
+    # Sweep step tolerance
     variable grid_tolerance 1e-6
 
-    # The low-pass corner is found to this width in ln(I0)
+    # Corner tolerance in ln(I0)
     variable corner_tolerance 1e-9
 }
 
@@ -64,11 +64,11 @@ proc ::abmis::stats::sigma {values} {
 
 # QUANTILES
 
-# The bracket starts at start and is halved or doubled until it holds the
-# probability, then bisected.
+# Quantile by bisection
 proc ::abmis::stats::invert {label probability cdf start} {
     variable quantile_tolerance
 
+    # Grow the bracket
     set low $start
     set high $start
     while {[{*}$cdf $low] > $probability} {
@@ -86,6 +86,7 @@ proc ::abmis::stats::invert {label probability cdf start} {
         }
     }
 
+    # Bisect the bracket
     while {$high - $low > $quantile_tolerance * $high} {
         set middle [expr {0.5 * ($low + $high)}]
         if {$middle <= $low || $middle >= $high} {
@@ -100,17 +101,16 @@ proc ::abmis::stats::invert {label probability cdf start} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# Above 2000 degrees of freedom tcllib takes the chi-squared distribution
-# from the Wilson-Hilferty approximation. Its quantiles are then good to a
-# part in a million from 2.5% to 97.5%, and to 2e-5 at 0.01% and 99.99%.
+# Above 2000 degrees of freedom tcllib switches to the Wilson-Hilferty
+# approximation. Quantiles are then good to a part in a million from 2.5%
+# to 97.5%, and to 2e-5 at 0.01% and 99.99%.
 proc ::abmis::stats::chisquare_quantile {probability df} {
     probability $probability chisquare_quantile
     whole $df "chisquare_quantile degrees of freedom"
     return [invert chisquare_quantile $probability [list ::math::statistics::cdf-chisquare $df] [expr {double($df)}]]
 }
 
-# The upper Student t quantile, from t^2 with df degrees of freedom being
-# F with 1 and df
+# Upper t quantile from F(1, df)
 proc ::abmis::stats::t_quantile {probability df} {
     probability $probability t_quantile
     if {$probability <= 0.5} {
@@ -126,10 +126,9 @@ proc ::abmis::stats::f_quantile {probability df1 df2} {
     return [invert f_quantile $probability [list [namespace current]::f_cdf $df1 $df2] 1.0]
 }
 
-# tcllib's cdf-F turns to the complement of the incomplete beta only past
-# one half, beyond the point where its continued fraction stops converging,
-# and gives 0.985 for F(199, 399) at 2. We turn at (a + 1)/(a + b + 2),
-# where the fraction converges on both sides.
+# Turn to the complement at (a + 1)/(a + b + 2), where the fraction converges
+# on both sides. tcllib's cdf-F turns only past one half, where the fraction
+# has stopped converging, and gives 0.985 for F(199, 399) at 2.
 proc ::abmis::stats::f_cdf {df1 df2 x} {
     set a [expr {$df1 / 2.0}]
     set b [expr {$df2 / 2.0}]
@@ -150,7 +149,7 @@ proc ::abmis::stats::f_cdf {df1 df2 x} {
     return [expr {1 - $front * [beta_fraction $b $a $above] / $b}]
 }
 
-# Continued fraction of the incomplete beta function by Lentz's method
+# Lentz continued fraction
 proc ::abmis::stats::beta_fraction {a b x} {
     set tiny 1e-300
     set c 1.0
@@ -185,7 +184,7 @@ proc ::abmis::stats::beta_fraction {a b x} {
 
 # INTERVALS
 
-# Parent sigma from a sample sigma s of n samples, for reports
+# Parent sigma interval
 proc ::abmis::stats::sigma_interval {s n {level 0.68}} {
     finite [list $s] sigma_interval
     if {$s < 0} {
@@ -222,7 +221,7 @@ proc ::abmis::stats::gate_bound {n {level 0.95}} {
     return $bound
 }
 
-# Sample sigma ratio s1/s2 from equal parent sigmas
+# Sigma ratio of equal parents
 proc ::abmis::stats::ratio_interval {n1 n2 {level 0.999}} {
     whole $n1 "ratio_interval first samples" 2
     whole $n2 "ratio_interval second samples" 2
@@ -250,8 +249,7 @@ proc ::abmis::stats::log_derivative {voltages currents} {
     return [derivative $voltages $logs]
 }
 
-# d values/dV on a uniform grid: the second-order central difference
-# inside, and the second-order one-sided differences at both ends
+# Derivative on a uniform grid
 proc ::abmis::stats::derivative {voltages values} {
     variable grid_tolerance
 
@@ -263,6 +261,7 @@ proc ::abmis::stats::derivative {voltages values} {
         return -code error "abmis: derivative: $count points, at least three are needed"
     }
 
+    # Check the grid
     set step [expr {([lindex $voltages end] - [lindex $voltages 0]) / double($count - 1)}]
     if {$step == 0} {
         return -code error "abmis: derivative: the sweep starts and ends at [lindex $voltages 0]"
@@ -273,6 +272,7 @@ proc ::abmis::stats::derivative {voltages values} {
         }
     }
 
+    # Central and one-sided differences
     lassign $values first second third
     set slopes [list [expr {(-3 * $first + 4 * $second - $third) / (2 * $step)}]]
     foreach before [lrange $values 0 end-2] after [lrange $values 2 end] {
@@ -303,7 +303,7 @@ proc ::abmis::stats::lowpass_fit {currents sigmas} {
     }
     set logs [lmap sigma $sigmas {expr {log($sigma)}}]
 
-    # GOLDEN SECTION ON ln(I0)
+    # Golden section on ln(I0)
     set lower [expr {log($least)}]
     set upper [expr {log(100.0 * $greatest)}]
     set golden [expr {(sqrt(5.0) - 1) / 2}]
@@ -329,9 +329,8 @@ proc ::abmis::stats::lowpass_fit {currents sigmas} {
         }
     }
 
-    # BRACKET ENDS
-    # An end of the search stays in the bracket only when every step moved
-    # towards it, so the data then show no corner inside.
+    # A search end that never moved means every step went towards it, so the
+    # data show no corner inside.
     set at_edge 1
     if {$a == $lower} {
         set corner $lower
@@ -342,12 +341,13 @@ proc ::abmis::stats::lowpass_fit {currents sigmas} {
         set at_edge 0
     }
 
+    # Fit at the corner
     set fit [lowpass_residual $currents $logs $corner]
     return [dict create sigma0 [expr {exp([dict get $fit log_sigma0])}] corner [expr {exp($corner)}] \
         rss [dict get $fit rss] points $count at_edge $at_edge]
 }
 
-# For a given ln(I0), ln(sigma0) is the mean of ln(sigma) + 0.5 ln(1 + I/I0)
+# Residual at one corner
 proc ::abmis::stats::lowpass_residual {currents logs log_corner} {
     set corner [expr {exp($log_corner)}]
     set lifted [lmap current $currents value $logs {
@@ -363,9 +363,9 @@ proc ::abmis::stats::lowpass_residual {currents logs log_corner} {
 
 # STRAIGHT LINE
 
-# tcllib's linear-model takes the residual variance as a difference of raw
-# sums, which cancels to zero for a close fit. The sums here are taken
-# about the means instead.
+# Take the sums about the means, because tcllib's linear-model takes the
+# residual variance as a difference of raw sums, which cancels to zero for
+# a close fit.
 proc ::abmis::stats::slope_fit {xs ys} {
     finite $xs "slope_fit x"
     finite $ys "slope_fit y"
@@ -375,6 +375,7 @@ proc ::abmis::stats::slope_fit {xs ys} {
         return -code error "abmis: slope_fit: $count points, at least three are needed"
     }
 
+    # Slope and intercept
     set mean_x [::math::statistics::mean $xs]
     set mean_y [::math::statistics::mean $ys]
     set sxx 0.0
@@ -389,6 +390,7 @@ proc ::abmis::stats::slope_fit {xs ys} {
     set slope [expr {$sxy / $sxx}]
     set intercept [expr {$mean_y - $slope * $mean_x}]
 
+    # Residuals and slope error
     set residuals {}
     set rss 0.0
     foreach x $xs y $ys {
@@ -402,8 +404,8 @@ proc ::abmis::stats::slope_fit {xs ys} {
 
 # JACKKNIFE
 
-# estimates: one for each group left out. The full-sample estimate enters
-# no term of the error and is checked only.
+# Estimates hold one value for each group left out. The full-sample
+# estimate enters no term of the error and is only checked.
 proc ::abmis::stats::jackknife {estimates full} {
     finite $estimates "jackknife estimates"
     finite [list $full] "jackknife full-sample estimate"
@@ -422,7 +424,7 @@ proc ::abmis::stats::jackknife {estimates full} {
 
 # INTERPOLATION
 
-# Linear in ln(x) between the two points around x
+# Linear in ln(x)
 proc ::abmis::stats::log_interpolate {xs ys x} {
     positive $xs "log_interpolate x axis"
     finite $ys "log_interpolate y"
@@ -440,6 +442,7 @@ proc ::abmis::stats::log_interpolate {xs ys x} {
         return -code error "abmis: log_interpolate: $x lies outside [lindex $xs 0] to [lindex $xs end]"
     }
 
+    # Bracketing points
     set index 0
     while {[lindex $xs $index+1] < $x} {
         incr index

@@ -1,12 +1,11 @@
 namespace eval ::abmis::threshold {
-    namespace export stage measure supplies rule_check load_supplies
+    namespace export stage measure supplies rule_check
 }
 
 # THRESHOLD BENCH
 
-# Each device has its own drain source, so each current is read alone. The
-# pMOS source and body sit on the swept node with the gate at ground, which
-# gives VGS = -vgate and VDS = -vds for the same sweep.
+# Put the pMOS source and body on the swept node with the gate at ground,
+# so the same sweep gives VGS = -vgate and VDS = -vds.
 proc ::abmis::threshold::deck {kit devices settings} {
     set vds [dict get $settings vds]
     set lines {}
@@ -36,8 +35,7 @@ proc ::abmis::threshold::deck {kit devices settings} {
     return [list [::abmis::deck::fill threshold $fields] $index]
 }
 
-# Gate voltage where the drain current reaches the criterion, interpolated
-# in log current between the two sweep points around it
+# Criterion crossing in log current
 proc ::abmis::threshold::crossing {voltages currents target} {
     set previous_voltage {}
     foreach voltage $voltages current $currents {
@@ -55,8 +53,7 @@ proc ::abmis::threshold::crossing {voltages currents target} {
     return -code error "abmis: threshold: the current never reaches [format %.3g $target] A in the sweep"
 }
 
-# Thresholds of the cell devices, or of the devices given, in a session of
-# the stage and job given
+# Measure device thresholds
 proc ::abmis::threshold::measure {kit {devices {}} {stage threshold} {job nominal}} {
     if {$devices eq {}} {
         set devices [::abmis::config::value devices cell_devices]
@@ -64,11 +61,13 @@ proc ::abmis::threshold::measure {kit {devices {}} {stage threshold} {job nomina
     set settings [::abmis::config::value devices threshold]
     lassign [deck $kit $devices $settings] text count
 
+    # Run the sweep
     set here [::abmis::session::run $stage $job $text $count]
     set rows [expr {int(round([dict get $settings sweep_stop] / [dict get $settings sweep_step])) + 1}]
     set table [::abmis::session::read_table $stage/$job [file join $here threshold.txt] -columns $count -rows $rows]
     set voltages [::abmis::session::column $table v-sweep]
 
+    # Threshold of each size
     set results {}
     set index 0
     dict for {device spec} $devices {
@@ -86,9 +85,9 @@ proc ::abmis::threshold::measure {kit {devices {}} {stage threshold} {job nomina
 
 # SUPPLY RULE
 
-# Near threshold: the largest threshold rounded up to the step. Sub threshold:
-# a share of that, rounded down. A guard of 1e-9 V keeps a value that sits on
-# an edge from moving by floating-point noise.
+# Round the near supply up and the sub supply down, each with a 1e-9 V
+# guard so that a value sitting on a step does not move by floating-point
+# noise.
 proc ::abmis::threshold::supplies {thresholds rule} {
     if {[llength $thresholds] == 0} {
         return -code error "abmis: supply rule: no thresholds"
@@ -106,8 +105,7 @@ proc ::abmis::threshold::supplies {thresholds rule} {
     return [list [format %.3f $near] [format %.3f $sub]]
 }
 
-# The corners of config/corners.tcl must carry the supplies that the rule
-# gives from the thresholds just measured.
+# Corners against the rule
 proc ::abmis::threshold::rule_check {near sub corners} {
     set problems {}
     dict for {name corner} $corners {
@@ -124,20 +122,21 @@ proc ::abmis::threshold::rule_check {near sub corners} {
 
 # STAGE
 
-# The measured supplies are written only once every configured corner
-# follows them. The old file goes as soon as the run folder is claimed, so
-# a failed run leaves none that make could take as built.
+# Delete the old supplies as soon as the folder is claimed, so a failed run
+# leaves no file that make could take as built.
 proc ::abmis::threshold::stage {kit} {
     set here [::abmis::session::claim threshold]
-    set file [supplies_file]
+    set file [::abmis::config::supplies_file]
     file delete $file
 
+    # Measure and apply the rule
     set results [measure $kit]
     set rule [::abmis::config::value devices supplies]
     lassign [supplies [lmap result $results {dict get $result threshold}] $rule] near sub
     ::abmis::report::thresholds $kit $results $near $sub $rule
     ::abmis::report::stage_minutes $here "threshold stage"
 
+    # Check corners and publish
     set problems [rule_check $near $sub [::abmis::config::value corners corners]]
     if {[llength $problems]} {
         return -code error "abmis threshold: the configured supplies do not follow the measured thresholds: [join $problems {; }]"
@@ -145,24 +144,4 @@ proc ::abmis::threshold::stage {kit} {
     ::abmis::publish $file "[list set thresholds $results]\n[list set near $near]\n[list set sub $sub]\n"
     ::abmis::session::complete $here
     puts "corners follow the rule"
-}
-
-# MEASURED SUPPLIES
-
-proc ::abmis::threshold::supplies_file {} {
-    return [file join $::abmis::root build threshold supplies.tcl]
-}
-
-proc ::abmis::threshold::load_supplies {} {
-    set file [supplies_file]
-    if {![file readable $file]} {
-        return -code error "abmis: no measured supplies (looked for $file); run abmis threshold"
-    }
-    set values [::abmis::config::read_values $file $file]
-    foreach name {thresholds near sub} {
-        if {![dict exists $values $name]} {
-            return -code error "abmis: $file sets no $name"
-        }
-    }
-    return $values
 }

@@ -4,8 +4,7 @@ namespace eval ::abmis::truth {
 
 # DEVICE SET
 
-# Every size of the device set as {device type rating width length job},
-# in the order of config/devices.tcl, which also orders the seeds
+# Sizes in seed order
 proc ::abmis::truth::sizes {} {
     set sizes {}
     dict for {device spec} [::abmis::config::value devices device_set] {
@@ -17,15 +16,15 @@ proc ::abmis::truth::sizes {} {
     return $sizes
 }
 
-# Instance names inside the kit's subcircuits, for @m readback
+# Inner instance for readback
 proc ::abmis::truth::inner {instance device} {
     return "@m.$instance.msky130_fd_pr__$device\[delvto\]"
 }
 
 # TRUTH BENCH
 
-# Single devices with every terminal at ground: only the delvto that each
-# instance drew while the deck was parsed is read back.
+# Ground every terminal, since only the delvto that each instance drew
+# while the deck was parsed is read back.
 proc ::abmis::truth::deck {kit device width length count seed} {
     set devices {}
     set readback {}
@@ -56,6 +55,7 @@ proc ::abmis::truth::stage {kit} {
     set settings [::abmis::config::load truth]
     set count [dict get $settings devices_per_size]
 
+    # One session a size
     set sessions {}
     set index 0
     foreach size [sizes] {
@@ -65,6 +65,7 @@ proc ::abmis::truth::stage {kit} {
     }
     set folders [::abmis::session::run_many $sessions [::abmis::session::width]]
 
+    # Sigma of each size
     set results {}
     foreach size [sizes] folder $folders {
         lassign $size device type rating width length job

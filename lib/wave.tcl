@@ -4,10 +4,8 @@ namespace eval ::abmis::wave {
 
 # WAVEFORM MEASUREMENTS
 
-# Time at which values pass level in the given sense (rise or fall), by
-# linear interpolation between samples, searching from time after. A level
-# never passed fails with the error code ABMIS UNCROSSED, the one failure
-# that a longer window can mend.
+# Fail a level never passed with the error code ABMIS UNCROSSED, the one
+# failure that a longer window can mend.
 proc ::abmis::wave::crossing {times values level sense {after -inf}} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         return -code error "abmis: crossing: [llength $times] times against [llength $values] values"
@@ -34,15 +32,16 @@ proc ::abmis::wave::crossing {times values level sense {after -inf}} {
         set previous_time $time
         set previous_value $value
     }
-    return -code error -errorcode {ABMIS UNCROSSED} "abmis: crossing: no $sense through $level after $after"
+    return -code error -errorcode {ABMIS UNCROSSED} "abmis: crossing: no $sense through [format %.6g $level] after [format %.6g $after]"
 }
 
-# Trapezoidal integral of values over times between from and to
+# Trapezoidal integral
 proc ::abmis::wave::integral {times values from to} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         return -code error "abmis: integral: [llength $times] times against [llength $values] values"
     }
-    # An end within the printed precision of the last sample is that sample.
+    # Snap an end within printed precision onto the last sample, since data
+    # files round times to nine digits.
     set last [lindex $times end]
     if {$to > $last && $to <= $last * (1.0 + $::abmis::printed)} {
         set to $last

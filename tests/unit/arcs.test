@@ -59,85 +59,64 @@ proc arcs_of {cell} {
 }
 
 proc summary {arc} {
-    return [list [dict get $arc output] [dict get $arc related] [dict get $arc timing_type] [dict get $arc timing_sense]]
+    return [list [dict get $arc output] [dict get $arc related] [dict get $arc timing_type] [dict get $arc timing_sense] \
+        [dict get $arc state]]
 }
 
-proc side_states {arc} {
-    return [lsort -unique [lmap case [dict get $arc cases] {dict get $case state}]]
-}
-
-test derive-einvp {einvp_1 has an inverting arc from A and an enable and a disable arc from TE} -body {
+test derive-einvp {einvp_1 has one arc from A and an enable and a disable arc from TE in each state of A} -body {
     lmap arc [arcs_of einvp_1] {summary $arc}
-} -result {{Z A combinational negative_unate} {Z TE three_state_enable positive_unate} {Z TE three_state_disable negative_unate}}
+} -result {{Z A combinational negative_unate {TE 1}} {Z TE three_state_enable positive_unate {A 0}} {Z TE three_state_disable negative_unate {A 0}} {Z TE three_state_enable positive_unate {A 1}} {Z TE three_state_disable negative_unate {A 1}}}
 
-test derive-einvp-disable {a falling TE leaves Z from 0 when A is 1 and from 1 when A is 0} -body {
-    set arc [lindex [arcs_of einvp_1] 2]
-    lsort [lmap case [dict get $arc cases] {list [dict get $case state] [dict get $case input] [dict get $case output]}]
-} -result {{{A 0} fall fall} {{A 1} fall rise}}
+test derive-einvp-disable {a falling TE leaves Z from 1 when A is 0 and from 0 when A is 1} -body {
+    lmap arc [arcs_of einvp_1] {
+        if {[dict get $arc timing_type] ne "three_state_disable"} continue
+        lmap case [dict get $arc cases] {list [dict get $case state] [dict get $case input] [dict get $case output]}
+    }
+} -result {{{{A 0} fall fall}} {{{A 1} fall rise}}}
 
 test derive-nand3 {each nand3_1 input switches Y only with the other two at 1} -body {
-    lmap arc [arcs_of nand3_1] {list {*}[summary $arc] [side_states $arc]}
-} -result {{Y A combinational negative_unate {{B 1 C 1}}} {Y B combinational negative_unate {{A 1 C 1}}} {Y C combinational negative_unate {{A 1 B 1}}}}
+    lmap arc [arcs_of nand3_1] {list {*}[summary $arc] [dict get $arc when] [dict get $arc sdf_cond]}
+} -result {{Y A combinational negative_unate {B 1 C 1} B&C {B == 1'b1 && C == 1'b1}} {Y B combinational negative_unate {A 1 C 1} A&C {A == 1'b1 && C == 1'b1}} {Y C combinational negative_unate {A 1 B 1} A&B {A == 1'b1 && B == 1'b1}}}
 
-test derive-mux2i {the select arc of mux2i_1 is non_unate} -body {
+test derive-a21oi-b1 {B1 of a21oi_2 has a group for each of the three states that leave A1 & A2 false} -body {
+    lmap arc [arcs_of a21oi_2] {
+        if {[dict get $arc related] ne "B1"} continue
+        list [dict get $arc when] [dict get $arc timing_sense]
+    }
+} -result {{!A1&!A2 negative_unate} {!A1&A2 negative_unate} {A1&!A2 negative_unate}}
+
+test derive-mux2i {the select arc of mux2i_1 is one group of each sense, never non_unate} -body {
     lmap arc [arcs_of mux2i_1] {
         if {[dict get $arc related] ne "S"} continue
-        summary $arc
+        list [dict get $arc when] [dict get $arc timing_sense]
     }
-} -result {{Y S combinational non_unate}}
+} -result {{!A0&A1 negative_unate} {A0&!A1 positive_unate}}
 
-test derive-fa {every SUM arc of fa_1 is non_unate in all four side states} -body {
+test derive-fa {SUM of fa_1 from A has four states of alternating sense, COUT two} -body {
     lmap arc [arcs_of fa_1] {
-        if {[dict get $arc output] ne "SUM"} continue
-        list [dict get $arc related] [dict get $arc timing_sense] [llength [side_states $arc]]
+        if {[dict get $arc related] ne "A"} continue
+        list [dict get $arc output] [dict get $arc when] [dict get $arc timing_sense]
     }
-} -result {{A non_unate 4} {B non_unate 4} {CIN non_unate 4}}
+} -result {{COUT !B&CIN positive_unate} {COUT B&!CIN positive_unate} {SUM !B&!CIN positive_unate} {SUM !B&CIN negative_unate} {SUM B&!CIN negative_unate} {SUM B&CIN positive_unate}}
 
-# SLOWEST SIDE STATE
+test derive-counts {groups a cell, and no sense is non_unate} -body {
+    set counts {}
+    set senses {}
+    foreach cell {einvp_1 nand3_1 a21oi_2 mux2i_1 fa_1 buf_8} {
+        set arcs [arcs_of $cell]
+        lappend counts [llength $arcs]
+        lappend senses {*}[lmap arc $arcs {dict get $arc timing_sense}]
+    }
+    list $counts [lsort -unique $senses]
+} -result {{5 3 5 6 18 1} {negative_unate positive_unate}}
 
-test slowest-order {the larger value wins in either order} -body {
-    list [::abmis::arcs::slowest {1 3}] [::abmis::arcs::slowest {3 1}] [::abmis::arcs::slowest {2e-12 5e-12 4e-12}]
-} -result {1 0 1}
+test derive-cases {a combinational group has both input edges and a three-state group one} -body {
+    lmap arc [arcs_of einvp_1] {llength [dict get $arc cases]}
+} -result {2 1 1 1 1}
 
-test slowest-tie {a tie keeps the first state} -body {
-    ::abmis::arcs::slowest {2 5 5}
-} -result 1
-
-test slowest-empty {no values fail} -body {
-    ::abmis::arcs::slowest {}
-} -returnCodes error -match glob -result "*slowest: no values"
-
-test slowest-text {a word among the values fails} -body {
-    ::abmis::arcs::slowest {1 slow}
-} -returnCodes error -match glob -result "*slowest: 'slow' is not a finite number"
-
-test slowest-nan {a NaN or Inf fails wherever it lies} -body {
-    list [catch {::abmis::arcs::slowest {NaN 1 3}} first] $first [catch {::abmis::arcs::slowest {1 3 Inf}} last] $last
-} -result {1 {abmis: slowest: 'NaN' is not a finite number} 1 {abmis: slowest: 'Inf' is not a finite number}}
-
-# The larger entry alternates between the two tables, so every entry of
-# the chosen matrix shows which table it came from.
-set first {{1 4} {5 2}}
-set second {{3 2} {1 6}}
-
-test worst_table-order {entries and chosen states follow the tables in either order} -body {
-    list [::abmis::arcs::worst_table [list $first $second]] [::abmis::arcs::worst_table [list $second $first]]
-} -result {{{{3 4} {5 6}} {{1 0} {0 1}}} {{{3 4} {5 6}} {{0 1} {1 0}}}}
-
-test worst_table-empty {no tables fail} -body {
-    ::abmis::arcs::worst_table {}
-} -returnCodes error -result {abmis: worst_table: no tables}
-
-test worst_table-nan {a NaN entry fails} -body {
-    ::abmis::arcs::worst_table [list $first {{3 NaN} {1 6}}]
-} -returnCodes error -result {abmis: slowest: 'NaN' is not a finite number}
-
-test worst_table-columns {tables with different column counts fail} -body {
-    ::abmis::arcs::worst_table [list $first {{3 2 1} {1 6 1}}]
-} -returnCodes error -match glob -result "*worst_table: tables of different shapes"
-
-test worst_table-rows {tables with different row counts fail} -body {
-    ::abmis::arcs::worst_table [list $first {{3 2}}]
-} -returnCodes error -match glob -result "*worst_table: tables of different shapes"
+test when-empty {a cell without side inputs has no when and no sdf_cond} -body {
+    set arc [lindex [arcs_of buf_8] 0]
+    list [dict get $arc when] [dict get $arc sdf_cond]
+} -result {{} {}}
 
 cleanupTests

@@ -67,6 +67,6 @@ test device-threshold-missing {a device the threshold stage did not measure fail
 
 test disable-arc-missing {a cell with no disable arc fails} -body {
     ::abmis::disable::disable_arc {cell sky130_fd_sc_hd__nand3_1 corner tt_025C_1v80 arcs {{timing_type combinational}}}
-} -returnCodes error -result {abmis: disable hand check: sky130_fd_sc_hd__nand3_1 at tt_025C_1v80 has no three_state_disable arc}
+} -returnCodes error -result {abmis: disable hand check: sky130_fd_sc_hd__nand3_1 at tt_025C_1v80 has no three_state_disable arc with a cell_rise table}
 
 cleanupTests

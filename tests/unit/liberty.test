@@ -25,7 +25,7 @@ test unit_scale-number {a number with two points fails naming the unit} -body {
 # KIT HEADER
 
 test kit_header-installed {the installed header gives its thresholds, derate and time unit} -constraints kit -body {
-    set header [::abmis::liberty::kit_header [::abmis::kit::locate sky130A]]
+    set header [::abmis::kit::header [::abmis::kit::locate sky130A]]
     list [dict get $header slew_lower_threshold_pct_rise] [dict get $header slew_derate_from_library] \
         [dict get $header time_unit]
 } -match glob -result {20.0* 1.0* 1ns}
@@ -64,14 +64,14 @@ proc small_header {left_out} {
 }
 
 test kit_header-small {a whole header gives every attribute before the first cell} -body {
-    set header [::abmis::liberty::kit_header [small_header {}]]
+    set header [::abmis::kit::header [small_header {}]]
     list [dict size $header] [dict get $header time_unit] [dict get $header capacitive_load_unit]
 } -cleanup {
     removeFile small.lib
 } -result {15 1ns {1.0000000000 pf}}
 
 test kit_header-missing {a header without a copied attribute fails naming it} -body {
-    ::abmis::liberty::kit_header [small_header slew_upper_threshold_pct_fall]
+    ::abmis::kit::header [small_header slew_upper_threshold_pct_fall]
 } -cleanup {
     removeFile small.lib
 } -returnCodes error -match glob -result "*kit header *small.lib has no slew_upper_threshold_pct_fall"
@@ -96,5 +96,87 @@ test template_name-size {a template is named by slew count, then load count} -bo
 test quoted_list-scale {values are scaled to the library unit and quoted} -body {
     ::abmis::liberty::quoted_list {1e-12 2.5e-12} 1e-9
 } -result {"0.0010000000, 0.0025000000"}
+
+# CELL GROUPS
+
+# An a21oi_2 result whose tables are all 1 ns and 0.5 ns, with a miss in one
+# of the three states of B1
+proc a21oi_result {misses} {
+    set table {values {{1e-9 1e-9} {1e-9 1e-9}}}
+    set tables [dict create cell_rise $table cell_fall $table rise_transition {values {{5e-10 5e-10} {5e-10 5e-10}}} \
+        fall_transition {values {{5e-10 5e-10} {5e-10 5e-10}}}]
+    set arcs [lmap arc [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__a21oi_2]] {
+        dict merge [dict remove $arc cases] [dict create tables $tables]
+    }]
+    set pin {capacitance 4e-15 rise 4e-15 fall 4e-15}
+    return [dict create cell sky130_fd_sc_hd__a21oi_2 slews {1e-11 2e-9} loads {5e-16 2e-13} \
+        pins [dict create A1 $pin A2 $pin B1 $pin] arcs $arcs misses $misses]
+}
+
+proc groups_of_text {lines} {
+    set related {}
+    foreach line $lines {
+        if {[regexp {related_pin : "(\w+)"} $line -> pin]} {
+            lappend related $pin
+        }
+    }
+    return $related
+}
+
+test cell-lines-groups {every state is a group with when and sdf_cond, and limits come from the axes} -constraints kit -body {
+    set lines [::abmis::liberty::cell_lines [::abmis::kit::locate] [a21oi_result {}]]
+    set text [join $lines \n]
+    list [groups_of_text $lines] [regexp -all {when : "!A1&A2";} $text] [regexp -all {sdf_cond : "A1 == 1'b0 && A2 == 1'b1";} $text] \
+        [regexp -all {max_transition : 2.0000000000;} $text] [regexp -all {max_capacitance : 0.2000000000;} $text]
+} -result {{A1 A2 B1 B1 B1} 1 1 3 1}
+
+test cell-lines-missing-state {a miss in one state of B1 leaves every B1 group out, the others stay} -constraints kit -body {
+    set miss {arc {B1->Y combinational when A1&!A2} pair B1->Y table cell_fall error 0.07}
+    groups_of_text [::abmis::liberty::cell_lines [::abmis::kit::locate] [a21oi_result [list $miss]]]
+} -result {A1 A2}
+
+test header-default-max-transition {the header's default_max_transition is the shortest slew axis end} -constraints kit -body {
+    set short [dict replace [a21oi_result {}] slews {1e-11 1.5e-9}]
+    set lines [::abmis::liberty::header_lines [::abmis::kit::locate] small tt_025C_1v80 [list [a21oi_result {}] $short]]
+    lsearch -inline -regexp $lines default_max_transition
+} -result {    default_max_transition : 1.5000000000;}
+
+test closure-reached {a library whose largest transition passes the shortest slew axis end fails} -body {
+    set result [a21oi_result {}]
+    list [catch {::abmis::liberty::closure tt_025C_1v80 [list $result]}] \
+        [catch {::abmis::liberty::closure tt_025C_1v80 [list [dict replace $result slews {1e-11 4e-10}]]} message] $message
+} -match glob -output * -result {0 1 {*does not close: sky130_fd_sc_hd__a21oi_2 A1->Y combinational when A2&!B1 rise_transition reaches 0.5 ns past the shortest slew axis end 0.4 ns}}
+
+# DISABLE GROUPS
+
+# einvp_1's arcs, each disable state holding the one table it gives
+proc einvp_arcs {} {
+    set table {values {{1e-9 1e-9} {1e-9 1e-9}}}
+    lmap arc [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]] {
+        set names {}
+        foreach case [dict get $arc cases] {
+            lappend names cell_[dict get $case output]
+        }
+        dict set arc tables [dict create {*}[concat {*}[lmap name $names {list $name $table}]]]
+        dict remove $arc cases
+    }
+}
+
+test written-groups-disable {the two disable states of TE become one group without when, holding both tables} -body {
+    set groups [::abmis::liberty::written_groups [einvp_arcs]]
+    lmap group $groups {
+        list [dict get $group related] [dict get $group timing_type] [dict get $group when] [lsort [dict keys [dict get $group tables]]]
+    }
+} -result {{A combinational TE {cell_fall cell_rise}} {TE three_state_enable !A cell_rise} {TE three_state_disable {} {cell_fall cell_rise}} {TE three_state_enable A cell_fall}}
+
+test written-groups-same-edge {two disable states giving the same table fail} -body {
+    set arcs [lmap arc [einvp_arcs] {
+        if {[dict get $arc timing_type] eq "three_state_disable"} {
+            dict set arc tables {cell_rise {values {{1e-9}}}}
+        }
+        set arc
+    }]
+    ::abmis::liberty::written_groups $arcs
+} -returnCodes error -result {abmis: liberty: TE to Z three_state_disable cell_rise comes from more than one side-input state}
 
 cleanupTests

@@ -38,7 +38,7 @@ proc set_corner_vdd {corner vdd} {
 
 proc supplies {near sub} {
     set thresholds {{device nfet_01v8 type n width 0.65 length 0.15 threshold 0.6938}}
-    ::abmis::write_file [::abmis::threshold::supplies_file] \
+    ::abmis::write_file [::abmis::config::supplies_file] \
         "[list set thresholds $thresholds]\n[list set near $near]\n[list set sub $sub]\n"
 }
 
@@ -48,8 +48,8 @@ test corner-measured {a low-voltage corner takes the measured supply} -setup {
     scratch_project
     supplies 0.900 0.600
 } -body {
-    list [dict get [::abmis::nldm::corner tt_025C_0v90] vdd] [dict get [::abmis::nldm::corner tt_025C_0v60] vdd] \
-        [dict get [::abmis::nldm::corner tt_025C_1v80] vdd]
+    list [dict get [::abmis::config::corner tt_025C_0v90] vdd] [dict get [::abmis::config::corner tt_025C_0v60] vdd] \
+        [dict get [::abmis::config::corner tt_025C_1v80] vdd]
 } -cleanup {
     restore_project
 } -result {0.900 0.600 1.80}
@@ -59,7 +59,7 @@ test corner-hand-set {a hand-set supply that the thresholds do not give stops wi
     supplies 0.900 0.600
     set_corner_vdd tt_025C_0v90 0.95
 } -body {
-    ::abmis::nldm::corner tt_025C_0v90
+    ::abmis::config::corner tt_025C_0v90
 } -cleanup {
     restore_project
 } -returnCodes error -result {abmis: corner tt_025C_0v90 has vdd 0.95, the threshold stage measured 0.900}
@@ -67,25 +67,25 @@ test corner-hand-set {a hand-set supply that the thresholds do not give stops wi
 test corner-unmeasured {a low-voltage corner without measured supplies stops} -setup {
     scratch_project
 } -body {
-    ::abmis::nldm::corner tt_025C_0v90
+    ::abmis::config::corner tt_025C_0v90
 } -cleanup {
     restore_project
 } -returnCodes error -match glob -result "*no measured supplies (looked for *supplies.tcl); run abmis threshold"
 
 test load-supplies-missing-key {a supplies file without the sub-threshold supply fails} -setup {
     scratch_project
-    ::abmis::write_file [::abmis::threshold::supplies_file] "set thresholds {}\nset near 0.900\n"
+    ::abmis::write_file [::abmis::config::supplies_file] "set thresholds {}\nset near 0.900\n"
 } -body {
-    ::abmis::threshold::load_supplies
+    ::abmis::config::supplies
 } -cleanup {
     restore_project
 } -returnCodes error -match glob -result "*supplies.tcl sets no sub"
 
 test load-supplies-garbled {a garbled supplies file fails} -setup {
     scratch_project
-    ::abmis::write_file [::abmis::threshold::supplies_file] "set near \{0.900\n"
+    ::abmis::write_file [::abmis::config::supplies_file] "set near \{0.900\n"
 } -body {
-    ::abmis::threshold::load_supplies
+    ::abmis::config::supplies
 } -cleanup {
     restore_project
 } -returnCodes error -match glob -result "*supplies.tcl: *"
@@ -110,7 +110,7 @@ test threshold-stage-failed {a threshold stage that fails its check leaves no su
     set_corner_vdd tt_025C_0v90 0.95
 } -body {
     list [catch {::abmis::threshold::stage [::abmis::kit::locate]} message] $message \
-        [file exists [::abmis::threshold::supplies_file]] \
+        [file exists [::abmis::config::supplies_file]] \
         [file exists [file join $::abmis::root build run threshold complete]]
 } -cleanup {
     restore_project
@@ -134,18 +134,18 @@ test chain-garbled {a garbled fanout file fails without a retry} -constraints ki
     } \n]\n
     file attributes [file join $fake ngspice] -permissions 0755
     set env(PATH) $fake:$saved_path
-    ::abmis::session::claim nldm tt_025C_1v80/sky130_fd_sc_hd__nand3_1
+    ::abmis::session::claim axes tt_025C_1v80/sky130_fd_sc_hd__nand3_1
 } -body {
     set kit [::abmis::kit::locate]
     set cell sky130_fd_sc_hd__nand3_1
-    set arcs [::abmis::arcs::derive [::abmis::nldm::cell_spec $cell]]
+    set arcs [::abmis::arcs::derive [::abmis::config::cell $cell]]
     set instances [::abmis::nldm::chain_instances $kit $cell [lindex $arcs 0] {4 4 4 1}]
-    set thresholds [::abmis::nldm::thresholds $kit]
+    set thresholds [::abmis::kit::thresholds $kit]
     set settings [::abmis::nldm::settings]
     dict set settings chain_window 1e-9
     list [catch {::abmis::nldm::chain_transitions $kit $cell tt_025C_1v80 {vdd 1.8 temperature 25} \
         $instances four $thresholds $settings} message] $message \
-        [llength [split [string trim [::abmis::read_file [file join $::abmis::root build run nldm tt_025C_1v80 $cell runs]]] \n]]
+        [llength [split [string trim [::abmis::read_file [file join $::abmis::root build run axes tt_025C_1v80 $cell runs]]] \n]]
 } -cleanup {
     set env(PATH) $saved_path
     removeDirectory fake

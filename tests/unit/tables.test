@@ -209,7 +209,7 @@ test between-miss-garbled {a NaN simulation fails} -body {
 
 test load-result-missing {a corner with no tables fails naming the file} -body {
     ::abmis::nldm::load_result unit_corner unit_cell
-} -returnCodes error -match glob -result {abmis: no tables for unit_cell at unit_corner (looked for *unit_corner*unit_cell.tcl)*}
+} -returnCodes error -match glob -result {abmis: no *unit_corner*unit_cell.tcl; run abmis nldm unit_cell unit_corner}
 
 test load-result-garbled {a garbled table file fails} -setup {
     set file [::abmis::nldm::result_file unit_corner unit_cell]
@@ -239,7 +239,7 @@ test load-result-supply {tables made at another supply than the corner's fail} -
     ::abmis::nldm::load_result tt_025C_1v80 unit_cell
 } -cleanup {
     file delete [::abmis::nldm::result_file tt_025C_1v80 unit_cell]
-} -returnCodes error -match glob -result "*unit_cell.tcl holds tables at 1.75 V, corner tt_025C_1v80 is at 1.80 V*"
+} -returnCodes error -match glob -result "*unit_cell.tcl holds a result at 1.75 V, corner tt_025C_1v80 is at 1.80 V*"
 
 # MEASUREMENT RETRIES
 

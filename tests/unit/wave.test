@@ -20,7 +20,7 @@ test crossing-after {a rise before the given time is passed over} -body {
 
 test crossing-none {a level never reached fails} -body {
     ::abmis::wave::crossing $times $values 2.0 rise
-} -returnCodes error -match glob -result "*no rise through 2.0 after -inf"
+} -returnCodes error -match glob -result "*no rise through 2 after -inf"
 
 test crossing-lengths {unequal lengths fail} -body {
     ::abmis::wave::crossing $times {0 1.8 0} 0.9 rise

@@ -1,0 +1,106 @@
+# DECK PIECES
+
+# Instance line
+proc ::abmis::nldm::instance {kit cell name connections} {
+    set supplies [::abmis::config::value cells supplies]
+    set nodes {}
+    foreach port [dict get [::abmis::kit::cell_netlist $kit $cell] ports] {
+        if {[dict exists $connections $port]} {
+            lappend nodes [dict get $connections $port]
+        } elseif {[dict exists $supplies $port]} {
+            lappend nodes [expr {[dict get $supplies $port] eq "vdd" ? "vpwr" : 0}]
+        } else {
+            lappend nodes ${name}_[string tolower $port]
+        }
+    }
+    return "x$name [join $nodes] $cell"
+}
+
+proc ::abmis::nldm::side_nodes {state} {
+    set connections {}
+    dict for {pin value} $state {
+        dict set connections $pin [expr {$value ? "vpwr" : 0}]
+    }
+    return $connections
+}
+
+# Input ramp
+proc ::abmis::nldm::ramp {edge slew vdd start thresholds} {
+    set share [expr {[dict get $thresholds slew_upper_$edge] - [dict get $thresholds slew_lower_$edge]}]
+    set full [expr {$slew * [dict get $thresholds derate] / $share}]
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+    return [list $full [list 0 $from $start $from [expr {$start + $full}] $to]]
+}
+
+proc ::abmis::nldm::pwl {points} {
+    return [join [lmap value $points {::abmis::deck::number $value}]]
+}
+
+proc ::abmis::nldm::run_lines {alters window step file vectors} {
+    set lines {}
+    foreach {source points} $alters {
+        lappend lines "alter @$source\[pwl\] = \[ [pwl $points] \]"
+    }
+    set step [::abmis::deck::number $step]
+    lappend lines "tran $step [::abmis::deck::number $window] 0 $step"
+    lappend lines "wrdata $file [join $vectors]"
+    lappend lines "destroy all"
+    return $lines
+}
+
+proc ::abmis::nldm::fields {kit bench cell corner_name corner} {
+    set fields [::abmis::deck::header $kit nominal [::abmis::session::seed nldm 0] [dict get $corner temperature]]
+    dict set fields bench $bench
+    dict set fields cell $cell
+    dict set fields corner $corner_name
+    dict set fields vdd [dict get $corner vdd]
+    foreach key {sources instances loads conditions runs} {
+        dict set fields $key {}
+    }
+    return $fields
+}
+
+# MEASUREMENT
+
+proc ::abmis::nldm::level {thresholds kind edge vdd} {
+    return [expr {[dict get $thresholds ${kind}_$edge] * $vdd}]
+}
+
+proc ::abmis::nldm::transition {times values edge vdd thresholds {after -inf}} {
+    set lower [level $thresholds slew_lower $edge $vdd]
+    set upper [level $thresholds slew_upper $edge $vdd]
+    if {$edge eq "rise"} {
+        set first [::abmis::wave::crossing $times $values $lower rise $after]
+        set second [::abmis::wave::crossing $times $values $upper rise $first]
+    } else {
+        set first [::abmis::wave::crossing $times $values $upper fall $after]
+        set second [::abmis::wave::crossing $times $values $lower fall $first]
+    }
+    return [expr {($second - $first) / [dict get $thresholds derate]}]
+}
+
+# Output transition
+proc ::abmis::nldm::output_transition {file vector times values edge vdd thresholds {after -inf}} {
+    try {
+        return [transition $times $values $edge $vdd $thresholds $after]
+    } trap {ABMIS UNCROSSED} message {
+        return -code error -errorcode {ABMIS UNCROSSED} "$file: $vector: $message"
+    }
+}
+
+proc ::abmis::nldm::output_crossing {file vector times values level sense after} {
+    try {
+        return [::abmis::wave::crossing $times $values $level $sense $after]
+    } trap {ABMIS UNCROSSED} message {
+        return -code error -errorcode {ABMIS UNCROSSED} "$file: $vector: $message"
+    }
+}
+
+proc ::abmis::nldm::report_retry {job message doubled} {
+    puts "  retry: job $job: $message; the job runs again with its $doubled doubled"
+    flush stdout
+}
+
+proc ::abmis::nldm::edge_of {values} {
+    return [expr {[lindex $values end] > [lindex $values 0] ? "rise" : "fall"}]
+}

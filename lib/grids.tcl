@@ -1,0 +1,329 @@
+# TABLE SESSIONS
+
+# Groups of one input edge
+proc ::abmis::nldm::groups_of {arcs} {
+    set groups {}
+    foreach arc $arcs {
+        foreach case [dict get $arc cases] {
+            lappend groups [dict create arc $arc state [dict get $case state] case $case]
+        }
+    }
+    return $groups
+}
+
+# Each timing type takes sessions of its own, since a disable settles on
+# the pull resistor and an enable carries a history, and a shared window
+# would give the other edges too coarse a step.
+proc ::abmis::nldm::batches {groups loads transistors} {
+    set limit $::abmis::session::limit
+    set size [expr {[llength $loads] * $transistors}]
+    if {$size > $limit} {
+        return -code error "abmis: one group of [llength $loads] loads needs $size transistors, more than $limit a session"
+    }
+    set per [expr {$limit / $size}]
+    set result {}
+    foreach type {combinational three_state_enable three_state_disable} {
+        set kind [lmap group $groups {
+            if {[dict get $group arc timing_type] ne $type} continue
+            set group
+        }]
+        for {set first 0} {$first < [llength $kind]} {incr first $per} {
+            lappend result [lrange $kind $first [expr {$first + $per - 1}]]
+        }
+    }
+    return $result
+}
+
+proc ::abmis::nldm::settle {group loads context} {
+    set largest [tcl::mathfunc::max {*}$loads]
+    if {[dict get $group arc timing_type] eq "three_state_disable"} {
+        set resistance [tcl::mathfunc::max {*}[dict values [dict get $context pull]]]
+        return [expr {[dict get $context settings disable_settle] * $resistance * ($largest + [dict get $context output_capacitance])}]
+    }
+    return [expr {[dict get $context settings settle_transitions] * ([dict get $context transition] + [dict get $context slope] * $largest)}]
+}
+
+proc ::abmis::nldm::group_lines {kit cell group index loads vdd context} {
+    set arc [dict get $group arc]
+    set type [dict get $arc timing_type]
+    set connections [side_nodes [dict get $group state]]
+    dict set connections [dict get $arc related] in_$index
+    set instances {}
+    set loads_lines {}
+    set conditions {}
+    set vectors [list v(in_$index)]
+    foreach load $loads load_index [range [llength $loads]] {
+        set out out_${index}_$load_index
+        lappend instances [instance $kit $cell g${index}_$load_index [dict merge $connections [list [dict get $arc output] $out]]]
+        lappend loads_lines "cload_${index}_$load_index $out 0 [::abmis::deck::number $load]"
+        lappend vectors v($out)
+        set case [dict get $group case]
+        if {$type eq "three_state_enable"} {
+            set rail [expr {[dict get $case output] eq "fall" ? "vpwr" : 0}]
+            lappend conditions "spull_${index}_$load_index $out $rail pull 0 pullswitch"
+        }
+        if {$type eq "three_state_disable"} {
+            set direction [expr {[dict get $case output] eq "rise" ? "up" : "down"}]
+            set rail [expr {$direction eq "up" ? "vpwr" : 0}]
+            lappend loads_lines "rpull_${index}_$load_index $out $rail [::abmis::deck::number [dict get $context pull $direction]]"
+        }
+    }
+    return [list $instances $loads_lines $conditions $vectors]
+}
+
+# An enable edge follows a real disable and a pull of Z to the other rail,
+# because an initial condition on Z alone leaves the inner nodes at their
+# leakage level.
+proc ::abmis::nldm::history {batch loads vdd context} {
+    set type [dict get [lindex $batch 0] arc timing_type]
+    if {$type ne "three_state_enable"} {
+        return [dict create length 0.0 lines {}]
+    }
+    set transition [dict get $context transition]
+    set disable [expr {0.5 * $transition}]
+    set edge [expr {0.1 * $transition}]
+    set on [expr {$disable + $edge + $transition}]
+    set off [expr {$on + [dict get $context settings enable_pull_transitions] * $transition}]
+    set resistance [expr {0.5 * $transition / ([tcl::mathfunc::max {*}$loads] + [dict get $context output_capacitance])}]
+    set lines [list \
+        "vpull pull 0 pwl([pwl [list 0 0 $on 0 [expr {$on + $edge}] $vdd $off $vdd [expr {$off + $edge}] 0]])" \
+        ".model pullswitch sw vt=[expr {0.5 * $vdd}] vh=[expr {0.1 * $vdd}] ron=[::abmis::deck::number $resistance] roff=1e15"]
+    return [dict create length [expr {$off + $edge + $transition}] disable $disable edge $edge lines $lines]
+}
+
+# Related pin waveform
+proc ::abmis::nldm::input_points {case slew vdd history thresholds} {
+    lassign [ramp [dict get $case input] $slew $vdd 0 $thresholds] full
+    set start [expr {[dict get $history length] + 0.05 * $full + 1e-12}]
+    lassign [ramp [dict get $case input] $slew $vdd $start $thresholds] full points
+    if {[dict get $history length] > 0} {
+        set enabled [lindex $points end]
+        set disabled [lindex $points 1]
+        set disable [dict get $history disable]
+        set points [concat [list 0 $enabled $disable $enabled [expr {$disable + [dict get $history edge]}] $disabled] [lrange $points 2 end]]
+    }
+    return [list $start $full $points]
+}
+
+# Batch deck and run plan
+proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads context steps attempt} {
+    set thresholds [dict get $context thresholds]
+    set vdd [dict get $corner vdd]
+
+    # Copies and loads
+    set sources {}
+    set instances {}
+    set load_lines {}
+    set conditions {}
+    set vectors {}
+    set settle 0.0
+    foreach group $batch index [range [llength $batch]] {
+        lassign [group_lines $kit $cell $group $index $loads $vdd $context] group_instances group_loads group_conditions group_vectors
+        lappend instances {*}$group_instances
+        lappend load_lines {*}$group_loads
+        lappend conditions {*}$group_conditions
+        lappend vectors {*}$group_vectors
+        set settle [expr {max($settle, [settle $group $loads $context])}]
+    }
+    # Sources
+    set history [history $batch $loads $vdd $context]
+    foreach group $batch index [range [llength $batch]] {
+        lassign [input_points [dict get $group case] [lindex $slews 0] $vdd $history $thresholds] start full points
+        lappend sources "vin_$index in_$index 0 pwl([pwl $points])"
+    }
+    lappend conditions {*}[dict get $history lines]
+    set transistors [expr {[llength $batch] * [llength $loads] * [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]}]
+
+    # One transient a slew
+    set runs {}
+    set plan {}
+    foreach slew $slews slew_index [range [llength $slews]] {
+        set alters {}
+        set window 0.0
+        set active {}
+        foreach group $batch index [range [llength $batch]] {
+            set case [dict get $group case]
+            lassign [input_points $case $slew $vdd $history $thresholds] start full points
+            lappend alters vin_$index $points
+            set window [expr {max($window, $start + 2.0 * $full + $settle * 2 ** $attempt)}]
+            lappend active $index $case
+        }
+        set file run_$slew_index.txt
+        set after [dict get $history length]
+        lappend runs {*}[run_lines $alters $window [expr {($window - $after) / $steps}] $file $vectors]
+        lappend plan [list $slew_index $file $window $after $active]
+    }
+    set fields [fields $kit arc $cell $corner_name $corner]
+    dict set fields sources [join $sources \n]
+    dict set fields instances [join $instances \n]
+    dict set fields loads [join $load_lines \n]
+    dict set fields conditions [join $conditions \n]
+    dict set fields runs [join $runs \n]
+    return [list [::abmis::deck::fill cell_transient $fields] $transistors $plan]
+}
+
+# Only an output that has not crossed inside its window lengthens the
+# window. Any other measurement error fails the stage.
+proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
+    set settings [dict get $context settings]
+    set vdd [dict get $corner vdd]
+    set results [lrepeat [llength $jobs] {}]
+    set waiting [range [llength $jobs]]
+    for {set attempt 0} {$attempt <= [dict get $settings window_retries]} {incr attempt} {
+        set sessions {}
+        set plans {}
+        foreach index $waiting {
+            set job [lindex $jobs $index]
+            set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [dict get $settings steps]}]
+            lassign [grid_deck $kit $cell $corner_name $corner [dict get $job batch] [dict get $job slews] \
+                [dict get $job loads] $context $steps $attempt] deck transistors plan
+            lappend sessions [list [dict get $context stage] [dict get $context prefix]/[dict get $job tag] $deck $transistors]
+            lappend plans $plan
+        }
+        # Run
+        set folders [::abmis::session::run_many $sessions [::abmis::session::width]]
+
+        # Measure or retry
+        set next {}
+        set failures {}
+        foreach index $waiting folder $folders plan $plans {
+            set job [lindex $jobs $index]
+            set name [dict get $context stage]/[dict get $context prefix]/[dict get $job tag]
+            try {
+                lset results $index [measure_runs $name $folder $plan [dict get $job batch] \
+                    [dict get $job loads] $vdd [dict get $context thresholds] $settings]
+            } trap {ABMIS UNCROSSED} message {
+                report_retry $name $message "settle time"
+                lappend next $index
+                lappend failures $message
+            }
+        }
+        if {![llength $next]} {
+            return $results
+        }
+        set waiting $next
+    }
+    return -code error "abmis: nldm $cell $corner_name: [join $failures {; }] after [expr {[dict get $settings window_retries] + 1}] windows"
+}
+
+# Delays and transitions
+proc ::abmis::nldm::measure_runs {job here plan batch loads vdd thresholds settings} {
+    set results [lrepeat [llength $batch] {}]
+    foreach item $plan {
+        lassign $item slew_index file window after active
+        set path [file join $here $file]
+        set table [::abmis::session::read_table $job $path -columns [expr {[llength $batch] * ([llength $loads] + 1)}] -until $window]
+        set times [::abmis::session::column $table time]
+        foreach {index case} $active {
+            set type [dict get [lindex $batch $index] arc timing_type]
+            set input_edge [dict get $case input]
+            set out_edge [dict get $case output]
+            set level [level $thresholds input $input_edge $vdd]
+            if {[catch {::abmis::wave::crossing $times [::abmis::session::column $table v(in_$index)] $level $input_edge $after} input_time]} {
+                return -code error "abmis: job $job: $path: the input v(in_$index) never passes $level V: $input_time"
+            }
+            set delays {}
+            set transitions {}
+            foreach load_index [range [llength $loads]] {
+                set vector v(out_${index}_$load_index)
+                set values [::abmis::session::column $table $vector]
+                if {$type eq "three_state_disable"} {
+                    set swing [dict get $settings disable_swing]
+                    set target [expr {$out_edge eq "rise" ? $swing * $vdd : (1.0 - $swing) * $vdd}]
+                    lappend delays [expr {[output_crossing $path $vector $times $values $target $out_edge $after] - $input_time}]
+                    lappend transitions {}
+                } else {
+                    set output_time [output_crossing $path $vector $times $values [level $thresholds output $out_edge $vdd] $out_edge $after]
+                    lappend delays [expr {$output_time - $input_time}]
+                    lappend transitions [output_transition $path $vector $times $values $out_edge $vdd $thresholds $after]
+                }
+                if {$load_index == 0} {
+                    set start [lindex $values 0]
+                }
+            }
+            set result [lindex $results $index]
+            dict set result $out_edge delay $slew_index $delays
+            dict set result $out_edge transition $slew_index $transitions
+            dict set result $out_edge start $start
+            lset results $index $result
+        }
+    }
+    return $results
+}
+
+# TABLES OF A CELL
+
+# Tables of every arc
+proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads context tag} {
+    set groups [groups_of $arcs]
+    set measured [lrepeat [llength $groups] {}]
+    set jobs {}
+    foreach band [bands $loads [dict get $context settings load_band_ratio]] {
+        set band_loads [lmap index $band {lindex $loads $index}]
+        foreach batch [batches $groups $band_loads [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]] {
+            lappend jobs [dict create batch $batch slews $slews loads $band_loads tag ${tag}_[llength $jobs]]
+        }
+    }
+    # Run every band
+    foreach job $jobs results [grids $kit $cell $corner_name $corner $jobs $context] {
+        foreach group [dict get $job batch] result $results {
+            set index [lsearch -exact $groups $group]
+            lset measured $index [join_band [lindex $measured $index] $result]
+        }
+    }
+
+    # Tables by arc
+    set all_tables {}
+    foreach arc $arcs {
+        set tables {}
+        foreach group $groups result $measured {
+            if {[dict get $group arc] ne $arc} {
+                continue
+            }
+            dict for {edge values} $result {
+                dict set tables cell_$edge [dict create values [by_index [dict get $values delay]]]
+                if {[dict get $arc timing_type] ne "three_state_disable"} {
+                    dict set tables ${edge}_transition [dict create values [by_index [dict get $values transition]]]
+                }
+                dict set tables start_$edge [dict get $values start]
+            }
+        }
+        lappend all_tables $tables
+    }
+    return $all_tables
+}
+
+# Each band runs in its own window, so that a small load's fast edge is
+# not sampled on the step of a large load's slow one.
+proc ::abmis::nldm::bands {loads ratio} {
+    set bands {}
+    set band {}
+    foreach load $loads index [range [llength $loads]] {
+        if {[llength $band] && $load > $ratio * [lindex $loads [lindex $band 0]]} {
+            lappend bands $band
+            set band {}
+        }
+        lappend band $index
+    }
+    lappend bands $band
+    return $bands
+}
+
+# Join load bands
+proc ::abmis::nldm::join_band {earlier result} {
+    if {$earlier eq {}} {
+        return $result
+    }
+    dict for {edge values} $result {
+        foreach quantity {delay transition} {
+            dict for {slew_index row} [dict get $values $quantity] {
+                dict set earlier $edge $quantity $slew_index [concat [dict get $earlier $edge $quantity $slew_index] $row]
+            }
+        }
+    }
+    return $earlier
+}
+
+proc ::abmis::nldm::by_index {rows} {
+    return [lmap index [lsort -integer [dict keys $rows]] {dict get $rows $index}]
+}

@@ -1,0 +1,64 @@
+# STEP CHECK
+
+# Every group at the smallest slew and load band, where edges are fastest
+proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads context} {
+    set settings [dict get $context settings]
+    set band [lindex [bands $loads [dict get $settings load_band_ratio]] 0]
+    set band_loads [lmap index $band {lindex $loads $index}]
+    set batches [batches [groups_of $arcs] $band_loads [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]]
+    set slew [lindex $slews 0]
+    set steps [dict get $settings steps]
+    set fine [expr {$steps * [dict get $settings step_check_factor]}]
+    set jobs {}
+    foreach batch $batches index [range [llength $batches]] {
+        foreach count [list $steps $fine] {
+            lappend jobs [dict create batch $batch slews [list $slew] loads $band_loads tag steps_${count}_$index steps $count]
+        }
+    }
+    set results [grids $kit $cell $corner_name $corner $jobs $context]
+
+    set compared {}
+    foreach batch $batches {coarse finer} $results {
+        foreach group $batch coarse_result $coarse fine_result $finer {
+            set edge [dict get $group case output]
+            foreach quantity {delay transition} {
+                foreach load $band_loads value [dict get $coarse_result $edge $quantity 0] fine_value [dict get $fine_result $edge $quantity 0] {
+                    if {$value ne {}} {
+                        lappend compared [dict create arc [arc_name [dict get $group arc]] edge $edge load $load \
+                            quantity $quantity value $value fine_value $fine_value]
+                    }
+                }
+            }
+        }
+    }
+    set check [dict merge [largest_difference $compared] [dict create slew $slew steps $steps fine_steps $fine]]
+    step_verdict $check [dict get $settings step_check_limit] "$cell $corner_name"
+    return $check
+}
+
+# Furthest comparison
+proc ::abmis::nldm::largest_difference {comparisons} {
+    if {![llength $comparisons]} {
+        return -code error "abmis: step check: nothing to compare"
+    }
+    set largest {}
+    foreach comparison $comparisons {
+        lassign [::abmis::finite [list [dict get $comparison value] [dict get $comparison fine_value]] "step check"] value fine_value
+        if {$fine_value == 0} {
+            return -code error "abmis: step check: the finer run gives 0 for [dict get $comparison value], no relative difference"
+        }
+        set difference [expr {abs($value - $fine_value) / abs($fine_value)}]
+        if {$largest eq {} || $difference > [dict get $largest difference]} {
+            set largest [dict merge $comparison [list difference $difference]]
+        }
+    }
+    return $largest
+}
+
+proc ::abmis::nldm::step_verdict {check limit label} {
+    if {[dict get $check difference] > $limit} {
+        return -code error [format "abmis: nldm %s: %d steps give a %s of %.4g s against %.4g s at %d steps, %.2f%% apart (limit %.2f%%)" \
+            $label [dict get $check steps] [dict get $check quantity] [dict get $check value] [dict get $check fine_value] \
+            [dict get $check fine_steps] [expr {100 * [dict get $check difference]}] [expr {100 * $limit}]]
+    }
+}

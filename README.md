@@ -10,10 +10,10 @@ Both work from a fresh clone with no step before them.
 
 | command | does |
 |---|---|
-| `make` | measures the thresholds and the device mismatch by both methods, characterises every built cell at every built corner under build/, then refreshes the committed liberty/CORNER/ from build/ |
+| `make` | measures the thresholds and the device mismatch by both methods, characterises every built cell at every built corner under build/, refreshes the committed liberty/CORNER/ from build/, then maps synth/adder.v and times the path chains on it |
 | `make test` | runs every unit test (tcltest, then the scipy comparisons under pytest) and prints their counts |
 
-Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner, the disable hand check and the core-minutes), `make reports`, `make signoff` and `make clean`.
+Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner, the disable hand check, the mapping and the path gate on the committed libraries, and the core-minutes), `make reports`, `make signoff` and `make clean`.
 
 make runs as many jobs as the smaller of the cores and the free memory in GB. A stage runs its ngspice sessions side by side, one thread each. Under make, every session past a job's first takes a token from make's job server and returns it when it ends, so the sessions of all jobs together never outnumber make's jobs. ABMIS_SESSIONS caps the sessions of one stage, and a stage run by hand takes one a core.
 
@@ -27,7 +27,7 @@ make runs as many jobs as the smaller of the cores and the free memory in GB. A 
 
 ## Tools
 
-abmis needs Tcl 8.6 with tcllib and Tclx (for interrupts), GNU make, ngspice 45, the sky130A kit at $PDK_ROOT, and `signoff`. The tests need Python 3 with scipy and pytest. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
+abmis needs Tcl 8.6 with tcllib and Tclx (for interrupts), GNU make, ngspice 45, Yosys, OpenSTA (`sta`), the sky130A kit at $PDK_ROOT, and `signoff`. The tests need Python 3 with scipy and pytest. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
 
 ## Stages
 
@@ -42,11 +42,15 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | `abmis methoda` | build/methoda/result.tcl | sigma VT, kappa, I0, area slope and bias ratios, held to the truth bench and to ngspice's gm/id |
 | `abmis structures [JOB ...]` | build/run/methodb/ | method B's sessions: thresholds of its devices, nominal and transfer benches a structure, and 200 samples a sizing; all, or the named jobs |
 | `abmis methodb` | build/methodb/result.tcl, findings.md | gain, weights and every estimator per sizing and supply, the inversion into device sigmas, and the comparison with method A |
-| `abmis report NAME` | nothing | prints reports/method_a.md, method_b.md or findings.md from a stage's result |
-| `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | arcs from the cell's function, fanout-of-four axes, pin capacitance, 7 by 7 tables refined by our between-point check, and the step check |
+| `abmis report NAME` | nothing | prints reports/method_a.md, method_b.md, findings.md, paths.md or full_build.md from the stages' results, or the kit-table medians by cell from signoff's reference entries |
+| `abmis axes CELL CORNER` | build/axes/CORNER/CELL.tcl | fanout-of-four chains, pin capacitance and the 7 by 7 axes of one cell |
+| `abmis closing CORNER CELL ...` | build/closing/CORNER.tcl | the corner's closing slew, from every cell at its largest load |
+| `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | a group for every arc and side-input state on axes that reach the closing slew, refined by our between-point check, and the step check of every group |
 | `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file |
 | `abmis merge CORNER CELL ...` | build/liberty/CORNER/abmis_CORNER.lib, then liberty/CORNER/ | the corner's merged library, then the committed copies of it and of each cell's file |
 | `abmis disable CORNER` | nothing | one three-state disable entry against a hand calculation |
+| `abmis mapping CORNER` | build/mapping/CORNER.tcl | synth/adder.v mapped by Yosys onto the corner's committed library, its cell counts and area, and the proof against the RTL |
+| `abmis paths CORNER` | build/paths/CORNER.tcl | the chains of config/paths.tcl timed by OpenSTA on the committed library and by ngspice on the kit's netlists, against the path gate |
 | `abmis jobs` | nothing | make's job count, the smaller of cores and free memory in GB |
 | `abmis budget STAGE ...` | nothing | core-minutes of the complete runs of the stages, and the most sessions at once |
 
@@ -68,18 +72,28 @@ Four planted faults in signoff/abmis.toml prove that the checks bite: gm/ID take
 
 ## Cells
 
-The cells are simulated from the kit's own netlist. Arcs come from each output's function, one timing group for every output and related pin, and every table entry keeps the slowest side-input state.
+The cells are simulated from the kit's own netlist. Arcs come from each output's function: one timing group for every output, related pin and sensitizing side-input state, with `when` and `sdf_cond` naming the state and the timing_sense of that state. OpenSTA picks the group from constants on the side inputs and otherwise takes the worst or best group.
 
-| cell | function | arcs |
+| cell | function | groups |
 |---|---|---|
-| sky130_fd_sc_hd__einvp_1 | Z = !A, three-state while TE is low | A combinational, TE three_state_enable and three_state_disable |
-| sky130_fd_sc_hd__nand3_1 | Y = !(A & B & C) | A, B, C negative_unate |
-| sky130_fd_sc_hd__a21oi_2 | Y = !((A1 & A2) \| B1) | A1, A2, B1 negative_unate |
-| sky130_fd_sc_hd__mux2i_1 | Y = !((A0 & !S) \| (A1 & S)) | A0, A1 negative_unate, S non_unate |
-| sky130_fd_sc_hd__fa_1 | COUT majority, SUM = A ^ B ^ CIN | COUT positive_unate, SUM non_unate, from A, B and CIN |
-| sky130_fd_sc_hd__buf_8 | X = A | A positive_unate |
+| sky130_fd_sc_hd__einvp_1 | Z = !A, three-state while TE is low | 5: A combinational, TE three_state_enable and three_state_disable in each state of A, the two disable states written as one group |
+| sky130_fd_sc_hd__nand3_1 | Y = !(A & B & C) | 3, all negative_unate |
+| sky130_fd_sc_hd__a21oi_2 | Y = !((A1 & A2) \| B1) | 5, all negative_unate, B1 in three states of A1 and A2 |
+| sky130_fd_sc_hd__mux2i_1 | Y = !((A0 & !S) \| (A1 & S)) | 6: A0 and A1 negative_unate in two states each, S negative_unate with A0 low and positive_unate with A0 high |
+| sky130_fd_sc_hd__fa_1 | COUT majority, SUM = A ^ B ^ CIN | 18: COUT positive_unate in two states of each input, SUM in four states of each input, of alternating sense |
+| sky130_fd_sc_hd__buf_8 | X = A | 1, positive_unate |
 
-mux2i_1 is left out of tt_025C_1v80, and signoff/pending gives the reason and its measured error. reports/full_build.md records the build that wrote liberty/.
+Every group keeps its own between-point check and step check. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
+
+Every input carries max_transition, the end of its cell's slew axis, every output max_capacitance, the end of its load axis, and the header default_max_transition, the shortest slew axis of the corner. Each corner has a closing slew, the largest output transition that any cell gives at its own largest load when driven by that slew. `abmis closing` finds it by runs of every cell at its largest load, every slew axis of the corner reaches it, and `abmis merge` fails a library whose tables reach past the shortest slew axis. A path of library cells loaded within their limits therefore never leaves a table. reports/full_build.md records the build that wrote liberty/, with each corner's closing slew.
+
+## Mapping and timed paths
+
+synth/adder.v is a small design of our own: a 4-bit ripple-carry adder, a 2:1 multiplexer on each sum bit and a three-state output stage. abc cannot map onto the six cells, since it finds no inverter or two-input gate among them, so `abmis mapping CORNER` takes the design to Yosys's generic gates and maps those with techmap files of our own: inverters and NAND2 from nand3_1 with tied inputs, NOR2 and AND-OR-invert from a21oi_2, the inverting multiplexer from mux2i_1, the full adder from fa_1, three-state buffers from einvp_1 and buffers from buf_8. It then runs `stat -liberty` on the corner's committed library and proves the mapped netlist equal to the RTL with a miter, once with floating outputs read as 0 and once as 1. A warning, an unmapped cell or a failed proof fails the stage.
+
+`abmis paths CORNER` times the chains of config/paths.tcl, five a corner of five stages each, through every cell, both timing senses and the three-state enable arc, with side inputs tied in several states, light and heavy loads and wire capacitance on some nets. OpenSTA times each chain on the committed library with the tied pins as constants, so that `when` selects the group, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. Every path must lie within 10% of ngspice, for both input edges at both corners. With a group for each side-input state, every arc in the libraries is positive or negative unate. A chain through TE is timed on the edge that enables Z only, since on the other edge Z floats and the next stage never switches.
+
+OpenSTA adds einvp_1's Z pin capacitance to the load of the net that Z drives, although the delay tables, indexed by external load, already hold the cell's own output capacitance. The capacitance stays in the library for other drivers of the net. The stage therefore times each chain through einvp_1 a second time on a scratch copy of the library without it and prints both errors. Chains through a three-state output are held to one measured bound of config/paths.tcl, which gives its reason and may not pass twice the 10%. reports/paths.md holds every path's error and the mapped cell counts, and names its run.
 
 ## Corners
 

@@ -10,13 +10,14 @@ sky130_fd_sc_hd__einvp_1 is an inverter whose output Z is driven only while the 
 | TE | input | enable, active high |
 | Z | output | function "!A", three_state "!TE" |
 
-We follow the kit's timing_sense convention. TE rising enables Z, so the enable group is positive_unate and the disable group negative_unate.
+We follow the kit's timing_sense convention. TE rising enables Z, so the enable groups are positive_unate and the disable groups negative_unate. Each state of A is characterised on its own and carries the tables of the one edge that Z makes in that state. The enable groups are written one a state, named by `when`. The two disable states are written as one group without `when`, as the kit writes them, because OpenSTA warns on a disable group that lacks cell_rise or cell_fall. Each of its tables comes from one state of A, so nothing is merged.
 
-| related pin | timing_type | timing_sense | tables |
-|---|---|---|---|
-| A | combinational | negative_unate | cell_rise, cell_fall, rise_transition, fall_transition |
-| TE | three_state_enable | positive_unate | cell_rise, cell_fall, rise_transition, fall_transition |
-| TE | three_state_disable | negative_unate | cell_rise, cell_fall |
+| related pin | timing_type | timing_sense | when | tables |
+|---|---|---|---|---|
+| A | combinational | negative_unate | TE | cell_rise, cell_fall, rise_transition, fall_transition |
+| TE | three_state_enable | positive_unate | !A | cell_rise, rise_transition |
+| TE | three_state_enable | positive_unate | A | cell_fall, fall_transition |
+| TE | three_state_disable | negative_unate | none | cell_rise from A high, cell_fall from A low, with zero transitions |
 
 ## Enable runs
 
