@@ -78,7 +78,8 @@ library: $(foreach corner,$(CORNERS),build/liberty/$(corner)/abmis_$(corner).lib
 build/mapping/%.tcl: liberty/$$*/abmis_$$*.lib $(wildcard synth/*.v) $(SOURCES)
 	$(ABMIS) mapping $*
 
-build/paths/%.tcl: liberty/$$*/abmis_$$*.lib $(SOURCES)
+# The chain decks read the corner's measured supply.
+build/paths/%.tcl: liberty/$$*/abmis_$$*.lib build/threshold/supplies.tcl $(SOURCES)
 	$(ABMIS) paths $*
 
 mapping: $(foreach corner,$(CORNERS),build/mapping/$(corner).tcl)
