@@ -36,7 +36,6 @@ class Tcl:
             env=environment,
             capture_output=True,
             text=True,
-            timeout=300,
         )
         if done.returncode != 0:
             raise TclError(done.stderr.strip() or f"tclsh exited with {done.returncode}")
