@@ -1,7 +1,6 @@
 namespace eval ::abmis::methoda {
     namespace path ::abmis
     namespace export jobs run_pairs analyse load_result pair_curves kit_sigma
-    variable chunk 100
     variable extraction_edges {0.005 0.01 0.02 0.05 0.1 0.2}
 }
 
@@ -78,17 +77,6 @@ proc ::abmis::methoda::delvto {instance device} {
     return "@m.$instance.msky130_fd_pr__$device\[delvto\]"
 }
 
-# Split wrdata into lines of at most chunk vectors, since a very long
-# command line is a risk in ngspice's control language.
-proc ::abmis::methoda::write_lines {prefix vectors} {
-    variable chunk
-    set lines {}
-    for {set first 0} {$first < [llength $vectors]} {incr first $chunk} {
-        lappend lines "wrdata ${prefix}_[expr {$first / $chunk}].txt [join [lrange $vectors $first [expr {$first + $chunk - 1}]]]"
-    }
-    return $lines
-}
-
 proc ::abmis::methoda::pairs_deck {kit job seed settings} {
     set device [dict get $job device]
     set pairs [dict get $job pairs]
@@ -107,7 +95,7 @@ proc ::abmis::methoda::pairs_deck {kit job seed settings} {
     set runs {}
     foreach bias $biases index [range [llength $biases]] {
         lappend runs "alter vdrain dc = [dict get $bias vds]" "alter vbody dc = [dict get $bias vsb]" \
-            "dc vgate 0 [dict get $job rating] [dict get $settings gate_step]" {*}[write_lines bias_$index $currents] "destroy all"
+            "dc vgate 0 [dict get $job rating] [dict get $settings gate_step]" {*}[::abmis::session::write_lines bias_$index $currents] "destroy all"
     }
     set fields [::abmis::deck::header $kit statistical $seed 25]
     dict set fields device $device
@@ -145,9 +133,9 @@ proc ::abmis::methoda::kappa_deck {kit job seed settings} {
         lappend minus "alter $inner\[delvto\] = minus_$index"
     }
     set sweep "dc vgate 0 [dict get $job rating] [dict get $settings gate_step]"
-    set runs [list op setplot\ const {*}$bases "destroy all" $sweep {*}[write_lines nominal $saved] "destroy all" \
-        {*}$plus $sweep {*}[write_lines plus $currents] "destroy all" \
-        {*}$minus $sweep {*}[write_lines minus $currents]]
+    set runs [list op setplot\ const {*}$bases "destroy all" $sweep {*}[::abmis::session::write_lines nominal $saved] "destroy all" \
+        {*}$plus $sweep {*}[::abmis::session::write_lines plus $currents] "destroy all" \
+        {*}$minus $sweep {*}[::abmis::session::write_lines minus $currents]]
     set base [lindex [biases $settings [dict get $job rating]] 0]
     set fields [::abmis::deck::header $kit nominal $seed 25]
     dict set fields device $device
@@ -203,29 +191,6 @@ proc ::abmis::methoda::session_folder {name} {
     return [file join $unit session]
 }
 
-# Read a chunked sweep
-proc ::abmis::methoda::read_sweep {job here prefix vectors rows} {
-    variable chunk
-    set columns [dict create]
-    set scale {}
-    for {set first 0} {$first < [llength $vectors]} {incr first $chunk} {
-        set names [lrange $vectors $first [expr {$first + $chunk - 1}]]
-        set file [file join $here ${prefix}_[expr {$first / $chunk}].txt]
-        set table [::abmis::session::read_table $job $file -columns [llength $names] -rows $rows]
-        set voltages [::abmis::session::column $table v-sweep]
-        if {$scale eq {}} {
-            set scale $voltages
-        } elseif {$voltages ne $scale} {
-            return -code error "abmis: job $job: $file has another gate scale than its first chunk"
-        }
-        foreach name $names {
-            dict set columns $name [::abmis::session::column $table $name]
-        }
-    }
-    dict set columns v-sweep $scale
-    return $columns
-}
-
 proc ::abmis::methoda::rows {settings rating} {
     return [expr {int(round($rating / [dict get $settings gate_step])) + 1}]
 }
@@ -242,7 +207,7 @@ proc ::abmis::methoda::read_pairs {job settings} {
     set rows [rows $settings [dict get $job rating]]
     set biases {}
     foreach bias [biases $settings [dict get $job rating]] index [range [llength [biases $settings [dict get $job rating]]]] {
-        set columns [read_sweep methoda/$name $here bias_$index $vectors $rows]
+        set columns [::abmis::session::read_sweep methoda/$name $here bias_$index $vectors $rows]
         set side_a {}
         set side_b {}
         for {set pair 0} {$pair < $pairs} {incr pair} {
@@ -400,9 +365,9 @@ proc ::abmis::methoda::read_kappa {job settings} {
         set inner "@m.xdevice_$index.msky130_fd_pr__$device"
         lappend saved i(vsense_$index) "$inner\[gm\]" "$inner\[id\]"
     }
-    set nominal [read_sweep methoda/$name $here nominal $saved $rows]
-    set plus [read_sweep methoda/$name $here plus $currents $rows]
-    set minus [read_sweep methoda/$name $here minus $currents $rows]
+    set nominal [::abmis::session::read_sweep methoda/$name $here nominal $saved $rows]
+    set plus [::abmis::session::read_sweep methoda/$name $here plus $currents $rows]
+    set minus [::abmis::session::read_sweep methoda/$name $here minus $currents $rows]
     set voltages [dict get $nominal v-sweep]
     foreach sweep [list $plus $minus] {
         if {[dict get $sweep v-sweep] ne $voltages} {

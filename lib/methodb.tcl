@@ -1,7 +1,6 @@
 namespace eval ::abmis::methodb {
     namespace path ::abmis
     namespace export sizings jobs run_structures analyse load_result input_offsets
-    variable chunk 100
 }
 
 # SETTINGS
@@ -108,15 +107,6 @@ proc ::abmis::methodb::structure_lines {tag sizing n_width} {
         "xp2_$tag v2_$tag v1_$tag vdd vdd sky130_fd_pr__$p w=$p_width l=$p_length"]
 }
 
-proc ::abmis::methodb::write_lines {prefix vectors} {
-    variable chunk
-    set lines {}
-    for {set first 0} {$first < [llength $vectors]} {incr first $chunk} {
-        lappend lines "wrdata ${prefix}_[expr {$first / $chunk}].txt [join [lrange $vectors $first [expr {$first + $chunk - 1}]]]"
-    }
-    return $lines
-}
-
 # Supply sweep from threshold sum
 proc ::abmis::methodb::supplies {sizing thresholds settings} {
     set rating [dict get $sizing rating]
@@ -170,7 +160,7 @@ proc ::abmis::methodb::samples_deck {kit job seed thresholds settings} {
     dict set fields high $high
     dict set fields step $step
     dict set fields structures [join $lines \n]
-    dict set fields writes [join [write_lines samples $vectors] \n]
+    dict set fields writes [join [::abmis::session::write_lines samples $vectors] \n]
     return [list [::abmis::deck::fill structure $fields] [expr {4 * $count}]]
 }
 
@@ -229,7 +219,7 @@ proc ::abmis::methodb::nominal_deck {kit structure sizings seed thresholds setti
         set runs [list op "setplot const" {*}$bases "destroy all" {*}$alters]
         foreach index [range [llength $sizings]] {
             lassign [dict get $sweeps $index] low high supply_step vectors
-            lappend runs "dc vsupply $low $high $supply_step" {*}[write_lines nominal_$index $vectors] "destroy all"
+            lappend runs "dc vsupply $low $high $supply_step" {*}[::abmis::session::write_lines nominal_$index $vectors] "destroy all"
         }
         dict set fields structures [join $lines \n]
         dict set fields transfer {}
@@ -344,28 +334,6 @@ proc ::abmis::methodb::session_folder {name} {
     return [file join $unit session]
 }
 
-proc ::abmis::methodb::read_sweep {job here prefix vectors rows} {
-    variable chunk
-    set columns [dict create]
-    set scale {}
-    for {set first 0} {$first < [llength $vectors]} {incr first $chunk} {
-        set names [lrange $vectors $first [expr {$first + $chunk - 1}]]
-        set file [file join $here ${prefix}_[expr {$first / $chunk}].txt]
-        set table [::abmis::session::read_table $job $file -columns [llength $names] -rows $rows]
-        set voltages [::abmis::session::column $table v-sweep]
-        if {$scale eq {}} {
-            set scale $voltages
-        } elseif {$voltages ne $scale} {
-            return -code error "abmis: job $job: $file has another supply scale than its first chunk"
-        }
-        foreach name $names {
-            dict set columns $name [::abmis::session::column $table $name]
-        }
-    }
-    dict set columns v-sweep $scale
-    return $columns
-}
-
 # Read sample V1 and V2
 proc ::abmis::methodb::read_samples {run thresholds settings} {
     set v1 {}
@@ -381,7 +349,7 @@ proc ::abmis::methodb::read_samples {run thresholds settings} {
         for {set index 0} {$index < [dict get $job samples]} {incr index} {
             lappend vectors v(v1_$index) v(v2_$index)
         }
-        set columns [read_sweep methodb/$name [session_folder $name] samples $vectors $count]
+        set columns [::abmis::session::read_sweep methodb/$name [session_folder $name] samples $vectors $count]
         if {$supplies eq {}} {
             set supplies [dict get $columns v-sweep]
         } elseif {[dict get $columns v-sweep] ne $supplies} {
@@ -418,7 +386,7 @@ proc ::abmis::methodb::read_nominal {structure index sizing thresholds settings}
             lappend terms ${device}_$quantity "@m.x${device}_${index}_nominal.msky130_fd_pr__$model\[$quantity\]"
         }
     }
-    set columns [read_sweep methodb/$name [session_folder $name] nominal_$index $vectors $count]
+    set columns [::abmis::session::read_sweep methodb/$name [session_folder $name] nominal_$index $vectors $count]
     set result [dict create supplies [dict get $columns v-sweep] \
         v1 [dict get $columns v(v1_${index}_nominal)] v2 [dict get $columns v(v2_${index}_nominal)]]
     foreach {key vector} $terms {

@@ -1,6 +1,8 @@
 namespace eval ::abmis::session {
-    namespace export run run_many folder claim release complete read_table column seed jobs minutes at_once
+    namespace export run run_many folder claim release complete read_table column seed jobs minutes at_once \
+        write_lines read_sweep
     variable limit 600
+    variable chunk 100
     variable errors {
         {^\s*(Error|ERROR|Fatal|FATAL)\y}
         {\merror:}
@@ -572,4 +574,40 @@ proc ::abmis::session::cost_files {folder} {
         }
     }
     return $files
+}
+
+# CHUNKED SWEEPS
+
+# Split wrdata into lines of at most chunk vectors, since a very long
+# command line is a risk in ngspice's control language.
+proc ::abmis::session::write_lines {prefix vectors} {
+    variable chunk
+    set lines {}
+    for {set first 0} {$first < [llength $vectors]} {incr first $chunk} {
+        lappend lines "wrdata ${prefix}_[expr {$first / $chunk}].txt [join [lrange $vectors $first [expr {$first + $chunk - 1}]]]"
+    }
+    return $lines
+}
+
+# Read the chunks back; every chunk must share the first one's sweep
+proc ::abmis::session::read_sweep {job here prefix vectors rows} {
+    variable chunk
+    set columns [dict create]
+    set scale {}
+    for {set first 0} {$first < [llength $vectors]} {incr first $chunk} {
+        set names [lrange $vectors $first [expr {$first + $chunk - 1}]]
+        set file [file join $here ${prefix}_[expr {$first / $chunk}].txt]
+        set table [read_table $job $file -columns [llength $names] -rows $rows]
+        set voltages [column $table v-sweep]
+        if {$scale eq {}} {
+            set scale $voltages
+        } elseif {$voltages ne $scale} {
+            return -code error "abmis: job $job: $file has another sweep scale than its first chunk"
+        }
+        foreach name $names {
+            dict set columns $name [column $table $name]
+        }
+    }
+    dict set columns v-sweep $scale
+    return $columns
 }

@@ -211,24 +211,24 @@ test session-missing {a job without a complete run fails naming it} -setup {
     removeDirectory project
 } -returnCodes error -match glob -result {*method A job study_nfet_01v8_0.42_0.15_0 has no complete run*}
 
-test read-sweep-scale {chunks on different gate scales fail} -setup {
+test read-sweep-scale {chunks on different sweep scales fail} -setup {
     set folder [makeDirectory sweep]
     makeFile " v-sweep i(a)\n 0 1\n 0.005 2\n" bias_0_0.txt $folder
     makeFile " v-sweep i(b)\n 0 1\n 0.006 2\n" bias_0_1.txt $folder
-    set saved $::abmis::methoda::chunk
-    set ::abmis::methoda::chunk 1
+    set saved $::abmis::session::chunk
+    set ::abmis::session::chunk 1
 } -body {
-    ::abmis::methoda::read_sweep unit $folder bias_0 {i(a) i(b)} 2
+    ::abmis::session::read_sweep unit $folder bias_0 {i(a) i(b)} 2
 } -cleanup {
-    set ::abmis::methoda::chunk $saved
+    set ::abmis::session::chunk $saved
     removeDirectory sweep
-} -returnCodes error -match glob -result {*bias_0_1.txt has another gate scale than its first chunk}
+} -returnCodes error -match glob -result {*bias_0_1.txt has another sweep scale than its first chunk}
 
 test read-sweep-garbled {a garbled chunk fails with its line} -setup {
     set folder [makeDirectory sweep]
     makeFile " v-sweep i(a)\n 0 1\n 0.005 x2\n" bias_0_0.txt $folder
 } -body {
-    ::abmis::methoda::read_sweep unit $folder bias_0 {i(a)} 2
+    ::abmis::session::read_sweep unit $folder bias_0 {i(a)} 2
 } -cleanup {
     removeDirectory sweep
 } -returnCodes error -match glob -result {*bias_0_0.txt line 3: non-numeric field 'x2'}
