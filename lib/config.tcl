@@ -1,5 +1,5 @@
 namespace eval ::abmis::config {
-    namespace export load value path read_values corner cell supplies supplies_file
+    namespace export load value path read_values read_result corner_entry corner cell supplies supplies_file
 }
 
 # CONFIGURATION FILES
@@ -41,6 +41,18 @@ proc ::abmis::config::read_values {file label} {
     return $values
 }
 
+# A stage's stored result
+proc ::abmis::config::read_result {file name what command} {
+    if {![file readable $file]} {
+        return -code error "abmis: no $what (looked for $file); run abmis $command"
+    }
+    set values [read_values $file $file]
+    if {![dict exists $values $name]} {
+        return -code error "abmis: $file sets no $name"
+    }
+    return [dict get $values $name]
+}
+
 proc ::abmis::config::value {name key} {
     set values [load $name]
     if {![dict exists $values $key]} {
@@ -51,13 +63,17 @@ proc ::abmis::config::value {name key} {
 
 # CORNERS AND CELLS
 
-# Corner with measured supply
-proc ::abmis::config::corner {name} {
+proc ::abmis::config::corner_entry {name} {
     set corners [value corners corners]
     if {![dict exists $corners $name]} {
         return -code error "abmis: unknown corner $name (config/corners.tcl has [dict keys $corners])"
     }
-    set corner [dict get $corners $name]
+    return [dict get $corners $name]
+}
+
+# Corner with measured supply
+proc ::abmis::config::corner {name} {
+    set corner [corner_entry $name]
     set role [dict get $corner role]
     if {$role in {near_threshold sub_threshold}} {
         set measured [supplies]

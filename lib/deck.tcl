@@ -1,5 +1,5 @@
 namespace eval ::abmis::deck {
-    namespace export template fill header
+    namespace export template fill header inner
 }
 
 # DECK TEMPLATES
@@ -38,4 +38,10 @@ proc ::abmis::deck::header {kit mode seed temperature} {
 # Number for SPICE cards
 proc ::abmis::deck::number {value} {
     return [format %.9g $value]
+}
+
+# Inner device of a kit FET instance, whose parameters ngspice reads as
+# @m.INSTANCE.msky130_fd_pr__DEVICE[NAME]
+proc ::abmis::deck::inner {instance device} {
+    return "@m.$instance.msky130_fd_pr__$device"
 }

@@ -42,7 +42,7 @@ proc ::abmis::disable::hand_check {kit corner_name} {
     puts [format "%s %s three_state_disable cell_rise at %.4g ns, %.4g fF: table %.4g ns, hand %.4g ns (threshold %.4f V, pull-up %.4g kohm), %.1f%% apart, limit %.0f%%" \
         $cell $corner_name [expr {1e9 * [lindex $slews 0]}] [expr {1e15 * [lindex $loads end]}] [expr {1e9 * $measured}] \
         [expr {1e9 * $hand}] $threshold [expr {1e-3 * [dict get $result pull up]}] [expr {100 * $error}] [expr {100 * $limit}]]
-    report_signs [dict get $result arcs] $slews $loads
+    report_signs $arc $slews $loads
     verdict $error $limit $corner_name
     return $error
 }
@@ -56,18 +56,17 @@ proc ::abmis::disable::verdict {error limit corner_name} {
 # Measured threshold of the device
 proc ::abmis::disable::device_threshold {measured check} {
     set device [dict get $check device]
-    foreach entry $measured {
-        if {[dict get $entry device] eq $device && abs([dict get $entry width] - [dict get $check width]) < 1e-9
-            && abs([dict get $entry length] - [dict get $check length]) < 1e-9} {
-            return [dict get $entry threshold]
-        }
+    set threshold [::abmis::threshold::lookup $measured $device [dict get $check width] [dict get $check length]]
+    if {$threshold eq {}} {
+        return -code error "abmis: disable hand check: the threshold stage did not measure $device [dict get $check width]/[dict get $check length]"
     }
-    return -code error "abmis: disable hand check: the threshold stage did not measure $device [dict get $check width]/[dict get $check length]"
+    return $threshold
 }
 
-# Disable arc with cell_rise
+# The disable group as the Liberty writes it, which holds the tables of
+# both states of the side inputs
 proc ::abmis::disable::disable_arc {result} {
-    foreach arc [dict get $result arcs] {
+    foreach arc [::abmis::liberty::written_groups [dict get $result arcs]] {
         if {[dict get $arc timing_type] eq "three_state_disable" && [dict exists $arc tables cell_rise]} {
             return $arc
         }
@@ -76,18 +75,12 @@ proc ::abmis::disable::disable_arc {result} {
 }
 
 # Count negative disable delays, which the log-domain sigma cannot take.
-proc ::abmis::disable::report_signs {arcs slews loads} {
+proc ::abmis::disable::report_signs {arc slews loads} {
     foreach name {cell_rise cell_fall} {
-        set found {}
-        foreach arc $arcs {
-            if {[dict get $arc timing_type] eq "three_state_disable" && [dict exists $arc tables $name]} {
-                set found $arc
-            }
+        if {![dict exists $arc tables $name]} {
+            return -code error "abmis: disable hand check: the [dict get $arc related] to [dict get $arc output] disable group has no $name table"
         }
-        if {$found eq {}} {
-            continue
-        }
-        set values [dict get $found tables $name values]
+        set values [dict get $arc tables $name values]
         set negative 0
         foreach row $values {
             foreach value $row {

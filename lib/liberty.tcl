@@ -176,8 +176,6 @@ proc ::abmis::liberty::cell_lines {kit result} {
     return $lines
 }
 
-# Every group of a pair with a missed state stays out, since keeping only
-# the states that passed would time the pair optimistically.
 # The disable arcs of a pin pair are written as one group without when, as
 # the kit writes them, because OpenSTA warns on a disable group that lacks
 # cell_rise or cell_fall. Each output edge of a disable arc comes from one
@@ -209,6 +207,8 @@ proc ::abmis::liberty::written_groups {arcs} {
     return [lmap key $order {dict get $groups $key}]
 }
 
+# Every group of a pair with a missed state stays out, since keeping only
+# the states that passed would time the pair optimistically.
 proc ::abmis::liberty::excluded_pairs {result} {
     return [lsort -unique [lmap miss [dict get $result misses] {dict get $miss pair}]]
 }
@@ -238,7 +238,6 @@ proc ::abmis::liberty::run_name {} {
     return "bin/abmis [join $::argv]"
 }
 
-# Closing slew check
 # The largest transition in any table of the results, and where it lies
 proc ::abmis::liberty::largest_transition {results} {
     set reached 0.0
@@ -286,6 +285,12 @@ proc ::abmis::liberty::write_cell {kit cell corner} {
 
 # MERGED LIBRARY
 
+# The committed merged library of a corner, which mapping, the path gate
+# and signoff read
+proc ::abmis::liberty::committed_file {corner} {
+    return [file join $::abmis::root liberty $corner abmis_$corner.lib]
+}
+
 # Committed copies under liberty/ are refreshed only from a merged library
 # already written under build/.
 proc ::abmis::liberty::merge {kit corner cells} {
@@ -320,7 +325,7 @@ proc ::abmis::liberty::merge {kit corner cells} {
         set copy [file join $::abmis::root liberty $corner cells $cell.lib]
         ::abmis::publish $copy [::abmis::read_file [file join $::abmis::root build liberty $corner $cell.lib]]
     }
-    ::abmis::publish [file join $::abmis::root liberty $corner $name.lib] $text
+    ::abmis::publish [committed_file $corner] $text
     ::abmis::publish $file $text
     puts "wrote $file and refreshed liberty/$corner/ with [llength $kept] cells, no simulation: [join $kept {, }]"
     return $file

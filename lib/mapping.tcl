@@ -14,10 +14,6 @@ proc ::abmis::mapping::synth_file {name} {
     return [file join $::abmis::root synth $name]
 }
 
-proc ::abmis::mapping::library_file {corner} {
-    return [file join $::abmis::root liberty $corner abmis_$corner.lib]
-}
-
 proc ::abmis::mapping::netlist_file {corner} {
     return [file join $::abmis::root build mapping $corner adder_mapped.v]
 }
@@ -350,17 +346,14 @@ proc ::abmis::mapping::prove {netlist library here} {
 # STAGE
 
 proc ::abmis::mapping::stage {corner} {
-    set corners [::abmis::config::value corners corners]
-    if {![dict exists $corners $corner]} {
-        return -code error "abmis mapping: unknown corner $corner (config/corners.tcl has [dict keys $corners])"
-    }
+    ::abmis::config::corner_entry $corner
     set cells [dict keys [::abmis::config::value cells cells]]
     set here [::abmis::session::claim mapping $corner]
     set netlist [netlist_file $corner]
     set result_file [result_file $corner]
     file delete $result_file $netlist
 
-    set library [library_file $corner]
+    set library [::abmis::liberty::committed_file $corner]
     check_library $library $cells $corner
 
     # MAPPING

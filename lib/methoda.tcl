@@ -53,15 +53,6 @@ proc ::abmis::methoda::jobs {} {
     return $jobs
 }
 
-proc ::abmis::methoda::job {name} {
-    foreach job [jobs] {
-        if {[dict get $job name] eq $name} {
-            return $job
-        }
-    }
-    return -code error "abmis: method A has no job $name"
-}
-
 # DECKS
 
 # Reverse the pMOS sources, so every value is a magnitude and the sweep
@@ -74,7 +65,7 @@ proc ::abmis::methoda::sources {type vds} {
 }
 
 proc ::abmis::methoda::delvto {instance device} {
-    return "@m.$instance.msky130_fd_pr__$device\[delvto\]"
+    return "[::abmis::deck::inner $instance $device]\[delvto\]"
 }
 
 proc ::abmis::methoda::pairs_deck {kit job seed settings} {
@@ -109,25 +100,35 @@ proc ::abmis::methoda::pairs_deck {kit job seed settings} {
     return [list [::abmis::deck::fill pairs $fields] [expr {2 * $pairs}]]
 }
 
+# Currents of the stepped sweeps, and the nominal sweep's currents with
+# ngspice's gm and id of each size
+proc ::abmis::methoda::kappa_vectors {device count} {
+    set currents {}
+    set saved {}
+    foreach index [range $count] {
+        set inner [::abmis::deck::inner xdevice_$index $device]
+        lappend currents i(vsense_$index)
+        lappend saved i(vsense_$index) "$inner\[gm\]" "$inner\[id\]"
+    }
+    return [list $currents $saved]
+}
+
 # Keep the stepped delvto values in the const plot, the one plot that
 # destroy all leaves.
 proc ::abmis::methoda::kappa_deck {kit job seed settings} {
     set device [dict get $job device]
     set step [dict get $settings kappa_step]
+    lassign [kappa_vectors $device [llength [dict get $job sizes]]] currents saved
     set devices {}
-    set saved {}
-    set currents {}
     set bases {}
     set plus {}
     set minus {}
     foreach size [dict get $job sizes] index [range [llength [dict get $job sizes]]] {
         lassign $size width length
         set instance xdevice_$index
-        set inner "@m.$instance.msky130_fd_pr__$device"
+        set inner [::abmis::deck::inner $instance $device]
         lappend devices "vsense_$index drain drain_$index 0" \
             "$instance drain_$index gate 0 body sky130_fd_pr__$device w=$width l=$length"
-        lappend currents i(vsense_$index)
-        lappend saved i(vsense_$index) "$inner\[gm\]" "$inner\[id\]"
         lappend bases "let plus_$index = $inner\[delvto\] + $step" "let minus_$index = $inner\[delvto\] - $step"
         lappend plus "alter $inner\[delvto\] = plus_$index"
         lappend minus "alter $inner\[delvto\] = minus_$index"
@@ -359,12 +360,7 @@ proc ::abmis::methoda::read_kappa {job settings} {
     set rows [rows $settings [dict get $job rating]]
     set step [dict get $settings kappa_step]
     set count [llength [dict get $job sizes]]
-    set currents [lmap index [range $count] {string cat i(vsense_$index)}]
-    set saved {}
-    foreach index [range $count] {
-        set inner "@m.xdevice_$index.msky130_fd_pr__$device"
-        lappend saved i(vsense_$index) "$inner\[gm\]" "$inner\[id\]"
-    }
+    lassign [kappa_vectors $device $count] currents saved
     set nominal [::abmis::session::read_sweep methoda/$name $here nominal $saved $rows]
     set plus [::abmis::session::read_sweep methoda/$name $here plus $currents $rows]
     set minus [::abmis::session::read_sweep methoda/$name $here minus $currents $rows]
@@ -379,7 +375,7 @@ proc ::abmis::methoda::read_kappa {job settings} {
     set sizes {}
     foreach size [dict get $job sizes] index [range $count] {
         lassign $size width length
-        set inner "@m.xdevice_$index.msky130_fd_pr__$device"
+        set inner [::abmis::deck::inner xdevice_$index $device]
         set current [lmap value [dict get $nominal i(vsense_$index)] {expr {abs($value)}}]
         set ours [::abmis::stats::log_derivative $voltages $current]
         set spice [lmap gm [dict get $nominal "$inner\[gm\]"] id [dict get $nominal "$inner\[id\]"] {
@@ -397,10 +393,6 @@ proc ::abmis::methoda::read_kappa {job settings} {
 }
 
 # ANALYSIS OF ONE RUN
-
-proc ::abmis::methoda::interval {sigma count level} {
-    return [::abmis::stats::sigma_interval $sigma $count $level]
-}
 
 # Analyse one run
 proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
@@ -433,7 +425,7 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
         current_floor [lindex $current 0] gm_id $gm_id kappa $kappa_reference sigma_x $sigma_x]
     foreach {name value} [list pair [expr {$sigma_x / $gm_id}] device [expr {$sigma_x / $gm_id / sqrt(2)}] \
             kit [kit_sigma $sigma_x $gm_id $kappa_reference]] {
-        dict set result sigma_$name [dict create value $value interval [interval $value $pairs $level]]
+        dict set result sigma_$name [dict create value $value interval [::abmis::stats::sigma_interval $value $pairs $level]]
     }
 
     # Sigma against current
@@ -665,13 +657,5 @@ proc ::abmis::methoda::failures {result} {
 }
 
 proc ::abmis::methoda::load_result {} {
-    set file [result_file]
-    if {![file readable $file]} {
-        return -code error "abmis: no method A result (looked for $file); run abmis methoda"
-    }
-    set values [::abmis::config::read_values $file $file]
-    if {![dict exists $values result]} {
-        return -code error "abmis: $file sets no result"
-    }
-    return [dict get $values result]
+    return [::abmis::config::read_result [result_file] result "method A result" methoda]
 }

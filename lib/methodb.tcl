@@ -124,17 +124,11 @@ proc ::abmis::methodb::threshold_sum {sizing thresholds} {
     set sum 0.0
     foreach key {n p} {
         lassign [dict get $sizing ${key}_size] width length
-        set found 0
-        foreach entry $thresholds {
-            if {[dict get $entry device] eq [dict get $sizing $key] && abs([dict get $entry width] - $width) < 1e-9
-                    && abs([dict get $entry length] - $length) < 1e-9} {
-                set sum [expr {$sum + [dict get $entry threshold]}]
-                set found 1
-            }
-        }
-        if {!$found} {
+        set threshold [::abmis::threshold::lookup $thresholds [dict get $sizing $key] $width $length]
+        if {$threshold eq {}} {
             return -code error "abmis: method B: no threshold of [dict get $sizing $key] $width/$length"
         }
+        set sum [expr {$sum + $threshold}]
     }
     return $sum
 }
@@ -164,6 +158,28 @@ proc ::abmis::methodb::samples_deck {kit job seed thresholds settings} {
     return [list [::abmis::deck::fill structure $fields] [expr {4 * $count}]]
 }
 
+# Copies of one sizing in its nominal bench, the vectors the deck writes
+# for them in order, and the operating-point terms among those vectors
+proc ::abmis::methodb::nominal_vectors {index sizing} {
+    set tags [list ${index}_nominal]
+    foreach device {n1 p1 n2 p2} {
+        lappend tags ${index}_${device}_plus ${index}_${device}_minus
+    }
+    set vectors {}
+    foreach tag $tags {
+        lappend vectors v(v1_$tag) v(v2_$tag)
+    }
+    set terms {}
+    foreach device {n2 p2} {
+        set inner [::abmis::deck::inner x${device}_${index}_nominal [dict get $sizing [string index $device 0]]]
+        foreach quantity {gm gds} {
+            lappend vectors "$inner\[$quantity\]"
+            lappend terms ${device}_$quantity "$inner\[$quantity\]"
+        }
+    }
+    return [list $tags $vectors $terms]
+}
+
 # Keep the stepped delvto values in the const plot, the one plot that
 # destroy all leaves. The transfer copies get a session of their own, so
 # the fine input sweep solves only them.
@@ -179,26 +195,15 @@ proc ::abmis::methodb::nominal_deck {kit structure sizings seed thresholds setti
         set n [dict get $sizing n]
         set p [dict get $sizing p]
         lassign [supplies $sizing $thresholds $settings] low high supply_step
-        set tags [list ${index}_nominal]
-        foreach device {n1 p1 n2 p2} {
-            lappend tags ${index}_${device}_plus ${index}_${device}_minus
-        }
-        set vectors {}
+        lassign [nominal_vectors $index $sizing] tags vectors
         foreach tag $tags {
             lappend lines {*}[structure_lines $tag $sizing [lindex [dict get $sizing n_size] 0]]
-            lappend vectors v(v1_$tag) v(v2_$tag)
-        }
-        foreach device {n2 p2} {
-            set model [expr {$device eq "n2" ? $n : $p}]
-            foreach quantity {gm gds} {
-                lappend vectors "@m.x${device}_${index}_nominal.msky130_fd_pr__$model\[$quantity\]"
-            }
         }
         lappend saved {*}$vectors
         foreach device {n1 p1 n2 p2} {
             set model [expr {[string index $device 0] eq "n" ? $n : $p}]
             foreach sign {plus minus} operator {+ -} {
-                set inner "@m.x${device}_${index}_${device}_$sign.msky130_fd_pr__$model\[delvto\]"
+                set inner "[::abmis::deck::inner x${device}_${index}_${device}_$sign $model]\[delvto\]"
                 lappend bases "let step_${index}_${device}_$sign = $inner $operator $step"
                 lappend alters "alter $inner = step_${index}_${device}_$sign"
             }
@@ -256,15 +261,7 @@ proc ::abmis::methodb::thresholds_file {} {
 }
 
 proc ::abmis::methodb::load_thresholds {} {
-    set file [thresholds_file]
-    if {![file readable $file]} {
-        return -code error "abmis: no method B thresholds (looked for $file); run abmis structures"
-    }
-    set values [::abmis::config::read_values $file $file]
-    if {![dict exists $values thresholds]} {
-        return -code error "abmis: $file sets no thresholds"
-    }
-    return [dict get $values thresholds]
+    return [::abmis::config::read_result [thresholds_file] thresholds "method B thresholds" structures]
 }
 
 # Run method B jobs
@@ -370,22 +367,7 @@ proc ::abmis::methodb::read_samples {run thresholds settings} {
 proc ::abmis::methodb::read_nominal {structure index sizing thresholds settings} {
     set name nominal_$structure
     lassign [supplies $sizing $thresholds $settings] low high step count
-    set tags [list ${index}_nominal]
-    foreach device {n1 p1 n2 p2} {
-        lappend tags ${index}_${device}_plus ${index}_${device}_minus
-    }
-    set vectors {}
-    foreach tag $tags {
-        lappend vectors v(v1_$tag) v(v2_$tag)
-    }
-    set terms {}
-    foreach device {n2 p2} {
-        set model [dict get $sizing [string index $device 0]]
-        foreach quantity {gm gds} {
-            lappend vectors "@m.x${device}_${index}_nominal.msky130_fd_pr__$model\[$quantity\]"
-            lappend terms ${device}_$quantity "@m.x${device}_${index}_nominal.msky130_fd_pr__$model\[$quantity\]"
-        }
-    }
+    lassign [nominal_vectors $index $sizing] tags vectors terms
     set columns [::abmis::session::read_sweep methodb/$name [session_folder $name] nominal_$index $vectors $count]
     set result [dict create supplies [dict get $columns v-sweep] \
         v1 [dict get $columns v(v1_${index}_nominal)] v2 [dict get $columns v(v2_${index}_nominal)]]
@@ -910,13 +892,5 @@ proc ::abmis::methodb::analyse {} {
 }
 
 proc ::abmis::methodb::load_result {} {
-    set file [result_file]
-    if {![file readable $file]} {
-        return -code error "abmis: no method B result (looked for $file); run abmis methodb"
-    }
-    set values [::abmis::config::read_values $file $file]
-    if {![dict exists $values result]} {
-        return -code error "abmis: $file sets no result"
-    }
-    return [dict get $values result]
+    return [::abmis::config::read_result [result_file] result "method B result" methodb]
 }

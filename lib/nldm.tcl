@@ -180,15 +180,8 @@ proc ::abmis::nldm::closing_file {corner} {
 }
 
 # Stored result at the corner's supply
-proc ::abmis::nldm::load_stored {file corner command} {
-    if {![file readable $file]} {
-        return -code error "abmis: no $file; run abmis $command"
-    }
-    set values [::abmis::config::read_values $file $file]
-    if {![dict exists $values result]} {
-        return -code error "abmis: $file sets no result"
-    }
-    set result [dict get $values result]
+proc ::abmis::nldm::load_stored {file corner what command} {
+    set result [::abmis::config::read_result $file result $what $command]
     set vdd [dict get [::abmis::config::corner $corner] vdd]
     if {![dict exists $result vdd] || abs([dict get $result vdd] - $vdd) > 1e-6} {
         return -code error "abmis: $file holds a result at [expr {[dict exists $result vdd] ? "[dict get $result vdd] V" : "no supply"}],\
@@ -198,11 +191,11 @@ proc ::abmis::nldm::load_stored {file corner command} {
 }
 
 proc ::abmis::nldm::load_axes {corner cell} {
-    return [load_stored [axes_file $corner $cell] $corner "axes $cell $corner"]
+    return [load_stored [axes_file $corner $cell] $corner "axes of $cell at $corner" "axes $cell $corner"]
 }
 
 proc ::abmis::nldm::load_closing {corner} {
-    return [load_stored [closing_file $corner] $corner "closing $corner CELL ..."]
+    return [load_stored [closing_file $corner] $corner "closing slew of $corner" "closing $corner CELL ..."]
 }
 
 proc ::abmis::nldm::save_result {result} {
@@ -210,5 +203,5 @@ proc ::abmis::nldm::save_result {result} {
 }
 
 proc ::abmis::nldm::load_result {corner cell} {
-    return [load_stored [result_file $corner $cell] $corner "nldm $cell $corner"]
+    return [load_stored [result_file $corner $cell] $corner "tables of $cell at $corner" "nldm $cell $corner"]
 }

@@ -102,7 +102,7 @@ proc ::abmis::paths::sta_script {name library netlist stages edges transition ti
 }
 
 proc ::abmis::paths::sta_delays {here name library stages edges transition header} {
-    if {[auto_execok sta] eq {}} {
+    if {![::abmis::session::on_path sta]} {
         return -code error "abmis: paths: sta was not found on PATH"
     }
     set time_scale [::abmis::liberty::unit_scale [dict get $header time_unit]]
@@ -222,9 +222,8 @@ proc ::abmis::paths::chain_limit {settings stages} {
 proc ::abmis::paths::spice_deck {kit name stages edge transition window steps corner thresholds} {
     set vdd [dict get $corner vdd]
     set count [llength $stages]
-    lassign [::abmis::nldm::ramp $edge $transition $vdd 0 $thresholds] full
     set start [expr {0.1 * $window}]
-    lassign [::abmis::nldm::ramp $edge $transition $vdd $start $thresholds] full points
+    lassign [::abmis::nldm::ramp $edge $transition $vdd $start $thresholds] - points
     set lines [list "vin in 0 pwl([::abmis::nldm::pwl $points])"]
     set conditions {}
     foreach stage $stages index [range $count] {
@@ -273,7 +272,7 @@ proc ::abmis::paths::stage {kit corner_name} {
     set corner [dict merge [::abmis::config::corner $corner_name] [list name $corner_name]]
     set header [::abmis::kit::header $kit]
     set thresholds [::abmis::kit::thresholds $kit]
-    set library [file join $::abmis::root liberty $corner_name abmis_$corner_name.lib]
+    set library [::abmis::liberty::committed_file $corner_name]
     if {![file readable $library]} {
         return -code error "abmis: paths: no library $library"
     }
@@ -341,7 +340,8 @@ proc ::abmis::paths::stage {kit corner_name} {
         }
         lappend paths $path
     }
-    set result [dict create corner $corner_name transition $transition limit [dict get $settings limit] paths $paths]
+    set worst [tcl::mathfunc::max {*}[lmap path $paths {expr {abs([dict get $path error])}}]]
+    set result [dict create corner $corner_name transition $transition limit [dict get $settings limit] paths $paths worst $worst]
     if {[dict exists $settings three_state_bound]} {
         dict set result three_state_bound [dict get $settings three_state_bound]
     }

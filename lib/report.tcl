@@ -2,17 +2,16 @@ namespace eval ::abmis::report {
     namespace export threshold budget stage_minutes
 }
 
+# Cell name without the library prefix
+proc ::abmis::report::short {cell} {
+    return [string map {sky130_fd_sc_hd__ {}} $cell]
+}
+
 # STAGE TIME
 
-# Folder cost, complete or not
 proc ::abmis::report::stage_minutes {here label} {
-    set count 0
-    set seconds 0.0
-    foreach file [::abmis::session::cost_files $here] {
-        set seconds [expr {$seconds + [lindex [::abmis::read_file $file] 0]}]
-        incr count
-    }
-    puts [format "%s: %d sessions, %.2f core-minutes" $label $count [expr {$seconds / 60.0}]]
+    lassign [::abmis::session::folder_cost $here] count minutes
+    puts [format "%s: %d sessions, %.2f core-minutes" $label $count $minutes]
 }
 
 # Budget table
@@ -241,7 +240,7 @@ proc ::abmis::report::method_b {result} {
     set settings [dict get $result settings]
     puts "## Structures"
     puts ""
-    puts "Each sizing holds [dict get $settings samples] structures with mismatch on. The gain AV is the slope of the nominal stage-two curve where its output equals its input, and the operating-point gain is -(gm_n + gm_p)/(gds_n + gds_p) of the nominal structure. Weights are |dV1/d delvto| of the stage-one devices. A sample is clipped when V2 lies within [format %.0f [expr {100 * [dict get $settings rail_share]}]]% of the supply from a rail. Offsets u are input-referred through the nominal curve, in mV, with 68% intervals. The table shows every tenth of a volt of the 1.8 V sweeps and every half volt of the 5 V sweeps. The inversion uses every supply."
+    puts "Each sizing holds [dict get $settings samples] structures with mismatch on. The gain AV is the slope of the nominal stage-two curve where its output equals its input, and the operating-point gain is -(gm_n + gm_p)/(gds_n + gds_p) of the nominal structure. Weights are |dV1/d delvto| of the stage-one devices. A sample is clipped when V2 lies within [format %.0f [expr {100 * [dict get $settings rail_share]}]]% of the supply from a rail. Offsets u are input-referred through the nominal curve, in mV, with 68% intervals. The tables show the supplies [join [lmap {rating step} [dict get $settings report_steps] {format "%g V apart on the %g V sweeps" $step $rating}] { and }]. The inversion uses every supply."
     foreach sizing [dict get $result sizings] {
         lassign [dict get $sizing n_size] nw nl
         lassign [dict get $sizing p_size] pw pl
@@ -250,8 +249,7 @@ proc ::abmis::report::method_b {result} {
         puts ""
         puts "| VDD (V) | AV | AV operating point | wn | wp | clipped | censored fit of u | central fraction of u | sample sigma dV | half-normal sigma dV | mean dV |"
         puts "|---|---|---|---|---|---|---|---|---|---|---|"
-        set spacing [expr {[dict get $sizing rating] > 2.0 ? 0.5 : 0.1}]
-        foreach point [report_points [dict get $sizing points] $spacing] {
+        foreach point [report_points [dict get $sizing points] [dict get $settings report_steps [dict get $sizing rating]]] {
             set half [dict get $point half_normal]
             set half_text [expr {[string is double -strict $half] ? [format %.2f [expr {1e3 * $half}]] : $half}]
             puts [format "| %.3f | %.2f | %.2f | %.3f | %.3f | %.1f%% | %s | %s | %.2f | %s | %+.2f |" [dict get $point supply] \
@@ -360,7 +358,7 @@ proc ::abmis::report::axes {result here} {
 proc ::abmis::report::closing {result here} {
     foreach round [dict get $result rounds] {
         puts [format "  closing round at %.4g ns: largest transition at the largest load %s" [expr {1e9 * [dict get $round slew]}] \
-            [join [lmap {cell value} [dict get $round transitions] {format "%s %.4g ns" [string map {sky130_fd_sc_hd__ {}} $cell] [expr {1e9 * $value}]}] {, }]]
+            [join [lmap {cell value} [dict get $round transitions] {format "%s %.4g ns" [short $cell] [expr {1e9 * $value}]}] {, }]]
     }
     puts [format "closing slew of %s: %.4g ns; every slew axis reaches %.4g ns" [dict get $result corner] \
         [expr {1e9 * [dict get $result slew]}] [expr {1e9 * [dict get $result axis_end]}]]
@@ -385,13 +383,7 @@ proc ::abmis::report::nldm {result here} {
 
 # Run folder cost
 proc ::abmis::report::folder_cost {stage unit} {
-    set count 0
-    set seconds 0.0
-    foreach file [::abmis::session::cost_files [::abmis::session::folder $stage $unit]] {
-        set seconds [expr {$seconds + [lindex [::abmis::read_file $file] 0]}]
-        incr count
-    }
-    return [list $count [expr {$seconds / 60.0}]]
+    return [::abmis::session::folder_cost [::abmis::session::folder $stage $unit]]
 }
 
 proc ::abmis::report::full_build {corners cells} {
@@ -415,7 +407,8 @@ proc ::abmis::report::full_build {corners cells} {
     puts ""
     puts "## Cells"
     puts ""
-    puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition between 1000 and 5000 steps an edge over every group. Sessions and core-minutes count the axes and table runs of the cell."
+    set steps [dict get [::abmis::nldm::load_result [lindex $corners 0] [lindex $cells 0]] steps]
+    puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition between [dict get $steps steps] and [dict get $steps fine_steps] steps an edge over every group. Sessions and core-minutes count the axes and table runs of the cell."
     puts ""
     set sessions 0
     set minutes 0.0
@@ -428,7 +421,7 @@ proc ::abmis::report::full_build {corners cells} {
             lassign [folder_cost nldm $corner/$cell] table_sessions table_minutes
             set left [::abmis::liberty::excluded_pairs $result]
             puts [format "| %s | %s | %d | %.4g | %.4g | %d by %d | %d | %s | %.3f | %d | %.2f |" \
-                [string map {sky130_fd_sc_hd__ {}} $cell] $corner [llength [dict get $result arcs]] \
+                [short $cell] $corner [llength [dict get $result arcs]] \
                 [expr {1e9 * [dict get $result axes transition]}] [expr {1e15 * [dict get $result axes largest_load]}] \
                 [llength [dict get $result slews]] [llength [dict get $result loads]] [llength [dict get $result rounds]] \
                 [expr {[llength $left] ? [join $left {, }] : "none"}] [expr {100 * [dict get $result steps difference]}] \
@@ -441,7 +434,7 @@ proc ::abmis::report::full_build {corners cells} {
         set minutes [expr {$minutes + $closing_minutes}]
     }
     puts ""
-    puts [format "With the closing runs of both corners, the build ran %d sessions for %.1f core-minutes." $sessions $minutes]
+    puts [format "With the closing runs of every corner, the build ran %d sessions for %.1f core-minutes." $sessions $minutes]
 }
 
 # KIT TABLES
@@ -491,7 +484,7 @@ proc ::abmis::report::kit_tables {corners} {
         puts "|---|---|---|---|"
         dict for {cell figures} [kit_errors [reference_file $corner]] {
             lassign $figures count median
-            puts [format "| %s | %s | %d | %.2f |" [string map {sky130_fd_sc_hd__ {}} $cell] $corner $count $median]
+            puts [format "| %s | %s | %d | %.2f |" [short $cell] $corner $count $median]
         }
     }
 }
@@ -501,7 +494,6 @@ proc ::abmis::report::kit_tables {corners} {
 proc ::abmis::report::paths {result here} {
     puts [format "timed paths at %s: OpenSTA on the merged library against ngspice on the kit's netlist, input transition %.4g ns, limit %.0f%%" \
         [dict get $result corner] [expr {1e9 * [dict get $result transition]}] [expr {100 * [dict get $result limit]}]]
-    set worst 0.0
     foreach path [dict get $result paths] {
         set line [format "  %-10s input %-4s output %-4s OpenSTA %9.4g ns  ngspice %9.4g ns  %+6.2f%% (limit %.0f%%)" \
             [dict get $path chain] [dict get $path edge] [dict get $path output] [expr {1e9 * [dict get $path sta]}] \
@@ -510,13 +502,12 @@ proc ::abmis::report::paths {result here} {
             append line [format ", %+.2f%% without the three-state output capacitance" [expr {100 * [dict get $path error_without]}]]
         }
         puts $line
-        set worst [expr {max($worst, abs([dict get $path error]))}]
     }
     if {[dict exists $result three_state_bound]} {
         puts [format "  chains through a three-state output are held to %.0f%%: %s" \
             [expr {100 * [dict get $result three_state_bound limit]}] [dict get $result three_state_bound reason]]
     }
-    puts [format "  worst path error at %s: %.2f%%" [dict get $result corner] [expr {100 * $worst}]]
+    puts [format "  worst path error at %s: %.2f%%" [dict get $result corner] [expr {100 * [dict get $result worst]}]]
     stage_minutes $here "paths [dict get $result corner]"
 }
 
@@ -533,7 +524,7 @@ proc ::abmis::report::paths_document {corners} {
     puts "|---|---|---|"
     dict for {name chain} [dict get [::abmis::paths::settings] chains] {
         set stages [lmap stage [dict get $chain stages] {
-            set text "[string map {sky130_fd_sc_hd__ {}} [dict get $stage cell]] [dict get $stage pin]"
+            set text "[short [dict get $stage cell]] [dict get $stage pin]"
             if {[llength [dict get $stage ties]]} {
                 append text " ([join [lmap {pin value} [dict get $stage ties] {string cat $pin = $value}] { }])"
             }
@@ -550,8 +541,7 @@ proc ::abmis::report::paths_document {corners} {
 
     set bounds {}
     foreach corner $corners {
-        set file [::abmis::paths::result_file $corner]
-        set result [dict get [::abmis::config::read_values $file $file] result]
+        set result [::abmis::config::read_result [::abmis::paths::result_file $corner] result "timed paths of $corner" "paths $corner"]
         puts ""
         puts "## $corner"
         puts ""
@@ -559,7 +549,6 @@ proc ::abmis::report::paths_document {corners} {
         puts ""
         puts "| chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | limit | error without Z capacitance |"
         puts "|---|---|---|---|---|---|---|---|"
-        set worst 0.0
         foreach path [dict get $result paths] {
             set without -
             if {[dict exists $path error_without]} {
@@ -568,10 +557,9 @@ proc ::abmis::report::paths_document {corners} {
             puts [format "| %s | %s | %s | %.4g | %.4g | %+.2f%% | %.0f%% | %s |" [dict get $path chain] [dict get $path edge] \
                 [dict get $path output] [expr {1e9 * [dict get $path sta]}] [expr {1e9 * [dict get $path ngspice]}] \
                 [expr {100 * [dict get $path error]}] [expr {100 * [dict get $path limit]}] $without]
-            set worst [expr {max($worst, abs([dict get $path error]))}]
         }
         puts ""
-        puts [format "The worst path error at %s is %.2f%%." $corner [expr {100 * $worst}]]
+        puts [format "The worst path error at %s is %.2f%%." $corner [expr {100 * [dict get $result worst]}]]
         if {[dict exists $result three_state_bound]} {
             lappend bounds [dict get $result three_state_bound]
         }
@@ -592,11 +580,10 @@ proc ::abmis::report::paths_document {corners} {
     puts ""
     puts "Yosys maps synth/adder.v onto the committed library of each corner and proves the mapped netlist equal to the RTL."
     puts ""
-    puts "| corner | [join [lmap cell [dict keys [::abmis::config::value cells cells]] {string map {sky130_fd_sc_hd__ {}} $cell}] { | }] | area (um2) | proof |"
+    puts "| corner | [join [lmap cell [dict keys [::abmis::config::value cells cells]] {short $cell}] { | }] | area (um2) | proof |"
     puts "|---|[string repeat ---| [llength [dict keys [::abmis::config::value cells cells]]]]---|---|"
     foreach corner $corners {
-        set file [::abmis::mapping::result_file $corner]
-        set mapped [dict get [::abmis::config::read_values $file $file] result]
+        set mapped [::abmis::config::read_result [::abmis::mapping::result_file $corner] result "mapping of $corner" "mapping $corner"]
         set counts [lmap cell [dict keys [::abmis::config::value cells cells]] {
             expr {[dict exists $mapped cells $cell] ? [dict get $mapped cells $cell] : 0}
         }]

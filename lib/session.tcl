@@ -514,7 +514,7 @@ proc ::abmis::session::column {table name} {
 
 # Count wall time as core time, since sessions run one thread each and
 # never outnumber the cores. Runs not marked complete are left out and named.
-proc ::abmis::session::minutes {stage {pattern *}} {
+proc ::abmis::session::minutes {stage} {
     set root [file join $::abmis::root build run $stage]
     set total 0.0
     set count 0
@@ -522,9 +522,6 @@ proc ::abmis::session::minutes {stage {pattern *}} {
     set incomplete {}
     foreach unit [units $root] {
         set name [string range $unit [string length $root]+1 end]
-        if {![string match $pattern $name] && ![string match $pattern $name/]} {
-            continue
-        }
         if {![file exists [file join $unit complete]]} {
             lappend incomplete [file join build run $stage $name]
             continue
@@ -561,6 +558,17 @@ proc ::abmis::session::units {folder} {
         lappend found {*}[units $child]
     }
     return $found
+}
+
+# Sessions and core-minutes under a folder, complete or not
+proc ::abmis::session::folder_cost {folder} {
+    set count 0
+    set seconds 0.0
+    foreach file [cost_files $folder] {
+        set seconds [expr {$seconds + [lindex [::abmis::read_file $file] 0]}]
+        incr count
+    }
+    return [list $count [expr {$seconds / 60.0}]]
 }
 
 proc ::abmis::session::cost_files {folder} {

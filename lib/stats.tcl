@@ -192,11 +192,8 @@ proc ::abmis::stats::sigma_interval {s n {level 0.68}} {
     }
     whole $n "sigma_interval samples" 2
     probability $level "sigma_interval level"
-
-    set df [expr {$n - 1}]
-    set upper [chisquare_quantile [expr {(1 + $level) / 2.0}] $df]
-    set lower [chisquare_quantile [expr {(1 - $level) / 2.0}] $df]
-    return [list [expr {$s * sqrt($df / $upper)}] [expr {$s * sqrt($df / $lower)}]]
+    lassign [sampling_interval $n $level] lower upper
+    return [list [expr {$s / $upper}] [expr {$s / $lower}]]
 }
 
 # Sample sigma over parent sigma

@@ -1,5 +1,5 @@
 namespace eval ::abmis::threshold {
-    namespace export stage measure supplies rule_check
+    namespace export stage measure supplies rule_check lookup
 }
 
 # THRESHOLD BENCH
@@ -81,6 +81,17 @@ proc ::abmis::threshold::measure {kit {devices {}} {stage threshold} {job nomina
         }
     }
     return $results
+}
+
+# Threshold of one device size among measured entries, or nothing
+proc ::abmis::threshold::lookup {measured device width length} {
+    foreach entry $measured {
+        if {[dict get $entry device] eq $device && abs([dict get $entry width] - $width) < 1e-9
+                && abs([dict get $entry length] - $length) < 1e-9} {
+            return [dict get $entry threshold]
+        }
+    }
+    return {}
 }
 
 # SUPPLY RULE

@@ -16,11 +16,6 @@ proc ::abmis::truth::sizes {} {
     return $sizes
 }
 
-# Inner instance for readback
-proc ::abmis::truth::inner {instance device} {
-    return "@m.$instance.msky130_fd_pr__$device\[delvto\]"
-}
-
 # TRUTH BENCH
 
 # Ground every terminal, since only the delvto that each instance drew
@@ -30,7 +25,7 @@ proc ::abmis::truth::deck {kit device width length count seed} {
     set readback {}
     for {set index 0} {$index < $count} {incr index} {
         lappend devices "xdevice_$index drain 0 0 0 sky130_fd_pr__$device w=$width l=$length"
-        lappend readback "let delvto\[$index\] = [inner xdevice_$index $device]"
+        lappend readback "let delvto\[$index\] = [::abmis::deck::inner xdevice_$index $device]\[delvto\]"
     }
     set fields [::abmis::deck::header $kit statistical $seed 25]
     dict set fields device $device
@@ -89,13 +84,5 @@ proc ::abmis::truth::summary {device width length values level} {
 }
 
 proc ::abmis::truth::load_result {} {
-    set file [result_file]
-    if {![file readable $file]} {
-        return -code error "abmis: no truth sigmas (looked for $file); run abmis truth"
-    }
-    set values [::abmis::config::read_values $file $file]
-    if {![dict exists $values results]} {
-        return -code error "abmis: $file sets no results"
-    }
-    return [dict get $values results]
+    return [::abmis::config::read_result [result_file] results "truth sigmas" truth]
 }

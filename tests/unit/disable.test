@@ -69,4 +69,15 @@ test disable-arc-missing {a cell with no disable arc fails} -body {
     ::abmis::disable::disable_arc {cell sky130_fd_sc_hd__nand3_1 corner tt_025C_1v80 arcs {{timing_type combinational}}}
 } -returnCodes error -result {abmis: disable hand check: sky130_fd_sc_hd__nand3_1 at tt_025C_1v80 has no three_state_disable arc with a cell_rise table}
 
+test disable-arc-states {the two disable states come back as one group holding both tables} -body {
+    set rise {output Z related TE timing_type three_state_disable state {A 1} when A sdf_cond {} tables {cell_rise {values {{1}}} start_rise 0.1}}
+    set fall {output Z related TE timing_type three_state_disable state {A 0} when !A sdf_cond {} tables {cell_fall {values {{2}}} start_fall 0.8}}
+    set arc [::abmis::disable::disable_arc [list cell einvp corner tt_025C_0v90 arcs [list $fall $rise]]]
+    list [dict get $arc when] [lsort [dict keys [dict get $arc tables]]]
+} -result {{} {cell_fall cell_rise start_fall start_rise}}
+
+test report-signs-missing {a disable group without cell_fall fails instead of passing over it} -body {
+    ::abmis::disable::report_signs {output Z related TE tables {cell_rise {values {{1}}}}} {1} {10}
+} -returnCodes error -match glob -output * -result {abmis: disable hand check: the TE to Z disable group has no cell_fall table}
+
 cleanupTests

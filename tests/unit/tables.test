@@ -209,7 +209,7 @@ test between-miss-garbled {a NaN simulation fails} -body {
 
 test load-result-missing {a corner with no tables fails naming the file} -body {
     ::abmis::nldm::load_result unit_corner unit_cell
-} -returnCodes error -match glob -result {abmis: no *unit_corner*unit_cell.tcl; run abmis nldm unit_cell unit_corner}
+} -returnCodes error -match glob -result {abmis: no tables of unit_cell at unit_corner (looked for *unit_corner*unit_cell.tcl); run abmis nldm unit_cell unit_corner}
 
 test load-result-garbled {a garbled table file fails} -setup {
     set file [::abmis::nldm::result_file unit_corner unit_cell]

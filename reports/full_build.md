@@ -30,7 +30,7 @@ The final grid is slews by loads after the between-point rounds. The step check 
 | fa_1 | tt_025C_0v90 | 18 | 2.839 | 154.7 | 8 by 9 | 2 | none | 0.020 | 71 | 56.30 |
 | buf_8 | tt_025C_0v90 | 1 | 0.6971 | 319.8 | 10 by 15 | 3 | none | 0.014 | 26 | 5.08 |
 
-With the closing runs of both corners, the build ran 464 sessions for 209.0 core-minutes.
+With the closing runs of every corner, the build ran 464 sessions for 209.0 core-minutes.
 
 ## Kit tables
 
