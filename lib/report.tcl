@@ -308,7 +308,7 @@ proc ::abmis::report::method_b {result} {
 
 proc ::abmis::report::findings_text {comparison} {
     set lines [list "# Findings" "" \
-        "Disagreements between method A and method B beyond their combined 68% intervals. They do not gate CI." ""]
+        "Disagreements between method A and method B beyond their combined 68% intervals, from method B's analysis in run '[::abmis::liberty::run_name]'. They do not gate CI." ""]
     set findings [dict get $comparison findings]
     if {![llength $findings]} {
         lappend lines "None."
