@@ -1,6 +1,6 @@
 # Findings
 
-Disagreements between method A and method B beyond their combined 68% intervals. They do not gate CI.
+Disagreements between method A and method B beyond their combined 68% intervals, from method B's analysis in run '.ci/run on a clean clone of commit d9fdba4, 2 cores, 2026-12-20'. They do not gate CI.
 
 - B1_ns_ps: method B's input-referred sigma lies outside method A's prediction at 12 of 12 supplies, from 1.580 to 1.800 V, at 1.25 to 1.37 of it
 - B2_ns_ps: method B's input-referred sigma lies outside method A's prediction at 18 of 18 supplies, from 1.460 to 1.800 V, at 1.20 to 1.27 of it

@@ -1,10 +1,10 @@
 # Method B
 
-Written by bin/abmis report method_b from build/methodb/result.tcl of run '.ci/run on a clean clone of commit 0a433e7, 2 cores, 2026-12-20'. Every figure below comes from that run's ngspice sessions.
+Written by bin/abmis report method_b from build/methodb/result.tcl of run '.ci/run on a clean clone of commit d9fdba4, 2 cores, 2026-12-20'. Every figure below comes from that run's ngspice sessions.
 
 ## Structures
 
-Each sizing holds 200 structures with mismatch on. The gain AV is the slope of the nominal stage-two curve where its output equals its input, and the operating-point gain is -(gm_n + gm_p)/(gds_n + gds_p) of the nominal structure. Weights are |dV1/d delvto| of the stage-one devices. A sample is clipped when V2 lies within 10% of the supply from a rail. Offsets u are input-referred through the nominal curve, in mV, with 68% intervals. The table shows every tenth of a volt of the 1.8 V sweeps and every half volt of the 5 V sweeps. The inversion uses every supply.
+Each sizing holds 200 structures with mismatch on. The gain AV is the slope of the nominal stage-two curve where its output equals its input, and the operating-point gain is -(gm_n + gm_p)/(gds_n + gds_p) of the nominal structure. Weights are |dV1/d delvto| of the stage-one devices. A sample is clipped when V2 lies within 10% of the supply from a rail. Offsets u are input-referred through the nominal curve, in mV, with 68% intervals. The tables show the supplies 0.1 V apart on the 1.8 V sweeps and 0.5 V apart on the 5 V sweeps. The inversion uses every supply.
 
 ### B1_ns_ps: nfet_01v8 0.42/0.15 and pfet_01v8_hvt 0.42/0.15
 
