@@ -1,6 +1,6 @@
 # Timed paths and mapping
 
-Written by bin/abmis report paths from build/paths and build/mapping of run 'full build of issue 9 on 8 cores, 2026-12-20'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance.
+Written by bin/abmis report paths from build/paths and build/mapping of run 'paths and mapping on the libraries of the issue 9 full build, 8 cores, 2026-12-20'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance.
 
 ## Chains
 
