@@ -5,7 +5,7 @@ CI_CELL := sky130_fd_sc_hd__einvp_1
 KIT_CORNERS := tt_025C_1v80
 JOBS := $(shell $(ABMIS) jobs)
 MAKEFLAGS += -j$(JOBS) --output-sync=target
-SOURCES := bin/abmis $(wildcard lib/*.tcl decks/*.sp config/*.tcl)
+SOURCES := bin/abmis $(wildcard lib/*.tcl lib/*/*.tcl decks/*.sp config/*.tcl)
 BUDGET_STAGES := threshold truth methoda methodb axes closing nldm paths mapping
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)

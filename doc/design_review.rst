@@ -79,7 +79,7 @@ Findings
        The confidence-interval function is used for reporting only.
      - pytest against scipy for both functions at n = 200 and at n just past
        a tabulated edge.
-     - exists now: sampling_interval and gate_bound in lib/stats.tcl, apart
+     - exists now: sampling_interval and gate_bound in lib/services/stats.tcl, apart
        from sigma_interval, checked by tests/scipy/test_stats.py. The gate
        that takes the bound is pending with the delay-sigma stage, row
        plan:delay_sigma in signoff/pending.
@@ -154,7 +154,7 @@ Findings
        4000 transistors a session meant about 4 GB and 7 minutes of parse
        each, and eight parallel jobs would have needed 32 GB.
      - high
-     - lib/session.tcl refuses a session of more than 600 transistor
+     - lib/services/session.tcl refuses a session of more than 600 transistor
        instances. make's job count is the smaller of the cores and the free
        memory in GB, printed by ``bin/abmis jobs``, and a stage runs at most
        ABMIS_SESSIONS sessions at once. Large benches are split by count

@@ -71,7 +71,15 @@ proc ::abmis::range {count} {
 }
 
 # Load the parts
-foreach part {config kit deck session wave stats estimators threshold truth methoda methodb arcs nldm bench axes capacitance grids between steps disable liberty paths mapping report} {
-    source [file join $::abmis::library $part.tcl]
+foreach {folder parts} {
+    services {config kit deck session wave stats estimators}
+    methods {threshold truth methoda methodb}
+    tables {arcs nldm bench axes capacitance grids between steps disable}
+    library {liberty report}
+    paths {paths mapping}
+} {
+    foreach part $parts {
+        source [file join $::abmis::library $folder $part.tcl]
+    }
 }
-unset part
+unset folder parts part

@@ -287,7 +287,7 @@ proc ::abmis::methodb::run_structures {kit names} {
         set here [::abmis::session::claim methodb thresholds]
         set thresholds [::abmis::threshold::measure $kit $devices methodb thresholds/session]
         ::abmis::publish [thresholds_file] "[list set thresholds $thresholds]\n"
-        ::abmis::report::stage_minutes $here "method B thresholds"
+        ::abmis::session::print_minutes $here "method B thresholds"
         ::abmis::session::complete $here
         set names [lsearch -all -inline -not -exact $names thresholds]
     }
@@ -316,9 +316,23 @@ proc ::abmis::methodb::run_structures {kit names} {
     }
     ::abmis::session::run_many $sessions [::abmis::session::width]
     foreach folder $folders name $names {
-        ::abmis::report::stage_minutes $folder "method B $name"
+        ::abmis::session::print_minutes $folder "method B $name"
         ::abmis::session::complete $folder
     }
+}
+
+# Supplies shown in the report
+proc ::abmis::methodb::report_points {points spacing} {
+    set kept {}
+    set last {}
+    foreach point $points index [::abmis::range [llength $points]] {
+        set supply [dict get $point supply]
+        if {$index == 0 || $index == [llength $points] - 1 || $last eq {} || $supply >= $last + $spacing - 1e-9} {
+            lappend kept $point
+            set last $supply
+        }
+    }
+    return $kept
 }
 
 # READING
@@ -618,7 +632,7 @@ proc ::abmis::methodb::analyse_sizing {sizing index thresholds settings} {
     set threshold_sum [threshold_sum $sizing $thresholds]
 
     # Estimates per supply
-    set reported [lmap entry [::abmis::report::report_points [lmap supply $supplies {dict create supply $supply}] \
+    set reported [lmap entry [report_points [lmap supply $supplies {dict create supply $supply}] \
         [dict get $settings report_steps [dict get $sizing rating]]] {dict get $entry supply}]
     set points {}
     foreach supply $supplies point [range [llength $supplies]] curve $transfer {
@@ -880,12 +894,10 @@ proc ::abmis::methodb::analyse {} {
     set result [dict create settings $settings thresholds $thresholds sizings $analysed inversions $inversions \
         comparison $comparison]
 
-    # Report and publish
-    ::abmis::report::method_b $result
-    ::abmis::publish [findings_file] [::abmis::report::findings_text $comparison]
+    # Check and publish
     set failures [failures $analysed $settings]
     if {[llength $failures]} {
-        return -code error "abmis methodb: [join $failures {; }]"
+        return -code error -errorcode [list ABMIS CHECKS $result] "abmis methodb: [join $failures {; }]"
     }
     ::abmis::publish [result_file] "[list set result $result]\n"
     return $result

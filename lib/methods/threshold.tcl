@@ -144,15 +144,17 @@ proc ::abmis::threshold::stage {kit} {
     set results [measure $kit]
     set rule [::abmis::config::value devices supplies]
     lassign [supplies [lmap result $results {dict get $result threshold}] $rule] near sub
-    ::abmis::report::thresholds $kit $results $near $sub $rule
-    ::abmis::report::stage_minutes $here "threshold stage"
+    ::abmis::session::print_minutes $here "threshold stage"
 
     # Check corners and publish
     set problems [rule_check $near $sub [::abmis::config::value corners corners]]
+    set result [dict create section [::abmis::kit::section $kit nominal] thresholds $results near $near sub $sub rule $rule \
+        problems $problems]
     if {[llength $problems]} {
-        return -code error "abmis threshold: the configured supplies do not follow the measured thresholds: [join $problems {; }]"
+        return -code error -errorcode [list ABMIS CHECKS $result] \
+            "abmis threshold: the configured supplies do not follow the measured thresholds: [join $problems {; }]"
     }
     ::abmis::publish $file "[list set thresholds $results]\n[list set near $near]\n[list set sub $sub]\n"
     ::abmis::session::complete $here
-    puts "corners follow the rule"
+    return $result
 }

@@ -35,8 +35,8 @@ proc ::abmis::nldm::characterise_axes {kit cell corner_name} {
     # Store
     set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] fo4 $fo4 pins $pins axes $axes \
         pull [pull_resistors $fo4 $input_capacitance $settings] output_capacitance $output_capacitance]
-    ::abmis::report::axes $result $here
     ::abmis::publish [axes_file $corner_name $cell] "[list set result $result]\n"
+    ::abmis::session::print_minutes $here "axes $cell $corner_name"
     ::abmis::session::complete $here
     return $result
 }
@@ -94,8 +94,8 @@ proc ::abmis::nldm::closing {kit corner_name cells} {
     }
     set result [dict create corner $corner_name vdd [dict get $corner vdd] slew $slew reached $reached rounds $rounds \
         axis_end [expr {$slew * (1.0 + [dict get $settings closing_headroom])}]]
-    ::abmis::report::closing $result $here
     ::abmis::publish [closing_file $corner_name] "[list set result $result]\n"
+    ::abmis::session::print_minutes $here "closing $corner_name"
     ::abmis::session::complete $here
     return $result
 }
@@ -127,7 +127,7 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
         set tables [cell_tables $kit $cell $corner_name $corner $arcs $slews $loads $context grid$round]
         lassign [between_check $kit $cell $corner_name $corner $arcs $tables $slews $loads $context $round] misses worst
         lappend rounds [dict create slews $slews loads $loads misses $misses worst $worst]
-        ::abmis::report::nldm_round [lindex $rounds end]
+        print_round [lindex $rounds end]
         if {![llength $misses]} {
             break
         }
@@ -147,10 +147,25 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
         lappend arc_results [dict merge [dict remove $arc cases] [dict create tables $table]]
     }
     dict set result arcs $arc_results
-    ::abmis::report::nldm $result $here
     save_result $result
+    ::abmis::session::print_minutes $here "nldm $cell $corner_name"
     ::abmis::session::complete $here
     return $result
+}
+
+# Progress of one between-point round
+proc ::abmis::nldm::print_round {round} {
+    set largest [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry error}]]
+    set largest_s [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry difference}]]
+    puts [format "  between-point check on a %d by %d grid: %d cell middles miss; largest error past the absolute floor %.2f%%, largest difference %.3f ps" \
+        [llength [dict get $round slews]] [llength [dict get $round loads]] [llength [dict get $round misses]] \
+        [expr {100 * $largest}] [expr {1e12 * $largest_s}]]
+    foreach miss [dict get $round misses] {
+        puts [format "    %s %s at %.4g ns, %.4g fF: table %.4g ns, ngspice %.4g ns, %.1f%%" [dict get $miss arc] [dict get $miss table] \
+            [expr {1e9 * [dict get $miss slew]}] [expr {1e15 * [dict get $miss load]}] [expr {1e9 * [dict get $miss table_value]}] \
+            [expr {1e9 * [dict get $miss simulated]}] [expr {100 * [dict get $miss error]}]]
+    }
+    flush stdout
 }
 
 proc ::abmis::nldm::arc_name {arc} {

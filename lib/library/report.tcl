@@ -1,5 +1,5 @@
 namespace eval ::abmis::report {
-    namespace export threshold budget stage_minutes
+    namespace export thresholds truth method_a method_b findings_text axes closing nldm paths budget
 }
 
 # Cell name without the library prefix
@@ -8,11 +8,6 @@ proc ::abmis::report::short {cell} {
 }
 
 # STAGE TIME
-
-proc ::abmis::report::stage_minutes {here label} {
-    lassign [::abmis::session::folder_cost $here] count minutes
-    puts [format "%s: %d sessions, %.2f core-minutes" $label $count $minutes]
-}
 
 # Budget table
 proc ::abmis::report::budget {stages} {
@@ -40,12 +35,13 @@ proc ::abmis::report::budget {stages} {
 
 # THRESHOLDS AND SUPPLIES
 
-proc ::abmis::report::thresholds {kit results near sub rule} {
+proc ::abmis::report::thresholds {stage} {
+    dict with stage {}
     set criterion [::abmis::config::value devices threshold]
     puts [format "constant-current thresholds at VDS = %g V, %g A per square (section %s)" \
-        [dict get $criterion vds] [dict get $criterion current_per_square] [::abmis::kit::section $kit nominal]]
+        [dict get $criterion vds] [dict get $criterion current_per_square] $section]
     set values {}
-    foreach result $results {
+    foreach result $thresholds {
         puts [format "  %-14s %5.2f/%-5.2f  %.4f V" [dict get $result device] \
             [dict get $result width] [dict get $result length] [dict get $result threshold]]
         lappend values [dict get $result threshold]
@@ -54,6 +50,9 @@ proc ::abmis::report::thresholds {kit results near sub rule} {
         [tcl::mathfunc::max {*}$values] $near [dict get $rule near_round]]
     puts [format "sub-threshold supply %s V (%g of %s V, rounded down to %g V)" \
         $sub [dict get $rule sub_share] $near [dict get $rule sub_round]]
+    if {![llength $problems]} {
+        puts "corners follow the rule"
+    }
 }
 
 # TRUTH BENCH
@@ -214,20 +213,6 @@ proc ::abmis::report::method_a_document {result} {
 
 # METHOD B
 
-# Supplies shown in the report
-proc ::abmis::report::report_points {points spacing} {
-    set kept {}
-    set last {}
-    foreach point $points index [::abmis::range [llength $points]] {
-        set supply [dict get $point supply]
-        if {$index == 0 || $index == [llength $points] - 1 || $last eq {} || $supply >= $last + $spacing - 1e-9} {
-            lappend kept $point
-            set last $supply
-        }
-    }
-    return $kept
-}
-
 proc ::abmis::report::estimate_text {entry {low sigma_low} {high sigma_high}} {
     if {[dict exists $entry reason]} {
         return "none: [dict get $entry reason]"
@@ -249,7 +234,7 @@ proc ::abmis::report::method_b {result} {
         puts ""
         puts "| VDD (V) | AV | AV operating point | wn | wp | clipped | censored fit of u | central fraction of u | sample sigma dV | half-normal sigma dV | mean dV |"
         puts "|---|---|---|---|---|---|---|---|---|---|---|"
-        foreach point [report_points [dict get $sizing points] [dict get $settings report_steps [dict get $sizing rating]]] {
+        foreach point [::abmis::methodb::report_points [dict get $sizing points] [dict get $settings report_steps [dict get $sizing rating]]] {
             set half [dict get $point half_normal]
             set half_text [expr {[string is double -strict $half] ? [format %.2f [expr {1e3 * $half}]] : $half}]
             puts [format "| %.3f | %.2f | %.2f | %.3f | %.3f | %.1f%% | %s | %s | %.2f | %s | %+.2f |" [dict get $point supply] \
@@ -329,21 +314,7 @@ proc ::abmis::report::method_b_document {result} {
 
 # CHARACTERISATION
 
-proc ::abmis::report::nldm_round {round} {
-    set largest [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry error}]]
-    set largest_s [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry difference}]]
-    puts [format "  between-point check on a %d by %d grid: %d cell middles miss; largest error past the absolute floor %.2f%%, largest difference %.3f ps" \
-        [llength [dict get $round slews]] [llength [dict get $round loads]] [llength [dict get $round misses]] \
-        [expr {100 * $largest}] [expr {1e12 * $largest_s}]]
-    foreach miss [dict get $round misses] {
-        puts [format "    %s %s at %.4g ns, %.4g fF: table %.4g ns, ngspice %.4g ns, %.1f%%" [dict get $miss arc] [dict get $miss table] \
-            [expr {1e9 * [dict get $miss slew]}] [expr {1e15 * [dict get $miss load]}] [expr {1e9 * [dict get $miss table_value]}] \
-            [expr {1e9 * [dict get $miss simulated]}] [expr {100 * [dict get $miss error]}]]
-    }
-    flush stdout
-}
-
-proc ::abmis::report::axes {result here} {
+proc ::abmis::report::axes {result} {
     puts "[dict get $result cell] axes at [dict get $result corner] ([dict get $result vdd] V)"
     puts [format "  fanout-of-four transition %.4g ns, largest useful load %.4g fF, slew axis to %.4g ns" \
         [expr {1e9 * [dict get $result axes transition]}] [expr {1e15 * [dict get $result axes largest_load]}] \
@@ -352,20 +323,18 @@ proc ::abmis::report::axes {result here} {
         puts [format "  pin %-4s capacitance %.4f fF (rise %.4f, fall %.4f)" $pin \
             [expr {1e15 * [dict get $value capacitance]}] [expr {1e15 * [dict get $value rise]}] [expr {1e15 * [dict get $value fall]}]]
     }
-    stage_minutes $here "axes [dict get $result cell] [dict get $result corner]"
 }
 
-proc ::abmis::report::closing {result here} {
+proc ::abmis::report::closing {result} {
     foreach round [dict get $result rounds] {
         puts [format "  closing round at %.4g ns: largest transition at the largest load %s" [expr {1e9 * [dict get $round slew]}] \
             [join [lmap {cell value} [dict get $round transitions] {format "%s %.4g ns" [short $cell] [expr {1e9 * $value}]}] {, }]]
     }
     puts [format "closing slew of %s: %.4g ns; every slew axis reaches %.4g ns" [dict get $result corner] \
         [expr {1e9 * [dict get $result slew]}] [expr {1e9 * [dict get $result axis_end]}]]
-    stage_minutes $here "closing [dict get $result corner]"
 }
 
-proc ::abmis::report::nldm {result here} {
+proc ::abmis::report::nldm {result} {
     set cell [dict get $result cell]
     set corner [dict get $result corner]
     puts [format "%s at %s (%s V): %d timing groups on a %d by %d grid, slews to %.4g ns, loads to %.4g fF" $cell $corner \
@@ -376,7 +345,6 @@ proc ::abmis::report::nldm {result here} {
         [expr {1e9 * [dict get $steps slew]}] [dict get $steps steps] [dict get $steps fine_steps] \
         [expr {100 * [dict get $steps difference]}] [dict get $steps quantity] [dict get $steps arc] [dict get $steps edge] \
         [expr {1e15 * [dict get $steps load]}]]
-    stage_minutes $here "nldm $cell $corner"
 }
 
 # FULL BUILD
@@ -491,7 +459,7 @@ proc ::abmis::report::kit_tables {corners} {
 
 # TIMED PATHS
 
-proc ::abmis::report::paths {result here} {
+proc ::abmis::report::paths {result} {
     puts [format "timed paths at %s: OpenSTA on the merged library against ngspice on the kit's netlist, input transition %.4g ns, limit %.0f%%" \
         [dict get $result corner] [expr {1e9 * [dict get $result transition]}] [expr {100 * [dict get $result limit]}]]
     foreach path [dict get $result paths] {
@@ -508,7 +476,6 @@ proc ::abmis::report::paths {result here} {
             [expr {100 * [dict get $result three_state_bound limit]}] [dict get $result three_state_bound reason]]
     }
     puts [format "  worst path error at %s: %.2f%%" [dict get $result corner] [expr {100 * [dict get $result worst]}]]
-    stage_minutes $here "paths [dict get $result corner]"
 }
 
 proc ::abmis::report::paths_document {corners} {

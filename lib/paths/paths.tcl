@@ -345,7 +345,7 @@ proc ::abmis::paths::stage {kit corner_name} {
     if {[dict exists $settings three_state_bound]} {
         dict set result three_state_bound [dict get $settings three_state_bound]
     }
-    ::abmis::report::paths $result $here
+    ::abmis::session::print_minutes $here "paths $corner_name"
     set failures [lmap path $paths {
         if {abs([dict get $path error]) <= [dict get $path limit]} continue
         format "%s input %s: OpenSTA %.4g ns against ngspice %.4g ns, %+.1f%% (limit %.0f%%)" [dict get $path chain] \
@@ -353,7 +353,7 @@ proc ::abmis::paths::stage {kit corner_name} {
             [expr {100 * [dict get $path error]}] [expr {100 * [dict get $path limit]}]
     }]
     if {[llength $failures]} {
-        return -code error "abmis paths $corner_name: [join $failures {; }]"
+        return -code error -errorcode [list ABMIS CHECKS $result] "abmis paths $corner_name: [join $failures {; }]"
     }
     ::abmis::publish [result_file $corner_name] "[list set result $result]\n"
     ::abmis::session::complete $here

@@ -1,6 +1,6 @@
 namespace eval ::abmis::session {
     namespace export run run_many folder claim release complete read_table column seed jobs minutes at_once \
-        write_lines read_sweep
+        write_lines read_sweep print_minutes
     variable limit 600
     variable chunk 100
     variable errors {
@@ -558,6 +558,11 @@ proc ::abmis::session::units {folder} {
         lappend found {*}[units $child]
     }
     return $found
+}
+
+proc ::abmis::session::print_minutes {here label} {
+    lassign [folder_cost $here] count minutes
+    puts [format "%s: %d sessions, %.2f core-minutes" $label $count $minutes]
 }
 
 # Sessions and core-minutes under a folder, complete or not

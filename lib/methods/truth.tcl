@@ -68,8 +68,7 @@ proc ::abmis::truth::stage {kit} {
         set values [::abmis::finite [::abmis::session::column $table delvto] "truth $job delvto"]
         dict set results $job [summary $device $width $length $values [dict get $settings interval_level]]
     }
-    ::abmis::report::truth $results
-    ::abmis::report::stage_minutes $here "truth stage"
+    ::abmis::session::print_minutes $here "truth stage"
     ::abmis::publish [result_file] "[list set results $results]\n"
     ::abmis::session::complete $here
     return $results

@@ -177,7 +177,7 @@ proc ::abmis::methoda::run_pairs {kit names} {
     }
     ::abmis::session::run_many $sessions [::abmis::session::width]
     foreach folder $folders name $names {
-        ::abmis::report::stage_minutes $folder "method A $name"
+        ::abmis::session::print_minutes $folder "method A $name"
         ::abmis::session::complete $folder
     }
 }
@@ -611,10 +611,9 @@ proc ::abmis::methoda::analyse {} {
 
     # Report and publish
     set result [dict create settings $settings runs $runs devices $devices gm_id $gm_id_checks]
-    ::abmis::report::method_a $result
     set failures [failures $result]
     if {[llength $failures]} {
-        return -code error "abmis methoda: [join $failures {; }]"
+        return -code error -errorcode [list ABMIS CHECKS $result] "abmis methoda: [join $failures {; }]"
     }
     ::abmis::publish [result_file] "[list set result $result]\n"
     return $result

@@ -12,7 +12,7 @@ Paths below are relative to the kit root, $PDK_ROOT/sky130A. Line numbers are th
 
 ## Loading
 
-abmis loads only the FET part of a section. For a section, lib/kit.tcl (`::abmis::kit::model_lines`) keeps the section's `.param` lines as they are and each `.include` that matches a pattern of `model_includes` in config/kit.tcl, written with its full path. The patterns are `continuous/parameters_*`, `continuous/models_global.spice` and `continuous/models_fet.spice`. For tt_mm this gives the five `.param` lines of the section, then parameters_fet_tt.spice, parameters_res_nom.spice and parameters_cap_nom.spice, then models_global.spice and models_fet.spice, all from libs.tech/combined/continuous. Every run in this note loads the section that way.
+abmis loads only the FET part of a section. For a section, lib/services/kit.tcl (`::abmis::kit::model_lines`) keeps the section's `.param` lines as they are and each `.include` that matches a pattern of `model_includes` in config/kit.tcl, written with its full path. The patterns are `continuous/parameters_*`, `continuous/models_global.spice` and `continuous/models_fet.spice`. For tt_mm this gives the five `.param` lines of the section, then parameters_fet_tt.spice, parameters_res_nom.spice and parameters_cap_nom.spice, then models_global.spice and models_fet.spice, all from libs.tech/combined/continuous. Every run in this note loads the section that way.
 
 ## Library section
 
@@ -237,4 +237,4 @@ The fastest run of 600 instances took 2.1 times the fastest of 400, close to the
 
 From libs.tech/combined/sky130.lib.spice we read lines 1 to 75 (header and tt) and 290 to 318 (tt_mm), and the `.lib` and `.endl` lines of every section. From libs.tech/combined/continuous we read models_global.spice lines 14 to 184, parameters_fet_tt.spice lines 14 to 58, and in models_fet.spice lines 1 to 445, the first 50 lines of each of the five subcircuits (3417 to 3467, 10037 to 10087, 15382 to 15432, 21815 to 21865, 31455 to 31505), every `.subckt` line, and lines 41911 to 42186, the end of pfet_g5v0d10v5, which abmis does not study. The rest of each of the five subcircuit spans we searched for MC_MM_SWITCH, AGAUSS, sw_mm_, `.model` and device lines without reading it.
 
-We did not read the bodies of the other sections (sf to lh, sf_mm to lh_mm, mc), the other corner files parameters_fet_ff, _fs, _sf and _ss, or parameters_res_nom.spice and parameters_cap_nom.spice, which abmis includes and whose names say they set resistor and capacitor parameters. We did not read models_bjt.spice, models_diodes.spice, models_resistors.spice, models_capacitors.spice, the legacy discrete models under corners/ and rescap/, continuous/sky130.lib.spice or continuous/test.spice. In the repository we read lib/kit.tcl and config/kit.tcl for the loading. In models_fet.spice we did not read the subcircuits of other devices or the BSIM4 model cards of the five devices beyond their first bin.
+We did not read the bodies of the other sections (sf to lh, sf_mm to lh_mm, mc), the other corner files parameters_fet_ff, _fs, _sf and _ss, or parameters_res_nom.spice and parameters_cap_nom.spice, which abmis includes and whose names say they set resistor and capacitor parameters. We did not read models_bjt.spice, models_diodes.spice, models_resistors.spice, models_capacitors.spice, the legacy discrete models under corners/ and rescap/, continuous/sky130.lib.spice or continuous/test.spice. In the repository we read lib/services/kit.tcl and config/kit.tcl for the loading. In models_fet.spice we did not read the subcircuits of other devices or the BSIM4 model cards of the five devices beyond their first bin.
