@@ -142,6 +142,9 @@ proc ::abmis::paths::parse_sta {log edges time_scale} {
             if {![string is double -strict $value]} {
                 return -code error "abmis: paths: $log line $number: the $edge path's arrival '$value' is no number"
             }
+            if {!(abs(double($value)) < Inf) || $value <= 0} {
+                return -code error "abmis: paths: $log line $number: the $edge path's arrival $value is not a positive finite delay"
+            }
             dict set delays $edge [expr {$value * $time_scale}]
             set edge {}
         }
@@ -261,6 +264,28 @@ proc ::abmis::paths::spice_deck {kit name stages edge transition window steps co
     return [list [::abmis::deck::fill cell_transient $fields] $transistors $start]
 }
 
+# Input to output of one chain run. The output is searched only after the
+# input crossing, so a delay of zero or less can only come from a broken
+# run.
+proc ::abmis::paths::simulated_delay {job file window thresholds vdd edge output} {
+    set table [::abmis::session::read_table $job $file -columns 2 -until $window]
+    set times [::abmis::session::column $table time]
+    set input_level [::abmis::nldm::level $thresholds input $edge $vdd]
+    set output_level [::abmis::nldm::level $thresholds output $output $vdd]
+    if {[catch {::abmis::wave::crossing $times [::abmis::session::column $table v(in)] $input_level $edge} input_time]} {
+        return -code error "abmis: job $job: $file: v(in): $input_time"
+    }
+    if {[catch {::abmis::wave::crossing $times [::abmis::session::column $table v(out)] $output_level $output $input_time} output_time]} {
+        return -code error "abmis: job $job: $file: v(out): $output_time"
+    }
+    set delay [expr {$output_time - $input_time}]
+    if {!($delay > 0)} {
+        return -code error [format "abmis: job %s: %s: v(in) passes %.6g V at %.9g s and v(out) passes %.6g V at %.9g s, a delay of %.6g s" \
+            $job $file $input_level $input_time $output_level $output_time $delay]
+    }
+    return $delay
+}
+
 # STAGE
 
 proc ::abmis::paths::result_file {corner} {
@@ -322,13 +347,7 @@ proc ::abmis::paths::stage {kit corner_name} {
     set paths {}
     foreach plan $plans folder $folders {
         lassign $plan name edge window start output
-        set table [::abmis::session::read_table paths/$name [file join $folder path.txt] -columns 2 -until $window]
-        set times [::abmis::session::column $table time]
-        set input_level [::abmis::nldm::level $thresholds input $edge $vdd]
-        set output_level [::abmis::nldm::level $thresholds output $output $vdd]
-        set input_time [::abmis::wave::crossing $times [::abmis::session::column $table v(in)] $input_level $edge]
-        set output_time [::abmis::wave::crossing $times [::abmis::session::column $table v(out)] $output_level $output $input_time]
-        set simulated [expr {$output_time - $input_time}]
+        set simulated [simulated_delay paths/$name [file join $folder path.txt] $window $thresholds $vdd $edge $output]
         set sta [dict get $timed $name $edge]
         set path [dict create chain $name edge $edge output $output sta $sta ngspice $simulated \
             error [expr {($sta - $simulated) / $simulated}] \

@@ -457,7 +457,12 @@ proc ::abmis::session::read_table {job file args} {
         return -code error "abmis: job $job: $file line 1: [expr {[llength $names] - 1}] vectors, expected $expected"
     }
 
-    # Rows with a rising scale
+    # Rows of finite decimal numbers with a rising scale. Tcl takes inf, hex
+    # and decimals past 1.8e308 as numbers and a whole number with a leading
+    # zero as octal, so every field must be a decimal numeral of that form
+    # and stay finite once parsed.
+    set numeral {^[-+]?(?:(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[0-9]+[eE][-+]?[0-9]+|0|[1-9][0-9]*)$}
+    set numerals [string map [list NUMBER [string range $numeral 1 end-1]] {^\s*NUMBER(?:\s+NUMBER)*\s*$}]
     set rows {}
     set number 1
     set previous {}
@@ -466,10 +471,17 @@ proc ::abmis::session::read_table {job file args} {
         if {[catch {llength $line} count] || $count != [llength $names]} {
             return -code error "abmis: job $job: $file line $number: wrong column count, expected [llength $names]"
         }
-        set garbled [regexp -nocase {nan|inf} $line]
+        if {![regexp $numerals $line]} {
+            foreach field $line {
+                if {![regexp $numeral $field]} {
+                    return -code error "abmis: job $job: $file line $number: non-numeric field '$field'"
+                }
+            }
+            return -code error "abmis: job $job: $file line $number: quoting or braces among the fields"
+        }
         foreach field $line {
-            if {![string is double -strict $field] || ($garbled && [regexp -nocase {nan|inf} $field])} {
-                return -code error "abmis: job $job: $file line $number: non-numeric field '$field'"
+            if {!(abs(double($field)) < Inf)} {
+                return -code error "abmis: job $job: $file line $number: field '$field' is not a finite number"
             }
         }
         set scale [lindex $line 0]

@@ -76,7 +76,12 @@ proc ::abmis::nldm::transition {times values edge vdd thresholds {after -inf}} {
         set first [::abmis::wave::crossing $times $values $upper fall $after]
         set second [::abmis::wave::crossing $times $values $lower fall $first]
     }
-    return [expr {($second - $first) / [dict get $thresholds derate]}]
+    set transition [expr {($second - $first) / [dict get $thresholds derate]}]
+    if {!($transition > 0)} {
+        return -code error [format "abmis: transition: the %s passes its slew levels at %.9g s and %.9g s, a transition of %.6g s" \
+            $edge $first $second $transition]
+    }
+    return $transition
 }
 
 # Output transition
@@ -85,6 +90,8 @@ proc ::abmis::nldm::output_transition {file vector times values edge vdd thresho
         return [transition $times $values $edge $vdd $thresholds $after]
     } trap {ABMIS UNCROSSED} message {
         return -code error -errorcode {ABMIS UNCROSSED} "$file: $vector: $message"
+    } on error message {
+        return -code error "$file: $vector: $message"
     }
 }
 

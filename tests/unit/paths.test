@@ -75,6 +75,55 @@ test parse-sta-absent {a missing log fails} -body {
     ::abmis::paths::parse_sta [file join [temporaryDirectory] none.log] {rise} 1e-9
 } -returnCodes error -match glob -result {*no OpenSTA log *none.log}
 
+test parse-sta-not-positive {an arrival of one printed step is read, zero, negative and overflowing arrivals fail} -body {
+    set delays [::abmis::paths::parse_sta [sta_log {"path rise" " 0.000001 data arrival time"}] {rise} 1e-9]
+    set failures [lmap value {0.000000 -0.200000 1e999} {
+        catch {::abmis::paths::parse_sta [sta_log [list "path rise" " $value data arrival time"]] {rise} 1e-9} message
+        lindex [split $message :] end
+    }]
+    list [dict get $delays rise] $failures
+} -cleanup {
+    removeFile sta.log
+} -result {1e-15 {{ the rise path's arrival 0.000000 is not a positive finite delay} { the rise path's arrival -0.200000 is not a positive finite delay} { the rise path's arrival 1e999 is not a positive finite delay}}}
+
+# NGSPICE DELAYS
+
+set path_thresholds {input_rise 0.5 input_fall 0.5 output_rise 0.5 output_fall 0.5}
+
+# v(in) rises through 0.9 V at 1.5 ns. v(out) follows one step of 1 ns
+# later, or falls with it, as a run with out shorted to in would.
+proc path_file {name output} {
+    set rows [list "time v(in) v(out)"]
+    foreach time {0 1e-9 2e-9 3e-9 4e-9} input {0 0 1.8 1.8 1.8} later {0 0 0 1.8 1.8} {
+        lappend rows "$time $input [expr {$output eq "later" ? $later : $input}]"
+    }
+    return [makeFile [join $rows \n] $name]
+}
+
+test simulated-delay-step {a chain delay of one time step is read} -setup {
+    set file [path_file later.txt later]
+} -body {
+    ::abmis::paths::simulated_delay paths/mixed $file 4e-9 $path_thresholds 1.8 rise rise
+} -cleanup {
+    removeFile later.txt
+} -match close -result 1e-9
+
+test simulated-delay-zero {a v(out) that passes with v(in) fails naming the job and file} -setup {
+    set file [path_file shorted.txt same]
+} -body {
+    ::abmis::paths::simulated_delay paths/mixed $file 4e-9 $path_thresholds 1.8 rise rise
+} -cleanup {
+    removeFile shorted.txt
+} -returnCodes error -match glob -result {abmis: job paths/mixed: *shorted.txt: v(in) passes 0.9 V at 1.5e-09 s and v(out) passes 0.9 V at 1.5e-09 s, a delay of 0 s}
+
+test simulated-delay-uncrossed {a v(out) that never passes fails naming the job, file and vector} -setup {
+    set file [path_file uncrossed.txt later]
+} -body {
+    ::abmis::paths::simulated_delay paths/mixed $file 4e-9 $path_thresholds 1.8 rise fall
+} -cleanup {
+    removeFile uncrossed.txt
+} -returnCodes error -match glob -result {abmis: job paths/mixed: *uncrossed.txt: v(out): abmis: crossing: no fall through 0.9 after 1.5e-09}
+
 # THREE-STATE OUTPUT CAPACITANCE
 
 set library {cell ("sky130_fd_sc_hd__einvp_1") {

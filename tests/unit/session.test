@@ -129,6 +129,64 @@ test read_table-header {a file of names alone fails} -setup {
     removeFile header.txt
 } -returnCodes error -match glob -result "*header.txt has 0 rows, too few for a waveform"
 
+# 1e308 lies just under the largest double, 1.8e308, and 1e309 just past
+# it, where Tcl's parse gives infinity. The 1e999 sits on line 100 of a
+# threshold sweep, as in a file edited after its run.
+test read_table-overflow {1e308 is read, 1e309 of either sign fails with its line} -setup {
+    set good [makeFile "$header\n0 0 0\n1e-9 1e308 -1e308\n2e-9 1.8 0" largest.txt]
+    set over [makeFile "$header\n0 0 0\n1e-9 1e309 0\n2e-9 1.8 0" over.txt]
+    set under [makeFile "$header\n0 0 0\n1e-9 0.9 -1e309\n2e-9 1.8 0" under.txt]
+} -body {
+    list [lindex [dict get [::abmis::session::read_table unit $good] rows] 1] \
+        [catch {::abmis::session::read_table unit $over} message] $message \
+        [catch {::abmis::session::read_table unit $under} message] $message
+} -cleanup {
+    removeFile largest.txt
+    removeFile over.txt
+    removeFile under.txt
+} -match glob -result {{1e-9 1e308 -1e308} 1 {*over.txt line 3: field '1e309' is not a finite number} 1 {*under.txt line 3: field '-1e309' is not a finite number}}
+
+test read_table-edited-sweep {a 1e999 current on line 100 of a sweep fails with that line} -setup {
+    set rows [list "v-sweep i(vdrain_0)"]
+    for {set index 0} {$index < 181} {incr index} {
+        lappend rows "[expr {0.005 * $index}] [expr {-1e-12 * exp(0.05 * $index)}]"
+    }
+    lset rows 99 "[lindex [lindex $rows 99] 0] 1e999"
+    set file [makeFile [join $rows \n] sweep.txt]
+} -body {
+    ::abmis::session::read_table threshold/nominal $file -columns 1 -rows 181
+} -cleanup {
+    removeFile sweep.txt
+} -returnCodes error -match glob -result "abmis: job threshold/nominal: *sweep.txt line 100: field '1e999' is not a finite number"
+
+# Tcl reads each of these as a number, the whole number with a leading zero
+# as octal 15.
+test read_table-not-decimal {hex, a leading zero, two numbers run together and a point too many fail} -setup {
+    set names {}
+    foreach field {0x10 017 1e5e5 1.2.3} {
+        set name field_[llength $names].txt
+        makeFile "$header\n0 0 0\n1e-9 $field 0\n2e-9 1.8 0" $name
+        lappend names $name
+    }
+} -body {
+    lmap name $names {
+        catch {::abmis::session::read_table unit [file join [temporaryDirectory] $name]} message
+        lindex [split $message :] end
+    }
+} -cleanup {
+    foreach name $names {
+        removeFile $name
+    }
+} -result {{ non-numeric field '0x10'} { non-numeric field '017'} { non-numeric field '1e5e5'} { non-numeric field '1.2.3'}}
+
+test read_table-braces {a field in braces fails with its line} -setup {
+    set file [makeFile "$header\n0 0 0\n1e-9 {0.9} 0\n2e-9 1.8 0" braces.txt]
+} -body {
+    ::abmis::session::read_table unit $file
+} -cleanup {
+    removeFile braces.txt
+} -returnCodes error -match glob -result "*braces.txt line 3: quoting or braces among the fields"
+
 # LOG CHECK
 
 test check_log-error {an Error line fails with its line number} -setup {

@@ -16,6 +16,14 @@ proc near_numbers {expected actual} {
 }
 customMatch near near_numbers
 
+# FINITE VALUES
+
+# Tcl parses 1e309 and 1e999 to infinity without complaint.
+test finite-overflow {1e308 of either sign passes, 1e309 and 1e999 fail} -body {
+    list [::abmis::finite {1e308 -1e308} unit] [catch {::abmis::finite {1 1e309} unit} over] $over \
+        [catch {::abmis::finite {-1e999} unit} far] $far
+} -result {{1e308 -1e308} 1 {abmis: unit: '1e309' is not a finite number} 1 {abmis: unit: '-1e999' is not a finite number}}
+
 # SAMPLE SIGMA
 
 test sigma-hand {the sample sigma of 1 to 4 divides by three, in either order} -body {

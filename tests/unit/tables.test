@@ -125,6 +125,26 @@ test transition-ramp {a straight ramp has the slew of its thresholds} -body {
         [::abmis::nldm::transition {0 1e-9 2e-9 3e-9} {1.8 1.8 0 0} fall 1.8 $thresholds]
 } -match close -result {0.6e-9 0.6e-9}
 
+# Samples on the two slew levels one step apart give one step. A jump to
+# 1e308 passes both levels within a part in 1e308 of the step, which
+# rounds to the same time.
+test transition-one-step {a transition of one time step is read, of either edge} -body {
+    list [::abmis::nldm::transition {0 1e-9 2e-9 3e-9} {0 0.36 1.44 1.8} rise 1.8 $thresholds] \
+        [::abmis::nldm::transition {0 1e-9 2e-9 3e-9} {1.8 1.44 0.36 0} fall 1.8 $thresholds]
+} -match close -result {1e-9 1e-9}
+
+test transition-zero {a jump that passes both slew levels at one time fails, of either edge, naming file and vector} -body {
+    list [catch {::abmis::nldm::output_transition fo4_rise.txt v(stage2) {0 1e-9 2e-9 3e-9} {0 0 1e308 1e308} rise 1.8 $thresholds} message] \
+        $message \
+        [catch {::abmis::nldm::output_transition fo4_fall.txt v(stage2) {0 1e-9 2e-9 3e-9} {1.8 1.8 -1e308 -1e308} fall 1.8 $thresholds} message] \
+        $message
+} -match glob -result {1 {fo4_rise.txt: v(stage2): abmis: transition: the rise passes its slew levels at 1e-09 s and 1e-09 s, a transition of 0 s} 1 {fo4_fall.txt: v(stage2): abmis: transition: the fall passes its slew levels at 1e-09 s and 1e-09 s, a transition of 0 s}}
+
+test transition-zero-retry {a transition of zero is not retried as an uncrossed output} -body {
+    list [catch {::abmis::nldm::output_transition fo4_rise.txt v(stage2) {0 1e-9 2e-9 3e-9} {0 0 1e308 1e308} rise 1.8 $thresholds} message options] \
+        [dict get $options -errorcode]
+} -result {1 NONE}
+
 # LOAD BANDS
 
 test bands-ratio {a band closes just past the ratio} -body {
