@@ -240,7 +240,7 @@ proc ::abmis::liberty::run_name {} {
 
 # The largest transition in any table of the results, and where it lies
 proc ::abmis::liberty::largest_transition {results} {
-    set reached 0.0
+    set reached {}
     set worst {}
     foreach result $results {
         foreach arc [dict get $result arcs] {
@@ -249,13 +249,18 @@ proc ::abmis::liberty::largest_transition {results} {
                     continue
                 }
                 foreach row [dict get $arc tables $name values] {
-                    if {[lindex $row end] > $reached} {
-                        set reached [lindex $row end]
+                    set value [lindex $row end]
+                    ::abmis::finite [list $value] "[dict get $result cell] $name"
+                    if {$reached eq {} || $value > $reached} {
+                        set reached $value
                         set worst "[dict get $result cell] [::abmis::nldm::arc_name $arc] $name"
                     }
                 }
             }
         }
+    }
+    if {$reached eq {}} {
+        return -code error "abmis merge: no transition table in [join [lmap result $results {dict get $result cell}] {, }]"
     }
     return [list $reached $worst]
 }

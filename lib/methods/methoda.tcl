@@ -326,6 +326,7 @@ proc ::abmis::methoda::sigma_without {curves group} {
 # Start where gm/ID first reaches share of its largest value, since below
 # it the current follows junction leakage more than the gate.
 proc ::abmis::methoda::first_usable {current gm_id share} {
+    ::abmis::finite $gm_id "method A gm/ID"
     set largest [::tcl::mathfunc::max {*}$gm_id]
     set first -1
     foreach value $gm_id index [range [llength $gm_id]] {
@@ -333,6 +334,10 @@ proc ::abmis::methoda::first_usable {current gm_id share} {
             set first $index
             break
         }
+    }
+    if {$first < 0} {
+        return -code error "abmis: method A: no gm/ID point reaches leakage_share $share of the largest gm/ID\
+            [format %.6g $largest] per volt; check leakage_share in config/methoda.tcl"
     }
     for {set index [expr {$first + 1}]} {$index < [llength $current]} {incr index} {
         if {[lindex $current $index] <= [lindex $current $index-1]} {

@@ -14,10 +14,20 @@ proc ::abmis::methodb::end_sizes {device settings} {
     set set [::abmis::config::value devices device_set]
     if {[dict exists $set $device]} {
         set sizes [dict get $set $device sizes]
+        set setting "its sizes in config/devices.tcl"
     } elseif {[dict exists $settings partner_sizes $device]} {
         set sizes [dict get $settings partner_sizes $device]
+        set setting "partner_sizes in config/methodb.tcl"
     } else {
         return -code error "abmis: method B: $device is neither in the device set nor a partner with sizes"
+    }
+    if {![llength $sizes]} {
+        return -code error "abmis: method B: $device has no size to choose from; check $setting"
+    }
+    foreach size $sizes {
+        if {[llength $size] != 2 || [catch {::abmis::finite $size size}] || [lindex $size 0] <= 0 || [lindex $size 1] <= 0} {
+            return -code error "abmis: method B: $device size '$size' is not a positive width and length; check $setting"
+        }
     }
     set sorted [lsort -real -index 0 [lmap size $sizes {list [expr {[lindex $size 0] * [lindex $size 1]}] $size}]]
     return [list [lindex $sorted 0 1] [lindex $sorted end 1]]

@@ -70,15 +70,7 @@ proc ::abmis::nldm::closing {kit corner_name cells} {
             set arcs [::abmis::arcs::derive [::abmis::config::cell $cell]]
             set tables [cell_tables $kit $cell $corner_name $corner $arcs [list $slew] \
                 [list [dict get $axes axes largest_load]] [context $axes $settings $thresholds closing] round$round]
-            set largest 0.0
-            foreach table $tables {
-                foreach name {rise_transition fall_transition} {
-                    if {[dict exists $table $name]} {
-                        set largest [expr {max($largest, [lindex [dict get $table $name values] 0 0])}]
-                    }
-                }
-            }
-            dict set transitions $cell $largest
+            dict set transitions $cell [largest_entry $cell $tables]
         }
         set reached [tcl::mathfunc::max {*}[dict values $transitions]]
         lappend rounds [dict create slew $slew transitions $transitions]
@@ -98,6 +90,28 @@ proc ::abmis::nldm::closing {kit corner_name cells} {
     ::abmis::session::print_minutes $here "closing $corner_name"
     ::abmis::session::complete $here
     return $result
+}
+
+# Largest first entry of the transition tables of a cell, which the closing
+# rounds run on one slew and one load
+proc ::abmis::nldm::largest_entry {cell tables} {
+    set largest {}
+    foreach table $tables {
+        foreach name {rise_transition fall_transition} {
+            if {![dict exists $table $name]} {
+                continue
+            }
+            set value [lindex [dict get $table $name values] 0 0]
+            ::abmis::finite [list $value] "closing slew of $cell $name"
+            if {$largest eq {} || $value > $largest} {
+                set largest $value
+            }
+        }
+    }
+    if {$largest eq {}} {
+        return -code error "abmis: closing slew: $cell gives no transition table at its largest load"
+    }
+    return $largest
 }
 
 # TABLES OF ONE CELL

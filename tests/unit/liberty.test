@@ -147,6 +147,19 @@ test closure-reached {a library whose largest transition passes the shortest sle
         [catch {::abmis::liberty::closure tt_025C_1v80 [list [dict replace $result slews {1e-11 4e-10}]]} message] $message
 } -match glob -output * -result {0 1 {*does not close: sky130_fd_sc_hd__a21oi_2 A1->Y combinational when A2&!B1 rise_transition reaches 0.5 ns past the shortest slew axis end 0.4 ns}}
 
+# One a21oi_2 result gives 0.5 ns, the other 0.6 ns at the end of a row of
+# some other transition table.
+test largest-transition-orders {the larger transition and its cell are picked in either order} -body {
+    set small [a21oi_result {}]
+    set large [dict create cell larger arcs [list [dict create related A output Y timing_type combinational when {} \
+        tables {fall_transition {values {{1e-10 6e-10}}}}]]]
+    list [::abmis::liberty::largest_transition [list $small $large]] [::abmis::liberty::largest_transition [list $large $small]]
+} -result {{6e-10 {larger A->Y combinational fall_transition}} {6e-10 {larger A->Y combinational fall_transition}}}
+
+test largest-transition-none {results without a transition table fail} -body {
+    ::abmis::liberty::largest_transition [list [dict create cell sky130_fd_sc_hd__einvp_1 arcs {}]]
+} -returnCodes error -result {abmis merge: no transition table in sky130_fd_sc_hd__einvp_1}
+
 # DISABLE GROUPS
 
 # einvp_1's arcs, each disable state holding the one table it gives

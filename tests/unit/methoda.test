@@ -89,6 +89,31 @@ test first-usable-share {the first voltage at the share of the peak gm/ID opens 
         [::abmis::methoda::first_usable $current {-2 -1 15.0 15.1 30 25} 0.5]
 } -result {3 2}
 
+# A share of one takes the peak wherever it lies, and a share just past one
+# leaves no point.
+test first-usable-peak {a share of one opens the range at the larger gm/ID, in either order} -body {
+    list [::abmis::methoda::first_usable {1e-12 1e-11 1e-10} {20 30 25} 1.0] \
+        [::abmis::methoda::first_usable {1e-12 1e-11 1e-10} {30 20 25} 1.0]
+} -result {1 0}
+
+test first-usable-empty {a share just past one leaves no point and fails naming the setting} -body {
+    ::abmis::methoda::first_usable {1e-12 1e-11 1e-10} {20 30 25} 1.000001
+} -returnCodes error -match glob -result {abmis: method A: no gm/ID point reaches leakage_share 1.000001 of the largest gm/ID 30 per volt; check leakage_share in config/methoda.tcl}
+
+test first-usable-negative {a gm/ID below zero everywhere leaves no point at half its largest} -body {
+    ::abmis::methoda::first_usable {1e-12 1e-11 1e-10} {-30 -20 -25} 0.5
+} -returnCodes error -match glob -result {*no gm/ID point reaches leakage_share 0.5 of the largest gm/ID -20 per volt*}
+
+test first-usable-garbled {a gm/ID that is no number fails} -body {
+    ::abmis::methoda::first_usable {1e-12 1e-11 1e-10} {20 NaN 25} 0.5
+} -returnCodes error -match glob -result {*method A gm/ID: 'NaN' is not a finite number}
+
+# Without a usable point the reading used to take the whole curve, leakage
+# included.
+test at-current-empty {a reading with no usable point fails instead of reading the whole curve} -body {
+    ::abmis::methoda::at_current {current {1e-12 1e-11 1e-10 1e-9} gm_id {20 25 30 28}} {1.0 2.0 4.0 7.0} 3e-11 1.5
+} -returnCodes error -match glob -result {*no gm/ID point reaches leakage_share 1.5*}
+
 test first-usable-falling {a current that falls above the floor fails} -body {
     ::abmis::methoda::first_usable {1e-12 1e-11 1e-10 0.9e-10 1e-9} {10 20 30 20 30} 0.5
 } -returnCodes error -match glob -result {*falls from 1e-10*to 0.9e-10 A above the leakage floor}

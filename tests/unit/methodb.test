@@ -16,6 +16,24 @@ test end-sizes-partner {a partner device takes its stated sizes, and an unknown 
     list [::abmis::methodb::end_sizes pfet_g5v0d10v5 $settings] [catch {::abmis::methodb::end_sizes pfet_nothing $settings} message] $message
 } -result {{{0.42 0.5} {3.0 1.0}} 1 {abmis: method B: pfet_nothing is neither in the device set nor a partner with sizes}}
 
+test end-sizes-orders {the smallest and largest area come out in either order} -body {
+    set settings [::abmis::methodb::settings]
+    lmap sizes {{{0.42 0.5} {3.0 1.0} {1.0 1.0}} {{3.0 1.0} {1.0 1.0} {0.42 0.5}}} {
+        ::abmis::methodb::end_sizes pfet_g5v0d10v5 [dict replace $settings partner_sizes [list pfet_g5v0d10v5 $sizes]]
+    }
+} -result {{{0.42 0.5} {3.0 1.0}} {{0.42 0.5} {3.0 1.0}}}
+
+test end-sizes-empty {a partner without sizes fails naming the setting} -body {
+    ::abmis::methodb::end_sizes pfet_g5v0d10v5 [dict replace [::abmis::methodb::settings] partner_sizes {pfet_g5v0d10v5 {}}]
+} -returnCodes error -result {abmis: method B: pfet_g5v0d10v5 has no size to choose from; check partner_sizes in config/methodb.tcl}
+
+test end-sizes-garbled {a size without a length, or of no width, fails naming the setting} -body {
+    lmap sizes {{{0.42 0.5} {3.0}} {{0.42 0.5} {0 1.0}} {{0.42 0.5} {wide 1.0}}} {
+        catch {::abmis::methodb::end_sizes pfet_g5v0d10v5 [dict replace [::abmis::methodb::settings] partner_sizes [list pfet_g5v0d10v5 $sizes]]} message
+        set message
+    }
+} -result {{abmis: method B: pfet_g5v0d10v5 size '3.0' is not a positive width and length; check partner_sizes in config/methodb.tcl} {abmis: method B: pfet_g5v0d10v5 size '0 1.0' is not a positive width and length; check partner_sizes in config/methodb.tcl} {abmis: method B: pfet_g5v0d10v5 size 'wide 1.0' is not a positive width and length; check partner_sizes in config/methodb.tcl}}
+
 test jobs-sessions {samples split into sessions of at most 600 transistors with their own names} -body {
     set jobs [::abmis::methodb::jobs]
     set samples [lmap job $jobs {if {[dict get $job kind] ne "samples"} continue; dict get $job samples}]

@@ -203,6 +203,28 @@ test step-verdict-limit {a difference at the limit passes and just past it fails
         [catch {::abmis::nldm::step_verdict [step_result 0.0050001] 0.005 cell} past] $past
 } -match glob -result {0 1 {abmis: nldm cell: 1000 steps give a delay of 1 s against 1 s at 5000 steps, 0.50% apart (limit 0.50%)}}
 
+# CLOSING SLEW SELECTION
+
+# Tables of one slew and one load, as the closing rounds run them
+proc closing_tables {rise fall} {
+    list [dict create cell_fall {values {{1e-9}}} fall_transition [list values [list [list $fall]]]] \
+        [dict create cell_rise {values {{1e-9}}} rise_transition [list values [list [list $rise]]]] \
+        [dict create cell_rise {values {{2e-9}}}]
+}
+
+test largest-entry-orders {the larger transition is picked in either order} -body {
+    list [::abmis::nldm::largest_entry cell [closing_tables 3e-10 2e-10]] \
+        [::abmis::nldm::largest_entry cell [closing_tables 2e-10 3e-10]]
+} -result {3e-10 3e-10}
+
+test largest-entry-none {a cell without a transition table fails} -body {
+    ::abmis::nldm::largest_entry sky130_fd_sc_hd__einvp_1 [list [dict create cell_rise {values {{1e-9}}}]]
+} -returnCodes error -result {abmis: closing slew: sky130_fd_sc_hd__einvp_1 gives no transition table at its largest load}
+
+test largest-entry-garbled {a transition that is no number fails} -body {
+    ::abmis::nldm::largest_entry cell [closing_tables 3e-10 NaN]
+} -returnCodes error -match glob -result {*closing slew of cell fall_transition: 'NaN' is not a finite number}
+
 # BETWEEN-POINT MISS RULE
 
 # 5% and 2 ps, as config/nldm.tcl states them
