@@ -278,12 +278,15 @@ proc ::abmis::liberty::closure {corner results} {
 
 # ONE CELL, ONE CORNER
 
+proc ::abmis::liberty::cell_text {kit cell corner result} {
+    return [library_text $kit abmis_${corner}_$cell $corner [list $result] [file join build nldm $corner $cell.tcl]]
+}
+
 proc ::abmis::liberty::write_cell {kit cell corner} {
     set file [file join $::abmis::root build liberty $corner $cell.lib]
     file delete $file
     set result [::abmis::nldm::load_result $corner $cell]
-    set source [file join build nldm $corner $cell.tcl]
-    ::abmis::publish $file [library_text $kit abmis_${corner}_$cell $corner [list $result] $source]
+    ::abmis::publish $file [cell_text $kit $cell $corner $result]
     puts "wrote $file, no simulation"
     return $file
 }
@@ -297,13 +300,17 @@ proc ::abmis::liberty::committed_file {corner} {
 }
 
 # Committed copies under liberty/ are refreshed only from a merged library
-# already written under build/.
+# already written under build/, and only once every check has passed, so a
+# refused merge leaves them as they were.
 proc ::abmis::liberty::merge {kit corner cells} {
     set name abmis_$corner
     set file [file join $::abmis::root build liberty $corner $name.lib]
     file delete $file
+    configured_cells $corner $cells
+
+    # Cells and their built files
     set results {}
-    set kept {}
+    set built [dict create]
     foreach cell $cells {
         set result [::abmis::nldm::load_result $corner $cell]
         foreach pair [excluded_pairs $result] {
@@ -315,23 +322,100 @@ proc ::abmis::liberty::merge {kit corner cells} {
                 $cell $pair $corner [dict get $worst arc] [dict get $worst table] [expr {100 * [dict get $worst error]}] \
                 [expr {1e9 * [dict get $worst slew]}] [expr {1e15 * [dict get $worst load]}]]
         }
-        set built [file join $::abmis::root build liberty $corner $cell.lib]
-        if {![file readable $built]} {
-            return -code error "abmis merge: $built is missing; run abmis liberty $cell $corner"
-        }
+        dict set built $cell [built_text $kit $cell $corner $result]
         lappend results $result
-        lappend kept $cell
     }
+
     # Closing slew
     closure $corner $results
     set text [library_text $kit $name $corner $results "build/nldm/$corner"]
 
-    foreach cell $kept {
-        set copy [file join $::abmis::root liberty $corner cells $cell.lib]
-        ::abmis::publish $copy [::abmis::read_file [file join $::abmis::root build liberty $corner $cell.lib]]
+    # Publish
+    dict for {cell copy} $built {
+        ::abmis::publish [file join $::abmis::root liberty $corner cells $cell.lib] $copy
     }
     ::abmis::publish [committed_file $corner] $text
     ::abmis::publish $file $text
-    puts "wrote $file and refreshed liberty/$corner/ with [llength $kept] cells, no simulation: [join $kept {, }]"
+    puts "wrote $file and refreshed liberty/$corner/ with [llength $cells] cells, no simulation: [join $cells {, }]"
     return $file
+}
+
+# A library holds every cell of config/cells.tcl once, except a cell that
+# signoff/pending lists as left out at the corner.
+proc ::abmis::liberty::configured_cells {corner cells} {
+    set configured [dict keys [::abmis::config::value cells cells]]
+    foreach cell $cells {
+        if {$cell ni $configured} {
+            return -code error "abmis merge: $cell is not a cell of config/cells.tcl"
+        }
+        if {[llength [lsearch -all -exact $cells $cell]] > 1} {
+            return -code error "abmis merge: $cell is named more than once"
+        }
+    }
+    set missing [lmap cell $configured {
+        if {$cell in $cells} continue
+        set cell
+    }]
+    if {![llength $missing]} {
+        return
+    }
+    set listed [left_out $corner]
+    set unlisted [lmap cell $missing {
+        if {$cell in $listed} continue
+        set cell
+    }]
+    if {[llength $unlisted]} {
+        return -code error "abmis merge: the $corner library would lack [join $unlisted {, }], which signoff/pending does not list\
+            as left out (row abmis:liberty:CELL/$corner/present); the committed library stays as it was"
+    }
+    puts "left out of $corner, as signoff/pending lists: [join $missing {, }]"
+}
+
+# Cells that signoff/pending lists as left out of a corner, in rows keyed
+# abmis:liberty:CELL/CORNER/present, or CELL/*/present for every corner
+proc ::abmis::liberty::left_out {corner} {
+    set file [file join $::abmis::root signoff pending]
+    if {![file readable $file]} {
+        return -code error "abmis merge: no pending list $file"
+    }
+    set cells {}
+    set number 0
+    foreach line [split [::abmis::read_file $file] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([a-z0-9_]+:\S+)\s+\S} $line -> key]} {
+            return -code error "abmis merge: $file line $number is not a key and a reason: $line"
+        }
+        if {[regexp {^abmis:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] && $row_corner in [list $corner *]} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
+# A cell's built file must hold the text its result gives now. Only the
+# run named on the first line may differ, since another command wrote it.
+proc ::abmis::liberty::built_text {kit cell corner result} {
+    set file [file join $::abmis::root build liberty $corner $cell.lib]
+    if {![file readable $file]} {
+        return -code error "abmis merge: $file is missing; run abmis liberty $cell $corner"
+    }
+    set text [::abmis::read_file $file]
+    set found [split $text \n]
+    set expected [split [cell_text $kit $cell $corner $result] \n]
+    foreach name {found expected} {
+        lset $name 0 [regsub {, run .*\. \*/$} [lindex [set $name] 0] {, run RUN. */}]
+    }
+    if {$found eq $expected} {
+        return $text
+    }
+    set index 0
+    while {$index < [llength $found] && $index < [llength $expected] && [lindex $found $index] eq [lindex $expected $index]} {
+        incr index
+    }
+    return -code error "abmis merge: $file line [expr {$index + 1}] differs from the text that build/nldm/$corner/$cell.tcl gives;\
+        run abmis liberty $cell $corner"
 }

@@ -192,4 +192,173 @@ test written-groups-same-edge {two disable states giving the same table fail} -b
     ::abmis::liberty::written_groups $arcs
 } -returnCodes error -result {abmis: liberty: TE to Z three_state_disable cell_rise comes from more than one side-input state}
 
+# MERGE
+
+# Merge works in a scratch root holding config/, a pending list, and a
+# committed library and cell file that a refused merge must leave alone.
+set project $::abmis::root
+set corner tt_025C_1v80
+set cells [dict keys [::abmis::config::value cells cells]]
+set committed_files [list [file join liberty $corner abmis_$corner.lib] [file join liberty $corner cells sky130_fd_sc_hd__einvp_1.lib]]
+
+proc scratch_merge {pending} {
+    set ::outer_run [array get ::env ABMIS_RUN]
+    set root [makeDirectory project]
+    file copy [file join $::project config] $root
+    set ::abmis::root $root
+    ::abmis::write_file [file join $root signoff pending] $pending
+    foreach file $::committed_files {
+        ::abmis::write_file [file join $root $file] "committed before the merge\n"
+    }
+}
+
+proc restore_merge {} {
+    unset -nocomplain ::env(ABMIS_RUN)
+    array set ::env $::outer_run
+    set ::abmis::root $::project
+    removeDirectory project
+}
+
+proc committed {} {
+    lmap file $::committed_files {::abmis::read_file [file join $::abmis::root $file]}
+}
+
+# Every group of a cell with the same small tables, and every input and
+# three-state output with a pin capacitance
+proc cell_result {cell} {
+    set spec [::abmis::config::cell $cell]
+    set arcs {}
+    foreach arc [::abmis::arcs::derive $spec] {
+        set tables {}
+        foreach case [dict get $arc cases] {
+            set edge [dict get $case output]
+            dict set tables cell_$edge {values {{1e-9 1.2e-9} {1.1e-9 1.4e-9}}}
+            if {[dict get $arc timing_type] ne "three_state_disable"} {
+                dict set tables ${edge}_transition {values {{1e-10 3e-10} {2e-10 4e-10}}}
+            }
+        }
+        lappend arcs [dict merge [dict remove $arc cases] [dict create tables $tables]]
+    }
+    set pins {}
+    foreach input [dict get $spec inputs] {
+        dict set pins $input {capacitance 2e-15 rise 1.9e-15 fall 2.1e-15}
+    }
+    dict for {output entry} [dict get $spec outputs] {
+        if {[dict exists $entry three_state]} {
+            dict set pins $output {capacitance 3e-15 rise 2.9e-15 fall 3.1e-15}
+        }
+    }
+    return [dict create cell $cell corner $::corner vdd 1.80 slews {1e-11 2e-9} loads {5e-16 2e-13} pins $pins \
+        arcs $arcs misses {}]
+}
+
+# Results and built cell files, written in a run of another name than the
+# merge's
+proc build_cells {cells} {
+    set ::env(ABMIS_RUN) "abmis liberty of each cell"
+    foreach cell $cells {
+        ::abmis::nldm::save_result [cell_result $cell]
+        ::abmis::liberty::write_cell [::abmis::kit::locate] $cell $::corner
+    }
+    set ::env(ABMIS_RUN) "abmis merge"
+}
+
+proc merge_cells {cells} {
+    ::abmis::liberty::merge [::abmis::kit::locate] $::corner $cells
+}
+
+proc built_file {cell} {
+    file join $::abmis::root build liberty $::corner $cell.lib
+}
+
+test merge-every-cell {every configured cell merges, and each committed cell file is its built file} -constraints kit -setup {
+    scratch_merge {}
+    build_cells $cells
+} -body {
+    merge_cells $cells
+    set library [::abmis::read_file [::abmis::liberty::committed_file $corner]]
+    list [regexp -all {\n    cell \(} $library] [regexp {run abmis merge\. \*/} $library] \
+        [expr {[::abmis::read_file [file join $::abmis::root [lindex $committed_files 1]]] eq [::abmis::read_file [built_file sky130_fd_sc_hd__einvp_1]]}]
+} -cleanup {
+    restore_merge
+} -match glob -output * -result {6 1 1}
+
+test merge-one-cell {a merge of einvp_1 alone fails naming the five cells left unlisted, and the committed files stay} -constraints kit -setup {
+    scratch_merge "# Unmet figures\nplan:sensitivity    not built yet: central delvto steps\n"
+    build_cells sky130_fd_sc_hd__einvp_1
+} -body {
+    list [catch {merge_cells sky130_fd_sc_hd__einvp_1} message] $message [committed]
+} -cleanup {
+    restore_merge
+} -match glob -output * -result {1 {abmis merge: the tt_025C_1v80 library would lack sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__buf_8, which signoff/pending does not list as left out*} {{committed before the merge
+} {committed before the merge
+}}}
+
+# Four cells are listed at the corner and fa_1 at every corner. Listed at
+# the other corner only, fa_1 keeps the merge from passing.
+test merge-listed {cells listed as left out at the corner or at every corner may be missing, one listed elsewhere may not} -constraints kit -setup {
+    set rows {}
+    foreach cell {sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__buf_8} {
+        lappend rows "abmis:liberty:$cell/$corner/present  left out: no tables in this case"
+    }
+    scratch_merge [join [linsert $rows end "abmis:liberty:sky130_fd_sc_hd__fa_1/*/present  not built yet: no tables"] \n]\n
+    build_cells sky130_fd_sc_hd__einvp_1
+} -body {
+    merge_cells sky130_fd_sc_hd__einvp_1
+    set library [::abmis::read_file [::abmis::liberty::committed_file $corner]]
+    set passed [list [regexp -all {\n    cell \(} $library] \
+        [string match "/\\* abmis_${corner}_sky130_fd_sc_hd__einvp_1: *" [lindex [committed] 1]]]
+    ::abmis::write_file [file join $::abmis::root [lindex $committed_files 0]] "committed before the merge\n"
+    ::abmis::write_file [file join $::abmis::root signoff pending] \
+        [join [linsert $rows end "abmis:liberty:sky130_fd_sc_hd__fa_1/tt_025C_0v90/present  left out: no tables"] \n]\n
+    list $passed [catch {merge_cells sky130_fd_sc_hd__einvp_1} message] $message [lindex [committed] 0]
+} -cleanup {
+    restore_merge
+} -match glob -output * -result {{1 1} 1 {abmis merge: the tt_025C_1v80 library would lack sky130_fd_sc_hd__fa_1, which signoff/pending does not list*} {committed before the merge
+}}
+
+test merge-edited-cell {a built cell file edited after its run fails with its line, and the committed files stay} -constraints kit -setup {
+    scratch_merge {}
+    build_cells $cells
+    set file [built_file sky130_fd_sc_hd__einvp_1]
+    set text [::abmis::read_file $file]
+    set at [string first 1.1000000000 $text]
+    ::abmis::write_file $file [string replace $text $at [expr {$at + 11}] 1.1000000001]
+    set line [llength [split [string range $text 0 $at] \n]]
+} -body {
+    list [catch {merge_cells $cells} message] [string match "*einvp_1.lib line $line differs from the text that build/nldm/$corner/sky130_fd_sc_hd__einvp_1.tcl gives*" $message] \
+        [committed]
+} -cleanup {
+    restore_merge
+} -match glob -output * -result {1 1 {{committed before the merge
+} {committed before the merge
+}}}
+
+test merge-missing-built {a cell whose built file is missing fails} -constraints kit -setup {
+    scratch_merge {}
+    build_cells $cells
+    file delete [built_file sky130_fd_sc_hd__buf_8]
+} -body {
+    merge_cells $cells
+} -cleanup {
+    restore_merge
+} -returnCodes error -match glob -output * -result {abmis merge: *sky130_fd_sc_hd__buf_8.lib is missing; run abmis liberty sky130_fd_sc_hd__buf_8 tt_025C_1v80}
+
+test merge-garbled-pending {a pending row without a reason fails with its line} -constraints kit -setup {
+    scratch_merge "# Unmet figures\n\nabmis:liberty:sky130_fd_sc_hd__fa_1/*/present\n"
+    build_cells sky130_fd_sc_hd__einvp_1
+} -body {
+    merge_cells sky130_fd_sc_hd__einvp_1
+} -cleanup {
+    restore_merge
+} -returnCodes error -match glob -output * -result {abmis merge: *pending line 3 is not a key and a reason: abmis:liberty:sky130_fd_sc_hd__fa_1/\*/present}
+
+test merge-named-twice {a cell named twice fails before anything is read} -body {
+    ::abmis::liberty::configured_cells $corner [linsert $cells end sky130_fd_sc_hd__buf_8]
+} -returnCodes error -result {abmis merge: sky130_fd_sc_hd__buf_8 is named more than once}
+
+test merge-unknown-cell {a cell outside config/cells.tcl fails} -body {
+    ::abmis::liberty::configured_cells $corner [linsert $cells end sky130_fd_sc_hd__nocell_1]
+} -returnCodes error -result {abmis merge: sky130_fd_sc_hd__nocell_1 is not a cell of config/cells.tcl}
+
 cleanupTests

@@ -88,6 +88,8 @@ Every group keeps its own between-point check and step check. When any state of 
 
 Every input carries max_transition, the end of its cell's slew axis, every output max_capacitance, the end of its load axis, and the header default_max_transition, the shortest slew axis of the corner. Each corner has a closing slew, the largest output transition that any cell gives at its own largest load when driven by that slew. `abmis closing` finds it by runs of every cell at its largest load, every slew axis of the corner reaches it, and `abmis merge` fails a library whose tables reach past the shortest slew axis. A path of library cells loaded within their limits therefore never leaves a table. reports/full_build.md records the build that wrote liberty/, with each corner's closing slew.
 
+`abmis merge` publishes nothing until all its checks pass, so a refused merge leaves liberty/ as it was. It writes each cell's text again from build/nldm/ with the writer of `abmis liberty` and refuses a built cell file that differs from it anywhere but in the run named on its first line. It only checks these files and never writes them, because they are the targets of the Makefile's `abmis liberty` rule and the prerequisites of its merge rule. It also refuses a library that lacks a cell of config/cells.tcl, unless signoff/pending lists that cell as left out in a row keyed `abmis:liberty:CELL/CORNER/present`, or `abmis:liberty:CELL/*/present` for every corner.
+
 ## Mapping and timed paths
 
 synth/adder.v is a small design of our own: a 4-bit ripple-carry adder, a 2:1 multiplexer on each sum bit and a three-state output stage. abc cannot map onto the six cells, since it finds no inverter or two-input gate among them, so `abmis mapping CORNER` takes the design to Yosys's generic gates and maps those with techmap files of our own: inverters and NAND2 from nand3_1 with tied inputs, NOR2 and AND-OR-invert from a21oi_2, the inverting multiplexer from mux2i_1, the full adder from fa_1, three-state buffers from einvp_1 and buffers from buf_8. It then runs `stat -liberty` on the corner's committed library and proves the mapped netlist equal to the RTL with a miter, once with floating outputs read as 0 and once as 1. A warning, an unmapped cell or a failed proof fails the stage.
