@@ -44,6 +44,29 @@ proc ::abmis::publish {file text} {
     return $file
 }
 
+# ERRORS
+
+# Name the path of a permission error and what to do about it. An error
+# that no check of ours raised is named with its procedure and trace.
+proc ::abmis::explain {name message options} {
+    set code [dict get $options -errorcode]
+    set path [expr {[regexp {"([^"]+)"} $message -> quoted] ? $quoted : "a file it writes"}]
+    switch -- [lindex $code 0]/[lindex $code 1] {
+        POSIX/EACCES - POSIX/EPERM {
+            return "abmis $name: permission denied on $path; give this user write access to it and to its folder\
+                (chmod u+w), or run abmis from a clone this user owns"
+        }
+        POSIX/EROFS {
+            return "abmis $name: $path lies on a read-only file system; run abmis from a clone on a writable one"
+        }
+    }
+    if {[string match "abmis*" $message]} {
+        return $message
+    }
+    set where [expr {[regexp {\(procedure "([^"]+)"} [dict get $options -errorinfo] -> procedure] ? $procedure : "bin/abmis"}]
+    return "abmis $name: unexpected error in $where: $message\nNo check of abmis caught the value behind it; report it with this trace:\n[dict get $options -errorinfo]"
+}
+
 # NUMBERS
 
 # Refuse NaN and infinity. A NaN compares false with everything, so a

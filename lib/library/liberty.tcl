@@ -274,11 +274,14 @@ proc ::abmis::liberty::closure {corner results} {
 # ONE CELL, ONE CORNER
 
 proc ::abmis::liberty::write_cell {kit cell corner} {
+    ::abmis::session::ready {}
+    set here [::abmis::session::claim liberty $corner/$cell]
     set file [file join $::abmis::root build liberty $corner $cell.lib]
     file delete $file
     set result [::abmis::nldm::load_result $corner $cell]
     set source [file join build nldm $corner $cell.tcl]
     ::abmis::publish $file [library_text $kit abmis_${corner}_$cell $corner [list $result] $source]
+    ::abmis::session::complete $here
     puts "wrote $file, no simulation"
     return $file
 }
@@ -294,6 +297,8 @@ proc ::abmis::liberty::committed_file {corner} {
 # Committed copies under liberty/ are refreshed only from a merged library
 # already written under build/.
 proc ::abmis::liberty::merge {kit corner cells} {
+    ::abmis::session::ready {}
+    set here [::abmis::session::claim merge $corner]
     set name abmis_$corner
     set file [file join $::abmis::root build liberty $corner $name.lib]
     file delete $file
@@ -327,6 +332,7 @@ proc ::abmis::liberty::merge {kit corner cells} {
     }
     ::abmis::publish [committed_file $corner] $text
     ::abmis::publish $file $text
+    ::abmis::session::complete $here
     puts "wrote $file and refreshed liberty/$corner/ with [llength $kept] cells, no simulation: [join $kept {, }]"
     return $file
 }

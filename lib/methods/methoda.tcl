@@ -152,21 +152,26 @@ proc ::abmis::methoda::kappa_deck {kit job seed settings} {
 # Give every job a claimed folder of its own, so one session can be rerun
 # alone.
 proc ::abmis::methoda::run_pairs {kit names} {
+    ::abmis::session::ready ngspice
     set settings [settings]
     ::abmis::kit::check_sizes $kit [::abmis::config::value devices device_set]
     set all [jobs]
+    set all_names [lmap job $all {dict get $job name}]
     if {![llength $names]} {
-        set names [lmap job $all {dict get $job name}]
+        set names $all_names
     }
-    set sessions {}
-    set folders {}
     foreach name $names {
-        set index [lsearch -exact [lmap job $all {dict get $job name}] $name]
-        if {$index < 0} {
+        if {$name ni $all_names} {
             return -code error "abmis: method A has no job $name"
         }
+    }
+    set folders [::abmis::session::claim_units methoda $names]
+
+    # Decks
+    set sessions {}
+    foreach name $names {
+        set index [lsearch -exact $all_names $name]
         set job [lindex $all $index]
-        lappend folders [::abmis::session::claim methoda $name]
         set seed [::abmis::session::seed methoda $index]
         if {[dict get $job kind] eq "kappa"} {
             lassign [kappa_deck $kit $job $seed $settings] deck transistors
@@ -562,6 +567,8 @@ proc ::abmis::methoda::result_file {} {
 
 # Analyse the stage
 proc ::abmis::methoda::analyse {} {
+    ::abmis::session::ready {}
+    set here [::abmis::session::claim analysis methoda]
     file delete [result_file]
     set settings [settings]
     set truth [::abmis::truth::load_result]
@@ -616,11 +623,20 @@ proc ::abmis::methoda::analyse {} {
         return -code error -errorcode [list ABMIS CHECKS $result] "abmis methoda: [join $failures {; }]"
     }
     ::abmis::publish [result_file] "[list set result $result]\n"
+    ::abmis::session::complete $here
     return $result
 }
 
 # Area scaling slope
 proc ::abmis::methoda::area_slope {runs groups} {
+    foreach run $runs {
+        foreach value [list [dict get $run sigma_kit value] {*}[dict get $run kit_jackknife]] {
+            if {![string is double -strict $value] || !($value > 0)} {
+                return -code error "abmis: method A: run [dict get $run run] has a kit-referred sigma of $value V, not above 0,\
+                    so no area slope can be fitted; its gm/ID or kappa at the reading point is not positive"
+            }
+        }
+    }
     set areas [lmap run $runs {expr {log([dict get $run width] * [dict get $run length])}}]
     set sigmas [lmap run $runs {expr {log([dict get $run sigma_kit value])}}]
     set fit [::abmis::stats::slope_fit $areas $sigmas]

@@ -266,6 +266,7 @@ proc ::abmis::methodb::load_thresholds {} {
 
 # Run method B jobs
 proc ::abmis::methodb::run_structures {kit names} {
+    ::abmis::session::ready ngspice
     set settings [settings]
     set all [jobs]
     set all_names [lmap job $all {dict get $job name}]
@@ -279,27 +280,28 @@ proc ::abmis::methodb::run_structures {kit names} {
     }
     set devices [threshold_devices]
     ::abmis::kit::check_sizes $kit $devices
+    set folders [::abmis::session::claim_units methodb $names]
 
     # Run the threshold bench first when named, since every supply sweep
     # starts from its threshold sums.
-    if {"thresholds" in $names} {
+    set position [lsearch -exact $names thresholds]
+    if {$position >= 0} {
+        set here [lindex $folders $position]
         file delete [thresholds_file]
-        set here [::abmis::session::claim methodb thresholds]
         set thresholds [::abmis::threshold::measure $kit $devices methodb thresholds/session]
         ::abmis::publish [thresholds_file] "[list set thresholds $thresholds]\n"
         ::abmis::session::print_minutes $here "method B thresholds"
         ::abmis::session::complete $here
-        set names [lsearch -all -inline -not -exact $names thresholds]
+        set folders [lreplace $folders $position $position]
+        set names [lreplace $names $position $position]
     }
     set thresholds [load_thresholds]
 
     # Run the other jobs
     set sessions {}
-    set folders {}
     foreach name $names {
         set index [lsearch -exact $all_names $name]
         set job [lindex $all $index]
-        lappend folders [::abmis::session::claim methodb $name]
         set seed [::abmis::session::seed methodb $index]
         switch -- [dict get $job kind] {
             nominal - transfer {
@@ -868,6 +870,8 @@ proc ::abmis::methodb::findings_file {} {
 }
 
 proc ::abmis::methodb::analyse {} {
+    ::abmis::session::ready {}
+    set here [::abmis::session::claim analysis methodb]
     file delete [result_file] [findings_file]
     set settings [settings]
     set thresholds [load_thresholds]
@@ -900,6 +904,7 @@ proc ::abmis::methodb::analyse {} {
         return -code error -errorcode [list ABMIS CHECKS $result] "abmis methodb: [join $failures {; }]"
     }
     ::abmis::publish [result_file] "[list set result $result]\n"
+    ::abmis::session::complete $here
     return $result
 }
 

@@ -136,6 +136,7 @@ proc ::abmis::threshold::rule_check {near sub corners} {
 # Delete the old supplies as soon as the folder is claimed, so a failed run
 # leaves no file that make could take as built.
 proc ::abmis::threshold::stage {kit} {
+    ::abmis::session::ready ngspice
     set here [::abmis::session::claim threshold]
     set file [::abmis::config::supplies_file]
     file delete $file

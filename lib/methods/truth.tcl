@@ -43,6 +43,7 @@ proc ::abmis::truth::result_file {} {
 }
 
 proc ::abmis::truth::stage {kit} {
+    ::abmis::session::ready ngspice
     set here [::abmis::session::claim truth]
     file delete [result_file]
     set devices [::abmis::config::value devices device_set]

@@ -65,25 +65,13 @@ proc ::abmis::mapping::run_yosys {here script} {
     if {![::abmis::session::on_path yosys]} {
         return -code error "abmis mapping: yosys was not found on PATH"
     }
-    set log [file rootname $script].log
     file mkdir [file join $here tmp]
-    set command {cd "$1" && TMPDIR=tmp exec yosys -s "$2" >"$3" 2>&1 </dev/null}
-    set status 0
-    set started [clock milliseconds]
-    if {[catch {exec sh -c $command sh $here $script $log} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -code error "abmis mapping: yosys could not be started: $message"
-        }
-        set status [lindex $code 2]
-    }
-    ::abmis::session::record_cost [file join $here [file rootname $script]] $started [clock milliseconds]
-    return [list $status [file join $here $log]]
+    return [::abmis::session::run_tool $here [file rootname $script] yosys [list env TMPDIR=tmp yosys -s $script]]
 }
 
 proc ::abmis::mapping::finished {status log} {
-    if {$status != 0} {
-        return -code error "abmis mapping: yosys exited with status $status (log $log)"
+    if {$status ne "0"} {
+        return -code error "abmis mapping: yosys $status (log $log)"
     }
 }
 
@@ -346,6 +334,7 @@ proc ::abmis::mapping::prove {netlist library here} {
 # STAGE
 
 proc ::abmis::mapping::stage {corner} {
+    ::abmis::session::ready yosys
     ::abmis::config::corner_entry $corner
     set cells [dict keys [::abmis::config::value cells cells]]
     set here [::abmis::session::claim mapping $corner]

@@ -112,12 +112,10 @@ proc ::abmis::paths::sta_delays {here name library stages edges transition heade
     set script [file join $here $name.sta]
     ::abmis::write_file $netlist [verilog $name $stages]
     ::abmis::write_file $script [sta_script $name $library $netlist $stages $edges $transition $time_scale $load_scale]
-    set log [file join $here $name.sta.log]
-    set started [clock milliseconds]
-    if {[catch {exec sta -no_init -exit $script >& $log} message]} {
-        return -code error "abmis: paths: sta failed on $name ($message); log $log"
+    lassign [::abmis::session::run_tool $here sta_$name sta [list sta -no_init -exit $script]] status log
+    if {$status ne "0"} {
+        return -code error "abmis: paths: sta $status on $name; log $log"
     }
-    ::abmis::session::record_cost [file join $here sta_$name] $started [clock milliseconds]
     return [parse_sta $log $edges $time_scale]
 }
 
@@ -268,6 +266,7 @@ proc ::abmis::paths::result_file {corner} {
 }
 
 proc ::abmis::paths::stage {kit corner_name} {
+    ::abmis::session::ready {ngspice sta}
     set settings [settings]
     set corner [dict merge [::abmis::config::corner $corner_name] [list name $corner_name]]
     set header [::abmis::kit::header $kit]

@@ -19,11 +19,19 @@ namespace eval ::abmis::session {
         {^\s*singular matrix}
     }
     variable claims {}
+    variable takeovers 3
+    variable reads 50
     variable guarded 0
     variable running [dict create]
     variable statuses
     variable tokens {}
     variable event {}
+    variable remedies {
+        setpriv "it comes with util-linux and ends the stage's tools when the stage is killed"
+        ngspice "install ngspice 45 or add its folder to PATH"
+        yosys "install Yosys or add its folder to PATH"
+        sta "install OpenSTA or add the folder of its sta command to PATH"
+    }
 }
 
 # RUN FOLDERS
@@ -34,45 +42,147 @@ proc ::abmis::session::folder {stage job} {
 
 # Claim a run folder
 proc ::abmis::session::claim {stage {unit {}}} {
-    variable claims
+    return [lindex [claim_units $stage [list $unit]] 0]
+}
+
+# Take every lock before clearing any folder, so that a run refused at its
+# last folder leaves the earlier ones as they were.
+proc ::abmis::session::claim_units {stage units} {
     guard
-    set here [folder $stage $unit]
-    set lock $here.lock
+    set folders [lmap unit $units {folder $stage $unit}]
+    set record {}
+    foreach here $folders {
+        set record [take_lock $here.lock]
+    }
+
+    # Start the folders afresh
+    foreach here $folders {
+        file delete -force $here
+        file mkdir $here
+        ::abmis::write_file [file join $here claimed] "$record\n"
+    }
+    return $folders
+}
+
+# The lock appears under its own name only once it is whole, by a hard
+# link to a file written beside it, so a run that loses the race to start
+# always reads the winner's record.
+proc ::abmis::session::take_lock {lock} {
+    variable claims
+    variable takeovers
+    set here [string range $lock 0 end-5]
+    set record [record]
+    if {$lock in $claims} {
+        return $record
+    }
     file mkdir [file dirname $lock]
-    if {[catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+    for {set attempt 0} {$attempt < $takeovers} {incr attempt} {
+        if {[place_lock $lock $record]} {
+            lappend claims $lock
+            return $record
+        }
         set holder [holder $lock]
-        if {[alive [dict get $holder pid]]} {
+        if {$holder eq {}} {
+            continue
+        }
+        if {[alive $holder]} {
             return -code error "abmis: $here is held by process [dict get $holder pid]\
                 ([dict get $holder command], since [dict get $holder started]); a second run of this stage stops here"
         }
-        puts "abmis: $here was held by process [dict get $holder pid], which has ended; taking it over"
-        file delete $lock
-        if {[catch {open $lock {WRONLY CREAT EXCL}} channel]} {
-            return -code error "abmis: $here was taken by another run while this one took over an ended lock"
+        if {[set_aside $lock $holder]} {
+            puts "abmis: $here was held by process [dict get $holder pid], which has ended; taking it over"
         }
     }
-    set record [list pid [pid] command "bin/abmis [join $::argv]" \
-        started [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ]]
-    puts $channel $record
-    close $channel
-    lappend claims $lock
-
-    # Start the folder afresh
-    file delete -force $here
-    file mkdir $here
-    ::abmis::write_file [file join $here claimed] "$record\n"
-    return $here
+    return -code error "abmis: $here changed hands $takeovers times while this run tried to claim it; other runs of this stage\
+        are starting, so this one stops"
 }
 
-proc ::abmis::session::holder {lock} {
-    if {[catch {::abmis::read_file $lock} text] || [catch {dict get [string trim $text] pid}]} {
-        return -code error "abmis: lock $lock cannot be read; remove it once no run holds it"
+proc ::abmis::session::place_lock {lock record} {
+    set partial $lock.[pid]
+    ::abmis::write_file $partial "$record\n"
+    try {
+        file link -hard $lock $partial
+    } trap {POSIX EEXIST} {} {
+        return 0
+    } finally {
+        file delete $partial
     }
-    return [dict merge {command unknown started unknown} [string trim $text]]
+    return 1
 }
 
-proc ::abmis::session::alive {pid} {
-    return [expr {[string is integer -strict $pid] && [file isdirectory /proc/$pid]}]
+# Set an ended holder's lock aside. Put it back when another run replaced
+# it meanwhile, since that lock is then the other run's own.
+proc ::abmis::session::set_aside {lock holder} {
+    set aside $lock.ended.[pid]
+    try {
+        file rename $lock $aside
+    } trap {POSIX ENOENT} {} {
+        return 0
+    }
+    set moved [holder $aside]
+    if {$moved ne $holder} {
+        catch {file link -hard $lock $aside}
+        file delete $aside
+        return 0
+    }
+    file delete $aside
+    return 1
+}
+
+# A process is named by its pid and its start in clock ticks since boot, so
+# a pid that a later process took over no longer counts as the holder.
+proc ::abmis::session::record {} {
+    return [list pid [pid] ticks [start_ticks [pid]] boot [boot_id] command "bin/abmis [join $::argv]" \
+        started [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ]]
+}
+
+proc ::abmis::session::start_ticks {pid} {
+    if {[catch {::abmis::read_file /proc/$pid/stat} text]} {
+        return {}
+    }
+    set fields [split [string trim [string range $text [string last ")" $text]+1 end]]]
+    return [lindex $fields 19]
+}
+
+proc ::abmis::session::boot_id {} {
+    if {[catch {string trim [::abmis::read_file /proc/sys/kernel/random/boot_id]} id]} {
+        return {}
+    }
+    return $id
+}
+
+# Read a lock, or nothing once it is gone. A lock that another run has
+# just created may still be empty when it was written by an older abmis,
+# so an unreadable one is read again a few times before it fails.
+proc ::abmis::session::holder {lock} {
+    variable reads
+    for {set read 0} {$read < $reads} {incr read} {
+        if {[catch {::abmis::read_file $lock} text options]} {
+            if {[lindex [dict get $options -errorcode] 1] eq "ENOENT"} {
+                return {}
+            }
+            return -code error -options $options $text
+        }
+        if {![catch {dict get [string trim $text] pid}]} {
+            return [dict merge {command unknown started unknown} [string trim $text]]
+        }
+        after 20
+    }
+    return -code error "abmis: lock $lock holds no process record; remove it once no abmis run is working in\
+        [string range $lock 0 end-5]"
+}
+
+proc ::abmis::session::alive {holder} {
+    set pid [dict get $holder pid]
+    if {![string is integer -strict $pid] || ![file isdirectory /proc/$pid]} {
+        return 0
+    }
+    foreach {key now} [list ticks [start_ticks $pid] boot [boot_id]] {
+        if {[dict exists $holder $key] && [dict get $holder $key] ne {} && $now ne {} && [dict get $holder $key] ne $now} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Mark complete for the budget
@@ -97,6 +207,23 @@ proc ::abmis::session::claimed {here} {
         }
     }
     return 0
+}
+
+# STAGE START
+
+# Check every setting and tool before a stage claims its folder, so that a
+# bad one stops the stage before it deletes or simulates anything.
+proc ::abmis::session::ready {tools} {
+    ::abmis::config::check_all
+    foreach tool [list {*}$tools setpriv] {
+        if {![on_path $tool]} {
+            return -code error "abmis: $tool was not found on PATH; [dict get $::abmis::session::remedies $tool]"
+        }
+    }
+    if {"ngspice" in $tools} {
+        width
+    }
+    return
 }
 
 # INTERRUPTS
@@ -125,18 +252,29 @@ proc ::abmis::session::interrupted {name} {
     set ended [stop_sessions]
     return_tokens
     release
-    puts stderr "abmis: interrupted by $name; ended $ended ngspice sessions"
+    set counts [list "[expr {[dict exists $ended ngspice] ? [dict get $ended ngspice] : 0}] ngspice sessions"]
+    dict for {program count} [dict remove $ended ngspice] {
+        lappend counts "$count $program runs"
+    }
+    puts stderr "abmis: interrupted by $name; ended [join $counts { and }]"
     exit [dict get {SIGHUP 129 SIGINT 130 SIGTERM 143} $name]
 }
 
+# End every running session and tool, and count them by program
 proc ::abmis::session::stop_sessions {} {
     variable running
-    set pids [concat {*}[dict values $running]]
+    set pids {}
+    set ended [dict create]
+    foreach entry [dict values $running] {
+        lassign $entry pid program
+        lappend pids $pid
+        dict incr ended $program
+    }
     if {[llength $pids]} {
         catch {exec kill -TERM {*}$pids 2>/dev/null}
     }
     set running [dict create]
-    return [llength $pids]
+    return $ended
 }
 
 # SEEDS
@@ -194,13 +332,16 @@ proc ::abmis::session::width {} {
     }
     set width $::env(ABMIS_SESSIONS)
     if {![string is integer -strict $width] || $width < 1} {
-        return -code error "abmis: ABMIS_SESSIONS '$width' is not a positive whole number"
+        return -code error "abmis: the environment variable ABMIS_SESSIONS is '$width', not a whole number of at least 1;\
+            set it to the sessions a stage may run at once, or unset it for one a core"
     }
     return [expr {min($width, [cores])}]
 }
 
 # Make may pass its job server as inherited pipe descriptors, which a stage
-# cannot read. Return none then, and the stage runs one session at a time.
+# cannot read, and make -j1 passes none at all. Under make the stage then
+# runs one session at a time, since make counts it as one job. Outside make
+# there is no server and the width alone rules.
 proc ::abmis::session::job_server {} {
     variable server
     if {[info exists server]} {
@@ -208,6 +349,9 @@ proc ::abmis::session::job_server {} {
     }
     set server {}
     if {![info exists ::env(MAKEFLAGS)] || ![regexp -- {--jobserver-auth=(\S+)} $::env(MAKEFLAGS) -> auth]} {
+        if {[info exists ::env(MAKELEVEL)] || [info exists ::env(MAKEFLAGS)]} {
+            set server none
+        }
         return $server
     }
     if {![regexp {^fifo:(.+)$} $auth -> path]} {
@@ -290,7 +434,8 @@ proc ::abmis::session::run_many {sessions width} {
     try {
         while {[llength $waiting] || [dict size $running]} {
             while {[llength $waiting] && [take_slot $width]} {
-                start [lindex $waiting 0]
+                set here [lindex $waiting 0]
+                start $here $here {ngspice -b deck.sp} [file join $here ngspice.log] ngspice
                 set waiting [lrange $waiting 1 end]
             }
             if {[dict size $running]} {
@@ -352,27 +497,29 @@ proc ::abmis::session::prepare {stage job deck transistors} {
     return $here
 }
 
-# Copy ngspice's output from the pipe into ngspice.log instead of passing
-# -o. With -o ngspice closes the pipe at once and runs on, so the pipe's end
-# no longer marks its exit and close waits with no interrupt handled.
-proc ::abmis::session::start {here} {
+# Copy a program's output from the pipe into its log instead of passing
+# ngspice -o. With -o ngspice closes the pipe at once and runs on, so the
+# pipe's end no longer marks its exit and close waits with no interrupt
+# handled. setpriv has the kernel end the program should abmis itself be
+# killed, which no handler can catch.
+proc ::abmis::session::start {key here command log program} {
     variable running
     variable statuses
-    set command [list sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1 </dev/null} sh $here]
+    set launch [list sh -c {cd "$1" && shift && exec setpriv --pdeathsig KILL "$@" 2>&1 </dev/null} sh $here {*}$command]
     set started [clock milliseconds]
-    set log [open [file join $here ngspice.log] w]
-    if {[catch {open |$command r} channel]} {
-        close $log
-        set statuses($here) [list "could not be started: $channel" $started $started]
+    set output [open $log w]
+    if {[catch {open |$launch r} channel]} {
+        close $output
+        set statuses($key) [list "could not be started: $channel" $started $started]
         return
     }
     fconfigure $channel -blocking 0 -translation binary
-    fconfigure $log -translation binary
-    fileevent $channel readable [list ::abmis::session::ended $channel $log $here $started]
-    dict set running $here [pid $channel]
+    fconfigure $output -translation binary
+    fileevent $channel readable [list ::abmis::session::ended $channel $output $key $started]
+    dict set running $key [list [pid $channel] $program]
 }
 
-proc ::abmis::session::ended {channel log here started} {
+proc ::abmis::session::ended {channel log key started} {
     variable running
     variable statuses
     puts -nonewline $log [read $channel]
@@ -390,10 +537,28 @@ proc ::abmis::session::ended {channel log here started} {
             default { set status $message }
         }
     }
-    set statuses($here) [list $status $started [clock milliseconds]]
-    dict unset running $here
+    set statuses($key) [list $status $started [clock milliseconds]]
+    dict unset running $key
     return_tokens [expr {max(0, [dict size $running] - 1)}]
     set ::abmis::session::event ended
+}
+
+# OTHER TOOLS
+
+# Run Yosys or OpenSTA in a folder as a session runs, so that an interrupt
+# ends it too, and record its cost under the folder's name.
+proc ::abmis::session::run_tool {here name program command} {
+    variable statuses
+    set key [file join $here $name]
+    unset -nocomplain statuses($key)
+    start $key $here $command $key.log $program
+    while {![info exists statuses($key)]} {
+        vwait ::abmis::session::event
+    }
+    lassign $statuses($key) status started ended
+    unset statuses($key)
+    record_cost $key $started $ended
+    return [list $status $key.log]
 }
 
 # The cost file holds seconds, transistors, and start and end in epoch

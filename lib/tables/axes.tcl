@@ -77,7 +77,14 @@ proc ::abmis::nldm::chain_transitions {kit cell corner_name corner instances nam
 
 # AXES
 
-proc ::abmis::nldm::geometric {low high count} {
+# Both ends must lie above zero, since a power of a negative ratio has no
+# real value.
+proc ::abmis::nldm::geometric {low high count {label axis}} {
+    foreach end [list $low $high] {
+        if {[catch {::abmis::finite [list $end] axis}] || $end <= 0} {
+            return -code error "abmis: nldm: the $label would run from $low to $high, and a geometric axis needs two finite ends above 0"
+        }
+    }
     set values {}
     for {set index 0} {$index < $count} {incr index} {
         lappend values [expr {$low * ($high / $low) ** ($index / double($count - 1))}]
@@ -102,8 +109,9 @@ proc ::abmis::nldm::axes {fo4 input_capacitance settings} {
     set slope [expr {($far - $four) / (($fanout - 4.0) * $input_capacitance)}]
     set largest [expr {4.0 * $input_capacitance + ([dict get $settings load_transition] - 1.0) * $four / $slope}]
     set points [dict get $settings points]
-    set slews [geometric [expr {[dict get $settings slew_low] * $four}] [expr {[dict get $settings slew_high] * $four}] $points]
-    set loads [geometric [dict get $settings load_low] $largest $points]
+    set slews [geometric [expr {[dict get $settings slew_low] * $four}] [expr {[dict get $settings slew_high] * $four}] $points \
+        "slew axis from slew_low and slew_high of config/nldm.tcl"]
+    set loads [geometric [dict get $settings load_low] $largest $points "load axis from load_low of config/nldm.tcl"]
     return [dict create transition $four slope $slope largest_load $largest slews $slews loads $loads]
 }
 

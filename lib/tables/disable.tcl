@@ -18,6 +18,7 @@ proc ::abmis::disable::hand_value {vdd slew derate slew_share threshold resistan
 }
 
 proc ::abmis::disable::hand_check {kit corner_name} {
+    ::abmis::session::ready {}
     ::abmis::config::corner $corner_name
     set settings [::abmis::nldm::settings]
     set check [::abmis::config::value cells disable_check]

@@ -13,6 +13,7 @@ proc ::abmis::nldm::settings {} {
 
 # Axes of a cell
 proc ::abmis::nldm::characterise_axes {kit cell corner_name} {
+    ::abmis::session::ready ngspice
     set corner [::abmis::config::corner $corner_name]
     set spec [::abmis::config::cell $cell]
     set settings [settings]
@@ -54,6 +55,7 @@ proc ::abmis::nldm::context {axes settings thresholds stage} {
 # by that same slew. It is raised round by round from the longest slew axis
 # until it moves by less than closing_tolerance.
 proc ::abmis::nldm::closing {kit corner_name cells} {
+    ::abmis::session::ready ngspice
     set corner [::abmis::config::corner $corner_name]
     set settings [settings]
     set thresholds [::abmis::kit::thresholds $kit]
@@ -103,6 +105,7 @@ proc ::abmis::nldm::closing {kit corner_name cells} {
 # TABLES OF ONE CELL
 
 proc ::abmis::nldm::characterise {kit cell corner_name} {
+    ::abmis::session::ready ngspice
     set corner [::abmis::config::corner $corner_name]
     set spec [::abmis::config::cell $cell]
     set settings [settings]
@@ -117,7 +120,7 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
     set loads [dict get $axes axes loads]
     set slews [dict get $axes axes slews]
     if {[lindex $slews end] < [dict get $closing axis_end]} {
-        set slews [geometric [lindex $slews 0] [dict get $closing axis_end] [llength $slews]]
+        set slews [geometric [lindex $slews 0] [dict get $closing axis_end] [llength $slews] "slew axis to the closing slew"]
     }
     set context [context $axes $settings $thresholds nldm]
 

@@ -51,4 +51,71 @@ test command-unknown-corner {an unknown corner is named} -body {
     abmis_run nldm sky130_fd_sc_hd__einvp_1 tt_025C_9v99
 } -match glob -result {1 {abmis: unknown corner tt_025C_9v99 *}} -constraints kit
 
+test command-unknown {an unknown command is named with the known ones} -body {
+    abmis_run treshold
+} -result {2 {abmis: unknown command treshold; known: kit, jobs, threshold, truth, pairs, methoda, structures, methodb, report, axes, closing, nldm, liberty, merge, paths, mapping, disable, budget}}
+
+# ERRORS
+
+proc failure {script} {
+    catch $script message options
+    return [list $message $options]
+}
+
+test explain-permission {a permission error names its path and what to do} -body {
+    lmap message {
+        {couldn't open "/project/liberty/tt_025C_1v80/abmis_tt_025C_1v80.lib.partial": permission denied}
+        {can't create directory "/project/build/run": permission denied}
+        {error deleting "/project/build/threshold/supplies.tcl": permission denied}
+    } {
+        ::abmis::explain merge $message {-errorcode {POSIX EACCES {permission denied}} -errorinfo {}}
+    }
+} -result [list \
+    {abmis merge: permission denied on /project/liberty/tt_025C_1v80/abmis_tt_025C_1v80.lib.partial; give this user write access to it and to its folder (chmod u+w), or run abmis from a clone this user owns} \
+    {abmis merge: permission denied on /project/build/run; give this user write access to it and to its folder (chmod u+w), or run abmis from a clone this user owns} \
+    {abmis merge: permission denied on /project/build/threshold/supplies.tcl; give this user write access to it and to its folder (chmod u+w), or run abmis from a clone this user owns}]
+
+test explain-read-only {a read-only file system is named} -body {
+    ::abmis::explain nldm {couldn't open "/project/build/nldm/x.tcl.partial": read-only file system} \
+        {-errorcode {POSIX EROFS {read-only file system}} -errorinfo {}}
+} -result {abmis nldm: /project/build/nldm/x.tcl.partial lies on a read-only file system; run abmis from a clone on a writable one}
+
+test explain-ours {a message of our own passes unchanged} -body {
+    lassign [failure {::abmis::config::value seeds nothing}] message options
+    ::abmis::explain threshold $message $options
+} -match glob -result {abmis: configuration *seeds.tcl sets no nothing}
+
+proc square_root {value} {
+    return [expr {sqrt($value)}]
+}
+
+test explain-unexpected {an error no check raised names its procedure and carries the trace} -body {
+    lassign [failure {square_root -1}] message options
+    split [::abmis::explain nldm $message $options] \n
+} -match glob -result {{abmis nldm: unexpected error in square_root: domain error: argument not in valid range} {No check of abmis caught the value behind it; report it with this trace:} {domain error: argument not in valid range} *}
+
+# The stage runs as another user where this one is root, since root writes
+# through any permission. It cannot create build/run under a build/ that
+# only root may write.
+test command-permission {a build folder the user cannot write is named with what to do} -setup {
+    set clone [makeDirectory clone]
+    foreach folder {bin lib config decks} {
+        file copy [file join $::abmis::root $folder] $clone
+    }
+    file mkdir [file join $clone build]
+    file attributes [file join $clone build] -permissions 0555
+    set user [expr {[exec id -u] == 0 ? {setpriv --reuid=65534 --regid=65534 --clear-groups} : {}}]
+} -body {
+    set status 0
+    try {
+        exec {*}$user [info nameofexecutable] [file join $clone bin abmis] threshold 2>@1
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [string trimright [string map [list "child process exited abnormally" {}] $output]]
+} -cleanup {
+    file attributes [file join $clone build] -permissions 0755
+    removeDirectory clone
+} -result [list 1 "abmis threshold: permission denied on [file join [temporaryDirectory] clone build run]; give this user write access to it and to its folder (chmod u+w), or run abmis from a clone this user owns"]
+
 cleanupTests

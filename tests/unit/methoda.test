@@ -176,6 +176,18 @@ test area-slope-hand {a 1/sqrt(WL) set gives a slope of -0.5 in either order} -b
         [expr {[tcl::mathfunc::max {*}[lmap departure [dict get $forward departures] {expr {abs([lindex $departure 1])}}]] < 1e-12}]
 } -result {-0.500000000 -0.500000000 1}
 
+# A negative kappa or gm/ID at the reading point gives a negative sigma,
+# whose logarithm has no real value. The run is named, first or last.
+test area-slope-negative {a kit-referred sigma at or below zero fails naming its run, in either order} -body {
+    set runs {}
+    foreach {run width length sigma} {small 0.42 0.15 0.01 middle 1.0 0.15 0.006 large 3.0 0.5 -0.002} {
+        lappend runs [dict create run $run width $width length $length sigma_kit [dict create value $sigma] \
+            kit_jackknife [list $sigma $sigma]]
+    }
+    list [catch {::abmis::methoda::area_slope $runs 2} forward] $forward \
+        [catch {::abmis::methoda::area_slope [lreverse $runs] 2} backward] [expr {$backward eq $forward}]
+} -result {1 {abmis: method A: run large has a kit-referred sigma of -0.002 V, not above 0, so no area slope can be fitted; its gm/ID or kappa at the reading point is not positive} 1 1}
+
 # JOBS
 
 test jobs-counts {the stage's sessions cover every size within 600 transistors each} -body {

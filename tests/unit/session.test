@@ -447,10 +447,105 @@ test job-server-pipes {a job server of inherited pipes runs one session at a tim
     clear_session
 } -result 1
 
+# make -j1 starts no job server, and a recipe sees MAKELEVEL with a
+# MAKEFLAGS of " -j1" or none at all. The stage is then one of make's jobs
+# and runs one session at a time, while outside make its width rules.
+proc sessions_under {variables width} {
+    unset -nocomplain ::env(MAKEFLAGS) ::env(MAKELEVEL) ::abmis::session::server
+    array set ::env $variables
+    ::abmis::session::claim unittest
+    set sessions [lmap job {a b c} {list unittest $job "* $job\n.end\n" 10}]
+    return [sessions_at_once [::abmis::session::run_many $sessions $width]]
+}
+
+test job-server-make-one-job {under make without a job server a stage runs one session at a time} -setup {
+    fake_ngspice "printf 'Circuit: unittest\\n'\nsleep 0.2"
+} -body {
+    set counts [list [sessions_under {MAKELEVEL 1 MAKEFLAGS " -j1"} 8]]
+    clear_session
+    fake_ngspice "printf 'Circuit: unittest\\n'\nsleep 0.2"
+    lappend counts [sessions_under {MAKELEVEL 1} 8]
+    clear_session
+    fake_ngspice "printf 'Circuit: unittest\\n'\nsleep 0.2"
+    lappend counts [sessions_under {MAKEFLAGS {}} 8]
+} -cleanup {
+    unset -nocomplain env(MAKEFLAGS) env(MAKELEVEL) ::abmis::session::server
+    clear_session
+} -result {1 1 1}
+
+test job-server-outside-make {outside make a stage runs as many sessions as its width} -setup {
+    fake_ngspice "printf 'Circuit: unittest\\n'\nsleep 0.2"
+} -body {
+    sessions_under {} 2
+} -cleanup {
+    unset -nocomplain ::abmis::session::server
+    clear_session
+} -result 2
+
 test at-once-events {overlaps are counted in either order, and an end and a start at one time do not overlap} -body {
     set events {{0 1} {10 -1} {10 1} {20 -1} {5 1} {15 -1}}
     list [::abmis::session::at_once $events] [::abmis::session::at_once [lreverse $events]] [::abmis::session::at_once {}]
 } -result {2 2 0}
+
+# STAGE START
+
+test ready-no-tool {a tool missing from PATH stops the stage by name before it claims anything} -setup {
+    clear_session
+    set empty [makeDirectory empty]
+    set env(PATH) $empty
+} -body {
+    list [catch {::abmis::session::ready {ngspice sta}} message] $message [file exists [::abmis::session::folder unittest {}]]
+} -cleanup {
+    removeDirectory empty
+    clear_session
+} -result {1 {abmis: ngspice was not found on PATH; install ngspice 45 or add its folder to PATH} 0}
+
+test ready-sessions {ABMIS_SESSIONS of 0 or a word stops a stage naming the variable, and 1 passes} -setup {
+    set saved [expr {[info exists env(ABMIS_SESSIONS)] ? [list $env(ABMIS_SESSIONS)] : {}}]
+} -body {
+    set results {}
+    foreach value {0 two 1} {
+        set env(ABMIS_SESSIONS) $value
+        lappend results [catch {::abmis::session::ready ngspice} message] $message
+    }
+    set results
+} -cleanup {
+    unset -nocomplain env(ABMIS_SESSIONS)
+    if {[llength $saved]} {
+        set env(ABMIS_SESSIONS) [lindex $saved 0]
+    }
+} -match glob -result {1 {abmis: the environment variable ABMIS_SESSIONS is '0', not a whole number of at least 1;*} 1 {abmis: the environment variable ABMIS_SESSIONS is 'two', *} 0 {}}
+
+test ready-settings {a bad setting stops the stage naming the setting and its file} -setup {
+    set saved_root $::abmis::root
+    set ::abmis::root [makeDirectory settings]
+    file copy [file join $saved_root config] $::abmis::root
+    set file [file join $::abmis::root config devices.tcl]
+    ::abmis::write_file $file [string map {{near_round 0.05} {near_round 0}} [::abmis::read_file $file]]
+} -body {
+    ::abmis::session::ready {}
+} -cleanup {
+    set ::abmis::root $saved_root
+    removeDirectory settings
+} -returnCodes error -result {abmis: config/devices.tcl sets supplies near_round to '0'; it must be a number above 0}
+
+# OTHER TOOLS
+
+test run-tool-status {a tool's exit status and output come back with its log and cost} -setup {
+    clear_session
+    set here [::abmis::session::claim unittest]
+    set folder [makeDirectory tool]
+    ::abmis::write_file [file join $folder tool] "#!/bin/sh\necho \"ran in \$(basename \$(pwd))\"\nexit 3\n"
+    file attributes [file join $folder tool] -permissions 0755
+    set env(PATH) $folder:$saved_path
+} -body {
+    lassign [::abmis::session::run_tool $here check tool {tool}] status log
+    list $status [string trim [::abmis::read_file $log]] [llength [::abmis::read_file [file join $here check cost]]]
+} -cleanup {
+    set env(PATH) $saved_path
+    removeDirectory tool
+    clear_session
+} -result {{exited 3} {ran in unittest} 4}
 
 # CLAIMS
 
@@ -482,7 +577,7 @@ test claim-ended {the lock of an ended process is taken over and the old folder 
     clear_session
 } -result [list 0 [pid]]
 
-test claim-garbled {an unreadable lock fails} -setup {
+test claim-garbled {a lock that never holds a record fails and says to remove it} -setup {
     clear_session
     set lock [::abmis::session::folder unittest {}].lock
     file mkdir [file dirname $lock]
@@ -492,7 +587,129 @@ test claim-garbled {an unreadable lock fails} -setup {
 } -cleanup {
     file delete $lock
     clear_session
-} -returnCodes error -match glob -result "*lock *unittest.lock cannot be read*"
+} -returnCodes error -match glob -result "abmis: lock *unittest.lock holds no process record; remove it once no abmis run is working in *unittest"
+
+# A sleeping process stands in for another run, and its lock names it by
+# its pid, its start and the machine's boot.
+proc live_holder {} {
+    return [open "|sleep 60" r]
+}
+
+proc holder_record {pid ticks boot} {
+    return "pid $pid ticks $ticks boot $boot command {bin/abmis nldm x y} started 2026-12-20T10:00:00Z"
+}
+
+proc end_holder {holder} {
+    catch {exec kill [pid $holder]}
+    catch {close $holder}
+}
+
+test claim-reused-pid {a lock whose pid a later process now holds is taken over, with its start one tick either way} -setup {
+    clear_session
+    set holder [live_holder]
+    set lock [::abmis::session::folder unittest {}].lock
+    file mkdir [file dirname $lock]
+    set ticks [process_start [pid $holder]]
+} -body {
+    set owners {}
+    foreach start [list [expr {$ticks - 1}] [expr {$ticks + 1}]] {
+        ::abmis::write_file $lock "[holder_record [pid $holder] $start [boot_id]]\n"
+        ::abmis::session::claim unittest
+        lappend owners [expr {[dict get [::abmis::read_file $lock] pid] == [pid]}]
+        ::abmis::session::release
+    }
+    set owners
+} -cleanup {
+    end_holder $holder
+    clear_session
+} -match glob -output "*which has ended; taking it over*" -result {1 1}
+
+test claim-other-boot {a lock written before the machine last started is taken over} -setup {
+    clear_session
+    set holder [live_holder]
+    set lock [::abmis::session::folder unittest {}].lock
+    file mkdir [file dirname $lock]
+    ::abmis::write_file $lock "[holder_record [pid $holder] [process_start [pid $holder]] 00000000-0000-0000-0000-000000000000]\n"
+} -body {
+    ::abmis::session::claim unittest
+    expr {[dict get [::abmis::read_file $lock] pid] == [pid]}
+} -cleanup {
+    end_holder $holder
+    clear_session
+} -match glob -output "*which has ended; taking it over*" -result 1
+
+test claim-same-start {a lock whose pid, start and boot match a live process is held} -setup {
+    clear_session
+    set holder [live_holder]
+    set lock [::abmis::session::folder unittest {}].lock
+    file mkdir [file dirname $lock]
+    ::abmis::write_file $lock "[holder_record [pid $holder] [process_start [pid $holder]] [boot_id]]\n"
+} -body {
+    ::abmis::session::claim unittest
+} -cleanup {
+    end_holder $holder
+    file delete $lock
+    clear_session
+} -returnCodes error -match glob -result "*unittest is held by process * (bin/abmis nldm x y, since 2026-12-20T10:00:00Z); a second run of this stage stops here"
+
+# The winner of a start race may still be writing its record when the loser
+# reads the lock. The loser reads again and names the holder.
+test claim-race-empty {a lock read while still empty names its holder once written} -setup {
+    clear_session
+    set holder [live_holder]
+    set lock [::abmis::session::folder unittest {}].lock
+    file mkdir [file dirname $lock]
+    ::abmis::write_file $lock ""
+    set record [holder_record [pid $holder] [process_start [pid $holder]] [boot_id]]
+    set writer [open [list |sh -c {sleep 0.2; printf '%s\n' "$1" > "$2"} sh $record $lock] r]
+} -body {
+    ::abmis::session::claim unittest
+} -cleanup {
+    catch {close $writer}
+    end_holder $holder
+    file delete $lock
+    clear_session
+} -returnCodes error -match glob -result "*unittest is held by process * (bin/abmis nldm x y, *); a second run of this stage stops here"
+
+# Six processes claim one folder at once. The one that wins holds it until
+# its input closes, and every other must name a holder.
+test claim-race-starts {of runs started together one claims the folder and each other names its holder} -setup {
+    clear_session
+    set script [makeFile [join [list \
+        [list lappend auto_path [file join $::abmis::root lib]] \
+        {package require abmis} \
+        {if {[catch {::abmis::session::claim unittest} message]} {puts $message; exit}} \
+        {puts claimed} \
+        {flush stdout} \
+        {gets stdin} \
+        {::abmis::session::release}] \n] race.tcl]
+} -body {
+    set runs [lmap index {0 1 2 3 4 5} {open |[list [info nameofexecutable] $script 2>@1] r+}]
+    set lines [lmap run $runs {gets $run}]
+    foreach run $runs {
+        close $run
+    }
+    list [llength [lsearch -all $lines claimed]] [llength [lsearch -all $lines "*is held by process*"]]
+} -cleanup {
+    removeFile race.tcl
+    clear_session
+} -result {1 5}
+
+test claim-units-all-first {a run refused at its last folder leaves the earlier ones as they were} -setup {
+    clear_session
+    set holder [live_holder]
+    ::abmis::write_file [file join [::abmis::session::folder unittest first] kept] "earlier run\n"
+    set lock [::abmis::session::folder unittest second].lock
+    ::abmis::write_file $lock "[holder_record [pid $holder] [process_start [pid $holder]] [boot_id]]\n"
+} -body {
+    list [catch {::abmis::session::claim_units unittest {first second}} message] \
+        [string match "*second is held by process*" $message] \
+        [file exists [file join [::abmis::session::folder unittest first] kept]]
+} -cleanup {
+    end_holder $holder
+    file delete $lock
+    clear_session
+} -result {1 1 1}
 
 test claim-release {a released folder can be claimed again} -setup {
     clear_session

@@ -31,6 +31,24 @@ unset -nocomplain env(MAKEFLAGS) env(MAKELEVEL) env(MFLAGS)
 testConstraint knownMiss [expr {"knownMiss" in [configure -constraints]}]
 testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
 
+# LOCK RECORDS
+
+# A lock names its holder by pid, start in clock ticks since boot (field 22
+# of /proc/PID/stat) and the machine's boot id.
+proc process_start {pid} {
+    set channel [open /proc/$pid/stat]
+    set text [read $channel]
+    close $channel
+    return [lindex [split [string trim [string range $text [string last ")" $text]+1 end]]] 19]
+}
+
+proc boot_id {} {
+    set channel [open /proc/sys/kernel/random/boot_id]
+    set id [string trim [read $channel]]
+    close $channel
+    return $id
+}
+
 # NUMBER MATCH
 
 # Lists of numbers agree when each pair lies within a part in a billion.

@@ -173,4 +173,171 @@ test make-fresh-clone {make on a fresh copy characterises and then refreshes lib
     removeDirectory clone
 } -result {1 1 1}
 
+# SETTINGS BEFORE ANY DELETE
+
+# Each stage below has an old result in place. A bad setting or a missing
+# ngspice must stop the stage with the setting named, before it deletes
+# that result or writes a deck.
+proc old_result {file} {
+    ::abmis::write_file $file "set result {vdd 1.80}\n"
+    return $file
+}
+
+proc change_setting {name from to} {
+    set file [file join $::abmis::root config $name.tcl]
+    set text [::abmis::read_file $file]
+    if {[string first $from $text] < 0} {
+        return -code error "config/$name.tcl holds no '$from'"
+    }
+    ::abmis::write_file $file [string map [list $from $to] $text]
+}
+
+proc decks_under {stage} {
+    return [llength [glob -nocomplain -directory [file join $::abmis::root build run $stage] -type f */deck.sp */*/deck.sp */*/*/deck.sp]]
+}
+
+set cell sky130_fd_sc_hd__nand3_1
+
+test settings-no-ngspice {without ngspice on PATH the threshold stage keeps the old supplies} -constraints kit -setup {
+    scratch_project
+    set kit [::abmis::kit::locate]
+    set old [old_result [::abmis::config::supplies_file]]
+    set saved_path $env(PATH)
+    set env(PATH) [makeDirectory empty]
+} -body {
+    list [catch {::abmis::threshold::stage $kit} message] $message [file exists $old] [file exists [file join $::abmis::root build run]]
+} -cleanup {
+    set env(PATH) $saved_path
+    removeDirectory empty
+    restore_project
+} -result {1 {abmis: ngspice was not found on PATH; install ngspice 45 or add its folder to PATH} 1 0}
+
+test settings-sessions {ABMIS_SESSIONS of 0 or a word stops the truth stage before it deletes the old sigmas} -constraints kit -setup {
+    scratch_project
+    set kit [::abmis::kit::locate]
+    set old [old_result [::abmis::truth::result_file]]
+    set saved [expr {[info exists env(ABMIS_SESSIONS)] ? [list $env(ABMIS_SESSIONS)] : {}}]
+} -body {
+    set results {}
+    foreach value {0 many} {
+        set env(ABMIS_SESSIONS) $value
+        lappend results [catch {::abmis::truth::stage $kit} message] \
+            [string match "abmis: the environment variable ABMIS_SESSIONS is '$value', *" $message] [file exists $old]
+    }
+    lappend results [file exists [file join $::abmis::root build run]]
+} -cleanup {
+    unset -nocomplain env(ABMIS_SESSIONS)
+    if {[llength $saved]} {
+        set env(ABMIS_SESSIONS) [lindex $saved 0]
+    }
+    restore_project
+} -result {1 1 1 1 1 1 0}
+
+test settings-near-round {a near_round of 0 stops the threshold stage before it simulates} -constraints kit -setup {
+    scratch_project
+    set kit [::abmis::kit::locate]
+    set old [old_result [::abmis::config::supplies_file]]
+    change_setting devices {near_round 0.05} {near_round 0}
+} -body {
+    list [catch {::abmis::threshold::stage $kit} message] $message [file exists $old] [decks_under threshold]
+} -cleanup {
+    restore_project
+} -result {1 {abmis: config/devices.tcl sets supplies near_round to '0'; it must be a number above 0} 1 0}
+
+test settings-load-low {a negative load_low stops the axes stage before it simulates} -constraints kit -setup {
+    scratch_project
+    set kit [::abmis::kit::locate]
+    set old [old_result [::abmis::nldm::axes_file tt_025C_1v80 $cell]]
+    change_setting nldm {set load_low 0.5e-15} {set load_low -0.5e-15}
+} -body {
+    list [catch {::abmis::nldm::characterise_axes $kit $cell tt_025C_1v80} message] $message [file exists $old] [decks_under axes]
+} -cleanup {
+    restore_project
+} -result {1 {abmis: config/nldm.tcl sets load_low to '-0.5e-15'; it must be a number above 0} 1 0}
+
+test settings-steps {a step count of 0 stops the axes stage before it simulates} -constraints kit -setup {
+    scratch_project
+    set kit [::abmis::kit::locate]
+    set old [old_result [::abmis::nldm::axes_file tt_025C_1v80 $cell]]
+    change_setting nldm {set steps 1000} {set steps 0}
+} -body {
+    list [catch {::abmis::nldm::characterise_axes $kit $cell tt_025C_1v80} message] $message [file exists $old] [decks_under axes]
+} -cleanup {
+    restore_project
+} -result {1 {abmis: config/nldm.tcl sets steps to '0'; it must be a whole number of at least 1} 1 0}
+
+# CLAIM BEFORE ANY DELETE
+
+# A sleeping process holds each stage's folder as another run would. The
+# stage must stop naming it, and the old result must still be there.
+proc hold_folder {stage unit} {
+    set holder [open "|sleep 60" r]
+    set lock [::abmis::session::folder $stage $unit].lock
+    ::abmis::write_file $lock "pid [pid $holder] ticks [process_start [pid $holder]]\
+        boot [boot_id] command {bin/abmis other} started 2026-12-20T10:00:00Z\n"
+    return $holder
+}
+
+proc end_holder {holder} {
+    catch {exec kill [pid $holder]}
+    catch {close $holder}
+}
+
+set corner tt_025C_1v80
+set held [list \
+    threshold {} {::abmis::threshold::stage $kit} [list [::abmis::config::supplies_file]] \
+    truth {} {::abmis::truth::stage $kit} [list build/truth/sigmas.tcl] \
+    analysis methoda {::abmis::methoda::analyse} [list build/methoda/result.tcl] \
+    methodb thresholds {::abmis::methodb::run_structures $kit {}} [list build/methodb/thresholds.tcl] \
+    analysis methodb {::abmis::methodb::analyse} [list build/methodb/result.tcl build/methodb/findings.md] \
+    axes $corner/$cell {::abmis::nldm::characterise_axes $kit $cell $corner} [list build/axes/$corner/$cell.tcl] \
+    closing $corner {::abmis::nldm::closing $kit $corner [list $cell]} [list build/closing/$corner.tcl] \
+    nldm $corner/$cell {::abmis::nldm::characterise $kit $cell $corner} [list build/nldm/$corner/$cell.tcl] \
+    liberty $corner/$cell {::abmis::liberty::write_cell $kit $cell $corner} [list build/liberty/$corner/$cell.lib] \
+    merge $corner {::abmis::liberty::merge $kit $corner [list $cell]} [list build/liberty/$corner/abmis_$corner.lib] \
+    mapping $corner {::abmis::mapping::stage $corner} [list build/mapping/$corner.tcl] \
+    paths $corner {::abmis::paths::stage $kit $corner} [list build/paths/$corner.tcl]]
+
+foreach {stage unit call results} $held {
+    test held-[string map {/ -} [string trim "$stage $unit"]] "a held $stage [file tail $unit] folder stops the stage and keeps its old result" -constraints kit -setup {
+        scratch_project
+        file copy [file join $::project liberty] $::abmis::root
+        set kit [::abmis::kit::locate]
+        set old [lmap file $results {old_result [file join $::abmis::root $file]}]
+        old_result [::abmis::nldm::axes_file $corner $cell]
+        old_result [::abmis::nldm::closing_file $corner]
+        set holder [hold_folder $stage $unit]
+    } -body {
+        list [catch $call message] [string match "*[file join $stage $unit] is held by process *(bin/abmis other,*" $message] \
+            {*}[lmap file $old {file exists $file}]
+    } -cleanup {
+        end_holder $holder
+        restore_project
+    } -result [list 1 1 {*}[lrepeat [llength $results] 1]]
+}
+
+# Stages of many folders claim them all before clearing any, so a run
+# refused at its last job leaves an earlier job's complete run and method
+# B's thresholds as they were.
+foreach {stage command first} {
+    methoda {::abmis::methoda::run_pairs $kit {}} kappa_nfet_01v8
+    methodb {::abmis::methodb::run_structures $kit {}} nominal_B1
+} {
+    test held-last-$stage "a held last $stage job stops the stage and keeps its first job's run" -constraints kit -setup {
+        scratch_project
+        set kit [::abmis::kit::locate]
+        set jobs [lmap job [::abmis::${stage}::jobs] {dict get $job name}]
+        set kept [file join [::abmis::session::folder $stage $first] complete]
+        ::abmis::write_file $kept "earlier run\n"
+        set thresholds [old_result [::abmis::methodb::thresholds_file]]
+        set holder [hold_folder $stage [lindex $jobs end]]
+    } -body {
+        list [catch $command message] [string match "*[lindex $jobs end] is held by process *" $message] \
+            [file exists $kept] [::abmis::read_file $thresholds]
+    } -cleanup {
+        end_holder $holder
+        restore_project
+    } -result [list 1 1 1 "set result {vdd 1.80}\n"]
+}
+
 cleanupTests

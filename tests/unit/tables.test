@@ -72,6 +72,19 @@ test geometric-decades {three points from 0.1 to 10 are a decade apart} -body {
     ::abmis::nldm::geometric 0.1 10 3
 } -match close -result {0.1 1 10}
 
+test geometric-ends {an end at or below zero fails naming the axis, either end, and just above zero passes} -body {
+    set results {}
+    foreach {low high} {-0.5e-15 1e-13 0 1e-13 1e-15 -1e-13 1e-15 0} {
+        lappend results [catch {::abmis::nldm::geometric $low $high 7 "load axis from load_low of config/nldm.tcl"} message] $message
+    }
+    lappend results [llength [::abmis::nldm::geometric 1e-18 1e-13 7]]
+} -result [list \
+    1 {abmis: nldm: the load axis from load_low of config/nldm.tcl would run from -0.5e-15 to 1e-13, and a geometric axis needs two finite ends above 0} \
+    1 {abmis: nldm: the load axis from load_low of config/nldm.tcl would run from 0 to 1e-13, and a geometric axis needs two finite ends above 0} \
+    1 {abmis: nldm: the load axis from load_low of config/nldm.tcl would run from 1e-15 to -1e-13, and a geometric axis needs two finite ends above 0} \
+    1 {abmis: nldm: the load axis from load_low of config/nldm.tcl would run from 1e-15 to 0, and a geometric axis needs two finite ends above 0} \
+    7]
+
 set settings [::abmis::nldm::settings]
 set fo4 {far_fanout 16 four {rise 100e-12 fall 60e-12} far {rise 340e-12 fall 220e-12}}
 set input_capacitance 2e-15

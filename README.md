@@ -15,19 +15,20 @@ Both work from a fresh clone with no step before them.
 
 Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner, the disable hand check, the mapping and the path gate on the committed libraries, and the core-minutes), `make reports`, `make signoff` and `make clean`.
 
-make runs as many jobs as the smaller of the cores and the free memory in GB. A stage runs its ngspice sessions side by side, one thread each. Under make, every session past a job's first takes a token from make's job server and returns it when it ends, so the sessions of all jobs together never outnumber make's jobs. ABMIS_SESSIONS caps the sessions of one stage, and a stage run by hand takes one a core.
+make runs as many jobs as the smaller of the cores and the free memory in GB. A stage runs its ngspice sessions side by side, one thread each. Under make, every session past a job's first takes a token from make's job server and returns it when it ends, so the sessions of all jobs together never outnumber make's jobs. Where make passes no job server that a stage can read, as under make -j1, each stage runs one session at a time. ABMIS_SESSIONS caps the sessions of one stage, and a stage run by hand takes one a core.
 
 ## Runs
 
-- A stage claims its run folder under build/run/ with a lock file that names the holder. A second run of the same stage stops at once with that name. A lock left by a process that has ended is taken over, and that is printed.
-- An interrupt, a termination or a hangup ends the stage's ngspice sessions, frees its folder and exits non-zero.
+- Before it deletes or simulates anything, a stage checks every setting of config/ and ABMIS_SESSIONS and finds its tools on PATH. A bad setting is named with its file and the range it must lie in.
+- A stage then claims its run folder under build/run/ with a lock file that names the holder by pid and start time, and only then deletes its old result. A stage of many jobs takes every lock before it clears any folder. The analyses of methods A and B claim build/run/analysis/, and the Liberty stages build/run/liberty/ and build/run/merge/. A second run of the same stage stops at once with the holder's name. A lock left by a process that has ended, or whose pid a later process now holds, is taken over, and that is printed.
+- An interrupt, a termination or a hangup ends the stage's ngspice sessions and its Yosys and OpenSTA runs, frees its folder and exits non-zero. Every session and tool runs under setpriv with a parent-death signal, so a stage killed outright takes them with it.
 - A stage writes its result under a temporary name and renames it only after all its checks pass, and removes its old result before it starts. The Makefile declares .DELETE_ON_ERROR, so make never takes a failed stage's output as built.
 - A measurement is run again with a longer window only when an output has not crossed its threshold inside the window, and each retry is printed with its reason. Any other read error fails the job with its file and line.
 - `abmis budget` counts only runs that completed, names any run folder that did not, and gives the most sessions that ran at once.
 
 ## Tools
 
-abmis needs Tcl 8.6 with tcllib and Tclx (for interrupts), GNU make, ngspice 45, Yosys, OpenSTA (`sta`), the sky130A kit at $PDK_ROOT, and `signoff`. The tests need Python 3 with scipy and pytest. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
+abmis needs Tcl 8.6 with tcllib and Tclx (for interrupts), setpriv from util-linux, GNU make, ngspice 45, Yosys, OpenSTA (`sta`), the sky130A kit at $PDK_ROOT, and `signoff`. The tests need Python 3 with scipy and pytest. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
 
 ## Stages
 
