@@ -20,6 +20,18 @@ proc scratch_project {} {
     return $root
 }
 
+# Fifty times the transient steps keep a table session running for
+# seconds, where a closing session of nand3_1 would end in a few tenths,
+# so the signal lands while it runs.
+proc slow_sessions {root} {
+    set file [file join $root config nldm.tcl]
+    set text [::abmis::read_file $file]
+    if {[string first "set steps 1000\n" $text] < 0} {
+        return -code error "config/nldm.tcl holds no 'set steps 1000'"
+    }
+    ::abmis::write_file $file [string map {"set steps 1000\n" "set steps 50000\n"} $text]
+}
+
 proc place_case {root name target} {
     file mkdir [file dirname [file join $root $target]]
     file copy [file join $::cases $name] [file join $root $target]
@@ -132,7 +144,11 @@ set saved_path $env(PATH)
 test kill-session-ends {a session of a killed stage ends within the polls of a whole run of its deck} -constraints {kit ngspice} -setup {
     set root [scratch_project]
     set file [file join $root config devices.tcl]
-    ::abmis::write_file $file [string map {{sweep_step 0.001} {sweep_step 0.00005}} [::abmis::read_file $file]]
+    set text [::abmis::read_file $file]
+    if {[string first {sweep_step 0.001} $text] < 0} {
+        return -code error "config/devices.tcl holds no 'sweep_step 0.001'"
+    }
+    ::abmis::write_file $file [string map {{sweep_step 0.001} {sweep_step 0.00002}} $text]
 } -body {
     set stage [start_stage $root {::abmis::threshold::stage [::abmis::kit::locate]}]
     set sessions [wait_for_children [pid $stage] ngspice 1500]
@@ -169,6 +185,7 @@ proc interrupted {root body program signal lock} {
 
 test interrupt-nldm {a terminated nldm stage ends its ngspice sessions and frees its folder} -constraints {kit ngspice} -setup {
     set root [scratch_project]
+    slow_sessions $root
     place_case $root axes_nand3_1_tt_025C_1v80.tcl build/axes/$corner/$cell.tcl
     place_case $root closing_tt_025C_1v80.tcl build/closing/$corner.tcl
 } -body {
@@ -179,6 +196,7 @@ test interrupt-nldm {a terminated nldm stage ends its ngspice sessions and frees
 
 test interrupt-closing {an interrupted closing stage ends its ngspice sessions and frees its folder} -constraints {kit ngspice} -setup {
     set root [scratch_project]
+    slow_sessions $root
     place_case $root axes_nand3_1_tt_025C_1v80.tcl build/axes/$corner/$cell.tcl
 } -body {
     interrupted $root "::abmis::nldm::closing \[::abmis::kit::locate\] $corner $cell" ngspice INT closing/$corner.lock
