@@ -283,10 +283,13 @@ proc ::abmis::liberty::cell_text {kit cell corner result} {
 }
 
 proc ::abmis::liberty::write_cell {kit cell corner} {
+    ::abmis::session::ready {}
+    set here [::abmis::session::claim liberty $corner/$cell]
     set file [file join $::abmis::root build liberty $corner $cell.lib]
     file delete $file
     set result [::abmis::nldm::load_result $corner $cell]
     ::abmis::publish $file [cell_text $kit $cell $corner $result]
+    ::abmis::session::complete $here
     puts "wrote $file, no simulation"
     return $file
 }
@@ -303,6 +306,8 @@ proc ::abmis::liberty::committed_file {corner} {
 # already written under build/, and only once every check has passed, so a
 # refused merge leaves them as they were.
 proc ::abmis::liberty::merge {kit corner cells} {
+    ::abmis::session::ready {}
+    set here [::abmis::session::claim merge $corner]
     set name abmis_$corner
     set file [file join $::abmis::root build liberty $corner $name.lib]
     file delete $file
@@ -336,6 +341,7 @@ proc ::abmis::liberty::merge {kit corner cells} {
     }
     ::abmis::publish [committed_file $corner] $text
     ::abmis::publish $file $text
+    ::abmis::session::complete $here
     puts "wrote $file and refreshed liberty/$corner/ with [llength $cells] cells, no simulation: [join $cells {, }]"
     return $file
 }
