@@ -22,6 +22,33 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::skipped [array get skippedBecause]
 }
 
+# BUILD FOLDER
+
+# A test works in scratch folders, and only the session runner's own tests
+# use build/run/. Any other file the tests create or change under the
+# project's build/ fails the run, since make would take it as built.
+proc build_files {root} {
+    set files {}
+    set folders [list [file join $root build]]
+    while {[llength $folders]} {
+        set folder [lindex $folders 0]
+        set folders [lrange $folders 1 end]
+        foreach path [glob -nocomplain -directory $folder *] {
+            if {$path eq [file join $root build run]} {
+                continue
+            }
+            if {[file isdirectory $path]} {
+                lappend folders $path
+            } else {
+                dict set files $path [file mtime $path]
+            }
+        }
+    }
+    return $files
+}
+set project [file dirname $here]
+set before [build_files $project]
+
 # RUN
 
 tcltest::configure -testdir [file join $here unit] -tmpdir $scratch -singleproc 1 {*}$argv
@@ -36,4 +63,13 @@ puts "$passed passed, $failed failed"
 dict for {constraint count} $unable {
     puts "$count skipped for want of $constraint, which fails the run"
 }
-exit [expr {$troubled || $failed > 0 || $passed == 0 || [dict size $unable] > 0}]
+set touched {}
+dict for {path mtime} [build_files $project] {
+    if {![dict exists $before $path] || [dict get $before $path] != $mtime} {
+        lappend touched $path
+    }
+}
+foreach path $touched {
+    puts "the tests wrote $path in the project's build folder, which fails the run"
+}
+exit [expr {$troubled || $failed > 0 || $passed == 0 || [dict size $unable] > 0 || [llength $touched] > 0}]

@@ -285,7 +285,7 @@ proc end_holder {holder} {
 
 set corner tt_025C_1v80
 set held [list \
-    threshold {} {::abmis::threshold::stage $kit} [list [::abmis::config::supplies_file]] \
+    threshold {} {::abmis::threshold::stage $kit} [list build/threshold/supplies.tcl] \
     truth {} {::abmis::truth::stage $kit} [list build/truth/sigmas.tcl] \
     analysis methoda {::abmis::methoda::analyse} [list build/methoda/result.tcl] \
     methodb thresholds {::abmis::methodb::run_structures $kit {}} [list build/methodb/thresholds.tcl] \
