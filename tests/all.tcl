@@ -25,8 +25,9 @@ proc ::tcltest::cleanupTestsHook {} {
 # BUILD FOLDER
 
 # A test works in scratch folders, and only the session runner's own tests
-# use build/run/. Any other file the tests create or change under the
-# project's build/ fails the run, since make would take it as built.
+# use a folder of the project, build/run/unittest. Any other file the tests
+# create or change under the project's build/ fails the run, since make
+# would take it as built and the budget would count it.
 proc build_files {root} {
     set files {}
     set folders [list [file join $root build]]
@@ -34,7 +35,7 @@ proc build_files {root} {
         set folder [lindex $folders 0]
         set folders [lrange $folders 1 end]
         foreach path [glob -nocomplain -directory $folder *] {
-            if {$path eq [file join $root build run]} {
+            if {$path in [list [file join $root build run unittest] [file join $root build run unittest.lock]]} {
                 continue
             }
             if {[file isdirectory $path]} {
@@ -46,8 +47,8 @@ proc build_files {root} {
     }
     return $files
 }
-set project [file dirname $here]
-set before [build_files $project]
+set project_root [file normalize [file dirname $here]]
+set build_before [build_files $project_root]
 
 # RUN
 
@@ -64,8 +65,8 @@ dict for {constraint count} $unable {
     puts "$count skipped for want of $constraint, which fails the run"
 }
 set touched {}
-dict for {path mtime} [build_files $project] {
-    if {![dict exists $before $path] || [dict get $before $path] != $mtime} {
+dict for {path mtime} [build_files $project_root] {
+    if {![dict exists $build_before $path] || [dict get $build_before $path] != $mtime} {
         lappend touched $path
     }
 }

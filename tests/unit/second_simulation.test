@@ -23,9 +23,14 @@ proc measured_by_ngspice {} {
     return $values
 }
 
-# The measurement runs in a claimed folder of its own stage name, so it
-# never shares build/run/threshold with a running threshold stage.
+# The measurement runs in a scratch copy of config/ and decks/, so its
+# claimed threshold folder is never the project's own.
 test threshold-second-simulation {the stage's thresholds match ngspice's measure} -constraints {kit ngspice} -setup {
+    set project $::abmis::root
+    set ::abmis::root [makeDirectory project]
+    foreach folder {config decks} {
+        file copy [file join $project $folder] $::abmis::root
+    }
     ::abmis::session::claim threshold
 } -body {
     set results [::abmis::threshold::measure [::abmis::kit::locate]]
@@ -44,6 +49,8 @@ test threshold-second-simulation {the stage's thresholds match ngspice's measure
     list [expr {abs([lindex $stage 0] - $nmos) < 1e-3}] [expr {abs([lindex $stage 1] - $pmos) < 1e-3}]
 } -cleanup {
     ::abmis::session::release
+    set ::abmis::root $project
+    removeDirectory project
 } -result {1 1}
 
 cleanupTests
