@@ -60,10 +60,11 @@ proc ::abmis::report::thresholds {stage} {
 proc ::abmis::report::truth {results} {
     puts "truth bench: per-device sigma of delvto read back, with its [format %.0f [expr {100 * [dict get [lindex [dict values $results] 0] level]}]]% interval"
     dict for {job entry} $results {
-        puts [format "  %-15s %5s/%-5s %4d devices  sigma %7.3f mV (%.3f to %.3f)  mean %7.3f mV" \
+        set sessions [dict get $entry sessions]
+        puts [format "  %-15s %5s/%-5s %5d devices in %2d %-8s  sigma %7.3f mV (%.3f to %.3f)  mean %7.3f mV" \
             [dict get $entry device] [dict get $entry width] [dict get $entry length] [dict get $entry count] \
-            [expr {1e3 * [dict get $entry sigma]}] [expr {1e3 * [dict get $entry low]}] [expr {1e3 * [dict get $entry high]}] \
-            [expr {1e3 * [dict get $entry mean]}]]
+            $sessions [expr {$sessions == 1 ? "session" : "sessions"}] [expr {1e3 * [dict get $entry sigma]}] \
+            [expr {1e3 * [dict get $entry low]}] [expr {1e3 * [dict get $entry high]}] [expr {1e3 * [dict get $entry mean]}]]
     }
 }
 
@@ -87,15 +88,15 @@ proc ::abmis::report::method_a {result} {
 
     puts "## Sigma VT at [format %g [expr {1e9 * $reference}]] nA per square, base bias"
     puts ""
-    puts "Pair and device sigma are the paper's, sigma(x) over gm/ID. The kit-referred sigma divides by kappa as well. Intervals are 68%, from the chi-squared distribution. The truth ratio is the kit-referred sigma over the truth bench's, with its [format %.1f [expr {100 * [dict get $settings truth_level]}]]% interval from the F distribution."
+    puts "Pair and device sigma are the paper's, sigma(x) over gm/ID. The kit-referred sigma divides by kappa as well. Intervals are 68%, from the chi-squared distribution. The truth ratio is the kit-referred sigma over the truth bench's, with its [format %.1f [expr {100 * [dict get $settings truth_level]}]]% interval from the F distribution for the run's pairs and the bench's devices at that size."
     puts ""
-    puts "| run | pairs | gm/ID (1/V) | kappa | pair sigma (mV) | device sigma (mV) | kit-referred sigma (mV) | truth (mV) | truth ratio | interval | check |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| run | pairs | gm/ID (1/V) | kappa | pair sigma (mV) | device sigma (mV) | kit-referred sigma (mV) | truth devices | truth (mV) | truth ratio | interval | check |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {run entry} $runs {
         set truth [dict get $entry truth]
-        puts [format "| %s | %d | %.2f | %.4f | %s | %s | %s | %s | %.3f | %.3f to %.3f | %s |" $run [dict get $entry pairs] \
+        puts [format "| %s | %d | %.2f | %.4f | %s | %s | %s | %d | %s | %.3f | %.3f to %.3f | %s |" $run [dict get $entry pairs] \
             [dict get $entry gm_id] [dict get $entry kappa] [interval_text [dict get $entry sigma_pair]] \
-            [interval_text [dict get $entry sigma_device]] [interval_text [dict get $entry sigma_kit]] \
+            [interval_text [dict get $entry sigma_device]] [interval_text [dict get $entry sigma_kit]] [dict get $truth count] \
             [millivolts [dict get $truth sigma]] [dict get $truth ratio] [dict get $truth low] [dict get $truth high] \
             [expr {[dict get $truth passed] ? "pass" : "MISS"}]]
     }

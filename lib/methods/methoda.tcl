@@ -487,16 +487,33 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
     dict set result kit_jackknife [lmap x [dict get [lindex $bias_results 0] jackknife] {kit_sigma $x $gm_id $kappa_reference}]
 
     # Truth ratio
-    set key "[dict get $job device]_${width}_$length"
+    dict set result truth [truth_check $run "[dict get $job device]_${width}_$length" \
+        [dict get $result sigma_kit value] $pairs $truth [dict get $settings truth_level]]
+    return $result
+}
+
+# Hold the kit-referred sigma to the truth bench, with the interval for the
+# pairs of this run and the devices that the bench ran at this size.
+proc ::abmis::methoda::truth_check {run key sigma pairs truth level} {
     if {![dict exists $truth $key]} {
         return -code error "abmis: method A run $run: the truth bench has no $key"
     }
     set true [dict get $truth $key]
-    set ratio [expr {[dict get $result sigma_kit value] / [dict get $true sigma]}]
-    lassign [::abmis::stats::ratio_interval $pairs [dict get $true count] [dict get $settings truth_level]] low high
-    dict set result truth [dict create sigma [dict get $true sigma] count [dict get $true count] ratio $ratio \
+    foreach field {sigma count} {
+        if {![dict exists $true $field]} {
+            return -code error "abmis: method A run $run: the truth bench gives no $field for $key; run abmis truth"
+        }
+    }
+    set count [dict get $true count]
+    if {![string is entier -strict $count] || $count < 2} {
+        return -code error "abmis: method A run $run: the truth bench gives '$count' devices for $key, not a whole number\
+            of at least 2; run abmis truth"
+    }
+    ::abmis::stats::positive [list [dict get $true sigma]] "method A run $run: truth sigma of $key"
+    set ratio [expr {$sigma / [dict get $true sigma]}]
+    lassign [::abmis::stats::ratio_interval $pairs $count $level] low high
+    return [dict create sigma [dict get $true sigma] count $count pairs $pairs ratio $ratio \
         low $low high $high passed [within $ratio $low $high]]
-    return $result
 }
 
 proc ::abmis::methoda::within {value low high} {

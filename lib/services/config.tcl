@@ -224,7 +224,9 @@ namespace eval ::abmis::config {
             {offsets *} {whole 0}
         }
         truth {
-            devices_per_size {whole 2 600}
+            study_instances {whole 2}
+            cell_instances {whole 2}
+            session_instances {whole 1 600}
             interval_level {inside 0 1}
         }
     }

@@ -26,7 +26,7 @@ def test_chisquare_quantile_approximated(tcl, probability):
     assert quantile == pytest.approx(stats.chi2.ppf(probability, 4999), rel=1e-6)
 
 
-@pytest.mark.parametrize("df1, df2", [(1, 1), (2, 399), (199, 399), (399, 199), (999, 2), (999, 999)])
+@pytest.mark.parametrize("df1, df2", [(1, 1), (2, 399), (199, 399), (399, 199), (999, 2), (999, 999), (999, 3999), (199, 3999)])
 @pytest.mark.parametrize("probability", PROBABILITIES)
 def test_f_quantile(tcl, probability, df1, df2):
     (quantile,) = tcl(f"::abmis::stats::f_quantile {probability} {df1} {df2}")
@@ -79,9 +79,24 @@ def test_gate_bound_above(tcl, n):
         tcl(f"::abmis::stats::gate_bound {n}")
 
 
-def test_ratio_interval_f(tcl):
-    expected = np.sqrt(stats.f.ppf([0.0005, 0.9995], 199, 399))
-    assert tcl("::abmis::stats::ratio_interval 200 400") == pytest.approx(expected, rel=QUANTILE)
+# Method A's study and cell runs against the truth bench's study and cell
+# sizes, and each count against the other kind's
+COUNTS = [(200, 400), (1000, 4000), (200, 4000), (1000, 400)]
+
+
+@pytest.mark.parametrize("pairs, devices", COUNTS)
+def test_ratio_interval_f(tcl, pairs, devices):
+    expected = np.sqrt(stats.f.ppf([0.0005, 0.9995], pairs - 1, devices - 1))
+    assert tcl(f"::abmis::stats::ratio_interval {pairs} {devices}") == pytest.approx(expected, rel=QUANTILE)
+
+
+def test_ratio_interval_counts_differ(tcl):
+    small = tcl("::abmis::stats::ratio_interval 200 400")
+    large = tcl("::abmis::stats::ratio_interval 1000 4000")
+    expected_small = np.sqrt(stats.f.ppf([0.0005, 0.9995], 199, 399))
+    expected_large = np.sqrt(stats.f.ppf([0.0005, 0.9995], 999, 3999))
+    assert small[0] < large[0] and small[1] > large[1]
+    assert np.array(large) / np.array(small) == pytest.approx(expected_large / expected_small, rel=QUANTILE)
 
 
 # A 0.05% quantile read from 200,000 draws has a standard error near 0.2%,

@@ -159,8 +159,10 @@ set cases {
     seeds base -1 0
     seeds stride 0 1
     seeds {offsets nldm} -1 0
-    truth devices_per_size 1 2
-    truth devices_per_size 601 600
+    truth study_instances 1 2
+    truth cell_instances 1 2
+    truth session_instances 0 1
+    truth session_instances 601 600
     truth interval_level 0 0.5
     truth interval_level 1 0.99
 }

@@ -141,6 +141,50 @@ test within-garbled {a NaN ratio fails} -body {
     ::abmis::methoda::within NaN 0.812 1.218
 } -returnCodes error -result {abmis: method A check: 'NaN' is not a finite number}
 
+# TRUTH CHECK
+
+# At 99.9% the F interval for 200 pairs against 400 devices is 0.812 to
+# 1.218, and for 1000 pairs against 4000 devices 0.919 to 1.084. A ratio of
+# 0.90 or 1.10 passes the first and misses the second.
+test truth-check-counts {the interval follows the run's pairs and the bench's devices} -body {
+    set results {}
+    foreach {pairs count} {200 400 1000 4000} {
+        set truth [dict create nfet_01v8_0.65_0.15 [dict create sigma 0.030 count $count]]
+        foreach ratio {0.90 1.10} {
+            set check [::abmis::methoda::truth_check run nfet_01v8_0.65_0.15 [expr {0.030 * $ratio}] $pairs $truth 0.999]
+            lappend results [dict get $check passed]
+        }
+        lappend results [close_numbers [::abmis::stats::ratio_interval $pairs $count 0.999] [list [dict get $check low] [dict get $check high]]] \
+            [dict get $check pairs] [dict get $check count]
+    }
+    set results
+} -result {1 1 1 200 400 0 0 1 1000 4000}
+
+test truth-check-missing {a size the bench lacks fails naming it} -body {
+    ::abmis::methoda::truth_check study_x nfet_01v8_0.65_0.15 0.03 200 {nfet_01v8_0.42_0.15 {sigma 0.05 count 400}} 0.999
+} -returnCodes error -result {abmis: method A run study_x: the truth bench has no nfet_01v8_0.65_0.15}
+
+test truth-check-no-count {a bench entry without its count fails} -body {
+    ::abmis::methoda::truth_check study_x nfet_01v8_0.65_0.15 0.03 200 {nfet_01v8_0.65_0.15 {sigma 0.03}} 0.999
+} -returnCodes error -result {abmis: method A run study_x: the truth bench gives no count for nfet_01v8_0.65_0.15; run abmis truth}
+
+test truth-check-garbled-count {a count that is no whole number of at least 2 fails} -body {
+    lmap count {1 4000.5 many {}} {
+        list [catch {::abmis::methoda::truth_check study_x key 0.03 200 [dict create key [dict create sigma 0.03 count $count]] 0.999} message] \
+            [string match "abmis: method A run study_x: the truth bench gives '$count' devices for key, *" $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test truth-check-sigma {a bench sigma of zero or no number fails} -body {
+    lmap sigma {0 NaN} {
+        catch {::abmis::methoda::truth_check study_x key 0.03 200 [dict create key [dict create sigma $sigma count 400]] 0.999}
+    }
+} -result {1 1}
+
+test truth-check-pairs {a run of one pair has no interval and fails} -body {
+    ::abmis::methoda::truth_check study_x key 0.03 1 {key {sigma 0.03 count 400}} 0.999
+} -returnCodes error -match glob -result {abmis: ratio_interval first samples: 1 is not a whole number of at least 2}
+
 proc run_entry {name passed} {
     return [dict create sigma_kit {value 0.030} truth [dict create passed $passed ratio 0.70 sigma 0.0429 low 0.812 high 1.218]]
 }

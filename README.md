@@ -39,7 +39,7 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 |---|---|---|
 | `abmis kit` | nothing | finds the kit and its files, or stops with the path it looked for |
 | `abmis threshold` | build/threshold/supplies.tcl | constant-current thresholds of the cell devices at VDS = 50 mV, the low-voltage supplies, and the check of every configured supply against them |
-| `abmis truth` | build/truth/sigmas.tcl | 400 single devices a size with mismatch on, and the sigma of the delvto each drew |
+| `abmis truth` | build/truth/sigmas.tcl | single devices with mismatch on, 4000 at each cell size and 400 at each other size, and the pooled sigma of the delvto each drew |
 | `abmis pairs [JOB ...]` | build/run/methoda/ | method A's sessions: matched pairs at every size and four bias sets, and a nominal kappa bench a device; all, or the named jobs |
 | `abmis methoda` | build/methoda/result.tcl | sigma VT, kappa, I0, area slope and bias ratios, held to the truth bench and to ngspice's gm/id |
 | `abmis structures [JOB ...]` | build/run/methodb/ | method B's sessions: thresholds of its devices, nominal and transfer benches a structure, and 200 samples a sizing; all, or the named jobs |
@@ -58,7 +58,7 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 
 ## Device mismatch
 
-The device set is in config/devices.tcl, five devices and 17 sizes, each inside a model bin of the kit. The truth bench reads back the delvto that each of 400 instances a size drew in the kit's tt_mm section, which gives the kit's own sigma VT. Method A runs 200 matched pairs at every size and 1000 pairs at the four cell sizes, which the cell prediction reads, with the gate ramped from 0 V to the rated supply in 5 mV steps at four bias sets. reports/method_a.md holds its tables and names its run.
+The device set is in config/devices.tcl, five devices and 17 sizes, each inside a model bin of the kit. The truth bench reads back the delvto that each instance drew in the kit's tt_mm section, which gives the kit's own sigma VT. It runs 4000 instances at each of the four cell sizes, whose sigma every predicted delay sigma inherits, and 400 at the other sizes, in sessions of 400 with a seed each. Method A runs 200 matched pairs at every size and 1000 pairs at the four cell sizes, which the cell prediction reads, with the gate ramped from 0 V to the rated supply in 5 mV steps at four bias sets. reports/method_a.md holds its tables and names its run.
 
 Method B builds four structures (nfet_01v8 with pfet_01v8_hvt, nfet_01v8 with pfet_01v8, nfet_01v8_lvt with pfet_01v8, and the 5 V pair) in four sizings each, small and large nMOS by small and large pMOS, with 200 samples a sizing swept over the supply from the threshold sum to the rated supply. Most 1.8 V samples clip at a rail, so the input-referred offset comes from a censored-normal fit, with the paper's central fraction beside it. The paper's equation (9), generalised to unequal sizes, is inverted by non-negative least squares into a VT sigma per device size and a combined current-factor sigma per sizing. reports/method_b.md holds its tables and reports/findings.md its disagreements with method A, which do not gate CI.
 
