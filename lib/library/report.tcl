@@ -130,6 +130,21 @@ proc ::abmis::report::method_a {result} {
     }
 
     puts ""
+    puts "## Geometric and arithmetic mean current"
+    puts ""
+    puts "The current per square is the geometric mean current of both devices of every pair over W/L, which is the median device's current and the mean that gm/ID uses. The arithmetic mean of the same currents exceeds it wherever sigma(x) is large. A reading on the arithmetic mean therefore sits at a lower gate voltage, where the median current is smaller. Both means come from the same sessions, and the arithmetic columns are for comparison only. The ratio of the means is taken at the reading point, and the gate shift is the arithmetic reading's gate voltage less the geometric one's."
+    puts ""
+    puts "| run | arithmetic over geometric mean | median current where the arithmetic mean reads [format %g [expr {1e9 * $reference}]] nA (nA per square) | gate shift (mV) | I0 geometric (uA per square) | I0 arithmetic (uA per square) | kit-referred sigma geometric (mV) | kit-referred sigma arithmetic (mV) |"
+    puts "|---|---|---|---|---|---|---|---|"
+    dict for {run entry} $runs {
+        set arithmetic [dict get $entry arithmetic]
+        puts [format "| %s | %.3f | %.4g | %.1f | %.4g | %.4g | %s | %s |" $run [dict get $arithmetic ratio] \
+            [expr {1e9 * [dict get $arithmetic current]}] [expr {1e3 * ([dict get $arithmetic voltage] - [dict get $entry voltage])}] \
+            [expr {1e6 * [dict get $entry lowpass corner]}] [expr {1e6 * [dict get $arithmetic corner]}] \
+            [millivolts [dict get $entry sigma_kit value]] [millivolts [dict get $arithmetic sigma_kit]]]
+    }
+
+    puts ""
     puts "## Sigma VT against current per square"
     puts ""
     puts "Device sigma VT (mV), the paper's quantity, at each decade of current per square above the leakage floor, base bias."

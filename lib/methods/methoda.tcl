@@ -260,9 +260,11 @@ proc ::abmis::methoda::read_run {run settings} {
 
 # ANALYSIS OF ONE SWEEP
 
-# Take gm/ID as the log derivative of the geometric mean current, which is
-# the mean of each device's d ln I/dVGS because the difference formula is
-# linear.
+# Take the current per square and gm/ID from the geometric mean current,
+# which is the median device's current for log-normal currents. gm/ID is
+# then the mean of each device's d ln I/dVGS, because the difference formula
+# is linear. The arithmetic mean is kept for comparison only, since it
+# exceeds the median by exp(s^2/2) for a spread s of ln I.
 proc ::abmis::methoda::pair_curves {voltages side_a side_b squares groups} {
     set pairs [llength $side_a]
     if {$pairs < 2 || [llength $side_b] != $pairs} {
@@ -294,9 +296,11 @@ proc ::abmis::methoda::pair_curves {voltages side_a side_b squares groups} {
         lappend x_all $x
     }
     set devices [expr {2.0 * $pairs}]
+    set geometric [lmap sum $log_sum {expr {exp($sum / $devices)}}]
     set curves [dict create voltages $voltages pairs $pairs x $x_all groups $group_sums \
-        current [lmap sum $current_sum {expr {$sum / $devices / $squares}}] \
-        gm_id [::abmis::stats::log_derivative $voltages [lmap sum $log_sum {expr {exp($sum / $devices)}}]]]
+        current [lmap mean $geometric {expr {$mean / $squares}}] \
+        current_arithmetic [lmap sum $current_sum {expr {$sum / $devices / $squares}}] \
+        gm_id [::abmis::stats::log_derivative $voltages $geometric]]
     dict set curves sigma_x [sigma_without $curves -1]
     return $curves
 }
@@ -477,11 +481,15 @@ proc ::abmis::methoda::analyse_run {run job kappa truth settings} {
 
     # Same-sample extraction
     set voltage [at_current $base [dict get $base voltages] $reference $share]
+    dict set result voltage $voltage
     set x_reference [pair_values_at $base $voltage]
     dict set result sigma_delta [::abmis::stats::sigma [deltas $x_reference]]
     set inferred [lmap x $x_reference {expr {$x / $slope_reference}}]
     set readback [lmap a [dict get $data delvto_a] b [dict get $data delvto_b] {expr {$a - $b}}]
     dict set result extraction [extraction $inferred $readback]
+
+    # Arithmetic mean, for comparison
+    dict set result arithmetic [arithmetic_comparison $base $reference $share $kappa_reference]
 
     # Kit sigma jackknife
     dict set result kit_jackknife [lmap x [dict get [lindex $bias_results 0] jackknife] {kit_sigma $x $gm_id $kappa_reference}]
@@ -514,6 +522,27 @@ proc ::abmis::methoda::truth_check {run key sigma pairs truth level} {
     lassign [::abmis::stats::ratio_interval $pairs $count $level] low high
     return [dict create sigma [dict get $true sigma] count $count pairs $pairs ratio $ratio \
         low $low high $high passed [within $ratio $low $high]]
+}
+
+# Read the working quantities on the arithmetic mean current as well, for
+# comparison. That reading sits where the arithmetic mean reaches the
+# reference, at the smaller median current returned as current.
+proc ::abmis::methoda::arithmetic_comparison {base reference share kappa} {
+    set arithmetic [dict replace $base current [dict get $base current_arithmetic]]
+    set sigma_x [at_current $arithmetic [dict get $base sigma_x] $reference $share]
+    set gm_id [at_current $arithmetic [dict get $base gm_id] $reference $share]
+    set means [lmap high [dict get $base current_arithmetic] low [dict get $base current] {expr {$high / $low}}]
+    set logs [lmap value [dict get $base current] {expr {log($value)}}]
+
+    # Low-pass fit
+    set first [first_usable [dict get $arithmetic current] [dict get $base gm_id] $share]
+    set fit [::abmis::stats::lowpass_fit [lrange [dict get $arithmetic current] $first end] \
+        [lrange [dict get $base sigma_x] $first end]]
+
+    return [dict create ratio [at_current $base $means $reference $share] \
+        current [expr {exp([at_current $arithmetic $logs $reference $share])}] \
+        voltage [at_current $arithmetic [dict get $base voltages] $reference $share] \
+        sigma_kit [kit_sigma $sigma_x $gm_id $kappa] corner [dict get $fit corner] at_edge [dict get $fit at_edge]]
 }
 
 proc ::abmis::methoda::within {value low high} {

@@ -51,11 +51,71 @@ foreach {target seed low high} {1.2 11 0.75 0.85 2.1 12 0.55 0.70} {
     } -result {1 1 1 1}
 }
 
-test pair-curves-current {the current per square is the mean current over W/L} -body {
+# Devices of 1, 3, 1 and 1 nA at the first point give a geometric mean of
+# 3^(1/4) nA and an arithmetic mean of 1.5 nA, each over 2 squares.
+test pair-curves-current {the current per square is the geometric mean over W/L, the arithmetic mean kept beside it} -body {
     set curves [::abmis::methoda::pair_curves {0 0.1 0.2} {{1e-9 2e-9 4e-9} {3e-9 6e-9 12e-9}} \
         {{1e-9 2e-9 4e-9} {1e-9 2e-9 4e-9}} 2.0 2]
-    dict get $curves current
-} -match close -result {0.75e-9 1.5e-9 3e-9}
+    concat [dict get $curves current] [dict get $curves current_arithmetic]
+} -match close -result [concat [lmap scale {1 2 4} {expr {$scale * pow(3.0, 0.25) / 2.0 * 1e-9}}] {0.75e-9 1.5e-9 3e-9}]
+
+# Currents of exp(25 V) nA with ln I at ln 2 above or below the pair's
+# median, one pair each way round. The geometric mean is the median
+# current and the arithmetic mean (2 + 1/2)/2 = 1.25 times it, so a reading
+# on the arithmetic mean lands where the median current is 1/1.25 of the
+# reference, ln(1.25)/25 V lower.
+proc two_point_pairs {} {
+    set voltages [lmap index [::abmis::range 41] {expr {0.2 + 0.005 * $index}}]
+    set median [lmap voltage $voltages {expr {1e-9 * exp(25.0 * ($voltage - 0.3))}}]
+    set high [lmap current $median {expr {2.0 * $current}}]
+    set low [lmap current $median {expr {0.5 * $current}}]
+    return [list $voltages [list $high $low] [list $low $high] $median]
+}
+
+test pair-curves-two-point {the two means of a known two-point set differ by 1.25 at every voltage} -body {
+    lassign [two_point_pairs] voltages side_a side_b median
+    set curves [::abmis::methoda::pair_curves $voltages $side_a $side_b 2.0 2]
+    list [close_numbers [lmap current $median {expr {$current / 2.0}}] [dict get $curves current]] \
+        [close_numbers [lrepeat 41 1.25] [lmap high [dict get $curves current_arithmetic] low [dict get $curves current] {expr {$high / $low}}]]
+} -result {1 1}
+
+test arithmetic-reading-point {a reading on the arithmetic mean sits at 1/1.25 of the reference, ln(1.25)/25 V lower} -body {
+    lassign [two_point_pairs] voltages side_a side_b
+    set curves [::abmis::methoda::pair_curves $voltages $side_a $side_b 2.0 2]
+    set geometric [::abmis::methoda::at_current $curves $voltages 1e-9 0.5]
+    set comparison [::abmis::methoda::arithmetic_comparison $curves 1e-9 0.5 0.95]
+    list [dict get $comparison ratio] [dict get $comparison current] [expr {$geometric - [dict get $comparison voltage]}] \
+        [dict get $comparison sigma_kit]
+} -match close -result [list 1.25 0.8e-9 [expr {log(1.25) / 25.0}] [expr {2.0 * log(4.0) / sqrt(2.0) / (0.95 * 25.0) / sqrt(2.0)}]]
+
+# ln I of each device drawn with a spread of 1.43, so sigma(x) is about 2.02
+# as at nfet_01v8 0.42/0.15. The arithmetic mean is then exp(1.43^2/2) =
+# 2.78 times the median, known from 4000 devices to about 5%.
+test pair-curves-log-normal {log-normal currents at sigma(x) near 2 give an arithmetic mean near 2.8 times the geometric} -body {
+    set draws [normals 4000 21]
+    set voltages {0.30 0.31 0.32}
+    set side_a {}
+    set side_b {}
+    foreach {a b} $draws {
+        lappend side_a [lmap voltage $voltages {expr {1e-9 * exp(25.0 * ($voltage - 0.3) + 1.43 * $a)}}]
+        lappend side_b [lmap voltage $voltages {expr {1e-9 * exp(25.0 * ($voltage - 0.3) + 1.43 * $b)}}]
+    }
+    set curves [::abmis::methoda::pair_curves $voltages $side_a $side_b 1.0 10]
+    set ratio [expr {[lindex [dict get $curves current_arithmetic] 0] / [lindex [dict get $curves current] 0]}]
+    list [expr {abs([lindex [dict get $curves sigma_x] 0] / 2.02 - 1) < 0.05}] [expr {abs($ratio / exp(1.43 ** 2 / 2) - 1) < 0.15}]
+} -result {1 1}
+
+# sigma(x) falls as (1 + I/I0)^(-1/2) with I0 = 30 nA on a geometric
+# current, and the arithmetic current is 1.25 times it. On the arithmetic
+# axis the same curve has its corner at 1.25 I0.
+test arithmetic-corner {the corner read on an arithmetic mean 1.25 times the geometric lies at 1.25 I0} -body {
+    set voltages [lmap index [::abmis::range 61] {expr {0.01 * $index}}]
+    set current [lmap voltage $voltages {expr {1e-11 * exp(25.0 * $voltage)}}]
+    set curves [dict create voltages $voltages current $current current_arithmetic [lmap value $current {expr {1.25 * $value}}] \
+        gm_id [lrepeat 61 25.0] sigma_x [lmap value $current {expr {2.0 / sqrt(1 + $value / 3e-8)}}]]
+    set comparison [::abmis::methoda::arithmetic_comparison $curves 1e-9 0.5 1.0]
+    list [format %.6g [expr {[dict get $comparison corner] / 3e-8}]] [dict get $comparison at_edge]
+} -result {1.25 0}
 
 test pair-curves-sides {unequal side counts fail} -body {
     ::abmis::methoda::pair_curves {0 0.1 0.2} {{1 2 3} {1 2 3}} {{1 2 3}} 1.0 2
