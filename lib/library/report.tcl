@@ -60,10 +60,11 @@ proc ::abmis::report::thresholds {stage} {
 proc ::abmis::report::truth {results} {
     puts "truth bench: per-device sigma of delvto read back, with its [format %.0f [expr {100 * [dict get [lindex [dict values $results] 0] level]}]]% interval"
     dict for {job entry} $results {
-        puts [format "  %-15s %5s/%-5s %4d devices  sigma %7.3f mV (%.3f to %.3f)  mean %7.3f mV" \
+        set sessions [dict get $entry sessions]
+        puts [format "  %-15s %5s/%-5s %5d devices in %2d %-8s  sigma %7.3f mV (%.3f to %.3f)  mean %7.3f mV" \
             [dict get $entry device] [dict get $entry width] [dict get $entry length] [dict get $entry count] \
-            [expr {1e3 * [dict get $entry sigma]}] [expr {1e3 * [dict get $entry low]}] [expr {1e3 * [dict get $entry high]}] \
-            [expr {1e3 * [dict get $entry mean]}]]
+            $sessions [expr {$sessions == 1 ? "session" : "sessions"}] [expr {1e3 * [dict get $entry sigma]}] \
+            [expr {1e3 * [dict get $entry low]}] [expr {1e3 * [dict get $entry high]}] [expr {1e3 * [dict get $entry mean]}]]
     }
 }
 
@@ -87,15 +88,15 @@ proc ::abmis::report::method_a {result} {
 
     puts "## Sigma VT at [format %g [expr {1e9 * $reference}]] nA per square, base bias"
     puts ""
-    puts "Pair and device sigma are the paper's, sigma(x) over gm/ID. The kit-referred sigma divides by kappa as well. Intervals are 68%, from the chi-squared distribution. The truth ratio is the kit-referred sigma over the truth bench's, with its [format %.1f [expr {100 * [dict get $settings truth_level]}]]% interval from the F distribution."
+    puts "Pair and device sigma are the paper's, sigma(x) over gm/ID. The kit-referred sigma divides by kappa as well. Intervals are 68%, from the chi-squared distribution. The truth ratio is the kit-referred sigma over the truth bench's, with its [format %.1f [expr {100 * [dict get $settings truth_level]}]]% interval from the F distribution for the run's pairs and the bench's devices at that size."
     puts ""
-    puts "| run | pairs | gm/ID (1/V) | kappa | pair sigma (mV) | device sigma (mV) | kit-referred sigma (mV) | truth (mV) | truth ratio | interval | check |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| run | pairs | gm/ID (1/V) | kappa | pair sigma (mV) | device sigma (mV) | kit-referred sigma (mV) | truth devices | truth (mV) | truth ratio | interval | check |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {run entry} $runs {
         set truth [dict get $entry truth]
-        puts [format "| %s | %d | %.2f | %.4f | %s | %s | %s | %s | %.3f | %.3f to %.3f | %s |" $run [dict get $entry pairs] \
+        puts [format "| %s | %d | %.2f | %.4f | %s | %s | %s | %d | %s | %.3f | %.3f to %.3f | %s |" $run [dict get $entry pairs] \
             [dict get $entry gm_id] [dict get $entry kappa] [interval_text [dict get $entry sigma_pair]] \
-            [interval_text [dict get $entry sigma_device]] [interval_text [dict get $entry sigma_kit]] \
+            [interval_text [dict get $entry sigma_device]] [interval_text [dict get $entry sigma_kit]] [dict get $truth count] \
             [millivolts [dict get $truth sigma]] [dict get $truth ratio] [dict get $truth low] [dict get $truth high] \
             [expr {[dict get $truth passed] ? "pass" : "MISS"}]]
     }
@@ -126,6 +127,21 @@ proc ::abmis::report::method_a {result} {
             [dict get $entry sigma_delta] [expr {[dict get $entry sigma_delta] / [dict get $entry sigma_x]}] \
             [dict get $fit sigma0] [expr {1e6 * [dict get $fit corner]}] [expr {1e6 * [dict get $fit low]}] \
             [expr {1e6 * [dict get $fit high]}] [expr {[dict get $fit at_edge] ? "no" : "yes"}]]
+    }
+
+    puts ""
+    puts "## Geometric and arithmetic mean current"
+    puts ""
+    puts "The current per square is the geometric mean current of both devices of every pair over W/L, which is the median device's current and the mean that gm/ID uses. The arithmetic mean of the same currents exceeds it wherever sigma(x) is large. A reading on the arithmetic mean therefore sits at a lower gate voltage, where the median current is smaller. Both means come from the same sessions, and the arithmetic columns are for comparison only. The ratio of the means is taken at the reading point, and the gate shift is the arithmetic reading's gate voltage less the geometric one's."
+    puts ""
+    puts "| run | arithmetic over geometric mean | median current where the arithmetic mean reads [format %g [expr {1e9 * $reference}]] nA (nA per square) | gate shift (mV) | I0 geometric (uA per square) | I0 arithmetic (uA per square) | kit-referred sigma geometric (mV) | kit-referred sigma arithmetic (mV) |"
+    puts "|---|---|---|---|---|---|---|---|"
+    dict for {run entry} $runs {
+        set arithmetic [dict get $entry arithmetic]
+        puts [format "| %s | %.3f | %.4g | %.1f | %.4g | %.4g | %s | %s |" $run [dict get $arithmetic ratio] \
+            [expr {1e9 * [dict get $arithmetic current]}] [expr {1e3 * ([dict get $arithmetic voltage] - [dict get $entry voltage])}] \
+            [expr {1e6 * [dict get $entry lowpass corner]}] [expr {1e6 * [dict get $arithmetic corner]}] \
+            [millivolts [dict get $entry sigma_kit value]] [millivolts [dict get $arithmetic sigma_kit]]]
     }
 
     puts ""
