@@ -12,6 +12,11 @@ set wr_singlescale
 set wr_vecnames
 dc vsupply {{low}} {{high}} {{step}}
 {{writes}}
+op
+let sample = vector({{count}})
+{{readback}}
+setscale sample
+wrdata delvto.txt {{delvto}}
 quit
 .endc
 .end

@@ -221,35 +221,108 @@ proc ::abmis::report::estimate_text {entry {low sigma_low} {high sigma_high}} {
         [expr {1e3 * [dict get $entry $high]}]]
 }
 
+proc ::abmis::report::plain_text {plain key} {
+    if {[dict exists $plain reason]} {
+        return [dict get $plain reason]
+    }
+    return [format [expr {$key eq "mean" ? "%+.2f" : "%.2f"}] [expr {1e3 * [dict get $plain $key]}]]
+}
+
+proc ::abmis::report::factors_text {factors} {
+    return [join [lmap factor $factors {format "%s %.3f" [dict get $factor name] [dict get $factor ratio]}] {, }]
+}
+
+proc ::abmis::report::percent {share} {
+    return [format %.0f [expr {100 * $share}]]
+}
+
+proc ::abmis::report::sizing_heading {sizing} {
+    lassign [dict get $sizing n_size] nw nl
+    lassign [dict get $sizing p_size] pw pl
+    set text [format "### %s: %s %s/%s and %s %s/%s" [dict get $sizing name] [dict get $sizing n] $nw $nl [dict get $sizing p] $pw $pl]
+    if {[dict get $sizing kind] eq "isolating"} {
+        append text ", isolating the [expr {[dict get $sizing small] eq "n" ? "nMOS" : "pMOS"}]"
+    }
+    return $text
+}
+
 proc ::abmis::report::method_b {result} {
     set settings [dict get $result settings]
+    set level [dict get $settings finding_level]
+
     puts "## Structures"
     puts ""
-    puts "Each sizing holds [dict get $settings samples] structures with mismatch on. The gain AV is the slope of the nominal stage-two curve where its output equals its input, and the operating-point gain is -(gm_n + gm_p)/(gds_n + gds_p) of the nominal structure. Weights are |dV1/d delvto| of the stage-one devices. A sample is clipped when V2 lies within [format %.0f [expr {100 * [dict get $settings rail_share]}]]% of the supply from a rail. Offsets u are input-referred through the nominal curve, in mV, with 68% intervals. The tables show the supplies [join [lmap {rating step} [dict get $settings report_steps] {format "%g V apart on the %g V sweeps" $step $rating}] { and }]. The inversion uses every supply."
+    puts "Each sizing holds [dict get $settings samples] structures with mismatch on. The gain AV is the slope of the nominal stage-two curve g where its output equals its input, and the operating-point gain is -(gm_n + gm_p)/(gds_n + gds_p) of the nominal structure. Weights are |dV1/d delvto| of the stage-one devices. Each sample is referred to stage two's input through the inverse of g, u = g^-1(V2) - g^-1(V1), as section III of the paper implies. A sample is clipped when V2 lies within [percent [dict get $settings rail_share]]% of the supply from a rail, and the censored fit then bounds its u at g^-1 of the window edge less g^-1(V1). The sample sigma, the half-normal sigma and the mean of u are formed where fewer than [percent [dict get $settings clip_limit]]% of samples clip. Offsets are in mV, with 68% intervals. The sample sigma of dV, the paper's raw quantity, is printed beside them. The tables show the supplies [join [lmap {rating step} [dict get $settings report_steps] {format "%g V apart on the %g V sweeps" $step $rating}] { and }]. The inversion uses every supply."
+    puts ""
+    puts "Four mixed sizings pair the small and large size of each type. Two isolating sizings a structure pair the small device of one type with a large partner of the other type, ns_pxl the small nMOS and nxl_ps the small pMOS."
     foreach sizing [dict get $result sizings] {
-        lassign [dict get $sizing n_size] nw nl
-        lassign [dict get $sizing p_size] pw pl
         puts ""
-        puts [format "### %s: %s %s/%s and %s %s/%s" [dict get $sizing name] [dict get $sizing n] $nw $nl [dict get $sizing p] $pw $pl]
+        puts [sizing_heading $sizing]
         puts ""
-        puts "| VDD (V) | AV | AV operating point | wn | wp | clipped | censored fit of u | central fraction of u | sample sigma dV | half-normal sigma dV | mean dV |"
-        puts "|---|---|---|---|---|---|---|---|---|---|---|"
+        puts "| VDD (V) | AV | AV operating point | wn | wp | clipped | censored fit of u | central fraction of u | sample sigma of u | half-normal sigma of u | mean u | sample sigma of dV |"
+        puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach point [::abmis::methodb::report_points [dict get $sizing points] [dict get $settings report_steps [dict get $sizing rating]]] {
-            set half [dict get $point half_normal]
-            set half_text [expr {[string is double -strict $half] ? [format %.2f [expr {1e3 * $half}]] : $half}]
-            puts [format "| %.3f | %.2f | %.2f | %.3f | %.3f | %.1f%% | %s | %s | %.2f | %s | %+.2f |" [dict get $point supply] \
+            set plain [dict get $point plain]
+            puts [format "| %.3f | %.2f | %.2f | %.3f | %.3f | %.1f%% | %s | %s | %s | %s | %s | %.2f |" [dict get $point supply] \
                 [dict get $point gain] [dict get $point gain_operating] [dict get $point weight_n1] [dict get $point weight_p1] \
                 [expr {100 * [dict get $point clipped]}] [estimate_text [dict get $point censored]] \
-                [estimate_text [dict get $point central] low high] [expr {1e3 * [dict get $point sigma_dv]}] $half_text \
-                [expr {1e3 * [dict get $point mean_dv]}]]
+                [estimate_text [dict get $point central] low high] [plain_text $plain sigma] [plain_text $plain half_normal] \
+                [plain_text $plain mean] [expr {1e3 * [dict get $point sigma_dv]}]]
         }
+    }
+
+    puts ""
+    puts "## Isolating sizings"
+    puts ""
+    puts "The partner's share of the offset variance is (w sigma)^2 of the partner over the sum of both types, from the nominal weights and the sample sigma of the delvto that each transistor of the sizing drew, read back after the run. The largest share over the usable supplies is shown, and the check holds it below [percent [dict get $settings partner_share]]%. The small device's sigma VT comes from the isolating sizing alone, with the partner held at zero, and is compared with the truth bench. The read-back sigma of the small device in the same structures is printed beside it."
+    puts ""
+    puts "| sizing | small device | partner | partner's largest share | at VDD (V) | method B (mV) | truth bench (mV) | z | read-back (mV) | factors |"
+    puts "|---|---|---|---|---|---|---|---|---|---|"
+    foreach entry [dict get $result comparison isolating] {
+        set share none
+        set supply none
+        if {[dict exists $entry share]} {
+            set share [format "%.2f%%" [expr {100 * [dict get $entry share]}]]
+            set supply [format %.3f [dict get $entry share_supply]]
+        }
+        if {[dict exists $entry recovered]} {
+            set recovered [estimate_text [dict get $entry recovered] low high]
+        } else {
+            set recovered "none: [dict get $entry reason]"
+        }
+        if {[dict exists $entry truth]} {
+            set truth [format "%.2f +- %.2f (%d devices)" [expr {1e3 * [dict get $entry truth sigma]}] \
+                [expr {1e3 * [dict get $entry truth error]}] [dict get $entry truth count]]
+            set z [format %+.2f [dict get $entry comparison z]]
+            set factors [factors_text [dict get $entry factors]]
+        } else {
+            set truth [expr {[dict exists $entry truth_reason] ? [dict get $entry truth_reason] : "not compared"}]
+            set z -
+            set factors -
+        }
+        puts [format "| %s | %s | %s | %s | %s | %s | %s | %s | %.2f | %s |" [dict get $entry name] [dict get $entry label] \
+            [dict get $entry partner] $share $supply $recovered $truth $z [expr {1e3 * [dict get $entry readback]}] $factors]
     }
 
     puts ""
     puts "## Inversion"
     puts ""
-    puts "Device sigma VT from the weighted non-negative least squares over every usable supply of the four sizings of a structure, with 68% profile intervals. A beta entry is the combined current-factor sigma of one sizing, sqrt(sigma_beta_n^2 + sigma_beta_p^2), in percent; the kit has no current-factor mismatch, so a beta sigma above zero is the method's error. A sigma driven to zero is reported as zero with its bound."
+    puts "Device sigma VT from the weighted non-negative least squares over every usable supply of the six sizings of a structure, with 68% profile intervals. An isolating sizing carries only its small device. A beta entry is the combined current-factor sigma of one sizing, sqrt(sigma_beta_n^2 + sigma_beta_p^2), in percent. A sigma driven to zero is reported as zero with its bound."
+    puts ""
+    puts "Section IV of the paper holds the beta term of equation (9) only above VDD = VT0n + VT0p + 1 V, an overdrive of [format %g [dict get $settings beta_overdrive]] V, where V2 leaves the rails and the square-law terms of equation (6) hold. A supply below it enters with the beta term held at zero, and a sizing none of whose usable supplies reaches it has no beta unknown."
     dict for {structure inversion} [dict get $result inversions] {
+        puts ""
+        set held [dict get $inversion beta_held]
+        set reached [expr {[llength [dict get $inversion unknowns]] > [llength [lsearch -all -inline -not [dict get $inversion unknowns] "beta *"]]}]
+        if {[dict size $held] && !$reached} {
+            set greatest [tcl::mathfunc::max {*}[lmap value [dict values $held] {expr {$value eq {} ? -Inf : $value}}]]
+            puts [format "Beta cannot be recovered on %s. Its usable supplies reach an overdrive of at most %.2f V, below the %g V that section IV asks, so the VT sigmas come from the beta term held at zero." \
+                $structure $greatest [dict get $settings beta_overdrive]]
+        } elseif {[dict size $held]} {
+            puts "$structure recovers beta where its supplies pass the condition. [join [lmap {sizing overdrive} $held {format "%s reaches %.2f V of overdrive at most and keeps its beta at zero." $sizing $overdrive}] { }]"
+        } else {
+            puts "$structure passes the condition at every sizing, so beta is recovered beside the VT sigmas. The kit has no current-factor mismatch, so these beta sigmas measure the method's error."
+        }
         puts ""
         if {[dict exists $inversion reason]} {
             puts "$structure: no inversion, [dict get $inversion reason]."
@@ -269,31 +342,62 @@ proc ::abmis::report::method_b {result} {
     puts ""
     puts "## Method A against method B"
     puts ""
-    puts "Recovered sigma VT of each size against method A's kit-referred sigma of the same size, in mV with 68% intervals."
+    puts "Every supply of a sizing reads the same structures, so each mixed sizing is compared once, at its highest usable supply, and each recovered size once a structure. The prediction takes method A's kit-referred sigmas through equation (9), from the 1000-pair cell runs where they exist and the 200-pair study runs elsewhere, with standard errors sigma/sqrt(2(n - 1)). z is the difference over the combined standard error, where method B's error is the side of its 68% interval that faces method A. A comparison beyond $level standard errors is a finding."
     puts ""
-    puts "| structure | size | method B | method A | intervals overlap |"
-    puts "|---|---|---|---|---|"
-    foreach entry [dict get $result comparison sizes] {
-        set a [expr {[dict exists $entry method_a] ? [estimate_text [dict get $entry method_a] low high] : [dict get $entry reason]}]
-        set agree [expr {[dict exists $entry agree] ? ([dict get $entry agree] ? "yes" : "no") : "not compared"}]
-        puts "| [dict get $entry structure] | [dict get $entry label] | [estimate_text [dict get $entry recovered] low high] | $a | $agree |"
+    puts "The factors split the ratio of method B to method A. method A is its prediction over the truth bench's. draws is the sample sigma of the offsets that the read-back delvto of the same structures give through the weights and (|AV| + 1)/|AV|, over the truth bench's prediction. referral is the slope of u on that linear offset over the samples inside the window. censoring is method B's fit over the referral times the linear offsets' sigma. For a recovered size, draws is the read-back sigma of the size over the truth bench's, and inversion is method B's over the read-back sigma. The cause of a finding is the factor furthest from one."
+    puts ""
+    puts "| sizing | VDD (V) | clipped | method B (mV) | method A prediction (mV) | pairs | B over A | z | factors |"
+    puts "|---|---|---|---|---|---|---|---|---|"
+    set compared 0
+    set beyond 0
+    foreach entry [dict get $result comparison offsets] {
+        if {![dict exists $entry predicted]} {
+            set supply -
+            set measured -
+            if {[dict exists $entry supply]} {
+                set supply [format %.3f [dict get $entry supply]]
+                set measured [estimate_text [dict get $entry measured] low high]
+            }
+            puts "| [dict get $entry name] | $supply | - | $measured | none: [dict get $entry reason] | - | - | - | - |"
+            continue
+        }
+        incr compared
+        incr beyond [dict get $entry comparison finding]
+        puts [format "| %s | %.3f | %.1f%% | %s | %.2f +- %.2f | %s | %.3f | %+.2f | %s |" [dict get $entry name] [dict get $entry supply] \
+            [expr {100 * [dict get $entry clipped]}] [estimate_text [dict get $entry measured] low high] \
+            [expr {1e3 * [dict get $entry predicted sigma]}] [expr {1e3 * [dict get $entry predicted error]}] \
+            [join [dict get $entry pairs] { and }] [expr {[dict get $entry measured sigma] / [dict get $entry predicted sigma]}] \
+            [dict get $entry comparison z] [factors_text [dict get $entry factors]]]
     }
-    set offsets [dict get $result comparison offsets]
-    set agree 0
-    set total 0
-    foreach entry $offsets {
-        if {[dict exists $entry agree]} {
-            incr total
-            incr agree [dict get $entry agree]
+    puts ""
+    puts "| structure | size | method B (mV) | method A (mV) | pairs | z | factors |"
+    puts "|---|---|---|---|---|---|---|"
+    foreach entry [dict get $result comparison sizes] {
+        if {![dict exists $entry method_a]} {
+            puts "| [dict get $entry structure] | [dict get $entry label] | [estimate_text [dict get $entry recovered] low high] | none: [dict get $entry reason] | - | - | - |"
+            continue
+        }
+        incr compared
+        incr beyond [dict get $entry comparison finding]
+        puts [format "| %s | %s | %s | %.2f +- %.2f | %d | %+.2f | %s |" [dict get $entry structure] [dict get $entry label] \
+            [estimate_text [dict get $entry recovered] low high] [expr {1e3 * [dict get $entry method_a sigma]}] \
+            [expr {1e3 * [dict get $entry method_a error]}] [dict get $entry method_a count] [dict get $entry comparison z] \
+            [factors_text [dict get $entry factors]]]
+    }
+    foreach entry [dict get $result comparison isolating] {
+        if {[dict exists $entry comparison]} {
+            incr compared
+            incr beyond [dict get $entry comparison finding]
         }
     }
     puts ""
-    puts "The input-referred sigma measured by method B agrees with the value predicted from method A's sigmas, within the combined intervals, at $agree of $total sizing and supply points. reports/findings.md lists the others."
+    puts "$beyond of $compared comparisons with method A and the truth bench lie beyond $level standard errors. reports/findings.md lists them with their causes."
 }
 
 proc ::abmis::report::findings_text {comparison} {
+    set level [dict get $comparison level]
     set lines [list "# Findings" "" \
-        "Disagreements between method A and method B beyond their combined 68% intervals, from method B's analysis in run '[::abmis::liberty::run_name]'. They do not gate CI." ""]
+        "Comparisons of method B with method A and the truth bench that lie beyond $level combined standard errors, from method B's analysis in run '[::abmis::liberty::run_name]'. Each names as its cause the factor of reports/method_b.md that lies furthest from one. They do not gate CI." ""]
     set findings [dict get $comparison findings]
     if {![llength $findings]} {
         lappend lines "None."

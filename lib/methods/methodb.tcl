@@ -41,23 +41,44 @@ proc ::abmis::methodb::rating {device} {
     return [dict get $set $device rating]
 }
 
-# Four sizings a structure
-proc ::abmis::methodb::sizings {} {
-    set settings [settings]
-    set result {}
+# One sizing of a structure
+proc ::abmis::methodb::sizing_entry {structure sizing n n_size p p_size rating kind {small {}}} {
+    set entry [dict create structure $structure sizing $sizing name ${structure}_$sizing kind $kind \
+        n $n p $p n_size $n_size p_size $p_size rating $rating]
+    if {$kind eq "isolating"} {
+        dict set entry small $small
+        dict set entry partner [expr {$small eq "n" ? "p" : "n"}]
+    }
+    return $entry
+}
+
+# Four mixed sizings a structure, then two isolating ones. The isolating
+# sizings come after every mixed one, so the mixed jobs keep their seeds.
+proc ::abmis::methodb::sizings {{settings {}}} {
+    if {$settings eq {}} {
+        set settings [settings]
+    }
+    set mixed {}
+    set isolating {}
     dict for {structure devices} [dict get $settings structures] {
         set n [dict get $devices n]
         set p [dict get $devices p]
+        set rating [rating $n]
         lassign [end_sizes $n $settings] n_small n_large
         lassign [end_sizes $p $settings] p_small p_large
         foreach {n_name n_size} [list ns $n_small nl $n_large] {
             foreach {p_name p_size} [list ps $p_small pl $p_large] {
-                lappend result [dict create structure $structure sizing ${n_name}_$p_name name ${structure}_${n_name}_$p_name \
-                    n $n p $p n_size $n_size p_size $p_size rating [rating $n]]
+                lappend mixed [sizing_entry $structure ${n_name}_$p_name $n $n_size $p $p_size $rating mixed]
             }
         }
+        if {![dict exists $settings isolating $structure n] || ![dict exists $settings isolating $structure p]} {
+            return -code error "abmis: method B: structure $structure has no nMOS and pMOS partner in isolating in config/methodb.tcl"
+        }
+        lappend isolating \
+            [sizing_entry $structure ns_pxl $n $n_small $p [dict get $settings isolating $structure p] $rating isolating n] \
+            [sizing_entry $structure nxl_ps $n [dict get $settings isolating $structure n] $p $p_small $rating isolating p]
     }
-    return $result
+    return [concat $mixed $isolating]
 }
 
 # Structure devices for thresholds
@@ -165,7 +186,25 @@ proc ::abmis::methodb::samples_deck {kit job seed thresholds settings} {
     dict set fields step $step
     dict set fields structures [join $lines \n]
     dict set fields writes [join [::abmis::session::write_lines samples $vectors] \n]
+    dict set fields readback [join [readback_lines $job $count] \n]
+    dict set fields delvto [join [lmap device {n1 p1 n2 p2} {string cat delvto_$device}]]
     return [list [::abmis::deck::fill structure $fields] [expr {4 * $count}]]
+}
+
+# Read back the delvto each transistor drew. The analysis uses it only to
+# name the cause of a finding and to bound a partner's share.
+proc ::abmis::methodb::readback_lines {job count} {
+    set lines {}
+    foreach device {n1 p1 n2 p2} {
+        lappend lines "let delvto_$device = vector($count)"
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        foreach device {n1 p1 n2 p2} {
+            set model [dict get $job [string index $device 0]]
+            lappend lines "let delvto_$device\[$index\] = [::abmis::deck::inner x${device}_$index $model]\[delvto\]"
+        }
+    }
+    return $lines
 }
 
 # Copies of one sizing in its nominal bench, the vectors the deck writes
@@ -357,36 +396,43 @@ proc ::abmis::methodb::session_folder {name} {
     return [file join $unit session]
 }
 
-# Read sample V1 and V2
+# Read sample V1 and V2, and the delvto of each transistor
 proc ::abmis::methodb::read_samples {run thresholds settings} {
     set v1 {}
     set v2 {}
     set supplies {}
+    set delvto [dict create n1 {} p1 {} n2 {} p2 {}]
     foreach job [jobs] {
         if {[dict get $job kind] ne "samples" || [dict get $job run] ne $run} {
             continue
         }
         set name [dict get $job name]
-        lassign [supplies $job $thresholds $settings] low high step count
+        set count [dict get $job samples]
+        lassign [supplies $job $thresholds $settings] low high step points
+        set here [session_folder $name]
         set vectors {}
-        for {set index 0} {$index < [dict get $job samples]} {incr index} {
+        for {set index 0} {$index < $count} {incr index} {
             lappend vectors v(v1_$index) v(v2_$index)
         }
-        set columns [::abmis::session::read_sweep methodb/$name [session_folder $name] samples $vectors $count]
+        set columns [::abmis::session::read_sweep methodb/$name $here samples $vectors $points]
         if {$supplies eq {}} {
             set supplies [dict get $columns v-sweep]
         } elseif {[dict get $columns v-sweep] ne $supplies} {
             return -code error "abmis: method B run $run: parts have different supply scales"
         }
-        for {set index 0} {$index < [dict get $job samples]} {incr index} {
+        for {set index 0} {$index < $count} {incr index} {
             lappend v1 [dict get $columns v(v1_$index)]
             lappend v2 [dict get $columns v(v2_$index)]
+        }
+        set table [::abmis::session::read_table methodb/$name [file join $here delvto.txt] -columns 4 -rows $count]
+        foreach device {n1 p1 n2 p2} {
+            dict lappend delvto $device {*}[::abmis::session::column $table delvto_$device]
         }
     }
     if {![llength $v1]} {
         return -code error "abmis: method B has no run $run"
     }
-    return [dict create supplies $supplies v1 $v1 v2 $v2]
+    return [dict create supplies $supplies v1 $v1 v2 $v2 delvto $delvto]
 }
 
 # Read the nominal bench
@@ -404,9 +450,10 @@ proc ::abmis::methodb::read_nominal {structure index sizing thresholds settings}
     foreach device {n1 p1 n2 p2} {
         set plus ${index}_${device}_plus
         set minus ${index}_${device}_minus
-        dict set result weight_$device [lmap up [dict get $columns v(v1_$plus)] down [dict get $columns v(v1_$minus)] {
-            expr {abs($up - $down) / (2.0 * $step)}
+        dict set result slope_$device [lmap up [dict get $columns v(v1_$plus)] down [dict get $columns v(v1_$minus)] {
+            expr {($up - $down) / (2.0 * $step)}
         }]
+        dict set result weight_$device [lmap slope [dict get $result slope_$device] {expr {abs($slope)}}]
         dict set result output_$device [lmap up_1 [dict get $columns v(v1_$plus)] up_2 [dict get $columns v(v2_$plus)] \
                 down_1 [dict get $columns v(v1_$minus)] down_2 [dict get $columns v(v2_$minus)] {
             expr {abs(($up_2 - $up_1) - ($down_2 - $down_1)) / (2.0 * $step)}
@@ -549,58 +596,113 @@ proc ::abmis::methodb::refer {curve output {clamp 0}} {
 
 # ESTIMATES AT ONE SUPPLY
 
-# Refer each dV to stage two's input through dV = g(V* + u) - V*. A sample
-# within rail_share of a rail is censored at the window edge, and a high V2
-# bounds u from above because the curve falls.
-proc ::abmis::methodb::input_offsets {supply v1s v2s curve fixed settings} {
+# Refer each sample to stage two's input. Section III gives V1 = g(V1 - s1)
+# and V2 = g(V1 - s2) with g the nominal stage-two curve, so the offset is
+# u = s1 - s2 = g^-1(V2) - g^-1(V1). A sample within rail_share of a rail is
+# censored at g^-1(window edge) - g^-1(V1), and a high V2 bounds u from
+# above because the curve falls.
+proc ::abmis::methodb::input_offsets {supply v1s v2s curve settings} {
     set share [dict get $settings rail_share]
     set low [expr {$share * $supply}]
     set high [expr {(1.0 - $share) * $supply}]
+    set low_edge [refer $curve $low 1]
+    set high_edge [refer $curve $high 1]
     set observations {}
     foreach v1 $v1s v2 $v2s {
+        set base [refer $curve $v1]
         if {$v2 > $high} {
-            lappend observations [list below [expr {[refer $curve [expr {$high - $v1 + $fixed}] 1] - $fixed}]]
+            lappend observations [list below [expr {$high_edge - $base}]]
         } elseif {$v2 < $low} {
-            lappend observations [list above [expr {[refer $curve [expr {$low - $v1 + $fixed}] 1] - $fixed}]]
+            lappend observations [list above [expr {$low_edge - $base}]]
         } else {
-            lappend observations [list exact [expr {[refer $curve [expr {$v2 - $v1 + $fixed}]] - $fixed}]]
+            lappend observations [list exact [expr {[refer $curve $v2] - $base}]]
         }
     }
     return $observations
 }
 
 # Paper's central fraction windows
-proc ::abmis::methodb::central_windows {supply v1s v2s curve fixed settings} {
+proc ::abmis::methodb::central_windows {supply v1s v2s curve settings} {
     set share [dict get $settings central_share]
     set low [expr {$share * $supply}]
     set high [expr {(1.0 - $share) * $supply}]
+    set low_edge [refer $curve $low 1]
+    set high_edge [refer $curve $high 1]
     set inside 0
     set windows {}
     foreach v1 $v1s v2 $v2s {
         if {$v2 >= $low && $v2 <= $high} {
             incr inside
         }
-        lappend windows [list [expr {[refer $curve [expr {$high - $v1 + $fixed}] 1] - $fixed}] \
-            [expr {[refer $curve [expr {$low - $v1 + $fixed}] 1] - $fixed}]]
+        set base [refer $curve $v1]
+        lappend windows [list [expr {$high_edge - $base}] [expr {$low_edge - $base}]]
     }
     return [list $inside $windows]
 }
 
+# Offset of every sample, for the plain estimators where few samples clip
+proc ::abmis::methodb::offsets {v1s v2s curve} {
+    return [lmap v1 $v1s v2 $v2s {expr {[refer $curve $v2] - [refer $curve $v1]}}]
+}
+
+# Linear offsets from the read-back delvto. A shift of a stage's curve by
+# s moves V1 by s |AV|/(|AV| + 1), so the offset of a structure is
+# (|AV| + 1)/|AV| times the sum of each device pair's delvto difference
+# times its signed stage-one slope dV1/d delvto.
+proc ::abmis::methodb::linear_offsets {gain linear} {
+    set factor [expr {(abs($gain) + 1.0) / abs($gain)}]
+    set slope_n [dict get $linear slope_n]
+    set slope_p [dict get $linear slope_p]
+    return [lmap n [dict get $linear n] p [dict get $linear p] {
+        expr {$factor * ($slope_n * $n + $slope_p * $p)}
+    }]
+}
+
+# Slope of u on its linear prediction over the samples inside the window
+proc ::abmis::methodb::referral_slope {observations predicted} {
+    set pairs {}
+    foreach observation $observations value $predicted {
+        if {[lindex $observation 0] eq "exact"} {
+            lappend pairs [lindex $observation 1] $value
+        }
+    }
+    if {[llength $pairs] < 4} {
+        return -code error "abmis: method B: [expr {[llength $pairs] / 2}] samples inside the window, too few for the referral slope"
+    }
+    set count [expr {[llength $pairs] / 2}]
+    set mean_u 0.0
+    set mean_p 0.0
+    foreach {u p} $pairs {
+        set mean_u [expr {$mean_u + $u / $count}]
+        set mean_p [expr {$mean_p + $p / $count}]
+    }
+    set cross 0.0
+    set square 0.0
+    foreach {u p} $pairs {
+        set cross [expr {$cross + ($u - $mean_u) * ($p - $mean_p)}]
+        set square [expr {$square + ($p - $mean_p) ** 2}]
+    }
+    if {$square <= 0} {
+        return -code error "abmis: method B: the linear offsets inside the window do not vary"
+    }
+    return [expr {$cross / $square}]
+}
+
 # Between report supplies use the wald interval and skip the central
 # fraction, since the inversion's weights need no more.
-proc ::abmis::methodb::supply_estimates {supply v1s v2s transfer settings {central 1}} {
+proc ::abmis::methodb::supply_estimates {supply v1s v2s transfer settings {central 1} {linear {}}} {
     lassign $transfer inputs outputs
     set point [fixed_point $inputs $outputs]
-    set fixed [dict get $point fixed]
+    set gain [dict get $point gain]
     set curve [referral_curve $inputs $outputs [expr {0.02 * $supply}] [expr {0.98 * $supply}]]
     set count [llength $v1s]
     set differences [lmap v1 $v1s v2 $v2s {expr {$v2 - $v1}}]
 
     # Offsets and plain statistics
-    set observations [input_offsets $supply $v1s $v2s $curve $fixed $settings]
+    set observations [input_offsets $supply $v1s $v2s $curve $settings]
     set exact [llength [lsearch -all -index 0 $observations exact]]
     set clipped [expr {($count - $exact) / double($count)}]
-    set result [dict create supply $supply count $count fixed $fixed gain [dict get $point gain] \
+    set result [dict create supply $supply count $count fixed [dict get $point fixed] gain $gain \
         exact $exact clipped $clipped mean_dv [::math::statistics::mean $differences] \
         sigma_dv [::abmis::stats::sigma $differences]]
 
@@ -614,17 +716,31 @@ proc ::abmis::methodb::supply_estimates {supply v1s v2s transfer settings {centr
     if {!$central} {
         dict set result central [dict create reason "not formed between report supplies"]
     } else {
-        lassign [central_windows $supply $v1s $v2s $curve $fixed $settings] inside windows
+        lassign [central_windows $supply $v1s $v2s $curve $settings] inside windows
         if {[catch {::abmis::estimators::central_fraction $inside $windows} fraction]} {
             dict set result central [dict create reason $fraction]
         } else {
             dict set result central $fraction
         }
     }
-    if {$clipped < [dict get $settings clip_limit]} {
-        dict set result half_normal [::abmis::estimators::half_normal $differences]
+    if {$clipped >= [dict get $settings clip_limit]} {
+        dict set result plain [dict create reason [format "not applicable, %.1f%% clipped" [expr {100 * $clipped}]]]
+    } elseif {[catch {offsets $v1s $v2s $curve} values]} {
+        dict set result plain [dict create reason $values]
     } else {
-        dict set result half_normal [format "not applicable, %.1f%% clipped" [expr {100 * $clipped}]]
+        dict set result plain [dict create sigma [::abmis::stats::sigma $values] mean [::math::statistics::mean $values] \
+            half_normal [::abmis::estimators::half_normal $values]]
+    }
+
+    # Linear prediction from the read-back delvto
+    if {[llength $linear]} {
+        set predicted [linear_offsets $gain $linear]
+        dict set result linear [dict create sigma [::abmis::stats::sigma $predicted]]
+        if {[catch {referral_slope $observations $predicted} slope]} {
+            dict set result linear reason $slope
+        } else {
+            dict set result linear slope $slope
+        }
     }
     return $result
 }
@@ -642,6 +758,13 @@ proc ::abmis::methodb::analyse_sizing {sizing index thresholds settings} {
         return -code error "abmis: method B [dict get $sizing name]: nominal and sample sweeps differ"
     }
     set threshold_sum [threshold_sum $sizing $thresholds]
+    set delvto [dict get $samples delvto]
+    set differences [dict create]
+    foreach key {n p} {
+        dict set differences $key [lmap first [dict get $delvto ${key}1] second [dict get $delvto ${key}2] {
+            expr {$first - $second}
+        }]
+    }
 
     # Estimates per supply
     set reported [lmap entry [report_points [lmap supply $supplies {dict create supply $supply}] \
@@ -650,7 +773,9 @@ proc ::abmis::methodb::analyse_sizing {sizing index thresholds settings} {
     foreach supply $supplies point [range [llength $supplies]] curve $transfer {
         set v1s [lmap values [dict get $samples v1] {lindex $values $point}]
         set v2s [lmap values [dict get $samples v2] {lindex $values $point}]
-        set estimates [supply_estimates $supply $v1s $v2s $curve $settings [expr {$supply in $reported}]]
+        set linear [dict create slope_n [lindex [dict get $nominal slope_n1] $point] \
+            slope_p [lindex [dict get $nominal slope_p1] $point] n [dict get $differences n] p [dict get $differences p]]
+        set estimates [supply_estimates $supply $v1s $v2s $curve $settings [expr {$supply in $reported}] $linear]
         set operating [expr {-([lindex [dict get $nominal n2_gm] $point] + [lindex [dict get $nominal p2_gm] $point])
             / ([lindex [dict get $nominal n2_gds] $point] + [lindex [dict get $nominal p2_gds] $point])}]
         dict set estimates gain_operating $operating
@@ -663,7 +788,13 @@ proc ::abmis::methodb::analyse_sizing {sizing index thresholds settings} {
         dict set estimates nominal_v1 [lindex [dict get $nominal v1] $point]
         lappend points $estimates
     }
-    return [dict merge $sizing [dict create threshold_sum $threshold_sum points $points]]
+
+    # Read-back sigma of each device type, both stages
+    set readback [dict create]
+    foreach key {n p} {
+        dict set readback $key [::abmis::stats::sigma [concat [dict get $delvto ${key}1] [dict get $delvto ${key}2]]]
+    }
+    return [dict merge $sizing [dict create threshold_sum $threshold_sum points $points readback $readback]]
 }
 
 # Usable supply point
@@ -673,55 +804,100 @@ proc ::abmis::methodb::usable {point settings} {
 
 # INVERSION
 
+proc ::abmis::methodb::device_label {sizing key} {
+    return "[dict get $sizing $key] [join [dict get $sizing ${key}_size] /]"
+}
+
+# Device types whose sigma a sizing's rows carry. An isolating sizing holds
+# its partner at zero, whose share the partner check bounds.
+proc ::abmis::methodb::sizing_terms {sizing} {
+    switch -- [dict get $sizing kind] {
+        mixed {
+            return {n p}
+        }
+        isolating {
+            return [list [dict get $sizing small]]
+        }
+        default {
+            return -code error "abmis: method B [dict get $sizing name]: unknown kind '[dict get $sizing kind]' of sizing"
+        }
+    }
+}
+
 # Fit the paper's equation (9), taken through equation (6) to unequal sizes,
 # with variances in mV^2.
 #   sigma_u^2 AV^2 / (2 (|AV| + 1)^2) = wn^2 XVTn + wp^2 XVTp + c^2 Xbeta
 #   with c = VDDO wn wp / 2
-# Divide each row's weight by the sizing's count of usable supplies, because
-# those supplies share one set of samples and must not shrink the intervals.
+# A row takes the beta column only where the overdrive passes
+# beta_overdrive. Divide each row's weight by the sizing's count of usable
+# supplies, because those supplies share one set of samples and must not
+# shrink the intervals.
 proc ::abmis::methodb::inversion {sizings settings} {
-    set unknowns {}
+    set labels {}
     foreach sizing $sizings {
-        foreach key {n p} {
-            set label "[dict get $sizing $key] [join [dict get $sizing ${key}_size] /]"
-            if {$label ni $unknowns} {
-                lappend unknowns $label
+        foreach key [sizing_terms $sizing] {
+            if {[device_label $sizing $key] ni $labels} {
+                lappend labels [device_label $sizing $key]
             }
         }
     }
+    set betas {}
+    set held [dict create]
+    set entries {}
     foreach sizing $sizings {
-        lappend unknowns "beta [dict get $sizing sizing]"
-    }
-    set rows {}
-    set values {}
-    set weights {}
-    foreach sizing $sizings {
-        set n_label "[dict get $sizing n] [join [dict get $sizing n_size] /]"
-        set p_label "[dict get $sizing p] [join [dict get $sizing p_size] /]"
         set beta_label "beta [dict get $sizing sizing]"
         set usable_points [lmap point [dict get $sizing points] {
             if {![usable $point $settings]} continue
             set point
         }]
+        set greatest {}
         foreach point $usable_points {
             set gain [expr {abs([dict get $point gain])}]
             set scale [expr {1e6 * $gain * $gain / (2.0 * ($gain + 1.0) ** 2)}]
             set sigma [dict get $point censored sigma]
             set error [expr {0.5 * ([dict get $point censored sigma_high] - [dict get $point censored sigma_low])}]
-            set wn [dict get $point weight_n1]
-            set wp [dict get $point weight_p1]
-            set c [expr {max(0.0, [dict get $point overdrive]) * $wn * $wp / 2.0}]
-            set row [lrepeat [llength $unknowns] 0.0]
-            lset row [lsearch -exact $unknowns $n_label] [expr {$wn * $wn}]
-            lset row [lsearch -exact $unknowns $p_label] [expr {$wp * $wp}]
-            lset row [lsearch -exact $unknowns $beta_label] [expr {$c * $c}]
-            lappend rows $row
-            lappend values [expr {$scale * $sigma * $sigma}]
-            lappend weights [expr {1.0 / ((2.0 * $scale * $sigma * $error) ** 2 * [llength $usable_points])}]
+            set row [dict create]
+            foreach key [sizing_terms $sizing] {
+                dict set row [device_label $sizing $key] [expr {[dict get $point weight_${key}1] ** 2}]
+            }
+            set overdrive [dict get $point overdrive]
+            if {$greatest eq {} || $overdrive > $greatest} {
+                set greatest $overdrive
+            }
+            if {$overdrive > [dict get $settings beta_overdrive]} {
+                set c [expr {$overdrive * [dict get $point weight_n1] * [dict get $point weight_p1] / 2.0}]
+                dict set row $beta_label [expr {$c * $c}]
+                if {$beta_label ni $betas} {
+                    lappend betas $beta_label
+                }
+            }
+            lappend entries [list $row [expr {$scale * $sigma * $sigma}] \
+                [expr {1.0 / ((2.0 * $scale * $sigma * $error) ** 2 * [llength $usable_points])}]]
+        }
+        if {$beta_label ni $betas} {
+            dict set held [dict get $sizing sizing] $greatest
         }
     }
-    if {[llength $rows] < [llength $unknowns]} {
-        return [dict create unknowns $unknowns rows [llength $rows] reason "[llength $rows] usable supplies for [llength $unknowns] unknowns"]
+    set unknowns [concat $labels $betas]
+    set result [dict create unknowns $unknowns rows [llength $entries] beta_held $held]
+    if {[llength $entries] < [llength $unknowns]} {
+        return [dict merge $result [dict create reason "[llength $entries] usable supplies for [llength $unknowns] unknowns"]]
+    }
+    foreach label $labels {
+        if {![llength [lsearch -all -index 0 [lmap entry $entries {list [dict exists [lindex $entry 0] $label]}] 1]]} {
+            return [dict merge $result [dict create reason "no usable supply carries $label"]]
+        }
+    }
+
+    # Solve
+    set rows {}
+    set values {}
+    set weights {}
+    foreach entry $entries {
+        lassign $entry coefficients value weight
+        lappend rows [lmap label $unknowns {expr {[dict exists $coefficients $label] ? [dict get $coefficients $label] : 0.0}}]
+        lappend values $value
+        lappend weights $weight
     }
     set fit [::abmis::estimators::nnls $rows $values $weights]
     set intervals [::abmis::estimators::nnls_intervals $rows $values $weights]
@@ -731,78 +907,261 @@ proc ::abmis::methodb::inversion {sizings settings} {
         dict set sigmas $label [dict create sigma [expr {1e-3 * sqrt($value)}] low [expr {1e-3 * sqrt($low)}] \
             high [expr {1e-3 * sqrt($high)}] at_zero [expr {$value == 0}]]
     }
-    return [dict create unknowns $unknowns rows [llength $rows] residual [dict get $fit residual] sigmas $sigmas]
+    return [dict merge $result [dict create residual [dict get $fit residual] sigmas $sigmas]]
+}
+
+# ISOLATING SIZINGS
+
+# Partner's share of the offset variance at each usable supply, from the
+# read-back sigma of each type and the nominal weights
+proc ::abmis::methodb::partner_shares {sizing settings} {
+    set small [dict get $sizing small]
+    set partner [dict get $sizing partner]
+    set small_sigma [dict get $sizing readback $small]
+    set partner_sigma [dict get $sizing readback $partner]
+    set shares {}
+    foreach point [dict get $sizing points] {
+        if {![usable $point $settings]} {
+            continue
+        }
+        set own [expr {([dict get $point weight_${small}1] * $small_sigma) ** 2}]
+        set other [expr {([dict get $point weight_${partner}1] * $partner_sigma) ** 2}]
+        lappend shares [list [dict get $point supply] [expr {$other / ($own + $other)}]]
+    }
+    return $shares
+}
+
+# The small device's sigma from its isolating sizing alone
+proc ::abmis::methodb::isolate {sizing settings} {
+    set small [dict get $sizing small]
+    set label [device_label $sizing $small]
+    set shares [partner_shares $sizing $settings]
+    set result [dict create name [dict get $sizing name] structure [dict get $sizing structure] label $label \
+        device [dict get $sizing $small] size [dict get $sizing ${small}_size] \
+        partner [device_label $sizing [dict get $sizing partner]] readback [dict get $sizing readback $small]]
+    if {![llength $shares]} {
+        return [dict merge $result [dict create reason "no usable supply"]]
+    }
+    set largest [lindex [lsort -real -decreasing -index 1 $shares] 0]
+    dict set result share [lindex $largest 1]
+    dict set result share_supply [lindex $largest 0]
+    set inversion [inversion [list $sizing] $settings]
+    dict set result inversion $inversion
+    if {[dict exists $inversion reason]} {
+        return [dict merge $result [dict create reason [dict get $inversion reason]]]
+    }
+    return [dict merge $result [dict create recovered [dict get $inversion sigmas $label]]]
 }
 
 # METHOD A AGAINST METHOD B
 
-# Method A kit-referred sigma
+# Method A's kit-referred sigma, from the 1000-pair cell run where it exists
 proc ::abmis::methodb::method_a_sigma {methoda device size} {
     lassign $size width length
-    set run study_${device}_${width}_$length
-    if {![dict exists $methoda runs $run]} {
-        return {}
+    foreach kind {cell study} {
+        set run ${kind}_${device}_${width}_$length
+        if {[dict exists $methoda runs $run]} {
+            set sigma [dict get $methoda runs $run sigma_kit value]
+            set pairs [dict get $methoda runs $run pairs]
+            return [dict create sigma $sigma error [::abmis::estimators::sigma_error $sigma $pairs] count $pairs run $run]
+        }
     }
-    set entry [dict get $methoda runs $run sigma_kit]
-    lassign [dict get $entry interval] low high
-    return [dict create sigma [dict get $entry value] low $low high $high]
+    return {}
 }
 
-# Predicted sigma_u from method A
+proc ::abmis::methodb::truth_sigma {truth device size} {
+    lassign $size width length
+    set job ${device}_${width}_$length
+    if {![dict exists $truth $job]} {
+        return {}
+    }
+    set sigma [dict get $truth $job sigma]
+    set count [dict get $truth $job count]
+    return [dict create sigma $sigma error [::abmis::estimators::sigma_error $sigma $count] count $count]
+}
+
+# Predicted sigma_u from device sigmas, with its standard error
 proc ::abmis::methodb::predicted_offset {point n_sigma p_sigma} {
     set gain [expr {abs([dict get $point gain])}]
     set factor [expr {sqrt(2.0) * ($gain + 1.0) / $gain}]
     set wn [dict get $point weight_n1]
     set wp [dict get $point weight_p1]
-    set result {}
-    foreach key {sigma low high} {
-        dict set result $key [expr {$factor * sqrt(($wn * [dict get $n_sigma $key]) ** 2 + ($wp * [dict get $p_sigma $key]) ** 2)}]
+    set n [dict get $n_sigma sigma]
+    set p [dict get $p_sigma sigma]
+    set variance [expr {($wn * $n) ** 2 + ($wp * $p) ** 2}]
+    set spread [expr {sqrt(($wn * $wn * $n * [dict get $n_sigma error]) ** 2 + ($wp * $wp * $p * [dict get $p_sigma error]) ** 2)}]
+    return [dict create sigma [expr {$factor * sqrt($variance)}] error [expr {$factor * $spread / sqrt($variance)}]]
+}
+
+# Difference over its combined standard error. The measured value's error is
+# the side of its 68% interval that faces the other value.
+proc ::abmis::methodb::difference {measured expected expected_error level} {
+    set sigma [dict get $measured sigma]
+    set side [expr {$sigma > $expected ? $sigma - [dict get $measured low] : [dict get $measured high] - $sigma}]
+    set combined [expr {sqrt($side * $side + $expected_error * $expected_error)}]
+    if {!($combined > 0)} {
+        return -code error "abmis: method B: a difference of [format %.6g $sigma] and [format %.6g $expected] V with no standard error"
     }
-    return $result
+    set z [expr {($sigma - $expected) / $combined}]
+    return [dict create z $z error $side combined $combined finding [expr {abs($z) > $level}]]
 }
 
-proc ::abmis::methodb::overlap {first second} {
-    return [expr {[dict get $first low] <= [dict get $second high] && [dict get $second low] <= [dict get $first high]}]
+# The factor furthest from one
+proc ::abmis::methodb::cause {factors} {
+    set best {}
+    foreach factor $factors {
+        set ratio [dict get $factor ratio]
+        set size [expr {$ratio > 0 ? abs(log($ratio)) : Inf}]
+        if {$best eq {} || $size > [lindex $best 0]} {
+            set best [list $size $factor]
+        }
+    }
+    return [lindex $best 1]
 }
 
-# Compare with method A
-proc ::abmis::methodb::compare {analysed inversions methoda} {
+# Split the ratio of method B's offset to method A's prediction
+proc ::abmis::methodb::offset_factors {point measured predicted population} {
+    set factors {}
+    if {$population ne {}} {
+        set share [expr {[dict get $predicted sigma] / [dict get $population sigma]}]
+        lappend factors [dict create name "method A" ratio $share \
+            text [format "method A's sampling, as its sigmas put the prediction at %.3f of the truth bench's" $share]]
+    }
+    set linear [dict get $point linear]
+    set sigma [dict get $linear sigma]
+    if {$population ne {}} {
+        set population_sigma [dict get $population sigma]
+        set share [expr {$sigma / $population_sigma}]
+        set count [dict get $point count]
+        set errors [expr {($sigma - $population_sigma) / [::abmis::estimators::sigma_error $population_sigma $count]}]
+        lappend factors [dict create name draws ratio $share \
+            text [format "sampling of these %d structures, whose read-back delvto put the offset at %.3f of the population, %.1f standard errors" \
+                $count $share $errors]]
+    }
+    if {[dict exists $linear slope]} {
+        set slope [dict get $linear slope]
+        lappend factors [dict create name referral ratio $slope \
+            text [format "the referral and linearisation, as u runs at %.3f of its linear prediction from the read-back delvto" $slope]]
+        set share [expr {[dict get $measured sigma] / ($slope * $sigma)}]
+        lappend factors [dict create name censoring ratio $share \
+            text [format "the censoring model at %.1f%% clipped, whose fit reads %.3f of the spread of the linear prediction" \
+                [expr {100 * [dict get $point clipped]}] $share]]
+    }
+    return $factors
+}
+
+# Split the ratio of a recovered sigma to its reference
+proc ::abmis::methodb::size_factors {recovered readback truth reference} {
+    set factors {}
+    if {$truth ne {} && $reference ne {}} {
+        set share [expr {[dict get $reference sigma] / [dict get $truth sigma]}]
+        lappend factors [dict create name "method A" ratio $share \
+            text [format "method A's sampling, as its sigma reads %.3f of the truth bench's" $share]]
+    }
+    if {$truth ne {}} {
+        set share [expr {$readback / [dict get $truth sigma]}]
+        lappend factors [dict create name draws ratio $share \
+            text [format "sampling of these structures, whose read-back delvto has %.3f of the truth bench's sigma" $share]]
+    }
+    set share [expr {[dict get $recovered sigma] / $readback}]
+    lappend factors [dict create name inversion ratio $share \
+        text [format "the inversion, which reads %.3f of the read-back sigma of the same structures" $share]]
+    return $factors
+}
+
+proc ::abmis::methodb::factor_text {factors} {
+    set parts [lmap factor $factors {format "%s %.3f" [dict get $factor name] [dict get $factor ratio]}]
+    if {[llength $parts] > 1} {
+        return "[join [lrange $parts 0 end-1] {, }] and [lindex $parts end]"
+    }
+    return [lindex $parts 0]
+}
+
+proc ::abmis::methodb::finding_text {subject value reference comparison factors} {
+    set side [expr {[dict get $comparison z] > 0 ? "above" : "below"}]
+    return [format "%s reads %.2f mV against %.2f +- %.2f mV %s, %.1f standard errors %s. The cause is %s. The ratio splits into %s." \
+        $subject [expr {1e3 * $value}] [expr {1e3 * [dict get $reference sigma]}] [expr {1e3 * [dict get $reference error]}] \
+        [dict get $reference source] [expr {abs([dict get $comparison z])}] $side [dict get [cause $factors] text] [factor_text $factors]]
+}
+
+# Read-back sigma of one size over a structure's sizings that carry it
+proc ::abmis::methodb::pooled_readback {analysed structure label} {
+    set variances {}
+    foreach sizing $analysed {
+        if {[dict get $sizing structure] ne $structure} {
+            continue
+        }
+        foreach key [sizing_terms $sizing] {
+            if {[device_label $sizing $key] eq $label} {
+                lappend variances [expr {[dict get $sizing readback $key] ** 2}]
+            }
+        }
+    }
+    if {![llength $variances]} {
+        return -code error "abmis: method B $structure: no sizing carries $label"
+    }
+    return [expr {sqrt([::math::statistics::mean $variances])}]
+}
+
+proc ::abmis::methodb::source_text {entry} {
+    return "from method A's [dict get $entry count] pairs"
+}
+
+# Compare with method A and the truth bench, once a sizing and once a size,
+# because every supply of a sizing reads the same structures.
+proc ::abmis::methodb::compare {analysed inversions isolations methoda truth settings} {
+    set level [dict get $settings finding_level]
     set offsets {}
     set findings {}
+
+    # Offsets at each mixed sizing's highest usable supply
     foreach sizing $analysed {
-        set n_sigma [method_a_sigma $methoda [dict get $sizing n] [dict get $sizing n_size]]
-        set p_sigma [method_a_sigma $methoda [dict get $sizing p] [dict get $sizing p_size]]
-        foreach point [dict get $sizing points] {
-            if {[dict exists $point censored reason]} {
-                continue
-            }
-            set measured [dict create sigma [dict get $point censored sigma] low [dict get $point censored sigma_low] \
-                high [dict get $point censored sigma_high]]
-            if {$n_sigma eq {} || $p_sigma eq {}} {
-                lappend offsets [dict create name [dict get $sizing name] supply [dict get $point supply] measured $measured \
-                    reason "method A has no figure for the partner device"]
-                continue
-            }
-            set predicted [predicted_offset $point $n_sigma $p_sigma]
-            set agree [overlap $measured $predicted]
-            lappend offsets [dict create name [dict get $sizing name] supply [dict get $point supply] measured $measured \
-                predicted $predicted agree $agree]
+        if {[dict get $sizing kind] ne "mixed"} {
+            continue
         }
-        set missed [lmap entry $offsets {
-            if {[dict get $entry name] ne [dict get $sizing name] || ![dict exists $entry agree] || [dict get $entry agree]} continue
-            set entry
+        set name [dict get $sizing name]
+        set usable_points [lmap point [dict get $sizing points] {
+            if {![usable $point $settings]} continue
+            set point
         }]
-        if {[llength $missed]} {
-            set ratios [lmap entry $missed {expr {[dict get $entry measured sigma] / [dict get $entry predicted sigma]}}]
-            set compared [llength [lmap entry $offsets {
-                if {[dict get $entry name] ne [dict get $sizing name] || ![dict exists $entry agree]} continue
-                set entry
-            }]]
-            lappend findings [format "%s: method B's input-referred sigma lies outside method A's prediction at %d of %d supplies, from %.3f to %.3f V, at %.2f to %.2f of it" \
-                [dict get $sizing name] [llength $missed] $compared [dict get [lindex $missed 0] supply] [dict get [lindex $missed end] supply] \
-                [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios]]
+        if {![llength $usable_points]} {
+            lappend offsets [dict create name $name reason "no usable supply"]
+            continue
+        }
+        set point [lindex $usable_points end]
+        set fit [dict get $point censored]
+        set measured [dict create sigma [dict get $fit sigma] low [dict get $fit sigma_low] high [dict get $fit sigma_high]]
+        set entry [dict create name $name supply [dict get $point supply] clipped [dict get $point clipped] measured $measured]
+        set sigmas [dict create]
+        set missing {}
+        foreach key {n p} {
+            set found [method_a_sigma $methoda [dict get $sizing $key] [dict get $sizing ${key}_size]]
+            if {$found eq {}} {
+                lappend missing [device_label $sizing $key]
+            }
+            dict set sigmas $key $found
+        }
+        if {[llength $missing]} {
+            lappend offsets [dict merge $entry [dict create reason "method A has no figure for [join $missing { or }]"]]
+            continue
+        }
+        set predicted [predicted_offset $point [dict get $sigmas n] [dict get $sigmas p]]
+        set n_truth [truth_sigma $truth [dict get $sizing n] [dict get $sizing n_size]]
+        set p_truth [truth_sigma $truth [dict get $sizing p] [dict get $sizing p_size]]
+        set population [expr {$n_truth ne {} && $p_truth ne {} ? [predicted_offset $point $n_truth $p_truth] : {}}]
+        set comparison [difference $measured [dict get $predicted sigma] [dict get $predicted error] $level]
+        set factors [offset_factors $point $measured $predicted $population]
+        set pairs [lmap key {n p} {dict get $sigmas $key count}]
+        dict set predicted source "predicted from method A's [join [lsort -unique $pairs] { and }] pairs"
+        lappend offsets [dict merge $entry [dict create predicted $predicted pairs $pairs comparison $comparison \
+            factors $factors population $population]]
+        if {[dict get $comparison finding]} {
+            lappend findings [finding_text [format "%s at %.2f V" $name [dict get $point supply]] [dict get $measured sigma] \
+                $predicted $comparison $factors]
         }
     }
+
+    # Recovered VT sigma once a size of each structure
     set sizes {}
     dict for {structure inversion} $inversions {
         if {![dict exists $inversion sigmas]} {
@@ -813,27 +1172,53 @@ proc ::abmis::methodb::compare {analysed inversions methoda} {
                 continue
             }
             lassign $label device size
-            set a [method_a_sigma $methoda $device [split $size /]]
-            if {$a eq {}} {
-                lappend sizes [dict create structure $structure label $label recovered $recovered reason "not in method A"]
+            set size [split $size /]
+            set entry [dict create structure $structure label $label recovered $recovered]
+            set reference [method_a_sigma $methoda $device $size]
+            if {$reference eq {}} {
+                lappend sizes [dict merge $entry [dict create reason "not in method A"]]
                 continue
             }
-            set agree [overlap $recovered $a]
-            lappend sizes [dict create structure $structure label $label recovered $recovered method_a $a agree $agree]
-            if {!$agree} {
-                lappend findings [format "%s %s: method B recovers sigma VT %.2f mV (%.2f to %.2f) against %.2f mV (%.2f to %.2f) from method A" \
-                    $structure $label {*}[lmap key {sigma low high} {expr {1e3 * [dict get $recovered $key]}}] \
-                    {*}[lmap key {sigma low high} {expr {1e3 * [dict get $a $key]}}]]
+            dict set reference source [source_text $reference]
+            set comparison [difference $recovered [dict get $reference sigma] [dict get $reference error] $level]
+            set factors [size_factors $recovered [pooled_readback $analysed $structure $label] \
+                [truth_sigma $truth $device $size] $reference]
+            lappend sizes [dict merge $entry [dict create method_a $reference comparison $comparison factors $factors]]
+            if {[dict get $comparison finding]} {
+                lappend findings [finding_text "$structure $label" [dict get $recovered sigma] $reference $comparison $factors]
             }
         }
     }
-    return [dict create offsets $offsets sizes $sizes findings $findings]
+
+    # Isolating sizings against the truth bench
+    set isolating {}
+    foreach isolation $isolations {
+        if {[dict exists $isolation reason]} {
+            lappend isolating $isolation
+            continue
+        }
+        set reference [truth_sigma $truth [dict get $isolation device] [dict get $isolation size]]
+        if {$reference eq {}} {
+            lappend isolating [dict merge $isolation [dict create truth_reason "the truth bench does not run [dict get $isolation device]"]]
+            continue
+        }
+        dict set reference source "from the truth bench's [dict get $reference count] devices"
+        set recovered [dict get $isolation recovered]
+        set comparison [difference $recovered [dict get $reference sigma] [dict get $reference error] $level]
+        set factors [size_factors $recovered [dict get $isolation readback] $reference {}]
+        lappend isolating [dict merge $isolation [dict create truth $reference comparison $comparison factors $factors]]
+        if {[dict get $comparison finding]} {
+            lappend findings [finding_text "[dict get $isolation name] [dict get $isolation label]" [dict get $recovered sigma] \
+                $reference $comparison $factors]
+        }
+    }
+    return [dict create level $level offsets $offsets sizes $sizes isolating $isolating findings $findings]
 }
 
 # CHECKS
 
-# Gain, half-normal and mean checks
-proc ::abmis::methodb::failures {analysed settings} {
+# Gain, half-normal, mean and partner checks
+proc ::abmis::methodb::failures {analysed isolations settings} {
     set failures {}
     set unclipped 0
     foreach sizing $analysed {
@@ -846,25 +1231,38 @@ proc ::abmis::methodb::failures {analysed settings} {
             if {[dict get $sizing structure] ne "B4" || [dict get $point clipped] >= [dict get $settings clip_limit]} {
                 continue
             }
+            set plain [dict get $point plain]
+            if {[dict exists $plain reason]} {
+                lappend failures [format "%s at %.3f V: the offsets of the half-normal and mean checks cannot be formed: %s" \
+                    [dict get $sizing name] [dict get $point supply] [dict get $plain reason]]
+                continue
+            }
             incr unclipped
-            set ratio [expr {[dict get $point half_normal] / [dict get $point sigma_dv]}]
+            set ratio [expr {[dict get $plain half_normal] / [dict get $plain sigma]}]
             if {abs($ratio - 1) > [dict get $settings half_normal_limit]} {
-                lappend failures [format "%s at %.3f V: half-normal sigma %.4g V against sample sigma %.4g V, ratio %.3f (limit %.0f%%)" \
-                    [dict get $sizing name] [dict get $point supply] [dict get $point half_normal] [dict get $point sigma_dv] \
+                lappend failures [format "%s at %.3f V: half-normal sigma of u %.4g V against sample sigma %.4g V, ratio %.3f (limit %.0f%%)" \
+                    [dict get $sizing name] [dict get $point supply] [dict get $plain half_normal] [dict get $plain sigma] \
                     $ratio [expr {100 * [dict get $settings half_normal_limit]}]]
             }
             set count [dict get $point count]
             set t [::abmis::stats::t_quantile [expr {0.5 + 0.5 * [dict get $settings mean_level]}] [expr {$count - 1}]]
-            set bound [expr {$t * [dict get $point sigma_dv] / sqrt($count)}]
-            if {abs([dict get $point mean_dv]) > $bound} {
-                lappend failures [format "%s at %.3f V: mean dV %.4g V lies past its %.1f%% interval of +-%.4g V about zero" \
-                    [dict get $sizing name] [dict get $point supply] [dict get $point mean_dv] \
+            set bound [expr {$t * [dict get $plain sigma] / sqrt($count)}]
+            if {abs([dict get $plain mean]) > $bound} {
+                lappend failures [format "%s at %.3f V: mean u %.4g V lies past its %.1f%% interval of +-%.4g V about zero" \
+                    [dict get $sizing name] [dict get $point supply] [dict get $plain mean] \
                     [expr {100 * [dict get $settings mean_level]}] $bound]
             }
         }
     }
     if {!$unclipped} {
         lappend failures "B4 has no supply where fewer than [format %.0f [expr {100 * [dict get $settings clip_limit]}]]% of samples clip, so the half-normal and mean checks cannot run"
+    }
+    foreach isolation $isolations {
+        if {[dict exists $isolation share] && [dict get $isolation share] >= [dict get $settings partner_share]} {
+            lappend failures [format "%s: the partner %s carries %.1f%% of the offset variance at %.3f V (limit %.0f%%)" \
+                [dict get $isolation name] [dict get $isolation partner] [expr {100 * [dict get $isolation share]}] \
+                [dict get $isolation share_supply] [expr {100 * [dict get $settings partner_share]}]]
+        }
     }
     return $failures
 }
@@ -886,6 +1284,7 @@ proc ::abmis::methodb::analyse {} {
     set settings [settings]
     set thresholds [load_thresholds]
     set methoda [::abmis::methoda::load_result]
+    set truth [::abmis::truth::load_result]
 
     # Analyse each sizing
     set analysed {}
@@ -904,12 +1303,16 @@ proc ::abmis::methodb::analyse {} {
         }]
         dict set inversions $structure [inversion $members $settings]
     }
-    set comparison [compare $analysed $inversions $methoda]
+    set isolations [lmap sizing $analysed {
+        if {[dict get $sizing kind] ne "isolating"} continue
+        isolate $sizing $settings
+    }]
+    set comparison [compare $analysed $inversions $isolations $methoda $truth $settings]
     set result [dict create settings $settings thresholds $thresholds sizings $analysed inversions $inversions \
-        comparison $comparison]
+        isolations $isolations comparison $comparison]
 
     # Check and publish
-    set failures [failures $analysed $settings]
+    set failures [failures $analysed $isolations $settings]
     if {[llength $failures]} {
         return -code error -errorcode [list ABMIS CHECKS $result] "abmis methodb: [join $failures {; }]"
     }

@@ -166,6 +166,9 @@ namespace eval ::abmis::config {
         }
         methodb {
             {partner_sizes * #} {size}
+            {isolating * n} {size}
+            {isolating * p} {size}
+            partner_share {inside 0 1}
             samples {whole 2}
             session_structures {whole 1 150}
             {supply_steps *} {above 0}
@@ -177,6 +180,8 @@ namespace eval ::abmis::config {
             least_inside {whole 1}
             least_inside {most samples}
             weight_step {above 0}
+            beta_overdrive {above 0}
+            finding_level {above 0}
             gain_limit {above 0}
             half_normal_limit {above 0}
             mean_level {inside 0 1}

@@ -3,7 +3,7 @@ package require math::linearalgebra
 
 namespace eval ::abmis::estimators {
     namespace path {::abmis ::abmis::stats}
-    namespace export half_normal censored_fit central_fraction nnls nnls_intervals
+    namespace export half_normal sigma_error censored_fit central_fraction nnls nnls_intervals
 
     variable log_root_two_pi [expr {0.5 * log(2 * acos(-1))}]
 
@@ -127,6 +127,17 @@ proc ::abmis::estimators::bisect {test inside outside tolerance} {
         }
     }
     return [expr {0.5 * ($inside + $outside)}]
+}
+
+# STANDARD ERROR OF A SIGMA
+
+proc ::abmis::estimators::sigma_error {sigma count} {
+    finite [list $sigma] sigma_error
+    if {$sigma < 0} {
+        return -code error "abmis: sigma_error: sigma $sigma is negative"
+    }
+    whole $count "sigma_error count" 2
+    return [expr {$sigma / sqrt(2.0 * ($count - 1))}]
 }
 
 # CENSORED NORMAL FIT

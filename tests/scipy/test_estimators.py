@@ -15,20 +15,34 @@ def words(values):
 SIGMA = 3.0e-3
 
 
+# Offsets whose magnitudes scipy draws from its half-normal of scale SIGMA,
+# each given a random sign, so they are normal of sigma SIGMA.
+def half_normal_offsets(seed, count=200):
+    generator = np.random.default_rng(seed)
+    magnitudes = stats.halfnorm.rvs(scale=SIGMA, size=count, random_state=generator)
+    return magnitudes * generator.choice([-1.0, 1.0], count)
+
+
+# scipy's half-normal of unit scale has the mean sqrt(2/pi), so the scale
+# whose half-normal mean matches the sample mean of |u| is that mean over
+# stats.halfnorm.mean().
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_half_normal(tcl, seed):
-    offsets = SIGMA * np.random.default_rng(seed).standard_normal(200)
-    expected = np.sqrt(np.pi / 2) * np.mean(np.abs(offsets))
+    offsets = half_normal_offsets(seed)
+    expected = np.mean(np.abs(offsets)) / stats.halfnorm.mean()
     assert tcl(f"::abmis::estimators::half_normal {tcl.list(offsets)}") == pytest.approx([expected], rel=1e-12)
     assert tcl(f"::abmis::estimators::half_normal {tcl.list(offsets[::-1])}") == pytest.approx([expected], rel=1e-12)
 
 
-# One estimate from 200 samples has a standard error of
-# sigma sqrt((pi/2 - 1)/200), 5.3%, so the mean of 1000 seeds has 0.17%
-# and 0.7% is four of them. The samples go through a file because the
-# command travels in the environment, whose entries Linux caps at 128 kB.
+# One estimate from 200 samples has a standard error of SIGMA times
+# stats.halfnorm.std()/stats.halfnorm.mean()/sqrt(200), 5.3%, so the mean
+# of 1000 sets has 0.17% and 0.7% is four of them. The spread of the 1000
+# estimates must match that standard error within 10%, which its own
+# sampling error of 2.2% leaves well clear. The samples go through a file
+# because the command travels in the environment, whose entries Linux caps
+# at 128 kB.
 def test_half_normal_unbiased(tcl, tmp_path):
-    samples = np.stack([SIGMA * np.random.default_rng(seed).standard_normal(200) for seed in range(1000)])
+    samples = np.stack([half_normal_offsets(seed) for seed in range(1000)])
     file = tmp_path / "samples.txt"
     file.write_text("\n".join(words(sample) for sample in samples) + "\n")
     command = (
@@ -36,8 +50,10 @@ def test_half_normal_unbiased(tcl, tmp_path):
         "lmap sample [split [string trim $text] \\n] {::abmis::estimators::half_normal $sample}"
     )
     estimates = np.array(tcl(command))
-    assert estimates == pytest.approx(np.sqrt(np.pi / 2) * np.mean(np.abs(samples), axis=1), rel=1e-12)
+    assert estimates == pytest.approx(np.mean(np.abs(samples), axis=1) / stats.halfnorm.mean(), rel=1e-12)
     assert estimates.mean() == pytest.approx(SIGMA, rel=7e-3)
+    error = SIGMA * stats.halfnorm.std() / stats.halfnorm.mean() / np.sqrt(200)
+    assert estimates.std(ddof=1) == pytest.approx(error, rel=0.1)
 
 
 # CENSORED NORMAL FIT
@@ -350,6 +366,8 @@ GARBLED = [
     "::abmis::estimators::half_normal {1.0 two 3.0}",
     "::abmis::estimators::half_normal {1.0 NaN}",
     "::abmis::estimators::half_normal {}",
+    "::abmis::estimators::sigma_error 1.0 1",
+    "::abmis::estimators::sigma_error NaN 200",
     "::abmis::estimators::censored_fit {{exact 1} {exact 2} {above word}}",
     "::abmis::estimators::censored_fit {{exact 1} {exact nan} {below 0}}",
     "::abmis::estimators::censored_fit {{exact 1} {exact 2} {middle 0}}",

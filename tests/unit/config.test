@@ -99,6 +99,10 @@ set cases {
     methoda {paper body_ratio} 0 0.1
     methoda {paper area_slope} steep -0.5
     methodb {partner_sizes pfet_g5v0d10v5} {{0.42 0}} {{0.42 0.5}}
+    methodb {isolating B1 n} {3.0 0} {3.0 1e-3}
+    methodb {isolating B4 p} 4.0 {4.0 5.0}
+    methodb partner_share 0 0.01
+    methodb partner_share 1 0.99
     methodb samples 1 20
     methodb session_structures 0 1
     methodb session_structures 151 150
@@ -114,6 +118,8 @@ set cases {
     methodb least_inside 0 1
     methodb least_inside 201 200
     methodb weight_step 0 1e-4
+    methodb beta_overdrive 0 1e-3
+    methodb finding_level 0 1e-3
     methodb gain_limit 0 1e-3
     methodb half_normal_limit 0 1e-3
     methodb mean_level 0 0.5

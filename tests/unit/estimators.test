@@ -55,6 +55,18 @@ test half-normal-garbled {a word, a NaN or no values fail} -body {
     list [catch {half_normal {1 two}} word] $word [catch {half_normal {1 NaN}} nan] $nan [catch {half_normal {}} empty] $empty
 } -match glob -result {1 {*'two' is not a finite number} 1 {*'NaN' is not a finite number} 1 {*half_normal: no values}}
 
+# STANDARD ERROR OF A SIGMA
+
+test sigma-error-hand {a sigma of 2 from 51 values has the error 2/sqrt(100), and two values pass} -body {
+    list [sigma_error 2.0 51] [sigma_error 2.0 2]
+} -match estimate -result [list 0.2 [expr {2.0 / sqrt(2.0)}]]
+
+test sigma-error-garbled {one value, a negative sigma, a fraction of a count or a word fail} -body {
+    lmap arguments {{2.0 1} {-0.1 51} {2.0 50.5} {two 51} {2.0 many}} {
+        list [catch {sigma_error {*}$arguments} message] [string match "abmis: sigma_error*" $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
 # CENSORED NORMAL FIT
 
 # Without censoring the fit is the mean and the sigma that divides by n,

@@ -42,8 +42,8 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | `abmis truth` | build/truth/sigmas.tcl | 400 single devices a size with mismatch on, and the sigma of the delvto each drew |
 | `abmis pairs [JOB ...]` | build/run/methoda/ | method A's sessions: matched pairs at every size and four bias sets, and a nominal kappa bench a device; all, or the named jobs |
 | `abmis methoda` | build/methoda/result.tcl | sigma VT, kappa, I0, area slope and bias ratios, held to the truth bench and to ngspice's gm/id |
-| `abmis structures [JOB ...]` | build/run/methodb/ | method B's sessions: thresholds of its devices, nominal and transfer benches a structure, and 200 samples a sizing; all, or the named jobs |
-| `abmis methodb` | build/methodb/result.tcl, findings.md | gain, weights and every estimator per sizing and supply, the inversion into device sigmas, and the comparison with method A |
+| `abmis structures [JOB ...]` | build/run/methodb/ | method B's sessions: thresholds of its devices, nominal and transfer benches a structure, and 200 samples a sizing with the delvto each transistor drew; all, or the named jobs |
+| `abmis methodb` | build/methodb/result.tcl, findings.md | gain, weights and every estimator per sizing and supply, the inversion into device sigmas, and the comparison with method A and the truth bench |
 | `abmis report NAME` | nothing | prints reports/method_a.md, method_b.md, findings.md, paths.md or full_build.md from the stages' results, or the kit-table medians by cell from signoff's reference entries |
 | `abmis axes CELL CORNER` | build/axes/CORNER/CELL.tcl | fanout-of-four chains, pin capacitance and the 7 by 7 axes of one cell |
 | `abmis closing CORNER CELL ...` | build/closing/CORNER.tcl | the corner's closing slew, from every cell at its largest load |
@@ -60,15 +60,16 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 
 The device set is in config/devices.tcl, five devices and 17 sizes, each inside a model bin of the kit. The truth bench reads back the delvto that each of 400 instances a size drew in the kit's tt_mm section, which gives the kit's own sigma VT. Method A runs 200 matched pairs at every size and 1000 pairs at the four cell sizes, which the cell prediction reads, with the gate ramped from 0 V to the rated supply in 5 mV steps at four bias sets. reports/method_a.md holds its tables and names its run.
 
-Method B builds four structures (nfet_01v8 with pfet_01v8_hvt, nfet_01v8 with pfet_01v8, nfet_01v8_lvt with pfet_01v8, and the 5 V pair) in four sizings each, small and large nMOS by small and large pMOS, with 200 samples a sizing swept over the supply from the threshold sum to the rated supply. Most 1.8 V samples clip at a rail, so the input-referred offset comes from a censored-normal fit, with the paper's central fraction beside it. The paper's equation (9), generalised to unequal sizes, is inverted by non-negative least squares into a VT sigma per device size and a combined current-factor sigma per sizing. reports/method_b.md holds its tables and reports/findings.md its disagreements with method A, which do not gate CI.
+Method B builds four structures (nfet_01v8 with pfet_01v8_hvt, nfet_01v8 with pfet_01v8, nfet_01v8_lvt with pfet_01v8, and the 5 V pair) in six sizings each, with 200 samples a sizing swept over the supply from the threshold sum to the rated supply. Four sizings pair the small and large nMOS with the small and large pMOS. Two isolating sizings, ns_pxl and nxl_ps, pair the small device of one type with a partner of the other type so large that it carries below 5% of the offset variance. Each sample's offset is referred to stage two's input through the inverse of the nominal stage-two curve g, as g^-1(V2) - g^-1(V1). Most 1.8 V samples clip at a rail, so the offset sigma comes from a censored-normal fit, with the paper's central fraction beside it. The paper's equation (9), generalised to unequal sizes, is inverted by non-negative least squares into a VT sigma per device size. The beta term enters only at supplies above VT0n + VT0p + 1 V, where section IV of the paper holds it, which the 5 V structure alone reaches. Method B is compared with method A once a sizing and once a size, and each isolating sizing with the truth bench. reports/method_b.md holds its tables, and reports/findings.md the comparisons beyond two standard errors with their causes, which do not gate CI.
 
 | check | passes when |
 |---|---|
 | truth | method A's kit-referred sigma over the truth bench's lies inside the 99.9% interval of the F distribution for the two sample counts, at every size |
 | gm/ID | our gm/ID of each device's smallest size lies within 2% of ngspice's gm/id at 1 nA per square |
 | gain | the slope of method B's nominal transfer curve at its fixed point lies within 5% of -(gm_n + gm_p)/(gds_n + gds_p), at every supply |
-| half-normal | on the 5 V structure's unclipped supplies, the half-normal sigma of dV lies within 10% of its sample sigma |
-| mean | on the same supplies, mean dV lies inside its 99.9% interval about zero |
+| half-normal | on the 5 V structure's unclipped supplies, the half-normal sigma of the referred offsets u lies within 10% of their sample sigma |
+| mean | on the same supplies, mean u lies inside its 99.9% interval about zero |
+| partner | an isolating sizing's partner carries below 5% of the offset variance at every usable supply, from the nominal weights and the read-back delvto |
 
 Four planted faults in signoff/abmis.toml prove that the checks bite: gm/ID taken with log10, mismatch on one transistor of each pair, the half-normal estimate without sqrt(pi/2), and unequal method B stages.
 
