@@ -1024,8 +1024,11 @@ proc ::abmis::methodb::offset_factors {point measured predicted population} {
     set factors {}
     if {$population ne {}} {
         set share [expr {[dict get $predicted sigma] / [dict get $population sigma]}]
+        set errors [expr {([dict get $predicted sigma] - [dict get $population sigma])
+            / hypot([dict get $predicted error], [dict get $population error])}]
         lappend factors [dict create name "method A" ratio $share \
-            text [format "method A's sampling, as its sigmas put the prediction at %.3f of the truth bench's" $share]]
+            text [format "method A's sampling, as its sigmas put the prediction at %.3f of the truth bench's, %.1f standard errors" \
+                $share $errors]]
     }
     set linear [dict get $point linear]
     set sigma [dict get $linear sigma]
@@ -1042,10 +1045,12 @@ proc ::abmis::methodb::offset_factors {point measured predicted population} {
         set slope [dict get $linear slope]
         lappend factors [dict create name referral ratio $slope \
             text [format "the referral and linearisation, as u runs at %.3f of its linear prediction from the read-back delvto" $slope]]
-        set share [expr {[dict get $measured sigma] / ($slope * $sigma)}]
+        set expected [expr {$slope * $sigma}]
+        set share [expr {[dict get $measured sigma] / $expected}]
+        set side [expr {$share > 1 ? [dict get $measured sigma] - [dict get $measured low] : [dict get $measured high] - [dict get $measured sigma]}]
         lappend factors [dict create name censoring ratio $share \
-            text [format "the censoring model at %.1f%% clipped, whose fit reads %.3f of the spread of the linear prediction" \
-                [expr {100 * [dict get $point clipped]}] $share]]
+            text [format "the censoring model at %.1f%% clipped, whose fit reads %.3f of the spread of the same structures' linear offsets, %.1f of its own standard errors" \
+                [expr {100 * [dict get $point clipped]}] $share [expr {([dict get $measured sigma] - $expected) / $side}]]]
     }
     return $factors
 }
@@ -1078,6 +1083,9 @@ proc ::abmis::methodb::factor_text {factors} {
 }
 
 proc ::abmis::methodb::finding_text {subject value reference comparison factors} {
+    if {![llength $factors]} {
+        return -code error "abmis: method B: $subject has no factor to name the cause of its finding"
+    }
     set side [expr {[dict get $comparison z] > 0 ? "above" : "below"}]
     return [format "%s reads %.2f mV against %.2f +- %.2f mV %s, %.1f standard errors %s. The cause is %s. The ratio splits into %s." \
         $subject [expr {1e3 * $value}] [expr {1e3 * [dict get $reference sigma]}] [expr {1e3 * [dict get $reference error]}] \
@@ -1258,7 +1266,9 @@ proc ::abmis::methodb::failures {analysed isolations settings} {
         lappend failures "B4 has no supply where fewer than [format %.0f [expr {100 * [dict get $settings clip_limit]}]]% of samples clip, so the half-normal and mean checks cannot run"
     }
     foreach isolation $isolations {
-        if {[dict exists $isolation share] && [dict get $isolation share] >= [dict get $settings partner_share]} {
+        if {![dict exists $isolation share]} {
+            lappend failures "[dict get $isolation name]: [dict get $isolation reason], so its partner's share cannot be checked"
+        } elseif {[dict get $isolation share] >= [dict get $settings partner_share]} {
             lappend failures [format "%s: the partner %s carries %.1f%% of the offset variance at %.3f V (limit %.0f%%)" \
                 [dict get $isolation name] [dict get $isolation partner] [expr {100 * [dict get $isolation share]}] \
                 [dict get $isolation share_supply] [expr {100 * [dict get $settings partner_share]}]]

@@ -392,13 +392,18 @@ test cause-furthest {the factor furthest from one in log is the cause, in either
         [dict get [::abmis::methodb::cause [list {name b ratio 0.75} {name a ratio 1.3}]] name]
 } -result {low low b b}
 
-# Method A's prediction at 0.95 of the population, draws at 1.10, slope
-# 1.01 and a fit 1.02 over slope times linear sigma.
+# Method A's prediction at 0.95 of the population, 1.0 combined standard
+# error below, draws at 1.10, 2.0 standard errors of 200 samples above,
+# slope 1.01, and a fit 1.02 over slope times linear sigma, 2.0 of the
+# fit's lower side above.
 test offset-factors-hand {the offset factors split method B over method A into four ratios} -body {
     set point {count 200 clipped 0.25 linear {sigma 0.0110 slope 1.01}}
-    set factors [::abmis::methodb::offset_factors $point [dict create sigma [expr {1.02 * 1.01 * 0.0110}]] {sigma 0.0095} {sigma 0.0100}]
-    lmap factor $factors {list [dict get $factor name] [format %.4f [dict get $factor ratio]]}
-} -result {{{method A} 0.9500} {draws 1.1000} {referral 1.0100} {censoring 1.0200}}
+    set measured [expr {1.02 * 1.01 * 0.0110}]
+    set factors [::abmis::methodb::offset_factors $point \
+        [dict create sigma $measured low [expr {$measured - 0.0001111}] high [expr {$measured + 0.0002}]] \
+        {sigma 0.0095 error 0.0003} {sigma 0.0100 error 0.0004}]
+    lmap factor $factors {list [dict get $factor name] [format %.4f [dict get $factor ratio]] [regexp -inline {[-0-9.]+ (of its own )?standard errors} [dict get $factor text]]}
+} -result {{{method A} 0.9500 {{-1.0 standard errors} {}}} {draws 1.1000 {{2.0 standard errors} {}}} {referral 1.0100 {}} {censoring 1.0200 {{2.0 of its own standard errors} {of its own }}}}
 
 # CHECKS
 
@@ -453,6 +458,21 @@ test failures-partner {a partner's share just under 5% passes and just over fail
         ::abmis::methodb::failures [b4] [list [dict create name B1_ns_pxl partner {pfet_01v8_hvt 8.0/0.35} share $share share_supply 1.8]] $limits
     }
 } -result {{} {{B1_ns_pxl: the partner pfet_01v8_hvt 8.0/0.35 carries 5.0% of the offset variance at 1.800 V (limit 5%)}}}
+
+test failures-partner-unchecked {an isolating sizing without a share fails, since its partner check cannot run} -body {
+    ::abmis::methodb::failures [b4] [list [dict create name B1_ns_pxl reason "no usable supply"]] $limits
+} -result {{B1_ns_pxl: no usable supply, so its partner's share cannot be checked}}
+
+test finding-no-factor {a finding with no factor to name its cause fails} -body {
+    ::abmis::methodb::finding_text B1_ns_ps 0.06 {sigma 0.05 error 0.001 source {from method A}} {z 3.0} {}
+} -returnCodes error -result {abmis: method B: B1_ns_ps has no factor to name the cause of its finding}
+
+# A finding reads as sentences that give both values, the distance in
+# standard errors and the cause.
+test finding-text {a finding names both values, its distance and the furthest factor} -body {
+    ::abmis::methodb::finding_text "B3_ns_ps at 1.80 V" 0.026 {sigma 0.02216 error 0.00096 source {predicted from method A's 200 pairs}} \
+        {z 2.38} [list {name draws ratio 1.113 text {sampling of these structures}} {name referral ratio 0.997 text {the referral}}]
+} -result {B3_ns_ps at 1.80 V reads 26.00 mV against 22.16 +- 0.96 mV predicted from method A's 200 pairs, 2.4 standard errors above. The cause is sampling of these structures. The ratio splits into draws 1.113 and referral 0.997.}
 
 # READING
 
