@@ -125,7 +125,7 @@ reports/budget.md: ci
 	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores."; \
 	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes. The axes and closing rows give the slew axes of every cell, which the closing slew reads."; \
 	  echo "The mapping and paths rows work on the committed libraries of both corners."; \
-	  echo "Threshold, truth and method A together are held to 17 core-minutes, and method B to 12."; echo; \
+	  echo "Threshold, truth and method A together are held to 20 core-minutes, and method B to 12."; echo; \
 	  $(ABMIS) budget $(BUDGET_STAGES); } > $@
 
 # CHECKS

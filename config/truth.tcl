@@ -9,5 +9,12 @@ set cell_instances 4000
 # device than sessions of 600.
 set session_instances 400
 
+# Method B's partner devices are not in the device set, but an isolating
+# sizing recovers the sigma of a partner's small size, so the bench reads
+# those sizes too, at the study count.
+set partners {
+    pfet_g5v0d10v5 {type p rating 5.0 sizes {{0.42 0.5}}}
+}
+
 # Confidence level of every reported sigma
 set interval_level 0.68

@@ -170,7 +170,8 @@ Findings
        core-minutes, which is 91 to 101 minutes on 2 cores. The path Monte
        Carlo alone took about 70 of them.
      - high
-     - Truth at 400 devices a size in small sessions, CI rebuilds einvp_1
+     - Truth at 400 devices a study size and 4000 at each cell size, in
+       sessions of 400, CI rebuilds einvp_1
        only since it holds all four arc classes, the path Monte Carlo moves
        to the full build, step counts are fixed, each planted fault reruns
        only what it touches, and every stage prints its core-minutes.
@@ -347,7 +348,10 @@ the characterisation run shows it.
      - Sizings are added in which one device type is so large that its
        mismatch is negligible, which isolates the other type. Only the
        combined beta variance of each sizing is reported.
-     - pending: later part, row plan:review2_case4 in signoff/pending
+     - exists now: every structure has the isolating sizings ns_pxl and
+       nxl_ps, whose partner must carry less than 5% of the offset
+       variance, and each isolated size is compared with the truth bench.
+       tests/unit/methodb.test, cases sizings-six and failures-partner.
    * - 5
      - At slow inputs a disable delay goes negative. At tt_025C_0v90 the
        nMOS releases Z as TE falls through its threshold, long before TE reaches
@@ -362,6 +366,88 @@ the characterisation run shows it.
 
 The measured disable delays of case 5 are in reports/three_state.md, which
 names its run.
+
+Method B repair
+---------------
+
+A reading of "A Self-Amplifying Four-Transistor MOSFET Mismatch Test
+Structure" against the method B code, with runs that reproduced one sizing of
+an earlier CI run, traced method B's excess over method A at the small-nMOS
+sizings to the faults below and to sampling. reports/method_b.md and
+reports/findings.md give the figures and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - What went wrong
+     - Fix
+     - Test
+   * - 1
+     - Each offset was referred through g(V* + u) - V* = V2 - V1, which
+       agrees with section III only where the stage-two curve g is straight.
+       Near a rail the curve's slope falls to a quarter of the gain at the
+       fixed point, and the censored fit read up to 10% high.
+     - u = g^-1(V2) - g^-1(V1), and a clipped sample is censored at
+       g^-1(window edge) - g^-1(V1). The central fraction uses the same
+       inverse.
+     - tests/unit/methodb.test, input-offsets-soft-rails, on a curve with
+       soft rails and samples just inside and just past both window edges.
+   * - 2
+     - Method A took the current per square from the arithmetic mean of
+       log-normal drain currents, 2.8 times the median device's current at
+       nfet_01v8 0.42/0.15, while its gm/ID used the geometric mean.
+     - The current per square is exp(mean ln I) over W/L. The arithmetic
+       reading is reported beside it. The corner I0 moves by about 1%, so
+       its rise with size is not this fault's.
+     - tests/unit/methoda.test, pair-curves-two-point and
+       arithmetic-reading-point, a hand calculation of a known two-point set.
+   * - 3
+     - The beta term of equation (9) was fitted at supply overdrives of 0.04
+       to 0.42 V, below the VT0n + VT0p + 1 V that section IV requires, and
+       its free unknowns absorbed errors that change with supply.
+     - A supply takes the beta column only above VT0n + VT0p + 1 V. Below
+       it the beta term is held at zero and the report says why beta is not
+       recovered. The 5 V structure recovers both, and its beta sigmas
+       measure the method's error, since the kit has no beta mismatch.
+     - tests/unit/methodb.test, inversion-beta-condition, at 0.9999 and
+       1.0001 V of overdrive past the threshold sum.
+   * - 4
+     - The comparison with method A flagged about one unbiased comparison in
+       six, joined both devices' 68% ends, counted supplies of one set of
+       samples as separate misses and used the 200-pair values where the
+       1000-pair cell runs exist.
+     - One comparison a sizing at its highest usable supply and one a size,
+       as the difference over its combined standard error, with the
+       1000-pair values where they exist. A finding lies beyond two standard
+       errors and names its cause.
+     - tests/unit/methodb.test, difference-edges, at z of 1.999 and 2.001
+       in both signs.
+   * - 5
+     - The half-normal and sample sigma were taken on dV, whose mean on the
+       5 V structure is -45 to -63 mV and whose tails the curve compresses.
+     - Both estimators, and the two checks on the 5 V structure, work on the
+       referred offsets u.
+     - tests/unit/methodb.test, failures-half-normal and failures-mean; the
+       planted faults dropped_sqrt_pi_over_2 and unequal_stages.
+   * - 6
+     - The half-normal test compared the function with its own formula, and
+       the inversion test built its data from the inversion's own forward
+       model, so neither could catch a wrong factor.
+     - The half-normal estimate is compared with scipy.stats.halfnorm, and
+       the inversion is fed by a forward model written apart from it, which
+       solves V1 = g(V1 - s1) and never writes (|AV| + 1).
+     - tests/scipy/test_estimators.py, test_half_normal;
+       tests/scipy/test_methodb.py, test_inversion_forward_model.
+   * - 7
+     - At 400 devices the truth bench read two cell sizes 5% off the kit,
+       and every predicted delay sigma inherits those values in full.
+     - 4000 devices at each cell size, 400 at the study sizes and at method
+       B's partner size, and method A's truth check takes its interval from
+       the counts as run.
+     - tests/unit/truth.test, plan-counts and pool-sessions;
+       tests/unit/methoda.test, truth-check-counts.
 
 Mapping and timed paths
 -----------------------

@@ -4,13 +4,21 @@ namespace eval ::abmis::truth {
 
 # DEVICE SET
 
-# Sizes in seed order
-proc ::abmis::truth::sizes {} {
+# Sizes of the device set in seed order, and with method B's partners after
+# them, so that adding a partner moves no earlier seed. Method A runs the
+# device set alone.
+proc ::abmis::truth::sizes {{partners 0}} {
+    set sets [list [::abmis::config::value devices device_set]]
+    if {$partners} {
+        lappend sets [::abmis::config::value truth partners]
+    }
     set sizes {}
-    dict for {device spec} [::abmis::config::value devices device_set] {
-        foreach size [dict get $spec sizes] {
-            lassign $size width length
-            lappend sizes [list $device [dict get $spec type] [dict get $spec rating] $width $length ${device}_${width}_$length]
+    foreach devices $sets {
+        dict for {device spec} $devices {
+            foreach size [dict get $spec sizes] {
+                lassign $size width length
+                lappend sizes [list $device [dict get $spec type] [dict get $spec rating] $width $length ${device}_${width}_$length]
+            }
         }
     }
     return $sizes
@@ -62,7 +70,7 @@ proc ::abmis::truth::plan {settings} {
     set cells [cell_sizes]
     set sizes {}
     set needed 0
-    foreach size [sizes] {
+    foreach size [sizes 1] {
         lassign $size device type rating width length job
         set kind [expr {[list $device $width $length] in $cells ? "cell" : "study"}]
         set total [dict get $settings ${kind}_instances]
@@ -112,8 +120,8 @@ proc ::abmis::truth::stage {kit} {
     set plan [plan $settings]
     set here [::abmis::session::claim truth]
     file delete [result_file]
-    set devices [::abmis::config::value devices device_set]
-    ::abmis::kit::check_sizes $kit $devices
+    ::abmis::kit::check_sizes $kit [::abmis::config::value devices device_set]
+    ::abmis::kit::check_sizes $kit [dict get $settings partners]
 
     # Sessions
     set sessions [lmap session $plan {
@@ -124,7 +132,7 @@ proc ::abmis::truth::stage {kit} {
 
     # Sigma of each size
     set results {}
-    foreach size [sizes] {
+    foreach size [sizes 1] {
         lassign $size device type rating width length job
         set parts {}
         set counts {}

@@ -232,6 +232,8 @@ namespace eval ::abmis::config {
             study_instances {whole 2}
             cell_instances {whole 2}
             session_instances {whole 1 600}
+            {partners * rating} {above 0}
+            {partners * sizes #} {size}
             interval_level {inside 0 1}
         }
     }

@@ -169,6 +169,8 @@ set cases {
     truth cell_instances 1 2
     truth session_instances 0 1
     truth session_instances 601 600
+    truth {partners pfet_g5v0d10v5 rating} 0 1e-3
+    truth {partners pfet_g5v0d10v5 sizes} {{0.42 0}} {{0.42 1e-3}}
     truth interval_level 0 0.5
     truth interval_level 1 0.99
 }

@@ -4,11 +4,11 @@ testConstraint ngspice [expr {![catch {exec sh -c {command -v ngspice}}]}]
 
 # DEVICE SET
 
-test sizes-set {the device set has five devices and 17 sizes, each with its own job} -body {
-    set sizes [::abmis::truth::sizes]
+test sizes-set {the device set's five devices and 17 sizes and method B's partner size, each with its own job} -body {
+    set sizes [::abmis::truth::sizes 1]
     list [llength [lsort -unique [lmap size $sizes {lindex $size 0}]]] [llength $sizes] \
         [llength [lsort -unique [lmap size $sizes {lindex $size 5}]]]
-} -result {5 17 17}
+} -result {6 18 18}
 
 test sizes-cells {every cell size is a member of the device set} -body {
     set members [lmap entry [::abmis::truth::sizes] {list [lindex $entry 0] [lindex $entry 3] [lindex $entry 4]}]
@@ -61,7 +61,7 @@ test plan-counts {cell sizes take cell_instances and study sizes study_instances
     list [llength $plan] [dict get $counts nfet_01v8_0.65_0.15] [dict get $parts nfet_01v8_0.65_0.15] \
         [dict get $counts pfet_01v8_hvt_1.0_0.15] [dict get $counts nfet_01v8_1.3_0.3] [dict get $parts nfet_01v8_1.3_0.3] \
         [lsort -unique [lmap session $plan {dict get $session count}]]
-} -result {53 4000 10 4000 400 1 400}
+} -result {54 4000 10 4000 400 1 400}
 
 test plan-split {a count that does not divide splits into sessions that differ by at most one} -body {
     set plan [::abmis::truth::plan [truth_settings 401 1001 400]]
@@ -72,16 +72,18 @@ test plan-split {a count that does not divide splits into sessions that differ b
 test plan-seeds {seeds run on by one from the truth offset, each session its own} -body {
     set seeds [lmap session [::abmis::truth::plan [truth_settings 400 4000 400]] {dict get $session seed}]
     set first [::abmis::session::seed truth 0]
-    list [expr {$seeds eq [lmap index [::abmis::range 53] {expr {$first + $index}}]}] \
+    list [expr {$seeds eq [lmap index [::abmis::range 54] {expr {$first + $index}}]}] \
         [llength [lsort -unique [lmap session [::abmis::truth::plan [truth_settings 400 4000 400]] {dict get $session name}]]]
-} -result {1 53}
+} -result {1 54}
 
 # Sessions of one instance make 13 x 4 + 4 x 237 = 1000 sessions, every seed
 # index of the stride, and 13 x 5 + 4 x 234 = 1001, one past it.
-test plan-stride {a plan of one session past the seed stride fails naming the settings, one at the stride passes} -body {
-    list [llength [::abmis::truth::plan [truth_settings 4 237 1]]] \
-        [catch {::abmis::truth::plan [truth_settings 5 234 1]} message] $message
-} -result {1000 1 {abmis: config/truth.tcl asks for 1001 truth sessions, more than the 1000 seed indices a stage has in config/seeds.tcl; raise session_instances or lower study_instances or cell_instances}}
+# Fourteen study sizes and four cell sizes make every count of sessions a
+# session even, so 1002 is the least count past the stride.
+test plan-stride {a plan of the least count past the seed stride fails naming the settings, one at the stride passes} -body {
+    list [llength [::abmis::truth::plan [truth_settings 2 243 1]]] \
+        [catch {::abmis::truth::plan [truth_settings 1 247 1]} message] $message
+} -result {1000 1 {abmis: config/truth.tcl asks for 1002 truth sessions, more than the 1000 seed indices a stage has in config/seeds.tcl; raise session_instances or lower study_instances or cell_instances}}
 
 # POOLING
 

@@ -39,7 +39,7 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 |---|---|---|
 | `abmis kit` | nothing | finds the kit and its files, or stops with the path it looked for |
 | `abmis threshold` | build/threshold/supplies.tcl | constant-current thresholds of the cell devices at VDS = 50 mV, the low-voltage supplies, and the check of every configured supply against them |
-| `abmis truth` | build/truth/sigmas.tcl | single devices with mismatch on, 4000 at each cell size and 400 at each other size, and the pooled sigma of the delvto each drew |
+| `abmis truth` | build/truth/sigmas.tcl | single devices with mismatch on, 4000 at each cell size and 400 at each other size and at method B's partner size, and the pooled sigma of the delvto each drew |
 | `abmis pairs [JOB ...]` | build/run/methoda/ | method A's sessions: matched pairs at every size and four bias sets, and a nominal kappa bench a device; all, or the named jobs |
 | `abmis methoda` | build/methoda/result.tcl | sigma VT, kappa, I0, area slope and bias ratios, held to the truth bench and to ngspice's gm/id |
 | `abmis structures [JOB ...]` | build/run/methodb/ | method B's sessions: thresholds of its devices, nominal and transfer benches a structure, and 200 samples a sizing with the delvto each transistor drew; all, or the named jobs |
@@ -58,7 +58,7 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 
 ## Device mismatch
 
-The device set is in config/devices.tcl, five devices and 17 sizes, each inside a model bin of the kit. The truth bench reads back the delvto that each instance drew in the kit's tt_mm section, which gives the kit's own sigma VT. It runs 4000 instances at each of the four cell sizes, whose sigma every predicted delay sigma inherits, and 400 at the other sizes, in sessions of 400 with a seed each. Method A runs 200 matched pairs at every size and 1000 pairs at the four cell sizes, which the cell prediction reads, with the gate ramped from 0 V to the rated supply in 5 mV steps at four bias sets. reports/method_a.md holds its tables and names its run.
+The device set is in config/devices.tcl, five devices and 17 sizes, each inside a model bin of the kit. The truth bench reads back the delvto that each instance drew in the kit's tt_mm section, which gives the kit's own sigma VT. It runs 4000 instances at each of the four cell sizes, whose sigma every predicted delay sigma inherits, 400 at the other sizes and 400 at the small size of method B's partner pfet_g5v0d10v5, in sessions of 400 with a seed each. Method A runs 200 matched pairs at every size and 1000 pairs at the four cell sizes, which the cell prediction reads, with the gate ramped from 0 V to the rated supply in 5 mV steps at four bias sets. reports/method_a.md holds its tables and names its run.
 
 Method B builds four structures (nfet_01v8 with pfet_01v8_hvt, nfet_01v8 with pfet_01v8, nfet_01v8_lvt with pfet_01v8, and the 5 V pair) in six sizings each, with 200 samples a sizing swept over the supply from the threshold sum to the rated supply. Four sizings pair the small and large nMOS with the small and large pMOS. Two isolating sizings, ns_pxl and nxl_ps, pair the small device of one type with a partner of the other type so large that it carries below 5% of the offset variance. Each sample's offset is referred to stage two's input through the inverse of the nominal stage-two curve g, as g^-1(V2) - g^-1(V1). Most 1.8 V samples clip at a rail, so the offset sigma comes from a censored-normal fit, with the paper's central fraction beside it. The paper's equation (9), generalised to unequal sizes, is inverted by non-negative least squares into a VT sigma per device size. The beta term enters only at supplies above VT0n + VT0p + 1 V, where section IV of the paper holds it, which the 5 V structure alone reaches. Method B is compared with method A once a sizing and once a size, and each isolating sizing with the truth bench. reports/method_b.md holds its tables, and reports/findings.md the comparisons beyond two standard errors with their causes, which do not gate CI.
 
