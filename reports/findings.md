@@ -1,9 +1,6 @@
 # Findings
 
-Disagreements between method A and method B beyond their combined 68% intervals, from method B's analysis in run '.ci/run on a clean clone of commit d9fdba4, 2 cores, 2026-12-20'. They do not gate CI.
+Comparisons of method B with method A and the truth bench that lie beyond 2.0 combined standard errors, from method B's analysis in run '.ci/run on a clean clone of commit 8823b43, 2 cores, 2026-12-21'. Each names as its cause the factor of reports/method_b.md that lies furthest from one. They do not gate CI.
 
-- B1_ns_ps: method B's input-referred sigma lies outside method A's prediction at 12 of 12 supplies, from 1.580 to 1.800 V, at 1.25 to 1.37 of it
-- B2_ns_ps: method B's input-referred sigma lies outside method A's prediction at 18 of 18 supplies, from 1.460 to 1.800 V, at 1.20 to 1.27 of it
-- B2_ns_pl: method B's input-referred sigma lies outside method A's prediction at 7 of 7 supplies, from 1.680 to 1.800 V, at 1.41 to 1.44 of it
-- B3_ns_ps: method B's input-referred sigma lies outside method A's prediction at 22 of 22 supplies, from 1.380 to 1.800 V, at 1.16 to 1.24 of it
-- B2 nfet_01v8 0.42/0.15: method B recovers sigma VT 66.11 mV (59.73 to 70.74) against 52.02 mV (49.61 to 54.82) from method A
+- B2_ns_pl at 1.80 V reads 54.53 mV against 41.05 +- 0.91 mV predicted from method A's 1000 and 200 pairs, 2.5 standard errors above. The cause is the censoring model at 65.5% clipped, whose fit reads 1.258 of the spread of the same structures' linear offsets, 2.1 of its own standard errors. The ratio splits into method A 0.992, draws 1.053, referral 0.994 and censoring 1.258.
+- B3_ns_ps at 1.80 V reads 26.00 mV against 22.15 +- 0.96 mV predicted from method A's 200 pairs, 2.4 standard errors above. The cause is sampling of these 200 structures, whose read-back delvto put the offset at 1.202 of the population, 4.0 standard errors. The ratio splits into method A 1.031, draws 1.202, referral 0.997 and censoring 1.009.
