@@ -48,8 +48,12 @@ proc ::abmis::nldm::run_lines {alters window step file vectors} {
     return $lines
 }
 
-proc ::abmis::nldm::fields {kit bench cell corner_name corner} {
-    set fields [::abmis::deck::header $kit nominal [::abmis::session::seed nldm 0] [dict get $corner temperature]]
+# A statistical session names its own seed; a nominal one draws nothing.
+proc ::abmis::nldm::fields {kit bench cell corner_name corner {mode nominal} {seed {}}} {
+    if {$seed eq {}} {
+        set seed [::abmis::session::seed nldm 0]
+    }
+    set fields [::abmis::deck::header $kit $mode $seed [dict get $corner temperature]]
     dict set fields bench $bench
     dict set fields cell $cell
     dict set fields corner $corner_name

@@ -54,7 +54,7 @@ proc ::abmis::nldm::group_lines {kit cell group index loads vdd context} {
     set vectors [list v(in_$index)]
     foreach load $loads load_index [range [llength $loads]] {
         set out out_${index}_$load_index
-        lappend instances [instance $kit $cell g${index}_$load_index [dict merge $connections [list [dict get $arc output] $out]]]
+        lappend instances [instance $kit $cell [copy_name $index $load_index] [dict merge $connections [list [dict get $arc output] $out]]]
         lappend loads_lines "cload_${index}_$load_index $out 0 [::abmis::deck::number $load]"
         lappend vectors v($out)
         set case [dict get $group case]
@@ -69,6 +69,11 @@ proc ::abmis::nldm::group_lines {kit cell group index loads vdd context} {
         }
     }
     return [list $instances $loads_lines $conditions $vectors]
+}
+
+# Cell copy of a group and load, whose instance is x followed by this name
+proc ::abmis::nldm::copy_name {index load_index} {
+    return g${index}_$load_index
 }
 
 # An enable edge follows a real disable and a pull of Z to the other rail,
@@ -105,8 +110,9 @@ proc ::abmis::nldm::input_points {case slew vdd history thresholds} {
     return [list $start $full $points]
 }
 
-# Batch deck and run plan
-proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads context steps attempt} {
+# Batch deck and run plan. A job's session may name the library mode and
+# seed, and control lines to run before the first transient.
+proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads context steps attempt {session {}}} {
     set thresholds [dict get $context thresholds]
     set vdd [dict get $corner vdd]
 
@@ -153,7 +159,9 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
         lappend runs {*}[run_lines $alters $window [expr {($window - $after) / $steps}] $file $vectors]
         lappend plan [list $slew_index $file $window $after $active]
     }
-    set fields [fields $kit arc $cell $corner_name $corner]
+    set session [dict merge {mode nominal seed {} before {}} $session]
+    set fields [fields $kit arc $cell $corner_name $corner [dict get $session mode] [dict get $session seed]]
+    set runs [concat [dict get $session before] $runs]
     dict set fields sources [join $sources \n]
     dict set fields instances [join $instances \n]
     dict set fields loads [join $load_lines \n]
@@ -175,8 +183,9 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
         foreach index $waiting {
             set job [lindex $jobs $index]
             set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [dict get $settings steps]}]
+            set session [expr {[dict exists $job session] ? [dict get $job session] : {}}]
             lassign [grid_deck $kit $cell $corner_name $corner [dict get $job batch] [dict get $job slews] \
-                [dict get $job loads] $context $steps $attempt] deck transistors plan
+                [dict get $job loads] $context $steps $attempt $session] deck transistors plan
             lappend sessions [list [dict get $context stage] [dict get $context prefix]/[dict get $job tag] $deck $transistors]
             lappend plans $plan
         }
@@ -203,7 +212,7 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
         }
         set waiting $next
     }
-    return -code error "abmis: nldm $cell $corner_name: [join $failures {; }] after [expr {[dict get $settings window_retries] + 1}] windows"
+    return -code error "abmis: [dict get $context stage] $cell $corner_name: [join $failures {; }] after [expr {[dict get $settings window_retries] + 1}] windows"
 }
 
 # Delays and transitions
