@@ -677,3 +677,37 @@ proc ::abmis::report::paths_document {corners} {
         puts [format "| %s | %s | %.4f | %s |" $corner [join $counts { | }] [dict get $mapped area] [dict get $mapped equivalence]]
     }
 }
+
+# DIRECT MONTE CARLO
+
+proc ::abmis::report::direct {result} {
+    puts [format "%s direct Monte Carlo at %s (%s V): %d copies a point, kit mismatch on, %d steps an edge" \
+        [dict get $result cell] [dict get $result corner] [dict get $result vdd] [dict get $result copies] [dict get $result steps]]
+    foreach point [dict get $result points] {
+        set line [format "  %-38s %-4s %-7s %.4g ns, %.4g fF:" [dict get $point arc] [dict get $point edge] [dict get $point kind] \
+            [expr {1e9 * [dict get $point slew]}] [expr {1e15 * [dict get $point load]}]]
+        foreach quantity {delays transitions} {
+            if {![dict exists $point $quantity]} {
+                continue
+            }
+            set values [dict get $point $quantity]
+            append line [format " %s mean %.4g ns, sigma %.4g ns;" [string range $quantity 0 end-1] \
+                [expr {1e9 * [::math::statistics::mean $values]}] [expr {1e9 * [::abmis::stats::sigma $values]}]]
+        }
+        puts [string trimright $line {;}]
+    }
+
+    # Read-back shifts pooled over points
+    set pooled [dict create]
+    foreach point [dict get $result points] {
+        dict for {member values} [dict get $point shifts] {
+            dict lappend pooled $member {*}$values
+        }
+    }
+    puts "  read-back delvto shift from nominal, every copy of every point:"
+    dict for {member values} $pooled {
+        puts [format "    %-4s nominal %8.3f mV  shift mean %7.3f mV  sigma %7.3f mV" $member \
+            [expr {1e3 * [dict get $result nominal $member]}] [expr {1e3 * [::math::statistics::mean $values]}] \
+            [expr {1e3 * [::abmis::stats::sigma $values]}]]
+    }
+}
