@@ -83,6 +83,11 @@ proc ::abmis::liberty::header_lines {kit name corner_name results} {
     foreach result $results {
         dict set templates [template_name [dict get $result slews] [dict get $result loads]] \
             [list [llength [dict get $result slews]] [llength [dict get $result loads]]]
+        if {[dict exists $result ocv]} {
+            set sigma [dict get $result ocv template]
+            dict set templates [sigma_template_name [dict get $sigma slews] [dict get $sigma loads]] \
+                [list [llength [dict get $sigma slews]] [llength [dict get $sigma loads]]]
+        }
     }
     dict for {template size} $templates {
         lassign $size rows columns
@@ -167,6 +172,9 @@ proc ::abmis::liberty::cell_lines {kit result} {
                     "                    index_2 ([quoted_list $loads $load_scale]);"
                 set rows [lmap row [dict get $arc tables $name values] {quoted_list $row $time_scale}]
                 lappend lines "                    values ([join $rows ", \\\n                        "]);" "                \}"
+                if {[dict exists $result ocv]} {
+                    lappend lines {*}[ocv_lines [dict get $result ocv] [dict get $arc names $name] $name $time_scale $load_scale]
+                }
             }
             lappend lines "            \}"
         }
@@ -180,7 +188,8 @@ proc ::abmis::liberty::cell_lines {kit result} {
 # the kit writes them, because OpenSTA warns on a disable group that lacks
 # cell_rise or cell_fall. Each output edge of a disable arc comes from one
 # side-input state, so no table is merged. Every other arc keeps its own
-# group.
+# group. Each group names the arc that gave each of its tables, which the
+# sigma tables are keyed by.
 proc ::abmis::liberty::written_groups {arcs} {
     set order {}
     set groups [dict create]
@@ -188,13 +197,16 @@ proc ::abmis::liberty::written_groups {arcs} {
         if {[dict get $arc timing_type] ne "three_state_disable"} {
             set key [list [llength $order]]
             lappend order $key
+            if {[dict exists $arc tables]} {
+                dict set arc names [dict map {name table} [dict get $arc tables] {::abmis::nldm::arc_name $arc}]
+            }
             dict set groups $key $arc
             continue
         }
         set key [list [dict get $arc output] [dict get $arc related] three_state_disable]
         if {![dict exists $groups $key]} {
             lappend order $key
-            dict set groups $key [dict merge $arc {state {} when {} sdf_cond {} tables {}}]
+            dict set groups $key [dict merge $arc {state {} when {} sdf_cond {} tables {} names {}}]
         }
         dict for {name table} [dict get $arc tables] {
             if {[dict exists $groups $key tables $name]} {
@@ -202,9 +214,99 @@ proc ::abmis::liberty::written_groups {arcs} {
                     $name comes from more than one side-input state"
             }
             dict set groups $key tables $name $table
+            dict set groups $key names $name [::abmis::nldm::arc_name $arc]
         }
     }
     return [lmap key $order {dict get $groups $key}]
+}
+
+# SIGMA TABLES
+
+proc ::abmis::liberty::sigma_template_name {slews loads} {
+    return sigma_1_[llength $slews]_[llength $loads]
+}
+
+proc ::abmis::liberty::sigma_file {corner cell} {
+    return [file join $::abmis::root build sigma $corner $cell.tcl]
+}
+
+# Cells that carry sigma tables at a corner: none where config/corners.tcl
+# gives sigma 0, else the cells of config/sigma.tcl
+proc ::abmis::liberty::sigma_cells {corner} {
+    if {![dict get [::abmis::config::corner_entry $corner] sigma]} {
+        return {}
+    }
+    return [::abmis::config::value sigma cells]
+}
+
+# A result gains the sigma template, tables and missed arcs of its cell
+# when the cell carries sigma tables at its corner.
+proc ::abmis::liberty::with_sigma {corner result} {
+    set cell [dict get $result cell]
+    if {$cell ni [sigma_cells $corner]} {
+        return $result
+    }
+    set file [sigma_file $corner $cell]
+    set sigma [::abmis::config::read_result $file result "sigma tables of $cell at $corner" "sigma $cell $corner"]
+    foreach key {cell corner template tables missed} {
+        if {![dict exists $sigma $key]} {
+            return -code error "abmis: liberty: $file holds no $key"
+        }
+    }
+    if {[dict get $sigma cell] ne $cell || [dict get $sigma corner] ne $corner} {
+        return -code error "abmis: liberty: $file holds [dict get $sigma cell] at [dict get $sigma corner], not $cell at $corner"
+    }
+    foreach axis {slews loads} {
+        if {![dict exists $sigma template $axis] || [llength [dict get $sigma template $axis]] < 2} {
+            return -code error "abmis: liberty: $file: the sigma template has no $axis axis of two points or more"
+        }
+        set values [::abmis::finite [dict get $sigma template $axis] "$file template $axis"]
+        foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            if {!($high > $low && $low > 0)} {
+                return -code error "abmis: liberty: $file: the sigma template's $axis [join $values {, }] do not rise from above 0"
+            }
+        }
+    }
+    set missed {}
+    foreach entry [dict get $sigma missed] {
+        if {[catch {dict get $entry arc} arc] || [catch {dict get $entry edge} edge] || $edge ni {rise fall}} {
+            return -code error "abmis: liberty: $file: missed arc '$entry' names no arc and edge"
+        }
+        lappend missed [list $arc $edge]
+    }
+    dict set result ocv [dict create file $file template [dict get $sigma template] tables [dict get $sigma tables] missed $missed]
+    return $result
+}
+
+# The ocv table that follows an NLDM table, left out for an edge that
+# missed the arc gate
+proc ::abmis::liberty::ocv_lines {ocv arc name time_scale load_scale} {
+    set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
+    if {[list $arc $edge] in [dict get $ocv missed]} {
+        return {}
+    }
+    set file [dict get $ocv file]
+    if {![dict exists $ocv tables $arc $name values]} {
+        return -code error "abmis: liberty: $file has no $name table of $arc"
+    }
+    set slews [dict get $ocv template slews]
+    set loads [dict get $ocv template loads]
+    set values [dict get $ocv tables $arc $name values]
+    if {[catch {lmap row $values {llength $row}} widths] || [llength $widths] != [llength $slews]
+            || [lsort -unique $widths] ne [llength $loads]} {
+        return -code error "abmis: liberty: $file: the $name table of $arc is not [llength $slews] rows of [llength $loads] values"
+    }
+    foreach value [::abmis::finite [concat {*}$values] "$file $arc $name"] {
+        if {$value <= 0} {
+            return -code error "abmis: liberty: $file: the $name table of $arc holds a sigma of $value s"
+        }
+    }
+    set rows [lmap row $values {quoted_list $row $time_scale}]
+    return [list "                ocv_sigma_$name (\"[sigma_template_name $slews $loads]\") \{" \
+        "                    sigma_type : \"early_and_late\";" \
+        "                    index_1 ([quoted_list $slews $time_scale]);" \
+        "                    index_2 ([quoted_list $loads $load_scale]);" \
+        "                    values ([join $rows ", \\\n                        "]);" "                \}"]
 }
 
 # Every group of a pair with a missed state stays out, since keeping only
@@ -221,6 +323,7 @@ proc ::abmis::liberty::capacitance_lines {values scale} {
 }
 
 proc ::abmis::liberty::library_text {kit name corner results source} {
+    set results [lmap result $results {with_sigma $corner $result}]
     set lines [list "/* $name: generated by bin/abmis from $source, run [run_name]. */"]
     lappend lines {*}[header_lines $kit $name $corner $results]
     foreach result $results {
@@ -278,8 +381,17 @@ proc ::abmis::liberty::closure {corner results} {
 
 # ONE CELL, ONE CORNER
 
+# Results a cell's file is written from
+proc ::abmis::liberty::cell_sources {cell corner} {
+    set source [file join build nldm $corner $cell.tcl]
+    if {$cell in [sigma_cells $corner]} {
+        append source " and [file join build sigma $corner $cell.tcl]"
+    }
+    return $source
+}
+
 proc ::abmis::liberty::cell_text {kit cell corner result} {
-    return [library_text $kit abmis_${corner}_$cell $corner [list $result] [file join build nldm $corner $cell.tcl]]
+    return [library_text $kit abmis_${corner}_$cell $corner [list $result] [cell_sources $cell $corner]]
 }
 
 proc ::abmis::liberty::write_cell {kit cell corner} {
@@ -333,7 +445,11 @@ proc ::abmis::liberty::merge {kit corner cells} {
 
     # Closing slew
     closure $corner $results
-    set text [library_text $kit $name $corner $results "build/nldm/$corner"]
+    set source build/nldm/$corner
+    if {[llength [sigma_cells $corner]]} {
+        append source " and build/sigma/$corner"
+    }
+    set text [library_text $kit $name $corner $results $source]
 
     # Publish
     dict for {cell copy} $built {
@@ -422,6 +538,6 @@ proc ::abmis::liberty::built_text {kit cell corner result} {
     while {$index < [llength $found] && $index < [llength $expected] && [lindex $found $index] eq [lindex $expected $index]} {
         incr index
     }
-    return -code error "abmis merge: $file line [expr {$index + 1}] differs from the text that build/nldm/$corner/$cell.tcl gives;\
+    return -code error "abmis merge: $file line [expr {$index + 1}] differs from the text that [cell_sources $cell $corner] gives;\
         run abmis liberty $cell $corner"
 }
