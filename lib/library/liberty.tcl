@@ -236,7 +236,11 @@ proc ::abmis::liberty::sigma_cells {corner} {
     if {![dict get [::abmis::config::corner_entry $corner] sigma]} {
         return {}
     }
-    return [::abmis::config::value sigma cells]
+    set cells [::abmis::config::value sigma cells]
+    foreach cell $cells {
+        ::abmis::config::cell $cell
+    }
+    return $cells
 }
 
 # A result gains the sigma template, tables and missed arcs of its cell

@@ -179,6 +179,14 @@ test ocv-unlisted-cell {a cell that config/sigma.tcl does not list gets no ocv t
     restore_project
 } -result {0 0 15}
 
+test ocv-unknown-cell {a cell in config/sigma.tcl that config/cells.tcl lacks fails} -constraints kit -setup {
+    scratch_project [list $einvp sky130_fd_sc_hd__nand4_1]
+} -body {
+    library [list $einvp]
+} -cleanup {
+    restore_project
+} -returnCodes error -match glob -result {abmis: unknown cell sky130_fd_sc_hd__nand4_1 (config/cells.tcl has *)}
+
 test ocv-kit-corner {a corner with sigma 0 writes no ocv tables and reads no sigma setting} -constraints kit -setup {
     scratch_project [list $einvp $nand3]
     file delete [::abmis::config::path sigma]
