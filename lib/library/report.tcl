@@ -677,3 +677,95 @@ proc ::abmis::report::paths_document {corners} {
         puts [format "| %s | %s | %.4f | %s |" $corner [join $counts { | }] [dict get $mapped area] [dict get $mapped equivalence]]
     }
 }
+
+# DELAY SIGMA
+
+proc ::abmis::report::picoseconds {value} {
+    return [format %.4g [expr {1e12 * $value}]]
+}
+
+# Least and greatest of a table, scaled
+proc ::abmis::report::span {grid scale format} {
+    set values [concat {*}$grid]
+    return "[format $format [expr {$scale * [tcl::mathfunc::min {*}$values]}]] to [format $format [expr {$scale * [tcl::mathfunc::max {*}$values]}]]"
+}
+
+proc ::abmis::report::sigma {result} {
+    puts [format "delay sigma of %s at %s (%s V): %d by %d template, %d draws a group in bins of %g sigma from seed %s; bound %.2f%% at %d copies and the %g%% level" \
+        [dict get $result cell] [dict get $result corner] [dict get $result vdd] [llength [dict get $result template slews]] \
+        [llength [dict get $result template loads]] [dict get $result draws] [dict get $result bin_width] [dict get $result seed] \
+        [expr {100 * [dict get $result bound]}] [dict get $result copies] [expr {100 * [dict get $result level]}]]
+    foreach group [dict get $result groups] {
+        puts [format "  group %s: %s %s/%s, %d %s, step sigma %.3f mV, method A %.3f mV, truth bench %.3f mV" [dict get $group name] \
+            [dict get $group device] [dict get $group width] [dict get $group length] [llength [dict get $group members]] \
+            [expr {[llength [dict get $group members]] == 1 ? "member" : "members"}] [expr {1e3 * [dict get $group step]}] \
+            [expr {1e3 * [dict get $group prediction]}] [expr {1e3 * [dict get $group truth]}]]
+    }
+
+    # Tables
+    puts "tables: sampled moments on the template, first-order sigma from the inner nodes beside them"
+    dict for {arc tables} [dict get $result tables] {
+        dict for {name table} $tables {
+            set ratios [lmap sampled [concat {*}[dict get $table [expr {[dict exists $table sigma_ln] ? "sigma_ln" : "values"}]]] \
+                first [concat {*}[dict get $table first_order]] {expr {$first > 0 ? $sampled / $first : Inf}}]
+            set line [format "  %s %s: sigma %s ps" $arc $name [span [dict get $table values] 1e12 %.4g]]
+            if {[dict exists $table sigma_ln]} {
+                append line [format ", sigma_ln %s against first order %s" [span [dict get $table sigma_ln] 1 %.4f] \
+                    [span [dict get $table first_order] 1 %.4f]]
+            } else {
+                append line [format " in d against first order %s ps" [span [dict get $table first_order] 1e12 %.4g]]
+            }
+            set curvature [tcl::mathfunc::max {*}[concat {*}[dict get $table curvature]]]
+            append line [format " (sampled over first order %s), mean shift %s ps, largest curvature %s" [span [list $ratios] 1 %.3f] \
+                [span [dict get $table mean_shift] 1e12 %+.4g] \
+                [expr {[dict exists $table sigma_ln] ? [format %.4f $curvature] : [format "%.4g ps" [expr {1e12 * $curvature}]]}]]
+            if {[dict exists $table skewness]} {
+                append line [format ", skewness %s" [span [dict get $table skewness] 1 %.3f]]
+            } else {
+                append line ", skewness left out: [dict get $table skewness_reason]"
+            }
+            puts $line
+        }
+    }
+
+    # Arcs
+    puts "arcs: written sigma against the control-variate Monte Carlo sigma_MC = s_MC x sigma_truth/s_draws, limit 1 +- [format %.4f [dict get $result bound]]"
+    foreach entry [dict get $result arcs] {
+        set line [format "  %s %s %s (%s point at %.4g ns, %.4g fF): written %s ps, sigma_MC %s ps (ratio %.3f)" \
+            [dict get $entry arc] [dict get $entry edge] [dict get $entry quantity] [dict get $entry kind] \
+            [expr {1e9 * [dict get $entry slew]}] [expr {1e15 * [dict get $entry load]}] [picoseconds [dict get $entry written]] \
+            [picoseconds [dict get $entry sigma_mc]] [dict get $entry ratio]]
+        if {[dict get $entry ratio_ln] ne {}} {
+            append line [format ", ln %.4f against %.4f (ratio %.3f)" [dict get $entry written_ln] [dict get $entry sigma_mc_ln] \
+                [dict get $entry ratio_ln]]
+        }
+        append line [format ", s_MC %s ps (%s to %s), s_draws/s_MC %.3f, correlation %.4f, mean shift written %s ps against Monte Carlo %s ps (control variate %s ps): %s" \
+            [picoseconds [dict get $entry s_mc]] [picoseconds [dict get $entry s_mc_low]] [picoseconds [dict get $entry s_mc_high]] \
+            [expr {[dict get $entry s_draws] / [dict get $entry s_mc]}] [dict get $entry correlation] \
+            [format %+.4g [expr {1e12 * [dict get $entry mean_shift]}]] [format %+.4g [expr {1e12 * [dict get $entry mean_shift_mc]}]] \
+            [format %+.4g [expr {1e12 * [dict get $entry mean_shift_cv]}]] [expr {[dict get $entry passed] ? "pass" : "MISS"}]]
+        puts $line
+    }
+
+    # Classes
+    dict for {class gate} [dict get $result classes] {
+        set worst [dict get $gate worst]
+        set noise [dict get $gate noise]
+        puts [format "  class %s: mean ln(written/sigma_MC) %+.4f over %d arcs, limit +-%.4f: %s; worst %s %s %s at ratio %.3f" $class \
+            [dict get $gate mean_ln] [dict get $gate arcs] [dict get $gate limit] [expr {[dict get $gate passed] ? "pass" : "MISS"}] \
+            [dict get $worst arc] [dict get $worst edge] [dict get $worst quantity] [dict get $worst ratio]]
+        puts [format "    noise at one sigma: method A %.2f%% at %d pairs, truth bench %.2f%% at %d devices, control variate %.2f%%, together %.2f%%, so the bound lies %.1f of them out" \
+            [expr {100 * [dict get $noise method_a]}] [dict get $noise pairs] [expr {100 * [dict get $noise truth]}] [dict get $noise devices] \
+            [expr {100 * [dict get $noise control]}] [expr {100 * [dict get $noise total]}] [dict get $noise margin]]
+    }
+    if {![llength [dict get $result missed]]} {
+        puts "every arc passes the arc gate"
+    }
+    foreach miss [dict get $result missed] {
+        set ratios [lmap {quantity pair} [dict get $miss ratios] {
+            string cat $quantity " " [format %.3f [dict get $pair ratio]] \
+                [expr {[dict get $pair ratio_ln] eq {} ? "" : [format " (ln %.3f)" [dict get $pair ratio_ln]]}]
+        }]
+        puts "arc gate missed by [dict get $miss arc] [dict get $miss edge] at ratios [join $ratios {, }]; its ocv tables [join [dict get $miss tables] { and }] are left out"
+    }
+}

@@ -47,13 +47,17 @@ test command-nldm-arguments {nldm wants a cell and a corner} -body {
     abmis_run nldm sky130_fd_sc_hd__einvp_1
 } -result {1 {abmis nldm: expected CELL CORNER}}
 
+test command-sigma-arguments {sigma wants a cell and a corner} -body {
+    abmis_run sigma sky130_fd_sc_hd__einvp_1
+} -result {1 {abmis sigma: expected CELL CORNER}}
+
 test command-unknown-corner {an unknown corner is named} -body {
     abmis_run nldm sky130_fd_sc_hd__einvp_1 tt_025C_9v99
 } -match glob -result {1 {abmis: unknown corner tt_025C_9v99 *}} -constraints kit
 
 test command-unknown {an unknown command is named with the known ones} -body {
     abmis_run treshold
-} -result {2 {abmis: unknown command treshold; known: kit, jobs, threshold, truth, pairs, methoda, structures, methodb, report, axes, closing, nldm, liberty, merge, paths, mapping, disable, budget}}
+} -result {2 {abmis: unknown command treshold; known: kit, jobs, threshold, truth, pairs, methoda, structures, methodb, report, axes, closing, nldm, liberty, merge, paths, mapping, disable, sigma, budget}}
 
 # ERRORS
 
