@@ -17,10 +17,11 @@ namespace eval ::abmis::sigma {
 
 # SETTINGS AND FILES
 
+# Settings of config/sigma.tcl by the names the stage takes
 proc ::abmis::sigma::settings {} {
     set settings [dict create]
-    foreach name {draws seed curvature_limit gate_level} {
-        dict set settings $name [::abmis::config::value sigma $name]
+    foreach {key name} {draws draws seed sampling_seed curvature_limit curvature_limit gate_level gate_level} {
+        dict set settings $key [::abmis::config::value sigma $name]
     }
     return $settings
 }
@@ -228,6 +229,7 @@ proc ::abmis::sigma::point_moments {point groups nodes distributions key quantit
     }
     set moments [::abmis::model::moments [dict get $point $quantity] $parts $linear]
     dict set moments first_order [::abmis::model::first_order $slopes $ratios $members]
+    dict set moments slopes [concat {*}[lmap group $groups slope $slopes ratio $ratios {list [dict get $group name] [expr {$slope * $ratio}]}]]
     dict set moments curvatures $curvatures
     return $moments
 }
@@ -268,8 +270,9 @@ proc ::abmis::sigma::axis_index {axis value label} {
 
 # The 4 by 4 tables of every arc, edge and quantity from the template
 # points, with the linear sigma, sigma of ln d, mean shift, first-order
-# sigma, largest group curvature per sampling sigma squared, and the
-# skewness where the rule holds
+# sigma, the largest group curvature, and the skewness where the rule
+# holds, and each group's slope per sampling sigma and curvature per
+# sampling sigma squared
 proc ::abmis::sigma::tables {response nodes distributions limit} {
     set groups [dict get $response groups]
     set slews [dict get $response template slews]
@@ -333,6 +336,16 @@ proc ::abmis::sigma::tables {response nodes distributions limit} {
                     lappend grid $line
                 }
                 dict set tables $arc $table $field $grid
+            }
+
+            # Each group's slope and curvature
+            foreach field {slopes curvatures} {
+                foreach group $groups {
+                    set name [dict get $group name]
+                    dict set tables $arc $table $field $name [lmap row [range $size] {
+                        lmap column [range [llength $loads]] {dict get $points $row,$column $field $name}
+                    }]
+                }
             }
 
             # Skewness rule. A disable delay adds its curves in d, where a

@@ -497,6 +497,13 @@ test stage-grid {at a grid point the written sigma is the population sigma of th
         [expr {[dict get $entry correlation] > 0.99}]
 } -result {grid 1 1}
 
+test stage-group-tables {each group's slope and curvature are kept per table point} -body {
+    set table [dict get $correct tables {A->Z combinational} cell_rise]
+    lassign [coefficients {A->Z combinational} rise delay 2 [lindex $slews 1] [lindex $loads 3] {}] b c
+    list [lsort [dict keys [dict get $table slopes]]] [llength [dict get $table curvatures G2]] \
+        [expr {abs([lindex [dict get $table slopes G2] 1 3] - $b) < 1e-9}] [expr {abs([lindex [dict get $table curvatures G2] 1 3] - $c) < 1e-9}]
+} -result {{G0 G1 G2 G3 G4 G5} 4 1 1}
+
 test stage-enable-transition {a three-state enable transition is held by the arc gate in no class} -body {
     set entry [arc_entry $correct {TE->Z three_state_enable when !A} rise transition]
     list [dict get $entry gate_class] [dict get $entry passed] [dict get $correct classes three_state_enable arcs]
@@ -534,6 +541,25 @@ test stage-skewness-rule {a group curvature past 1/12 at every point leaves that
 } -cleanup {
     restore_project
 } -result {0 {curvature 0.0900 of group G1 at 0.1 ns, 1 fF is not below 0.0833} 1}
+
+test stage-settings {the stage reads its settings from config/sigma.tcl by their names there} -setup {
+    sigma_project
+    ::abmis::write_file [file join $::abmis::root config sigma.tcl] \
+        "set draws 1000000\nset sampling_seed 1\nset curvature_limit \[expr {1.0 / 12}\]\nset gate_level 0.95\n"
+} -body {
+    ::abmis::sigma::settings
+} -cleanup {
+    restore_project
+} -result {draws 1000000 seed 1 curvature_limit 0.08333333333333333 gate_level 0.95}
+
+test stage-settings-missing {a configuration without the sampling seed fails} -setup {
+    sigma_project
+    ::abmis::write_file [file join $::abmis::root config sigma.tcl] "set draws 1000000\nset curvature_limit 0.08\nset gate_level 0.95\n"
+} -body {
+    ::abmis::sigma::settings
+} -cleanup {
+    restore_project
+} -returnCodes error -match glob -result {abmis: configuration *sigma.tcl sets no sampling_seed}
 
 test stage-bound {200 copies at a 99% level leave a bound above 10%, which stops the stage before it claims its folder} -setup {
     sigma_project
