@@ -9,8 +9,7 @@ vgate gate 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-dc vgate 0 {{stop}} {{step}}
-wrdata {{data}} {{currents}}
+{{runs}}
 quit
 .endc
 .end

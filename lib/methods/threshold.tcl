@@ -1,12 +1,14 @@
 namespace eval ::abmis::threshold {
-    namespace export stage measure supplies rule_check lookup
+    namespace export stage measure readings supplies rule_check lookup slope
 }
 
 # THRESHOLD BENCH
 
 # Put the pMOS source and body on the swept node with the gate at ground,
-# so the same sweep gives VGS = -vgate and VDS = -vds.
-proc ::abmis::threshold::deck {kit devices settings} {
+# so the same sweep gives VGS = -vgate and VDS = -vds. Device INDEX is
+# xdevice_INDEX with its drain current i(vdrain_INDEX). Other runs may
+# replace the one sweep.
+proc ::abmis::threshold::deck {kit devices settings {runs {}}} {
     set vds [dict get $settings vds]
     set lines {}
     set currents {}
@@ -26,38 +28,51 @@ proc ::abmis::threshold::deck {kit devices settings} {
             incr index
         }
     }
+    if {![llength $runs]} {
+        set runs [list "dc vgate 0 [dict get $settings sweep_stop] [dict get $settings sweep_step]" \
+            "wrdata threshold.txt [join $currents]"]
+    }
     set fields [::abmis::deck::header $kit nominal [::abmis::session::seed threshold 0] 25]
     dict set fields devices [join $lines \n]
-    dict set fields currents [join $currents]
-    dict set fields stop [dict get $settings sweep_stop]
-    dict set fields step [dict get $settings sweep_step]
-    dict set fields data threshold.txt
+    dict set fields runs [join $runs \n]
     return [list [::abmis::deck::fill threshold $fields] $index]
 }
 
-# Criterion crossing in log current
-proc ::abmis::threshold::crossing {voltages currents target} {
+# Sweep interval where the current first reaches the target
+proc ::abmis::threshold::passing {voltages currents target label} {
     set previous_voltage {}
     foreach voltage $voltages current $currents {
         set current [expr {abs($current)}]
         if {$previous_voltage ne {} && $previous_current < $target && $current >= $target} {
             if {$previous_current <= 0} {
-                return -code error "abmis: threshold: current $previous_current at $previous_voltage V has no logarithm"
+                return -code error "abmis: $label: current $previous_current at $previous_voltage V has no logarithm"
             }
-            set share [expr {log($target / $previous_current) / log($current / $previous_current)}]
-            return [expr {$previous_voltage + $share * ($voltage - $previous_voltage)}]
+            return [list $previous_voltage $previous_current $voltage $current]
         }
         set previous_voltage $voltage
         set previous_current $current
     }
-    return -code error "abmis: threshold: the current never reaches [format %.3g $target] A in the sweep"
+    return -code error "abmis: $label: the current never reaches [format %.3g $target] A in the sweep"
 }
 
-# Measure device thresholds
-proc ::abmis::threshold::measure {kit {devices {}} {stage threshold} {job nominal}} {
-    if {$devices eq {}} {
-        set devices [::abmis::config::value devices cell_devices]
-    }
+# Criterion crossing in log current
+proc ::abmis::threshold::crossing {voltages currents target} {
+    lassign [passing $voltages $currents $target threshold] low_voltage low_current high_voltage high_current
+    set share [expr {log($target / $low_current) / log($high_current / $low_current)}]
+    return [expr {$low_voltage + $share * ($high_voltage - $low_voltage)}]
+}
+
+# Subthreshold slope as n U_T, the inverse of d ln I / d VGS on the sweep
+# interval where the current passes the target
+proc ::abmis::threshold::slope {voltages currents target} {
+    lassign [passing $voltages $currents $target "subthreshold slope"] low_voltage low_current high_voltage high_current
+    return [expr {($high_voltage - $low_voltage) / log($high_current / $low_current)}]
+}
+
+# Threshold of each size, and n U_T when asked. The slope is read one
+# decade below the threshold criterion, in weak inversion, where the cells
+# switch near threshold.
+proc ::abmis::threshold::readings {kit devices stage job slopes} {
     set settings [::abmis::config::value devices threshold]
     lassign [deck $kit $devices $settings] text count
 
@@ -75,12 +90,24 @@ proc ::abmis::threshold::measure {kit {devices {}} {stage threshold} {job nomina
             lassign $size width length
             set currents [::abmis::session::column $table i(vdrain_$index)]
             set target [expr {[dict get $settings current_per_square] * $width / $length}]
-            lappend results [dict create device $device type [dict get $spec type] width $width length $length \
+            set entry [dict create device $device type [dict get $spec type] width $width length $length \
                 threshold [crossing $voltages $currents $target]]
+            if {$slopes} {
+                dict set entry n_ut [slope $voltages $currents [expr {$target / 10.0}]]
+            }
+            lappend results $entry
             incr index
         }
     }
     return $results
+}
+
+# Measure device thresholds
+proc ::abmis::threshold::measure {kit {devices {}} {stage threshold} {job nominal}} {
+    if {$devices eq {}} {
+        set devices [::abmis::config::value devices cell_devices]
+    }
+    return [readings $kit $devices $stage $job 0]
 }
 
 # Threshold of one device size among measured entries, or nothing
@@ -142,20 +169,22 @@ proc ::abmis::threshold::stage {kit} {
     file delete $file
 
     # Measure and apply the rule
-    set results [measure $kit]
+    set readings [readings $kit [::abmis::config::value devices cell_devices] threshold nominal 1]
+    set results [lmap entry $readings {dict remove $entry n_ut}]
+    set slopes [lmap entry $readings {dict filter $entry key device width length n_ut}]
     set rule [::abmis::config::value devices supplies]
     lassign [supplies [lmap result $results {dict get $result threshold}] $rule] near sub
     ::abmis::session::print_minutes $here "threshold stage"
 
     # Check corners and publish
     set problems [rule_check $near $sub [::abmis::config::value corners corners]]
-    set result [dict create section [::abmis::kit::section $kit nominal] thresholds $results near $near sub $sub rule $rule \
-        problems $problems]
+    set result [dict create section [::abmis::kit::section $kit nominal] thresholds $results slopes $slopes near $near sub $sub \
+        rule $rule problems $problems]
     if {[llength $problems]} {
         return -code error -errorcode [list ABMIS CHECKS $result] \
             "abmis threshold: the configured supplies do not follow the measured thresholds: [join $problems {; }]"
     }
-    ::abmis::publish $file "[list set thresholds $results]\n[list set near $near]\n[list set sub $sub]\n"
+    ::abmis::publish $file "[list set thresholds $results]\n[list set slopes $slopes]\n[list set near $near]\n[list set sub $sub]\n"
     ::abmis::session::complete $here
     return $result
 }

@@ -57,6 +57,54 @@ test crossing-never {a target above the sweep fails} -body {
     ::abmis::threshold::crossing $voltages $currents 1e-5
 } -returnCodes error -match glob -result "*the current never reaches 1e-05 A in the sweep"
 
+# SUBTHRESHOLD SLOPE
+
+# An exponential of n U_T = 40 mV on the stage's 1 mV steps, as source
+# currents of either sign
+proc exponential {n_ut sign} {
+    set voltages {}
+    set currents {}
+    for {set step 0} {$step <= 900} {incr step} {
+        set voltage [expr {$step * 0.001}]
+        lappend voltages $voltage
+        lappend currents [expr {$sign * 1e-12 * exp($voltage / $n_ut)}]
+    }
+    return [list $voltages $currents]
+}
+
+test slope-exponential {an exponential gives its own n U_T, of either current sign} -body {
+    set results {}
+    foreach sign {-1 1} {
+        lassign [exponential 0.04 $sign] voltages currents
+        lappend results [::abmis::threshold::slope $voltages $currents 1e-9]
+    }
+    set results
+} -match close -result {0.04 0.04}
+
+# The slope steepens from 60 mV to 30 mV where the current passes 1 nA.
+# The target just under 1 nA reads the shallow part and just over it the
+# steep part.
+test slope-target {the slope is read where the current passes the target} -body {
+    set voltages {}
+    set currents {}
+    set knee [expr {0.06 * log(1000.0)}]
+    for {set step 0} {$step <= 900} {incr step} {
+        set voltage [expr {$step * 0.001}]
+        lappend voltages $voltage
+        lappend currents [expr {$voltage <= $knee ? 1e-12 * exp($voltage / 0.06) : 1e-9 * exp(($voltage - $knee) / 0.03)}]
+    }
+    list [::abmis::threshold::slope $voltages $currents 0.9e-9] [::abmis::threshold::slope $voltages $currents 1.1e-9]
+} -match close -result {0.06 0.03}
+
+test slope-never {a target above the sweep fails} -body {
+    lassign [exponential 0.04 1] voltages currents
+    ::abmis::threshold::slope $voltages $currents 1.0
+} -returnCodes error -match glob -result "*subthreshold slope: the current never reaches 1 A in the sweep"
+
+test slope-zero {a zero current below the target fails} -body {
+    ::abmis::threshold::slope {0 0.001 0.002} {0 0 1e-9} 1e-10
+} -returnCodes error -match glob -result "*subthreshold slope: current 0 at 0.001 V has no logarithm"
+
 # CORNER CHECK
 
 set corners {
