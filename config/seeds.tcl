@@ -8,7 +8,7 @@ set offsets {
     truth 2000
     methoda 3000
     methodb 4000
-    sensitivity 5000
+    response 5000
     direct 6000
     paths 7000
 }

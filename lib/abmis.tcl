@@ -98,6 +98,7 @@ foreach {folder parts} {
     services {config kit deck session wave stats estimators}
     methods {threshold truth methoda methodb}
     tables {arcs nldm bench axes capacitance grids between steps disable}
+    sigma {response model direct gates}
     library {liberty report}
     paths {paths mapping}
 } {

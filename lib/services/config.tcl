@@ -228,6 +228,19 @@ namespace eval ::abmis::config {
             stride {whole 1}
             {offsets *} {whole 0}
         }
+        sigma {
+            {nodes #} {number}
+            template_size {whole 2}
+            {steps *} {whole 1}
+            step_check_factor {whole 2}
+            step_check_limit {above 0}
+            sign_step {above 0}
+            draws {whole 2}
+            sampling_seed {whole 0}
+            curvature_limit {above 0}
+            copies {whole 2}
+            gate_level {inside 0 1}
+        }
         truth {
             study_instances {whole 2}
             cell_instances {whole 2}

@@ -227,15 +227,19 @@ proc ::abmis::kit::thresholds {kit} {
     return $result
 }
 
-# Cell ports and transistors
+# Cell ports and transistors, each transistor with its nets and its size in
+# um as the netlist gives it under the kit's scale of 1e-6
 proc ::abmis::kit::cell_netlist {kit cell} {
     variable netlists
     if {![dict exists $netlists $cell]} {
-        set channel [open [dict get $kit cells]]
+        set file [dict get $kit cells]
+        set channel [open $file]
         set inside 0
         set ports {}
-        set transistors 0
+        set devices {}
+        set number 0
         while {[gets $channel line] >= 0} {
+            incr number
             set words [split [string trim $line]]
             if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
                 set inside 1
@@ -243,14 +247,45 @@ proc ::abmis::kit::cell_netlist {kit cell} {
             } elseif {$inside && [string tolower [lindex $words 0]] eq ".ends"} {
                 break
             } elseif {$inside && [regexp -nocase {^[xm]} [lindex $words 0]] && [string match *sky130_fd_pr__*fet* $line]} {
-                incr transistors
+                lappend devices [transistor $line "$file line $number"]
             }
         }
         close $channel
         if {![llength $ports]} {
             return -code error "abmis: cell $cell is not in [dict get $kit cells]"
         }
-        dict set netlists $cell [dict create ports $ports transistors $transistors]
+        dict set netlists $cell [dict create ports $ports transistors [llength $devices] devices $devices]
     }
     return [dict get $netlists $cell]
+}
+
+# One transistor line: name, drain, gate, source, body, device, w and l
+proc ::abmis::kit::transistor {line where} {
+    set words [regexp -all -inline {\S+} $line]
+    lassign $words name drain gate source body model
+    if {![regexp {^sky130_fd_pr__(\w+)$} $model -> device] || [llength $words] < 6} {
+        return -code error "abmis: $where: '$line' is no transistor of the form NAME DRAIN GATE SOURCE BODY sky130_fd_pr__DEVICE w=W l=L"
+    }
+    set entry [dict create name $name drain $drain gate $gate source $source body $body device $device]
+    foreach word [lrange $words 6 end] {
+        if {[regexp -nocase {^([wl])=(.+)$} $word -> key value]} {
+            dict set entry [string tolower $key] [spice_number $value $where]
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $entry $key] || !([dict get $entry $key] > 0)} {
+            return -code error "abmis: $where: transistor $name gives no positive $key"
+        }
+    }
+    return $entry
+}
+
+# SPICE number with its scale suffix, to nine digits
+proc ::abmis::kit::spice_number {text where} {
+    set suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        return -code error "abmis: $where: '$text' is no SPICE number"
+    }
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $suffixes [string tolower $suffix]]}]
+    return [expr {double([format %.9g [expr {$mantissa * $scale}]])}]
 }

@@ -48,8 +48,39 @@ proc ::abmis::nldm::run_lines {alters window step file vectors} {
     return $lines
 }
 
-proc ::abmis::nldm::fields {kit bench cell corner_name corner} {
-    set fields [::abmis::deck::header $kit nominal [::abmis::session::seed nldm 0] [dict get $corner temperature]]
+# Delvto steps of copies' transistors, set after the netlist is read. Each
+# stepped value is kept in the const plot, the one plot that destroy all
+# leaves, and every value before and after its step is written to
+# delvto.txt, in the order of groups, copies and members.
+proc ::abmis::nldm::shift_lines {groups shifts} {
+    set parameters {}
+    set steps {}
+    foreach index [range $groups] {
+        foreach copy_shifts $shifts copy [range [llength $shifts]] {
+            foreach {member device step} $copy_shifts {
+                lappend parameters "[::abmis::deck::inner xg${index}_$copy.[string tolower $member] $device]\[delvto\]"
+                lappend steps $step
+            }
+        }
+    }
+    set count [llength $parameters]
+    if {!$count} {
+        return {}
+    }
+    set lines [list "setplot const" "let entry = vector($count)" "let nominal = vector($count)" "let shifted = vector($count)"]
+    foreach parameter $parameters step $steps entry [range $count] {
+        lappend lines "let nominal\[$entry\] = $parameter" "let step_$entry = $parameter + [::abmis::deck::number $step]" \
+            "alter $parameter = step_$entry" "let shifted\[$entry\] = $parameter"
+    }
+    lappend lines "setscale entry" "wrdata delvto.txt nominal shifted"
+    return $lines
+}
+
+proc ::abmis::nldm::fields {kit bench cell corner_name corner {seed {}}} {
+    if {$seed eq {}} {
+        set seed [::abmis::session::seed nldm 0]
+    }
+    set fields [::abmis::deck::header $kit nominal $seed [dict get $corner temperature]]
     dict set fields bench $bench
     dict set fields cell $cell
     dict set fields corner $corner_name

@@ -105,10 +105,14 @@ proc ::abmis::nldm::input_points {case slew vdd history thresholds} {
     return [list $start $full $points]
 }
 
-# Batch deck and run plan
-proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads context steps attempt} {
+# Batch deck and run plan. Extras may give shifts, for each copy of a
+# group the delvto steps of its transistors as member, device and step, and
+# window_loads, the loads that size the window in place of the copies' own.
+proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads context steps attempt {extras {}}} {
     set thresholds [dict get $context thresholds]
     set vdd [dict get $corner vdd]
+    set shifts [expr {[dict exists $extras shifts] ? [dict get $extras shifts] : {}}]
+    set window_loads [expr {[dict exists $extras window_loads] ? [dict get $extras window_loads] : $loads}]
 
     # Copies and loads
     set sources {}
@@ -123,10 +127,10 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
         lappend load_lines {*}$group_loads
         lappend conditions {*}$group_conditions
         lappend vectors {*}$group_vectors
-        set settle [expr {max($settle, [settle $group $loads $context])}]
+        set settle [expr {max($settle, [settle $group $window_loads $context])}]
     }
     # Sources
-    set history [history $batch $loads $vdd $context]
+    set history [history $batch $window_loads $vdd $context]
     foreach group $batch index [range [llength $batch]] {
         lassign [input_points [dict get $group case] [lindex $slews 0] $vdd $history $thresholds] start full points
         lappend sources "vin_$index in_$index 0 pwl([pwl $points])"
@@ -153,7 +157,8 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
         lappend runs {*}[run_lines $alters $window [expr {($window - $after) / $steps}] $file $vectors]
         lappend plan [list $slew_index $file $window $after $active]
     }
-    set fields [fields $kit arc $cell $corner_name $corner]
+    set runs [concat [shift_lines [llength $batch] $shifts] $runs]
+    set fields [fields $kit arc $cell $corner_name $corner [expr {[dict exists $context seed] ? [dict get $context seed] : {}}]]
     dict set fields sources [join $sources \n]
     dict set fields instances [join $instances \n]
     dict set fields loads [join $load_lines \n]
@@ -176,7 +181,7 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
             set job [lindex $jobs $index]
             set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [dict get $settings steps]}]
             lassign [grid_deck $kit $cell $corner_name $corner [dict get $job batch] [dict get $job slews] \
-                [dict get $job loads] $context $steps $attempt] deck transistors plan
+                [dict get $job loads] $context $steps $attempt [dict filter $job key shifts window_loads]] deck transistors plan
             lappend sessions [list [dict get $context stage] [dict get $context prefix]/[dict get $job tag] $deck $transistors]
             lappend plans $plan
         }
@@ -203,7 +208,7 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
         }
         set waiting $next
     }
-    return -code error "abmis: nldm $cell $corner_name: [join $failures {; }] after [expr {[dict get $settings window_retries] + 1}] windows"
+    return -code error "abmis: [dict get $context stage] $cell $corner_name: [join $failures {; }] after [expr {[dict get $settings window_retries] + 1}] windows"
 }
 
 # Delays and transitions

@@ -165,6 +165,18 @@ set cases {
     seeds base -1 0
     seeds stride 0 1
     seeds {offsets nldm} -1 0
+    sigma nodes {-2.857 x 1.3556 2.857} {-2.857 -1.3556 1.3556 2.857}
+    sigma template_size 1 2
+    sigma {steps tt_025C_0v90} 0 1
+    sigma step_check_factor 1 2
+    sigma step_check_limit 0 1e-4
+    sigma sign_step 0 1e-4
+    sigma draws 1 2
+    sigma sampling_seed -1 0
+    sigma curvature_limit 0 1e-3
+    sigma copies 1 2
+    sigma gate_level 0 0.5
+    sigma gate_level 1 0.999
     truth study_instances 1 2
     truth cell_instances 1 2
     truth session_instances 0 1

@@ -1,0 +1,29 @@
+# Delvto shifts of a device group in units of its sigma: the nodes of
+# five-point Gauss-Hermite quadrature, beside the unshifted copy at zero
+set nodes {-2.8570 -1.3556 1.3556 2.8570}
+
+# Sigma template points an axis, taken from the NLDM axes with both ends kept
+set template_size 4
+
+# Transient steps an edge of the response and direct runs, by corner. The
+# response stage checks them at one template point against
+# step_check_factor times as many. On einvp_1 at tt_025C_0v90 the largest
+# difference, always a three-state enable transition of a copy with its
+# pull-down stepped to -2.857 sigma, was 2.28% at 500 steps, 1.05% at 750,
+# 0.71% at 900 and 0.43% at 1000.
+set steps {tt_025C_0v90 1000}
+set step_check_factor 5
+set step_check_limit 0.005
+
+# Delvto step of the session that finds which way delvto moves each
+# device's threshold
+set sign_step 0.01
+
+# Sampling of the additive model
+set draws 1000000
+set sampling_seed 1
+set curvature_limit [expr {1.0 / 12}]
+
+# Direct Monte Carlo copies an arc, and the level of the sampling bound
+set copies 200
+set gate_level 0.95

@@ -1,0 +1,3 @@
+namespace eval ::abmis::direct {
+    namespace path ::abmis
+}

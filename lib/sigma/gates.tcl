@@ -1,0 +1,3 @@
+namespace eval ::abmis::sigma {
+    namespace path ::abmis
+}

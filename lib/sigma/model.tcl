@@ -1,0 +1,3 @@
+namespace eval ::abmis::model {
+    namespace path ::abmis
+}

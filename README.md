@@ -38,7 +38,7 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | command | writes | what it does |
 |---|---|---|
 | `abmis kit` | nothing | finds the kit and its files, or stops with the path it looked for |
-| `abmis threshold` | build/threshold/supplies.tcl | constant-current thresholds of the cell devices at VDS = 50 mV, the low-voltage supplies, and the check of every configured supply against them |
+| `abmis threshold` | build/threshold/supplies.tcl | constant-current thresholds of the cell devices at VDS = 50 mV, their n U_T a decade below the criterion current, the low-voltage supplies, and the check of every configured supply against them |
 | `abmis truth` | build/truth/sigmas.tcl | single devices with mismatch on, 4000 at each cell size and 400 at each other size and at method B's partner size, and the pooled sigma of the delvto each drew |
 | `abmis pairs [JOB ...]` | build/run/methoda/ | method A's sessions: matched pairs at every size and four bias sets, and a nominal kappa bench a device; all, or the named jobs |
 | `abmis methoda` | build/methoda/result.tcl | sigma VT, kappa, I0, area slope and bias ratios, held to the truth bench and to ngspice's gm/id |
@@ -48,6 +48,7 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | `abmis axes CELL CORNER` | build/axes/CORNER/CELL.tcl | fanout-of-four chains, pin capacitance and the 7 by 7 axes of one cell |
 | `abmis closing CORNER CELL ...` | build/closing/CORNER.tcl | the corner's closing slew, from every cell at its largest load |
 | `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | a group for every arc and side-input state on axes that reach the closing slew, refined by our between-point check, and the step check of every group |
+| `abmis response CELL CORNER` | build/response/CORNER/CELL.tcl | the delay and transition of every device group stepped to the sigma nodes, at each point of the sigma template and at one validation point an arc |
 | `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file |
 | `abmis merge CORNER CELL ...` | build/liberty/CORNER/abmis_CORNER.lib, then liberty/CORNER/ | the corner's merged library, then the committed copies of it and of each cell's file |
 | `abmis disable CORNER` | nothing | one three-state disable entry against a hand calculation |
@@ -92,6 +93,24 @@ Every input carries max_transition, the end of its cell's slew axis, every outpu
 
 `abmis merge` publishes nothing until all its checks pass, so a refused merge leaves liberty/ as it was. It writes each cell's text again from build/nldm/ with the writer of `abmis liberty` and refuses a built cell file that differs from it anywhere but in the run named on its first line. It only checks these files and never writes them, because they are the targets of the Makefile's `abmis liberty` rule and the prerequisites of its merge rule. It also refuses a library that lacks a cell of config/cells.tcl, unless signoff/pending lists that cell as left out in a row keyed `abmis:liberty:CELL/CORNER/present`, or `abmis:liberty:CELL/*/present` for every corner.
 
+## Response curves
+
+`abmis response CELL CORNER` measures how each device group of a cell moves its delays and transitions, at the corners whose entry in config/corners.tcl has sigma 1. A device group is one transistor of the kit's netlist, or several in parallel with the same device, size, gate, body and pair of drain and source nets, as buf_8's eight output pull-downs. For every timing group and output edge we run an unshifted copy of the cell beside four copies a device group, whose members' delvto is moved together by z times the group's sigma at the nodes z of config/sigma.tcl. The sigma is method A's kit-referred sigma of the members' size from its 1000-pair cell run. Each step is set by `alter` after the netlist is read, and every stepped delvto is read back and must lie at its step from the kit's nominal value, which the result keeps for each member.
+
+The copies run on the NLDM bench, with its ramps, three-state history, pull resistors, load bands and window retries, at the steps of config/sigma.tcl, and their delays and transitions come from the NLDM measurement. A session holds at most 600 transistors. When the copies of one timing group do not fit, they are split by device group and every part keeps an unshifted copy of its own, so that each step is read against a copy that shared its time steps. The points are the sigma template, four slews and four loads taken from the final NLDM axes with both ends kept, and one validation point an arc. Within each class of arcs the validation points alternate between template points and middles of template intervals in both axes, and the first middle lies in the last interval.
+
+| result | holds |
+|---|---|
+| template | the slews and loads of the sigma template |
+| groups | each device group with its members, sigma, sign, n U_T and the nominal delvto of each member |
+| points | each timing group, edge and point with the unshifted delay and transition, and every group's delay and transition at each node |
+| signs | the threshold shift that a delvto step gives at each device size |
+| steps_check | the largest difference of a copy's delay or transition from the run with five times the steps |
+
+The sign of a group is +1 when a positive delvto step raises the magnitude of its threshold. A session of the threshold bench measures every size before and after a step, and the stage fails when the step moves a threshold by less than half or more than twice itself. n U_T comes from the threshold stage, which reads the inverse slope of ln I against VGS one decade below its criterion current.
+
+The step check runs every timing group at the first template point, in the window of that point's load band, and the stage fails when any copy misses the limit of config/sigma.tcl. `abmis response CELL CORNER -pair A->COUT -point K` runs the timing groups of one pin pair at template point K alone, counted slew by slew from 0, with its own step check, and writes build/response/CORNER/CELL.A_COUT.pointK.tcl. The stage prints the core-minutes of its sign session, its step check and its curves.
+
 ## Mapping and timed paths
 
 synth/adder.v is a small design of our own: a 4-bit ripple-carry adder, a 2:1 multiplexer on each sum bit and a three-state output stage. abc cannot map onto the six cells, since it finds no inverter or two-input gate among them, so `abmis mapping CORNER` takes the design to Yosys's generic gates and maps those with techmap files of our own: inverters and NAND2 from nand3_1 with tied inputs, NOR2 and AND-OR-invert from a21oi_2, the inverting multiplexer from mux2i_1, the full adder from fa_1, three-state buffers from einvp_1 and buffers from buf_8. It then runs `stat -liberty` on the corner's committed library and proves the mapped netlist equal to the RTL with a miter, once with floating outputs read as 0 and once as 1. A warning, an unmapped cell or a failed proof fails the stage.
@@ -117,9 +136,9 @@ The kit ships no Liberty below 1.28 V, so the low-voltage corners are marked unl
 | folder | holds |
 |---|---|
 | bin/ | the command |
-| lib/ | Tcl package abmis, one folder a part of the flow: services/ (configuration, kit, decks, sessions, waveforms, statistics and estimators), methods/ (thresholds, truth bench, methods A and B), tables/ (arcs, axes, NLDM tables and their checks, the disable hand check), library/ (Liberty writer and reports) and paths/ (mapping and timed paths) |
+| lib/ | Tcl package abmis, one folder a part of the flow: services/ (configuration, kit, decks, sessions, waveforms, statistics and estimators), methods/ (thresholds, truth bench, methods A and B), tables/ (arcs, axes, NLDM tables and their checks, the disable hand check), sigma/ (response curves, the model, direct Monte Carlo and the sigma gates), library/ (Liberty writer and reports) and paths/ (mapping and timed paths) |
 | decks/ | SPICE deck templates |
-| config/ | kit, cells, corners, seeds and table settings, as Tcl |
+| config/ | kit, cells, corners, seeds, table and sigma settings, as Tcl |
 | liberty/ | committed Liberty, generated by `make`, one folder per corner |
 | signoff/ | signoff configuration, the locked limits, the pending list |
 | reports/ | short reports, each naming its run |
