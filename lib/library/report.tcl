@@ -705,10 +705,10 @@ proc ::abmis::report::response {result} {
             [dict get $group sign] [expr {1e3 * [dict get $group n_ut]}] $nominal]
     }
     set check [dict get $result steps_check]
-    puts [format "  step check at %.4g ns and %.4g fF, in the window of the loads run with it: %d steps against %d, at most %.3f%% apart, limit %.2f%% (%s of %s %s)" \
+    puts [format "  step check at %.4g ns and %.4g fF, against that point alone in the same window: %d steps against %d, at most %.3f%% apart, limit %.2f%% (%s of %s %s, %s)" \
         [expr {1e9 * [dict get $check slew]}] [expr {1e15 * [dict get $check load]}] [dict get $check steps] [dict get $check fine_steps] \
         [expr {100 * [dict get $check difference]}] [expr {100 * [dict get $check limit]}] [dict get $check quantity] \
-        [dict get $check arc] [dict get $check edge]]
+        [dict get $check arc] [dict get $check edge] [dict get $check copy]]
     response_curves $result
 }
 

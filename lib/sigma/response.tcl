@@ -401,42 +401,55 @@ proc ::abmis::response::read_back {job here groups shifts} {
 
 # CHECKS
 
-# Steps at the first point of a point set against step_check_factor times
-# as many, for every copy's delay and transition. The check runs that point
-# alone in the window of its whole set, so that its step is the step of
-# the set's own runs.
-proc ::abmis::response::step_check {kit cell corner_name corner point_set nodes variants transistors steps settings context} {
+# Every copy's delay and transition at the first point of a point set
+# against a run with step_check_factor times the steps. The finer run holds
+# that point alone in the window of its whole set, so that both share a
+# window, and the coarser values are the stage's own.
+proc ::abmis::response::step_check {kit cell corner_name corner point_set values nodes variants transistors steps settings context} {
     set fine [expr {$steps * [dict get $settings step_check_factor]}]
     set cases [dict get $point_set cases]
-    set slews [lrange [dict get $point_set slews] 0 0]
-    set loads [lrange [dict get $point_set loads] 0 0]
-    set points [list [list [lindex [dict get $point_set points] 0 0]]]
-    set values {}
-    foreach count [list $steps $fine] {
-        set jobs [jobs $cases $slews $loads [dict get $point_set loads] $points $nodes [llength $variants] $transistors $count \
-            check_$count]
-        lappend values [dict get [run_jobs $kit $cell $corner_name $corner $jobs $cases $variants $context] values]
-    }
-    lassign $values coarse finer
+    set point [lindex [dict get $point_set points] 0 0]
+    set jobs [jobs $cases [lrange [dict get $point_set slews] 0 0] [lrange [dict get $point_set loads] 0 0] \
+        [dict get $point_set loads] [list [list $point]] $nodes [llength $variants] $transistors $fine check]
+    set finer [dict get [run_jobs $kit $cell $corner_name $corner $jobs $cases $variants $context] values]
+    set check [::abmis::nldm::largest_difference [comparisons $cases $values $finer]]
+    dict set check copy [copy_name [lindex $variants [dict get $check variant]]]
+    dict set check steps $steps
+    dict set check fine_steps $fine
+    dict set check slew [lindex [dict get $point_set slews] 0]
+    dict set check load [lindex [dict get $point_set loads] 0]
+    return [verdict $check [dict get $settings step_check_limit]]
+}
+
+# Pairs of a coarser and a finer value for every copy the finer run holds.
+# A disable arc has no transition.
+proc ::abmis::response::comparisons {cases values finer} {
     set compared {}
-    dict for {key copies} $coarse {
+    dict for {key copies} $finer {
         lassign $key case_index point
         set case [lindex $cases $case_index]
-        dict for {variant measured} $copies {
-            foreach quantity {delay transition} value $measured fine_value [dict get $finer $key $variant] {
-                if {$value ne {}} {
+        set name "[::abmis::nldm::arc_name [dict get $case arc]] [dict get $case case output]"
+        dict for {variant fine_values} $copies {
+            if {![dict exists $values $key $variant]} {
+                return -code error "abmis: response: step check: the stage's runs hold no copy $variant of $name at [join $point]"
+            }
+            foreach quantity {delay transition} value [dict get $values $key $variant] fine_value $fine_values {
+                if {$value ne {} || $fine_value ne {}} {
                     lappend compared [dict create arc [::abmis::nldm::arc_name [dict get $case arc]] edge [dict get $case case output] \
                         variant $variant quantity $quantity value $value fine_value $fine_value]
                 }
             }
         }
     }
-    set check [::abmis::nldm::largest_difference $compared]
-    dict set check steps $steps
-    dict set check fine_steps $fine
-    dict set check slew [lindex $slews 0]
-    dict set check load [lindex $loads 0]
-    return [verdict $check [dict get $settings step_check_limit]]
+    return $compared
+}
+
+proc ::abmis::response::copy_name {shifts} {
+    if {![llength $shifts]} {
+        return "the unshifted copy"
+    }
+    set members [join [lmap {member device step} $shifts {set member}] +]
+    return [format "%s stepped by %+.2f mV" $members [expr {1e3 * [lindex $shifts 2]}]]
 }
 
 proc ::abmis::response::verdict {check limit} {
@@ -575,20 +588,6 @@ proc ::abmis::response::stage {kit cell corner_name {selection {}}} {
         }
     }
 
-    # Step check at the first point
-    set check [step_check $kit $cell $corner_name $corner [lindex $sets 0] $nodes $variants $transistors $steps $settings $context]
-    set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] template $template groups $groups \
-        nodes $nodes signs $signs steps_check $check points {}]
-    if {$pair ne {}} {
-        dict set result selection $selection
-    }
-    if {![dict get $check passed]} {
-        return -code error -errorcode [list ABMIS CHECKS $result] [format "abmis response: %s %s: %d steps give a %s of %.6g s\
-            against %.6g s at %d steps, %.3f%% apart (limit %.2f%%)" $cell $corner_name $steps [dict get $check quantity] \
-            [dict get $check value] [dict get $check fine_value] [dict get $check fine_steps] [expr {100 * [dict get $check difference]}] \
-            [expr {100 * [dict get $check limit]}]]
-    }
-
     # Curves
     set jobs {}
     foreach point_set $sets index [range [llength $sets]] {
@@ -600,8 +599,21 @@ proc ::abmis::response::stage {kit cell corner_name {selection {}}} {
     foreach group $groups index [range [llength $groups]] {
         lset groups $index [dict set group nominal_delvto [dict get $nominal [dict get $group name]]]
     }
-    dict set result groups $groups
-    dict set result points [points $cases $template $validation [dict get $run values] $groups $nodes]
+
+    # Step check at the first point
+    set check [step_check $kit $cell $corner_name $corner [lindex $sets 0] [dict get $run values] $nodes $variants $transistors \
+        $steps $settings $context]
+    set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] template $template groups $groups \
+        nodes $nodes signs $signs steps_check $check points [points $cases $template $validation [dict get $run values] $groups $nodes]]
+    if {$pair ne {}} {
+        dict set result selection $selection
+    }
+    if {![dict get $check passed]} {
+        return -code error -errorcode [list ABMIS CHECKS $result] [format "abmis response: %s %s: %d steps give a %s of %.6g s\
+            against %.6g s at %d steps, %.3f%% apart (limit %.2f%%)" $cell $corner_name $steps [dict get $check quantity] \
+            [dict get $check value] [dict get $check fine_value] [dict get $check fine_steps] [expr {100 * [dict get $check difference]}] \
+            [expr {100 * [dict get $check limit]}]]
+    }
     ::abmis::publish [result_file $corner_name $cell $selection] "[list set result $result]\n"
     print_parts $here
     ::abmis::session::print_minutes $here "response $cell $corner_name[expr {$pair eq {} ? {} : " $pair point $point"}]"

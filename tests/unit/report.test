@@ -49,4 +49,51 @@ test kit-errors-missing {a missing file fails} -body {
     ::abmis::report::kit_errors [file join [temporaryDirectory] none.csv]
 } -returnCodes error -match glob -result {*none.csv*}
 
+# RESPONSE CURVES
+
+proc curves_point {role delay steps} {
+    return [dict create arc {A->Z combinational when TE} timing_type combinational edge fall slew 1e-9 load 1e-15 role $role \
+        delay $delay transition 1e-10 steps $steps]
+}
+
+proc curve {low high} {
+    return [dict create delay [list $low [expr {($low + 1.0) / 2}] [expr {($high + 1.0) / 2}] $high] transition {1 1 1 1}]
+}
+
+# Printed lines of the curves report
+proc capture_response {points} {
+    set ::captured {}
+    rename ::puts ::held_puts
+    proc ::puts {args} {
+        lappend ::captured [lindex $args end]
+    }
+    try {
+        ::abmis::report::response_curves [dict create points $points]
+    } finally {
+        rename ::puts {}
+        rename ::held_puts ::puts
+    }
+    return [join $::captured \n]
+}
+
+# Group spreads from the first node to the last are 0.4, 0.1, 0.6 and 0.2 of
+# d0, so X2, X0 and X3 are printed in that order whatever the group order.
+test response-curves-largest {the three groups of largest spread are printed, in either group order} -body {
+    set groups [dict create X0 [curve 0.8 1.2] X1 [curve 0.95 1.05] X2 [curve 0.7 1.3] X3 [curve 0.9 1.1]]
+    set reversed [dict create {*}[lreverse [concat {*}[lmap {name curves} $groups {list $curves $name}]]]]
+    lmap order [list $groups $reversed] {
+        set lines [split [string trim [capture_response [list [curves_point template 1.0 $order]]]] \n]
+        regexp -inline -all {X\d} [lindex $lines 0]
+    }
+} -result {{X2 X0 X3} {X2 X0 X3}}
+
+test response-curves-validation {an arc is shown at its validation point before its template points} -body {
+    capture_response [list [curves_point template 1.0 [dict create X0 [curve 0.8 1.2]]] \
+        [curves_point validation 2.0 [dict create X0 [curve 1.6 2.4]]]]
+} -match glob -result {*(validation): delay 2e+09 ns*}
+
+test response-curves-negative {a delay that is not positive is shown as its change in ps} -body {
+    capture_response [list [curves_point template -1e-12 [dict create X0 [dict create delay {-3e-12 -2e-12 0 1e-12} transition {1 1 1 1}]]]]
+} -match glob -result {*X0 -2.00 ps -1.00 ps +1.00 ps +2.00 ps*}
+
 cleanupTests

@@ -206,6 +206,34 @@ test verdict-limit {a difference at the limit passes and just past it fails} -bo
         [dict get [::abmis::response::verdict {difference 0.0050001} 0.005] passed]
 } -result {1 0}
 
+set check_cases [list \
+    [dict create arc {output Z related A timing_type combinational when TE} case {output fall}] \
+    [dict create arc {output Z related TE timing_type three_state_disable when A} case {output rise}]]
+
+test comparisons-pairs {each copy's delay and transition meet their finer values, and a disable arc gives its delay alone} -body {
+    lmap entry [::abmis::response::comparisons $check_cases \
+        {{0 {template 0 0}} {0 {1.0 2.0} 1 {1.1 2.1}} {1 {template 0 0}} {0 {5.0 {}}}} \
+        {{0 {template 0 0}} {0 {1.01 2.02} 1 {1.11 2.12}} {1 {template 0 0}} {0 {5.05 {}}}}] {
+        list [dict get $entry arc] [dict get $entry variant] [dict get $entry quantity] [dict get $entry value] [dict get $entry fine_value]
+    }
+} -result {{{A->Z combinational when TE} 0 delay 1.0 1.01} {{A->Z combinational when TE} 0 transition 2.0 2.02}\
+    {{A->Z combinational when TE} 1 delay 1.1 1.11} {{A->Z combinational when TE} 1 transition 2.1 2.12}\
+    {{TE->Z three_state_disable when A} 0 delay 5.0 5.05}}
+
+test comparisons-missing {a copy that the stage's own runs lack fails} -body {
+    ::abmis::response::comparisons $check_cases {{0 {template 0 0}} {0 {1.0 2.0}}} {{0 {template 0 0}} {0 {1.01 2.02} 1 {1.11 2.12}}}
+} -returnCodes error -result {abmis: response: step check: the stage's runs hold no copy 1 of A->Z combinational when TE fall at template 0 0}
+
+test comparisons-one-sided {a transition on one side only fails the comparison} -body {
+    ::abmis::nldm::largest_difference [::abmis::response::comparisons $check_cases {{0 {template 0 0}} {0 {1.0 {}}}} \
+        {{0 {template 0 0}} {0 {1.01 2.02}}}]
+} -returnCodes error -match glob -result {*step check*}
+
+test copy-name {a copy is named by its stepped members and step} -body {
+    list [::abmis::response::copy_name {}] [::abmis::response::copy_name {X3 nfet_01v8 -0.0886}] \
+        [::abmis::response::copy_name {X0 nfet_01v8 0.042 X1 nfet_01v8 0.042}]
+} -result {{the unshifted copy} {X3 stepped by -88.60 mV} {X0+X1 stepped by +42.00 mV}}
+
 # JOBS
 
 proc job_summary {jobs transistors} {

@@ -105,11 +105,11 @@ The copies run on the NLDM bench, with its ramps, three-state history, pull resi
 | groups | each device group with its members, sigma, sign, n U_T and the nominal delvto of each member |
 | points | each timing group, edge and point with the unshifted delay and transition, and every group's delay and transition at each node |
 | signs | the threshold shift that a delvto step gives at each device size |
-| steps_check | the largest difference of a copy's delay or transition from the run with five times the steps |
+| steps_check | the largest difference of a copy's delay or transition from the finer run of the step check |
 
 The sign of a group is +1 when a positive delvto step raises the magnitude of its threshold. A session of the threshold bench measures every size before and after a step, and the stage fails when the step moves a threshold by less than half or more than twice itself. n U_T comes from the threshold stage, which reads the inverse slope of ln I against VGS one decade below its criterion current.
 
-The step check runs every timing group at the first template point, in the window of that point's load band, and the stage fails when any copy misses the limit of config/sigma.tcl. `abmis response CELL CORNER -pair A->COUT -point K` runs the timing groups of one pin pair at template point K alone, counted slew by slew from 0, with its own step check, and writes build/response/CORNER/CELL.A_COUT.pointK.tcl. The stage prints the core-minutes of its sign session, its step check and its curves.
+The step check runs the first template point of every timing group again with five times the steps, alone in the window of its load band, and the stage fails when any copy's delay or transition lies further from that run than the limit of config/sigma.tcl. `abmis response CELL CORNER -pair A->COUT -point K` runs the timing groups of one pin pair at template point K alone, counted slew by slew from 0, with its own step check, and writes build/response/CORNER/CELL.A_COUT.pointK.tcl. The stage prints the core-minutes of its sign session, its step check and its curves.
 
 ## Mapping and timed paths
 
