@@ -233,7 +233,7 @@ proc ::abmis::liberty::sigma_file {corner cell} {
 # Cells that carry sigma tables at a corner: none where config/corners.tcl
 # gives sigma 0, else the cells of config/sigma.tcl
 proc ::abmis::liberty::sigma_cells {corner} {
-    if {![dict get [::abmis::config::corner_entry $corner] sigma]} {
+    if {![dict get [::abmis::config::corner_entry $corner] sigma] || $corner ni [::abmis::config::value sigma corners]} {
         return {}
     }
     set cells [::abmis::config::value sigma cells]

@@ -220,6 +220,7 @@ proc ::abmis::direct::stage {kit cell corner_name {settings {}}} {
     set points [locate_points [::abmis::response::validation_points $corner_name $cell] $arcs]
     set members [members $kit $cell]
     set copies [dict get $settings copies]
+    set steps [::abmis::response::steps $settings $corner_name]
     set jobs [plan $points [dict size $members] $copies]
     set here [::abmis::session::claim direct $corner_name/$cell]
     file delete [result_file $corner_name $cell]
@@ -232,7 +233,7 @@ proc ::abmis::direct::stage {kit cell corner_name {settings {}}} {
     set runs [lmap job $jobs {
         set point [lindex $points [dict get $job point]]
         dict create batch [list [dict get $point group]] slews [list [dict get $point slew]] \
-            loads [lrepeat [dict get $job count] [dict get $point load]] tag [dict get $job tag] steps [dict get $settings steps] \
+            loads [lrepeat [dict get $job count] [dict get $point load]] tag [dict get $job tag] steps $steps \
             session [dict create mode statistical seed [dict get $job seed] \
                 before [readback_lines $members [dict get $job count] delvto.txt]]
     }]
@@ -281,7 +282,7 @@ proc ::abmis::direct::stage {kit cell corner_name {settings {}}} {
         lappend stored $kept
     }
     set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] copies $copies \
-        steps [dict get $settings steps] nominal $nominal points $stored]
+        steps $steps nominal $nominal points $stored]
     ::abmis::publish [result_file $corner_name $cell] "[list set result $result]\n"
     ::abmis::session::print_minutes $here "direct $cell $corner_name"
     ::abmis::session::complete $here

@@ -110,11 +110,16 @@ proc ::abmis::nldm::input_points {case slew vdd history thresholds} {
     return [list $start $full $points]
 }
 
-# Batch deck and run plan. A job's session may name the library mode and
-# seed, and control lines to run before the first transient.
-proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads context steps attempt {session {}}} {
+# Batch deck and run plan. Extras may name the library mode and seed of the
+# session and control lines to run before the first transient, and may give
+# shifts, for each copy of a group the delvto steps of its transistors as
+# member, device and step, and window_loads, the loads that size the window
+# in place of the copies' own.
+proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads context steps attempt {extras {}}} {
     set thresholds [dict get $context thresholds]
     set vdd [dict get $corner vdd]
+    set shifts [expr {[dict exists $extras shifts] ? [dict get $extras shifts] : {}}]
+    set window_loads [expr {[dict exists $extras window_loads] ? [dict get $extras window_loads] : $loads}]
 
     # Copies and loads
     set sources {}
@@ -129,10 +134,10 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
         lappend load_lines {*}$group_loads
         lappend conditions {*}$group_conditions
         lappend vectors {*}$group_vectors
-        set settle [expr {max($settle, [settle $group $loads $context])}]
+        set settle [expr {max($settle, [settle $group $window_loads $context])}]
     }
     # Sources
-    set history [history $batch $loads $vdd $context]
+    set history [history $batch $window_loads $vdd $context]
     foreach group $batch index [range [llength $batch]] {
         lassign [input_points [dict get $group case] [lindex $slews 0] $vdd $history $thresholds] start full points
         lappend sources "vin_$index in_$index 0 pwl([pwl $points])"
@@ -159,9 +164,12 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
         lappend runs {*}[run_lines $alters $window [expr {($window - $after) / $steps}] $file $vectors]
         lappend plan [list $slew_index $file $window $after $active]
     }
-    set session [dict merge {mode nominal seed {} before {}} $session]
-    set fields [fields $kit arc $cell $corner_name $corner [dict get $session mode] [dict get $session seed]]
-    set runs [concat [dict get $session before] $runs]
+    set extras [dict merge {mode nominal seed {} before {}} $extras]
+    if {[dict get $extras seed] eq {} && [dict exists $context seed]} {
+        dict set extras seed [dict get $context seed]
+    }
+    set fields [fields $kit arc $cell $corner_name $corner [dict get $extras mode] [dict get $extras seed]]
+    set runs [concat [dict get $extras before] [shift_lines [llength $batch] $shifts] $runs]
     dict set fields sources [join $sources \n]
     dict set fields instances [join $instances \n]
     dict set fields loads [join $load_lines \n]
@@ -183,9 +191,10 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
         foreach index $waiting {
             set job [lindex $jobs $index]
             set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [dict get $settings steps]}]
-            set session [expr {[dict exists $job session] ? [dict get $job session] : {}}]
+            set extras [dict merge [expr {[dict exists $job session] ? [dict get $job session] : {}}] \
+                [dict filter $job key shifts window_loads]]
             lassign [grid_deck $kit $cell $corner_name $corner [dict get $job batch] [dict get $job slews] \
-                [dict get $job loads] $context $steps $attempt $session] deck transistors plan
+                [dict get $job loads] $context $steps $attempt $extras] deck transistors plan
             lappend sessions [list [dict get $context stage] [dict get $context prefix]/[dict get $job tag] $deck $transistors]
             lappend plans $plan
         }
