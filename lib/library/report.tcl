@@ -678,7 +678,69 @@ proc ::abmis::report::paths_document {corners} {
     }
 }
 
-<<<<<<< HEAD
+# RESPONSE CURVES
+
+proc ::abmis::report::response {result} {
+    set template [dict get $result template]
+    puts [format "%s response at %s (%s V): %d device groups, %d points, steps at %s sigma" [dict get $result cell] \
+        [dict get $result corner] [dict get $result vdd] [llength [dict get $result groups]] [llength [dict get $result points]] \
+        [join [dict get $result nodes] {, }]]
+    if {[dict exists $result selection]} {
+        puts "  pin pair [dict get $result selection pair] at template point [dict get $result selection point] only"
+    }
+    puts [format "  sigma template: slews %s ns, loads %s fF" [join [lmap value [dict get $template slews] {format %.4g [expr {1e9 * $value}]}] {, }] \
+        [join [lmap value [dict get $template loads] {format %.4g [expr {1e15 * $value}]}] {, }]]
+    foreach sign [dict get $result signs] {
+        puts [format "  a delvto step moves the threshold of %s %s/%s by %+.2f mV from %.4f V: sign %+d" [dict get $sign device] \
+            [dict get $sign width] [dict get $sign length] [expr {1e3 * [dict get $sign shift]}] [dict get $sign threshold] [dict get $sign sign]]
+    }
+    puts [format "  %-6s %-14s %-10s %-22s %10s %5s %10s  %s" group device W/L members "sigma (mV)" sign "n U_T (mV)" "nominal delvto (mV)"]
+    foreach group [dict get $result groups] {
+        set nominal -
+        if {[dict exists $group nominal_delvto]} {
+            set nominal [join [lmap value [dict values [dict get $group nominal_delvto]] {format %.3f [expr {1e3 * $value}]}] {, }]
+        }
+        puts [format "  %-6s %-14s %-10s %-22s %10.3f %+5d %10.2f  %s" [dict get $group name] [dict get $group device] \
+            [dict get $group width]/[dict get $group length] [join [dict get $group members] { }] [expr {1e3 * [dict get $group sigma]}] \
+            [dict get $group sign] [expr {1e3 * [dict get $group n_ut]}] $nominal]
+    }
+    set check [dict get $result steps_check]
+    puts [format "  step check at %.4g ns and %.4g fF, against that point alone in the same window: %d steps against %d, at most %.3f%% apart, limit %.2f%% (%s of %s %s, %s)" \
+        [expr {1e9 * [dict get $check slew]}] [expr {1e15 * [dict get $check load]}] [dict get $check steps] [dict get $check fine_steps] \
+        [expr {100 * [dict get $check difference]}] [expr {100 * [dict get $check limit]}] [dict get $check quantity] \
+        [dict get $check arc] [dict get $check edge] [dict get $check copy]]
+    response_curves $result
+}
+
+# The three groups that move each arc's delay most, at its validation point
+# or else its first point, as ln(d/d0) at every node, or as the change in
+# ps where a delay is not positive
+proc ::abmis::report::response_curves {result} {
+    set points [dict get $result points]
+    set shown {}
+    foreach point [concat [lsearch -all -inline -glob $points "* role validation *"] $points] {
+        set key [list [dict get $point arc] [dict get $point edge]]
+        if {$key in $shown} {
+            continue
+        }
+        lappend shown $key
+        set d0 [dict get $point delay]
+        set changes {}
+        dict for {group curves} [dict get $point steps] {
+            set delays [dict get $curves delay]
+            set logarithmic [expr {$d0 > 0 && [tcl::mathfunc::min {*}$delays] > 0 && [dict get $point timing_type] ne "three_state_disable"}]
+            set values [lmap delay $delays {expr {$logarithmic ? log($delay / $d0) : 1e12 * ($delay - $d0)}}]
+            lappend changes [list $group [expr {abs([lindex $values end] - [lindex $values 0])}] $values $logarithmic]
+        }
+        set text {}
+        foreach change [lrange [lsort -real -decreasing -index 1 $changes] 0 2] {
+            lassign $change group spread values logarithmic
+            lappend text "$group [join [lmap value $values {format [expr {$logarithmic ? "%+.3f" : "%+.2f ps"}] $value}] { }]"
+        }
+        puts [format "  %s %s at %.4g ns, %.4g fF (%s): delay %.4g ns; %s" [dict get $point arc] [dict get $point edge] \
+            [expr {1e9 * [dict get $point slew]}] [expr {1e15 * [dict get $point load]}] [dict get $point role] [expr {1e9 * $d0}] \
+            [join $text {; }]]
+
 # DIRECT MONTE CARLO
 
 proc ::abmis::report::direct {result} {
@@ -800,69 +862,5 @@ proc ::abmis::report::sigma {result} {
                 [expr {[dict get $pair ratio_ln] eq {} ? "" : [format " (ln %.3f)" [dict get $pair ratio_ln]]}]
         }]
         puts "arc gate missed by [dict get $miss arc] [dict get $miss edge] at ratios [join $ratios {, }]; its ocv tables [join [dict get $miss tables] { and }] are left out"
-=======
-# RESPONSE CURVES
-
-proc ::abmis::report::response {result} {
-    set template [dict get $result template]
-    puts [format "%s response at %s (%s V): %d device groups, %d points, steps at %s sigma" [dict get $result cell] \
-        [dict get $result corner] [dict get $result vdd] [llength [dict get $result groups]] [llength [dict get $result points]] \
-        [join [dict get $result nodes] {, }]]
-    if {[dict exists $result selection]} {
-        puts "  pin pair [dict get $result selection pair] at template point [dict get $result selection point] only"
-    }
-    puts [format "  sigma template: slews %s ns, loads %s fF" [join [lmap value [dict get $template slews] {format %.4g [expr {1e9 * $value}]}] {, }] \
-        [join [lmap value [dict get $template loads] {format %.4g [expr {1e15 * $value}]}] {, }]]
-    foreach sign [dict get $result signs] {
-        puts [format "  a delvto step moves the threshold of %s %s/%s by %+.2f mV from %.4f V: sign %+d" [dict get $sign device] \
-            [dict get $sign width] [dict get $sign length] [expr {1e3 * [dict get $sign shift]}] [dict get $sign threshold] [dict get $sign sign]]
-    }
-    puts [format "  %-6s %-14s %-10s %-22s %10s %5s %10s  %s" group device W/L members "sigma (mV)" sign "n U_T (mV)" "nominal delvto (mV)"]
-    foreach group [dict get $result groups] {
-        set nominal -
-        if {[dict exists $group nominal_delvto]} {
-            set nominal [join [lmap value [dict values [dict get $group nominal_delvto]] {format %.3f [expr {1e3 * $value}]}] {, }]
-        }
-        puts [format "  %-6s %-14s %-10s %-22s %10.3f %+5d %10.2f  %s" [dict get $group name] [dict get $group device] \
-            [dict get $group width]/[dict get $group length] [join [dict get $group members] { }] [expr {1e3 * [dict get $group sigma]}] \
-            [dict get $group sign] [expr {1e3 * [dict get $group n_ut]}] $nominal]
-    }
-    set check [dict get $result steps_check]
-    puts [format "  step check at %.4g ns and %.4g fF, against that point alone in the same window: %d steps against %d, at most %.3f%% apart, limit %.2f%% (%s of %s %s, %s)" \
-        [expr {1e9 * [dict get $check slew]}] [expr {1e15 * [dict get $check load]}] [dict get $check steps] [dict get $check fine_steps] \
-        [expr {100 * [dict get $check difference]}] [expr {100 * [dict get $check limit]}] [dict get $check quantity] \
-        [dict get $check arc] [dict get $check edge] [dict get $check copy]]
-    response_curves $result
-}
-
-# The three groups that move each arc's delay most, at its validation point
-# or else its first point, as ln(d/d0) at every node, or as the change in
-# ps where a delay is not positive
-proc ::abmis::report::response_curves {result} {
-    set points [dict get $result points]
-    set shown {}
-    foreach point [concat [lsearch -all -inline -glob $points "* role validation *"] $points] {
-        set key [list [dict get $point arc] [dict get $point edge]]
-        if {$key in $shown} {
-            continue
-        }
-        lappend shown $key
-        set d0 [dict get $point delay]
-        set changes {}
-        dict for {group curves} [dict get $point steps] {
-            set delays [dict get $curves delay]
-            set logarithmic [expr {$d0 > 0 && [tcl::mathfunc::min {*}$delays] > 0 && [dict get $point timing_type] ne "three_state_disable"}]
-            set values [lmap delay $delays {expr {$logarithmic ? log($delay / $d0) : 1e12 * ($delay - $d0)}}]
-            lappend changes [list $group [expr {abs([lindex $values end] - [lindex $values 0])}] $values $logarithmic]
-        }
-        set text {}
-        foreach change [lrange [lsort -real -decreasing -index 1 $changes] 0 2] {
-            lassign $change group spread values logarithmic
-            lappend text "$group [join [lmap value $values {format [expr {$logarithmic ? "%+.3f" : "%+.2f ps"}] $value}] { }]"
-        }
-        puts [format "  %s %s at %.4g ns, %.4g fF (%s): delay %.4g ns; %s" [dict get $point arc] [dict get $point edge] \
-            [expr {1e9 * [dict get $point slew]}] [expr {1e15 * [dict get $point load]}] [dict get $point role] [expr {1e9 * $d0}] \
-            [join $text {; }]]
->>>>>>> c27fd171fb6da048237d845ebbefd43f3a568590
     }
 }
