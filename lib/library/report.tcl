@@ -1,5 +1,5 @@
 namespace eval ::abmis::report {
-    namespace export thresholds truth method_a method_b findings_text axes closing nldm paths budget
+    namespace export thresholds truth method_a method_b findings_text axes closing nldm paths budget response
 }
 
 # Cell name without the library prefix
@@ -38,12 +38,12 @@ proc ::abmis::report::budget {stages} {
 proc ::abmis::report::thresholds {stage} {
     dict with stage {}
     set criterion [::abmis::config::value devices threshold]
-    puts [format "constant-current thresholds at VDS = %g V, %g A per square (section %s)" \
+    puts [format "constant-current thresholds at VDS = %g V, %g A per square (section %s), and n U_T a decade below" \
         [dict get $criterion vds] [dict get $criterion current_per_square] $section]
     set values {}
-    foreach result $thresholds {
-        puts [format "  %-14s %5.2f/%-5.2f  %.4f V" [dict get $result device] \
-            [dict get $result width] [dict get $result length] [dict get $result threshold]]
+    foreach result $thresholds slope $slopes {
+        puts [format "  %-14s %5.2f/%-5.2f  %.4f V  n U_T %.2f mV" [dict get $result device] \
+            [dict get $result width] [dict get $result length] [dict get $result threshold] [expr {1e3 * [dict get $slope n_ut]}]]
         lappend values [dict get $result threshold]
     }
     puts [format "largest threshold %.4f V: near-threshold supply %s V (rounded up to %g V)" \
