@@ -774,6 +774,8 @@ proc ::abmis::report::direct {result} {
         puts [format "    %-4s nominal %8.3f mV  shift mean %7.3f mV  sigma %7.3f mV" $member \
             [expr {1e3 * [dict get $result nominal $member]}] [expr {1e3 * [::math::statistics::mean $values]}] \
             [expr {1e3 * [::abmis::stats::sigma $values]}]]
+    }
+}
 
 # DELAY SIGMA
 
