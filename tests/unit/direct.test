@@ -254,7 +254,7 @@ test stand-in-points {the stand-in gives einvp_1 six points, alternating within 
 test stage-kit-corner {a corner that writes no sigma tables stops the stage before it claims its folder} -constraints ngspice -setup {
     scratch_project
 } -body {
-    list [catch {::abmis::direct::stage {} $cell tt_025C_1v80 {copies 4 steps 1000}} message] $message \
+    list [catch {::abmis::direct::stage {} $cell tt_025C_1v80 {copies 4 steps {tt_025C_0v90 1000}}} message] $message \
         [file exists [file join $::abmis::root build run direct]]
 } -cleanup {
     restore_project
@@ -265,7 +265,7 @@ test stage-einvp {einvp_1 at four copies a point gives every point's delays, tra
     scratch_project
     install_stand_in
 } -body {
-    set result [::abmis::direct::stage [::abmis::kit::locate] $cell $corner {copies 4 steps 1000}]
+    set result [::abmis::direct::stage [::abmis::kit::locate] $cell $corner {copies 4 steps {tt_025C_0v90 1000}}]
     set stored [::abmis::direct::load_result $corner $cell]
     set points [dict get $result points]
     set shifts [concat {*}[lmap point $points {concat {*}[dict values [dict get $point shifts]]}]]
