@@ -6,7 +6,7 @@ KIT_CORNERS := tt_025C_1v80
 JOBS := $(shell $(ABMIS) jobs)
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 SOURCES := bin/abmis $(wildcard lib/*.tcl lib/*/*.tcl decks/*.sp config/*.tcl)
-BUDGET_STAGES := threshold truth methoda methodb axes closing nldm paths mapping
+BUDGET_STAGES := threshold truth methoda methodb axes closing nldm response direct paths mapping
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
 
@@ -59,7 +59,25 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_closing,$(corner))))
 build/nldm/%.tcl: build/axes/%.tcl build/closing/$$(call corner_of,$$*).tcl
 	$(ABMIS) nldm $(notdir $*) $(call corner_of,$*)
 
-build/liberty/%.lib: build/nldm/%.tcl
+# DELAY SIGMA
+
+# The cells and corners whose sigma tables are built, as config/sigma.tcl
+# names them. The direct Monte Carlo needs only the NLDM axes, so it runs
+# beside the response curves.
+SIGMA_CORNERS := tt_025C_0v90
+SIGMA_CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1
+sigma_result = $(if $(and $(filter $(call corner_of,$(1)),$(SIGMA_CORNERS)),$(filter $(notdir $(1)),$(SIGMA_CELLS))),build/sigma/$(1).tcl)
+
+build/response/%.tcl: build/nldm/%.tcl build/methoda/result.tcl
+	$(ABMIS) response $(notdir $*) $(call corner_of,$*)
+
+build/direct/%.tcl: build/nldm/%.tcl
+	$(ABMIS) direct $(notdir $*) $(call corner_of,$*)
+
+build/sigma/%.tcl: build/response/%.tcl build/direct/%.tcl build/truth/sigmas.tcl
+	$(ABMIS) sigma $(notdir $*) $(call corner_of,$*)
+
+build/liberty/%.lib: build/nldm/%.tcl $$(call sigma_result,$$*)
 	$(ABMIS) liberty $(notdir $*) $(call corner_of,$*)
 
 # The merged library is built under build/, which a fresh clone lacks, and
@@ -93,7 +111,10 @@ ci: build/methodb/result.tcl mapping paths $(foreach corner,$(CORNERS),build/lib
 
 # REPORTS
 
-reports: reports/three_state.md reports/method_a.md reports/method_b.md reports/findings.md reports/full_build.md reports/paths.md
+reports: reports/three_state.md reports/method_a.md reports/method_b.md reports/findings.md reports/full_build.md reports/paths.md reports/sigma.md
+
+reports/sigma.md: $(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(SIGMA_CELLS),build/sigma/$(corner)/$(cell).tcl))
+	$(ABMIS) report sigma "$(SIGMA_CORNERS)" "$(SIGMA_CELLS)" > $@
 
 reports/paths.md: mapping paths
 	$(ABMIS) report paths "$(CORNERS)" > $@

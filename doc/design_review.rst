@@ -320,7 +320,9 @@ the characterisation run shows it.
      - In the full build every cell, arc and corner of all six cells is
        gated on its own ratio to Monte Carlo. The class mean stays as an
        extra check. A miss leaves that arc out of the library and lists it.
-     - pending: later part, row plan:review2_case1 in signoff/pending
+     - exists now for einvp_1 and nand3_1 at tt_025C_0v90: ``abmis sigma``
+       gates every arc on its own ratio. The other four cells and the 0.60 V
+       corner stand on signoff/pending.
    * - 2
      - The gate judges sigma of ln(delay), but the Liberty carries the linear
        sigma d0 exp(s^2/2) sqrt(exp(s^2) - 1). A predicted sigma_ln of 0.87
@@ -329,7 +331,9 @@ the characterisation run shows it.
      - The linear sigma read back from the written Liberty is also gated
        against the Monte Carlo linear sigma, with a sample count sized for
        skewed data. A miss leaves the arc out and lists it.
-     - pending: later part, row plan:review2_case2 in signoff/pending
+     - exists now: the arc gate holds the linear sigma read from the
+       written tables as well as sigma of ln(delay), tests/unit/gates.test,
+       arc-gate-bound.
    * - 3
      - kappa times gm/ID is dx/d delvto, so gm/ID cancels from the
        kit-referred sigma. A log10 fault in gm/ID passes the truth check,
@@ -361,8 +365,9 @@ the characterisation run shows it.
        the delay. Negative disable delays are legal in the NLDM table.
      - The NLDM part holds: reports/three_state.md counts the negative
        disable entries of each built corner, and doc/three_state.md states
-       the convention. The sigma rule is pending: later part, row
-       plan:review2_case5 in signoff/pending
+       the convention. Disable arcs take their sigma from curves of the
+       delay itself, gated on the delay alone, tests/unit/gates.test,
+       arc-gate-disable.
 
 The measured disable delays of case 5 are in reports/three_state.md, which
 names its run.
@@ -448,6 +453,78 @@ reports/findings.md give the figures and name their run.
        the counts as run.
      - tests/unit/truth.test, plan-counts and pool-sessions;
        tests/unit/methoda.test, truth-check-counts.
+
+Delay sigma
+-----------
+
+The review of the sigma stage and of the device-level repairs raised R17 to
+R21. The stages that answer them are ``abmis response``, ``abmis direct`` and
+``abmis sigma``, built at tt_025C_0v90 for einvp_1 in CI and for nand3_1 in
+the full build. reports/sigma.md gives their gate results and names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R17
+     - A delay with a skewness of 2 makes the sample sigma of 200 copies two
+       to three times noisier than the chi-squared interval assumes, so a
+       class of one skewed and one normal arc failed an exact model about
+       one build in eight.
+     - high
+     - The Monte Carlo sigma is estimated with the model as a control
+       variate, sigma_MC = s_MC x sigma_truth/s_draws. The plain ratio is
+       printed beside it.
+     - tests/unit/gates.test, control-variate-skewed, 200 builds of two
+       skewed arcs, and control-variate-hand; the arc and class gates on
+       einvp_1 in CI.
+   * - R18
+     - A class mean of rising and falling arcs hides a device type whose
+       method A sigma reads 20% high, since the gates on the same draws do
+       not depend on method A.
+     - high
+     - The arc gate holds the written sigma, fed by method A, to sigma_MC,
+       which rests on the truth bench, on every arc.
+     - The planted fault pair_sigma feeds method A's pair sigma to the curves
+       and must fail ``abmis sigma`` on einvp_1; tests/unit/gates.test,
+       stage-pair-sigma.
+   * - R19
+     - A common shift of sigma/sqrt(n) for n parallel devices loses the
+       weak-inversion mean shift, so buf_8's falling arcs at 0.60 V would
+       read sigma_ln 11% low.
+     - high
+     - A parallel group's curve is read at the equivalent shift
+       dV_eq = -n U_T ln((1/n) sum exp(-dV_i/(n U_T))), with n U_T from the
+       threshold stage, and its draws take every member's own shift.
+     - tests/unit/model.test, equivalent-shift-sum against a direct sum of
+       exponentials; tests/unit/response.test, device-groups-buf8.
+   * - R20
+     - Five-point quadrature puts most of E[d^2] and E[d^3] of a convex
+       curve past the outer node. With f = 0.35 z + 0.15 z^2 it gives the
+       linear sigma 11% low and the third moment 67 times low.
+     - high
+     - The moments come from a million draws a group pushed through the
+       curves, with a quadratic past the outer nodes. Skewness is kept only
+       where every group's curvature lies below 1/12 per sigma squared.
+     - tests/unit/model.test, moments-closed-c005 against the closed form,
+       moments-convex-seeds, moments-third-unstable and skewness-rule at 1/12
+       and just past it. moments-closed-c015 stays a listed miss in
+       signoff/pending.
+   * - R21
+     - At the plan's unit costs fa_1's response curves and direct Monte
+       Carlo needed about 1450 core-minutes at two corners, and einvp_1's
+       sigma in CI 40 to 59 core-minutes against 20.
+     - medium
+     - CI runs einvp_1's sigma at 0.90 V only, at the fewest steps an edge
+       that pass the step check, a delay and its transition share their
+       runs, and fa_1's cost is measured on one pin pair before its build.
+     - The response and direct rows of reports/budget.md, and fa_1's
+       measured and projected cost in reports/sigma.md.
 
 Mapping and timed paths
 -----------------------

@@ -868,3 +868,95 @@ proc ::abmis::report::sigma {result} {
         puts "arc gate missed by [dict get $miss arc] [dict get $miss edge] at ratios [join $ratios {, }]; its ocv tables [join [dict get $miss tables] { and }] are left out"
     }
 }
+
+# Committed delay-sigma report of the full build
+proc ::abmis::report::sigma_document {corners cells} {
+    puts "# Delay sigma"
+    puts ""
+    puts "Written by bin/abmis report sigma from build/sigma, build/response and build/direct of run '[::abmis::liberty::run_name]'. Every figure below comes from that run's ngspice sessions. The written sigma is read from each cell's 4 by 4 sigma table by bilinear interpolation, as OpenSTA reads it, and sigma_MC is the direct Monte Carlo's control-variate sigma."
+    set results {}
+    foreach corner $corners {
+        foreach cell $cells {
+            lappend results [::abmis::sigma::load_result $corner $cell]
+        }
+    }
+    if {![llength $results]} {
+        return -code error "abmis report sigma: no cell and corner named"
+    }
+
+    puts ""
+    puts "## Class gates"
+    puts ""
+    puts [format "The mean of ln(written/sigma_MC) over a class's arcs must lie within +-ln(1 + %.4f). A miss fails CI." [dict get [lindex $results 0] bound]]
+    puts ""
+    puts "| cell | corner | class | arcs | mean ln(written/sigma_MC) | limit | verdict |"
+    puts "|---|---|---|---|---|---|---|"
+    foreach result $results {
+        dict for {class gate} [dict get $result classes] {
+            puts [format "| %s | %s | %s | %d | %+.4f | %.4f | %s |" [short [dict get $result cell]] [dict get $result corner] $class \
+                [dict get $gate arcs] [dict get $gate mean_ln] [dict get $gate limit] [expr {[dict get $gate passed] ? "pass" : "MISS"}]]
+        }
+    }
+
+    puts ""
+    puts "## Arc gates"
+    puts ""
+    puts "Each arc's written sigma over sigma_MC must lie within 1 +- the bound, for the delay and for ln(delay), disable arcs for the delay only. s_draws/s_MC near one and a correlation near one show that the model follows the Monte Carlo copy by copy."
+    puts ""
+    puts "| cell | arc | edge | quantity | point | written (ps) | sigma_MC (ps) | ratio | ratio of ln | s_draws/s_MC | correlation | mean shift, model and Monte Carlo (ps) | verdict |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach result $results {
+        foreach entry [dict get $result arcs] {
+            puts [format "| %s | %s | %s | %s | %s at %.4g ns, %.4g fF | %s | %s | %.3f | %s | %.3f | %.4f | %+.4g, %+.4g | %s |" \
+                [short [dict get $result cell]] [dict get $entry arc] [dict get $entry edge] [dict get $entry quantity] \
+                [dict get $entry kind] [expr {1e9 * [dict get $entry slew]}] [expr {1e15 * [dict get $entry load]}] \
+                [picoseconds [dict get $entry written]] [picoseconds [dict get $entry sigma_mc]] [dict get $entry ratio] \
+                [expr {[dict get $entry ratio_ln] eq {} ? "-" : [format %.3f [dict get $entry ratio_ln]]}] \
+                [expr {[dict get $entry s_draws] / [dict get $entry s_mc]}] [dict get $entry correlation] \
+                [expr {1e12 * [dict get $entry mean_shift]}] [expr {1e12 * [dict get $entry mean_shift_mc]}] \
+                [expr {[dict get $entry passed] ? "pass" : "MISS"}]]
+        }
+    }
+    set missed [concat {*}[lmap result $results {
+        lmap miss [dict get $result missed] {list [short [dict get $result cell]] [dict get $result corner] $miss}
+    }]]
+    puts ""
+    if {![llength $missed]} {
+        puts "Every arc passes its arc gate."
+    } else {
+        puts "These arcs miss their arc gate. Each keeps its NLDM tables, loses the ocv tables of its edge, and stands on signoff/pending with its ratios."
+        puts ""
+        foreach item $missed {
+            lassign $item cell corner miss
+            set ratios [lmap {quantity pair} [dict get $miss ratios] {
+                string cat $quantity " " [format %.3f [dict get $pair ratio]] \
+                    [expr {[dict get $pair ratio_ln] eq {} ? "" : [format " (ln %.3f)" [dict get $pair ratio_ln]]}]
+            }]
+            puts "- $cell $corner [dict get $miss arc] [dict get $miss edge]: [join $ratios {, }]"
+        }
+    }
+
+    puts ""
+    puts "## Where the curves bend"
+    puts ""
+    puts "The sampled sigma of ln(delay) over the first-order sigma from the inner nodes, across each table's 16 points, and the largest group curvature per sigma squared. A ratio away from one marks a curve that bends away from first order. Skewness is kept where every curvature lies below 1/12."
+    puts ""
+    puts "| cell | corner | table | sampled over first order | largest curvature | skewness |"
+    puts "|---|---|---|---|---|---|"
+    foreach result $results {
+        dict for {arc tables} [dict get $result tables] {
+            dict for {name table} $tables {
+                set sampled [concat {*}[dict get $table [expr {[dict exists $table sigma_ln] ? "sigma_ln" : "values"}]]]
+                set ratios [lmap value $sampled first [concat {*}[dict get $table first_order]] {
+                    if {$first <= 0} continue
+                    expr {$value / $first}
+                }]
+                set curvature [tcl::mathfunc::max {*}[concat {*}[dict get $table curvature]]]
+                puts [format "| %s | %s | %s %s | %s | %s | %s |" [short [dict get $result cell]] [dict get $result corner] $arc $name \
+                    [span [list $ratios] 1 %.3f] \
+                    [expr {[dict exists $table sigma_ln] ? [format %.4f $curvature] : [format "%.4g ps" [expr {1e12 * $curvature}]]}] \
+                    [expr {[dict exists $table skewness] ? [span [dict get $table skewness] 1 %.3f] : "left out"}]]
+            }
+        }
+    }
+}

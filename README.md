@@ -1,6 +1,6 @@
 # abmis
 
-abmis measures how far random mismatch in sky130_fd_pr transistors spreads the delay of sky130_fd_sc_hd cells run near and below threshold. It characterises the cells with ngspice 45 from the kit's own netlist and writes a low-voltage Liberty corner. It measures device mismatch two ways, with the matched pairs of "Measurement of MOS Current Mismatch in the Weak Inversion Region" (method A) and with the structure of "A Self-Amplifying Four-Transistor MOSFET Mismatch Test Structure" (method B), and holds method A to a truth bench that reads back the kit's own draws. Later parts add the ocv_sigma tables that the methods feed.
+abmis measures how far random mismatch in sky130_fd_pr transistors spreads the delay of sky130_fd_sc_hd cells run near and below threshold. It characterises the cells with ngspice 45 from the kit's own netlist and writes a low-voltage Liberty corner. It measures device mismatch two ways, with the matched pairs of "Measurement of MOS Current Mismatch in the Weak Inversion Region" (method A) and with the structure of "A Self-Amplifying Four-Transistor MOSFET Mismatch Test Structure" (method B), and holds method A to a truth bench that reads back the kit's own draws. From method A's device sigmas it predicts the delay sigma of each timing group, holds the prediction to a direct Monte Carlo of the cell, and writes ocv_sigma tables into the low-voltage Liberty.
 
 The design is kept in doc/. doc/design_review.rst tracks the review findings, doc/kit_mismatch.md records how the kit switches on mismatch, and doc/three_state.md states the three-state convention.
 
@@ -13,7 +13,7 @@ Both work from a fresh clone with no step before them.
 | `make` | measures the thresholds and the device mismatch by both methods, characterises every built cell at every built corner under build/, refreshes the committed liberty/CORNER/ from build/, then maps synth/adder.v and times the path chains on it |
 | `make test` | runs every unit test (tcltest, then the scipy comparisons under pytest) and prints their counts |
 
-Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner, the disable hand check, the mapping and the path gate on the committed libraries, and the core-minutes), `make reports`, `make signoff` and `make clean`.
+Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner with its response curves, direct Monte Carlo and sigma gates at tt_025C_0v90, the disable hand check, the mapping and the path gate on the committed libraries, and the core-minutes), `make reports`, `make signoff` and `make clean`.
 
 make runs as many jobs as the smaller of the cores and the free memory in GB. A stage runs its ngspice sessions side by side, one thread each. Under make, every session past a job's first takes a token from make's job server and returns it when it ends, so the sessions of all jobs together never outnumber make's jobs. Where make passes no job server that a stage can read, as under make -j1, each stage runs one session at a time. ABMIS_SESSIONS caps the sessions of one stage, and a stage run by hand takes one a core.
 
@@ -49,7 +49,10 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | `abmis closing CORNER CELL ...` | build/closing/CORNER.tcl | the corner's closing slew, from every cell at its largest load |
 | `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | a group for every arc and side-input state on axes that reach the closing slew, refined by our between-point check, and the step check of every group |
 | `abmis response CELL CORNER` | build/response/CORNER/CELL.tcl | the delay and transition of every device group stepped to the sigma nodes, at each point of the sigma template and at one validation point an arc |
-| `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file |
+| `abmis response CELL CORNER [-pair PAIR -point K]` | build/response/CORNER/CELL.tcl | the delay and transition of every timing group with each device group's delvto stepped to the sigma nodes, at the 4 by 4 sigma template and the validation points, and the step check; with -pair and -point one pin pair at one template point, for a cost measurement |
+| `abmis direct CELL CORNER` | build/direct/CORNER/CELL.tcl | 200 copies of the cell with the kit's mismatch on at each arc's validation point, every transistor's delvto read back |
+| `abmis sigma CELL CORNER` | build/sigma/CORNER/CELL.tcl | the sigma tables sampled from the response curves with method A's sigmas, and the arc and class gates against the direct Monte Carlo |
+| `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file, with ocv_sigma tables where build/sigma has them |
 | `abmis merge CORNER CELL ...` | build/liberty/CORNER/abmis_CORNER.lib, then liberty/CORNER/ | the corner's merged library, then the committed copies of it and of each cell's file |
 | `abmis disable CORNER` | nothing | one three-state disable entry against a hand calculation |
 | `abmis mapping CORNER` | build/mapping/CORNER.tcl | synth/adder.v mapped by Yosys onto the corner's committed library, its cell counts and area, and the proof against the RTL |
@@ -110,6 +113,19 @@ The copies run on the NLDM bench, with its ramps, three-state history, pull resi
 The sign of a group is +1 when a positive delvto step raises the magnitude of its threshold. A session of the threshold bench measures every size before and after a step, and the stage fails when the step moves a threshold by less than half or more than twice itself. n U_T comes from the threshold stage, which reads the inverse slope of ln I against VGS one decade below its criterion current.
 
 The step check runs the first template point of every timing group again with five times the steps, alone in the window of its load band, and the stage fails when any copy's delay or transition lies further from that run than the limit of config/sigma.tcl. `abmis response CELL CORNER -pair A->COUT -point K` runs the timing groups of one pin pair at template point K alone, counted slew by slew from 0, with its own step check, and writes build/response/CORNER/CELL.A_COUT.pointK.tcl. The stage prints the core-minutes of its sign session, its step check and its curves.
+
+## Delay sigma
+
+Near threshold ln(delay) is not linear in a device's threshold, so the prediction is an additive model of one nonlinear curve a device group. A group is a set of parallel transistors with the same nets and size. For every timing group at every point of a 4 by 4 sigma template, taken from the NLDM axes with both ends kept, and at each arc's validation point, `abmis response` steps one group's delvto to z sigma at z = -2.8570, -1.3556, 1.3556 and 2.8570, sigma being method A's kit-referred sigma of the group's size from its 1000-pair cell run. Each curve runs through these nodes and the unshifted copy as a quartic and beyond the outer nodes as a quadratic, in ln(delay), or in the delay itself for disable arcs, whose delay can be negative. A parallel group is read at the equivalent shift of its members, with n U_T from the threshold stage.
+
+`abmis sigma` pushes a million draws a group through the curves and writes the standard deviation of the delay and of the transition as the ocv_sigma tables, sigma_type early_and_late. sigma of ln(delay), the mean shift, the skewness where every group's curvature lies below 1/12, and the first-order sigma stay in build/sigma. `abmis direct` runs 200 copies of the cell with the kit's mismatch on at one validation point an arc, alternately on and between the template points, and reads back every transistor's delvto. The model, evaluated on each copy's read-back shifts, serves as a control variate, so that sigma_MC = s_MC x sigma_truth/s_draws, with sigma_truth the model's sigma at the truth bench's device sigmas.
+
+| gate | passes when |
+|---|---|
+| arc | the written sigma, read from the Liberty table by bilinear interpolation, over sigma_MC lies within 1 plus or minus 9.82%, for the delay and for ln(delay), disable arcs for the delay only |
+| class | the mean of ln(written/sigma_MC) over the arcs of a class and corner lies within plus or minus ln(1.0982) |
+
+An arc that misses keeps its NLDM tables, loses the ocv tables of its edge and stands on signoff/pending with its ratios. A class that misses fails the stage. CI builds einvp_1 at tt_025C_0v90, whose arcs cover all four classes. The full build adds nand3_1, and reports/sigma.md holds both cells' gates, names its run and fails CI when it shows a class miss. A planted fault in signoff/abmis.toml feeds method A's pair sigma to the curves, and the arc gate must catch it.
 
 ## Mapping and timed paths
 
