@@ -387,6 +387,36 @@ proc ::abmis::sigma::within {ratio bound} {
     return [expr {abs($ratio - 1.0) <= $bound}]
 }
 
+# WRITTEN VALUES
+
+# The NLDM delay or transition that the cell's Liberty holds at a point,
+# by bilinear interpolation in its index values as OpenSTA reads it
+proc ::abmis::sigma::written_value {corner cell arc quantity edge slew load} {
+    set result [::abmis::nldm::load_result $corner $cell]
+    set table [expr {$quantity eq "delay" ? "cell_$edge" : "${edge}_transition"}]
+    foreach entry [dict get $result arcs] {
+        if {[::abmis::nldm::arc_name $entry] ne $arc} {
+            continue
+        }
+        if {![dict exists $entry tables $table values]} {
+            return -code error "abmis sigma: the NLDM result of $cell at $corner has no $table table of $arc"
+        }
+        return [::abmis::model::interpolate [dict get $result slews] [dict get $result loads] [dict get $entry tables $table values] $slew $load]
+    }
+    return -code error "abmis sigma: the NLDM result of $cell at $corner has no arc $arc"
+}
+
+# Sigma of ln(d) of a log-normal delay of median d0 and standard deviation
+# sigma, from sigma = d0 exp(s^2/2) sqrt(exp(s^2) - 1), a quadratic in
+# exp(s^2)
+proc ::abmis::sigma::lognormal_sigma {sigma median} {
+    if {![string is double -strict $sigma] || ![string is double -strict $median] || !($sigma >= 0) || !($median > 0)} {
+        return -code error "abmis sigma: a log-normal needs a sigma of 0 or more and a median above 0, not $sigma and $median"
+    }
+    set ratio [expr {$sigma / $median}]
+    return [expr {sqrt(log((1.0 + sqrt(1.0 + 4.0 * $ratio * $ratio)) / 2.0))}]
+}
+
 # Arc gate on the delay and, unless it is empty, on ln(delay)
 proc ::abmis::sigma::arc_passed {ratio ratio_ln bound} {
     finite [list $ratio $bound] "arc gate"
@@ -560,12 +590,16 @@ proc ::abmis::sigma::judge_arc {validation point measured_point response copies 
             mean_shift_mc [expr {$mean_measured - $nominal}] \
             mean_shift_cv [expr {$mean_measured - [::math::statistics::mean $predicted] + [dict get $truth mean_shift]}]]
 
-        # Control variate in ln(delay)
+        # Control variate in ln(delay). The Liberty holds no sigma of
+        # ln(delay), so the written one is the log-normal's whose median is
+        # the NLDM table's value and whose sigma is the ocv table's.
         if {!$linear} {
-            set written_ln [::abmis::model::interpolate $slews $loads [dict get $tables $arc $table sigma_ln] $slew $load]
+            set median [written_value [dict get $response corner] [dict get $response cell] $arc $quantity $edge $slew $load]
+            set written_ln [lognormal_sigma $written $median]
             set cv_ln [control_variate [lmap value $measured {expr {log($value)}}] [lmap value $predicted {expr {log($value)}}] \
                 [dict get $truth sigma_ln]]
             dict set entry written_ln $written_ln
+            dict set entry written_median $median
             dict set entry sigma_truth_ln [dict get $truth sigma_ln]
             dict set entry sigma_mc_ln [dict get $cv_ln sigma_mc]
             dict set entry s_mc_ln [dict get $cv_ln s_mc]

@@ -100,7 +100,7 @@ proc coefficients {arc edge quantity group slew load curvatures} {
     set index [arc_index $arc]
     set position [expr {$index + ($edge eq "fall") + ($quantity eq "transition")}]
     set b [expr {(0.02 + 0.03 * (($group + $position) % 3)) * (1 + 0.15 * log($slew / 1e-10) / log(64.0) - 0.1 * log($load / 1e-15) / log(64.0))}]
-    set c [expr {0.01 + 0.005 * ($group % 3)}]
+    set c [expr {0.002 + 0.001 * ($group % 3)}]
     set key "$arc $edge $quantity G$group"
     if {[dict exists $curvatures $key]} {
         set c [dict get $curvatures $key]
@@ -232,6 +232,7 @@ proc sigma_project {{copies 200} {curvatures {}} {widen {}}} {
         expr {$::device_factor * [dict get [sizes] [list $device $width $length]]}
     }
     stub ::abmis::response::truth_sigma {device width length} {dict get [sizes] [list $device $width $length]}
+    stub ::abmis::sigma::written_value {corner cell arc quantity edge slew load} {nominal $arc $quantity $slew $load}
     set ::device_factor 1.0
     return $root
 }
@@ -242,6 +243,9 @@ proc restore_project {} {
     removeDirectory project
     foreach name {validation_points device_sigma truth_sigma} {
         unstub ::abmis::response::$name
+    }
+    if {[llength [info commands ::abmis::sigma::written_value_held]]} {
+        unstub ::abmis::sigma::written_value
     }
 }
 
@@ -654,8 +658,58 @@ test report-lines {the report prints every arc, each class with its worst arc an
 } -result {10 1 1 1 1 1 1}
 
 test report-miss {a missed arc is printed with its ratios and the tables it loses} -body {
-    regexp -line {^arc gate missed by TE->Z three_state_enable when A fall at ratios delay 0\.8[0-9]{2} \(ln 0\.8[0-9]{2}\), transition [0-9.]+ \(ln [0-9.]+\); its ocv tables cell_fall and fall_transition are left out$} \
+    regexp -line {^arc gate missed by TE->Z three_state_enable when A fall at ratios delay 0\.8[0-9]{2} \(ln 0\.(8[0-9]{2}|9[0-4][0-9])\), transition [0-9.]+ \(ln [0-9.]+\); its ocv tables cell_fall and fall_transition are left out$} \
         $widened_report
 } -result 1
+
+# WRITTEN VALUES
+
+# sigma/d0 = exp(s^2/2) sqrt(exp(s^2) - 1) at s = 0.3 is 1.046028 x 0.306878
+test lognormal-sigma-hand {the log-normal's sigma of ln(d) from its sigma and median, against a hand calculation at s = 0.3} -body {
+    set ratio [expr {exp(0.045) * sqrt(exp(0.09) - 1)}]
+    list [format %.6f $ratio] [format %.6f [::abmis::sigma::lognormal_sigma [expr {2e-9 * $ratio}] 2e-9]] \
+        [::abmis::sigma::lognormal_sigma 0 1e-9]
+} -result {0.321003 0.300000 0.0}
+
+test lognormal-sigma-bad {a median of zero, a negative sigma or a word fails} -body {
+    lmap pair {{1e-12 0} {-1e-12 1e-9} {wide 1e-9}} {
+        catch {::abmis::sigma::lognormal_sigma {*}$pair}
+    }
+} -result {1 1 1}
+
+# An NLDM result of one arc whose table corners all differ
+proc nldm_fixture {root} {
+    set values {{1e-10 2e-10 4e-10} {3e-10 5e-10 8e-10} {7e-10 1.1e-9 1.7e-9}}
+    set arc [dict create related A output Z timing_type combinational when TE sdf_cond {TE == 1'b1} \
+        tables [dict create cell_rise [dict create values $values] rise_transition [dict create values [lmap row $values {lmap v $row {expr {2 * $v}}}]]]]
+    set result [dict create cell $::cell corner $::corner vdd 0.900 slews {1e-10 1e-9 1e-8} loads {1e-15 1e-14 1e-13} arcs [list $arc]]
+    ::abmis::write_file [::abmis::nldm::result_file $::corner $::cell] "[list set result $result]\n"
+    return [::abmis::nldm::arc_name $arc]
+}
+
+test written-value-between {the written delay and transition between grid points in both axes and in the last interval} -setup {
+    sigma_project
+    rename ::abmis::sigma::written_value {}
+    rename ::abmis::sigma::written_value_held ::abmis::sigma::written_value
+    set name [nldm_fixture $::abmis::root]
+} -body {
+    list [format %.4g [::abmis::sigma::written_value $::corner $::cell $name delay rise 5.5e-9 5.5e-14]] \
+        [format %.4g [::abmis::sigma::written_value $::corner $::cell $name transition rise 5.5e-9 5.5e-14]] \
+        [format %.4g [::abmis::sigma::written_value $::corner $::cell $name delay rise 1e-9 1e-14]]
+} -cleanup {
+    restore_project
+} -result {1.025e-09 2.05e-09 5e-10}
+
+test written-value-missing {an arc or a table the NLDM result lacks fails naming it} -setup {
+    sigma_project
+    rename ::abmis::sigma::written_value {}
+    rename ::abmis::sigma::written_value_held ::abmis::sigma::written_value
+    set name [nldm_fixture $::abmis::root]
+} -body {
+    list [catch {::abmis::sigma::written_value $::corner $::cell {B->Z combinational} delay rise 1e-9 1e-14} message] $message \
+        [catch {::abmis::sigma::written_value $::corner $::cell $name delay fall 1e-9 1e-14} message] $message
+} -cleanup {
+    restore_project
+} -match glob -result {1 {*has no arc B->Z combinational} 1 {*has no cell_fall table of A->Z*}}
 
 cleanupTests
