@@ -8,8 +8,8 @@ set template_size 4
 # Transient steps an edge of the response and direct runs, by corner. The
 # response stage checks them at one template point against
 # step_check_factor times as many. On einvp_1 at tt_025C_0v90 the largest
-# difference, always a three-state enable transition of a copy with its
-# pull-down stepped to -2.857 sigma, was 2.28% at 500 steps, 1.05% at 750,
+# difference, always a three-state enable transition with the pull-down X3
+# stepped below its nominal threshold, was 2.28% at 500 steps, 1.05% at 750,
 # 0.71% at 900 and 0.43% at 1000.
 set steps {tt_025C_0v90 1000}
 set step_check_factor 5

@@ -394,7 +394,7 @@ proc ::abmis::response::read_back {job here groups shifts} {
             return -code error [format "abmis: job %s: %s: %s of copy g%d_%d reads delvto %.9g V after a step of %.6g V from %.9g V" \
                 $job $file $member $index $copy $shifted $step $nominal]
         }
-        lappend readings $member $nominal
+        lappend readings $member [expr {double($nominal)}]
     }
     return $readings
 }

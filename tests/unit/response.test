@@ -149,6 +149,36 @@ test validation-uneven-template {a template of unequal axes fails} -body {
     ::abmis::response::point_plan {} {slews {1 2 3 4} loads {1 2 3}}
 } -returnCodes error -result {abmis: validation points: the template has 4 slews and 3 loads}
 
+# POINT SETS
+
+set einvp_cases [::abmis::nldm::groups_of [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]]]
+
+test point-sets-bands {the template runs by load band over every timing group, and each validation point over its own} -body {
+    set validation [::abmis::response::point_plan [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]] $template]
+    lmap point_set [::abmis::response::point_sets $einvp_cases $template $validation {} 3.0] {
+        list [llength [dict get $point_set cases]] [dict get $point_set loads] [llength [dict get $point_set slews]] \
+            [lindex [dict get $point_set points] end end]
+    }
+} -result {{6 {10.0 20.0} 4 {template 3 1}} {6 {40.0 80.0} 4 {template 3 3}} {1 20.0 1 {validation 0}} {1 60.0 1 {validation 1}}\
+    {1 20.0 1 {validation 2}} {1 20.0 1 {validation 3}} {1 60.0 1 {validation 4}} {1 60.0 1 {validation 5}}}
+
+test point-sets-own-case {a validation point runs the timing group and edge it names} -body {
+    set validation [::abmis::response::point_plan [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]] $template]
+    lmap point_set [lrange [::abmis::response::point_sets $einvp_cases $template $validation {} 3.0] 2 end] entry $validation {
+        set case [lindex [dict get $point_set cases] 0]
+        expr {[::abmis::nldm::arc_name [dict get $case arc]] eq [dict get $entry arc] && [dict get $case case output] eq [dict get $entry edge]}
+    }
+} -result {1 1 1 1 1 1}
+
+test point-sets-one {template point 6 of four is the second slew and the third load} -body {
+    set point_set [lindex [::abmis::response::point_sets $einvp_cases $template {} 6 3.0] 0]
+    list [dict get $point_set slews] [dict get $point_set loads] [dict get $point_set points]
+} -result {2.0 40.0 {{{template 1 2}}}}
+
+test point-sets-range {template points run from 0 to 15} -body {
+    lmap point {-1 16 x 0 15} {catch {::abmis::response::point_sets $einvp_cases $template {} $point 3.0}}
+} -result {1 1 1 0 0}
+
 # DEVICE SIGMAS AND SLOPES
 
 set runs {
@@ -287,7 +317,7 @@ test read-back-good {every step read back gives each member's nominal delvto} -b
     ::abmis::response::read_back unit [delvto_file {"0 0 0.042" "1 0 0.042" "2 -0.014 -0.034"}] 1 $shifts
 } -cleanup {
     removeDirectory readback
-} -result {X3 0 X1 0 X0 -0.014}
+} -result {X3 0.0 X1 0.0 X0 -0.014}
 
 test read-back-wrong {a delvto that did not move by its step fails naming the member and copy} -body {
     ::abmis::response::read_back unit [delvto_file {"0 0 0.042" "1 0 0.0420011" "2 -0.014 -0.034"}] 1 $shifts
