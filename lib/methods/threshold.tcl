@@ -5,9 +5,9 @@ namespace eval ::abmis::threshold {
 # THRESHOLD BENCH
 
 # Put the pMOS source and body on the swept node with the gate at ground,
-# so the same sweep gives VGS = -vgate and VDS = -vds. Device INDEX is
-# xdevice_INDEX with its drain current i(vdrain_INDEX). Other runs may
-# replace the one sweep.
+# so the same sweep gives VGS = -vgate and VDS = -vds. Callers that give
+# runs of their own find device INDEX as xdevice_INDEX and its current as
+# i(vdrain_INDEX).
 proc ::abmis::threshold::deck {kit devices settings {runs {}}} {
     set vds [dict get $settings vds]
     set lines {}
@@ -62,16 +62,15 @@ proc ::abmis::threshold::crossing {voltages currents target} {
     return [expr {$low_voltage + $share * ($high_voltage - $low_voltage)}]
 }
 
-# Subthreshold slope as n U_T, the inverse of d ln I / d VGS on the sweep
-# interval where the current passes the target
+# Subthreshold slope as n U_T
 proc ::abmis::threshold::slope {voltages currents target} {
     lassign [passing $voltages $currents $target "subthreshold slope"] low_voltage low_current high_voltage high_current
     return [expr {($high_voltage - $low_voltage) / log($high_current / $low_current)}]
 }
 
-# Threshold of each size, and n U_T when asked. The slope is read one
-# decade below the threshold criterion, in weak inversion, where the cells
-# switch near threshold.
+# Thresholds, and n U_T when asked. The slope is read a decade below the
+# criterion current, in the weak inversion where the cells switch near
+# threshold.
 proc ::abmis::threshold::readings {kit devices stage job slopes} {
     set settings [::abmis::config::value devices threshold]
     lassign [deck $kit $devices $settings] text count

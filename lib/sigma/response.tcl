@@ -10,7 +10,7 @@ proc ::abmis::response::settings {} {
     return [::abmis::config::load sigma]
 }
 
-# Nodes in rising order, none at zero, since the unshifted copy stands there
+# Rising nodes without zero
 proc ::abmis::response::nodes {settings} {
     set nodes [dict get $settings nodes]
     if {[llength $nodes] < 2 || [lsort -real $nodes] ne $nodes || [llength [lsort -unique -real $nodes]] != [llength $nodes]
@@ -30,7 +30,7 @@ proc ::abmis::response::steps {settings corner_name} {
 
 # SIGMA TEMPLATE
 
-# Template indices round(k (n - 1)/(size - 1)), which keep both ends
+# Evenly spread indices, both ends kept
 proc ::abmis::response::pick {axis size label} {
     set count [llength $axis]
     if {$count < $size} {
@@ -51,10 +51,8 @@ proc ::abmis::response::template {corner cell} {
 # VALIDATION POINTS
 
 # One point an arc, that is a timing group and an output edge. Within a
-# class the arcs alternate between template points and middles of template
-# intervals in both axes. Template points step through the inner indices
-# and then the ends. The first middle lies in the last interval of both
-# axes, and later ones step through the others from the first.
+# class the arcs alternate between template points, inner indices first,
+# and middles of template intervals, the last interval first.
 proc ::abmis::response::point_plan {arcs template} {
     set slews [dict get $template slews]
     set loads [dict get $template loads]
@@ -95,9 +93,7 @@ proc ::abmis::response::validation_points {corner cell} {
 
 # DEVICE GROUPS
 
-# Parallel transistors form one group: the same device, size, gate and body,
-# and the same pair of drain and source nets in either order. Groups are
-# named after their first member and kept in netlist order.
+# Parallel transistors, named after the first member
 proc ::abmis::response::group_devices {devices} {
     set groups {}
     set keys {}
@@ -247,9 +243,7 @@ proc ::abmis::response::sign_of {device width length before after step} {
 
 # JOBS
 
-# Copies of a group at each point: the unshifted copy, then each device
-# group at each node. A variant is the list of member, device and delvto
-# step of its shifted transistors.
+# Unshifted copy, then every group at every node
 proc ::abmis::response::variants {groups nodes} {
     set variants [list {}]
     foreach group $groups {
@@ -264,10 +258,10 @@ proc ::abmis::response::variants {groups nodes} {
     return $variants
 }
 
-# Jobs of one point set: timing groups on the same slews and loads. A job
-# holds every variant when the copies of one group fit a session, and
-# otherwise the variants are split, each part with an unshifted copy of its
-# own, so that every step is read against a copy of the same session.
+# Jobs of one point set. When the copies of one timing group do not fit a
+# session, they are split by device group and each part takes an unshifted
+# copy of its own, so that every step is read against a copy that shared
+# its time steps.
 proc ::abmis::response::jobs {cases slews loads window_loads points nodes variant_count transistors steps tag} {
     set limit $::abmis::session::limit
     set per_load [expr {$limit / ([llength $loads] * $transistors)}]
@@ -318,9 +312,7 @@ proc ::abmis::response::job_shifts {job variants} {
     return [lmap copy [dict get $job copies] {lindex $variants [lindex $copy 1]}]
 }
 
-# Run jobs and read back every step. Each value is keyed by timing group
-# and point, then by variant, and the readings give every shifted member's
-# delvto before its step.
+# Run jobs and read back every step
 proc ::abmis::response::run_jobs {kit cell corner_name corner jobs cases variants context} {
     foreach job $jobs index [range [llength $jobs]] {
         lset jobs $index [dict set job shifts [job_shifts $job $variants]]
@@ -350,10 +342,8 @@ proc ::abmis::response::run_jobs {kit cell corner_name corner jobs cases variant
     return [dict create values [dict map {key point_parts} $parts {merge_parts $point_parts}] readings $readings]
 }
 
-# Join the parts that a point's variants were split into. Each part reads
-# its steps against its own unshifted copy, so a step of a later part
-# enters as its change from that copy added to the first part's unshifted
-# values.
+# A later part's step enters as its change from its own unshifted copy,
+# added to the first part's unshifted values.
 proc ::abmis::response::merge_parts {parts} {
     set merged {}
     dict for {tag part} $parts {
@@ -401,10 +391,8 @@ proc ::abmis::response::read_back {job here groups shifts} {
 
 # CHECKS
 
-# Every copy's delay and transition at the first point of a point set
-# against a run with step_check_factor times the steps. The finer run holds
-# that point alone in the window of its whole set, so that both share a
-# window, and the coarser values are the stage's own.
+# The finer run holds the first point alone but in the window of its whole
+# set, so that it meets the stage's own values on the same window.
 proc ::abmis::response::step_check {kit cell corner_name corner point_set values nodes variants transistors steps settings context} {
     set fine [expr {$steps * [dict get $settings step_check_factor]}]
     set cases [dict get $point_set cases]
@@ -421,8 +409,7 @@ proc ::abmis::response::step_check {kit cell corner_name corner point_set values
     return [verdict $check [dict get $settings step_check_limit]]
 }
 
-# Pairs of a coarser and a finer value for every copy the finer run holds.
-# A disable arc has no transition.
+# Coarser and finer value pairs
 proc ::abmis::response::comparisons {cases values finer} {
     set compared {}
     dict for {key copies} $finer {
@@ -477,9 +464,7 @@ proc ::abmis::response::cases {arcs pair} {
     return $kept
 }
 
-# Point sets: the template by load band over every timing group, each
-# validation point for its own timing group and edge, or one template
-# point when asked. A point is keyed by role and indices.
+# Template bands and validation points, or one template point
 proc ::abmis::response::point_sets {cases template validation point band_ratio} {
     set slews [dict get $template slews]
     set loads [dict get $template loads]
@@ -529,9 +514,8 @@ proc ::abmis::response::load_result {corner cell} {
     return [::abmis::nldm::load_stored [result_file $corner $cell] $corner "response of $cell at $corner" "response $cell $corner"]
 }
 
-# The selection, when given, names a pin pair and one template point, and
-# the stage then runs that pair's timing groups at that point alone, with
-# the step check there, and writes a result of its own.
+# A selection of a pin pair and a template point runs that pair at that
+# point alone and writes a result of its own.
 proc ::abmis::response::stage {kit cell corner_name {selection {}}} {
     ::abmis::session::ready ngspice
     set entry [::abmis::config::corner_entry $corner_name]
@@ -657,8 +641,7 @@ proc ::abmis::response::nominal_delvto {groups readings} {
     return $nominal
 }
 
-# Points of the result: every template point of each timing group in NLDM
-# order, slews outer, then the validation points
+# Result points in NLDM order
 proc ::abmis::response::points {cases template validation values groups nodes} {
     set size [llength [dict get $template slews]]
     set keys {}

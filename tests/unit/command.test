@@ -47,6 +47,10 @@ test command-nldm-arguments {nldm wants a cell and a corner} -body {
     abmis_run nldm sky130_fd_sc_hd__einvp_1
 } -result {1 {abmis nldm: expected CELL CORNER}}
 
+test command-response-arguments {response wants a cell and a corner, then options only} -body {
+    list [abmis_run response sky130_fd_sc_hd__einvp_1] [abmis_run response sky130_fd_sc_hd__einvp_1 tt_025C_0v90 -pair A->Z -point 0 extra]
+} -result {{1 {abmis response: expected CELL CORNER [-pair PAIR -point K]}} {1 {abmis response: unexpected extra; expected CELL CORNER [-pair PAIR -point K]}}}
+
 test command-unknown-corner {an unknown corner is named} -body {
     abmis_run nldm sky130_fd_sc_hd__einvp_1 tt_025C_9v99
 } -match glob -result {1 {abmis: unknown corner tt_025C_9v99 *}} -constraints kit
