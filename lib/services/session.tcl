@@ -490,8 +490,14 @@ proc ::abmis::session::prepare {stage job deck transistors} {
     if {![claimed $here]} {
         return -code error "abmis: job $stage/$job: its run folder $here lies outside every folder this stage claimed"
     }
+    # A job run again after an uncrossed output keeps the cost of its
+    # earlier attempts, so that the budget counts every session it ran.
+    set earlier [job_records $here]
     file delete -force $here
     file mkdir $here
+    if {[llength $earlier]} {
+        ::abmis::write_file [file join $here earlier] "[join $earlier \n]\n"
+    }
     ::abmis::write_file [file join $here .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     ::abmis::write_file [file join $here deck.sp] $deck
     return $here
@@ -703,8 +709,8 @@ proc ::abmis::session::minutes {stage} {
             lappend incomplete [file join build run $stage $name]
             continue
         }
-        foreach file [cost_files $unit] {
-            lassign [::abmis::read_file $file] seconds transistors started ended
+        foreach record [cost_records $unit] {
+            lassign $record seconds transistors started ended
             set total [expr {$total + $seconds}]
             incr count
             lappend events [list $started 1] [list $ended -1]
@@ -746,11 +752,38 @@ proc ::abmis::session::print_minutes {here label} {
 proc ::abmis::session::folder_cost {folder} {
     set count 0
     set seconds 0.0
-    foreach file [cost_files $folder] {
-        set seconds [expr {$seconds + [lindex [::abmis::read_file $file] 0]}]
+    foreach record [cost_records $folder] {
+        set seconds [expr {$seconds + [lindex $record 0]}]
         incr count
     }
     return [list $count [expr {$seconds / 60.0}]]
+}
+
+# Cost records of every job under a folder, earlier attempts included
+proc ::abmis::session::cost_records {folder} {
+    set records {}
+    foreach file [cost_files $folder] {
+        lappend records {*}[job_records [file dirname $file]]
+    }
+    return $records
+}
+
+# One job folder's records, one a line of its cost and earlier files
+proc ::abmis::session::job_records {here} {
+    set records {}
+    foreach name {earlier cost} {
+        set file [file join $here $name]
+        if {![file exists $file]} {
+            continue
+        }
+        foreach line [split [string trim [::abmis::read_file $file]] \n] {
+            if {[llength $line] != 4 || [catch {::abmis::finite $line "cost record"}]} {
+                return -code error "abmis: $file holds a cost line that is not seconds, transistors, start and end: $line"
+            }
+            lappend records $line
+        }
+    }
+    return $records
 }
 
 proc ::abmis::session::cost_files {folder} {

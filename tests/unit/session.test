@@ -854,6 +854,40 @@ test minutes-complete {only complete runs count, and an incomplete one is named}
     removeDirectory budget
 } -result {1 1.0 build/run/nldm/corner/broken}
 
+test minutes-retried {a job prepared again after a retry keeps its earlier attempt's cost, so both sessions count} -setup {
+    set saved_root $::abmis::root
+    set ::abmis::root [makeDirectory budget]
+    set here [::abmis::session::claim nldm corner]
+    set job [::abmis::session::prepare nldm corner/job "* deck\n.end\n" 10]
+    cost_file $job 30.0 0 30000
+    ::abmis::session::prepare nldm corner/job "* deck\n.end\n" 10
+    cost_file $job 90.0 40000 130000
+    ::abmis::session::complete $here
+} -body {
+    set tally [::abmis::session::minutes nldm]
+    list [dict get $tally sessions] [dict get $tally minutes] [::abmis::session::folder_cost $here] \
+        [::abmis::session::at_once [dict get $tally events]]
+} -cleanup {
+    ::abmis::session::release
+    set ::abmis::root $saved_root
+    removeDirectory budget
+} -result {2 2.0 {2 2.0} 1}
+
+test minutes-garbled {a cost line that is not four numbers fails naming its file} -setup {
+    set saved_root $::abmis::root
+    set ::abmis::root [makeDirectory budget]
+    set stage [file join $::abmis::root build run nldm]
+    file mkdir [file join $stage corner job]
+    ::abmis::write_file [file join $stage corner claimed] "pid 1\n"
+    ::abmis::write_file [file join $stage corner complete] "done\n"
+    ::abmis::write_file [file join $stage corner job cost] "60.0 10 0\n"
+} -body {
+    ::abmis::session::minutes nldm
+} -cleanup {
+    set ::abmis::root $saved_root
+    removeDirectory budget
+} -returnCodes error -match glob -result {*corner/job/cost holds a cost line that is not seconds, transistors, start and end: 60.0 10 0}
+
 # SEEDS
 
 test seed-sum {a seed is base, stage offset and index} -body {
