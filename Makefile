@@ -113,8 +113,15 @@ ci: build/methodb/result.tcl mapping paths $(foreach corner,$(CORNERS),build/lib
 
 reports: reports/three_state.md reports/method_a.md reports/method_b.md reports/findings.md reports/full_build.md reports/paths.md reports/sigma.md
 
-reports/sigma.md: $(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(SIGMA_CELLS),build/sigma/$(corner)/$(cell).tcl))
-	$(ABMIS) report sigma "$(SIGMA_CORNERS)" "$(SIGMA_CELLS)" > $@
+# fa_1's response of one pin pair at one template point, from which the
+# report projects its whole response
+COST_RUN := build/response/tt_025C_0v90/sky130_fd_sc_hd__fa_1.A_COUT.point0.tcl
+$(COST_RUN): build/nldm/tt_025C_0v90/sky130_fd_sc_hd__fa_1.tcl build/methoda/result.tcl
+	$(ABMIS) response sky130_fd_sc_hd__fa_1 tt_025C_0v90 -pair 'A->COUT' -point 0
+
+reports/sigma.md: $(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(SIGMA_CELLS),build/sigma/$(corner)/$(cell).tcl)) $(COST_RUN)
+	{ $(ABMIS) report sigma "$(SIGMA_CORNERS)" "$(SIGMA_CELLS)"; echo; \
+	  $(ABMIS) report cost tt_025C_0v90 sky130_fd_sc_hd__fa_1 'A->COUT' 0; } > $@
 
 reports/paths.md: mapping paths
 	$(ABMIS) report paths "$(CORNERS)" > $@

@@ -960,3 +960,31 @@ proc ::abmis::report::sigma_document {corners cells} {
         }
     }
 }
+
+# Cost of one pin pair at one template point, and the cell's whole
+# response projected from it
+proc ::abmis::report::response_cost {corner cell pair point} {
+    set selection [dict create pair $pair point $point]
+    set file [::abmis::response::result_file $corner $cell $selection]
+    set result [::abmis::config::read_result $file result "response of $cell $pair at point $point" \
+        "response $cell $corner -pair $pair -point $point"]
+    set here [::abmis::session::folder response $corner/[file rootname [file tail $file]]]
+    set parts [::abmis::response::part_minutes $here]
+    set measured [llength [lsearch -all -index 1 [lmap entry [dict get $result points] {list x [dict get $entry role]}] template]]
+    if {!$measured} {
+        return -code error "abmis report: $file holds no template point"
+    }
+    set edges 0
+    foreach arc [::abmis::arcs::derive [::abmis::config::cell $cell]] {
+        incr edges [llength [dict get $arc cases]]
+    }
+    set template [expr {[::abmis::config::value sigma template_size] ** 2}]
+    set total [expr {$edges * ($template + 1)}]
+    set curves [expr {[dict get $parts curves] / $measured * $total}]
+    set whole [expr {$curves + [dict get $parts "step check"] + [dict get $parts sign]}]
+    puts "## Cost of [short $cell]'s response"
+    puts ""
+    puts [format "The response of %s %s at template point %s of %s took %.2f core-minutes of curves for %d edges, %.2f for the step check and %.2f for the sign session, retried sessions included. The cell has %d timing-group edges, each at %d template points and one validation point, so its whole response at %s would take about %.0f core-minutes, or %.0f minutes on 8 cores against the plan's 60, before any device group is dropped by the variance survey." \
+        [short $cell] $pair $point $corner [dict get $parts curves] $measured [dict get $parts "step check"] [dict get $parts sign] \
+        $edges $template $corner $whole [expr {$whole / 8.0}]]
+}

@@ -605,17 +605,24 @@ proc ::abmis::response::stage {kit cell corner_name {selection {}}} {
     return $result
 }
 
-# Core-minutes of the sign session, the step check and the curves
-proc ::abmis::response::print_parts {here} {
-    set parts {}
+# Core-minutes of the sign session, the step check and the curves, retried
+# attempts included
+proc ::abmis::response::part_minutes {here} {
+    set parts [dict create]
     foreach {label pattern} {sign sign "step check" check_* curves points*} {
         set seconds 0.0
-        foreach file [glob -nocomplain -directory $here -types f $pattern/cost] {
-            set seconds [expr {$seconds + [lindex [::abmis::read_file $file] 0]}]
+        foreach job [glob -nocomplain -directory $here -types d $pattern] {
+            foreach record [::abmis::session::job_records $job] {
+                set seconds [expr {$seconds + [lindex $record 0]}]
+            }
         }
-        lappend parts [format "%s %.2f" $label [expr {$seconds / 60.0}]]
+        dict set parts $label [expr {$seconds / 60.0}]
     }
-    puts "  core-minutes by part: [join $parts {, }]"
+    return $parts
+}
+
+proc ::abmis::response::print_parts {here} {
+    puts "  core-minutes by part: [join [lmap {label minutes} [part_minutes $here] {format "%s %.2f" $label $minutes}] {, }]"
 }
 
 # One nominal delvto a member, the same in every copy
