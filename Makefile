@@ -1,5 +1,5 @@
 ABMIS := bin/abmis
-CORNERS := tt_025C_1v80 tt_025C_0v90
+CORNERS := tt_025C_1v80 tt_025C_0v90 tt_025C_0v60
 CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__buf_8
 CI_CELL := sky130_fd_sc_hd__einvp_1
 KIT_CORNERS := tt_025C_1v80
@@ -47,10 +47,13 @@ corner_of = $(patsubst %/,%,$(dir $(1)))
 build/axes/%.tcl: build/threshold/supplies.tcl
 	$(ABMIS) axes $(notdir $*) $(call corner_of,$*)
 
-# A corner's closing slew reads the axes of every cell of the corner, and
-# every cell's tables reach it.
+# A corner's opening and closing slews read the axes of every cell of the
+# corner, and every cell's tables reach both. Its max_transition scales the
+# kit's by the fanout-of-four transition of the reference cell that
+# config/nldm.tcl names, against that cell's at the kit's corner.
+LIMIT_AXES := build/axes/tt_025C_1v80/sky130_fd_sc_hd__nand3_1.tcl
 define corner_closing
-build/closing/$(1).tcl: $(foreach cell,$(CELLS),build/axes/$(1)/$(cell).tcl)
+build/closing/$(1).tcl: $(foreach cell,$(CELLS),build/axes/$(1)/$(cell).tcl) $(LIMIT_AXES)
 	$(ABMIS) closing $(1) $(CELLS)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_closing,$(corner))))
@@ -144,8 +147,8 @@ reports/budget.md: ci
 	{ echo "# Core-minutes of the CI sample"; echo; \
 	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; \
 	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores."; \
-	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes. The axes and closing rows give the slew axes of every cell, which the closing slew reads."; \
-	  echo "The mapping and paths rows work on the committed libraries of both corners."; \
+	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes. The axes and closing rows give the slew axes of every cell, which the opening and closing slews read."; \
+	  echo "The mapping and paths rows work on the committed libraries of every corner."; \
 	  echo "Threshold, truth and method A together are held to 20 core-minutes, and method B to 12."; echo; \
 	  $(ABMIS) budget $(BUDGET_STAGES); } > $@
 

@@ -10,8 +10,10 @@ set load_low 0.5e-15
 set load_transition 10.0
 set far_fanout 8
 
-# Transient step count per edge, checked against five times as many
-set steps 1000
+# Transient step count per edge by corner, checked against five times as
+# many. Below threshold the edges end in long exponential tails, and at
+# 0.60 V 1000 steps put an einvp_1 delay 0.51% from the finer run.
+set steps {tt_025C_1v80 1000 tt_025C_0v90 1000 tt_025C_0v60 2000}
 set step_check_factor 5
 set step_check_limit 0.005
 
@@ -45,18 +47,32 @@ set disable_settle 0.3
 set settle_transitions 1.5
 set window_retries 3
 
-# Fanout chains start from a window guessed from the supply alone, this at
-# 1.8 V and growing as (1.8/vdd)^4, and so may need more doublings.
-set chain_window 1e-9
+# Fanout chains start from a window per corner, which the fastest chains
+# of the corner fill, and double it until the chain settles. Below
+# threshold the chains slow exponentially with the supply, so no power law
+# of the supply gives the window: (1.8/vdd)^4 from 1 ns left the chains at
+# 0.60 V four and five doublings short.
+set chain_window {tt_025C_1v80 1e-9 tt_025C_0v90 16e-9 tt_025C_0v60 1.296e-6}
 set chain_retries 6
 
 # Loads share a window only within a band of this ratio, so that every
 # edge keeps close to the stated step count.
 set load_band_ratio 6.0
 
-# Closing slew: rounds of runs at each cell's largest load, the rise at
-# which they stop, and the headroom of every slew axis past it, which
-# covers the step differences between those runs and the table runs
+# Opening and closing slews: rounds of runs at each cell's lightest and
+# largest load, the change at which they stop, and the headroom of every
+# slew axis past them, which covers the step differences between those
+# runs and the table runs
 set closing_rounds 4
 set closing_tolerance 0.02
 set closing_headroom 0.05
+
+# Design-rule limits. The kit sets max_transition at its own corner, and
+# every corner takes the same multiple of the fanout-of-four transition of
+# the reference cell there. Each output's max_capacitance is read at that
+# transition as input slew.
+set limits {
+    cell sky130_fd_sc_hd__nand3_1
+    corner tt_025C_1v80
+    max_transition 1.5e-9
+}

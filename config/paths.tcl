@@ -58,7 +58,7 @@ set chains {
 
 # The chain input is a straight ramp of this transition between the
 # library's slew thresholds, per corner.
-set input_transition {tt_025C_1v80 100e-12 tt_025C_0v90 2e-9}
+set input_transition {tt_025C_1v80 100e-12 tt_025C_0v90 2e-9 tt_025C_0v60 200e-9}
 
 # Every path must agree with ngspice within this share, both input edges
 set limit 0.10

@@ -76,8 +76,7 @@ proc ::abmis::liberty::header_lines {kit name corner_name results} {
     }
     if {[llength $results]} {
         set time_scale [unit_scale [dict get $header time_unit]]
-        set least [tcl::mathfunc::min {*}[lmap result $results {lindex [dict get $result slews] end}]]
-        lappend lines "    default_max_transition : [number [expr {$least / $time_scale}]];"
+        lappend lines "    default_max_transition : [number [expr {[max_transition $results] / $time_scale}]];"
     }
     set templates {}
     foreach result $results {
@@ -123,11 +122,12 @@ proc ::abmis::liberty::cell_lines {kit result} {
     }
 
     # Inputs
+    set max_transition [max_transition [list $result]]
     set pins [dict get $result pins]
     foreach pin [dict get $spec inputs] {
         lappend lines "        pin (\"$pin\") \{" "            direction : \"input\";"
         lappend lines {*}[capacitance_lines [dict get $pins $pin] $load_scale]
-        lappend lines "            max_transition : [number [expr {[lindex $slews end] / $time_scale}]];"
+        lappend lines "            max_transition : [number [expr {$max_transition / $time_scale}]];"
         lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" "        \}"
     }
 
@@ -138,7 +138,8 @@ proc ::abmis::liberty::cell_lines {kit result} {
         if {[dict exists $pins $output]} {
             lappend lines {*}[capacitance_lines [dict get $pins $output] $load_scale]
         }
-        lappend lines "            max_capacitance : [number [expr {[lindex $loads end] / $load_scale}]];"
+        lappend lines "            max_capacitance : [number [expr {[::abmis::nldm::max_capacitance $result $output] / $load_scale}]];" \
+            "            max_transition : [number [expr {$max_transition / $time_scale}]];"
         lappend lines "            function : \"([dict get $pin function])\";"
         if {[dict exists $pin three_state]} {
             lappend lines "            three_state : \"([dict get $pin three_state])\";"
@@ -182,6 +183,24 @@ proc ::abmis::liberty::cell_lines {kit result} {
     }
     lappend lines "    \}"
     return $lines
+}
+
+# The corner's max_transition, which every result of a library must give
+proc ::abmis::liberty::max_transition {results} {
+    set values [lsort -unique -real [lmap result $results {
+        if {[catch {dict get $result limits max_transition} value]} {
+            return -code error "abmis: liberty: the tables of [dict get $result cell] hold no max_transition; run abmis nldm again"
+        }
+        lindex [::abmis::finite [list $value] "[dict get $result cell] max_transition"] 0
+    }]]
+    if {[llength $values] != 1} {
+        return -code error "abmis: liberty: the tables of [join [lmap result $results {dict get $result cell}] {, }] give\
+            max_transition [join $values {, }] s, where a corner has one"
+    }
+    if {!([lindex $values 0] > 0)} {
+        return -code error "abmis: liberty: max_transition [lindex $values 0] s is not above 0"
+    }
+    return [lindex $values 0]
 }
 
 # The disable arcs of a pin pair are written as one group without when, as
@@ -383,6 +402,24 @@ proc ::abmis::liberty::closure {corner results} {
     }
 }
 
+# Every slew axis must start at or below the corner's opening slew.
+proc ::abmis::liberty::opening {corner results opening} {
+    set latest {}
+    foreach result $results {
+        set start [lindex [::abmis::finite [lrange [dict get $result slews] 0 0] "[dict get $result cell] slews"] 0]
+        if {$latest eq {} || $start > [lindex $latest 0]} {
+            set latest [list $start [dict get $result cell]]
+        }
+    }
+    lassign $latest start cell
+    puts [format "opening slew of %s: %.4g ns, the latest slew axis start is %.4g ns (%s)" $corner [expr {1e9 * $opening}] \
+        [expr {1e9 * $start}] $cell]
+    if {$start > $opening} {
+        return -code error [format "abmis merge: %s does not open: the slew axis of %s starts at %.4g ns, above the opening slew %.4g ns" \
+            $corner $cell [expr {1e9 * $start}] [expr {1e9 * $opening}]]
+    }
+}
+
 # ONE CELL, ONE CORNER
 
 # Results a cell's file is written from
@@ -447,7 +484,8 @@ proc ::abmis::liberty::merge {kit corner cells} {
         lappend results $result
     }
 
-    # Closing slew
+    # Opening and closing slews
+    opening $corner $results [dict get [::abmis::nldm::load_closing $corner] opening reached]
     closure $corner $results
     set source build/nldm/$corner
     if {[llength [sigma_cells $corner]]} {

@@ -1,5 +1,5 @@
 namespace eval ::abmis::report {
-    namespace export thresholds truth method_a method_b findings_text axes closing nldm paths budget response
+    namespace export thresholds truth method_a method_b findings_text axes closing nldm disable paths budget response
 }
 
 # Cell name without the library prefix
@@ -446,12 +446,23 @@ proc ::abmis::report::axes {result} {
 }
 
 proc ::abmis::report::closing {result} {
+    set opening [dict get $result opening]
+    foreach round [dict get $opening rounds] {
+        puts [format "  opening round at %.4g ns: least transition at the lightest load %s" [expr {1e9 * [dict get $round slew]}] \
+            [join [lmap {cell value} [dict get $round transitions] {format "%s %.4g ns" [short $cell] [expr {1e9 * $value}]}] {, }]]
+    }
     foreach round [dict get $result rounds] {
         puts [format "  closing round at %.4g ns: largest transition at the largest load %s" [expr {1e9 * [dict get $round slew]}] \
             [join [lmap {cell value} [dict get $round transitions] {format "%s %.4g ns" [short $cell] [expr {1e9 * $value}]}] {, }]]
     }
+    puts [format "opening slew of %s: %.4g ns; every slew axis starts at %.4g ns or below" [dict get $result corner] \
+        [expr {1e9 * [dict get $opening reached]}] [expr {1e9 * [dict get $opening axis_start]}]]
     puts [format "closing slew of %s: %.4g ns; every slew axis reaches %.4g ns" [dict get $result corner] \
         [expr {1e9 * [dict get $result slew]}] [expr {1e9 * [dict get $result axis_end]}]]
+    set limits [dict get $result limits]
+    puts [format "max_transition of %s: %.4g ns, %.4g times the fanout-of-four transition %.4g ns of %s" [dict get $result corner] \
+        [expr {1e9 * [dict get $limits max_transition]}] [dict get $limits multiple] [expr {1e9 * [dict get $limits slew]}] \
+        [short [dict get $limits cell]]]
 }
 
 proc ::abmis::report::nldm {result} {
@@ -460,11 +471,32 @@ proc ::abmis::report::nldm {result} {
     puts [format "%s at %s (%s V): %d timing groups on a %d by %d grid, slews to %.4g ns, loads to %.4g fF" $cell $corner \
         [dict get $result vdd] [llength [dict get $result arcs]] [llength [dict get $result slews]] [llength [dict get $result loads]] \
         [expr {1e9 * [lindex [dict get $result slews] end]}] [expr {1e15 * [lindex [dict get $result loads] end]}]]
+    dict for {output pin} [dict get [::abmis::config::cell $cell] outputs] {
+        puts [format "  %s: max_capacitance %.4g fF, where its transition reaches max_transition %.4g ns at an input slew of %.4g ns" \
+            $output [expr {1e15 * [::abmis::nldm::max_capacitance $result $output]}] \
+            [expr {1e9 * [dict get $result limits max_transition]}] [expr {1e9 * [dict get $result limits slew]}]]
+    }
     set steps [dict get $result steps]
     puts [format "  step check at %.4g ns: %d steps against %d, at most %.3f%% apart (%s of %s %s at %.4g fF)" \
         [expr {1e9 * [dict get $steps slew]}] [dict get $steps steps] [dict get $steps fine_steps] \
         [expr {100 * [dict get $steps difference]}] [dict get $steps quantity] [dict get $steps arc] [dict get $steps edge] \
         [expr {1e15 * [dict get $steps load]}]]
+}
+
+# THREE-STATE DISABLE CHECK
+
+proc ::abmis::report::disable {outcome} {
+    puts [format "%s %s three_state_disable cell_rise at %.4g ns, %.4g fF: run %.4g ns, hand %.4g ns (threshold %.4f V, pull-up %.4g kohm), %.1f%% apart, limit %.0f%%" \
+        [dict get $outcome cell] [dict get $outcome corner] [expr {1e9 * [dict get $outcome slew]}] [expr {1e15 * [dict get $outcome load]}] \
+        [expr {1e9 * [dict get $outcome run]}] [expr {1e9 * [dict get $outcome hand]}] [dict get $outcome threshold] \
+        [expr {1e-3 * [dict get $outcome pull]}] [expr {100 * [dict get $outcome error]}] [expr {100 * [dict get $outcome limit]}]]
+    puts [format "  table entry at %.4g ns, measured at %.4g fF and repeated along the load axis: %.4g ns" \
+        [expr {1e9 * [dict get $outcome slew]}] [expr {1e15 * [dict get $outcome table_load]}] [expr {1e9 * [dict get $outcome table]}]]
+    dict for {name sign} [dict get $outcome signs] {
+        lassign [dict get $sign least] value slew load
+        puts [format "  %s: %d of %d entries negative; least %.4g ns at %.4g ns, %.4g fF" $name [dict get $sign negative] \
+            [dict get $sign entries] [expr {1e9 * $value}] [expr {1e9 * $slew}] [expr {1e15 * $load}]]
+    }
 }
 
 # FULL BUILD
@@ -479,24 +511,30 @@ proc ::abmis::report::full_build {corners cells} {
     puts ""
     puts "Written by bin/abmis report full_build from build/axes, build/closing and build/nldm of run '[::abmis::liberty::run_name]', the run that wrote liberty/."
     puts ""
-    puts "## Closing slews"
+    puts "## Opening and closing slews"
     puts ""
-    puts "The closing slew comes from the runs of every cell at its largest load. The largest table transition is read from the final tables of the corner."
+    puts "The opening slew comes from the runs of every cell at its lightest load, and the closing slew from those at its largest load. The latest axis start and the largest table transition are read from the final tables of the corner. max_transition is the corner's design rule on every pin."
     puts ""
-    puts "| corner | closing slew (ns) | rounds | slew axes reach (ns) | largest table transition (ns) |"
-    puts "|---|---|---|---|---|"
+    puts "| corner | opening slew (ns) | rounds | latest axis start (ns) | closing slew (ns) | rounds | slew axes reach (ns) | largest table transition (ns) | max_transition (ns) |"
+    puts "|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         set closing [::abmis::nldm::load_closing $corner]
         set results [lmap cell $cells {::abmis::nldm::load_result $corner $cell}]
         lassign [::abmis::liberty::largest_transition $results] reached
-        puts [format "| %s | %.4g | %d | %.4g | %.4g |" $corner [expr {1e9 * [dict get $closing slew]}] \
-            [llength [dict get $closing rounds]] [expr {1e9 * [dict get $closing axis_end]}] [expr {1e9 * $reached}]]
+        set start [tcl::mathfunc::max {*}[lmap result $results {lindex [dict get $result slews] 0}]]
+        puts [format "| %s | %.4g | %d | %.4g | %.4g | %d | %.4g | %.4g | %.4g |" $corner \
+            [expr {1e9 * [dict get $closing opening reached]}] [llength [dict get $closing opening rounds]] [expr {1e9 * $start}] \
+            [expr {1e9 * [dict get $closing slew]}] [llength [dict get $closing rounds]] [expr {1e9 * [dict get $closing axis_end]}] \
+            [expr {1e9 * $reached}] [expr {1e9 * [dict get $closing limits max_transition]}]]
     }
     puts ""
     puts "## Cells"
     puts ""
-    set steps [dict get [::abmis::nldm::load_result [lindex $corners 0] [lindex $cells 0]] steps]
-    puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition between [dict get $steps steps] and [dict get $steps fine_steps] steps an edge over every group. Sessions and core-minutes count the axes and table runs of the cell."
+    set counts [lmap corner $corners {
+        set steps [dict get [::abmis::nldm::load_result $corner [lindex $cells 0]] steps]
+        format "%d against %d at %s" [dict get $steps steps] [dict get $steps fine_steps] $corner
+    }]
+    puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, [join $counts {, }]. Sessions and core-minutes count the axes and table runs of the cell."
     puts ""
     set sessions 0
     set minutes 0.0

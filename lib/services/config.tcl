@@ -194,7 +194,7 @@ namespace eval ::abmis::config {
             load_low {above 0}
             load_transition {above 1}
             far_fanout {whole 5}
-            steps {whole 1}
+            {steps *} {whole 1}
             step_check_factor {whole 2}
             step_check_limit {above 0}
             between_limit {above 0}
@@ -207,12 +207,13 @@ namespace eval ::abmis::config {
             disable_settle {above 0}
             settle_transitions {above 0}
             window_retries {whole 0}
-            chain_window {above 0}
+            {chain_window *} {above 0}
             chain_retries {whole 0}
             load_band_ratio {above 1}
             closing_rounds {whole 1}
             closing_tolerance {above 0}
             closing_headroom {from 0}
+            {limits max_transition} {above 0}
         }
         paths {
             {chains * stages # load} {from 0}

@@ -39,9 +39,12 @@ proc ::abmis::nldm::chain_instances {kit cell arc fanouts} {
 
 # Stage-2 transitions
 proc ::abmis::nldm::chain_transitions {kit cell corner_name corner instances name thresholds settings} {
+    if {![dict exists $settings chain_window $corner_name]} {
+        return -code error "abmis: config/nldm.tcl sets no chain_window of $corner_name"
+    }
+    set window [dict get $settings chain_window $corner_name]
     set vdd [dict get $corner vdd]
     set transistors [expr {[llength $instances] * [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]}]
-    set window [expr {[dict get $settings chain_window] * (1.8 / $vdd) ** 4}]
     for {set attempt 0} {$attempt <= [dict get $settings chain_retries]} {incr attempt} {
         set fields [fields $kit fanout_of_four $cell $corner_name $corner]
         lassign [ramp rise [expr {$window / 100.0}] $vdd [expr {$window / 100.0}] $thresholds] full points
@@ -50,7 +53,7 @@ proc ::abmis::nldm::chain_transitions {kit cell corner_name corner instances nam
         set runs {}
         foreach edge {rise fall} {
             lassign [ramp $edge [expr {$window / 100.0}] $vdd [expr {$window / 100.0}] $thresholds] full points
-            lappend runs {*}[run_lines [list vinput $points] $window [expr {$window / [dict get $settings steps]}] fo4_$edge.txt {v(stage2)}]
+            lappend runs {*}[run_lines [list vinput $points] $window [expr {$window / [step_count $settings $corner_name]}] fo4_$edge.txt {v(stage2)}]
         }
         dict set fields runs [join $runs \n]
         set job fanout_of_$name

@@ -7,7 +7,7 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
     set middle_loads [middles $loads]
     set misses {}
     set worst {}
-    set all_points [cell_tables $kit $cell $corner_name $corner $arcs $middle_slews $middle_loads $context between$round]
+    set all_points [cell_tables $kit $cell $corner_name $corner $arcs $middle_slews $middle_loads $context between$round [lindex $loads 0]]
     foreach arc $arcs table $tables points $all_points {
         dict for {name entry} $table {
             if {[string match start_* $name]} {
@@ -28,8 +28,9 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
                         set largest [expr {max($largest, $error)}]
                     }
                     if {$missed} {
-                        lappend misses [dict create arc [arc_name $arc] pair [pair $arc] table $name slew_interval $slew_index \
-                            load_interval $load_index slew $slew load $load table_value $read simulated $simulated error $error]
+                        lappend misses [dict create arc [arc_name $arc] pair [pair $arc] timing_type [dict get $arc timing_type] \
+                            table $name slew_interval $slew_index load_interval $load_index slew $slew load $load \
+                            table_value $read simulated $simulated error $error]
                     }
                 }
             }
@@ -52,13 +53,16 @@ proc ::abmis::nldm::middles {axis} {
     return [lmap low [lrange $axis 0 end-1] high [lrange $axis 1 end] {expr {($low + $high) / 2.0}}]
 }
 
-# Middles of missed intervals
+# Middles of missed intervals. A disable table is flat in load, so its
+# miss adds a slew only.
 proc ::abmis::nldm::refine {slews loads misses} {
     set middle_slews [middles $slews]
     set middle_loads [middles $loads]
     foreach miss $misses {
         lappend slews [lindex $middle_slews [dict get $miss slew_interval]]
-        lappend loads [lindex $middle_loads [dict get $miss load_interval]]
+        if {[dict get $miss timing_type] ne "three_state_disable"} {
+            lappend loads [lindex $middle_loads [dict get $miss load_interval]]
+        }
     }
     return [list [lsort -real -unique $slews] [lsort -real -unique $loads]]
 }

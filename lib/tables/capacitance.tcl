@@ -48,7 +48,7 @@ proc ::abmis::nldm::capacitance {kit cell corner_name corner spec arcs slew thre
     set fields [fields $kit capacitance $cell $corner_name $corner]
     dict set fields sources [join $sources \n]
     dict set fields instances [join $instances \n]
-    dict set fields runs [join [run_lines {} $window [expr {$window / [dict get $settings steps]}] capacitance.txt $vectors] \n]
+    dict set fields runs [join [run_lines {} $window [expr {$window / [step_count $settings $corner_name]}] capacitance.txt $vectors] \n]
     set transistors [expr {$index * [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]}]
     set here [::abmis::session::run axes $corner_name/$cell/capacitance [::abmis::deck::fill cell_transient $fields] $transistors]
 

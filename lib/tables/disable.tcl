@@ -17,6 +17,12 @@ proc ::abmis::disable::hand_value {vdd slew derate slew_share threshold resistan
     return [expr {$release + $charge}]
 }
 
+# The tables hold each disable delay at the smallest load, where the
+# driver's turn-off and the charge that the enable edge couples onto Z
+# outweigh the pull resistor's RC, and a hand calculation does not hold.
+# The nldm stage therefore also runs the disable groups at the smallest
+# slew and the largest load, and the check holds that run to the hand
+# value and the table's entry at the same slew to lie below it.
 proc ::abmis::disable::hand_check {kit corner_name} {
     ::abmis::session::ready {}
     ::abmis::config::corner $corner_name
@@ -27,31 +33,58 @@ proc ::abmis::disable::hand_check {kit corner_name} {
     set thresholds [::abmis::kit::thresholds $kit]
     set threshold [device_threshold [dict get [::abmis::config::supplies] thresholds] $check]
     set arc [disable_arc $result]
+    set point [reference_run $result]
     set vdd [dict get $result vdd]
-    set slews [dict get $result slews]
-    set loads [dict get $result loads]
-    set table [dict get $arc tables cell_rise values]
-    set measured [lindex $table 0 end]
-    set hand [hand_value $vdd [lindex $slews 0] [dict get $thresholds derate] \
+    set slew [dict get $point slew]
+    set load [dict get $point load]
+    set hand [hand_value $vdd $slew [dict get $thresholds derate] \
         [expr {[dict get $thresholds slew_upper_fall] - [dict get $thresholds slew_lower_fall]}] \
-        $threshold [dict get $result pull up] [lindex $loads end] [dict get $result pins [dict get $arc output] capacitance] \
-        [dict get $arc tables start_rise] [dict get $settings disable_swing]]
-    set error [expr {abs($measured - $hand) / abs($hand)}]
-    set limit [dict get $check limit]
-
-    # Print and judge
-    puts [format "%s %s three_state_disable cell_rise at %.4g ns, %.4g fF: table %.4g ns, hand %.4g ns (threshold %.4f V, pull-up %.4g kohm), %.1f%% apart, limit %.0f%%" \
-        $cell $corner_name [expr {1e9 * [lindex $slews 0]}] [expr {1e15 * [lindex $loads end]}] [expr {1e9 * $measured}] \
-        [expr {1e9 * $hand}] $threshold [expr {1e-3 * [dict get $result pull up]}] [expr {100 * $error}] [expr {100 * $limit}]]
-    report_signs $arc $slews $loads
-    verdict $error $limit $corner_name
-    return $error
+        $threshold [dict get $result pull up] $load [dict get $result pins [dict get $arc output] capacitance] \
+        [dict get $point start] [dict get $settings disable_swing]]
+    set table [lindex [dict get $arc tables cell_rise values] 0 0]
+    ::abmis::finite [list $table] "disable hand check: table entry"
+    set outcome [dict create cell $cell corner $corner_name slew $slew load $load run [dict get $point delay] hand $hand \
+        error [expr {abs([dict get $point delay] - $hand) / abs($hand)}] limit [dict get $check limit] threshold $threshold \
+        pull [dict get $result pull up] table $table table_load [lindex [dict get $result loads] 0] \
+        signs [signs $arc [dict get $result slews] [dict get $result loads]]]
+    set failures [verdict $outcome]
+    if {[llength $failures]} {
+        return -code error -errorcode [list ABMIS CHECKS $outcome] "abmis: disable hand check fails at $corner_name: [join $failures {; }]"
+    }
+    return $outcome
 }
 
-proc ::abmis::disable::verdict {error limit corner_name} {
-    if {$error > $limit} {
-        return -code error "abmis: disable hand check fails at $corner_name: [format %.1f [expr {100 * $error}]]% apart, limit [format %.0f [expr {100 * $limit}]]%"
+# Reasons a check fails, none when it passes
+proc ::abmis::disable::verdict {outcome} {
+    set failures {}
+    if {[dict get $outcome error] > [dict get $outcome limit]} {
+        lappend failures [format "the run lies %.1f%% from the hand value, limit %.0f%%" \
+            [expr {100 * [dict get $outcome error]}] [expr {100 * [dict get $outcome limit]}]]
     }
+    if {[dict get $outcome table] >= [dict get $outcome run]} {
+        lappend failures [format "the table's entry of %.4g ns at %.4g fF is not below the run's %.4g ns at %.4g fF" \
+            [expr {1e9 * [dict get $outcome table]}] [expr {1e15 * [dict get $outcome table_load]}] \
+            [expr {1e9 * [dict get $outcome run]}] [expr {1e15 * [dict get $outcome load]}]]
+    }
+    return $failures
+}
+
+# The cell_rise run at the smallest slew and the largest load
+proc ::abmis::disable::reference_run {result} {
+    if {![dict exists $result disable_point arcs]} {
+        return -code error "abmis: disable hand check: the tables of [dict get $result cell] at [dict get $result corner] hold no\
+            disable run at the largest load; run abmis nldm [dict get $result cell] [dict get $result corner]"
+    }
+    set point [dict get $result disable_point]
+    dict for {name tables} [dict get $point arcs] {
+        if {[dict exists $tables cell_rise values] && [dict exists $tables start_rise]} {
+            set delay [lindex [dict get $tables cell_rise values] 0 0]
+            lassign [::abmis::finite [list $delay [dict get $tables start_rise] [dict get $point slew] [dict get $point load]] \
+                "disable hand check: the run at the largest load"] delay start slew load
+            return [dict create arc $name slew $slew load $load delay $delay start $start]
+        }
+    }
+    return -code error "abmis: disable hand check: the disable run of [dict get $result cell] at [dict get $result corner] has no cell_rise"
 }
 
 # Measured threshold of the device
@@ -75,8 +108,9 @@ proc ::abmis::disable::disable_arc {result} {
     return -code error "abmis: disable hand check: [dict get $result cell] at [dict get $result corner] has no three_state_disable arc with a cell_rise table"
 }
 
-# Count negative disable delays, which the log-domain sigma cannot take.
-proc ::abmis::disable::report_signs {arc slews loads} {
+# Negative disable delays by table, with the least entry and where it lies
+proc ::abmis::disable::signs {arc slews loads} {
+    set signs {}
     foreach name {cell_rise cell_fall} {
         if {![dict exists $arc tables $name]} {
             return -code error "abmis: disable hand check: the [dict get $arc related] to [dict get $arc output] disable group has no $name table"
@@ -90,11 +124,10 @@ proc ::abmis::disable::report_signs {arc slews loads} {
                 }
             }
         }
-        set least [least_entry $slews $loads $values]
-        lassign $least value slew load
-        puts [format "  %s: %d of %d entries negative; least %.4g ns at %.4g ns, %.4g fF" $name $negative \
-            [expr {[llength $slews] * [llength $loads]}] [expr {1e9 * $value}] [expr {1e9 * $slew}] [expr {1e15 * $load}]]
+        dict set signs $name [dict create negative $negative entries [expr {[llength $slews] * [llength $loads]}] \
+            least [least_entry $slews $loads $values]]
     }
+    return $signs
 }
 
 # Smallest entry, first on ties

@@ -190,7 +190,7 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
         set plans {}
         foreach index $waiting {
             set job [lindex $jobs $index]
-            set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [dict get $settings steps]}]
+            set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [step_count $settings $corner_name]}]
             set extras [dict merge [expr {[dict exists $job session] ? [dict get $job session] : {}}] \
                 [dict filter $job key shifts window_loads]]
             lassign [grid_deck $kit $cell $corner_name $corner [dict get $job batch] [dict get $job slews] \
@@ -271,16 +271,27 @@ proc ::abmis::nldm::measure_runs {job here plan batch loads vdd thresholds setti
 
 # TABLES OF A CELL
 
-# Tables of every arc
-proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads context tag} {
+# Tables of every arc. A disable group runs at the disable load alone, the
+# smallest load of the grid unless given, and its row repeats that value
+# along the load axis, as the kit's tables do: once the driver is off, a
+# larger load only adds the pull resistor's own RC.
+proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads context tag {disable_load {}}} {
     set groups [groups_of $arcs]
     set measured [lrepeat [llength $groups] {}]
+    set transistors [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]
+    if {$disable_load eq {}} {
+        set disable_load [lindex $loads 0]
+    }
+    lassign [split_disable $groups] driven disabled
     set jobs {}
     foreach band [bands $loads [dict get $context settings load_band_ratio]] {
         set band_loads [lmap index $band {lindex $loads $index}]
-        foreach batch [batches $groups $band_loads [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]] {
+        foreach batch [batches $driven $band_loads $transistors] {
             lappend jobs [dict create batch $batch slews $slews loads $band_loads tag ${tag}_[llength $jobs]]
         }
+    }
+    foreach batch [batches $disabled [list $disable_load] $transistors] {
+        lappend jobs [dict create batch $batch slews $slews loads [list $disable_load] tag ${tag}_[llength $jobs]]
     }
     # Run every band
     foreach job $jobs results [grids $kit $cell $corner_name $corner $jobs $context] {
@@ -299,8 +310,12 @@ proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads co
                 continue
             }
             dict for {edge values} $result {
-                dict set tables cell_$edge [dict create values [by_index [dict get $values delay]]]
-                if {[dict get $arc timing_type] ne "three_state_disable"} {
+                if {[dict get $arc timing_type] eq "three_state_disable"} {
+                    dict set tables cell_$edge [dict create values [lmap row [by_index [dict get $values delay]] {
+                        lrepeat [llength $loads] [lindex $row 0]
+                    }]]
+                } else {
+                    dict set tables cell_$edge [dict create values [by_index [dict get $values delay]]]
                     dict set tables ${edge}_transition [dict create values [by_index [dict get $values transition]]]
                 }
                 dict set tables start_$edge [dict get $values start]
@@ -309,6 +324,20 @@ proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads co
         lappend all_tables $tables
     }
     return $all_tables
+}
+
+# Groups that drive their output, and disable groups
+proc ::abmis::nldm::split_disable {groups} {
+    set driven {}
+    set disabled {}
+    foreach group $groups {
+        if {[dict get $group arc timing_type] eq "three_state_disable"} {
+            lappend disabled $group
+        } else {
+            lappend driven $group
+        }
+    }
+    return [list $driven $disabled]
 }
 
 # Each band runs in its own window, so that a small load's fast edge is

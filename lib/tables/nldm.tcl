@@ -9,6 +9,14 @@ proc ::abmis::nldm::settings {} {
     return [::abmis::config::load nldm]
 }
 
+# Transient steps an edge at a corner
+proc ::abmis::nldm::step_count {settings corner_name} {
+    if {![dict exists $settings steps $corner_name]} {
+        return -code error "abmis: config/nldm.tcl sets no steps of $corner_name"
+    }
+    return [dict get $settings steps $corner_name]
+}
+
 # AXES OF ONE CELL
 
 # Axes of a cell
@@ -49,71 +57,183 @@ proc ::abmis::nldm::context {axes settings thresholds stage} {
         stage $stage prefix [dict get $axes corner]/[dict get $axes cell]]
 }
 
-# CLOSING SLEW
+# OPENING AND CLOSING SLEWS
 
-# The largest output transition of any cell at its own largest load, driven
-# by that same slew. It is raised round by round from the longest slew axis
-# until it moves by less than closing_tolerance.
+# The closing slew is the largest output transition of any cell at its own
+# largest load, driven by that same slew, and the opening slew the fastest
+# at its lightest load. Both start at the ends of the slew axes and move
+# round by round until they change by less than closing_tolerance. Disable
+# arcs give no transition and stay out of these runs.
 proc ::abmis::nldm::closing {kit corner_name cells} {
     ::abmis::session::ready ngspice
     set corner [::abmis::config::corner $corner_name]
     set settings [settings]
     set thresholds [::abmis::kit::thresholds $kit]
+    set all [lmap cell $cells {load_axes $corner_name $cell}]
+    set limits [design_limits $corner_name $settings]
     set here [::abmis::session::claim closing $corner_name]
     file delete [closing_file $corner_name]
 
-    # Start at the longest axis
-    set all [lmap cell $cells {load_axes $corner_name $cell}]
-    set slew [tcl::mathfunc::max {*}[lmap axes $all {lindex [dict get $axes axes slews] end}]]
-    set rounds {}
-    for {set round 0} {$round < [dict get $settings closing_rounds]} {incr round} {
+    # Start at the axis ends
+    set tolerance [dict get $settings closing_tolerance]
+    set ends [dict create \
+        opening [dict create slew [tcl::mathfunc::min {*}[lmap axes $all {lindex [dict get $axes axes slews] 0}]] rounds {}] \
+        closing [dict create slew [tcl::mathfunc::max {*}[lmap axes $all {lindex [dict get $axes axes slews] end}]] rounds {}]]
+    set active {opening closing}
+    for {set round 0} {$round < [dict get $settings closing_rounds] && [llength $active]} {incr round} {
         set transitions [dict create]
         foreach cell $cells axes $all {
-            set arcs [::abmis::arcs::derive [::abmis::config::cell $cell]]
-            set tables [cell_tables $kit $cell $corner_name $corner $arcs [list $slew] \
-                [list [dict get $axes axes largest_load]] [context $axes $settings $thresholds closing] round$round]
-            dict set transitions $cell [largest_entry $cell $tables]
+            set transistors [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]
+            lassign [split_disable [groups_of [::abmis::arcs::derive [::abmis::config::cell $cell]]]] driven
+            set jobs {}
+            foreach end $active {
+                set load [lindex [dict get $axes axes loads] [expr {$end eq "opening" ? 0 : "end"}]]
+                foreach batch [batches $driven [list $load] $transistors] {
+                    lappend jobs [dict create batch $batch slews [list [dict get $ends $end slew]] loads [list $load] \
+                        tag $end${round}_[llength $jobs] end $end]
+                }
+            }
+            set results [grids $kit $cell $corner_name $corner $jobs [context $axes $settings $thresholds closing]]
+            foreach end $active {
+                set values {}
+                foreach job $jobs job_results $results {
+                    if {[dict get $job end] eq $end} {
+                        lappend values {*}[transitions_of $job_results]
+                    }
+                }
+                dict set transitions $end $cell [extreme $cell $values [expr {$end eq "opening" ? "min" : "max"}]]
+            }
         }
-        set reached [tcl::mathfunc::max {*}[dict values $transitions]]
-        lappend rounds [dict create slew $slew transitions $transitions]
-        if {$reached <= $slew * (1.0 + [dict get $settings closing_tolerance])} {
-            break
+
+        # Move each end that has not settled
+        set next {}
+        foreach end $active {
+            set entry [dict get $ends $end]
+            set slew [dict get $entry slew]
+            set values [dict values [dict get $transitions $end]]
+            set reached [expr {$end eq "opening" ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
+            dict lappend entry rounds [dict create slew $slew transitions [dict get $transitions $end]]
+            dict set entry reached $reached
+            if {![settled $end $slew $reached $tolerance]} {
+                dict set entry slew $reached
+                lappend next $end
+            }
+            dict set ends $end $entry
         }
-        set slew $reached
+        set active $next
     }
-    # Still rising after every round
-    if {$reached > $slew * (1.0 + [dict get $settings closing_tolerance])} {
-        return -code error [format "abmis: closing slew of %s still rose to %.4g ns after %d rounds" \
-            $corner_name [expr {1e9 * $reached}] [dict get $settings closing_rounds]]
+    if {[llength $active]} {
+        set end [lindex $active 0]
+        return -code error [format "abmis: %s slew of %s still moved to %.4g ns after %d rounds" $end $corner_name \
+            [expr {1e9 * [dict get $ends $end reached]}] [dict get $settings closing_rounds]]
     }
-    set result [dict create corner $corner_name vdd [dict get $corner vdd] slew $slew reached $reached rounds $rounds \
-        axis_end [expr {$slew * (1.0 + [dict get $settings closing_headroom])}]]
+    set headroom [expr {1.0 + [dict get $settings closing_headroom]}]
+    set opening [dict get $ends opening]
+    dict set opening axis_start [expr {[dict get $opening reached] / $headroom}]
+    set closing [dict get $ends closing]
+    set result [dict create corner $corner_name vdd [dict get $corner vdd] slew [dict get $closing slew] \
+        reached [dict get $closing reached] rounds [dict get $closing rounds] axis_end [expr {[dict get $closing slew] * $headroom}] \
+        opening $opening limits $limits]
     ::abmis::publish [closing_file $corner_name] "[list set result $result]\n"
     ::abmis::session::print_minutes $here "closing $corner_name"
     ::abmis::session::complete $here
     return $result
 }
 
-# Largest first entry of the transition tables of a cell, which the closing
-# rounds run on one slew and one load
-proc ::abmis::nldm::largest_entry {cell tables} {
-    set largest {}
-    foreach table $tables {
+# An end has settled when its transition moves outward by less than the
+# tolerance. The opening slew is the transition reached, which is never
+# above the slew that drove it by more than the tolerance.
+proc ::abmis::nldm::settled {end slew reached tolerance} {
+    if {$end eq "opening"} {
+        return [expr {$reached >= $slew * (1.0 - $tolerance)}]
+    }
+    return [expr {$reached <= $slew * (1.0 + $tolerance)}]
+}
+
+# Output transitions of a job of one slew and one load
+proc ::abmis::nldm::transitions_of {results} {
+    set values {}
+    foreach result $results {
+        dict for {edge measured} $result {
+            lappend values {*}[dict get $measured transition 0]
+        }
+    }
+    return $values
+}
+
+proc ::abmis::nldm::extreme {cell values sense} {
+    if {![llength $values]} {
+        return -code error "abmis: opening and closing slews: $cell gives no output transition"
+    }
+    ::abmis::finite $values "opening and closing slews of $cell"
+    return [tcl::mathfunc::$sense {*}$values]
+}
+
+# DESIGN-RULE LIMITS
+
+# The kit's max_transition over the reference cell's fanout-of-four
+# transition at the kit's corner, times that transition at this corner
+proc ::abmis::nldm::design_limits {corner_name settings} {
+    set limits [dict get $settings limits]
+    foreach key {cell corner} {
+        if {![dict exists $limits $key]} {
+            return -code error "abmis: config/nldm.tcl sets no limits $key"
+        }
+    }
+    set cell [dict get $limits cell]
+    set reference [dict get $limits corner]
+    ::abmis::config::cell $cell
+    ::abmis::config::corner_entry $reference
+    set kit_transition [fo4_transition [dict get [load_axes $reference $cell] fo4]]
+    set transition [fo4_transition [dict get [load_axes $corner_name $cell] fo4]]
+    set multiple [expr {[dict get $limits max_transition] / $kit_transition}]
+    return [dict create cell $cell multiple $multiple slew $transition max_transition [expr {$multiple * $transition}]]
+}
+
+# The load at which an output's transition reaches max_transition at the
+# limit slew, in the worst state and edge of the output, and at most the
+# end of the load axis. Bilinear reading is linear in load between grid
+# loads, so the crossing is found on the row that an STA tool reads.
+proc ::abmis::nldm::max_capacitance {result output} {
+    set slews [dict get $result slews]
+    set loads [dict get $result loads]
+    set limit [dict get $result limits max_transition]
+    set slew [dict get $result limits slew]
+    set least {}
+    foreach arc [dict get $result arcs] {
+        if {[dict get $arc output] ne $output} {
+            continue
+        }
         foreach name {rise_transition fall_transition} {
-            if {![dict exists $table $name]} {
+            if {![dict exists $arc tables $name]} {
                 continue
             }
-            set value [lindex [dict get $table $name values] 0 0]
-            ::abmis::finite [list $value] "closing slew of $cell $name"
-            if {$largest eq {} || $value > $largest} {
-                set largest $value
+            set row [lmap load $loads {interpolate $slews $loads [dict get $arc tables $name values] $slew $load}]
+            set reach [load_reaching $loads $row $limit "[dict get $result cell] [arc_name $arc] $name"]
+            if {$least eq {} || $reach < $least} {
+                set least $reach
             }
         }
     }
-    if {$largest eq {}} {
-        return -code error "abmis: closing slew: $cell gives no transition table at its largest load"
+    if {$least eq {}} {
+        return -code error "abmis: max_capacitance: [dict get $result cell] has no transition table of $output"
     }
-    return $largest
+    return $least
+}
+
+# First load where a row of transitions reaches the limit, or the last load
+proc ::abmis::nldm::load_reaching {loads row limit label} {
+    ::abmis::finite $row "max_capacitance of $label"
+    if {[lindex $row 0] >= $limit} {
+        return -code error [format "abmis: max_capacitance: %s gives %.4g ns at the smallest load, not below max_transition %.4g ns" \
+            $label [expr {1e9 * [lindex $row 0]}] [expr {1e9 * $limit}]]
+    }
+    foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] below [lrange $row 0 end-1] above [lrange $row 1 end] {
+        if {$above >= $limit} {
+            return [expr {$low + ($high - $low) * ($limit - $below) / ($above - $below)}]
+        }
+    }
+    return [lindex $loads end]
 }
 
 # TABLES OF ONE CELL
@@ -130,11 +250,13 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
     set here [::abmis::session::claim nldm $corner_name/$cell]
     file delete [result_file $corner_name $cell]
 
-    # Axes to the closing slew
+    # Axes from the opening to the closing slew
     set loads [dict get $axes axes loads]
     set slews [dict get $axes axes slews]
-    if {[lindex $slews end] < [dict get $closing axis_end]} {
-        set slews [geometric [lindex $slews 0] [dict get $closing axis_end] [llength $slews] "slew axis to the closing slew"]
+    set low [expr {min([lindex $slews 0], [dict get $closing opening axis_start])}]
+    set high [expr {max([lindex $slews end], [dict get $closing axis_end])}]
+    if {$low < [lindex $slews 0] || $high > [lindex $slews end]} {
+        set slews [geometric $low $high [llength $slews] "slew axis from the opening to the closing slew"]
     }
     set context [context $axes $settings $thresholds nldm]
 
@@ -151,14 +273,16 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
         lassign [refine $slews $loads $misses] slews loads
     }
 
-    # Step check
+    # Step check and disable run
     set step_check [step_check $kit $cell $corner_name $corner $arcs $slews $loads $context]
+    set disable_point [disable_point $kit $cell $corner_name $corner $arcs $slews $loads $context]
 
     # Store
     set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] \
         temperature [dict get $corner temperature] fo4 [dict get $axes fo4] axes [dict get $axes axes] \
-        closing [dict get $closing slew] slews $slews loads $loads pins [dict get $axes pins] pull [dict get $axes pull] \
-        rounds $rounds steps $step_check misses $misses]
+        opening [dict get $closing opening reached] closing [dict get $closing slew] slews $slews loads $loads \
+        pins [dict get $axes pins] pull [dict get $axes pull] limits [dict filter [dict get $closing limits] key slew max_transition] \
+        rounds $rounds steps $step_check disable_point $disable_point misses $misses]
     set arc_results {}
     foreach arc $arcs table $tables {
         lappend arc_results [dict merge [dict remove $arc cases] [dict create tables $table]]
@@ -168,6 +292,27 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
     ::abmis::session::print_minutes $here "nldm $cell $corner_name"
     ::abmis::session::complete $here
     return $result
+}
+
+# Disable groups at the smallest slew and the largest load, where the pull
+# resistor's charge time dominates, for the disable hand check. The tables
+# stay at the smallest load.
+proc ::abmis::nldm::disable_point {kit cell corner_name corner arcs slews loads context} {
+    set disabled [lmap arc $arcs {
+        if {[dict get $arc timing_type] ne "three_state_disable"} continue
+        set arc
+    }]
+    if {![llength $disabled]} {
+        return {}
+    }
+    set slew [lindex $slews 0]
+    set load [lindex $loads end]
+    set tables [cell_tables $kit $cell $corner_name $corner $disabled [list $slew] [list $load] $context disable_point]
+    set arc_tables [dict create]
+    foreach arc $disabled table $tables {
+        dict set arc_tables [arc_name $arc] $table
+    }
+    return [dict create slew $slew load $load arcs $arc_tables]
 }
 
 # Progress of one between-point round
@@ -227,7 +372,13 @@ proc ::abmis::nldm::load_axes {corner cell} {
 }
 
 proc ::abmis::nldm::load_closing {corner} {
-    return [load_stored [closing_file $corner] $corner "closing slew of $corner" "closing $corner CELL ..."]
+    set result [load_stored [closing_file $corner] $corner "closing slew of $corner" "closing $corner CELL ..."]
+    foreach path {{opening reached} {opening axis_start} {limits slew} {limits max_transition}} {
+        if {[catch {dict get $result {*}$path} value] || [catch {::abmis::finite [list $value] x}] || $value <= 0} {
+            return -code error "abmis: [closing_file $corner] holds no [join $path] above 0; run abmis closing $corner CELL ..."
+        }
+    }
+    return $result
 }
 
 proc ::abmis::nldm::save_result {result} {

@@ -1,28 +1,38 @@
 # STEP CHECK
 
-# Every group at the smallest slew and load band, where edges are fastest
+# Every group at the smallest slew and load band, where edges are fastest.
+# Disable groups run at the smallest load alone, as in their tables.
 proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads context} {
     set settings [dict get $context settings]
     set band [lindex [bands $loads [dict get $settings load_band_ratio]] 0]
     set band_loads [lmap index $band {lindex $loads $index}]
-    set batches [batches [groups_of $arcs] $band_loads [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]]
+    set transistors [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]
+    lassign [split_disable [groups_of $arcs]] driven disabled
+    set sets {}
+    foreach batch [batches $driven $band_loads $transistors] {
+        lappend sets $batch $band_loads
+    }
+    foreach batch [batches $disabled [lrange $loads 0 0] $transistors] {
+        lappend sets $batch [lrange $loads 0 0]
+    }
     set slew [lindex $slews 0]
-    set steps [dict get $settings steps]
+    set steps [step_count $settings $corner_name]
     set fine [expr {$steps * [dict get $settings step_check_factor]}]
     set jobs {}
-    foreach batch $batches index [range [llength $batches]] {
+    foreach {batch batch_loads} $sets {
+        set index [expr {[llength $jobs] / 2}]
         foreach count [list $steps $fine] {
-            lappend jobs [dict create batch $batch slews [list $slew] loads $band_loads tag steps_${count}_$index steps $count]
+            lappend jobs [dict create batch $batch slews [list $slew] loads $batch_loads tag steps_${count}_$index steps $count]
         }
     }
     set results [grids $kit $cell $corner_name $corner $jobs $context]
 
     set compared {}
-    foreach batch $batches {coarse finer} $results {
+    foreach {batch batch_loads} $sets {coarse finer} $results {
         foreach group $batch coarse_result $coarse fine_result $finer {
             set edge [dict get $group case output]
             foreach quantity {delay transition} {
-                foreach load $band_loads value [dict get $coarse_result $edge $quantity 0] fine_value [dict get $fine_result $edge $quantity 0] {
+                foreach load $batch_loads value [dict get $coarse_result $edge $quantity 0] fine_value [dict get $fine_result $edge $quantity 0] {
                     if {$value ne {}} {
                         lappend compared [dict create arc [arc_name [dict get $group arc]] edge $edge load $load \
                             quantity $quantity value $value fine_value $fine_value]

@@ -132,7 +132,7 @@ set cases {
     nldm load_low 0 1e-18
     nldm load_transition 1 1.01
     nldm far_fanout 4 5
-    nldm steps 0 1
+    nldm {steps tt_025C_0v60} 0 1
     nldm step_check_factor 1 2
     nldm step_check_limit 0 1e-4
     nldm between_limit 0 1e-3
@@ -147,12 +147,13 @@ set cases {
     nldm disable_settle 0 0.01
     nldm settle_transitions 0 0.1
     nldm window_retries -1 0
-    nldm chain_window 0 1e-12
+    nldm {chain_window tt_025C_0v60} 0 1e-12
     nldm chain_retries -1 0
     nldm load_band_ratio 1 1.01
     nldm closing_rounds 0 1
     nldm closing_tolerance 0 1e-4
     nldm closing_headroom -1e-3 0
+    nldm {limits max_transition} 0 1e-12
     paths {chains mixed stages} {{cell sky130_fd_sc_hd__nand3_1 pin A output Y ties {B 1 C 1} load -1e-18 wire 0}}
         {{cell sky130_fd_sc_hd__nand3_1 pin A output Y ties {B 1 C 1} load 0 wire 0}}
     paths {chains adder stages} {{cell sky130_fd_sc_hd__fa_1 pin A output SUM ties {B 0 CIN 0} load 0 wire -1e-18}}

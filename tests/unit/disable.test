@@ -45,10 +45,42 @@ test least-entry-tie {the first of two equal least entries stands} -body {
 
 # VERDICT
 
+proc outcome {error table run} {
+    dict create error $error limit 0.25 table $table table_load 5e-16 run $run load 9e-14
+}
+
 test verdict-limit {25% apart passes and just past it fails} -body {
-    list [catch {::abmis::disable::verdict 0.25 0.25 tt_025C_0v90}] \
-        [catch {::abmis::disable::verdict 0.2501 0.25 tt_025C_0v90} message] $message
-} -result {0 1 {abmis: disable hand check fails at tt_025C_0v90: 25.0% apart, limit 25%}}
+    list [::abmis::disable::verdict [outcome 0.25 1e-10 1e-9]] [::abmis::disable::verdict [outcome 0.2501 1e-10 1e-9]]
+} -result {{} {{the run lies 25.0% from the hand value, limit 25%}}}
+
+# A table taken at the largest load, as the tables were before, would equal
+# the run or pass it.
+test verdict-table-order {a table entry at or above the run fails, one just below passes} -body {
+    list [::abmis::disable::verdict [outcome 0.1 0.999e-9 1e-9]] [::abmis::disable::verdict [outcome 0.1 1e-9 1e-9]] \
+        [::abmis::disable::verdict [outcome 0.3 2e-9 1e-9]]
+} -result {{} {{the table's entry of 1 ns at 0.5 fF is not below the run's 1 ns at 90 fF}} {{the run lies 30.0% from the hand value, limit 25%} {the table's entry of 2 ns at 0.5 fF is not below the run's 1 ns at 90 fF}}}
+
+# REFERENCE RUN
+
+proc point_result {point} {
+    dict create cell sky130_fd_sc_hd__einvp_1 corner tt_025C_0v90 disable_point $point
+}
+set fall_arc {cell_fall {values {{2e-9}}} start_fall 0.86}
+set rise_arc {cell_rise {values {{3e-9}}} start_rise 0.004}
+
+test reference-run-found {the cell_rise run is found whichever disable arc comes first} -body {
+    list [::abmis::disable::reference_run [point_result [dict create slew 1e-10 load 9e-14 arcs [dict create fall $fall_arc rise $rise_arc]]]] \
+        [dict get [::abmis::disable::reference_run [point_result [dict create slew 1e-10 load 9e-14 arcs [dict create rise $rise_arc fall $fall_arc]]]] delay]
+} -result {{arc rise slew 1e-10 load 9e-14 delay 3e-9 start 0.004} 3e-9}
+
+test reference-run-missing {tables without a disable run, or a run without cell_rise, fail} -body {
+    list [catch {::abmis::disable::reference_run [point_result {}]} missing] $missing \
+        [catch {::abmis::disable::reference_run [point_result [dict create slew 1e-10 load 9e-14 arcs [dict create fall $fall_arc]]]} rise] $rise
+} -result {1 {abmis: disable hand check: the tables of sky130_fd_sc_hd__einvp_1 at tt_025C_0v90 hold no disable run at the largest load; run abmis nldm sky130_fd_sc_hd__einvp_1 tt_025C_0v90} 1 {abmis: disable hand check: the disable run of sky130_fd_sc_hd__einvp_1 at tt_025C_0v90 has no cell_rise}}
+
+test reference-run-garbled {a run whose delay is no number fails} -body {
+    ::abmis::disable::reference_run [point_result [dict create slew 1e-10 load 9e-14 arcs [dict create rise {cell_rise {values {{NaN}}} start_rise 0.004}]]]
+} -returnCodes error -result {abmis: disable hand check: the run at the largest load: 'NaN' is not a finite number}
 
 # DEVICE AND ARC
 
@@ -76,8 +108,67 @@ test disable-arc-states {the two disable states come back as one group holding b
     list [dict get $arc when] [lsort [dict keys [dict get $arc tables]]]
 } -result {{} {cell_fall cell_rise start_fall start_rise}}
 
-test report-signs-missing {a disable group without cell_fall fails instead of passing over it} -body {
-    ::abmis::disable::report_signs {output Z related TE tables {cell_rise {values {{1}}}}} {1} {10}
-} -returnCodes error -match glob -output * -result {abmis: disable hand check: the TE to Z disable group has no cell_fall table}
+test signs-missing {a disable group without cell_fall fails instead of passing over it} -body {
+    ::abmis::disable::signs {output Z related TE tables {cell_rise {values {{1}}}}} {1} {10}
+} -returnCodes error -result {abmis: disable hand check: the TE to Z disable group has no cell_fall table}
+
+test signs-count {negative entries are counted in each table with the least entry} -body {
+    ::abmis::disable::signs {output Z related TE tables {cell_rise {values {{1 1} {-2 -2}}} cell_fall {values {{3 3} {4 4}}}}} {1 2} {10 20}
+} -result {cell_rise {negative 2 entries 4 least {-2 2 10}} cell_fall {negative 0 entries 4 least {3 1 10}}}
+
+# WHOLE CHECK
+
+# A scratch root with einvp_1's tables at tt_025C_1v80: each disable table
+# flat at 80 ps, and a run at 100 fF whose delay is the hand value times
+# the given factor. The hand value takes the kit's slew thresholds.
+set project $::abmis::root
+
+proc disable_project {factor} {
+    set root [makeDirectory project]
+    file copy [file join $::project config] $root
+    set ::abmis::root $root
+    ::abmis::write_file [::abmis::config::supplies_file] \
+        "[list set thresholds {{device nfet_01v8 type n width 0.65 length 0.15 threshold 0.6938}}]\nset near 0.900\nset sub 0.600\n"
+    set flat {values {{8e-11 8e-11} {9e-11 9e-11}}}
+    set arcs [lmap arc [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]] {
+        set tables {}
+        foreach case [dict get $arc cases] {
+            dict set tables cell_[dict get $case output] $flat
+            dict set tables start_[dict get $case output] 0.03
+        }
+        dict merge [dict remove $arc cases] [dict create tables $tables]
+    }]
+    set thresholds [::abmis::kit::thresholds [::abmis::kit::locate]]
+    set hand [::abmis::disable::hand_value 1.80 1e-11 [dict get $thresholds derate] \
+        [expr {[dict get $thresholds slew_upper_fall] - [dict get $thresholds slew_lower_fall]}] 0.6938 1.6e5 1e-13 1.5e-15 0.03 0.1]
+    ::abmis::nldm::save_result [dict create cell sky130_fd_sc_hd__einvp_1 corner tt_025C_1v80 vdd 1.80 \
+        slews {1e-11 1e-10} loads {5e-16 1e-13} pull {up 1.6e5 down 3.7e5} pins {Z {capacitance 1.5e-15}} arcs $arcs \
+        disable_point [dict create slew 1e-11 load 1e-13 arcs [dict create {TE->Z three_state_disable when A} \
+            [dict create cell_rise [list values [list [list [expr {$factor * $hand}]]]] start_rise 0.03]]]]
+}
+
+proc restore_disable_project {} {
+    ::abmis::session::release
+    set ::abmis::root $::project
+    removeDirectory project
+}
+
+test hand-check-pass {a run at the hand value with a lighter table entry below it passes} -constraints kit -setup {
+    disable_project 1.0
+} -body {
+    set outcome [::abmis::disable::hand_check [::abmis::kit::locate] tt_025C_1v80]
+    list [dict get $outcome error] [dict get $outcome table] [dict get [dict get $outcome signs] cell_rise negative]
+} -cleanup {
+    restore_disable_project
+} -result {0.0 8e-11 0}
+
+test hand-check-fail {a run 30% past the hand value fails with the outcome for the report} -constraints kit -setup {
+    disable_project 1.3
+} -body {
+    list [catch {::abmis::disable::hand_check [::abmis::kit::locate] tt_025C_1v80} message options] $message \
+        [lrange [dict get $options -errorcode] 0 1] [format %.3f [dict get [lindex [dict get $options -errorcode] 2] error]]
+} -cleanup {
+    restore_disable_project
+} -result {1 {abmis: disable hand check fails at tt_025C_1v80: the run lies 30.0% from the hand value, limit 25%} {ABMIS CHECKS} 0.300}
 
 cleanupTests

@@ -26,10 +26,10 @@ proc scratch_project {} {
 proc slow_sessions {root} {
     set file [file join $root config nldm.tcl]
     set text [::abmis::read_file $file]
-    if {[string first "set steps 1000\n" $text] < 0} {
-        return -code error "config/nldm.tcl holds no 'set steps 1000'"
+    if {[string first "tt_025C_1v80 1000 " $text] < 0} {
+        return -code error "config/nldm.tcl holds no 'tt_025C_1v80 1000 '"
     }
-    ::abmis::write_file $file [string map {"set steps 1000\n" "set steps 50000\n"} $text]
+    ::abmis::write_file $file [string map {"tt_025C_1v80 1000 " "tt_025C_1v80 50000 "} $text]
 }
 
 proc place_case {root name target} {

@@ -110,7 +110,7 @@ proc a21oi_result {misses} {
     }]
     set pin {capacitance 4e-15 rise 4e-15 fall 4e-15}
     return [dict create cell sky130_fd_sc_hd__a21oi_2 slews {1e-11 2e-9} loads {5e-16 2e-13} \
-        pins [dict create A1 $pin A2 $pin B1 $pin] arcs $arcs misses $misses]
+        pins [dict create A1 $pin A2 $pin B1 $pin] arcs $arcs misses $misses limits {slew 1e-10 max_transition 1.5e-9}]
 }
 
 proc groups_of_text {lines} {
@@ -123,23 +123,62 @@ proc groups_of_text {lines} {
     return $related
 }
 
-test cell-lines-groups {every state is a group with when and sdf_cond, and limits come from the axes} -constraints kit -body {
+# The transitions stay at 0.5 ns, below max_transition, so max_capacitance
+# is the end of the load axis.
+test cell-lines-groups {every state is a group with when and sdf_cond, and every pin carries the corner's limits} -constraints kit -body {
     set lines [::abmis::liberty::cell_lines [::abmis::kit::locate] [a21oi_result {}]]
     set text [join $lines \n]
     list [groups_of_text $lines] [regexp -all {when : "!A1&A2";} $text] [regexp -all {sdf_cond : "A1 == 1'b0 && A2 == 1'b1";} $text] \
-        [regexp -all {max_transition : 2.0000000000;} $text] [regexp -all {max_capacitance : 0.2000000000;} $text]
-} -result {{A1 A2 B1 B1 B1} 1 1 3 1}
+        [regexp -all {max_transition : 1.5000000000;} $text] [regexp -all {max_capacitance : 0.2000000000;} $text] \
+        [regexp -all {max_transition : 2.0000000000;} $text]
+} -result {{A1 A2 B1 B1 B1} 1 1 4 1 0}
+
+# At the limit slew of 0.1 ns the rise transition runs 0.5 ns to 2.5 ns
+# over the load axis and reaches 1.5 ns halfway along it.
+test cell-lines-max-capacitance {max_capacitance is the load where the output's transition reaches max_transition} -constraints kit -body {
+    set result [a21oi_result {}]
+    dict set result arcs [lmap arc [dict get $result arcs] {
+        dict set arc tables rise_transition {values {{5e-10 2.5e-9} {5e-10 2.5e-9}}}
+    }]
+    lsearch -inline -all -regexp [::abmis::liberty::cell_lines [::abmis::kit::locate] $result] max_capacitance
+} -result {{            max_capacitance : 0.1002500000;}}
 
 test cell-lines-missing-state {a miss in one state of B1 leaves every B1 group out, the others stay} -constraints kit -body {
     set miss {arc {B1->Y combinational when A1&!A2} pair B1->Y table cell_fall error 0.07}
     groups_of_text [::abmis::liberty::cell_lines [::abmis::kit::locate] [a21oi_result [list $miss]]]
 } -result {A1 A2}
 
-test header-default-max-transition {the header's default_max_transition is the shortest slew axis end} -constraints kit -body {
-    set short [dict replace [a21oi_result {}] slews {1e-11 1.5e-9}]
+test header-default-max-transition {the header's default_max_transition is the corner's max_transition, not a slew axis end} -constraints kit -body {
+    set short [dict replace [a21oi_result {}] slews {1e-11 1.2e-9}]
     set lines [::abmis::liberty::header_lines [::abmis::kit::locate] small tt_025C_1v80 [list [a21oi_result {}] $short]]
     lsearch -inline -regexp $lines default_max_transition
 } -result {    default_max_transition : 1.5000000000;}
+
+test max-transition-disagree {results that give two max_transition values fail, in either order} -body {
+    set other [dict replace [a21oi_result {}] cell other limits {slew 1e-10 max_transition 1.6e-9}]
+    list [catch {::abmis::liberty::max_transition [list [a21oi_result {}] $other]} first] $first \
+        [catch {::abmis::liberty::max_transition [list $other [a21oi_result {}]]} second] $second
+} -result {1 {abmis: liberty: the tables of sky130_fd_sc_hd__a21oi_2, other give max_transition 1.5e-9, 1.6e-9 s, where a corner has one} 1 {abmis: liberty: the tables of other, sky130_fd_sc_hd__a21oi_2 give max_transition 1.5e-9, 1.6e-9 s, where a corner has one}}
+
+test max-transition-missing {tables without max_transition, or with a garbled one, fail} -body {
+    list [catch {::abmis::liberty::max_transition [list [dict remove [a21oi_result {}] limits]]} missing] $missing \
+        [catch {::abmis::liberty::max_transition [list [dict replace [a21oi_result {}] limits {max_transition NaN}]]} garbled] $garbled \
+        [catch {::abmis::liberty::max_transition [list [dict replace [a21oi_result {}] limits {max_transition 0}]]} zero] $zero
+} -result {1 {abmis: liberty: the tables of sky130_fd_sc_hd__a21oi_2 hold no max_transition; run abmis nldm again} 1 {abmis: sky130_fd_sc_hd__a21oi_2 max_transition: 'NaN' is not a finite number} 1 {abmis: liberty: max_transition 0 s is not above 0}}
+
+# OPENING SLEW
+
+test opening-starts {a slew axis that starts above the opening slew fails, in either order, and one at it passes} -body {
+    set early [dict create cell early slews {1e-11 2e-9}]
+    set late [dict create cell late slews {3e-11 2e-9}]
+    list [catch {::abmis::liberty::opening tt_025C_1v80 [list $early $late] 2.9e-11} first] $first \
+        [catch {::abmis::liberty::opening tt_025C_1v80 [list $late $early] 2.9e-11} second] $second \
+        [catch {::abmis::liberty::opening tt_025C_1v80 [list $late $early] 3e-11}]
+} -match glob -output * -result {1 {abmis merge: tt_025C_1v80 does not open: the slew axis of late starts at 0.03 ns, above the opening slew 0.029 ns} 1 {abmis merge: tt_025C_1v80 does not open: the slew axis of late starts at 0.03 ns, above the opening slew 0.029 ns} 0}
+
+test opening-garbled {a garbled first slew fails} -body {
+    ::abmis::liberty::opening tt_025C_1v80 [list [dict create cell late slews {x 2e-9}]] 3e-11
+} -returnCodes error -result {abmis: late slews: 'x' is not a finite number}
 
 test closure-reached {a library whose largest transition passes the shortest slew axis end fails} -body {
     set result [a21oi_result {}]
@@ -210,6 +249,15 @@ proc scratch_merge {pending} {
     foreach file $::committed_files {
         ::abmis::write_file [file join $root $file] "committed before the merge\n"
     }
+    closing_slews 1e-11
+}
+
+# The corner's opening and closing slews, which the merge holds the slew
+# axes to
+proc closing_slews {opening} {
+    ::abmis::write_file [::abmis::nldm::closing_file $::corner] "[list set result [dict create corner $::corner vdd 1.80 \
+        slew 1.9e-9 reached 1.9e-9 rounds {} axis_end 2e-9 opening [dict create reached $opening axis_start [expr {$opening / 1.05}] rounds {}] \
+        limits {cell sky130_fd_sc_hd__nand3_1 multiple 12.5 slew 1e-10 max_transition 1.5e-9}]]\n"
 }
 
 proc restore_merge {} {
@@ -249,7 +297,7 @@ proc cell_result {cell} {
         }
     }
     return [dict create cell $cell corner $::corner vdd 1.80 slews {1e-11 2e-9} loads {5e-16 2e-13} pins $pins \
-        arcs $arcs misses {}]
+        arcs $arcs misses {} limits {slew 1e-10 max_transition 1.5e-9}]
 }
 
 # Results and built cell files, written in a run of another name than the
@@ -331,6 +379,18 @@ test merge-edited-cell {a built cell file edited after its run fails with its li
 } -cleanup {
     restore_merge
 } -match glob -output * -result {1 1 {{committed before the merge
+} {committed before the merge
+}}}
+
+test merge-opening {a merge whose slew axes start above the opening slew fails, and the committed files stay} -constraints kit -setup {
+    scratch_merge {}
+    build_cells $cells
+    closing_slews 0.99e-11
+} -body {
+    list [catch {merge_cells $cells} message] $message [committed]
+} -cleanup {
+    restore_merge
+} -match glob -output * -result {1 {abmis merge: tt_025C_1v80 does not open: the slew axis of sky130_fd_sc_hd__einvp_1 starts at 0.01 ns, above the opening slew 0.0099 ns} {{committed before the merge
 } {committed before the merge
 }}}
 

@@ -1,65 +1,128 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
+testConstraint sta [expr {![catch {exec sh -c {command -v sta}}]}]
+
 # LIBRARY LIMITS IN OPENSTA
 
-# A buf_8 drives an output port and a nand3_1 takes all its inputs from one
-# input port. At each corner's committed library the port's transition is
-# set just past or just inside nand3_1's max_transition, and the load just
-# past or just inside buf_8's max_capacitance.
+# Each case times one small netlist on a corner's committed library and
+# lists the pins that report_check_types flags, by check. A net is set just
+# past or just inside one limit that the library gives.
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set nand3 sky130_fd_sc_hd__nand3_1
+set buf8 sky130_fd_sc_hd__buf_8
 
-proc pin_limit {library cell pin attribute} {
-    set text [::abmis::read_file $library]
-    set start [string first "cell (\"$cell\")" $text]
-    set start [string first "pin (\"$pin\")" $text $start]
-    if {$start < 0 || ![regexp -start $start "$attribute : (\[0-9.\]+);" $text -> value]} {
-        return -code error "no $attribute of $cell/$pin in $library"
-    }
-    return $value
-}
-
-proc limit_checks {library share} {
-    set slew [expr {$share * [pin_limit $library sky130_fd_sc_hd__nand3_1 A max_transition]}]
-    set load [expr {$share * [pin_limit $library sky130_fd_sc_hd__buf_8 X max_capacitance]}]
+proc violations {library module instance cell inputs output commands} {
     set folder [makeDirectory sta]
-    makeFile [join {
-        "module limits (a, b, y1, y2);"
-        "  input a, b;"
-        "  output y1, y2;"
-        "  sky130_fd_sc_hd__buf_8 u1 (.A(a), .X(y1));"
-        "  sky130_fd_sc_hd__nand3_1 u2 (.A(b), .B(b), .C(b), .Y(y2));"
-        "endmodule"
-    } \n] limits.v $folder
-    makeFile [join [list \
-        [list read_liberty $library] \
-        [list read_verilog [file join $folder limits.v]] \
-        "link_design limits" \
-        "set_input_transition $slew \[get_ports b\]" \
-        "set_load $load \[get_ports y1\]" \
-        "report_check_types -max_slew -max_capacitance -verbose" \
-        exit] \n] limits.tcl $folder
-    set output [exec sta -no_init -exit [file join $folder limits.tcl] 2>@1]
+    set pins [lmap pin $inputs {string cat . $pin (a)}]
+    makeFile [join [list "module $module (a, y);" "  input a;" "  output y;" \
+        "  $cell $instance ([join [linsert $pins end .${output}(y)] {, }]);" "endmodule"] \n] $module.v $folder
+    makeFile [join [concat [list [list read_liberty $library] [list read_verilog [file join $folder $module.v]] \
+        "link_design $module"] $commands [list "report_check_types -max_slew -max_capacitance -violators -verbose" exit]] \n] \
+        $module.tcl $folder
+    set output [exec sta -no_init -exit [file join $folder $module.tcl] 2>@1]
     removeDirectory sta
-    set checks {}
+    set found {}
+    set check {}
     foreach line [split $output \n] {
-        regexp {^Pin (\S+)} $line -> pin
-        if {[regexp {^Slack\s.*\((MET|VIOLATED)\)} $line -> status]} {
-            lappend checks "$pin $status"
+        if {[regexp {^(Warning|Error)} $line]} {
+            return -code error "OpenSTA: $line"
+        }
+        regexp {^(max slew|max capacitance)$} $line -> check
+        if {[regexp {^Pin (\S+)} $line -> pin]} {
+            lappend found "$check $pin"
         }
     }
-    return [lsort $checks]
+    return [lsort -unique $found]
 }
 
-foreach corner {tt_025C_1v80 tt_025C_0v90} {
+# Greatest transition of any group and edge of an output at one input slew
+# and load, as OpenSTA takes it when no constant selects a group
+proc worst_transition {groups slew load} {
+    set values {}
+    foreach group $groups {
+        foreach name {rise_transition fall_transition} {
+            if {[dict exists $group tables $name]} {
+                set table [dict get $group tables $name]
+                lappend values [::abmis::nldm::interpolate [dict get $table index_1] [dict get $table index_2] \
+                    [dict get $table values] $slew $load]
+            }
+        }
+    }
+    tcl::mathfunc::max {*}$values
+}
+
+# The input slew at which the output's worst transition reaches
+# max_transition at its max_capacitance, by bisection on the slew axis
+proc limit_slew {groups capacitance limit} {
+    set axis [dict get [lindex [dict values [dict get [lindex $groups 0] tables]] 0] index_1]
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    if {[worst_transition $groups $low $capacitance] > $limit || [worst_transition $groups $high $capacitance] < $limit} {
+        return -code error "no slew on the axis gives max_transition $limit at $capacitance"
+    }
+    for {set round 0} {$round < 60} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[worst_transition $groups $middle $capacitance] < $limit} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# The first single-output cell whose max_capacitance lies below the end of
+# its load axis, so that max_transition sets it
+proc transition_bound_output {library} {
+    foreach cell {sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand3_1} {
+        set inputs [dict get [::abmis::config::cell $cell] inputs]
+        set output [lindex [dict keys [dict get [::abmis::config::cell $cell] outputs]] 0]
+        set groups [timing_groups $library $cell $output]
+        set capacitance [pin_attribute $library $cell $output max_capacitance]
+        set end [lindex [dict get [lindex [dict values [dict get [lindex $groups 0] tables]] 0] index_2] end]
+        if {$capacitance < $end * 0.999} {
+            return [list $cell $inputs $output $groups $capacitance]
+        }
+    }
+    return -code error "$library has no cell whose max_capacitance lies below its load axis end"
+}
+
+foreach corner {tt_025C_1v80 tt_025C_0v90 tt_025C_0v60} {
     set library [file join $project liberty $corner abmis_$corner.lib]
 
-    test limits-past-$corner "just past each limit at $corner, OpenSTA reports both checks violated" -body {
-        limit_checks $library 1.01
-    } -result {{u1/X VIOLATED} {u2/A VIOLATED}}
+    # An input port drives all three inputs of nand3_1 at a share of their
+    # max_transition.
+    foreach {share expected} {1.01 {{max slew u1/A} {max slew u1/B} {max slew u1/C}} 0.99 {}} {
+        test limits-input-$share-$corner "an input slew of $share times max_transition at $corner" -constraints sta -body {
+            set limit [pin_attribute $library $nand3 A max_transition]
+            violations $library input_slew u1 $nand3 {A B C} Y [list "set_input_transition [expr {$share * $limit}] \[get_ports a\]"]
+        } -result $expected
+    }
 
-    test limits-inside-$corner "just inside each limit at $corner, OpenSTA reports both checks met" -body {
-        limit_checks $library 0.99
-    } -result {{u1/X MET} {u2/A MET}}
+    # buf_8 drives so well that its max_capacitance is the end of its load
+    # axis. A fast input keeps its transition far inside max_transition.
+    foreach {share expected} {1.01 {{max capacitance u1/X}} 0.99 {}} {
+        test limits-axis-end-$share-$corner "buf_8 at $share times its max_capacitance at $corner" -constraints sta -body {
+            set capacitance [pin_attribute $library $buf8 X max_capacitance]
+            set groups [timing_groups $library $buf8 X]
+            set axes [dict get [lindex [dict values [dict get [lindex $groups 0] tables]] 0]]
+            list [expr {$capacitance == [lindex [dict get $axes index_2] end]}] \
+                [violations $library axis_end u1 $buf8 A X [list "set_input_transition [lindex [dict get $axes index_1] 0] \[get_ports a\]" \
+                    "set_load [expr {$share * $capacitance}] \[get_ports y\]"]]
+        } -result [list 1 $expected]
+    }
+
+    # At the input slew where the worst state reaches max_transition at
+    # max_capacitance, a load just past max_capacitance breaks both limits
+    # of the output, and one just inside neither.
+    foreach {share expected} {1.01 {{max capacitance u1/Y} {max slew u1/Y}} 0.99 {}} {
+        test limits-output-$share-$corner "an output at $share times its max_capacitance at the limit slew at $corner" -constraints sta -body {
+            lassign [transition_bound_output $library] cell inputs output groups capacitance
+            set slew [limit_slew $groups $capacitance [pin_attribute $library $cell $output max_transition]]
+            violations $library output_load u1 $cell $inputs $output [list "set_input_transition $slew \[get_ports a\]" \
+                "set_load [expr {$share * $capacitance}] \[get_ports y\]"]
+        } -result $expected
+    }
 }
 
 cleanupTests

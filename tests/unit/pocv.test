@@ -258,6 +258,9 @@ test ocv-merge {the merge writes both cells' ocv tables with the writer of abmis
     scratch_project [list $einvp $nand3]
     set rows [lmap cell {a21oi_2 mux2i_1 fa_1 buf_8} {string cat "abmis:liberty:sky130_fd_sc_hd__$cell/$corner/present" "  left out: no sigma case"}]
     ::abmis::write_file [file join $::abmis::root signoff pending] [join $rows \n]\n
+    ::abmis::write_file [::abmis::nldm::closing_file $corner] "[list set result {corner tt_025C_0v90 vdd 0.900 slew 6e-9\
+        reached 6e-9 rounds {} axis_end 6.3e-9 opening {reached 1.05e-10 axis_start 1e-10 rounds {}}\
+        limits {cell sky130_fd_sc_hd__nand3_1 multiple 2.5 slew 1.6e-9 max_transition 4e-9}}]\n"
 } -body {
     foreach cell [list $einvp $nand3] {
         ::abmis::nldm::save_result [nldm $cell]

@@ -67,3 +67,63 @@ proc close_numbers {expected actual} {
     return 1
 }
 customMatch close close_numbers
+
+# LIBERTY TABLES
+
+# Timing groups of one output of a cell in a library that bin/abmis wrote,
+# each a dictionary of related, when and tables, the tables holding
+# index_1, index_2 and values in library units
+proc timing_groups {library cell output} {
+    set groups {}
+    set inside_cell 0
+    set inside_pin 0
+    set group {}
+    set table {}
+    foreach line [split [::abmis::read_file $library] \n] {
+        if {[regexp {^    cell \("([^"]+)"\)} $line -> name]} {
+            set inside_cell [expr {$name eq $cell}]
+        }
+        if {[regexp {^        pin \("([^"]+)"\)} $line -> name]} {
+            set inside_pin [expr {$inside_cell && $name eq $output}]
+        }
+        if {!$inside_pin} {
+            continue
+        }
+        if {[regexp {^            timing \(\)} $line]} {
+            set group [dict create related {} when {} tables {}]
+        } elseif {[regexp {^                related_pin : "(\w+)"} $line -> pin]} {
+            dict set group related $pin
+        } elseif {[regexp {^                when : "([^"]*)"} $line -> condition]} {
+            dict set group when $condition
+        } elseif {[regexp {^                (\w+) \("del_} $line -> name]} {
+            set table $name
+            set values {}
+        } elseif {$table ne {} && [regexp {index_(1|2) \("([^"]*)"\)} $line -> axis numbers]} {
+            dict set group tables $table index_$axis [split [string map {" " ""} $numbers] ,]
+        } elseif {$table ne {} && [regexp {"([^"]*)"} $line -> numbers]} {
+            lappend values [split [string map {" " ""} $numbers] ,]
+            if {[string match {*);*} $line]} {
+                dict set group tables $table values $values
+                set table {}
+            }
+        } elseif {[regexp {^            \}} $line] && $group ne {}} {
+            lappend groups $group
+            set group {}
+        }
+    }
+    if {![llength $groups]} {
+        return -code error "$library holds no timing group of $cell $output"
+    }
+    return $groups
+}
+
+# One attribute of a pin of a cell
+proc pin_attribute {library cell pin attribute} {
+    set text [::abmis::read_file $library]
+    set start [string first "cell (\"$cell\")" $text]
+    set start [expr {$start < 0 ? -1 : [string first "pin (\"$pin\")" $text $start]}]
+    if {$start < 0 || ![regexp -start $start "$attribute : (\[0-9.\]+);" $text -> value]} {
+        return -code error "no $attribute of $cell/$pin in $library"
+    }
+    return $value
+}

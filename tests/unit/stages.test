@@ -142,7 +142,7 @@ test chain-garbled {a garbled fanout file fails without a retry} -constraints ki
     set instances [::abmis::nldm::chain_instances $kit $cell [lindex $arcs 0] {4 4 4 1}]
     set thresholds [::abmis::kit::thresholds $kit]
     set settings [::abmis::nldm::settings]
-    dict set settings chain_window 1e-9
+    dict set settings chain_window tt_025C_1v80 1e-9
     list [catch {::abmis::nldm::chain_transitions $kit $cell tt_025C_1v80 {vdd 1.8 temperature 25} \
         $instances four $thresholds $settings} message] $message \
         [llength [split [string trim [::abmis::read_file [file join $::abmis::root build run axes tt_025C_1v80 $cell runs]]] \n]]
@@ -259,12 +259,12 @@ test settings-steps {a step count of 0 stops the axes stage before it simulates}
     scratch_project
     set kit [::abmis::kit::locate]
     set old [old_result [::abmis::nldm::axes_file tt_025C_1v80 $cell]]
-    change_setting nldm {set steps 1000} {set steps 0}
+    change_setting nldm {tt_025C_1v80 1000} {tt_025C_1v80 0}
 } -body {
     list [catch {::abmis::nldm::characterise_axes $kit $cell tt_025C_1v80} message] $message [file exists $old] [decks_under axes]
 } -cleanup {
     restore_project
-} -result {1 {abmis: config/nldm.tcl sets steps to '0'; it must be a whole number of at least 1} 1 0}
+} -result {1 {abmis: config/nldm.tcl sets steps tt_025C_1v80 to '0'; it must be a whole number of at least 1} 1 0}
 
 # CLAIM BEFORE ANY DELETE
 
@@ -304,8 +304,11 @@ foreach {stage unit call results} $held {
         file copy [file join $::project liberty] $::abmis::root
         set kit [::abmis::kit::locate]
         set old [lmap file $results {old_result [file join $::abmis::root $file]}]
-        old_result [::abmis::nldm::axes_file $corner $cell]
-        old_result [::abmis::nldm::closing_file $corner]
+        foreach {name file} [list axes_nand3_1_tt_025C_1v80.tcl [::abmis::nldm::axes_file $corner $cell] \
+                closing_tt_025C_1v80.tcl [::abmis::nldm::closing_file $corner]] {
+            file mkdir [file dirname $file]
+            file copy -force [file join $::project tests cases $name] $file
+        }
         set holder [hold_folder $stage $unit]
     } -body {
         list [catch $call message] [string match "*[file join $stage $unit] is held by process *(bin/abmis other,*" $message] \

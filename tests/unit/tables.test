@@ -52,8 +52,8 @@ test middles-axis {middles lie halfway along each interval} -body {
     ::abmis::nldm::middles {1 2 4}
 } -match close -result {1.5 3}
 
-proc miss {slew_interval load_interval} {
-    return [dict create slew_interval $slew_interval load_interval $load_interval]
+proc miss {slew_interval load_interval {type combinational}} {
+    return [dict create slew_interval $slew_interval load_interval $load_interval timing_type $type]
 }
 
 test refine-concentrated {misses in one slew and one load interval add one middle on each axis} -body {
@@ -65,6 +65,11 @@ test refine-spread {every interval holding a miss gains its middle once, in eith
     list [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} $misses] \
         [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [lreverse $misses]]
 } -result {{{1 1.5 2 3.0 4 8} {10 15.0 20 40 60.0 80}} {{1 1.5 2 3.0 4 8} {10 15.0 20 40 60.0 80}}}
+
+test refine-disable {a disable miss adds its slew middle and no load, since its table is flat in load} -body {
+    list [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 1 2 three_state_disable]]] \
+        [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 1 2 three_state_disable] [miss 0 0]]]
+} -result {{{1 2 3.0 4 8} {10 20 40 80}} {{1 1.5 2 3.0 4 8} {10 15.0 20 40 80}}}
 
 # AXES
 
@@ -103,6 +108,10 @@ test axes-hand {axes give the hand transition, slope and largest load} -body {
 test axes-flat {a far fanout no slower than four fails} -body {
     ::abmis::nldm::axes {far_fanout 8 four {rise 100e-12 fall 60e-12} far {rise 90e-12 fall 70e-12}} $input_capacitance $settings
 } -returnCodes error -match glob -result "*fanout of 8 gives 8e-11 s, no slower than fanout of four 8e-11 s"
+
+test chain-window-corner {a corner without a chain window fails before any session} -body {
+    ::abmis::nldm::chain_transitions {} sky130_fd_sc_hd__nand3_1 tt_025C_0v45 {vdd 0.45} {} four {} $settings
+} -returnCodes error -result {abmis: config/nldm.tcl sets no chain_window of tt_025C_0v45}
 
 # The pull-up replaces a driver that pulls Z down, so it takes the fall
 # transition, and the pull-down takes the rise.
@@ -216,27 +225,144 @@ test step-verdict-limit {a difference at the limit passes and just past it fails
         [catch {::abmis::nldm::step_verdict [step_result 0.0050001] 0.005 cell} past] $past
 } -match glob -result {0 1 {abmis: nldm cell: 1000 steps give a delay of 1 s against 1 s at 5000 steps, 0.50% apart (limit 0.50%)}}
 
-# CLOSING SLEW SELECTION
+# OPENING AND CLOSING SLEW SELECTION
 
-# Tables of one slew and one load, as the closing rounds run them
-proc closing_tables {rise fall} {
-    list [dict create cell_fall {values {{1e-9}}} fall_transition [list values [list [list $fall]]]] \
-        [dict create cell_rise {values {{1e-9}}} rise_transition [list values [list [list $rise]]]] \
-        [dict create cell_rise {values {{2e-9}}}]
+# Measured groups of one job, as a round runs them on one slew and one
+# load. A disable group would give no transition.
+set job_results {
+    {fall {delay {0 1e-9} transition {0 3e-10} start 1.8}}
+    {rise {delay {0 1e-9} transition {0 5e-11} start 0}}
 }
 
-test largest-entry-orders {the larger transition is picked in either order} -body {
-    list [::abmis::nldm::largest_entry cell [closing_tables 3e-10 2e-10]] \
-        [::abmis::nldm::largest_entry cell [closing_tables 2e-10 3e-10]]
-} -result {3e-10 3e-10}
+test transitions-of-job {every group's output transition of a job is read} -body {
+    ::abmis::nldm::transitions_of $job_results
+} -result {3e-10 5e-11}
 
-test largest-entry-none {a cell without a transition table fails} -body {
-    ::abmis::nldm::largest_entry sky130_fd_sc_hd__einvp_1 [list [dict create cell_rise {values {{1e-9}}}]]
-} -returnCodes error -result {abmis: closing slew: sky130_fd_sc_hd__einvp_1 gives no transition table at its largest load}
+test extreme-orders {the largest and the least transition are picked in either order} -body {
+    list [::abmis::nldm::extreme cell {5e-11 3e-10 1e-10} max] [::abmis::nldm::extreme cell {1e-10 3e-10 5e-11} max] \
+        [::abmis::nldm::extreme cell {3e-10 5e-11 1e-10} min] [::abmis::nldm::extreme cell {1e-10 5e-11 3e-10} min]
+} -result {3e-10 3e-10 5e-11 5e-11}
 
-test largest-entry-garbled {a transition that is no number fails} -body {
-    ::abmis::nldm::largest_entry cell [closing_tables 3e-10 NaN]
-} -returnCodes error -match glob -result {*closing slew of cell fall_transition: 'NaN' is not a finite number}
+test extreme-none {a cell without an output transition fails} -body {
+    ::abmis::nldm::extreme sky130_fd_sc_hd__einvp_1 {} max
+} -returnCodes error -result {abmis: opening and closing slews: sky130_fd_sc_hd__einvp_1 gives no output transition}
+
+test extreme-garbled {a transition that is no number fails} -body {
+    ::abmis::nldm::extreme cell {3e-10 NaN} min
+} -returnCodes error -result {abmis: opening and closing slews of cell: 'NaN' is not a finite number}
+
+# A tolerance of 2% as config/nldm.tcl gives it. The opening end settles
+# when the transition falls by no more than that, the closing end when it
+# rises by no more.
+test settled-tolerance {each end settles just inside the tolerance and moves on just past it} -body {
+    list [::abmis::nldm::settled opening 1.0 0.9801 0.02] [::abmis::nldm::settled opening 1.0 0.9799 0.02] \
+        [::abmis::nldm::settled opening 1.0 3.0 0.02] \
+        [::abmis::nldm::settled closing 1.0 1.0199 0.02] [::abmis::nldm::settled closing 1.0 1.0201 0.02] \
+        [::abmis::nldm::settled closing 1.0 0.3 0.02]
+} -result {1 0 1 1 0 1}
+
+# DESIGN-RULE LIMITS
+
+# A row of transitions rising 1, 3 and 7 ns over 10, 20 and 40 fF reaches
+# 5 ns halfway through the second interval.
+test load-reaching-interval {the load is interpolated inside the interval where the row reaches the limit} -body {
+    list [::abmis::nldm::load_reaching {10e-15 20e-15 40e-15} {1e-9 3e-9 7e-9} 5e-9 row] \
+        [::abmis::nldm::load_reaching {10e-15 20e-15 40e-15} {1e-9 3e-9 7e-9} 3e-9 row]
+} -match close -result {30e-15 20e-15}
+
+test load-reaching-capped {a row that stays below the limit gives the end of the load axis} -body {
+    ::abmis::nldm::load_reaching {10e-15 20e-15 40e-15} {1e-9 3e-9 6.99e-9} 7e-9 row
+} -result 40e-15
+
+test load-reaching-first {a row already at the limit at the smallest load fails} -body {
+    ::abmis::nldm::load_reaching {10e-15 20e-15} {7e-9 8e-9} 7e-9 {cell A->Y rise_transition}
+} -returnCodes error -result {abmis: max_capacitance: cell A->Y rise_transition gives 7 ns at the smallest load, not below max_transition 7 ns}
+
+test load-reaching-garbled {a row with a NaN fails} -body {
+    ::abmis::nldm::load_reaching {10e-15 20e-15} {1e-9 NaN} 7e-9 row
+} -returnCodes error -result {abmis: max_capacitance of row: 'NaN' is not a finite number}
+
+# The reference cell's fanout-of-four transition is 120 ps at the kit's
+# corner and 2.4 ns at the near-threshold corner, twenty times slower, so
+# the kit's 1.5 ns becomes 30 ns.
+proc limit_axes {root corner vdd rise fall} {
+    ::abmis::write_file [file join $root build axes $corner sky130_fd_sc_hd__nand3_1.tcl] \
+        "[list set result [dict create vdd $vdd fo4 [dict create four [dict create rise $rise fall $fall]]]]\n"
+}
+
+proc limit_project {} {
+    set root [makeDirectory project]
+    file copy [file join $::project config] $root
+    set ::abmis::root $root
+    ::abmis::write_file [::abmis::config::supplies_file] "[list set thresholds {}]\nset near 0.900\nset sub 0.600\n"
+    limit_axes $root tt_025C_1v80 1.80 100e-12 140e-12
+    return $root
+}
+
+proc restore_limit_project {} {
+    set ::abmis::root $::project
+    removeDirectory project
+}
+
+set project $::abmis::root
+
+test design-limits-scaled {max_transition is the kit's value scaled by the reference cell's fanout-of-four transition} -setup {
+    set root [limit_project]
+    limit_axes $root tt_025C_0v90 0.900 2.0e-9 2.8e-9
+} -body {
+    set limits [::abmis::nldm::design_limits tt_025C_0v90 [::abmis::nldm::settings]]
+    list [dict get $limits multiple] [dict get $limits slew] [dict get $limits max_transition] \
+        [dict get [::abmis::nldm::design_limits tt_025C_1v80 [::abmis::nldm::settings]] max_transition]
+} -cleanup {
+    restore_limit_project
+} -match close -result {12.5 2.4e-9 30e-9 1.5e-9}
+
+test design-limits-reference-missing {a corner without the reference cell's axes at the kit's corner fails naming them} -setup {
+    set root [limit_project]
+    limit_axes $root tt_025C_0v90 0.900 2.0e-9 2.8e-9
+    file delete [file join $root build axes tt_025C_1v80 sky130_fd_sc_hd__nand3_1.tcl]
+} -body {
+    ::abmis::nldm::design_limits tt_025C_0v90 [::abmis::nldm::settings]
+} -cleanup {
+    restore_limit_project
+} -returnCodes error -match glob -result {abmis: no axes of sky130_fd_sc_hd__nand3_1 at tt_025C_1v80 (looked for *); run abmis axes sky130_fd_sc_hd__nand3_1 tt_025C_1v80}
+
+test design-limits-unknown-cell {a reference cell outside config/cells.tcl fails} -body {
+    set settings [::abmis::nldm::settings]
+    dict set settings limits cell sky130_fd_sc_hd__nocell_1
+    ::abmis::nldm::design_limits tt_025C_1v80 $settings
+} -returnCodes error -match glob -result {abmis: unknown cell sky130_fd_sc_hd__nocell_1 *}
+
+test design-limits-no-corner {limits without a reference corner fail} -body {
+    set settings [::abmis::nldm::settings]
+    dict unset settings limits corner
+    ::abmis::nldm::design_limits tt_025C_1v80 $settings
+} -returnCodes error -result {abmis: config/nldm.tcl sets no limits corner}
+
+# Two states of one output on slews 1 and 3 ns and loads 10 and 50 fF. At
+# the limit slew of 2 ns the first state's fall transition runs 2 to 10 ns
+# and reaches 6 ns at 30 fF, the second state's rise runs 2 to 6 ns and
+# reaches it at 50 fF. The other output's faster table must not count.
+proc limit_result {arcs} {
+    dict create cell sky130_fd_sc_hd__fa_1 slews {1e-9 3e-9} loads {10e-15 50e-15} \
+        limits {slew 2e-9 max_transition 6e-9} arcs $arcs
+}
+set slow_state {output SUM related A timing_type combinational when B tables {fall_transition {values {{1e-9 9e-9} {3e-9 11e-9}}}}}
+set fast_state {output SUM related A timing_type combinational when !B tables {rise_transition {values {{1e-9 5e-9} {3e-9 7e-9}}} cell_rise {values {{1 1} {1 1}}}}}
+set other_output {output COUT related A timing_type combinational when {} tables {rise_transition {values {{1e-9 20e-9} {3e-9 30e-9}}}}}
+
+test max-capacitance-orders {the worst state of the output gives max_capacitance, in either order} -body {
+    list [::abmis::nldm::max_capacitance [limit_result [list $slow_state $fast_state $other_output]] SUM] \
+        [::abmis::nldm::max_capacitance [limit_result [list $other_output $fast_state $slow_state]] SUM]
+} -match close -result {30e-15 30e-15}
+
+test max-capacitance-none {an output without a transition table fails} -body {
+    ::abmis::nldm::max_capacitance [limit_result [list $other_output]] SUM
+} -returnCodes error -result {abmis: max_capacitance: sky130_fd_sc_hd__fa_1 has no transition table of SUM}
+
+test max-capacitance-outside {a limit slew off the slew axis fails} -body {
+    ::abmis::nldm::max_capacitance [dict replace [limit_result [list $slow_state]] limits {slew 4e-9 max_transition 6e-9}] SUM
+} -returnCodes error -match glob -result {*4e-9 lies outside 1e-9 to 3e-9}
 
 # BETWEEN-POINT MISS RULE
 

@@ -2,7 +2,7 @@
 
 abmis measures how far random mismatch in sky130_fd_pr transistors spreads the delay of sky130_fd_sc_hd cells run near and below threshold. It characterises the cells with ngspice 45 from the kit's own netlist and writes a low-voltage Liberty corner. It measures device mismatch two ways, with the matched pairs of "Measurement of MOS Current Mismatch in the Weak Inversion Region" (method A) and with the structure of "A Self-Amplifying Four-Transistor MOSFET Mismatch Test Structure" (method B), and holds method A to a truth bench that reads back the kit's own draws. From method A's device sigmas it predicts the delay sigma of each timing group, holds the prediction to a direct Monte Carlo of the cell, and writes ocv_sigma tables into the low-voltage Liberty.
 
-The design is kept in doc/. doc/design_review.rst tracks the review findings, doc/kit_mismatch.md records how the kit switches on mismatch, and doc/three_state.md states the three-state convention.
+The design is kept in doc/. doc/design_review.rst tracks the review findings, doc/kit_mismatch.md records how the kit switches on mismatch, doc/three_state.md states the three-state convention, and doc/opensta_states.md records what OpenSTA does with our per-state timing groups.
 
 ## Commands
 
@@ -46,15 +46,15 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | `abmis methodb` | build/methodb/result.tcl, findings.md | gain, weights and every estimator per sizing and supply, the inversion into device sigmas, and the comparison with method A and the truth bench |
 | `abmis report NAME` | nothing | prints reports/method_a.md, method_b.md, findings.md, paths.md or full_build.md from the stages' results, or the kit-table medians by cell from signoff's reference entries |
 | `abmis axes CELL CORNER` | build/axes/CORNER/CELL.tcl | fanout-of-four chains, pin capacitance and the 7 by 7 axes of one cell |
-| `abmis closing CORNER CELL ...` | build/closing/CORNER.tcl | the corner's closing slew, from every cell at its largest load |
-| `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | a group for every arc and side-input state on axes that reach the closing slew, refined by our between-point check, and the step check of every group |
+| `abmis closing CORNER CELL ...` | build/closing/CORNER.tcl | the corner's opening and closing slews, from every cell at its lightest and its largest load, and the corner's max_transition |
+| `abmis nldm CELL CORNER` | build/nldm/CORNER/CELL.tcl | a group for every arc and side-input state on slew axes from the opening to the closing slew, refined by our between-point check, and the step check of every group |
 | `abmis response CELL CORNER` | build/response/CORNER/CELL.tcl | the delay and transition of every device group stepped to the sigma nodes, at each point of the sigma template and at one validation point an arc |
 | `abmis response CELL CORNER [-pair PAIR -point K]` | build/response/CORNER/CELL.tcl | the delay and transition of every timing group with each device group's delvto stepped to the sigma nodes, at the 4 by 4 sigma template and the validation points, and the step check; with -pair and -point one pin pair at one template point, for a cost measurement |
 | `abmis direct CELL CORNER` | build/direct/CORNER/CELL.tcl | 200 copies of the cell with the kit's mismatch on at each arc's validation point, every transistor's delvto read back |
 | `abmis sigma CELL CORNER` | build/sigma/CORNER/CELL.tcl | the sigma tables sampled from the response curves with method A's sigmas, and the arc and class gates against the direct Monte Carlo |
 | `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file, with ocv_sigma tables where build/sigma has them |
 | `abmis merge CORNER CELL ...` | build/liberty/CORNER/abmis_CORNER.lib, then liberty/CORNER/ | the corner's merged library, then the committed copies of it and of each cell's file |
-| `abmis disable CORNER` | nothing | one three-state disable entry against a hand calculation |
+| `abmis disable CORNER` | nothing | the three-state disable run at the largest load against a hand calculation, and the table's entry at the smallest load below it |
 | `abmis mapping CORNER` | build/mapping/CORNER.tcl | synth/adder.v mapped by Yosys onto the corner's committed library, its cell counts and area, and the proof against the RTL |
 | `abmis paths CORNER` | build/paths/CORNER.tcl | the chains of config/paths.tcl timed by OpenSTA on the committed library and by ngspice on the kit's netlists, against the path gate |
 | `abmis jobs` | nothing | make's job count, the smaller of cores and free memory in GB |
@@ -92,7 +92,9 @@ The cells are simulated from the kit's own netlist. Arcs come from each output's
 
 Every group keeps its own between-point check and step check. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
 
-Every input carries max_transition, the end of its cell's slew axis, every output max_capacitance, the end of its load axis, and the header default_max_transition, the shortest slew axis of the corner. Each corner has a closing slew, the largest output transition that any cell gives at its own largest load when driven by that slew. `abmis closing` finds it by runs of every cell at its largest load, every slew axis of the corner reaches it, and `abmis merge` fails a library whose tables reach past the shortest slew axis. A path of library cells loaded within their limits therefore never leaves a table. reports/full_build.md records the build that wrote liberty/, with each corner's closing slew.
+The limits are design rules, as in the kit's libraries, and not the ends of the axes. The kit sets max_transition to 1.5 ns at tt_025C_1v80. Each corner takes the same multiple of the fanout-of-four transition of a reference cell, nand3_1, as config/nldm.tcl names it, so the limit follows the corner's speed. Every input and output carries that max_transition, and the header carries it as default_max_transition. Each output's max_capacitance is the load at which its transition, in its slowest state and edge, reaches max_transition at an input slew of the reference cell's fanout-of-four transition, and at most the end of its load axis. The axes reach past the limits, so that OpenSTA times a net that breaks a limit from the tables and flags it.
+
+Each corner has an opening and a closing slew. The opening slew is the fastest output transition that any cell gives at its lightest load, and the closing slew the largest that any cell gives at its own largest load, each driven by that same slew. `abmis closing` finds both by rounds of runs of every cell at those loads, and every slew axis of the corner runs from the opening to the closing slew. `abmis merge` fails a library whose first slew index lies above the opening slew or whose tables reach past the shortest slew axis. A path of library cells therefore never leaves a table at either end. reports/full_build.md records the build that wrote liberty/, with each corner's opening and closing slews and its max_transition.
 
 `abmis merge` publishes nothing until all its checks pass, so a refused merge leaves liberty/ as it was. It writes each cell's text again from build/nldm/ with the writer of `abmis liberty` and refuses a built cell file that differs from it anywhere but in the run named on its first line. It only checks these files and never writes them, because they are the targets of the Makefile's `abmis liberty` rule and the prerequisites of its merge rule. It also refuses a library that lacks a cell of config/cells.tcl, unless signoff/pending lists that cell as left out in a row keyed `abmis:liberty:CELL/CORNER/present`, or `abmis:liberty:CELL/*/present` for every corner.
 
@@ -131,7 +133,7 @@ An arc that misses keeps its NLDM tables, loses the ocv tables of its edge and s
 
 synth/adder.v is a small design of our own: a 4-bit ripple-carry adder, a 2:1 multiplexer on each sum bit and a three-state output stage. abc cannot map onto the six cells, since it finds no inverter or two-input gate among them, so `abmis mapping CORNER` takes the design to Yosys's generic gates and maps those with techmap files of our own: inverters and NAND2 from nand3_1 with tied inputs, NOR2 and AND-OR-invert from a21oi_2, the inverting multiplexer from mux2i_1, the full adder from fa_1, three-state buffers from einvp_1 and buffers from buf_8. It then runs `stat -liberty` on the corner's committed library and proves the mapped netlist equal to the RTL with a miter, once with floating outputs read as 0 and once as 1. A warning, an unmapped cell or a failed proof fails the stage.
 
-`abmis paths CORNER` times the chains of config/paths.tcl, five a corner of five stages each, through every cell, both timing senses and the three-state enable arc, with side inputs tied in several states, light and heavy loads and wire capacitance on some nets. OpenSTA times each chain on the committed library with the tied pins as constants, so that `when` selects the group, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. Every path must lie within 10% of ngspice, for both input edges at both corners. With a group for each side-input state, every arc in the libraries is positive or negative unate. A chain through TE is timed on the edge that enables Z only, since on the other edge Z floats and the next stage never switches.
+`abmis paths CORNER` times the chains of config/paths.tcl, five a corner of five stages each, through every cell, both timing senses and the three-state enable arc, with side inputs tied in several states, light and heavy loads and wire capacitance on some nets. OpenSTA times each chain on the committed library with the tied pins as constants, so that `when` selects the group, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. Every path must lie within 10% of ngspice, for both input edges at every corner. With a group for each side-input state, every arc in the libraries is positive or negative unate. A chain through TE is timed on the edge that enables Z only, since on the other edge Z floats and the next stage never switches.
 
 OpenSTA adds einvp_1's Z pin capacitance to the load of the net that Z drives, although the delay tables, indexed by external load, already hold the cell's own output capacitance. The capacitance stays in the library for other drivers of the net. The stage therefore times each chain through einvp_1 a second time on a scratch copy of the library without it and prints both errors. Chains through a three-state output are held to one measured bound of config/paths.tcl, which gives its reason and may not pass twice the 10%. reports/paths.md holds every path's error and the mapped cell counts, and names its run.
 
@@ -141,7 +143,7 @@ OpenSTA adds einvp_1's Z pin capacitance to the load of the net that Z drives, a
 |---|---|---|
 | tt_025C_1v80 | 1.80 V | proves the characteriser against the kit's shipped tables |
 | tt_025C_0v90 | 0.90 V, near threshold | the sensor programme's corner |
-| tt_025C_0v60 | 0.60 V, sub threshold | not built yet |
+| tt_025C_0v60 | 0.60 V, sub threshold | the sensor programme's sub-threshold corner |
 
 The corner names and their supplies are fixed in config/corners.tcl and signoff/abmis.toml. The threshold stage measures the thresholds of the cell devices and applies the supply rule: the largest threshold rounded up to 50 mV near threshold, and 0.7 of that rounded down to 50 mV sub threshold. It checks every configured supply against the rule. When the kit's thresholds call for another supply, the stage stops the build and names the corner, its configured supply and the supply the rule gives, and it writes no supplies file. Every later stage, `abmis disable` included, reads the measured supplies and stops when a corner's configured supply differs from them.
 

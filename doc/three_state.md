@@ -40,6 +40,8 @@ Liberty's rise tables of a disable arc describe 0 to Z and its fall tables 1 to 
 
 Disable transitions are not tabled.
 
+A disable run takes the smallest load of the axis, and the table repeats that delay along the load axis, as the kit's tables do. Once the driver has let go, a larger load adds only the pull resistor's own RC, which belongs to the measurement and not to the cell. Runs at every load put einvp_1's cell_fall at 143.3 ns at 79.6 fF at 0.90 V, where the kit's tables at 1.80 V stay flat between 0.096 and 0.460 ns. The between-point check and the step check run disable groups at that one load too, and a disable miss adds a slew to the axis but no load.
+
 The pull resistor of each direction is set per corner so that the driver carries 20 times the resistor's current. We take the drive resistance from the fanout-of-four run that also sets the table axes. An RC edge takes RC ln 4 from 20% to 80%, so
 
     R_pull = 20 T_fo4 / (ln 4 x C_fo4)
@@ -52,14 +54,16 @@ Pin capacitance is charge over swing on a ramped input. Z's capacitance C_Z is m
 
 ## Disable check
 
-signoff does not simulate disable arcs, so `bin/abmis disable CORNER`, which CI runs, holds one entry per corner to a hand calculation. The entry is cell_rise at the smallest input transition and the largest load, where the pull resistor's charge time dominates and the device that turns off is the TE nMOS.
+signoff does not simulate disable arcs, so `bin/abmis disable CORNER`, which CI runs, holds one disable run per corner to a hand calculation. The run is cell_rise at the smallest input transition and the largest load, where the pull resistor's charge time dominates and the device that turns off is the TE nMOS.
 
     delay = t_off + R_pull (C_load + C_Z) ln((V_DD - V_0)/(0.9 V_DD))
     t_off = (0.5 - V_tn/V_DD) T_in / 0.6
 
 t_off is the time the enable ramp takes to fall from 50% to V_tn, the threshold of nfet_01v8 0.65/0.15 measured by the threshold stage. T_in is the input transition, over which the ramp covers 20% to 80% of the supply. t_off is negative when V_tn lies above half the supply. The second term is the pull resistor moving Z from its starting level V_0 to a tenth of the supply against the load and Z's own capacitance. V_0 is the level at which the driver holds Z against the resistor, about a twenty-first of the supply, read from the first sample of the run.
 
-The table entry must lie within 25% of the hand value. That catches a factor of 2, and it catches a swapped rise and fall entry because the two directions use different resistors.
+The run must lie within 25% of the hand value. That catches a factor of 2, and it catches a swapped rise and fall entry because the two directions use different resistors.
+
+The tables hold the smallest load, where this model does not hold. There the fast TE edge couples charge onto Z through the TE nMOS before the resistor takes over, and the driver's own turn-off outweighs the RC. The deck tests/cases/disable_kick.sp runs the fastest edge at 1.80 V. It prints Z at 30.7 mV before the edge and -152.5 mV after it, and a delay of 81.0 ps at 0.5 fF against 1.489 ns at 97.6 fF. At 0.5 fF the hand value is 30.5 ps. The nldm stage therefore runs the disable groups once more at the smallest slew and the largest load and keeps that run beside the tables, and the check holds the run to the hand value. The table's entry at the same slew must lie below the run, which fails a table taken at a larger load than the smallest.
 
 ## Special cases
 
