@@ -11,8 +11,9 @@ set load_transition 10.0
 set far_fanout 8
 
 # Transient step count per edge by corner, checked against five times as
-# many. Below threshold the edges end in long exponential tails, and at
-# 0.60 V 1000 steps put an einvp_1 delay 0.51% from the finer run.
+# many. Below threshold the edges end in long exponential tails. At 0.60 V
+# 1000 steps put an einvp_1 delay 0.51% from the finer run, and 2000 kept
+# every einvp_1 entry within 0.17%.
 set steps {tt_025C_1v80 1000 tt_025C_0v90 1000 tt_025C_0v60 2000}
 set step_check_factor 5
 set step_check_limit 0.005

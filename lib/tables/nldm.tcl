@@ -101,7 +101,7 @@ proc ::abmis::nldm::closing {kit corner_name cells} {
                         lappend values {*}[transitions_of $job_results]
                     }
                 }
-                dict set transitions $end $cell [extreme $cell $values [expr {$end eq "opening" ? "min" : "max"}]]
+                dict set transitions $end $cell [extreme $cell $values [sense $end]]
             }
         }
 
@@ -110,8 +110,7 @@ proc ::abmis::nldm::closing {kit corner_name cells} {
         foreach end $active {
             set entry [dict get $ends $end]
             set slew [dict get $entry slew]
-            set values [dict values [dict get $transitions $end]]
-            set reached [expr {$end eq "opening" ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
+            set reached [extreme $corner_name [dict values [dict get $transitions $end]] [sense $end]]
             dict lappend entry rounds [dict create slew $slew transitions [dict get $transitions $end]]
             dict set entry reached $reached
             if {![settled $end $slew $reached $tolerance]} {
@@ -148,6 +147,10 @@ proc ::abmis::nldm::settled {end slew reached tolerance} {
         return [expr {$reached >= $slew * (1.0 - $tolerance)}]
     }
     return [expr {$reached <= $slew * (1.0 + $tolerance)}]
+}
+
+proc ::abmis::nldm::sense {end} {
+    return [expr {$end eq "opening" ? "min" : "max"}]
 }
 
 # Output transitions of a job of one slew and one load
