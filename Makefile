@@ -3,18 +3,37 @@ CORNERS := tt_025C_1v80 tt_025C_0v90
 CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__buf_8
 CI_CELL := sky130_fd_sc_hd__einvp_1
 KIT_CORNERS := tt_025C_1v80
-JOBS := $(shell $(ABMIS) jobs)
-MAKEFLAGS += -j$(JOBS) --output-sync=target
+# A machine without Tcl yet gets one job, and bin/setup then says what to
+# install before any stage starts.
+JOBS := $(shell $(ABMIS) jobs 2>/dev/null)
+MAKEFLAGS += -j$(or $(JOBS),1) --output-sync=target
 SOURCES := bin/abmis $(wildcard lib/*.tcl lib/*/*.tcl decks/*.sp config/*.tcl)
 BUDGET_STAGES := threshold truth methoda methodb axes closing nldm paths mapping
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
 
-.PHONY: all library mismatch mapping paths ci test signoff budget reports clean
+.PHONY: all setup setup-test setup-signoff build library mismatch mapping paths ci sample test signoff budget reports clean
 .SECONDARY:
 .DELETE_ON_ERROR:
-all: library mismatch
+all: setup
+	$(MAKE) build
+
+build: library mismatch
 	$(MAKE) mapping paths
+
+# SET-UP
+
+# Each top target brings in the Debian and Python packages it needs and
+# stops on a missing tool before any stage starts. A second run prints
+# nothing.
+setup:
+	@bin/setup main
+
+setup-test:
+	@bin/setup test
+
+setup-signoff:
+	@bin/setup signoff
 
 # THRESHOLDS
 
@@ -87,7 +106,10 @@ paths: $(foreach corner,$(CORNERS),build/paths/$(corner).tcl)
 
 # CI SAMPLE
 
-ci: build/methodb/result.tcl mapping paths $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
+ci: setup
+	$(MAKE) sample
+
+sample: build/methodb/result.tcl mapping paths $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
 	$(foreach corner,$(CORNERS),$(ABMIS) disable $(corner) &&) true
 	$(ABMIS) budget $(BUDGET_STAGES)
 
@@ -99,7 +121,7 @@ reports/paths.md: mapping paths
 	$(ABMIS) report paths "$(CORNERS)" > $@
 
 # The kit ships Liberty at tt_025C_1v80 only among our corners.
-reports/full_build.md: library
+reports/full_build.md: library setup-signoff
 	signoff run signoff/abmis.toml --only reference
 	{ $(ABMIS) report full_build "$(CORNERS)" "$(CELLS)"; echo; $(ABMIS) report kit_tables "$(KIT_CORNERS)"; } > $@
 
@@ -130,11 +152,11 @@ reports/budget.md: ci
 
 # CHECKS
 
-test:
+test: setup-test
 	tclsh tests/all.tcl
 	python3 -m pytest -q tests/scipy
 
-signoff:
+signoff: setup-signoff
 	signoff run signoff/abmis.toml
 
 budget:

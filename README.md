@@ -6,12 +6,20 @@ The design is kept in doc/. doc/design_review.rst tracks the review findings, do
 
 ## Commands
 
-Both work from a fresh clone with no step before them.
+Both work from a fresh clone with no step before them. Each first runs bin/setup, which brings in what the command needs and prints nothing when all of it is there.
 
 | command | does |
 |---|---|
 | `make` | measures the thresholds and the device mismatch by both methods, characterises every built cell at every built corner under build/, refreshes the committed liberty/CORNER/ from build/, then maps synth/adder.v and times the path chains on it |
 | `make test` | runs every unit test (tcltest, then the scipy comparisons under pytest) and prints their counts |
+
+| set-up | `make` | `make test` |
+|---|---|---|
+| Debian packages, installed with apt-get when run as root | tcl, tcllib, tclx8.4, util-linux | the same, and python3 and python3-pip |
+| Python packages, installed with pip for `python3` | none | scipy 1.17.1, numpy 2.4.6 and pytest 9.2.0 |
+| tools that stop the command when missing | ngspice, yosys, sta and the sky130A kit at $PDK_ROOT | the same |
+
+A user who is not root gets the one apt-get line to run instead, and the command stops. `make signoff` installs patch and rsync for signoff's planted faults and lock and stops when signoff itself is missing. .ci/run calls these same targets, so every CI run proves the set-up on a clean clone.
 
 Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner, the disable hand check, the mapping and the path gate on the committed libraries, and the core-minutes), `make reports`, `make signoff` and `make clean`.
 
@@ -29,7 +37,7 @@ make runs as many jobs as the smaller of the cores and the free memory in GB. A 
 
 ## Tools
 
-abmis needs Tcl 8.6 with tcllib and Tclx (for interrupts), setpriv from util-linux, GNU make, ngspice 45, Yosys, OpenSTA (`sta`), the sky130A kit at $PDK_ROOT, and `signoff`. The tests need Python 3 with scipy and pytest. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
+abmis needs Tcl 8.6 with tcllib and Tclx (for interrupts), setpriv from util-linux, GNU make, ngspice 45, Yosys, OpenSTA (`sta`), the sky130A kit at $PDK_ROOT, and `signoff`. The tests need Python 3 with scipy and pytest. bin/setup installs the packages among these, as the table under Commands gives. signoff is the project's sign-off: it reads every Liberty file, checks logic, re-simulates delays and slews on and between grid points, and holds the 1.80 V corner to the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every unmet figure and every part of the design not built yet.
 
 ## Stages
 
