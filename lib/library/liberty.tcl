@@ -484,6 +484,9 @@ proc ::abmis::liberty::merge {kit corner cells} {
         lappend results $result
     }
 
+    # Sigma misses listed
+    listed_misses $corner $cells
+
     # Opening and closing slews
     opening $corner $results [dict get [::abmis::nldm::load_closing $corner] opening reached]
     closure $corner $results
@@ -535,14 +538,13 @@ proc ::abmis::liberty::configured_cells {corner cells} {
     puts "left out of $corner, as signoff/pending lists: [join $missing {, }]"
 }
 
-# Cells that signoff/pending lists as left out of a corner, in rows keyed
-# abmis:liberty:CELL/CORNER/present, or CELL/*/present for every corner
-proc ::abmis::liberty::left_out {corner} {
+# Keys of signoff/pending, each row a key and a reason
+proc ::abmis::liberty::pending_keys {} {
     set file [file join $::abmis::root signoff pending]
     if {![file readable $file]} {
         return -code error "abmis merge: no pending list $file"
     }
-    set cells {}
+    set keys {}
     set number 0
     foreach line [split [::abmis::read_file $file] \n] {
         incr number
@@ -553,11 +555,49 @@ proc ::abmis::liberty::left_out {corner} {
         if {![regexp {^([a-z0-9_]+:\S+)\s+\S} $line -> key]} {
             return -code error "abmis merge: $file line $number is not a key and a reason: $line"
         }
+        lappend keys $key
+    }
+    return $keys
+}
+
+# Cells that signoff/pending lists as left out of a corner, in rows keyed
+# abmis:liberty:CELL/CORNER/present, or CELL/*/present for every corner
+proc ::abmis::liberty::left_out {corner} {
+    set cells {}
+    foreach key [pending_keys] {
         if {[regexp {^abmis:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] && $row_corner in [list $corner *]} {
             lappend cells $cell
         }
     }
     return $cells
+}
+
+# The pending key of an arc edge that missed the arc gate
+proc ::abmis::liberty::sigma_miss_key {cell corner arc edge} {
+    return "abmis:sigma:$cell/$corner/[string map {{ } _} $arc]/$edge"
+}
+
+# Every arc edge that lost its ocv tables must stand on signoff/pending,
+# keyed by sigma_miss_key, so that no miss leaves the library unlisted.
+proc ::abmis::liberty::listed_misses {corner cells} {
+    set keys [pending_keys]
+    set unlisted {}
+    foreach cell $cells {
+        if {$cell ni [sigma_cells $corner]} {
+            continue
+        }
+        foreach miss [dict get [with_sigma $corner [dict create cell $cell]] ocv missed] {
+            lassign $miss arc edge
+            set key [sigma_miss_key $cell $corner $arc $edge]
+            if {$key ni $keys} {
+                lappend unlisted $key
+            }
+        }
+    }
+    if {[llength $unlisted]} {
+        return -code error "abmis merge: the $corner library leaves out the ocv tables of arcs that signoff/pending does not list: [join $unlisted {, }];\
+            the committed library stays as it was"
+    }
 }
 
 # A cell's built file must hold the text its result gives now. Only the

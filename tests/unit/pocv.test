@@ -273,6 +273,32 @@ test ocv-merge {the merge writes both cells' ocv tables with the writer of abmis
     restore_project
 } -match glob -output * -result {22 1 1}
 
+# An arc edge that lost its ocv tables must stand on signoff/pending. The
+# merge fails without its row and passes with it.
+test ocv-merge-miss {a merge with an unlisted arc-gate miss fails naming its key, and passes once signoff/pending lists it} -constraints kit -setup {
+    set sigma [dict get $cases sigma]
+    dict set sigma $einvp missed {{arc {A->Z combinational when TE} edge fall quantity delay ratio 1.12}}
+    scratch_project [list $einvp $nand3] $sigma
+    set rows [lmap cell {a21oi_2 mux2i_1 fa_1 buf_8} {string cat "abmis:liberty:sky130_fd_sc_hd__$cell/$corner/present" "  left out: no sigma case"}]
+    ::abmis::write_file [file join $::abmis::root signoff pending] [join $rows \n]\n
+    ::abmis::write_file [::abmis::nldm::closing_file $corner] "[list set result {corner tt_025C_0v90 vdd 0.900 slew 6e-9\
+        reached 6e-9 rounds {} axis_end 6.3e-9 opening {reached 1.05e-10 axis_start 1e-10 rounds {}}\
+        limits {cell sky130_fd_sc_hd__nand3_1 multiple 2.5 slew 1.6e-9 max_transition 4e-9}}]\n"
+    foreach cell [list $einvp $nand3] {
+        ::abmis::nldm::save_result [nldm $cell]
+        ::abmis::liberty::write_cell [::abmis::kit::locate] $cell $corner
+    }
+} -body {
+    set failed [catch {::abmis::liberty::merge [::abmis::kit::locate] $corner [list $einvp $nand3]} message]
+    set committed [file exists [file join $::abmis::root liberty $corner abmis_$corner.lib]]
+    lappend rows "abmis:sigma:$einvp/$corner/A->Z_combinational_when_TE/fall  miss: arc gate delay 1.12"
+    ::abmis::write_file [file join $::abmis::root signoff pending] [join $rows \n]\n
+    set text [::abmis::read_file [::abmis::liberty::merge [::abmis::kit::locate] $corner [list $einvp $nand3]]]
+    list $failed $message $committed [regexp -all {ocv_sigma_} $text]
+} -cleanup {
+    restore_project
+} -match glob -output * -result {1 {abmis merge: the tt_025C_0v90 library leaves out the ocv tables of arcs that signoff/pending does not list: abmis:sigma:sky130_fd_sc_hd__einvp_1/tt_025C_0v90/A->Z_combinational_when_TE/fall;*} 0 20}
+
 # OPENSTA
 
 # Run OpenSTA on a script in the scratch folder and return its log. A
