@@ -610,7 +610,8 @@ proc ::abmis::session::read_table {job file args} {
     if {![file readable $file]} {
         return -code error "abmis: job $job: no data file $file"
     }
-    set lines [split [string trimright [::abmis::read_file $file] \n] \n]
+    set text [string trimright [::abmis::read_file $file] \n]
+    set lines [split $text \n]
 
     # Vector names
     set names [lindex $lines 0]
@@ -628,6 +629,14 @@ proc ::abmis::session::read_table {job file args} {
     # and stay finite once parsed.
     set numeral {^[-+]?(?:(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[0-9]+[eE][-+]?[0-9]+|0|[1-9][0-9]*)$}
     set numerals [string map [list NUMBER [string range $numeral 1 end-1]] {^\s*NUMBER(?:\s+NUMBER)*\s*$}]
+
+    # Scan the whole body once for plain numerals, with at most 20 digits
+    # before the point and two in the exponent, which stay finite. Only a
+    # body that holds another form goes through the check of every field.
+    set plain {[-+]?(?:(?:[0-9]{1,20}\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9][0-9]?)?|[0-9]{1,20}[eE][-+]?[0-9][0-9]?|0|[1-9][0-9]{0,19})}
+    set body [string range $text [string length [lindex $lines 0]]+1 end]
+    set checked [regexp [string map [list NUMBER $plain] {^[ \n]*(?:NUMBER(?:[ \n]+|$))*$}] $body]
+
     set rows {}
     set number 1
     set previous {}
@@ -636,17 +645,19 @@ proc ::abmis::session::read_table {job file args} {
         if {[catch {llength $line} count] || $count != [llength $names]} {
             return -code error "abmis: job $job: $file line $number: wrong column count, expected [llength $names]"
         }
-        if {![regexp $numerals $line]} {
-            foreach field $line {
-                if {![regexp $numeral $field]} {
-                    return -code error "abmis: job $job: $file line $number: non-numeric field '$field'"
+        if {!$checked} {
+            if {![regexp $numerals $line]} {
+                foreach field $line {
+                    if {![regexp $numeral $field]} {
+                        return -code error "abmis: job $job: $file line $number: non-numeric field '$field'"
+                    }
                 }
+                return -code error "abmis: job $job: $file line $number: quoting or braces among the fields"
             }
-            return -code error "abmis: job $job: $file line $number: quoting or braces among the fields"
-        }
-        foreach field $line {
-            if {!(abs(double($field)) < Inf)} {
-                return -code error "abmis: job $job: $file line $number: field '$field' is not a finite number"
+            foreach field $line {
+                if {!(abs(double($field)) < Inf)} {
+                    return -code error "abmis: job $job: $file line $number: field '$field' is not a finite number"
+                }
             }
         }
         set scale [lindex $line 0]
