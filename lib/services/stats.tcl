@@ -347,10 +347,17 @@ proc ::abmis::stats::lowpass_fit {currents sigmas} {
 # Residual at one corner
 proc ::abmis::stats::lowpass_residual {currents logs log_corner} {
     set corner [expr {exp($log_corner)}]
-    set lifted [lmap current $currents value $logs {
-        expr {$value + 0.5 * log(1 + $current / $corner)}
-    }]
-    set log_sigma0 [::math::statistics::mean $lifted]
+    set lifted {}
+    set sum 0.0
+    foreach current $currents value $logs {
+        set value [expr {$value + 0.5 * log(1 + $current / $corner)}]
+        lappend lifted $value
+        set sum [expr {$sum + $value}]
+    }
+
+    # Sum here in tcllib's order rather than call its mean, which compares
+    # every value with an empty string and so writes each one out as text.
+    set log_sigma0 [expr {$sum / [llength $lifted]}]
     set rss 0.0
     foreach value $lifted {
         set rss [expr {$rss + ($value - $log_sigma0) ** 2}]
