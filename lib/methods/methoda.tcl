@@ -280,19 +280,39 @@ proc ::abmis::methoda::pair_curves {voltages side_a side_b squares groups} {
         if {[llength $currents_a] != $count || [llength $currents_b] != $count} {
             return -code error "abmis: method A: pair $pair has [llength $currents_a] and [llength $currents_b] points, the sweep $count"
         }
-        if {[catch {
-            set logs_a [lmap value $currents_a {expr {log(abs($value))}}]
-            set logs_b [lmap value $currents_b {expr {log(abs($value))}}]
-        }] || [regexp -nocase {inf|nan} "$logs_a $logs_b"]} {
-            return -code error "abmis: method A: pair $pair has a current of zero or one that is no number"
-        }
-        set x [lmap a $logs_a b $logs_b {expr {$a - $b}}]
-        set log_sum [lmap sum $log_sum a $logs_a b $logs_b {expr {$sum + $a + $b}}]
-        set current_sum [lmap sum $current_sum a $currents_a b $currents_b {expr {$sum + abs($a) + abs($b)}}]
+
+        # One pass over the sweep, each sum in the order of the pairs. The
+        # magnitudes are taken without abs(), since every math function is a
+        # command call that costs more here than the sums. A current of zero
+        # gives a log of -Inf and an infinite one Inf, so x is then infinite
+        # or its subtraction fails.
         set group [expr {$pair % $groups}]
         lassign [lindex $group_sums $group] members first second
-        lset group_sums $group [list [incr members] [lmap sum $first value $x {expr {$sum + $value}}] \
-            [lmap sum $second value $x {expr {$sum + $value * $value}}]]
+        set x {}
+        set logs {}
+        set currents {}
+        set firsts {}
+        set seconds {}
+        if {[catch {
+            foreach a $currents_a b $currents_b log_total $log_sum current_total $current_sum \
+                    first_total $first second_total $second {
+                set size_a [expr {$a < 0 ? -$a : $a}]
+                set size_b [expr {$b < 0 ? -$b : $b}]
+                set log_a [expr {log($size_a)}]
+                set log_b [expr {log($size_b)}]
+                set value [expr {$log_a - $log_b}]
+                lappend x $value
+                lappend logs [expr {$log_total + $log_a + $log_b}]
+                lappend currents [expr {$current_total + $size_a + $size_b}]
+                lappend firsts [expr {$first_total + $value}]
+                lappend seconds [expr {$second_total + $value * $value}]
+            }
+        }] || [::tcl::mathfunc::max 0.0 {*}$x] == Inf || [::tcl::mathfunc::min 0.0 {*}$x] == -Inf} {
+            return -code error "abmis: method A: pair $pair has a current of zero or one that is no number"
+        }
+        set log_sum $logs
+        set current_sum $currents
+        lset group_sums $group [list [incr members] $firsts $seconds]
         lappend x_all $x
     }
     set devices [expr {2.0 * $pairs}]
@@ -326,8 +346,14 @@ proc ::abmis::methoda::sigma_without {curves group} {
         }
         lassign $entry members sums squares
         incr count $members
-        set first [lmap total $first value $sums {expr {$total + $value}}]
-        set second [lmap total $second value $squares {expr {$total + $value}}]
+        set first_totals {}
+        set second_totals {}
+        foreach first_total $first second_total $second sum $sums square $squares {
+            lappend first_totals [expr {$first_total + $sum}]
+            lappend second_totals [expr {$second_total + $square}]
+        }
+        set first $first_totals
+        set second $second_totals
     }
     return [spread $first $second $count]
 }
