@@ -24,6 +24,9 @@ namespace eval ::abmis::estimators {
 
     # Relative NNLS profile tolerance
     variable profile_tolerance 1e-11
+
+    # Column subsets of the matrix under profile, by their columns
+    variable subsets {}
 }
 
 # HALF-NORMAL SIGMA
@@ -43,19 +46,23 @@ proc ::abmis::estimators::half_normal {values} {
 # NORMAL TAIL
 
 # Sum Phi(z) - 1/2 as phi(z) (z + z^3/3 + z^5/(3 5) + ...), whose terms all
-# share one sign and so never cancel.
+# share one sign and so never cancel. The series is odd, so sum it for |z|
+# and give the result the sign of z. Every rounding then only changes sign,
+# and the stop test of positive terms needs no abs() call.
 proc ::abmis::estimators::half_central {z} {
     variable log_root_two_pi
 
     set z [expr {double($z)}]
-    set square [expr {$z * $z}]
-    set term $z
-    set sum $z
-    for {set k 3} {abs($term) > 1e-17 * abs($sum)} {incr k 2} {
+    set size [expr {$z < 0 ? -$z : $z}]
+    set square [expr {$size * $size}]
+    set term $size
+    set sum $size
+    for {set k 3} {$term > 1e-17 * $sum} {incr k 2} {
         set term [expr {$term * $square / $k}]
         set sum [expr {$sum + $term}]
     }
-    return [expr {$sum * exp(-0.5 * $square - $log_root_two_pi)}]
+    set half [expr {$sum * exp(-0.5 * $square - $log_root_two_pi)}]
+    return [expr {$z < 0 ? -$half : $half}]
 }
 
 # Mills ratio by Lentz
@@ -69,7 +76,7 @@ proc ::abmis::estimators::mills_fraction {z} {
         set c [expr {$z + $j / $c}]
         set factor [expr {$c * $d}]
         set fraction [expr {$fraction * $factor}]
-        if {abs($factor - 1) < 1e-16} {
+        if {$factor - 1 < 1e-16 && $factor - 1 > -1e-16} {
             return $fraction
         }
     }
@@ -78,24 +85,42 @@ proc ::abmis::estimators::mills_fraction {z} {
 
 # Log tail and Mills ratio
 proc ::abmis::estimators::upper_tail {z} {
+    return [upper_tails [list $z]]
+}
+
+# Log tail of each z, each followed by its Mills ratio unless ratios is 0.
+# Fits take whole lists in one call, since at their z a call costs about as
+# much as the series.
+proc ::abmis::estimators::upper_tails {zs {ratios 1}} {
     variable fraction_start
     variable log_root_two_pi
 
-    set log_density [expr {-0.5 * $z * $z - $log_root_two_pi}]
-    if {$z >= $fraction_start} {
-        set ratio [mills_fraction $z]
-        return [list [expr {$log_density - log($ratio)}] $ratio]
+    set results {}
+    foreach z $zs {
+        set log_density [expr {-0.5 * $z * $z - $log_root_two_pi}]
+        if {$z >= $fraction_start} {
+            set ratio [mills_fraction $z]
+            lappend results [expr {$log_density - log($ratio)}]
+            if {$ratios} {
+                lappend results $ratio
+            }
+            continue
+        }
+        if {$z <= -$fraction_start} {
+            set tail [expr {1 - exp($log_density) / [mills_fraction [expr {-$z}]]}]
+        } else {
+            set tail [expr {0.5 - [half_central $z]}]
+        }
+        lappend results [expr {log($tail)}]
+        if {$ratios} {
+            lappend results [expr {exp($log_density) / $tail}]
+        }
     }
-    if {$z <= -$fraction_start} {
-        set tail [expr {1 - exp($log_density) / [mills_fraction [expr {-$z}]]}]
-    } else {
-        set tail [expr {0.5 - [half_central $z]}]
-    }
-    return [list [expr {log($tail)}] [expr {exp($log_density) / $tail}]]
+    return $results
 }
 
 proc ::abmis::estimators::tail {z} {
-    return [expr {exp([lindex [upper_tail $z] 0])}]
+    return [expr {exp([lindex [upper_tails [list $z] 0] 0])}]
 }
 
 # ROOTS
@@ -198,12 +223,24 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
     set theta [expr {$mean / $spread}]
     set r [expr {1.0 / $spread}]
 
+    # Second derivatives of the exact terms, which no step changes
+    set h_theta 0.0
+    set h_cross 0.0
+    set h_r 0.0
+    foreach x $exact {
+        set h_theta [expr {$h_theta - 1}]
+        set h_cross [expr {$h_cross + $x}]
+        set h_r [expr {$h_r - $x * $x}]
+    }
+    dict set groups exact_curvature [list $h_theta $h_cross $h_r]
+
     # Run Newton on mean/sigma and 1/sigma, where the log likelihood is
     # concave (Olsen, 1978), so a step cut back until the likelihood rises
     # reaches the one maximum from any start.
     set converged 0
+    set tails {}
     for {set step 0} {$step < $newton_steps} {incr step} {
-        lassign [censored_terms $groups $theta $r] likelihood g_theta g_r h_theta h_cross h_r
+        lassign [censored_terms $groups $theta $r 1 $tails] likelihood g_theta g_r h_theta h_cross h_r
         set determinant [expr {$h_theta * $h_r - $h_cross * $h_cross}]
         set d_theta [expr {-($h_r * $g_theta - $h_cross * $g_r) / $determinant}]
         set d_r [expr {-($h_theta * $g_r - $h_cross * $g_theta) / $determinant}]
@@ -217,12 +254,13 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
             set converged 1
             break
         }
-        lassign $next theta r
+        lassign $next theta r tails
     }
     if {!$converged} {
         return -code error "abmis: censored_fit: the Newton search did not settle in $newton_steps steps"
     }
-    set likelihood [lindex [censored_terms $groups $theta $r 0] 0]
+
+    # The terms of the last step are those at the maximum
     set mean [expr {$theta / $r}]
     set sigma [expr {1.0 / $r}]
 
@@ -231,7 +269,6 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
         return -code error "abmis: censored_fit: interval '$interval' is neither profile nor wald"
     }
     if {$interval eq "wald"} {
-        lassign [censored_terms $groups $theta $r] - - - h_theta h_cross h_r
         set determinant [expr {$h_theta * $h_r - $h_cross * $h_cross}]
         if {$determinant <= 0 || $h_theta >= 0} {
             return -code error "abmis: censored_fit: the information at the maximum is not positive definite"
@@ -259,29 +296,30 @@ proc ::abmis::estimators::censored_fit {observations {level 0.68} {interval prof
         sigma_low $sigma_low sigma_high $sigma_high]
 }
 
-# Likelihood, gradient and Hessian
-proc ::abmis::estimators::censored_terms {groups theta r {derivatives 1}} {
+# Likelihood, gradient and Hessian, from the tails of censored_tails where
+# a step has taken them at this theta and r
+proc ::abmis::estimators::censored_terms {groups theta r {derivatives 1} {tails {}}} {
     variable log_root_two_pi
 
     set likelihood 0.0
     set g_theta 0.0
     set g_r 0.0
-    set h_theta 0.0
-    set h_cross 0.0
-    set h_r 0.0
+    lassign [dict get $groups exact_curvature] h_theta h_cross h_r
 
     # Exact values
     set exact [dict get $groups exact]
     set log_r [expr {log($r)}]
-    foreach x $exact {
-        set z [expr {$r * $x - $theta}]
-        set likelihood [expr {$likelihood + $log_r - 0.5 * $z * $z - $log_root_two_pi}]
-        if {$derivatives} {
+    if {$derivatives} {
+        foreach x $exact {
+            set z [expr {$r * $x - $theta}]
+            set likelihood [expr {$likelihood + $log_r - 0.5 * $z * $z - $log_root_two_pi}]
             set g_theta [expr {$g_theta + $z}]
             set g_r [expr {$g_r - $z * $x}]
-            set h_theta [expr {$h_theta - 1}]
-            set h_cross [expr {$h_cross + $x}]
-            set h_r [expr {$h_r - $x * $x}]
+        }
+    } else {
+        foreach x $exact {
+            set z [expr {$r * $x - $theta}]
+            set likelihood [expr {$likelihood + $log_r - 0.5 * $z * $z - $log_root_two_pi}]
         }
     }
     set count [llength $exact]
@@ -290,33 +328,49 @@ proc ::abmis::estimators::censored_terms {groups theta r {derivatives 1}} {
 
     # A censored term is ln Q(w) with w = -z below a bound and w = z above it.
     # Its slope in z is -sign phi(w)/Q(w) with sign the slope of w in z.
-    foreach kind {below above} sign {-1 1} {
-        foreach x [dict get $groups $kind] {
-            set z [expr {$r * $x - $theta}]
-            lassign [upper_tail [expr {$sign * $z}]] log_tail ratio
-            set likelihood [expr {$likelihood + $log_tail}]
-            if {$derivatives} {
-                set slope [expr {-$sign * $ratio}]
-                set curvature [expr {-$ratio * ($ratio - $sign * $z)}]
-                set g_theta [expr {$g_theta - $slope}]
-                set g_r [expr {$g_r + $slope * $x}]
-                set h_theta [expr {$h_theta + $curvature}]
-                set h_cross [expr {$h_cross - $curvature * $x}]
-                set h_r [expr {$h_r + $curvature * $x * $x}]
+    if {![llength $tails]} {
+        set tails [censored_tails $groups $theta $r]
+    }
+    foreach kind {below above} sign {-1 1} kind_tails $tails {
+        if {!$derivatives} {
+            foreach {log_tail ratio} $kind_tails {
+                set likelihood [expr {$likelihood + $log_tail}]
             }
+            continue
+        }
+        foreach x [dict get $groups $kind] {log_tail ratio} $kind_tails {
+            set z [expr {$r * $x - $theta}]
+            set likelihood [expr {$likelihood + $log_tail}]
+            set slope [expr {-$sign * $ratio}]
+            set curvature [expr {-$ratio * ($ratio - $sign * $z)}]
+            set g_theta [expr {$g_theta - $slope}]
+            set g_r [expr {$g_r + $slope * $x}]
+            set h_theta [expr {$h_theta + $curvature}]
+            set h_cross [expr {$h_cross - $curvature * $x}]
+            set h_r [expr {$h_r + $curvature * $x * $x}]
         }
     }
     return [list $likelihood $g_theta $g_r $h_theta $h_cross $h_r]
 }
 
-# Backtracking Newton step
+# Log tail and Mills ratio of every bound, below then above
+proc ::abmis::estimators::censored_tails {groups theta r} {
+    set tails {}
+    foreach kind {below above} sign {-1 1} {
+        lappend tails [upper_tails [lmap x [dict get $groups $kind] {expr {$sign * ($r * $x - $theta)}}]]
+    }
+    return $tails
+}
+
+# Backtracking Newton step, to the next theta and r with the tails there, or
+# nothing when no step rises. A whole step comes without tails.
 proc ::abmis::estimators::ascend {groups theta r d_theta d_r likelihood decrement} {
     variable full_step
 
     # Take a small enough step whole, since near the maximum its rise is lost
     # in the rounding of the summed likelihood.
     if {$decrement < $full_step && $r + $d_r > 0} {
-        return [list [expr {$theta + $d_theta}] [expr {$r + $d_r}]]
+        return [list [expr {$theta + $d_theta}] [expr {$r + $d_r}] {}]
     }
 
     # Halve until it rises
@@ -325,9 +379,10 @@ proc ::abmis::estimators::ascend {groups theta r d_theta d_r likelihood decremen
         set next_theta [expr {$theta + $share * $d_theta}]
         set next_r [expr {$r + $share * $d_r}]
         if {$next_r > 0} {
-            set next [lindex [censored_terms $groups $next_theta $next_r 0] 0]
+            set tails [censored_tails $groups $next_theta $next_r]
+            set next [lindex [censored_terms $groups $next_theta $next_r 0 $tails] 0]
             if {$next >= $likelihood + 1e-4 * $share * $decrement && $next > $likelihood} {
-                return [list $next_theta $next_r]
+                return [list $next_theta $next_r $tails]
             }
         }
         set share [expr {$share / 2}]
@@ -342,8 +397,9 @@ proc ::abmis::estimators::profile_holds {groups mean target log_sigma} {
 
     set r [expr {exp(-$log_sigma)}]
     set theta [expr {$mean * $r}]
+    set tails {}
     for {set step 0} {$step < $newton_steps} {incr step} {
-        lassign [censored_terms $groups $theta $r] likelihood g_theta - h_theta
+        lassign [censored_terms $groups $theta $r 1 $tails] likelihood g_theta - h_theta
         if {$likelihood >= $target} {
             return 1
         }
@@ -356,7 +412,7 @@ proc ::abmis::estimators::profile_holds {groups mean target log_sigma} {
         if {![llength $next]} {
             return 0
         }
-        set theta [lindex $next 0]
+        lassign $next theta - tails
     }
     return -code error "abmis: censored_fit: the profile search at sigma [expr {exp($log_sigma)}] did not settle in $newton_steps steps"
 }
@@ -442,10 +498,14 @@ proc ::abmis::estimators::fraction_sigma {groups target} {
 # Expected count inside
 proc ::abmis::estimators::expected_inside {groups log_sigma} {
     set sigma [expr {exp($log_sigma)}]
-    set expected 0.0
+    set edges {}
     dict for {window times} $groups {
         lassign $window low high
-        set outside [expr {[tail [expr {$high / $sigma}]] + [tail [expr {-$low / $sigma}]]}]
+        lappend edges [expr {$high / $sigma}] [expr {-$low / $sigma}]
+    }
+    set expected 0.0
+    foreach times [dict values $groups] {upper lower} [upper_tails $edges 0] {
+        set outside [expr {exp($upper) + exp($lower)}]
         set expected [expr {$expected + $times * (1 - $outside)}]
     }
     return $expected
@@ -512,8 +572,9 @@ proc ::abmis::estimators::weighted_system {label matrix vector weights} {
     return [list $rows $values]
 }
 
-# Active-set NNLS
-proc ::abmis::estimators::lawson_hanson {label rows values} {
+# Active-set NNLS. A profile search passes keep 1, so that each column
+# subset of its fixed matrix is decomposed once for all its steps.
+proc ::abmis::estimators::lawson_hanson {label rows values {keep 0}} {
     set unknowns [llength [lindex $rows 0]]
     set solution [lrepeat $unknowns 0.0]
     set passive {}
@@ -553,7 +614,7 @@ proc ::abmis::estimators::lawson_hanson {label rows values} {
 
         # Keep out a column that gets no positive value until another column
         # enters, since only rounding let it in.
-        set trial [subset_solution $rows $values [concat $passive $entering]]
+        set trial [subset_solution $rows $values [concat $passive $entering] $keep]
         if {[lindex $trial $entering] <= 0} {
             lappend refused $entering
             continue
@@ -594,7 +655,7 @@ proc ::abmis::estimators::lawson_hanson {label rows values} {
                 }
             }
             set passive $kept
-            set trial [subset_solution $rows $values $passive]
+            set trial [subset_solution $rows $values $passive $keep]
         }
     }
 
@@ -618,11 +679,7 @@ proc ::abmis::estimators::gradient {rows values solution} {
         foreach entry $row x $solution {
             set left [expr {$left - $entry * $x}]
         }
-        set index 0
-        foreach entry $row {
-            lset gradient $index [expr {[lindex $gradient $index] + $entry * $left}]
-            incr index
-        }
+        set gradient [lmap sum $gradient entry $row {expr {$sum + $entry * $left}}]
     }
     return $gradient
 }
@@ -630,20 +687,12 @@ proc ::abmis::estimators::gradient {rows values solution} {
 # Drop singular values below a part in 1e12 of the columns' norm, so
 # columns that rounding left nearly dependent share their value instead of
 # blowing up.
-proc ::abmis::estimators::subset_solution {rows values columns} {
+proc ::abmis::estimators::subset_solution {rows values columns {keep 0}} {
     set solution [lrepeat [llength [lindex $rows 0]] 0.0]
     if {![llength $columns]} {
         return $solution
     }
-    set norm 0.0
-    set part {}
-    foreach row $rows {
-        set entries [lmap index $columns {lindex $row $index}]
-        foreach entry $entries {
-            set norm [expr {$norm + $entry * $entry}]
-        }
-        lappend part $entries
-    }
+    lassign [column_subset $rows $columns $keep] norm part decomposition
 
     # Project a single column by hand, because tcllib reads a matrix of one
     # column as a vector.
@@ -654,7 +703,7 @@ proc ::abmis::estimators::subset_solution {rows values columns} {
         }
         set least [list [expr {$norm > 0 ? $product / $norm : 0.0}]]
     } else {
-        set least [::math::linearalgebra::leastSquaresSVD $part $values [expr {1e-12 * sqrt($norm)}]]
+        set least [svd_solve $decomposition $values [expr {1e-12 * sqrt($norm)}]]
     }
     foreach index $columns value $least {
         lset solution $index $value
@@ -662,10 +711,67 @@ proc ::abmis::estimators::subset_solution {rows values columns} {
     return $solution
 }
 
+# Norm, entries and SVD of a column subset, kept by its columns when asked
+proc ::abmis::estimators::column_subset {rows columns keep} {
+    variable subsets
+
+    if {$keep && [dict exists $subsets $columns]} {
+        return [dict get $subsets $columns]
+    }
+    set norm 0.0
+    set part {}
+    foreach row $rows {
+        set entries [lmap index $columns {lindex $row $index}]
+        foreach entry $entries {
+            set norm [expr {$norm + $entry * $entry}]
+        }
+        lappend part $entries
+    }
+    set decomposition {}
+    if {[llength $columns] > 1} {
+        set decomposition [::math::linearalgebra::determineSVD $part]
+    }
+    set subset [list $norm $part $decomposition]
+    if {$keep} {
+        dict set subsets $columns $subset
+    }
+    return $subset
+}
+
+# Least squares from U, S and V in the steps and order of tcllib's
+# leastSquaresSVD, which would decompose the matrix again at every call.
+proc ::abmis::estimators::svd_solve {decomposition values least_singular} {
+    lassign $decomposition left singular right
+
+    # U^T y
+    set projections {}
+    foreach column [range [llength $singular]] {
+        set sum 0.0
+        foreach row $left value $values {
+            set sum [expr {$sum + [lindex $row $column] * $value}]
+        }
+        lappend projections $sum
+    }
+
+    # V S^+ U^T y
+    set least {}
+    foreach row $right {
+        set sum 0.0
+        foreach entry $row value $singular projection $projections {
+            if {$value > $least_singular} {
+                set sum [expr {$sum + $entry * $projection / $value}]
+            }
+        }
+        lappend least $sum
+    }
+    return $least
+}
+
 # PROFILE INTERVALS OF NNLS
 
 proc ::abmis::estimators::nnls_intervals {matrix vector weights {level 0.68}} {
     variable profile_tolerance
+    variable subsets
 
     # Best fit and threshold
     probability $level "nnls_intervals level"
@@ -690,6 +796,7 @@ proc ::abmis::estimators::nnls_intervals {matrix vector weights {level 0.68}} {
         # so the first step cannot overshoot the end by more than doubling.
         set step [expr {sqrt(($threshold - [dict get $best residual]) / $norm)}]
         set test [list [namespace current]::profile_within $others $values $column $threshold]
+        set subsets {}
 
         # Upper and lower ends
         set outside [reach "nnls_intervals unknown $index" $test $value $step]
@@ -701,6 +808,7 @@ proc ::abmis::estimators::nnls_intervals {matrix vector weights {level 0.68}} {
         }
         lappend intervals [list $value $low $high]
     }
+    set subsets {}
     return $intervals
 }
 
@@ -708,7 +816,7 @@ proc ::abmis::estimators::nnls_intervals {matrix vector weights {level 0.68}} {
 proc ::abmis::estimators::profile_within {others values column threshold fixed} {
     set shifted [lmap value $values entry $column {expr {$value - $fixed * $entry}}]
     if {[llength [lindex $others 0]]} {
-        set residual [dict get [lawson_hanson nnls_intervals $others $shifted] residual]
+        set residual [dict get [lawson_hanson nnls_intervals $others $shifted 1] residual]
     } else {
         set residual 0.0
         foreach value $shifted {
