@@ -27,6 +27,10 @@ namespace eval ::abmis::estimators {
 
     # Column subsets of the matrix under profile, by their columns
     variable subsets {}
+
+    # Expected counts by windows and ln(sigma), which the three searches of
+    # one central fraction share where their steps coincide
+    variable expected_counts {}
 }
 
 # HALF-NORMAL SIGMA
@@ -44,26 +48,6 @@ proc ::abmis::estimators::half_normal {values} {
 }
 
 # NORMAL TAIL
-
-# Sum Phi(z) - 1/2 as phi(z) (z + z^3/3 + z^5/(3 5) + ...), whose terms all
-# share one sign and so never cancel. The series is odd, so sum it for |z|
-# and give the result the sign of z. Every rounding then only changes sign,
-# and the stop test of positive terms needs no abs() call.
-proc ::abmis::estimators::half_central {z} {
-    variable log_root_two_pi
-
-    set z [expr {double($z)}]
-    set size [expr {$z < 0 ? -$z : $z}]
-    set square [expr {$size * $size}]
-    set term $size
-    set sum $size
-    for {set k 3} {$term > 1e-17 * $sum} {incr k 2} {
-        set term [expr {$term * $square / $k}]
-        set sum [expr {$sum + $term}]
-    }
-    set half [expr {$sum * exp(-0.5 * $square - $log_root_two_pi)}]
-    return [expr {$z < 0 ? -$half : $half}]
-}
 
 # Mills ratio by Lentz
 proc ::abmis::estimators::mills_fraction {z} {
@@ -91,14 +75,20 @@ proc ::abmis::estimators::upper_tail {z} {
 # Log tail of each z, each followed by its Mills ratio unless ratios is 0.
 # Fits take whole lists in one call, since at their z a call costs about as
 # much as the series.
+#
+# Between the Mills ratio branches sum Phi(z) - 1/2 as
+# phi(z) (z + z^3/3 + z^5/(3 5) + ...), whose terms all share one sign and
+# so never cancel. The series is odd, so it is summed for |z| and takes the
+# sign of z after. Every rounding then only changes sign, and the stop test
+# of positive terms needs no abs() call.
 proc ::abmis::estimators::upper_tails {zs {ratios 1}} {
     variable fraction_start
     variable log_root_two_pi
 
     set results {}
     foreach z $zs {
-        set log_density [expr {-0.5 * $z * $z - $log_root_two_pi}]
         if {$z >= $fraction_start} {
+            set log_density [expr {-0.5 * $z * $z - $log_root_two_pi}]
             set ratio [mills_fraction $z]
             lappend results [expr {$log_density - log($ratio)}]
             if {$ratios} {
@@ -107,20 +97,28 @@ proc ::abmis::estimators::upper_tails {zs {ratios 1}} {
             continue
         }
         if {$z <= -$fraction_start} {
+            set log_density [expr {-0.5 * $z * $z - $log_root_two_pi}]
             set tail [expr {1 - exp($log_density) / [mills_fraction [expr {-$z}]]}]
         } else {
-            set tail [expr {0.5 - [half_central $z]}]
+            set value [expr {double($z)}]
+            set size [expr {$value < 0 ? -$value : $value}]
+            set square [expr {$size * $size}]
+            set term $size
+            set sum $size
+            for {set k 3} {$term > 1e-17 * $sum} {incr k 2} {
+                set term [expr {$term * $square / $k}]
+                set sum [expr {$sum + $term}]
+            }
+            set half [expr {$sum * exp(-0.5 * $square - $log_root_two_pi)}]
+            set tail [expr {0.5 - ($value < 0 ? -$half : $half)}]
         }
         lappend results [expr {log($tail)}]
         if {$ratios} {
+            set log_density [expr {-0.5 * $z * $z - $log_root_two_pi}]
             lappend results [expr {exp($log_density) / $tail}]
         }
     }
     return $results
-}
-
-proc ::abmis::estimators::tail {z} {
-    return [expr {exp([lindex [upper_tails [list $z] 0] 0])}]
 }
 
 # ROOTS
@@ -420,6 +418,8 @@ proc ::abmis::estimators::profile_holds {groups mean target log_sigma} {
 # CENTRAL FRACTION
 
 proc ::abmis::estimators::central_fraction {inside windows {level 0.68}} {
+    variable expected_counts
+
     probability $level "central_fraction level"
     set count [llength $windows]
     if {!$count} {
@@ -465,10 +465,14 @@ proc ::abmis::estimators::central_fraction {inside windows {level 0.68}} {
     set fraction_high [expr {$a * $quantile / ($a * $quantile + $b)}]
 
     # Swap the limits, since a larger share inside means a smaller sigma.
-    return [dict create sigma [fraction_sigma $groups $inside] \
-        low [fraction_sigma $groups [expr {$count * $fraction_high}]] \
-        high [fraction_sigma $groups [expr {$count * $fraction_low}]] \
-        inside $inside count $count]
+    try {
+        return [dict create sigma [fraction_sigma $groups $inside] \
+            low [fraction_sigma $groups [expr {$count * $fraction_high}]] \
+            high [fraction_sigma $groups [expr {$count * $fraction_low}]] \
+            inside $inside count $count]
+    } finally {
+        set expected_counts {}
+    }
 }
 
 proc ::abmis::estimators::fraction_sigma {groups target} {
@@ -497,6 +501,11 @@ proc ::abmis::estimators::fraction_sigma {groups target} {
 
 # Expected count inside
 proc ::abmis::estimators::expected_inside {groups log_sigma} {
+    variable expected_counts
+
+    if {[dict exists $expected_counts $groups $log_sigma]} {
+        return [dict get $expected_counts $groups $log_sigma]
+    }
     set sigma [expr {exp($log_sigma)}]
     set edges {}
     dict for {window times} $groups {
@@ -508,6 +517,7 @@ proc ::abmis::estimators::expected_inside {groups log_sigma} {
         set outside [expr {exp($upper) + exp($lower)}]
         set expected [expr {$expected + $times * (1 - $outside)}]
     }
+    dict set expected_counts $groups $log_sigma $expected
     return $expected
 }
 
