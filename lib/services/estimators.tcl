@@ -49,7 +49,8 @@ proc ::abmis::estimators::half_normal {values} {
 
 # NORMAL TAIL
 
-# Mills ratio by Lentz
+# Mills ratio by Lentz, with the stop tested on both sides of one in place
+# of an abs() call
 proc ::abmis::estimators::mills_fraction {z} {
     set z [expr {double($z)}]
     set fraction $z

@@ -149,12 +149,13 @@ proc ::abmis::stats::f_cdf {df1 df2 x} {
     return [expr {1 - $front * [beta_fraction $b $a $above] / $b}]
 }
 
-# Lentz continued fraction
+# Lentz continued fraction. Each test of a magnitude compares both signs,
+# since an abs() call costs more than the step it tests.
 proc ::abmis::stats::beta_fraction {a b x} {
     set tiny 1e-300
     set c 1.0
     set d [expr {1 - ($a + $b) * $x / ($a + 1)}]
-    if {abs($d) < $tiny} {
+    if {$d < $tiny && $d > -$tiny} {
         set d $tiny
     }
     set d [expr {1 / $d}]
@@ -164,18 +165,18 @@ proc ::abmis::stats::beta_fraction {a b x} {
         set odd [expr {-($a + $m) * ($a + $b + $m) * $x / (($a + 2 * $m) * ($a + 2 * $m + 1))}]
         foreach term [list $even $odd] {
             set d [expr {1 + $term * $d}]
-            if {abs($d) < $tiny} {
+            if {$d < $tiny && $d > -$tiny} {
                 set d $tiny
             }
             set c [expr {1 + $term / $c}]
-            if {abs($c) < $tiny} {
+            if {$c < $tiny && $c > -$tiny} {
                 set c $tiny
             }
             set d [expr {1 / $d}]
             set factor [expr {$c * $d}]
             set fraction [expr {$fraction * $factor}]
         }
-        if {abs($factor - 1) < 1e-15} {
+        if {$factor - 1 < 1e-15 && $factor - 1 > -1e-15} {
             return $fraction
         }
     }
