@@ -610,8 +610,23 @@ proc ::abmis::session::read_table {job file args} {
     if {![file readable $file]} {
         return -code error "abmis: job $job: no data file $file"
     }
-    set text [string trimright [::abmis::read_file $file] \n]
+
+    # Scan the whole body once for plain numerals, with at most 20 digits
+    # before the point and two in the exponent, which stay finite. Only a
+    # body that holds another form goes through the check of every field.
+    #
+    # The file is read as ISO 8859-1 first, which gives the text of an ASCII
+    # file several times faster than decoding UTF-8. A header outside ASCII
+    # or a body that fails the scan is read again as abmis reads every file,
+    # so that messages quote its fields as before.
+    set plain {[-+]?(?:(?:[0-9]{1,20}\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9][0-9]?)?|[0-9]{1,20}[eE][-+]?[0-9][0-9]?|0|[1-9][0-9]{0,19})}
+    set text [string trimright [latin_text $file] \n]
     set lines [split $text \n]
+    set body [string range $text [string length [lindex $lines 0]]+1 end]
+    set checked [regexp [string map [list NUMBER $plain] {^[ \n]*(?:NUMBER(?:[ \n]+|$))*$}] $body]
+    if {!$checked || ![string is ascii [lindex $lines 0]]} {
+        set lines [split [string trimright [::abmis::read_file $file] \n] \n]
+    }
 
     # Vector names
     set names [lindex $lines 0]
@@ -629,14 +644,6 @@ proc ::abmis::session::read_table {job file args} {
     # and stay finite once parsed.
     set numeral {^[-+]?(?:(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[0-9]+[eE][-+]?[0-9]+|0|[1-9][0-9]*)$}
     set numerals [string map [list NUMBER [string range $numeral 1 end-1]] {^\s*NUMBER(?:\s+NUMBER)*\s*$}]
-
-    # Scan the whole body once for plain numerals, with at most 20 digits
-    # before the point and two in the exponent, which stay finite. Only a
-    # body that holds another form goes through the check of every field.
-    set plain {[-+]?(?:(?:[0-9]{1,20}\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9][0-9]?)?|[0-9]{1,20}[eE][-+]?[0-9][0-9]?|0|[1-9][0-9]{0,19})}
-    set body [string range $text [string length [lindex $lines 0]]+1 end]
-    set checked [regexp [string map [list NUMBER $plain] {^[ \n]*(?:NUMBER(?:[ \n]+|$))*$}] $body]
-
     set rows {}
     set number 1
     set previous {}
@@ -688,6 +695,17 @@ proc ::abmis::session::read_table {job file args} {
         }
     }
     return [dict create names $names rows $rows]
+}
+
+# File text as ISO 8859-1
+proc ::abmis::session::latin_text {file} {
+    set channel [open $file]
+    try {
+        fconfigure $channel -encoding iso8859-1
+        return [read $channel]
+    } finally {
+        close $channel
+    }
 }
 
 proc ::abmis::session::column {table name} {
