@@ -7,11 +7,14 @@ set template_size 4
 
 # Transient steps an edge of the response and direct runs, by corner. The
 # response stage checks them at one template point against
-# step_check_factor times as many. On einvp_1 at tt_025C_0v90 the largest
-# difference, always a three-state enable transition with the pull-down X3
-# stepped below its nominal threshold, was 2.28% at 500 steps, 1.05% at 750,
-# 0.71% at 900 and 0.43% at 1000.
-set steps {tt_025C_0v90 1000}
+# step_check_factor times as many. On einvp_1 at tt_025C_0v90, with the
+# template's first slew at 0.43 ns, the largest difference was a three-state
+# enable transition with the pull-down X3 stepped below its nominal
+# threshold, at 2.28% with 500 steps, 1.05% with 750, 0.71% with 900 and
+# 0.43% with 1000. With the slew axis down to the opening slew of 0.035 ns
+# it became a three-state disable delay with X1 stepped, at 0.911% with
+# 1000 steps and 0.287% with 1500.
+set steps {tt_025C_0v90 1500}
 set step_check_factor 5
 set step_check_limit 0.005
 
