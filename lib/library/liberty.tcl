@@ -574,7 +574,7 @@ proc ::abmis::liberty::left_out {corner} {
 
 # The pending key of an arc edge that missed the arc gate
 proc ::abmis::liberty::sigma_miss_key {cell corner arc edge} {
-    return "abmis:sigma:$cell/$corner/[string map {{ } _} $arc]/$edge"
+    return "sigma:$cell/$corner/[string map {{ } _} $arc]/$edge"
 }
 
 # Every arc edge that lost its ocv tables must stand on signoff/pending,

@@ -291,13 +291,13 @@ test ocv-merge-miss {a merge with an unlisted arc-gate miss fails naming its key
 } -body {
     set failed [catch {::abmis::liberty::merge [::abmis::kit::locate] $corner [list $einvp $nand3]} message]
     set committed [file exists [file join $::abmis::root liberty $corner abmis_$corner.lib]]
-    lappend rows "abmis:sigma:$einvp/$corner/A->Z_combinational_when_TE/fall  miss: arc gate delay 1.12"
+    lappend rows "sigma:$einvp/$corner/A->Z_combinational_when_TE/fall  miss: arc gate delay 1.12"
     ::abmis::write_file [file join $::abmis::root signoff pending] [join $rows \n]\n
     set text [::abmis::read_file [::abmis::liberty::merge [::abmis::kit::locate] $corner [list $einvp $nand3]]]
     list $failed $message $committed [regexp -all {ocv_sigma_} $text]
 } -cleanup {
     restore_project
-} -match glob -output * -result {1 {abmis merge: the tt_025C_0v90 library leaves out the ocv tables of arcs that signoff/pending does not list: abmis:sigma:sky130_fd_sc_hd__einvp_1/tt_025C_0v90/A->Z_combinational_when_TE/fall;*} 0 20}
+} -match glob -output * -result {1 {abmis merge: the tt_025C_0v90 library leaves out the ocv tables of arcs that signoff/pending does not list: sigma:sky130_fd_sc_hd__einvp_1/tt_025C_0v90/A->Z_combinational_when_TE/fall;*} 0 20}
 
 # OPENSTA
 

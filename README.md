@@ -104,7 +104,7 @@ The limits are design rules, as in the kit's libraries, and not the ends of the 
 
 Each corner has an opening and a closing slew. The opening slew is the fastest output transition that any cell gives at its lightest load, and the closing slew the largest that any cell gives at its own largest load, each driven by that same slew. `abmis closing` finds both by rounds of runs of every cell at those loads, and every slew axis of the corner runs from the opening to the closing slew. `abmis merge` fails a library whose first slew index lies above the opening slew or whose tables reach past the shortest slew axis. A path of library cells therefore never leaves a table at either end. reports/full_build.md records the build that wrote liberty/, with each corner's opening and closing slews and its max_transition.
 
-`abmis merge` publishes nothing until all its checks pass, so a refused merge leaves liberty/ as it was. It writes each cell's text again from build/nldm/ with the writer of `abmis liberty` and refuses a built cell file that differs from it anywhere but in the run named on its first line. It only checks these files and never writes them, because they are the targets of the Makefile's `abmis liberty` rule and the prerequisites of its merge rule. It also refuses a library that lacks a cell of config/cells.tcl, unless signoff/pending lists that cell as left out in a row keyed `abmis:liberty:CELL/CORNER/present`, or `abmis:liberty:CELL/*/present` for every corner. It refuses a library in which an arc edge lost its ocv tables to the arc gate, unless signoff/pending lists it in a row keyed `abmis:sigma:CELL/CORNER/ARC/EDGE`, the arc written with underscores for spaces.
+`abmis merge` publishes nothing until all its checks pass, so a refused merge leaves liberty/ as it was. It writes each cell's text again from build/nldm/ with the writer of `abmis liberty` and refuses a built cell file that differs from it anywhere but in the run named on its first line. It only checks these files and never writes them, because they are the targets of the Makefile's `abmis liberty` rule and the prerequisites of its merge rule. It also refuses a library that lacks a cell of config/cells.tcl, unless signoff/pending lists that cell as left out in a row keyed `abmis:liberty:CELL/CORNER/present`, or `abmis:liberty:CELL/*/present` for every corner. It refuses a library in which an arc edge lost its ocv tables to the arc gate, unless signoff/pending lists it in a row keyed `sigma:CELL/CORNER/ARC/EDGE`, the arc written with underscores for spaces.
 
 ## Response curves
 
