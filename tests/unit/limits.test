@@ -52,11 +52,16 @@ proc worst_transition {groups slew load} {
 }
 
 # The input slew at which the output's worst transition reaches
-# max_transition at its max_capacitance, by bisection on the slew axis
+# max_transition at its max_capacitance, by bisection on the slew axis. At
+# a heavy load the transition can be flat in slew up to the fanout-of-four
+# slew that sets max_capacitance, and then the first slew reaches it too.
 proc limit_slew {groups capacitance limit} {
     set axis [dict get [lindex [dict values [dict get [lindex $groups 0] tables]] 0] index_1]
     set low [lindex $axis 0]
     set high [lindex $axis end]
+    if {abs([worst_transition $groups $low $capacitance] - $limit) <= 1e-4 * $limit} {
+        return $low
+    }
     if {[worst_transition $groups $low $capacitance] > $limit || [worst_transition $groups $high $capacitance] < $limit} {
         return -code error "no slew on the axis gives max_transition $limit at $capacitance"
     }
@@ -87,7 +92,7 @@ proc transition_bound_output {library} {
     return -code error "$library has no cell whose max_capacitance lies below its load axis end"
 }
 
-foreach corner [dict keys [::abmis::config::value corners corners]] {
+foreach corner {tt_025C_1v80 tt_025C_0v90} {
     set library [file join $project liberty $corner abmis_$corner.lib]
 
     # An input port drives all three inputs of nand3_1 at a share of their

@@ -151,7 +151,7 @@ OpenSTA adds einvp_1's Z pin capacitance to the load of the net that Z drives, a
 |---|---|---|
 | tt_025C_1v80 | 1.80 V | proves the characteriser against the kit's shipped tables |
 | tt_025C_0v90 | 0.90 V, near threshold | the sensor programme's corner |
-| tt_025C_0v60 | 0.60 V, sub threshold | the sensor programme's sub-threshold corner |
+| tt_025C_0v60 | 0.60 V, sub threshold | the sensor programme's sub-threshold corner, not built yet (signoff/pending) |
 
 The corner names and their supplies are fixed in config/corners.tcl and signoff/abmis.toml. The threshold stage measures the thresholds of the cell devices and applies the supply rule: the largest threshold rounded up to 50 mV near threshold, and 0.7 of that rounded down to 50 mV sub threshold. It checks every configured supply against the rule. When the kit's thresholds call for another supply, the stage stops the build and names the corner, its configured supply and the supply the rule gives, and it writes no supplies file. Every later stage, `abmis disable` included, reads the measured supplies and stops when a corner's configured supply differs from them.
 

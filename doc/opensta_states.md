@@ -18,7 +18,7 @@ The script prints the arrival and the max and min slews of a21oi_2's Y and einvp
 | tt_025C_1v80 | 0.1 | 5 |
 | tt_025C_0v90 | 2.0 | 3 |
 
-The figures below come from the libraries of run 'full build of issue 9 on 8 cores, 2026-12-20'. The test holds OpenSTA to the tables of whichever library is committed, so it does not depend on these figures.
+The figures below come from the libraries of run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b'. The test holds OpenSTA to the tables of whichever library is committed, so it does not depend on these figures.
 
 ## Delay and slew of a selected group
 
@@ -26,7 +26,7 @@ OpenSTA takes the delay from the selected group. It takes the output transition 
 
 | corner | Y rise delay, selected group (ns) | Y rise slew on max paths (ns) | from group | selected group's own rise transition (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.0876 | 0.0892 | A1&!A2 | 0.0589 |
+| tt_025C_1v80 | 0.0879 | 0.0889 | A1&!A2 | 0.0587 |
 | tt_025C_0v90 | 2.539 | 2.165 | A1&!A2 | 1.395 |
 
 The min-path slew equals the selected group's own value here only because the selected state is the fastest. On max paths the next stage sees a slew 51% slower than the selected state gives at 1.80 V and 55% slower at 0.90 V, so its delay comes out pessimistic.
