@@ -18,7 +18,7 @@ The script prints the arrival and the max and min slews of a21oi_2's Y and einvp
 | tt_025C_1v80 | 0.1 | 5 |
 | tt_025C_0v90 | 2.0 | 3 |
 
-The figures below come from the libraries of run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b'. The test holds OpenSTA to the tables of whichever library is committed, so it does not depend on these figures.
+The tt_025C_1v80 figures below come from the library of run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b', and the tt_025C_0v90 figures from the library of run 'full build of issue 9 on 8 cores, 2026-12-20', which is still the committed one at that corner. The test holds OpenSTA to the tables of whichever library is committed, so it does not depend on these figures.
 
 ## Delay and slew of a selected group
 
