@@ -506,6 +506,10 @@ proc ::abmis::report::folder_cost {stage unit} {
     return [::abmis::session::folder_cost [::abmis::session::folder $stage $unit]]
 }
 
+proc ::abmis::report::folder_span {stage unit} {
+    return [::abmis::session::folder_span [::abmis::session::folder $stage $unit]]
+}
+
 proc ::abmis::report::full_build {corners cells} {
     puts "# Full build"
     puts ""
@@ -534,24 +538,24 @@ proc ::abmis::report::full_build {corners cells} {
         set steps [dict get [::abmis::nldm::load_result $corner [lindex $cells 0]] steps]
         format "%d against %d at %s" [dict get $steps steps] [dict get $steps fine_steps] $corner
     }]
-    puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, [join $counts {, }]. Sessions and core-minutes count the axes and table runs of the cell."
+    puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, [join $counts {, }]. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores."
     puts ""
     set sessions 0
     set minutes 0.0
-    puts "| cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | pairs left out | step check (%) | sessions | core-minutes |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | pairs left out | step check (%) | sessions | core-minutes | table wall (min) |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         foreach cell $cells {
             set result [::abmis::nldm::load_result $corner $cell]
             lassign [folder_cost axes $corner/$cell] axes_sessions axes_minutes
             lassign [folder_cost nldm $corner/$cell] table_sessions table_minutes
             set left [::abmis::liberty::excluded_pairs $result]
-            puts [format "| %s | %s | %d | %.4g | %.4g | %d by %d | %d | %s | %.3f | %d | %.2f |" \
+            puts [format "| %s | %s | %d | %.4g | %.4g | %d by %d | %d | %s | %.3f | %d | %.2f | %.1f |" \
                 [short $cell] $corner [llength [dict get $result arcs]] \
                 [expr {1e9 * [dict get $result axes transition]}] [expr {1e15 * [dict get $result axes largest_load]}] \
                 [llength [dict get $result slews]] [llength [dict get $result loads]] [llength [dict get $result rounds]] \
                 [expr {[llength $left] ? [join $left {, }] : "none"}] [expr {100 * [dict get $result steps difference]}] \
-                [expr {$axes_sessions + $table_sessions}] [expr {$axes_minutes + $table_minutes}]]
+                [expr {$axes_sessions + $table_sessions}] [expr {$axes_minutes + $table_minutes}] [folder_span nldm $corner/$cell]]
             incr sessions [expr {$axes_sessions + $table_sessions}]
             set minutes [expr {$minutes + $axes_minutes + $table_minutes}]
         }

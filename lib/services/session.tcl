@@ -788,6 +788,18 @@ proc ::abmis::session::folder_cost {folder} {
     return [list $count [expr {$seconds / 60.0}]]
 }
 
+# Minutes from the earliest start to the latest end of the jobs under a
+# folder, earlier attempts included
+proc ::abmis::session::folder_span {folder} {
+    set records [cost_records $folder]
+    if {![llength $records]} {
+        return -code error "abmis: $folder holds no cost record"
+    }
+    set starts [lmap record $records {lindex $record 2}]
+    set ends [lmap record $records {lindex $record 3}]
+    return [expr {([tcl::mathfunc::max {*}$ends] - [tcl::mathfunc::min {*}$starts]) / 60000.0}]
+}
+
 # Cost records of every job under a folder, earlier attempts included
 proc ::abmis::session::cost_records {folder} {
     set records {}

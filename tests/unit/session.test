@@ -888,6 +888,63 @@ test minutes-garbled {a cost line that is not four numbers fails naming its file
     removeDirectory budget
 } -returnCodes error -match glob -result {*corner/job/cost holds a cost line that is not seconds, transistors, start and end: 60.0 10 0}
 
+test span-orders {the span runs from the earliest start to the latest end, whichever job holds each} -setup {
+    set saved_root $::abmis::root
+    set ::abmis::root [makeDirectory budget]
+    set stage [file join $::abmis::root build run nldm]
+    foreach unit {first/a first/b second/a second/b} {
+        file mkdir [file join $stage $unit]
+    }
+    cost_file [file join $stage first/a] 200.0 0 200000
+    cost_file [file join $stage first/b] 30.0 60000 90000
+    cost_file [file join $stage second/a] 30.0 60000 90000
+    cost_file [file join $stage second/b] 200.0 0 200000
+} -body {
+    list [::abmis::session::folder_span [file join $stage first]] [::abmis::session::folder_span [file join $stage second]]
+} -cleanup {
+    set ::abmis::root $saved_root
+    removeDirectory budget
+} -result {3.3333333333333335 3.3333333333333335}
+
+test span-apart {jobs that do not overlap span the gap between them} -setup {
+    set saved_root $::abmis::root
+    set ::abmis::root [makeDirectory budget]
+    set stage [file join $::abmis::root build run nldm]
+    file mkdir [file join $stage unit a] [file join $stage unit b]
+    cost_file [file join $stage unit b] 60.0 0 60000
+    cost_file [file join $stage unit a] 60.0 540000 600000
+} -body {
+    ::abmis::session::folder_span [file join $stage unit]
+} -cleanup {
+    set ::abmis::root $saved_root
+    removeDirectory budget
+} -result 10.0
+
+test span-empty {a folder without cost records has no span} -setup {
+    set saved_root $::abmis::root
+    set ::abmis::root [makeDirectory budget]
+    set stage [file join $::abmis::root build run nldm]
+    file mkdir [file join $stage unit a]
+} -body {
+    ::abmis::session::folder_span [file join $stage unit]
+} -cleanup {
+    set ::abmis::root $saved_root
+    removeDirectory budget
+} -returnCodes error -match glob -result {*unit holds no cost record}
+
+test span-garbled {a garbled cost line fails the span} -setup {
+    set saved_root $::abmis::root
+    set ::abmis::root [makeDirectory budget]
+    set stage [file join $::abmis::root build run nldm]
+    file mkdir [file join $stage unit a]
+    ::abmis::write_file [file join $stage unit a cost] "60.0 10 0 nan\n"
+} -body {
+    ::abmis::session::folder_span [file join $stage unit]
+} -cleanup {
+    set ::abmis::root $saved_root
+    removeDirectory budget
+} -returnCodes error -match glob -result {*unit/a/cost holds a cost line*}
+
 # SEEDS
 
 test seed-sum {a seed is base, stage offset and index} -body {

@@ -102,7 +102,7 @@ A disable group is measured at the smallest load and repeats that delay along th
 
 The limits are design rules, as in the kit's libraries, and not the ends of the axes. The kit sets max_transition to 1.5 ns at tt_025C_1v80. Each corner takes the same multiple of the fanout-of-four transition of a reference cell, nand3_1, as config/nldm.tcl names it, so the limit follows the corner's speed. Every input and output carries that max_transition, and the header carries it as default_max_transition. Each output's max_capacitance is the load at which its transition, in its slowest state and edge, reaches max_transition at an input slew of the reference cell's fanout-of-four transition, and at most the end of its load axis. The axes reach past the limits, so that OpenSTA times a net that breaks a limit from the tables and flags it.
 
-Each corner has an opening and a closing slew. The opening slew is the fastest output transition that any cell gives at its lightest load, and the closing slew the largest that any cell gives at its own largest load, each driven by that same slew. `abmis closing` finds both by rounds of runs of every cell at those loads, and every slew axis of the corner runs from the opening to the closing slew. `abmis merge` fails a library whose first slew index lies above the opening slew or whose tables reach past the shortest slew axis. A path of library cells therefore never leaves a table at either end. reports/full_build.md records the build that wrote liberty/, with each corner's opening and closing slews and its max_transition.
+Each corner has an opening and a closing slew. The opening slew is the fastest output transition that any cell gives at its lightest load, and the closing slew the largest that any cell gives at its own largest load, each driven by that same slew. `abmis closing` finds both by rounds of runs of every cell at those loads, and every slew axis of the corner runs from the opening to the closing slew. `abmis merge` fails a library whose first slew index lies above the opening slew or whose tables reach past the shortest slew axis. A path of library cells therefore never leaves a table at either end. reports/full_build.md records the build that wrote liberty/, with each corner's opening and closing slews and its max_transition, and each cell's core-minutes and table wall time.
 
 `abmis merge` publishes nothing until all its checks pass, so a refused merge leaves liberty/ as it was. It writes each cell's text again from build/nldm/ with the writer of `abmis liberty` and refuses a built cell file that differs from it anywhere but in the run named on its first line. It only checks these files and never writes them, because they are the targets of the Makefile's `abmis liberty` rule and the prerequisites of its merge rule. It also refuses a library that lacks a cell of config/cells.tcl, unless signoff/pending lists that cell as left out in a row keyed `abmis:liberty:CELL/CORNER/present`, or `abmis:liberty:CELL/*/present` for every corner. It refuses a library in which an arc edge lost its ocv tables to the arc gate, unless signoff/pending lists it in a row keyed `sigma:CELL/CORNER/ARC/EDGE`, the arc written with underscores for spaces.
 
