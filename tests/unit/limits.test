@@ -5,8 +5,12 @@ testConstraint sta [expr {![catch {exec sh -c {command -v sta}}]}]
 # LIBRARY LIMITS IN OPENSTA
 
 # Each case times one small netlist on a corner's committed library and
-# lists the pins that report_check_types flags, by check. A net is set just
-# past or just inside one limit that the library gives.
+# lists the pins that report_check_types marks VIOLATED, by check. A net is
+# set just past or just inside one limit that the library gives. The report
+# runs twice. With -violators it lists every violating pin but leaves out a
+# max_capacitance slack under 1 fF, since OpenSTA compares the slack in
+# farads with zero at an absolute tolerance of 1e-15. Without it the report
+# gives the worst pin of each check with its verdict.
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set nand3 sky130_fd_sc_hd__nand3_1
 set buf8 sky130_fd_sc_hd__buf_8
@@ -17,20 +21,36 @@ proc violations {library module instance cell inputs output commands} {
     makeFile [join [list "module $module (a, y);" "  input a;" "  output y;" \
         "  $cell $instance ([join [linsert $pins end .${output}(y)] {, }]);" "endmodule"] \n] $module.v $folder
     makeFile [join [concat [list [list read_liberty $library] [list read_verilog [file join $folder $module.v]] \
-        "link_design $module"] $commands [list "report_check_types -max_slew -max_capacitance -violators -verbose" exit]] \n] \
-        $module.tcl $folder
+        "link_design $module"] $commands [list "report_check_types -max_slew -max_capacitance -violators -verbose" \
+        "report_check_types -max_slew -max_capacitance -verbose" exit]] \n] $module.tcl $folder
     set output [exec sta -no_init -exit [file join $folder $module.tcl] 2>@1]
     removeDirectory sta
     set found {}
     set check {}
+    set pin {}
     foreach line [split $output \n] {
         if {[regexp {^(Warning|Error)} $line]} {
             return -code error "OpenSTA: $line"
         }
         regexp {^(max slew|max capacitance)$} $line -> check
-        if {[regexp {^Pin (\S+)} $line -> pin]} {
-            lappend found "$check $pin"
+        if {[regexp {^Pin (\S+)} $line -> name]} {
+            if {$pin ne {}} {
+                return -code error "OpenSTA: pin $pin has no slack line"
+            }
+            set pin $name
         }
+        if {[regexp {^Slack\s+\S+\s+\((VIOLATED|MET)\)$} $line -> verdict]} {
+            if {$pin eq {}} {
+                return -code error "OpenSTA: a slack line without a pin: $line"
+            }
+            if {$verdict eq "VIOLATED"} {
+                lappend found "$check $pin"
+            }
+            set pin {}
+        }
+    }
+    if {$pin ne {}} {
+        return -code error "OpenSTA: pin $pin has no slack line"
     }
     return [lsort -unique $found]
 }

@@ -38,6 +38,16 @@ proc table_value {group name slew load} {
     ::abmis::nldm::interpolate [dict get $table index_1] [dict get $table index_2] [dict get $table values] $slew $load
 }
 
+# An input port without set_input_transition has a slew of 0, below the
+# first index, and OpenSTA then extends the first slew interval linearly.
+proc table_value_below {group name load} {
+    set table [dict get $group tables $name]
+    lassign [dict get $table index_1] first second
+    set at_first [table_value $group $name $first $load]
+    set at_second [table_value $group $name $second $load]
+    expr {$at_first - $first * ($at_second - $at_first) / ($second - $first)}
+}
+
 # OpenSTA prints six decimals, and its reading of a table point may differ
 # from ours by a part in 10^5. The groups differ by tens of percent.
 proc near {value expected} {
@@ -51,15 +61,24 @@ foreach {corner inputs} $corners {
 
     # With A1 = A2 = 0 the B1 group of both pull-ups on is the one that
     # when selects. OpenSTA takes its delay, and the rise transition of
-    # the slowest B1 group on max paths and of the fastest on min paths.
-    test states-a21oi-$corner "a21oi_2 B1 at $corner: the delay of the selected group, the max and min slews of the worst and best groups" -constraints sta -body {
+    # the slowest group into Y on max paths and of the fastest on min
+    # paths. The groups of the tied inputs A1 and A2 count too, read at
+    # their ports' slew of 0.
+    test states-a21oi-$corner "a21oi_2 B1 at $corner: the delay of the selected group, the max and min slews of the worst and best groups into Y" -constraints sta -body {
         set values [opensta_properties $library $slew $load]
-        set groups [lmap group [timing_groups $library sky130_fd_sc_hd__a21oi_2 Y] {
+        set all [timing_groups $library sky130_fd_sc_hd__a21oi_2 Y]
+        set groups [lmap group $all {
             if {[dict get $group related] ne "B1"} continue
             set group
         }]
         set own [lindex $groups [lsearch -exact [lmap group $groups {dict get $group when}] [::abmis::arcs::when {A1 0 A2 0}]]]
-        set slews [lmap group $groups {table_value $group rise_transition $slew $load}]
+        set slews [lmap group $all {
+            if {[dict get $group related] eq "B1"} {
+                table_value $group rise_transition $slew $load
+            } else {
+                table_value_below $group rise_transition $load
+            }
+        }]
         set own_slew [table_value $own rise_transition $slew $load]
         list [llength $groups] \
             [near [dict get $values u1/Y arrival_max_rise] [table_value $own cell_rise $slew $load]] \

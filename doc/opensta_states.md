@@ -18,18 +18,18 @@ The script prints the arrival and the max and min slews of a21oi_2's Y and einvp
 | tt_025C_1v80 | 0.1 | 5 |
 | tt_025C_0v90 | 2.0 | 3 |
 
-The tt_025C_1v80 figures below come from the library of run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b', and the tt_025C_0v90 figures from the library of run 'full build of issue 9 on 8 cores, 2026-12-20', which is still the committed one at that corner. The test holds OpenSTA to the tables of whichever library is committed, so it does not depend on these figures.
+The figures below come from the libraries of run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b' at both corners. The test holds OpenSTA to the tables of whichever library is committed, so it does not depend on these figures.
 
 ## Delay and slew of a selected group
 
-OpenSTA takes the delay from the selected group. It takes the output transition from the slowest group of the pin pair on max paths and from the fastest on min paths, whatever the constants on the side inputs.
+OpenSTA takes the delay from the selected group. It takes the output transition from the slowest group into the output pin on max paths and from the fastest on min paths, whatever the constants on the side inputs. The groups of the tied inputs count as well. A1 and A2 have no set_input_transition, so OpenSTA reads their groups at a slew of 0, below the first index, and extends the first slew interval linearly.
 
 | corner | Y rise delay, selected group (ns) | Y rise slew on max paths (ns) | from group | selected group's own rise transition (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.0879 | 0.0889 | A1&!A2 | 0.0587 |
-| tt_025C_0v90 | 2.539 | 2.165 | A1&!A2 | 1.395 |
+| tt_025C_1v80 | 0.0879 | 0.0889 | B1, A1&!A2 | 0.0587 |
+| tt_025C_0v90 | 2.540 | 2.166 | A2, A1&!B1, at a slew of 0 | 1.396 |
 
-The min-path slew equals the selected group's own value here only because the selected state is the fastest. On max paths the next stage sees a slew 51% slower than the selected state gives at 1.80 V and 55% slower at 0.90 V, so its delay comes out pessimistic.
+At 0.90 V the A2 group, whose when is false with A1 low, gives 2.1657 ns at a slew of 0 and exceeds the slowest B1 group's 2.1655 ns by a part in 10^4. The min-path slew equals the selected group's own value here only because the selected state is the fastest. On max paths the next stage sees a slew 51% slower than the selected state gives at 1.80 V and 55% slower at 0.90 V, so its delay comes out pessimistic.
 
 ## Disable groups on min paths
 
@@ -38,3 +38,7 @@ The disable group of einvp_1 carries the scalar zero rise_transition and fall_tr
 ## Effect on paths
 
 The path gate times every chain on max paths with the tied pins as constants, through a21oi_2 B1 with A1 and A2 low (chain mixed) and with A1 high (chains enable and states). It measures the effect of the carried slews on whole paths against ngspice at every corner. Min paths are not timed by the gate.
+
+## Small capacitance violations
+
+`report_check_types -max_capacitance -violators` leaves out a pin whose capacitance lies less than 1 fF past its max_capacitance. OpenSTA holds capacitance in farads and compares the slack with zero at an absolute tolerance of 1e-15. The same report without -violators gives the worst pin with the verdict VIOLATED. At tt_025C_0v90 a load 1% past a21oi_2's max_capacitance of 56.82 fF lies 0.57 fF past it and is missed by -violators, while a load 2% past it is listed. tests/unit/limits.test therefore reads the verdicts of both reports.

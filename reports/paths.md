@@ -1,6 +1,6 @@
 # Timed paths and mapping
 
-Written by bin/abmis report paths from build/paths and build/mapping of run 'paths and mapping on the libraries of the issue 9 full build, 8 cores, 2026-12-20'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance.
+Written by bin/abmis report paths from build/paths and build/mapping of run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance.
 
 ## Chains
 
@@ -20,17 +20,17 @@ Input transition 0.1 ns.
 
 | chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | limit | error without Z capacitance |
 |---|---|---|---|---|---|---|---|
-| mixed | rise | rise | 0.3999 | 0.3917 | +2.09% | 10% | - |
-| mixed | fall | fall | 0.4502 | 0.4502 | -0.00% | 10% | - |
-| adder | rise | fall | 0.8137 | 0.8047 | +1.12% | 10% | - |
-| adder | fall | rise | 0.981 | 0.9834 | -0.24% | 10% | - |
-| enable | fall | rise | 0.5506 | 0.523 | +5.28% | 18% | -0.57% |
-| inverting | rise | rise | 0.4574 | 0.4211 | +8.60% | 18% | -0.81% |
-| inverting | fall | fall | 0.4645 | 0.4574 | +1.54% | 18% | -1.09% |
-| states | rise | fall | 0.6854 | 0.6896 | -0.60% | 10% | - |
-| states | fall | rise | 0.8122 | 0.8096 | +0.33% | 10% | - |
+| mixed | rise | rise | 0.4011 | 0.3917 | +2.40% | 10% | - |
+| mixed | fall | fall | 0.4511 | 0.4502 | +0.21% | 10% | - |
+| adder | rise | fall | 0.8138 | 0.8047 | +1.14% | 10% | - |
+| adder | fall | rise | 0.9813 | 0.9834 | -0.21% | 10% | - |
+| enable | fall | rise | 0.5518 | 0.523 | +5.51% | 18% | -0.33% |
+| inverting | rise | rise | 0.4588 | 0.4211 | +8.93% | 18% | -0.47% |
+| inverting | fall | fall | 0.4657 | 0.4574 | +1.81% | 18% | -0.75% |
+| states | rise | fall | 0.6848 | 0.6896 | -0.69% | 10% | - |
+| states | fall | rise | 0.8121 | 0.8096 | +0.32% | 10% | - |
 
-The worst path error at tt_025C_1v80 is 8.60%.
+The worst path error at tt_025C_1v80 is 8.93%.
 
 ## tt_025C_0v90
 
@@ -38,17 +38,17 @@ Input transition 2 ns.
 
 | chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | limit | error without Z capacitance |
 |---|---|---|---|---|---|---|---|
-| mixed | rise | rise | 10.14 | 9.983 | +1.60% | 10% | - |
-| mixed | fall | fall | 13.9 | 14.37 | -3.27% | 10% | - |
-| adder | rise | fall | 22.14 | 21.79 | +1.63% | 10% | - |
-| adder | fall | rise | 27.09 | 27.24 | -0.55% | 10% | - |
-| enable | fall | rise | 17.41 | 16.85 | +3.28% | 18% | -4.22% |
-| inverting | rise | rise | 12.23 | 11.11 | +10.11% | 18% | -2.36% |
-| inverting | fall | fall | 12.79 | 13.31 | -3.91% | 18% | -4.65% |
-| states | rise | fall | 16.55 | 16.84 | -1.69% | 10% | - |
-| states | fall | rise | 22.95 | 23.09 | -0.63% | 10% | - |
+| mixed | rise | rise | 10.15 | 9.983 | +1.66% | 10% | - |
+| mixed | fall | fall | 13.92 | 14.37 | -3.08% | 10% | - |
+| adder | rise | fall | 22.19 | 21.79 | +1.85% | 10% | - |
+| adder | fall | rise | 27.12 | 27.24 | -0.44% | 10% | - |
+| enable | fall | rise | 17.47 | 16.85 | +3.62% | 18% | -4.01% |
+| inverting | rise | rise | 12.19 | 11.11 | +9.76% | 18% | -2.69% |
+| inverting | fall | fall | 12.82 | 13.31 | -3.69% | 18% | -4.40% |
+| states | rise | fall | 16.53 | 16.84 | -1.83% | 10% | - |
+| states | fall | rise | 22.99 | 23.09 | -0.46% | 10% | - |
 
-The worst path error at tt_025C_0v90 is 10.11%.
+The worst path error at tt_025C_0v90 is 9.76%.
 
 ## Three-state chains
 

@@ -80,3 +80,7 @@ The sampled sigma of ln(delay) over the first-order sigma from the inner nodes, 
 | nand3_1 | tt_025C_0v90 | C->Y combinational when A&B fall_transition | 0.982 to 1.947 | 0.0201 | 0.364 to 2.283 |
 | nand3_1 | tt_025C_0v90 | C->Y combinational when A&B cell_rise | 1.001 to 1.010 | 0.0051 | 0.009 to 0.652 |
 | nand3_1 | tt_025C_0v90 | C->Y combinational when A&B rise_transition | 0.984 to 1.337 | 0.0149 | 0.108 to 2.964 |
+
+## Cost of fa_1's response
+
+The response of fa_1 A->COUT at template point 0 of tt_025C_0v90 took 8.24 core-minutes of curves for 4 edges, 48.78 for the step check and 0.01 for the sign session, retried sessions included. The cell has 36 timing-group edges, each at 16 template points and one validation point, so its whole response at tt_025C_0v90 would take about 1310 core-minutes, or 164 minutes on 8 cores against the plan's 60, before any device group is dropped by the variance survey.
