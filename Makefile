@@ -175,10 +175,11 @@ reports/three_state.md: $(foreach corner,$(CORNERS),build/nldm/$(corner)/$(CI_CE
 reports/budget.md: ci
 	{ echo "# Core-minutes of the CI sample"; echo; \
 	  echo "Written by make reports/budget.md, which runs make ci first, in run '$(ABMIS_RUN)'."; \
-	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores."; \
+	  echo "The whole .ci/run took $(CI_WALL) on that machine, against a budget of 50 minutes on 2 cores and 20 minutes on 8."; \
 	  echo "The einvp_1 rebuild at every built corner is the nldm row, against a budget of 10 core-minutes. The axes and closing rows give the slew axes of every cell, which the opening and closing slews read."; \
 	  echo "The mapping and paths rows work on the committed libraries of every corner."; \
-	  echo "Threshold, truth and method A together are held to 20 core-minutes, and method B to 12."; echo; \
+	  echo "Threshold, truth and method A together are held to 20 core-minutes, and method B to 12."; \
+	  echo "einvp_1's response and direct rows at tt_025C_0v90 are held to 20 core-minutes together."; echo; \
 	  $(ABMIS) budget $(BUDGET_STAGES); } > $@
 
 # CHECKS
