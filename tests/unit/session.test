@@ -888,17 +888,17 @@ test minutes-garbled {a cost line that is not four numbers fails naming its file
     removeDirectory budget
 } -returnCodes error -match glob -result {*corner/job/cost holds a cost line that is not seconds, transistors, start and end: 60.0 10 0}
 
-test span-orders {the span runs from the earliest start to the latest end, whichever job holds each} -setup {
+test span-orders {the span runs from one job's earliest start to another's latest end, in both orders} -setup {
     set saved_root $::abmis::root
     set ::abmis::root [makeDirectory budget]
     set stage [file join $::abmis::root build run nldm]
     foreach unit {first/a first/b second/a second/b} {
         file mkdir [file join $stage $unit]
     }
-    cost_file [file join $stage first/a] 200.0 0 200000
-    cost_file [file join $stage first/b] 30.0 60000 90000
-    cost_file [file join $stage second/a] 30.0 60000 90000
-    cost_file [file join $stage second/b] 200.0 0 200000
+    cost_file [file join $stage first/a] 90.0 0 90000
+    cost_file [file join $stage first/b] 140.0 60000 200000
+    cost_file [file join $stage second/a] 140.0 60000 200000
+    cost_file [file join $stage second/b] 90.0 0 90000
 } -body {
     list [::abmis::session::folder_span [file join $stage first]] [::abmis::session::folder_span [file join $stage second]]
 } -cleanup {
