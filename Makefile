@@ -1,5 +1,5 @@
 ABMIS := bin/abmis
-CORNERS := tt_025C_1v80 tt_025C_0v90
+CORNERS := tt_025C_1v80 tt_025C_0v90 tt_025C_0v60
 CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__buf_8
 CI_CELL := sky130_fd_sc_hd__einvp_1
 KIT_CORNERS := tt_025C_1v80

@@ -48,6 +48,13 @@ set disable_settle 0.3
 set settle_transitions 1.5
 set window_retries 3
 
+# A cell whose output stage follows an inner stage settles later by that
+# stage's delay, which the estimate leaves out. At 1.5 transitions 313 of
+# fa_1's 371 table jobs and all 23 of buf_8's at 0.90 V ran twice in run
+# 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b', so
+# these cells start at the second window's three transitions.
+set settle_cells {sky130_fd_sc_hd__fa_1 3.0 sky130_fd_sc_hd__buf_8 3.0}
+
 # Fanout chains start from a window per corner, which the fastest chains
 # of the corner fill, and double it until the chain settles. Below
 # threshold the chains slow exponentially with the supply, so no power law

@@ -637,6 +637,9 @@ proc ::abmis::report::paths {result} {
         puts [format "  chains through a three-state output are held to %.0f%%: %s" \
             [expr {100 * [dict get $result three_state_bound limit]}] [dict get $result three_state_bound reason]]
     }
+    dict for {name cells} [dict get $result left_out] {
+        puts "  chain $name is not timed at [dict get $result corner]: its library leaves out [join $cells {, }], as signoff/pending lists"
+    }
     puts [format "  worst path error at %s: %.2f%%" [dict get $result corner] [expr {100 * [dict get $result worst]}]]
 }
 
@@ -689,6 +692,9 @@ proc ::abmis::report::paths_document {corners} {
         }
         puts ""
         puts [format "The worst path error at %s is %.2f%%." $corner [expr {100 * [dict get $result worst]}]]
+        dict for {name cells} [dict get $result left_out] {
+            puts "Chain $name is not timed at $corner, since the corner's library leaves out [join [lmap cell $cells {short $cell}] {, }], which signoff/pending lists."
+        }
         if {[dict exists $result three_state_bound]} {
             lappend bounds [dict get $result three_state_bound]
         }
@@ -713,6 +719,10 @@ proc ::abmis::report::paths_document {corners} {
     puts "|---|[string repeat ---| [llength [dict keys [::abmis::config::value cells cells]]]]---|---|"
     foreach corner $corners {
         set mapped [::abmis::config::read_result [::abmis::mapping::result_file $corner] result "mapping of $corner" "mapping $corner"]
+        if {[dict exists $mapped left_out]} {
+            puts "| $corner | [join [lmap cell [dict keys [::abmis::config::value cells cells]] {expr {$cell in [dict get $mapped left_out] ? {left out} : {-}}}] { | }] | - | not mapped: the library leaves out [join [lmap cell [dict get $mapped left_out] {short $cell}] {, }], which signoff/pending lists |"
+            continue
+        }
         set counts [lmap cell [dict keys [::abmis::config::value cells cells]] {
             expr {[dict exists $mapped cells $cell] ? [dict get $mapped cells $cell] : 0}
         }]

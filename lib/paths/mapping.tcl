@@ -43,6 +43,9 @@ proc ::abmis::mapping::library_cells {library} {
     return $found
 }
 
+# Cells of the configuration that the library lacks. Each must stand on
+# signoff/pending as left out of the corner, and the corner is then not
+# mapped.
 proc ::abmis::mapping::check_library {library cells corner} {
     set found [library_cells $library]
     set missing {}
@@ -51,9 +54,19 @@ proc ::abmis::mapping::check_library {library cells corner} {
             lappend missing $cell
         }
     }
-    if {[llength $missing]} {
-        return -code error "abmis mapping: [shown $library] lacks [join $missing {, }]; corner $corner is mapped only once its library holds all [llength $cells] cells"
+    if {![llength $missing]} {
+        return {}
     }
+    set left_out [::abmis::liberty::left_out $corner]
+    set unlisted [lmap cell $missing {
+        if {$cell in $left_out} continue
+        set cell
+    }]
+    if {[llength $unlisted]} {
+        return -code error "abmis mapping: [shown $library] lacks [join $unlisted {, }], which signoff/pending does not list as\
+            left out of $corner; corner $corner is mapped only once its library holds all [llength $cells] cells"
+    }
+    return $missing
 }
 
 # YOSYS
@@ -343,7 +356,14 @@ proc ::abmis::mapping::stage {corner} {
     file delete $result_file $netlist
 
     set library [::abmis::liberty::committed_file $corner]
-    check_library $library $cells $corner
+    set missing [check_library $library $cells $corner]
+    if {[llength $missing]} {
+        set result [dict create corner $corner library [shown $library] left_out $missing]
+        ::abmis::publish $result_file "[list set result $result]\n"
+        ::abmis::session::complete $here
+        puts "mapping $corner: not mapped, since [shown $library] leaves out [join $missing {, }], as signoff/pending lists"
+        return $result
+    }
 
     # MAPPING
     ::abmis::write_file [file join $here map.ys] [map_script $library]

@@ -286,6 +286,37 @@ proc ::abmis::paths::simulated_delay {job file window thresholds vdd edge output
 
 # STAGE
 
+# Chains that the corner's library can time. A chain through a cell the
+# library lacks is left out when signoff/pending lists that cell as left out
+# of the corner, and fails the stage otherwise.
+proc ::abmis::paths::select_chains {chains cells left_out corner} {
+    set kept [dict create]
+    set skipped [dict create]
+    dict for {name chain} $chains {
+        set absent [lsort -unique [lmap stage [dict get $chain stages] {
+            if {[dict get $stage cell] in $cells} continue
+            dict get $stage cell
+        }]]
+        set unlisted [lmap cell $absent {
+            if {$cell in $left_out} continue
+            set cell
+        }]
+        if {[llength $unlisted]} {
+            return -code error "abmis: paths: the $corner library lacks [join $unlisted {, }] of chain $name, which signoff/pending\
+                does not list as left out (row abmis:liberty:CELL/$corner/present)"
+        }
+        if {[llength $absent]} {
+            dict set skipped $name $absent
+        } else {
+            dict set kept $name $chain
+        }
+    }
+    if {![dict size $kept]} {
+        return -code error "abmis: paths: the $corner library times none of the chains"
+    }
+    return [list $kept $skipped]
+}
+
 proc ::abmis::paths::result_file {corner} {
     return [file join $::abmis::root build paths $corner.tcl]
 }
@@ -304,11 +335,17 @@ proc ::abmis::paths::stage {kit corner_name} {
     file delete [result_file $corner_name]
     set transition [dict get $settings input_transition $corner_name]
     set vdd [dict get $corner vdd]
+    set cells [::abmis::mapping::library_cells $library]
+    set left_out {}
+    if {[llength [lmap cell [dict keys [::abmis::config::value cells cells]] {if {$cell in $cells} continue; set cell}]]} {
+        set left_out [::abmis::liberty::left_out $corner_name]
+    }
+    lassign [select_chains [dict get $settings chains] $cells $left_out $corner_name] chains skipped
 
     # OPENSTA
     set timed [dict create]
     set pins {}
-    dict for {name chain} [dict get $settings chains] {
+    dict for {name chain} $chains {
         dict set timed $name [sta_delays $here $name $library [dict get $chain stages] [dict get $chain edges] $transition $header]
         foreach index [three_state_stages [dict get $chain stages]] {
             set stage [lindex [dict get $chain stages] $index]
@@ -321,7 +358,7 @@ proc ::abmis::paths::stage {kit corner_name} {
     if {[llength $pins]} {
         set scratch [file join $here without_three_state_capacitance.lib]
         ::abmis::write_file $scratch [without_pin_capacitance [::abmis::read_file $library] [lsort -unique $pins]]
-        dict for {name chain} [dict get $settings chains] {
+        dict for {name chain} $chains {
             if {[llength [three_state_stages [dict get $chain stages]]]} {
                 dict set untimed $name [sta_delays $here ${name}_without $scratch [dict get $chain stages] \
                     [dict get $chain edges] $transition $header]
@@ -332,7 +369,7 @@ proc ::abmis::paths::stage {kit corner_name} {
     # NGSPICE
     set sessions {}
     set plans {}
-    dict for {name chain} [dict get $settings chains] {
+    dict for {name chain} $chains {
         foreach edge [dict get $chain edges] {
             set window [expr {4.0 * [dict get $timed $name $edge] + 10.0 * $transition}]
             lassign [spice_deck $kit $name [dict get $chain stages] $edge $transition $window [dict get $settings steps] \
@@ -359,7 +396,8 @@ proc ::abmis::paths::stage {kit corner_name} {
         lappend paths $path
     }
     set worst [tcl::mathfunc::max {*}[lmap path $paths {expr {abs([dict get $path error])}}]]
-    set result [dict create corner $corner_name transition $transition limit [dict get $settings limit] paths $paths worst $worst]
+    set result [dict create corner $corner_name transition $transition limit [dict get $settings limit] paths $paths worst $worst \
+        left_out $skipped]
     if {[dict exists $settings three_state_bound]} {
         dict set result three_state_bound [dict get $settings three_state_bound]
     }

@@ -206,6 +206,7 @@ namespace eval ::abmis::config {
             enable_pull_transitions {above 0}
             disable_settle {above 0}
             settle_transitions {above 0}
+            {settle_cells *} {above 0}
             window_retries {whole 0}
             {chain_window *} {above 0}
             chain_retries {whole 0}

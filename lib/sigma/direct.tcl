@@ -73,6 +73,13 @@ proc ::abmis::direct::locate_points {points arcs} {
     return $located
 }
 
+# A disable copy runs at the smallest load of the axes, which every table
+# grid and the sigma template keep, and where its flat NLDM and sigma
+# tables were measured
+proc ::abmis::direct::run_load {point smallest} {
+    return [expr {[dict get $point timing_type] eq "three_state_disable" ? $smallest : [dict get $point load]}]
+}
+
 # SESSIONS
 
 # Each point's copies are split into sessions of nearly equal counts, none
@@ -230,10 +237,11 @@ proc ::abmis::direct::stage {kit cell corner_name {settings {}}} {
 
     # Copies with mismatch on
     set context [::abmis::nldm::context $axes [::abmis::nldm::settings] $thresholds direct]
+    set smallest [lindex [dict get $axes axes loads] 0]
     set runs [lmap job $jobs {
         set point [lindex $points [dict get $job point]]
         dict create batch [list [dict get $point group]] slews [list [dict get $point slew]] \
-            loads [lrepeat [dict get $job count] [dict get $point load]] tag [dict get $job tag] steps $steps \
+            loads [lrepeat [dict get $job count] [run_load $point $smallest]] tag [dict get $job tag] steps $steps \
             session [dict create mode statistical seed [dict get $job seed] \
                 before [readback_lines $members [dict get $job count] delvto.txt]]
     }]

@@ -391,21 +391,29 @@ proc ::abmis::response::read_back {job here groups shifts} {
 
 # CHECKS
 
-# The finer run holds the first point alone but in the window of its whole
-# set, so that it meets the stage's own values on the same window.
-proc ::abmis::response::step_check {kit cell corner_name corner point_set values nodes variants transistors steps settings context} {
+# The finer run holds the first point of each set alone but in the window
+# of its whole set, so that it meets the stage's own values on the same
+# window.
+proc ::abmis::response::step_check {kit cell corner_name corner cases point_sets values nodes variants transistors steps settings context} {
     set fine [expr {$steps * [dict get $settings step_check_factor]}]
-    set cases [dict get $point_set cases]
-    set point [lindex [dict get $point_set points] 0 0]
-    set jobs [jobs $cases [lrange [dict get $point_set slews] 0 0] [lrange [dict get $point_set loads] 0 0] \
-        [dict get $point_set loads] [list [list $point]] $nodes [llength $variants] $transistors $fine check]
+    set jobs {}
+    foreach point_set $point_sets index [range [llength $point_sets]] {
+        set point [lindex [dict get $point_set points] 0 0]
+        lappend jobs {*}[jobs [dict get $point_set cases] [lrange [dict get $point_set slews] 0 0] [lrange [dict get $point_set loads] 0 0] \
+            [dict get $point_set loads] [list [list $point]] $nodes [llength $variants] $transistors $fine check_$index]
+    }
     set finer [dict get [run_jobs $kit $cell $corner_name $corner $jobs $cases $variants $context] values]
     set check [::abmis::nldm::largest_difference [comparisons $cases $values $finer]]
     dict set check copy [copy_name [lindex $variants [dict get $check variant]]]
     dict set check steps $steps
     dict set check fine_steps $fine
-    dict set check slew [lindex [dict get $point_set slews] 0]
-    dict set check load [lindex [dict get $point_set loads] 0]
+    foreach point_set $point_sets {
+        if {[dict get $check arc] in [lmap case [dict get $point_set cases] {::abmis::nldm::arc_name [dict get $case arc]}]} {
+            dict set check slew [lindex [dict get $point_set slews] 0]
+            dict set check load [lindex [dict get $point_set loads] 0]
+            break
+        }
+    }
     return [verdict $check [dict get $settings step_check_limit]]
 }
 
@@ -464,26 +472,42 @@ proc ::abmis::response::cases {arcs pair} {
     return $kept
 }
 
-# Template bands and validation points, or one template point
+# Template bands and validation points, or one template point. Disable
+# groups run at the smallest template load alone, as their NLDM tables do,
+# and their sigma repeats along the load axis.
 proc ::abmis::response::point_sets {cases template validation point band_ratio} {
     set slews [dict get $template slews]
     set loads [dict get $template loads]
     set size [llength $slews]
+    set smallest [lindex $loads 0]
+    lassign [::abmis::nldm::split_disable $cases] driven disabled
     if {$point ne {}} {
         if {![string is integer -strict $point] || $point < 0 || $point >= $size * $size} {
             return -code error "abmis: response: template point '$point' is not a whole number from 0 to [expr {$size * $size - 1}]"
         }
         set slew_index [expr {$point / $size}]
         set load_index [expr {$point % $size}]
-        return [list [dict create cases $cases slews [list [lindex $slews $slew_index]] loads [list [lindex $loads $load_index]] \
-            points [list [list [list template $slew_index $load_index]]]]]
+        set sets {}
+        foreach kind [list $driven $disabled] load [list [lindex $loads $load_index] $smallest] {
+            if {[llength $kind]} {
+                lappend sets [dict create cases $kind slews [list [lindex $slews $slew_index]] loads [list $load] \
+                    points [list [list [list template $slew_index $load_index]]]]
+            }
+        }
+        return $sets
     }
     set sets {}
-    foreach band [::abmis::nldm::bands $loads $band_ratio] {
-        set points [lmap slew_index [range $size] {
-            lmap load_index $band {list template $slew_index $load_index}
-        }]
-        lappend sets [dict create cases $cases slews $slews loads [lmap index $band {lindex $loads $index}] points $points]
+    if {[llength $driven]} {
+        foreach band [::abmis::nldm::bands $loads $band_ratio] {
+            set points [lmap slew_index [range $size] {
+                lmap load_index $band {list template $slew_index $load_index}
+            }]
+            lappend sets [dict create cases $driven slews $slews loads [lmap index $band {lindex $loads $index}] points $points]
+        }
+    }
+    if {[llength $disabled]} {
+        set points [lmap slew_index [range $size] {list [list template $slew_index 0]}]
+        lappend sets [dict create cases $disabled slews $slews loads [list $smallest] points $points]
     }
     foreach entry $validation index [range [llength $validation]] {
         set own [lmap case $cases {
@@ -496,10 +520,28 @@ proc ::abmis::response::point_sets {cases template validation point band_ratio} 
             return -code error "abmis: response: validation point [expr {$index + 1}] names [dict get $entry arc] [dict get $entry edge],\
                 which [llength $own] timing groups match"
         }
-        lappend sets [dict create cases $own slews [list [dict get $entry slew]] loads [list [dict get $entry load]] \
+        set load [expr {[dict get [lindex $own 0] arc timing_type] eq "three_state_disable" ? $smallest : [dict get $entry load]}]
+        lappend sets [dict create cases $own slews [list [dict get $entry slew]] loads [list $load] \
             points [list [list [list validation $index]]]]
     }
     return $sets
+}
+
+# The first template set of each kind, driven and disabled, for the step check
+proc ::abmis::response::check_sets {sets} {
+    set chosen {}
+    set kinds {}
+    foreach point_set $sets {
+        if {[lindex [dict get $point_set points] 0 0 0] ne "template"} {
+            continue
+        }
+        set kind [expr {[dict get [lindex [dict get $point_set cases] 0] arc timing_type] eq "three_state_disable"}]
+        if {$kind ni $kinds} {
+            lappend kinds $kind
+            lappend chosen $point_set
+        }
+    }
+    return $chosen
 }
 
 proc ::abmis::response::result_file {corner cell {selection {}}} {
@@ -584,8 +626,8 @@ proc ::abmis::response::stage {kit cell corner_name {selection {}}} {
         lset groups $index [dict set group nominal_delvto [dict get $nominal [dict get $group name]]]
     }
 
-    # Step check at the first point
-    set check [step_check $kit $cell $corner_name $corner [lindex $sets 0] [dict get $run values] $nodes $variants $transistors \
+    # Step check at the first point of each kind
+    set check [step_check $kit $cell $corner_name $corner $cases [check_sets $sets] [dict get $run values] $nodes $variants $transistors \
         $steps $settings $context]
     set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] template $template groups $groups \
         nodes $nodes signs $signs steps_check $check points [points $cases $template $validation [dict get $run values] $groups $nodes]]
@@ -653,9 +695,13 @@ proc ::abmis::response::points {cases template validation values groups nodes} {
     set size [llength [dict get $template slews]]
     set keys {}
     foreach case $cases case_index [range [llength $cases]] {
+        set disable [expr {[dict get $case arc timing_type] eq "three_state_disable"}]
         foreach slew_index [range $size] {
             foreach load_index [range $size] {
                 set point [list template $slew_index $load_index]
+                if {![dict exists $values [list $case_index $point]] && $disable} {
+                    set point [list template $slew_index 0]
+                }
                 if {[dict exists $values [list $case_index $point]]} {
                     lappend keys [list $case_index $point [lindex [dict get $template slews] $slew_index] \
                         [lindex [dict get $template loads] $load_index] {}]

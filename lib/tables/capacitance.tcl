@@ -1,7 +1,7 @@
 # PIN CAPACITANCE
 
-# Charge over swing, less the steady current of the last sample. A
-# three-state output is driven in a copy whose driver is off.
+# Charge over swing, less the steady current of the plateau that follows
+# each edge. A three-state output is driven in a copy whose driver is off.
 proc ::abmis::nldm::capacitance {kit cell corner_name corner spec arcs slew thresholds settings} {
     set vdd [dict get $corner vdd]
     set copies {}
@@ -58,12 +58,21 @@ proc ::abmis::nldm::capacitance {kit cell corner_name corner spec arcs slew thre
     set index 0
     foreach {pin state} $copies {
         set currents [::abmis::session::column $table i(vpin_$index)]
-        set steady [lindex $currents [lsearch -bisect -real $times [expr {$middle * 0.999}]]]
+        set steady [steady_current $times $currents [expr {0.5 * ($start + $full + $middle)}] $middle]
         set rise [expr {-([::abmis::wave::integral $times $currents 0 $middle] - $steady * $middle) / $vdd}]
-        set steady [lindex $currents end]
+        set steady [steady_current $times $currents [expr {0.5 * ($middle + $full + $window)}] $window]
         set fall [expr {([::abmis::wave::integral $times $currents $middle $window] - $steady * ($window - $middle)) / $vdd}]
         dict set result $pin [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}]]
         incr index
     }
     return $result
+}
+
+# Mean current over the second half of a plateau, as charge over time. The
+# trapezoidal integration of ngspice leaves the current of a settled pin
+# alternating by up to 10^-10 A from one step to the next, so one sample
+# would take that swing as leakage, 26% of nand3_1's B rise capacitance
+# at 0.60 V.
+proc ::abmis::nldm::steady_current {times currents from to} {
+    return [expr {[::abmis::wave::integral $times $currents $from $to] / ($to - $from)}]
 }

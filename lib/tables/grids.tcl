@@ -40,7 +40,15 @@ proc ::abmis::nldm::settle {group loads context} {
         set resistance [tcl::mathfunc::max {*}[dict values [dict get $context pull]]]
         return [expr {[dict get $context settings disable_settle] * $resistance * ($largest + [dict get $context output_capacitance])}]
     }
-    return [expr {[dict get $context settings settle_transitions] * ([dict get $context transition] + [dict get $context slope] * $largest)}]
+    return [expr {[settle_transitions $context] * ([dict get $context transition] + [dict get $context slope] * $largest)}]
+}
+
+proc ::abmis::nldm::settle_transitions {context} {
+    set cells [dict get $context settings settle_cells]
+    if {[dict exists $context cell] && [dict exists $cells [dict get $context cell]]} {
+        return [dict get $cells [dict get $context cell]]
+    }
+    return [dict get $context settings settle_transitions]
 }
 
 proc ::abmis::nldm::group_lines {kit cell group index loads vdd context} {

@@ -54,7 +54,7 @@ proc ::abmis::nldm::characterise_axes {kit cell corner_name} {
 proc ::abmis::nldm::context {axes settings thresholds stage} {
     return [dict create settings $settings thresholds $thresholds transition [dict get $axes axes transition] \
         slope [dict get $axes axes slope] pull [dict get $axes pull] output_capacitance [dict get $axes output_capacitance] \
-        stage $stage prefix [dict get $axes corner]/[dict get $axes cell]]
+        stage $stage prefix [dict get $axes corner]/[dict get $axes cell] cell [dict get $axes cell]]
 }
 
 # OPENING AND CLOSING SLEWS

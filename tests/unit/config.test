@@ -146,6 +146,7 @@ set cases {
     nldm enable_pull_transitions 0 0.1
     nldm disable_settle 0 0.01
     nldm settle_transitions 0 0.1
+    nldm {settle_cells sky130_fd_sc_hd__fa_1} 0 0.1
     nldm window_retries -1 0
     nldm {chain_window tt_025C_0v60} 0 1e-12
     nldm chain_retries -1 0

@@ -155,6 +155,13 @@ test locate-unknown {an arc the cell lacks, an edge the arc lacks, a missing key
     }
 } -match glob -result {{abmis: direct: validation point arc 'B->Z combinational' is none of the cell's arcs: A->Z combinational when TE, *} {abmis: direct: arc TE->Z three_state_disable when A has no output edge 'fall'} {abmis: direct: validation point '*' has no load} {abmis: validation point of A->Z combinational when TE: '1e-9x' is not a finite number}}
 
+test run-load-disable {a disable point runs at the smallest template load and a driven point at its own} -body {
+    lmap point [::abmis::direct::locate_points {
+        {arc {TE->Z three_state_disable when A} edge rise slew 2e-9 load 3e-14 kind between class three_state_disable}
+        {arc {A->Z combinational when TE} edge rise slew 2e-9 load 3e-14 kind between class combinational}
+    } [einvp_arcs]] {::abmis::direct::run_load $point 5e-16}
+} -result {5e-16 3e-14}
+
 # COPY NAMES
 
 test name-copies {a measurement error names each copy it met by its number over the point's sessions} -body {

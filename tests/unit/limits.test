@@ -112,7 +112,7 @@ proc transition_bound_output {library} {
     return -code error "$library has no cell whose max_capacitance lies below its load axis end"
 }
 
-foreach corner {tt_025C_1v80 tt_025C_0v90} {
+foreach corner [dict keys [::abmis::config::value corners corners]] {
     set library [file join $project liberty $corner abmis_$corner.lib]
 
     # An input port drives all three inputs of nand3_1 at a share of their

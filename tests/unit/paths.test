@@ -39,6 +39,31 @@ test sta-script-loads {inner loads are net capacitance and the last is the port'
     list [lsearch -all -inline -glob [split $script \n] set_load*] [lsearch -all -inline -glob [split $script \n] set_input_transition*]
 } -result {{{set_load 0.003 [get_nets n2]} {set_load 0.005 [get_ports out]}} {{set_input_transition 0.1 [get_ports in]}}}
 
+# CHAIN SELECTION
+
+set selection_chains {
+    plain {stages {{cell nand3_1} {cell buf_8}} edges rise}
+    adder {stages {{cell fa_1} {cell nand3_1} {cell fa_1}} edges rise}
+}
+
+test select-chains-left-out {a chain through a listed left-out cell is not timed and names it, the other chains are} -body {
+    lassign [::abmis::paths::select_chains $selection_chains {nand3_1 buf_8} {fa_1} corner] kept skipped
+    list [dict keys $kept] $skipped
+} -result {plain {adder fa_1}}
+
+test select-chains-unlisted {a cell the library lacks and the pending list does not name fails the stage} -body {
+    ::abmis::paths::select_chains $selection_chains {nand3_1 buf_8} {} corner
+} -returnCodes error -result {abmis: paths: the corner library lacks fa_1 of chain adder, which signoff/pending does not list as left out (row abmis:liberty:CELL/corner/present)}
+
+test select-chains-none {a library that times no chain fails} -body {
+    ::abmis::paths::select_chains $selection_chains {buf_8} {fa_1 nand3_1} corner
+} -returnCodes error -result {abmis: paths: the corner library times none of the chains}
+
+test select-chains-whole {a library of every cell times every chain} -body {
+    lassign [::abmis::paths::select_chains $selection_chains {nand3_1 buf_8 fa_1} {fa_1} corner] kept skipped
+    list [dict keys $kept] $skipped
+} -result {{plain adder} {}}
+
 # OPENSTA LOGS
 
 proc sta_log {lines} {

@@ -153,31 +153,71 @@ test validation-uneven-template {a template of unequal axes fails} -body {
 
 set einvp_cases [::abmis::nldm::groups_of [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]]]
 
-test point-sets-bands {the template runs by load band over every timing group, and each validation point over its own} -body {
+test point-sets-bands {the template runs by load band over the driven groups, the disable groups at the smallest load, and each validation point over its own} -body {
     set validation [::abmis::response::point_plan [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]] $template]
     lmap point_set [::abmis::response::point_sets $einvp_cases $template $validation {} 3.0] {
         list [llength [dict get $point_set cases]] [dict get $point_set loads] [llength [dict get $point_set slews]] \
             [lindex [dict get $point_set points] end end]
     }
-} -result {{6 {10.0 20.0} 4 {template 3 1}} {6 {40.0 80.0} 4 {template 3 3}} {1 20.0 1 {validation 0}} {1 60.0 1 {validation 1}}\
-    {1 20.0 1 {validation 2}} {1 20.0 1 {validation 3}} {1 60.0 1 {validation 4}} {1 60.0 1 {validation 5}}}
+} -result {{4 {10.0 20.0} 4 {template 3 1}} {4 {40.0 80.0} 4 {template 3 3}} {2 10.0 4 {template 3 0}} {1 20.0 1 {validation 0}}\
+    {1 60.0 1 {validation 1}} {1 20.0 1 {validation 2}} {1 10.0 1 {validation 3}} {1 60.0 1 {validation 4}} {1 10.0 1 {validation 5}}}
+
+test point-sets-disable {the disable set holds both disable groups and one point a slew at load index 0} -body {
+    set point_set [lindex [::abmis::response::point_sets $einvp_cases $template {} {} 3.0] 2]
+    list [lsort -unique [lmap case [dict get $point_set cases] {dict get $case arc timing_type}]] [dict get $point_set points]
+} -result {three_state_disable {{{template 0 0}} {{template 1 0}} {{template 2 0}} {{template 3 0}}}}
 
 test point-sets-own-case {a validation point runs the timing group and edge it names} -body {
     set validation [::abmis::response::point_plan [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]] $template]
-    lmap point_set [lrange [::abmis::response::point_sets $einvp_cases $template $validation {} 3.0] 2 end] entry $validation {
+    lmap point_set [lrange [::abmis::response::point_sets $einvp_cases $template $validation {} 3.0] 3 end] entry $validation {
         set case [lindex [dict get $point_set cases] 0]
         expr {[::abmis::nldm::arc_name [dict get $case arc]] eq [dict get $entry arc] && [dict get $case case output] eq [dict get $entry edge]}
     }
 } -result {1 1 1 1 1 1}
 
-test point-sets-one {template point 6 of four is the second slew and the third load} -body {
-    set point_set [lindex [::abmis::response::point_sets $einvp_cases $template {} 6 3.0] 0]
-    list [dict get $point_set slews] [dict get $point_set loads] [dict get $point_set points]
-} -result {2.0 40.0 {{{template 1 2}}}}
+test point-sets-one {template point 6 of four is the second slew and the third load, run at the smallest load by the disable groups} -body {
+    lmap point_set [::abmis::response::point_sets $einvp_cases $template {} 6 3.0] {
+        list [llength [dict get $point_set cases]] [dict get $point_set slews] [dict get $point_set loads] [dict get $point_set points]
+    }
+} -result {{4 2.0 40.0 {{{template 1 2}}}} {2 2.0 10.0 {{{template 1 2}}}}}
+
+# Sets stand for point sets by kind and role alone
+proc check_set {type role} {
+    return [dict create cases [list [dict create arc [dict create timing_type $type]]] points [list [list [list $role 0 0]]]]
+}
+
+test check-sets-kinds {the step check takes the first template set of each kind, in either order, and no validation set} -body {
+    set sets [list [check_set combinational validation] [check_set combinational template] [check_set three_state_enable template] \
+        [check_set three_state_disable template] [check_set three_state_disable template]]
+    list [lmap point_set [::abmis::response::check_sets $sets] {dict get [lindex [dict get $point_set cases] 0] arc timing_type}] \
+        [lmap point_set [::abmis::response::check_sets [lreverse $sets]] {dict get [lindex [dict get $point_set cases] 0] arc timing_type}]
+} -result {{combinational three_state_disable} {three_state_disable three_state_enable}}
 
 test point-sets-range {template points run from 0 to 15} -body {
     lmap point {-1 16 x 0 15} {catch {::abmis::response::point_sets $einvp_cases $template {} $point 3.0}}
 } -result {1 1 1 0 0}
+
+# RESULT POINTS
+
+test points-disable-flat {a disable group's record at every template load carries its smallest load's run, a driven group's its own} -body {
+    set driven [lindex $einvp_cases 0]
+    set disabled [lindex [lindex [::abmis::nldm::split_disable $einvp_cases] 1] 0]
+    set values [dict create]
+    foreach slew_index {0 1} {
+        foreach load_index {0 1} {
+            set base [expr {10 * $slew_index + $load_index + 1.0}]
+            dict set values [list 0 [list template $slew_index $load_index]] [dict create 0 [list $base 0.5] 1 [list [expr {$base - 0.1}] 0.4] 2 [list [expr {$base + 0.1}] 0.6]]
+        }
+        set base [expr {100.0 + 10 * $slew_index}]
+        dict set values [list 1 [list template $slew_index 0]] [dict create 0 [list $base {}] 1 [list [expr {$base - 1}] {}] 2 [list [expr {$base + 1}] {}]]
+    }
+    set records [::abmis::response::points [list $driven $disabled] {slews {1.0 2.0} loads {10.0 20.0}} {} $values \
+        [list [dict create name X0]] {-1.0 1.0}]
+    lmap record $records {list [dict get $record timing_type] [dict get $record slew] [dict get $record load] [dict get $record delay] \
+        [dict get $record steps X0 delay]}
+} -result {{combinational 1.0 10.0 1.0 {0.9 1.1}} {combinational 1.0 20.0 2.0 {1.9 2.1}} {combinational 2.0 10.0 11.0 {10.9 11.1}}\
+    {combinational 2.0 20.0 12.0 {11.9 12.1}} {three_state_disable 1.0 10.0 100.0 {99.0 101.0}} {three_state_disable 1.0 20.0 100.0 {99.0 101.0}}\
+    {three_state_disable 2.0 10.0 110.0 {109.0 111.0}} {three_state_disable 2.0 20.0 110.0 {109.0 111.0}}}
 
 # DEVICE SIGMAS AND SLOPES
 
@@ -479,10 +519,10 @@ test stage-point-range {a template point past the last fails, the last passes it
     scratch_project
 } -body {
     list [catch {::abmis::response::stage [::abmis::kit::locate] sky130_fd_sc_hd__einvp_1 tt_025C_0v90 {pair A->Z point 16}} message] \
-        $message [llength [::abmis::response::point_sets {} {slews {1 2 3 4} loads {1 2 3 4}} {} 15 6.0]]
+        $message [llength [::abmis::response::point_sets $::einvp_cases {slews {1 2 3 4} loads {1 2 3 4}} {} 15 6.0]]
 } -cleanup {
     restore_project
-} -result {1 {abmis: response: template point '16' is not a whole number from 0 to 15} 1}
+} -result {1 {abmis: response: template point '16' is not a whole number from 0 to 15} 2}
 
 # A sleeping process holds the stage's folder as another run would. The
 # stage must stop naming it and keep its old result.

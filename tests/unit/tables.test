@@ -167,6 +167,52 @@ test transition-zero-retry {a transition of zero is not retried as an uncrossed 
         [dict get $options -errorcode]
 } -result {1 NONE}
 
+# PIN CAPACITANCE
+
+# A settled pin current of 2 pA that alternates by 70 pA from one step to
+# the next, as ngspice's trapezoidal steps leave it, on steps of 1 ns
+proc ringing {count level swing} {
+    set times {}
+    set currents {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend times [expr {1e-9 * $index}]
+        lappend currents [expr {$level + ($index % 2 ? $swing : -$swing)}]
+    }
+    return [list $times $currents]
+}
+
+test steady-current-ringing {the plateau's mean current drops the step-to-step swing that one sample keeps} -body {
+    lassign [ringing 101 2e-12 7e-11] times currents
+    list [format %.3g [::abmis::nldm::steady_current $times $currents 50e-9 100e-9]] [format %.3g [lindex $currents 99]]
+} -result {2e-12 7.2e-11}
+
+test steady-current-level {a current that changes over the plateau gives its mean, either way} -body {
+    set times {0 1e-9 2e-9 3e-9 4e-9}
+    list [::abmis::nldm::steady_current $times {1e-12 2e-12 3e-12 4e-12 5e-12} 2e-9 4e-9] \
+        [::abmis::nldm::steady_current $times {5e-12 4e-12 3e-12 2e-12 1e-12} 2e-9 4e-9]
+} -result {4e-12 2e-12}
+
+test steady-current-outside {a plateau past the samples fails} -body {
+    lassign [ringing 11 0.0 1e-11] times currents
+    ::abmis::nldm::steady_current $times $currents 5e-9 20e-9
+} -returnCodes error -match glob -result {abmis: integral: window 5e-9 to 20e-9 lies outside 0.0 to 1e-8}
+
+# SETTLE TIME
+
+test settle-cells {a cell of settle_cells takes its own transitions, any other cell and a context without one the default} -body {
+    set settings [dict merge [::abmis::nldm::settings] {settle_transitions 1.5 settle_cells {sky130_fd_sc_hd__fa_1 3.0}}]
+    lmap context [list [dict create settings $settings cell sky130_fd_sc_hd__fa_1] [dict create settings $settings cell sky130_fd_sc_hd__nand3_1] \
+        [dict create settings $settings]] {::abmis::nldm::settle_transitions $context}
+} -result {3.0 1.5 1.5}
+
+test settle-hand {the settle time is the cell's transitions times the transition at the largest load} -body {
+    set settings [dict merge [::abmis::nldm::settings] {settle_transitions 1.5 settle_cells {sky130_fd_sc_hd__fa_1 3.0}}]
+    set group [dict create arc [dict create timing_type combinational]]
+    lmap cell {sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand3_1} {
+        format %.4g [::abmis::nldm::settle $group {1e-15 4e-15} [dict create settings $settings cell $cell transition 1e-9 slope 1e5]]
+    }
+} -result {4.2e-09 2.1e-09}
+
 # LOAD BANDS
 
 test bands-ratio {a band closes just past the ratio} -body {

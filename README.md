@@ -122,11 +122,11 @@ The copies run on the NLDM bench, with its ramps, three-state history, pull resi
 
 The sign of a group is +1 when a positive delvto step raises the magnitude of its threshold. A session of the threshold bench measures every size before and after a step, and the stage fails when the step moves a threshold by less than half or more than twice itself. n U_T comes from the threshold stage, which reads the inverse slope of ln I against VGS one decade below its criterion current.
 
-The step check runs the first template point of every timing group again with five times the steps, alone in the window of its load band, and the stage fails when any copy's delay or transition lies further from that run than the limit of config/sigma.tcl. `abmis response CELL CORNER -pair A->COUT -point K` runs the timing groups of one pin pair at template point K alone, counted slew by slew from 0, with its own step check, and writes build/response/CORNER/CELL.A_COUT.pointK.tcl. The stage prints the core-minutes of its sign session, its step check and its curves.
+The step check runs the first template point of the driven timing groups and that of the disable groups again with five times the steps, alone in the window of its load band, and the stage fails when any copy's delay or transition lies further from that run than the limit of config/sigma.tcl. `abmis response CELL CORNER -pair A->COUT -point K` runs the timing groups of one pin pair at template point K alone, counted slew by slew from 0, with its own step check, and writes build/response/CORNER/CELL.A_COUT.pointK.tcl. The stage prints the core-minutes of its sign session, its step check and its curves.
 
 ## Delay sigma
 
-Near threshold ln(delay) is not linear in a device's threshold, so the prediction is an additive model of one nonlinear curve a device group. A group is a set of parallel transistors with the same nets and size. For every timing group at every point of a 4 by 4 sigma template, taken from the NLDM axes with both ends kept, and at each arc's validation point, `abmis response` steps one group's delvto to z sigma at z = -2.8570, -1.3556, 1.3556 and 2.8570, sigma being method A's kit-referred sigma of the group's size from its 1000-pair cell run. Each curve runs through these nodes and the unshifted copy as a quartic and beyond the outer nodes as a quadratic, in ln(delay), or in the delay itself for disable arcs, whose delay can be negative. A parallel group is read at the equivalent shift of its members, with n U_T from the threshold stage.
+Near threshold ln(delay) is not linear in a device's threshold, so the prediction is an additive model of one nonlinear curve a device group. A group is a set of parallel transistors with the same nets and size. For every timing group at every point of a 4 by 4 sigma template, taken from the NLDM axes with both ends kept, and at each arc's validation point, `abmis response` steps one group's delvto to z sigma at z = -2.8570, -1.3556, 1.3556 and 2.8570, sigma being method A's kit-referred sigma of the group's size from its 1000-pair cell run. Each curve runs through these nodes and the unshifted copy as a quartic and beyond the outer nodes as a quadratic, in ln(delay), or in the delay itself for disable arcs, whose delay can be negative. A disable group runs at the smallest load alone, in the response and in the direct Monte Carlo, and its ocv_sigma tables repeat that load's sigma along the load axis like its cell_rise and cell_fall. A parallel group is read at the equivalent shift of its members, with n U_T from the threshold stage.
 
 `abmis sigma` pushes a million draws a group through the curves and writes the standard deviation of the delay and of the transition as the ocv_sigma tables, sigma_type early_and_late. sigma of ln(delay), the mean shift, the skewness where every group's curvature lies below 1/12, and the first-order sigma stay in build/sigma. `abmis direct` runs 200 copies of the cell with the kit's mismatch on at one validation point an arc, alternately on and between the template points, and reads back every transistor's delvto. The model, evaluated on each copy's read-back shifts, serves as a control variate, so that sigma_MC = s_MC x sigma_truth/s_draws, with sigma_truth the model's sigma at the truth bench's device sigmas.
 
@@ -141,7 +141,7 @@ An arc that misses keeps its NLDM tables, loses the ocv tables of its edge and s
 
 synth/adder.v is a small design of our own: a 4-bit ripple-carry adder, a 2:1 multiplexer on each sum bit and a three-state output stage. abc cannot map onto the six cells, since it finds no inverter or two-input gate among them, so `abmis mapping CORNER` takes the design to Yosys's generic gates and maps those with techmap files of our own: inverters and NAND2 from nand3_1 with tied inputs, NOR2 and AND-OR-invert from a21oi_2, the inverting multiplexer from mux2i_1, the full adder from fa_1, three-state buffers from einvp_1 and buffers from buf_8. It then runs `stat -liberty` on the corner's committed library and proves the mapped netlist equal to the RTL with a miter, once with floating outputs read as 0 and once as 1. A warning, an unmapped cell or a failed proof fails the stage.
 
-`abmis paths CORNER` times the chains of config/paths.tcl, five a corner of five stages each, through every cell, both timing senses and the three-state enable arc, with side inputs tied in several states, light and heavy loads and wire capacitance on some nets. OpenSTA times each chain on the committed library with the tied pins as constants, so that `when` selects the group, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. Every path must lie within 10% of ngspice, for both input edges at every corner. With a group for each side-input state, every arc in the libraries is positive or negative unate. A chain through TE is timed on the edge that enables Z only, since on the other edge Z floats and the next stage never switches.
+`abmis paths CORNER` times the chains of config/paths.tcl, five a corner of five stages each, through every cell, both timing senses and the three-state enable arc, with side inputs tied in several states, light and heavy loads and wire capacitance on some nets. OpenSTA times each chain on the committed library with the tied pins as constants, so that `when` selects the group, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. Every path must lie within 10% of ngspice, for both input edges at every corner. A corner whose library leaves out a cell that signoff/pending lists as left out times only the chains without it, and the mapping of that corner waits for the whole library; the result and reports/paths.md name what was left out. With a group for each side-input state, every arc in the libraries is positive or negative unate. A chain through TE is timed on the edge that enables Z only, since on the other edge Z floats and the next stage never switches.
 
 OpenSTA adds einvp_1's Z pin capacitance to the load of the net that Z drives, although the delay tables, indexed by external load, already hold the cell's own output capacitance. The capacitance stays in the library for other drivers of the net. The stage therefore times each chain through einvp_1 a second time on a scratch copy of the library without it and prints both errors. Chains through a three-state output are held to one measured bound of config/paths.tcl, which gives its reason and may not pass twice the 10%. reports/paths.md holds every path's error and the mapped cell counts, and names its run.
 
@@ -151,7 +151,7 @@ OpenSTA adds einvp_1's Z pin capacitance to the load of the net that Z drives, a
 |---|---|---|
 | tt_025C_1v80 | 1.80 V | proves the characteriser against the kit's shipped tables |
 | tt_025C_0v90 | 0.90 V, near threshold | the sensor programme's corner |
-| tt_025C_0v60 | 0.60 V, sub threshold | the sensor programme's sub-threshold corner, not built yet (signoff/pending) |
+| tt_025C_0v60 | 0.60 V, sub threshold | the sensor programme's sub-threshold corner, without fa_1 so far (signoff/pending) |
 
 The corner names and their supplies are fixed in config/corners.tcl and signoff/abmis.toml. The threshold stage measures the thresholds of the cell devices and applies the supply rule: the largest threshold rounded up to 50 mV near threshold, and 0.7 of that rounded down to 50 mV sub threshold. It checks every configured supply against the rule. When the kit's thresholds call for another supply, the stage stops the build and names the corner, its configured supply and the supply the rule gives, and it writes no supplies file. Every later stage, `abmis disable` included, reads the measured supplies and stops when a corner's configured supply differs from them.
 

@@ -69,4 +69,4 @@ The tables hold the smallest load, where this model does not hold. There the fas
 
 At slow inputs and low supply a disable delay can be negative. The TE nMOS releases Z as TE falls through its threshold, and when that threshold lies above half the supply this happens before TE reaches 50%. Negative entries are legal in NLDM tables, and we write them as measured.
 
-The log-domain sigma does not exist for a negative delay. The sigma stage, which comes later, therefore takes the sigma of disable arcs from the linear slope of delay against delvto. The measured disable tables are in reports/three_state.md, which names its run.
+The log-domain sigma does not exist for a negative delay. The sigma stage therefore takes the sigma of disable arcs from curves of the delay itself against delvto. The response curves and the direct Monte Carlo of a disable group run at the smallest load, as its tables do, so its ocv_sigma tables repeat that load's sigma along the load axis. The measured disable tables are in reports/three_state.md, which names its run.
