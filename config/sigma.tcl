@@ -13,8 +13,10 @@ set template_size 4
 # threshold, at 2.28% with 500 steps, 1.05% with 750, 0.71% with 900 and
 # 0.43% with 1000. With the slew axis down to the opening slew of 0.035 ns
 # it became a three-state disable delay with X1 stepped, at 0.911% with
-# 1000 steps and 0.287% with 1500.
-set steps {tt_025C_0v90 1500}
+# 1000 steps and 0.287% with 1500. With the disable groups at the smallest
+# load alone, 1000 steps put a three-state enable delay with X3 stepped
+# 0.515% from the finer run.
+set steps {tt_025C_0v90 1250}
 set step_check_factor 5
 set step_check_limit 0.005
 

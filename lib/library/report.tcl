@@ -523,7 +523,7 @@ proc ::abmis::report::full_build {corners cells} {
     puts "|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         set closing [::abmis::nldm::load_closing $corner]
-        set results [lmap cell $cells {::abmis::nldm::load_result $corner $cell}]
+        set results [lmap cell [built_cells $corner $cells] {::abmis::nldm::load_result $corner $cell}]
         lassign [::abmis::liberty::largest_transition $results] reached
         set start [tcl::mathfunc::max {*}[lmap result $results {lindex [dict get $result slews] 0}]]
         puts [format "| %s | %.4g | %d | %.4g | %.4g | %d | %.4g | %.4g | %.4g |" $corner \
@@ -544,8 +544,16 @@ proc ::abmis::report::full_build {corners cells} {
     set minutes 0.0
     puts "| cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | pairs left out | step check (%) | sessions | core-minutes | table wall (min) |"
     puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set absent {}
     foreach corner $corners {
         foreach cell $cells {
+            if {$cell ni [built_cells $corner $cells]} {
+                lappend absent "[short $cell] at $corner"
+                lassign [folder_cost axes $corner/$cell] axes_sessions axes_minutes
+                incr sessions $axes_sessions
+                set minutes [expr {$minutes + $axes_minutes}]
+                continue
+            }
             set result [::abmis::nldm::load_result $corner $cell]
             lassign [folder_cost axes $corner/$cell] axes_sessions axes_minutes
             lassign [folder_cost nldm $corner/$cell] table_sessions table_minutes
@@ -564,7 +572,30 @@ proc ::abmis::report::full_build {corners cells} {
         set minutes [expr {$minutes + $closing_minutes}]
     }
     puts ""
+    if {[llength $absent]} {
+        puts "[join $absent {, }] [expr {[llength $absent] > 1 ? "have" : "has"}] no tables, and signoff/pending lists [expr {[llength $absent] > 1 ? "them" : "it"}] as left out of the library. The total below counts the axes runs, which the closing slews read."
+        puts ""
+    }
     puts [format "With the closing runs of every corner, the build ran %d sessions for %.1f core-minutes." $sessions $minutes]
+}
+
+# Cells with tables at a corner. A cell without them must stand on
+# signoff/pending as left out of the corner's library.
+proc ::abmis::report::built_cells {corner cells} {
+    set left_out {}
+    set built {}
+    foreach cell $cells {
+        if {![file exists [::abmis::nldm::result_file $corner $cell]]} {
+            if {![llength $left_out]} {
+                set left_out [::abmis::liberty::left_out $corner]
+            }
+            if {$cell in $left_out} {
+                continue
+            }
+        }
+        lappend built $cell
+    }
+    return $built
 }
 
 # KIT TABLES

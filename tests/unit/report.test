@@ -7,6 +7,36 @@ proc reference {text} {
     return [makeFile [join [linsert $lines 0 cell,arc,timing_type,table,index,own_ps,kit_ps] \n] reference.csv]
 }
 
+# CELLS WITH TABLES
+
+proc built_cells_project {pending} {
+    set root [makeDirectory project]
+    file mkdir [file join $root signoff] [file join $root build nldm corner]
+    ::abmis::write_file [file join $root signoff pending] $pending
+    ::abmis::write_file [file join $root build nldm corner a_cell.tcl] "set result {}\n"
+    set ::abmis::root $root
+}
+
+test built-cells-left-out {a cell without tables that signoff/pending lists as left out of the corner is skipped, in either order} -setup {
+    set project $::abmis::root
+    built_cells_project "abmis:liberty:b_cell/corner/present    not built\n"
+} -body {
+    list [::abmis::report::built_cells corner {a_cell b_cell}] [::abmis::report::built_cells corner {b_cell a_cell}]
+} -cleanup {
+    set ::abmis::root $project
+    removeDirectory project
+} -result {a_cell a_cell}
+
+test built-cells-unlisted {a cell without tables that the list does not name, or names at another corner, stays in and fails when its tables are read} -setup {
+    set project $::abmis::root
+    built_cells_project "abmis:liberty:b_cell/other/present    not built\n"
+} -body {
+    ::abmis::report::built_cells corner {a_cell b_cell}
+} -cleanup {
+    set ::abmis::root $project
+    removeDirectory project
+} -result {a_cell b_cell}
+
 test kit-errors-medians {each cell's median of |own / kit - 1| in percent, odd and even counts} -body {
     set file [reference {
         b_cell,A-Y,combinational,cell_rise,0 0,110,100
