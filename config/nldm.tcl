@@ -15,6 +15,13 @@ set far_fanout 8
 # 1000 steps put an einvp_1 delay 0.51% from the finer run, and 2000 kept
 # every einvp_1 entry within 0.17%.
 set steps {tt_025C_1v80 1000 tt_025C_0v90 1000 tt_025C_0v60 2000}
+
+# A cell whose step check misses at its corner's count takes a count of its
+# own in its table runs. Its axes and closing runs, which the other cells
+# read, keep the corner's count. With 1000 steps at 0.90 V a21oi_2's step
+# check put a transition 0.53% from the finer run in run 'full build on 8
+# cores, 2026-12-21, commits 340f95a to 4221e35'.
+set cell_steps {tt_025C_0v90 {sky130_fd_sc_hd__a21oi_2 1250}}
 set step_check_factor 5
 set step_check_limit 0.005
 

@@ -536,7 +536,14 @@ proc ::abmis::report::full_build {corners cells} {
     puts ""
     set counts [lmap corner $corners {
         set steps [dict get [::abmis::nldm::load_result $corner [lindex $cells 0]] steps]
-        format "%d against %d at %s" [dict get $steps steps] [dict get $steps fine_steps] $corner
+        set text [format "%d against %d at %s" [dict get $steps steps] [dict get $steps fine_steps] $corner]
+        foreach cell [lrange [built_cells $corner $cells] 1 end] {
+            set own [dict get [::abmis::nldm::load_result $corner $cell] steps]
+            if {[dict get $own steps] != [dict get $steps steps]} {
+                append text [format " (%s %d against %d)" [short $cell] [dict get $own steps] [dict get $own fine_steps]]
+            }
+        }
+        set text
     }]
     puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, [join $counts {, }]. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores."
     puts ""

@@ -195,6 +195,7 @@ namespace eval ::abmis::config {
             load_transition {above 1}
             far_fanout {whole 5}
             {steps *} {whole 1}
+            {cell_steps * *} {whole 1}
             step_check_factor {whole 2}
             step_check_limit {above 0}
             between_limit {above 0}

@@ -43,6 +43,14 @@ proc ::abmis::nldm::settle {group loads context} {
     return [expr {[settle_transitions $context] * ([dict get $context transition] + [dict get $context slope] * $largest)}]
 }
 
+# The steps of the table runs, or else the corner's
+proc ::abmis::nldm::context_steps {context corner_name} {
+    if {[dict exists $context steps]} {
+        return [dict get $context steps]
+    }
+    return [step_count [dict get $context settings] $corner_name]
+}
+
 proc ::abmis::nldm::settle_transitions {context} {
     set cells [dict get $context settings settle_cells]
     if {[dict exists $context cell] && [dict exists $cells [dict get $context cell]]} {
@@ -198,7 +206,7 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
         set plans {}
         foreach index $waiting {
             set job [lindex $jobs $index]
-            set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [step_count $settings $corner_name]}]
+            set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [context_steps $context $corner_name]}]
             set extras [dict merge [expr {[dict exists $job session] ? [dict get $job session] : {}}] \
                 [dict filter $job key shifts window_loads]]
             lassign [grid_deck $kit $cell $corner_name $corner [dict get $job batch] [dict get $job slews] \

@@ -17,6 +17,14 @@ proc ::abmis::nldm::step_count {settings corner_name} {
     return [dict get $settings steps $corner_name]
 }
 
+# Steps an edge of a cell's own table runs
+proc ::abmis::nldm::table_steps {settings corner_name cell} {
+    if {[dict exists $settings cell_steps $corner_name $cell]} {
+        return [dict get $settings cell_steps $corner_name $cell]
+    }
+    return [step_count $settings $corner_name]
+}
+
 # AXES OF ONE CELL
 
 # Axes of a cell
@@ -262,6 +270,7 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
         set slews [geometric $low $high [llength $slews] "slew axis from the opening to the closing slew"]
     }
     set context [context $axes $settings $thresholds nldm]
+    dict set context steps [table_steps $settings $corner_name $cell]
 
     # BETWEEN-POINT ROUNDS
     set rounds {}

@@ -16,7 +16,7 @@ proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads con
         lappend sets $batch [lrange $loads 0 0]
     }
     set slew [lindex $slews 0]
-    set steps [step_count $settings $corner_name]
+    set steps [context_steps $context $corner_name]
     set fine [expr {$steps * [dict get $settings step_check_factor]}]
     set jobs {}
     foreach {batch batch_loads} $sets {

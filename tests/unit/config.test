@@ -133,6 +133,7 @@ set cases {
     nldm load_transition 1 1.01
     nldm far_fanout 4 5
     nldm {steps tt_025C_0v60} 0 1
+    nldm {cell_steps tt_025C_0v90 sky130_fd_sc_hd__a21oi_2} 0 1
     nldm step_check_factor 1 2
     nldm step_check_limit 0 1e-4
     nldm between_limit 0 1e-3

@@ -197,6 +197,24 @@ test steady-current-outside {a plateau past the samples fails} -body {
     ::abmis::nldm::steady_current $times $currents 5e-9 20e-9
 } -returnCodes error -match glob -result {abmis: integral: window 5e-9 to 20e-9 lies outside 0.0 to 1e-8}
 
+# STEPS
+
+test table-steps-cell {a cell of cell_steps takes its own count at its corner, and the corner's count elsewhere} -body {
+    set settings {steps {c1 1000 c2 2000} cell_steps {c1 {x_cell 1250}}}
+    list [::abmis::nldm::table_steps $settings c1 x_cell] [::abmis::nldm::table_steps $settings c1 y_cell] \
+        [::abmis::nldm::table_steps $settings c2 x_cell]
+} -result {1250 1000 2000}
+
+test context-steps {a table context gives its steps, and a closing context without them the corner's} -body {
+    set settings {steps {c1 1000}}
+    list [::abmis::nldm::context_steps [dict create settings $settings steps 1250] c1] \
+        [::abmis::nldm::context_steps [dict create settings $settings] c1]
+} -result {1250 1000}
+
+test table-steps-corner-missing {a corner without steps fails naming it} -body {
+    ::abmis::nldm::table_steps {steps {c1 1000} cell_steps {}} c3 x_cell
+} -returnCodes error -result {abmis: config/nldm.tcl sets no steps of c3}
+
 # SETTLE TIME
 
 test settle-cells {a cell of settle_cells takes its own transitions, any other cell and a context without one the default} -body {

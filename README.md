@@ -100,7 +100,7 @@ The cells are simulated from the kit's own netlist. Arcs come from each output's
 
 Pin capacitance is charge over swing on a ramped input held for twenty slews at each rail, less the plateau's leakage. The leakage is the mean current over the second half of each plateau, since ngspice's trapezoidal steps leave a settled pin current that alternates from one step to the next. A single sample of it put nand3_1's B rise capacitance at 0.60 V 26% high in run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b', past signoff's factor of 1.35, and moved others by up to 17% at 0.90 V.
 
-A disable group is measured at the smallest load and repeats that delay along the load axis, as the kit's tables do, since a larger load adds only the pull resistor's RC (doc/three_state.md). Every group keeps its own between-point check and step check. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
+A disable group is measured at the smallest load and repeats that delay along the load axis, as the kit's tables do, since a larger load adds only the pull resistor's RC (doc/three_state.md). Every group keeps its own between-point check and step check. The step check runs every group at the smallest slew and load band again with five times the steps of config/nldm.tcl, and a cell that misses it at its corner's count takes a count of its own there in its table runs, while its axes and closing runs, which the other cells read, keep the corner's. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
 
 The limits are design rules, as in the kit's libraries, and not the ends of the axes. The kit sets max_transition to 1.5 ns at tt_025C_1v80. Each corner takes the same multiple of the fanout-of-four transition of a reference cell, nand3_1, as config/nldm.tcl names it, so the limit follows the corner's speed. Every input and output carries that max_transition, and the header carries it as default_max_transition. Each output's max_capacitance is the load at which its transition, in its slowest state and edge, reaches max_transition at an input slew of the reference cell's fanout-of-four transition, and at most the end of its load axis. The axes reach past the limits, so that OpenSTA times a net that breaks a limit from the tables and flags it.
 
