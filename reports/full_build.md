@@ -1,6 +1,6 @@
 # Full build
 
-Written by bin/abmis report full_build from build/axes, build/closing and build/nldm of run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b', the run that wrote liberty/.
+Written by bin/abmis report full_build from build/axes, build/closing and build/nldm of run 'full build on 8 cores, 2026-12-21, commits 340f95a to 5131d73', the run that wrote liberty/.
 
 ## Opening and closing slews
 
@@ -8,29 +8,37 @@ The opening slew comes from the runs of every cell at its lightest load, and the
 
 | corner | opening slew (ns) | rounds | latest axis start (ns) | closing slew (ns) | rounds | slew axes reach (ns) | largest table transition (ns) | max_transition (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.004493 | 1 | 0.004279 | 2.592 | 2 | 2.721 | 2.631 | 1.5 |
-| tt_025C_0v90 | 0.03705 | 2 | 0.03529 | 75.45 | 2 | 79.22 | 75.45 | 24.31 |
+| tt_025C_1v80 | 0.004493 | 1 | 0.004279 | 2.615 | 2 | 2.746 | 2.655 | 1.5 |
+| tt_025C_0v90 | 0.03718 | 2 | 0.03541 | 76.15 | 2 | 79.96 | 76.15 | 24.31 |
+| tt_025C_0v60 | 3.445 | 2 | 3.281 | 5772 | 2 | 6061 | 5772 | 2094 |
 
 ## Cells
 
-The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, 1000 against 5000 at tt_025C_1v80, 1000 against 5000 at tt_025C_0v90. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores.
+The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, 1000 against 5000 at tt_025C_1v80, 1000 against 5000 at tt_025C_0v90 (a21oi_2 1250 against 6250), 2000 against 10000 at tt_025C_0v60. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores.
 
 | cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | pairs left out | step check (%) | sessions | core-minutes | table wall (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| einvp_1 | tt_025C_1v80 | 5 | 0.153 | 97.61 | 14 by 18 | 3 | none | 0.119 | 62 | 8.75 | 9.2 |
-| nand3_1 | tt_025C_1v80 | 3 | 0.1196 | 102.9 | 12 by 16 | 3 | none | 0.044 | 22 | 6.16 | 6.4 |
-| a21oi_2 | tt_025C_1v80 | 5 | 0.1558 | 206.8 | 13 by 20 | 3 | none | 0.104 | 41 | 46.94 | 45.9 |
-| mux2i_1 | tt_025C_1v80 | 6 | 0.1836 | 122.2 | 12 by 17 | 3 | none | 0.079 | 39 | 43.36 | 42.4 |
-| fa_1 | tt_025C_1v80 | 18 | 0.145 | 182.8 | 9 by 10 | 2 | none | 0.180 | 155 | 263.02 | 171.6 |
-| buf_8 | tt_025C_1v80 | 1 | 0.03186 | 350.9 | 9 by 12 | 2 | none | 0.104 | 35 | 6.41 | 6.0 |
-| einvp_1 | tt_025C_0v90 | 5 | 3.762 | 79.58 | 11 by 13 | 2 | none | 0.444 | 52 | 5.00 | 5.2 |
-| nand3_1 | tt_025C_0v90 | 3 | 1.938 | 74.24 | 13 by 18 | 3 | none | 0.051 | 28 | 9.25 | 8.6 |
-| a21oi_2 | tt_025C_0v90 | 5 | 3.761 | 147.7 | 16 by 19 | 3 | none | 0.481 | 43 | 57.91 | 58.3 |
-| mux2i_1 | tt_025C_0v90 | 6 | 4.332 | 90.24 | 13 by 16 | 4 | none | 0.358 | 51 | 85.58 | 86.4 |
-| fa_1 | tt_025C_0v90 | 18 | 2.839 | 154.7 | 10 by 30 | 4 | none | 0.121 | 700 | 786.47 | 120.0 |
-| buf_8 | tt_025C_0v90 | 1 | 0.6971 | 319.8 | 10 by 14 | 3 | none | 0.024 | 54 | 13.87 | 13.5 |
+| einvp_1 | tt_025C_1v80 | 5 | 0.153 | 98.26 | 14 by 18 | 3 | none | 0.119 | 62 | 9.03 | 9.3 |
+| nand3_1 | tt_025C_1v80 | 3 | 0.1196 | 103.6 | 12 by 16 | 3 | none | 0.044 | 22 | 6.67 | 6.1 |
+| a21oi_2 | tt_025C_1v80 | 5 | 0.1558 | 208.3 | 13 by 20 | 3 | none | 0.103 | 41 | 48.58 | 48.0 |
+| mux2i_1 | tt_025C_1v80 | 6 | 0.1836 | 123.4 | 12 by 17 | 3 | none | 0.082 | 39 | 45.63 | 45.6 |
+| fa_1 | tt_025C_1v80 | 18 | 0.145 | 185 | 9 by 10 | 2 | none | 0.176 | 85 | 111.14 | 84.3 |
+| buf_8 | tt_025C_1v80 | 1 | 0.03186 | 351.6 | 9 by 12 | 2 | none | 0.104 | 19 | 3.36 | 2.9 |
+| einvp_1 | tt_025C_0v90 | 5 | 3.762 | 80.89 | 11 by 13 | 2 | none | 0.433 | 52 | 5.07 | 5.1 |
+| nand3_1 | tt_025C_0v90 | 3 | 1.938 | 76.47 | 13 by 18 | 3 | none | 0.050 | 29 | 13.06 | 13.2 |
+| a21oi_2 | tt_025C_0v90 | 5 | 3.761 | 164.1 | 16 by 18 | 3 | none | 0.311 | 46 | 68.13 | 29.6 |
+| mux2i_1 | tt_025C_0v90 | 6 | 4.332 | 91.09 | 13 by 15 | 3 | none | 0.341 | 39 | 48.61 | 47.2 |
+| fa_1 | tt_025C_0v90 | 18 | 2.839 | 152.5 | 10 by 30 | 4 | none | 0.167 | 386 | 484.69 | 141.7 |
+| buf_8 | tt_025C_0v90 | 1 | 0.6971 | 332.1 | 10 by 14 | 3 | none | 0.025 | 31 | 7.55 | 7.1 |
+| einvp_1 | tt_025C_0v60 | 5 | 311 | 72.23 | 12 by 14 | 3 | none | 0.137 | 74 | 11.36 | 11.4 |
+| nand3_1 | tt_025C_0v60 | 3 | 166.9 | 64.92 | 13 by 15 | 3 | none | 0.029 | 27 | 18.67 | 18.8 |
+| a21oi_2 | tt_025C_0v60 | 5 | 302.4 | 138 | 15 by 21 | 4 | none | 0.210 | 63 | 140.29 | 101.4 |
+| mux2i_1 | tt_025C_0v60 | 6 | 353.8 | 77.9 | 13 by 16 | 3 | none | 0.121 | 39 | 84.87 | 67.7 |
+| buf_8 | tt_025C_0v60 | 1 | 64.8 | 322.5 | 9 by 16 | 3 | none | 0.042 | 32 | 9.59 | 9.0 |
 
-With the closing runs of every corner, the build ran 1353 sessions for 1339.6 core-minutes.
+fa_1 at tt_025C_0v60 has no tables, and signoff/pending lists it as left out of the library. The total below counts the axes runs, which the closing slews read.
+
+With the closing runs of every corner, the build ran 1187 sessions for 1127.7 core-minutes.
 
 ## Kit tables
 
@@ -38,9 +46,9 @@ signoff's reference check compares the library with the kit's tables of the same
 
 | cell | corner | entries | median error (%) |
 |---|---|---|---|
-| a21oi_2 | tt_025C_1v80 | 3240 | 11.54 |
-| buf_8 | tt_025C_1v80 | 336 | 15.74 |
-| einvp_1 | tt_025C_1v80 | 800 | 13.16 |
-| fa_1 | tt_025C_1v80 | 3888 | 23.99 |
-| mux2i_1 | tt_025C_1v80 | 2880 | 10.66 |
+| a21oi_2 | tt_025C_1v80 | 3240 | 11.52 |
+| buf_8 | tt_025C_1v80 | 336 | 15.62 |
+| einvp_1 | tt_025C_1v80 | 800 | 13.14 |
+| fa_1 | tt_025C_1v80 | 3888 | 23.96 |
+| mux2i_1 | tt_025C_1v80 | 2880 | 10.64 |
 | nand3_1 | tt_025C_1v80 | 1536 | 8.64 |

@@ -1,6 +1,6 @@
 # Timed paths and mapping
 
-Written by bin/abmis report paths from build/paths and build/mapping of run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance.
+Written by bin/abmis report paths from build/paths and build/mapping of run 'full build on 8 cores, 2026-12-21, commits 340f95a to 5131d73'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance.
 
 ## Chains
 
@@ -20,17 +20,17 @@ Input transition 0.1 ns.
 
 | chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | limit | error without Z capacitance |
 |---|---|---|---|---|---|---|---|
-| mixed | rise | rise | 0.4011 | 0.3917 | +2.40% | 10% | - |
-| mixed | fall | fall | 0.4511 | 0.4502 | +0.21% | 10% | - |
-| adder | rise | fall | 0.8138 | 0.8047 | +1.14% | 10% | - |
-| adder | fall | rise | 0.9813 | 0.9834 | -0.21% | 10% | - |
-| enable | fall | rise | 0.5518 | 0.523 | +5.51% | 18% | -0.33% |
-| inverting | rise | rise | 0.4588 | 0.4211 | +8.93% | 18% | -0.47% |
-| inverting | fall | fall | 0.4657 | 0.4574 | +1.81% | 18% | -0.75% |
-| states | rise | fall | 0.6848 | 0.6896 | -0.69% | 10% | - |
-| states | fall | rise | 0.8121 | 0.8096 | +0.32% | 10% | - |
+| mixed | rise | rise | 0.4021 | 0.3917 | +2.67% | 10% | - |
+| mixed | fall | fall | 0.4514 | 0.4502 | +0.27% | 10% | - |
+| adder | rise | fall | 0.8166 | 0.8047 | +1.48% | 10% | - |
+| adder | fall | rise | 0.9835 | 0.9834 | +0.01% | 10% | - |
+| enable | fall | rise | 0.5524 | 0.523 | +5.62% | 18% | -0.22% |
+| inverting | rise | rise | 0.4594 | 0.4211 | +9.09% | 18% | -0.31% |
+| inverting | fall | fall | 0.4666 | 0.4574 | +2.01% | 18% | -0.53% |
+| states | rise | fall | 0.6864 | 0.6896 | -0.45% | 10% | - |
+| states | fall | rise | 0.813 | 0.8096 | +0.42% | 10% | - |
 
-The worst path error at tt_025C_1v80 is 8.93%.
+The worst path error at tt_025C_1v80 is 9.09%.
 
 ## tt_025C_0v90
 
@@ -38,17 +38,33 @@ Input transition 2 ns.
 
 | chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | limit | error without Z capacitance |
 |---|---|---|---|---|---|---|---|
-| mixed | rise | rise | 10.15 | 9.983 | +1.66% | 10% | - |
-| mixed | fall | fall | 13.92 | 14.37 | -3.08% | 10% | - |
-| adder | rise | fall | 22.19 | 21.79 | +1.85% | 10% | - |
-| adder | fall | rise | 27.12 | 27.24 | -0.44% | 10% | - |
-| enable | fall | rise | 17.47 | 16.85 | +3.62% | 18% | -4.01% |
-| inverting | rise | rise | 12.19 | 11.11 | +9.76% | 18% | -2.69% |
-| inverting | fall | fall | 12.82 | 13.31 | -3.69% | 18% | -4.40% |
-| states | rise | fall | 16.53 | 16.84 | -1.83% | 10% | - |
-| states | fall | rise | 22.99 | 23.09 | -0.46% | 10% | - |
+| mixed | rise | rise | 10.33 | 9.983 | +3.52% | 10% | - |
+| mixed | fall | fall | 14.17 | 14.37 | -1.36% | 10% | - |
+| adder | rise | fall | 22.2 | 21.79 | +1.90% | 10% | - |
+| adder | fall | rise | 26.89 | 27.24 | -1.30% | 10% | - |
+| enable | fall | rise | 17.88 | 16.85 | +6.10% | 18% | -1.49% |
+| inverting | rise | rise | 12.33 | 11.11 | +10.97% | 18% | -1.55% |
+| inverting | fall | fall | 12.92 | 13.31 | -2.89% | 18% | -3.60% |
+| states | rise | fall | 16.56 | 16.84 | -1.67% | 10% | - |
+| states | fall | rise | 23.03 | 23.09 | -0.29% | 10% | - |
 
-The worst path error at tt_025C_0v90 is 9.76%.
+The worst path error at tt_025C_0v90 is 10.97%.
+
+## tt_025C_0v60
+
+Input transition 200 ns.
+
+| chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | limit | error without Z capacitance |
+|---|---|---|---|---|---|---|---|
+| mixed | rise | rise | 931.9 | 898.4 | +3.73% | 10% | - |
+| mixed | fall | fall | 1228 | 1273 | -3.53% | 10% | - |
+| enable | fall | rise | 1539 | 1475 | +4.35% | 18% | -2.40% |
+| inverting | rise | rise | 1070 | 993.4 | +7.74% | 18% | -2.89% |
+| inverting | fall | fall | 1158 | 1205 | -3.86% | 18% | -4.53% |
+
+The worst path error at tt_025C_0v60 is 7.74%.
+Chain adder is not timed at tt_025C_0v60, since the corner's library leaves out fa_1, which signoff/pending lists.
+Chain states is not timed at tt_025C_0v60, since the corner's library leaves out fa_1, which signoff/pending lists.
 
 ## Three-state chains
 
@@ -62,3 +78,4 @@ Yosys maps synth/adder.v onto the committed library of each corner and proves th
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 4 | 1 | 2 | 4 | 4 | 1 | 182.6752 | proven |
 | tt_025C_0v90 | 4 | 1 | 2 | 4 | 4 | 1 | 182.6752 | proven |
+| tt_025C_0v60 | - | - | - | - | left out | - | - | not mapped: the library leaves out fa_1, which signoff/pending lists |
