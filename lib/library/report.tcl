@@ -521,9 +521,13 @@ proc ::abmis::report::full_build {corners cells} {
     puts ""
     puts "| corner | opening slew (ns) | rounds | latest axis start (ns) | closing slew (ns) | rounds | slew axes reach (ns) | largest table transition (ns) | max_transition (ns) |"
     puts "|---|---|---|---|---|---|---|---|---|"
+    set built [dict create]
+    foreach corner $corners {
+        dict set built $corner [built_cells $corner $cells]
+    }
     foreach corner $corners {
         set closing [::abmis::nldm::load_closing $corner]
-        set results [lmap cell [built_cells $corner $cells] {::abmis::nldm::load_result $corner $cell}]
+        set results [lmap cell [dict get $built $corner] {::abmis::nldm::load_result $corner $cell}]
         lassign [::abmis::liberty::largest_transition $results] reached
         set start [tcl::mathfunc::max {*}[lmap result $results {lindex [dict get $result slews] 0}]]
         puts [format "| %s | %.4g | %d | %.4g | %.4g | %d | %.4g | %.4g | %.4g |" $corner \
@@ -537,7 +541,7 @@ proc ::abmis::report::full_build {corners cells} {
     set counts [lmap corner $corners {
         set steps [dict get [::abmis::nldm::load_result $corner [lindex $cells 0]] steps]
         set text [format "%d against %d at %s" [dict get $steps steps] [dict get $steps fine_steps] $corner]
-        foreach cell [lrange [built_cells $corner $cells] 1 end] {
+        foreach cell [lrange [dict get $built $corner] 1 end] {
             set own [dict get [::abmis::nldm::load_result $corner $cell] steps]
             if {[dict get $own steps] != [dict get $steps steps]} {
                 append text [format " (%s %d against %d)" [short $cell] [dict get $own steps] [dict get $own fine_steps]]
@@ -554,7 +558,7 @@ proc ::abmis::report::full_build {corners cells} {
     set absent {}
     foreach corner $corners {
         foreach cell $cells {
-            if {$cell ni [built_cells $corner $cells]} {
+            if {$cell ni [dict get $built $corner]} {
                 lappend absent "[short $cell] at $corner"
                 lassign [folder_cost axes $corner/$cell] axes_sessions axes_minutes
                 incr sessions $axes_sessions
