@@ -77,6 +77,19 @@ test setup-hidden-user {a hidden Tclx stops a user who is not root with the apt-
     removeDirectory fakes
 } -result {1 {abmis setup: missing Debian packages: tclx8.4; run as root: apt-get install -y tclx8.4}}
 
+# The real tclsh reads the probe and fails to find the package itself. A
+# tclsh reading its script from its input exits 0 after an error, so a probe
+# that only runs package require would find every package present.
+test setup-absent-package {a package the real tclsh cannot find is reported missing} -setup {
+    set folder [makeDirectory fakes]
+    stand_in $folder tclsh "sed s/Tclx/abmis_absent_package/ | exec $real_tclsh \"\$@\""
+    play_user $folder 1000
+} -body {
+    run_setup main $folder:$env(PATH)
+} -cleanup {
+    removeDirectory fakes
+} -result {1 {abmis setup: missing Debian packages: tclx8.4; run as root: apt-get install -y tclx8.4}}
+
 test setup-hidden-root-fails {as root, an apt-get that fails stops the command with its own message} -setup {
     set folder [makeDirectory fakes]
     hide_tclx $folder
