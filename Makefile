@@ -8,7 +8,8 @@ KIT_CORNERS := tt_025C_1v80
 JOBS := $(shell $(ABMIS) jobs 2>/dev/null)
 MAKEFLAGS += -j$(or $(JOBS),1) --output-sync=target
 SOURCES := bin/abmis $(wildcard lib/*.tcl lib/*/*.tcl decks/*.sp config/*.tcl)
-BUDGET_STAGES := threshold truth methoda methodb axes closing nldm response direct paths mapping
+BUDGET_STAGES := threshold truth methoda methodb axes closing nldm response direct paths mapping points
+POINTS := tests/cases/points.tcl
 
 export ABMIS_RUN ?= make $(MAKECMDGOALS) on $(shell date -u +%Y-%m-%d)
 
@@ -130,8 +131,11 @@ paths: $(foreach corner,$(CORNERS),build/paths/$(corner).tcl)
 ci: setup
 	$(MAKE) sample
 
+# The point check reads the committed libraries, and the axes of the cells
+# its points name, which every corner's closing slew has built.
 sample: build/methodb/result.tcl mapping paths $(foreach corner,$(CORNERS),build/liberty/$(corner)/$(CI_CELL).lib)
 	$(foreach corner,$(CORNERS),$(ABMIS) disable $(corner) &&) true
+	$(ABMIS) points $(POINTS)
 	$(ABMIS) budget $(BUDGET_STAGES)
 
 # REPORTS

@@ -97,7 +97,7 @@ proc ::abmis::range {count} {
 foreach {folder parts} {
     services {config kit deck session wave stats estimators}
     methods {threshold truth methoda methodb}
-    tables {arcs nldm bench axes capacitance grids between steps disable}
+    tables {arcs nldm bench axes capacitance grids between steps disable points}
     sigma {response model direct gates}
     library {liberty report}
     paths {paths mapping}

@@ -623,3 +623,137 @@ proc ::abmis::liberty::built_text {kit cell corner result} {
     return -code error "abmis merge: $file line [expr {$index + 1}] differs from the text that [cell_sources $cell $corner] gives;\
         run abmis liberty $cell $corner"
 }
+
+# READING A WRITTEN LIBRARY
+
+# One table of one timing group, in seconds and farads. A disable group is
+# written without a when, so an empty when matches it.
+proc ::abmis::liberty::read_table {file cell output related timing_type when name} {
+    if {![file readable $file]} {
+        return -code error "abmis: no library $file"
+    }
+    set text [string map [list "\\\n" " "] [::abmis::read_file $file]]
+    regsub -all {/\*.*?\*/} $text {} text
+    set units [dict create]
+    set stack {}
+    set timing {}
+    set table {}
+    set found {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {}} {
+            continue
+        }
+        if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $line -> type argument]} {
+            lappend stack [list $type [string trim $argument { "}]]
+            if {$type eq "timing"} {
+                set timing [dict create]
+            } elseif {[llength $stack] >= 2 && [lindex $stack end-1 0] eq "timing"} {
+                set table [dict create group $type]
+            }
+            continue
+        }
+        if {$line eq "\}"} {
+            if {![llength $stack]} {
+                return -code error "abmis: $file line $number closes a group that was never opened"
+            }
+            set type [lindex $stack end 0]
+            if {[llength $stack] >= 2 && [lindex $stack end-1 0] eq "timing"} {
+                dict set timing tables $type $table
+            }
+            if {$type eq "timing" && [timing_matches $stack $timing $cell $output $related $timing_type $when]} {
+                if {$found ne {}} {
+                    return -code error "abmis: $file holds two $timing_type groups of $cell $related->$output when '$when'"
+                }
+                set found $timing
+            }
+            set stack [lrange $stack 0 end-1]
+            continue
+        }
+        if {[regexp {^(\w+)\s*:\s*"?([^";]*)"?\s*;$} $line -> attribute value]} {
+            if {[llength $stack] == 1 && $attribute eq "time_unit"} {
+                dict set units time [unit_scale $value]
+            }
+            if {[llength $stack] >= 1 && [lindex $stack end 0] eq "timing"} {
+                dict set timing $attribute $value
+            }
+            continue
+        }
+        if {[regexp {^(\w+)\s*\((.*)\)\s*;$} $line -> attribute value]} {
+            if {[llength $stack] == 1 && $attribute eq "capacitive_load_unit"} {
+                if {![regexp {^\s*([0-9.eE+-]+)\s*,\s*"(\w+)"\s*$} $value -> scale unit]} {
+                    return -code error "abmis: $file line $number: capacitive_load_unit cannot be read: $value"
+                }
+                dict set units load [expr {$scale * [unit_scale 1$unit]}]
+            }
+            if {$attribute in {index_1 index_2 values} && [llength $stack] >= 2 && [lindex $stack end-1 0] eq "timing"} {
+                dict set table $attribute [numbers $value "$file line $number"]
+            }
+            continue
+        }
+        return -code error "abmis: $file line $number cannot be read: $line"
+    }
+    if {[llength $stack]} {
+        return -code error "abmis: $file ends inside the group [lindex $stack end 0]"
+    }
+    foreach unit {time load} {
+        if {![dict exists $units $unit]} {
+            return -code error "abmis: $file gives no [expr {$unit eq "time" ? "time_unit" : "capacitive_load_unit"}]"
+        }
+    }
+    if {$found eq {}} {
+        return -code error "abmis: $file has no $timing_type group of $cell $related->$output when '$when'"
+    }
+    if {![dict exists $found tables $name]} {
+        return -code error "abmis: $file has no $name table in the $timing_type group of $cell $related->$output when '$when'"
+    }
+    set entry [dict get $found tables $name]
+    foreach part {index_1 index_2 values} {
+        if {![dict exists $entry $part]} {
+            return -code error "abmis: the $name table of $cell $related->$output in $file has no $part"
+        }
+    }
+    set time [dict get $units time]
+    set load [dict get $units load]
+    set slews [lmap value [concat {*}[dict get $entry index_1]] {expr {$value * $time}}]
+    set loads [lmap value [concat {*}[dict get $entry index_2]] {expr {$value * $load}}]
+    set values [lmap row [dict get $entry values] {lmap value $row {expr {$value * $time}}}]
+    if {[llength $values] != [llength $slews] || [llength [lsearch -all -not -exact [lmap row $values {llength $row}] [llength $loads]]]} {
+        return -code error "abmis: the $name table of $cell $related->$output in $file is not [llength $slews] rows of [llength $loads] values"
+    }
+    return [dict create slews $slews loads $loads values $values]
+}
+
+proc ::abmis::liberty::timing_matches {stack timing cell output related timing_type when} {
+    if {[llength $stack] < 3 || [lindex $stack end-2 0] ne "cell" || [lindex $stack end-2 1] ne $cell
+        || [lindex $stack end-1 0] ne "pin" || [lindex $stack end-1 1] ne $output} {
+        return 0
+    }
+    foreach {attribute wanted} [list related_pin $related timing_type $timing_type when $when] {
+        set value [expr {[dict exists $timing $attribute] ? [dict get $timing $attribute] : {}}]
+        if {$value ne $wanted} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Quoted lists of numbers, a list each
+proc ::abmis::liberty::numbers {text label} {
+    set rows {}
+    foreach {-> row} [regexp -all -inline {"([^"]*)"} $text] {
+        set values [lmap value [split $row ,] {string trim $value}]
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                return -code error "abmis: $label: '$value' is not a number"
+            }
+        }
+        lappend rows $values
+    }
+    if {![llength $rows]} {
+        return -code error "abmis: $label holds no quoted values"
+    }
+    return $rows
+}

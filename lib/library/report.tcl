@@ -483,6 +483,26 @@ proc ::abmis::report::nldm {result} {
         [expr {1e15 * [dict get $steps load]}]]
 }
 
+# POINT CHECK
+
+proc ::abmis::report::points {result} {
+    puts [format "points of %s against transistor runs; a miss lies past %.0f%% and %.3g ps" [dict get $result file] \
+        [expr {100 * [dict get $result limit]}] [expr {1e12 * [dict get $result floor]}]]
+    puts "| point | cell | corner | group | table | slew (ns) | load (fF) | steps | library (ns) | run (ns) | error (%) | multiple of the bound | verdict |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach point [dict get $result points] {
+        set verdict [expr {[dict get $point missed] ? "miss" : "pass"}]
+        if {[dict get $point listed]} {
+            append verdict ", listed"
+        }
+        puts [format "| %s | %s | %s | %s | %s | %.4g | %.4g | %d | %.4g | %.4g | %+.2f | %.2f | %s |" [dict get $point name] \
+            [short [dict get $point cell]] [dict get $point corner] [dict get $point arc] [dict get $point table] \
+            [expr {1e9 * [dict get $point slew]}] [expr {1e15 * [dict get $point load]}] [dict get $point steps] \
+            [expr {1e9 * [dict get $point table_value]}] [expr {1e9 * [dict get $point simulated]}] \
+            [expr {100 * [dict get $point error]}] [dict get $point multiple] $verdict]
+    }
+}
+
 # THREE-STATE DISABLE CHECK
 
 proc ::abmis::report::disable {outcome} {

@@ -61,7 +61,7 @@ test command-unknown-corner {an unknown corner is named} -body {
 
 test command-unknown {an unknown command is named with the known ones} -body {
     abmis_run treshold
-} -result {2 {abmis: unknown command treshold; known: kit, jobs, threshold, truth, pairs, methoda, structures, methodb, report, axes, closing, nldm, response, direct, liberty, merge, paths, mapping, disable, sigma, budget}}
+} -result {2 {abmis: unknown command treshold; known: kit, jobs, threshold, truth, pairs, methoda, structures, methodb, report, axes, closing, nldm, response, direct, liberty, merge, paths, mapping, disable, points, sigma, budget}}
 
 # ERRORS
 

@@ -21,7 +21,7 @@ Both work from a fresh clone with no step before them. Each first runs bin/setup
 
 A user who is not root gets the one apt-get line to run instead, and the command stops. `make signoff` installs patch and rsync for signoff's planted faults and lock and stops when signoff itself is missing. .ci/run calls these same targets, so every CI run proves the set-up on a clean clone.
 
-Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner with its response curves, direct Monte Carlo and sigma gates at tt_025C_0v90, the disable hand check, the mapping and the path gate on the committed libraries, and the core-minutes), `make reports`, `make signoff` and `make clean`.
+Other targets are `make ci` (the CI sample: truth bench, method A, method B, einvp_1 at every built corner with its response curves, direct Monte Carlo and sigma gates at tt_025C_0v90, the disable hand check, the mapping, the path gate and the point check on the committed libraries, and the core-minutes), `make reports`, `make signoff` and `make clean`.
 
 make runs as many jobs as the smaller of the cores and the free memory in GB. A stage runs its ngspice sessions side by side, one thread each. Under make, every session past a job's first takes a token from make's job server and returns it when it ends, so the sessions of all jobs together never outnumber make's jobs. Where make passes no job server that a stage can read, as under make -j1, each stage runs one session at a time. ABMIS_SESSIONS caps the sessions of one stage, and a stage run by hand takes one a core.
 
@@ -63,6 +63,7 @@ Every stage is a command of bin/abmis, writes under build/, and prints its core-
 | `abmis liberty CELL CORNER` | build/liberty/CORNER/CELL.lib | one cell's Liberty file, with ocv_sigma tables where build/sigma has them |
 | `abmis merge CORNER CELL ...` | build/liberty/CORNER/abmis_CORNER.lib, then liberty/CORNER/ | the corner's merged library, then the committed copies of it and of each cell's file |
 | `abmis disable CORNER` | nothing | the three-state disable run at the largest load against a hand calculation, and the table's entry at the smallest load below it |
+| `abmis points FILE` | build/points/result.tcl | the points of FILE read from the committed libraries by bilinear interpolation against transistor runs at the step check's finer count, held to the between-point bound |
 | `abmis mapping CORNER` | build/mapping/CORNER.tcl | synth/adder.v mapped by Yosys onto the corner's committed library, its cell counts and area, and the proof against the RTL |
 | `abmis paths CORNER` | build/paths/CORNER.tcl | the chains of config/paths.tcl timed by OpenSTA on the committed library and by ngspice on the kit's netlists, against the path gate |
 | `abmis jobs` | nothing | make's job count, the smaller of cores and free memory in GB |
@@ -101,6 +102,8 @@ The cells are simulated from the kit's own netlist. Arcs come from each output's
 Pin capacitance is charge over swing on a ramped input held for twenty slews at each rail, less the plateau's leakage. The leakage is the mean current over the second half of each plateau, since ngspice's trapezoidal steps leave a settled pin current that alternates from one step to the next. A single sample of it put nand3_1's B rise capacitance at 0.60 V 26% high in run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b', past signoff's factor of 1.35, and moved others by up to 17% at 0.90 V.
 
 A disable group is measured at the smallest load and repeats that delay along the load axis, as the kit's tables do, since a larger load adds only the pull resistor's RC (doc/three_state.md). Every group keeps its own between-point check and step check. The step check runs every group at the smallest slew and load band again with five times the steps of config/nldm.tcl, and a cell that misses it at its corner's count takes a count of its own there in its table runs, while its axes and closing runs, which the other cells read, keep the corner's. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
+
+`abmis points tests/cases/points.tcl`, which CI runs, reads named points of the committed libraries, off the grid or at a slew axis end, and holds them to transistor runs at five times the steps. Each point that misses must stand on signoff/pending as `points:NAME` with its error, and a listed point that passes fails the stage.
 
 The limits are design rules, as in the kit's libraries, and not the ends of the axes. The kit sets max_transition to 1.5 ns at tt_025C_1v80. Each corner takes the same multiple of the fanout-of-four transition of a reference cell, nand3_1, as config/nldm.tcl names it, so the limit follows the corner's speed. Every input and output carries that max_transition, and the header carries it as default_max_transition. Each output's max_capacitance is the load at which its transition, in its slowest state and edge, reaches max_transition at an input slew of the reference cell's fanout-of-four transition, and at most the end of its load axis. The axes reach past the limits, so that OpenSTA times a net that breaks a limit from the tables and flags it.
 
