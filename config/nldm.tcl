@@ -31,10 +31,11 @@ set between_limit 0.05
 set between_limit_s 2e-12
 set between_rounds 3
 
-# A disable delay passes through zero at slow inputs, where no relative
-# error exists. There a miss must also exceed this share of the
-# fanout-of-four transition.
-set disable_floor 0.05
+# Disable tables take a slew axis of their own, refined from the final slew
+# axis of the other tables. A disable delay bends through zero at slow TE
+# edges, where the bound is the absolute floor, and each round halves the
+# intervals that miss.
+set disable_rounds 6
 
 # Slew and delay thresholds are read from the kit's tt_025C_1v80 header.
 # Three-state disable: swing to measure, and driver current over pull resistor current

@@ -579,3 +579,23 @@ cell counts are in reports/paths.md, which names its run.
      - make ci runs both at both corners on the committed libraries, and
        reports/budget.md adds their core-minutes.
      - exists now.
+
+Points off the grid
+-------------------
+
+Named table points are read from the committed libraries and held to
+transistor runs by ``bin/abmis points tests/cases/points.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - What goes wrong
+     - Rule
+     - Status
+   * - 1
+     - einvp_1's disable tables missed the bound fourfold where the delay
+       crosses zero.
+     - Disable tables take their own slew axis, refined to 5% or 2 ps.
+     - exists now: the einvp_1 points.

@@ -80,8 +80,18 @@ proc ::abmis::liberty::header_lines {kit name corner_name results} {
     }
     set templates {}
     foreach result $results {
-        dict set templates [template_name [dict get $result slews] [dict get $result loads]] \
-            [list [llength [dict get $result slews]] [llength [dict get $result loads]]]
+        set loads [dict get $result loads]
+        set axes [list [dict get $result slews]]
+        foreach arc [dict get $result arcs] {
+            dict for {name table} [dict get $arc tables] {
+                if {![string match start_* $name] && [dict exists $table slews]} {
+                    lappend axes [dict get $table slews]
+                }
+            }
+        }
+        foreach slews $axes {
+            dict set templates [template_name $slews $loads] [list [llength $slews] [llength $loads]]
+        }
         if {[dict exists $result ocv]} {
             set sigma [dict get $result ocv template]
             dict set templates [sigma_template_name [dict get $sigma slews] [dict get $sigma loads]] \
@@ -107,9 +117,7 @@ proc ::abmis::liberty::cell_lines {kit result} {
 
     set cell [dict get $result cell]
     set spec [::abmis::config::cell $cell]
-    set slews [dict get $result slews]
     set loads [dict get $result loads]
-    set template [template_name $slews $loads]
 
     # Cell and supply pins
     set lines [list "    cell (\"$cell\") \{" "        area : [number [cell_area $kit $cell]];"]
@@ -168,7 +176,8 @@ proc ::abmis::liberty::cell_lines {kit result} {
                     }
                     continue
                 }
-                lappend lines "                $name (\"$template\") \{" \
+                set slews [::abmis::nldm::table_slews $result [dict get $arc tables $name]]
+                lappend lines "                $name (\"[template_name $slews $loads]\") \{" \
                     "                    index_1 ([quoted_list $slews $time_scale]);" \
                     "                    index_2 ([quoted_list $loads $load_scale]);"
                 set rows [lmap row [dict get $arc tables $name values] {quoted_list $row $time_scale}]

@@ -476,6 +476,10 @@ proc ::abmis::report::nldm {result} {
             $output [expr {1e15 * [::abmis::nldm::max_capacitance $result $output]}] \
             [expr {1e9 * [dict get $result limits max_transition]}] [expr {1e9 * [dict get $result limits slew]}]]
     }
+    lassign [disable_axis $result] disable_slews disable_rounds
+    if {$disable_slews ne "none"} {
+        puts [format "  disable tables: %d slews after %d rounds" $disable_slews $disable_rounds]
+    }
     set steps [dict get $result steps]
     puts [format "  step check at %.4g ns: %d steps against %d, at most %.3f%% apart (%s of %s %s at %.4g fF)" \
         [expr {1e9 * [dict get $steps slew]}] [dict get $steps steps] [dict get $steps fine_steps] \
@@ -569,12 +573,12 @@ proc ::abmis::report::full_build {corners cells} {
         }
         set text
     }]
-    puts "The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, [join $counts {, }]. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores."
+    puts "The final grid is slews by loads after the between-point rounds. Disable tables take a slew axis of their own, refined in rounds of their own from the final one. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, [join $counts {, }]. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores."
     puts ""
     set sessions 0
     set minutes 0.0
-    puts "| cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | pairs left out | step check (%) | sessions | core-minutes | table wall (min) |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | disable slews | disable rounds | pairs left out | step check (%) | sessions | core-minutes | table wall (min) |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set absent {}
     foreach corner $corners {
         foreach cell $cells {
@@ -589,10 +593,12 @@ proc ::abmis::report::full_build {corners cells} {
             lassign [folder_cost axes $corner/$cell] axes_sessions axes_minutes
             lassign [folder_cost nldm $corner/$cell] table_sessions table_minutes
             set left [::abmis::liberty::excluded_pairs $result]
-            puts [format "| %s | %s | %d | %.4g | %.4g | %d by %d | %d | %s | %.3f | %d | %.2f | %.1f |" \
+            lassign [disable_axis $result] disable_slews disable_rounds
+            puts [format "| %s | %s | %d | %.4g | %.4g | %d by %d | %d | %s | %s | %s | %.3f | %d | %.2f | %.1f |" \
                 [short $cell] $corner [llength [dict get $result arcs]] \
                 [expr {1e9 * [dict get $result axes transition]}] [expr {1e15 * [dict get $result axes largest_load]}] \
                 [llength [dict get $result slews]] [llength [dict get $result loads]] [llength [dict get $result rounds]] \
+                $disable_slews $disable_rounds \
                 [expr {[llength $left] ? [join $left {, }] : "none"}] [expr {100 * [dict get $result steps difference]}] \
                 [expr {$axes_sessions + $table_sessions}] [expr {$axes_minutes + $table_minutes}] [folder_span nldm $corner/$cell]]
             incr sessions [expr {$axes_sessions + $table_sessions}]
@@ -608,6 +614,15 @@ proc ::abmis::report::full_build {corners cells} {
         puts ""
     }
     puts [format "With the closing runs of every corner, the build ran %d sessions for %.1f core-minutes." $sessions $minutes]
+}
+
+# Slews and rounds of the disable tables, or none
+proc ::abmis::report::disable_axis {result} {
+    set rounds [dict get $result disable_rounds]
+    if {![llength $rounds]} {
+        return {none none}
+    }
+    return [list [llength [dict get [lindex $rounds end] slews]] [llength $rounds]]
 }
 
 # Cells with tables at a corner. A cell without them must stand on

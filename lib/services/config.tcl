@@ -201,7 +201,7 @@ namespace eval ::abmis::config {
             between_limit {above 0}
             between_limit_s {above 0}
             between_rounds {whole 0}
-            disable_floor {inside 0 1}
+            disable_rounds {whole 0}
             disable_swing {inside 0 1}
             disable_drive_ratio {above 1}
             enable_pull_transitions {above 0}

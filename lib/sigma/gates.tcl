@@ -401,7 +401,8 @@ proc ::abmis::sigma::written_value {corner cell arc quantity edge slew load} {
         if {![dict exists $entry tables $table values]} {
             return -code error "abmis sigma: the NLDM result of $cell at $corner has no $table table of $arc"
         }
-        return [::abmis::model::interpolate [dict get $result slews] [dict get $result loads] [dict get $entry tables $table values] $slew $load]
+        return [::abmis::model::interpolate [::abmis::nldm::table_slews $result [dict get $entry tables $table]] [dict get $result loads] \
+            [dict get $entry tables $table values] $slew $load]
     }
     return -code error "abmis sigma: the NLDM result of $cell at $corner has no arc $arc"
 }

@@ -1,13 +1,14 @@
 # BETWEEN-POINT CHECK
 
-# Middle of every grid cell
-proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews loads context round} {
+# Middle of every grid cell. A disable table is flat in load, so its
+# middles are read at the first load interval alone.
+proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews loads context tag} {
     set settings [dict get $context settings]
     set middle_slews [middles $slews]
     set middle_loads [middles $loads]
     set misses {}
     set worst {}
-    set all_points [cell_tables $kit $cell $corner_name $corner $arcs $middle_slews $middle_loads $context between$round [lindex $loads 0]]
+    set all_points [cell_tables $kit $cell $corner_name $corner $arcs $middle_slews $middle_loads $context $tag [lindex $loads 0]]
     foreach arc $arcs table $tables points $all_points {
         dict for {name entry} $table {
             if {[string match start_* $name]} {
@@ -17,11 +18,11 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
             set largest_s 0.0
             foreach slew $middle_slews row [dict get $points $name values] slew_index [range [llength $middle_slews]] {
                 foreach load $middle_loads simulated $row load_index [range [llength $middle_loads]] {
+                    if {$load_index > 0 && [dict get $arc timing_type] eq "three_state_disable"} {
+                        break
+                    }
                     set read [interpolate $slews $loads [dict get $entry values] $slew $load]
                     set floor [dict get $settings between_limit_s]
-                    if {[dict get $arc timing_type] eq "three_state_disable"} {
-                        set floor [expr {max($floor, [dict get $settings disable_floor] * [dict get $context transition])}]
-                    }
                     lassign [between_miss $read $simulated [dict get $settings between_limit] $floor] missed error difference
                     set largest_s [expr {max($largest_s, $difference)}]
                     if {$difference > $floor} {

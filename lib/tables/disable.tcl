@@ -46,7 +46,7 @@ proc ::abmis::disable::hand_check {kit corner_name} {
     set outcome [dict create cell $cell corner $corner_name slew $slew load $load run [dict get $point delay] hand $hand \
         error [expr {abs([dict get $point delay] - $hand) / abs($hand)}] limit [dict get $check limit] threshold $threshold \
         pull [dict get $result pull up] table $table table_load [lindex [dict get $result loads] 0] \
-        signs [signs $arc [dict get $result slews] [dict get $result loads]]]
+        signs [signs $arc [::abmis::nldm::table_slews $result [dict get $arc tables cell_rise]] [dict get $result loads]]]
     set failures [verdict $outcome]
     if {[llength $failures]} {
         return -code error -errorcode [list ABMIS CHECKS $outcome] "abmis: disable hand check fails at $corner_name: [join $failures {; }]"

@@ -273,16 +273,36 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
     dict set context steps [table_steps $settings $corner_name $cell]
 
     # BETWEEN-POINT ROUNDS
+    lassign [split_arcs $arcs] driven disabled
     set rounds {}
     for {set round 0} {$round <= [dict get $settings between_rounds]} {incr round} {
-        set tables [cell_tables $kit $cell $corner_name $corner $arcs $slews $loads $context grid$round]
-        lassign [between_check $kit $cell $corner_name $corner $arcs $tables $slews $loads $context $round] misses worst
+        set tables [cell_tables $kit $cell $corner_name $corner $driven $slews $loads $context grid$round]
+        lassign [between_check $kit $cell $corner_name $corner $driven $tables $slews $loads $context between$round] misses worst
         lappend rounds [dict create slews $slews loads $loads misses $misses worst $worst]
         print_round [lindex $rounds end]
         if {![llength $misses]} {
             break
         }
         lassign [refine $slews $loads $misses] slews loads
+    }
+
+    # DISABLE ROUNDS
+    set disable_slews $slews
+    set disable_rounds {}
+    set disable_tables {}
+    if {[llength $disabled]} {
+        for {set round 0} {$round <= [dict get $settings disable_rounds]} {incr round} {
+            set disable_tables [cell_tables $kit $cell $corner_name $corner $disabled $disable_slews $loads $context disable$round]
+            lassign [between_check $kit $cell $corner_name $corner $disabled $disable_tables $disable_slews $loads $context \
+                disable_between$round] disable_misses worst
+            lappend disable_rounds [dict create slews $disable_slews loads $loads misses $disable_misses worst $worst]
+            print_round [lindex $disable_rounds end] " of the disable tables"
+            if {![llength $disable_misses]} {
+                break
+            }
+            set disable_slews [lindex [refine $disable_slews $loads $disable_misses] 0]
+        }
+        lappend misses {*}$disable_misses
     }
 
     # Step check and disable run
@@ -294,11 +314,22 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
         temperature [dict get $corner temperature] fo4 [dict get $axes fo4] axes [dict get $axes axes] \
         opening [dict get $closing opening reached] closing [dict get $closing slew] slews $slews loads $loads \
         pins [dict get $axes pins] pull [dict get $axes pull] limits [dict filter [dict get $closing limits] key slew max_transition] \
-        rounds $rounds steps $step_check disable_point $disable_point misses $misses]
+        rounds $rounds disable_rounds $disable_rounds steps $step_check disable_point $disable_point misses $misses]
     set arc_results {}
-    foreach arc $arcs table $tables {
+    foreach arc $driven table $tables {
         lappend arc_results [dict merge [dict remove $arc cases] [dict create tables $table]]
     }
+    foreach arc $disabled table $disable_tables {
+        dict for {name entry} $table {
+            if {![string match start_* $name]} {
+                dict set table $name slews $disable_slews
+            }
+        }
+        lappend arc_results [dict merge [dict remove $arc cases] [dict create tables $table]]
+    }
+    set arc_results [lmap arc $arcs {
+        lindex $arc_results [lsearch -exact [concat $driven $disabled] $arc]
+    }]
     dict set result arcs $arc_results
     save_result $result
     ::abmis::session::print_minutes $here "nldm $cell $corner_name"
@@ -327,12 +358,34 @@ proc ::abmis::nldm::disable_point {kit cell corner_name corner arcs slews loads 
     return [dict create slew $slew load $load arcs $arc_tables]
 }
 
+# Arcs that drive their output, and disable arcs
+proc ::abmis::nldm::split_arcs {arcs} {
+    set driven {}
+    set disabled {}
+    foreach arc $arcs {
+        if {[dict get $arc timing_type] eq "three_state_disable"} {
+            lappend disabled $arc
+        } else {
+            lappend driven $arc
+        }
+    }
+    return [list $driven $disabled]
+}
+
+# A disable table has a slew axis of its own.
+proc ::abmis::nldm::table_slews {result table} {
+    if {[dict exists $table slews]} {
+        return [dict get $table slews]
+    }
+    return [dict get $result slews]
+}
+
 # Progress of one between-point round
-proc ::abmis::nldm::print_round {round} {
+proc ::abmis::nldm::print_round {round {label {}}} {
     set largest [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry error}]]
     set largest_s [tcl::mathfunc::max {*}[lmap entry [dict get $round worst] {dict get $entry difference}]]
-    puts [format "  between-point check on a %d by %d grid: %d cell middles miss; largest error past the absolute floor %.2f%%, largest difference %.3f ps" \
-        [llength [dict get $round slews]] [llength [dict get $round loads]] [llength [dict get $round misses]] \
+    puts [format "  between-point check%s on a %d by %d grid: %d cell middles miss; largest error past the absolute floor %.2f%%, largest difference %.3f ps" \
+        $label [llength [dict get $round slews]] [llength [dict get $round loads]] [llength [dict get $round misses]] \
         [expr {100 * $largest}] [expr {1e12 * $largest_s}]]
     foreach miss [dict get $round misses] {
         puts [format "    %s %s at %.4g ns, %.4g fF: table %.4g ns, ngspice %.4g ns, %.1f%%" [dict get $miss arc] [dict get $miss table] \

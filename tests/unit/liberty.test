@@ -221,6 +221,39 @@ test written-groups-disable {the two disable states of TE become one group witho
     }
 } -result {{A combinational TE {cell_fall cell_rise}} {TE three_state_enable !A cell_rise} {TE three_state_disable {} {cell_fall cell_rise}} {TE three_state_enable A cell_fall}}
 
+# An einvp_1 result whose disable tables hold three slews against the two
+# of the other tables
+proc einvp_result {} {
+    set driven {values {{1e-9 1e-9} {1e-9 1e-9}}}
+    set transition {values {{5e-10 5e-10} {5e-10 5e-10}}}
+    set disable {values {{2e-10 2e-10} {-1e-11 -1e-11} {-3e-10 -3e-10}} slews {1e-11 1e-9 2e-9}}
+    set arcs [lmap arc [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]] {
+        set tables {}
+        foreach case [dict get $arc cases] {
+            set edge [dict get $case output]
+            if {[dict get $arc timing_type] eq "three_state_disable"} {
+                dict set tables cell_$edge $disable
+            } else {
+                dict set tables cell_$edge $driven
+                dict set tables ${edge}_transition $transition
+            }
+        }
+        dict merge [dict remove $arc cases] [dict create tables $tables]
+    }]
+    set pin {capacitance 2e-15 rise 2e-15 fall 2e-15}
+    return [dict create cell sky130_fd_sc_hd__einvp_1 slews {1e-11 2e-9} loads {5e-16 2e-13} \
+        pins [dict create A $pin TE $pin Z $pin] arcs $arcs misses {} limits {slew 1e-10 max_transition 1.5e-9}]
+}
+
+test cell-lines-disable-axis {a disable table carries its own slews and template, every other table the cell's} -constraints kit -body {
+    set kit [::abmis::kit::locate]
+    set text [join [::abmis::liberty::cell_lines $kit [einvp_result]] \n]
+    set header [join [::abmis::liberty::header_lines $kit small tt_025C_1v80 [list [einvp_result]]] \n]
+    list [regexp -all {cell_rise \("del_1_3_2"\) \{\s+index_1 \("0.0100000000, 1.0000000000, 2.0000000000"\);} $text] \
+        [regexp -all {cell_fall \("del_1_2_2"\)} $text] [regexp -all {lu_table_template \("del_1_(\d)_2"\)} $header] \
+        [lsort [regexp -all -inline {del_1_\d_2} $header]]
+} -result {1 2 2 {del_1_2_2 del_1_3_2}}
+
 test written-groups-same-edge {two disable states giving the same table fail} -body {
     set arcs [lmap arc [einvp_arcs] {
         if {[dict get $arc timing_type] eq "three_state_disable"} {

@@ -536,4 +536,61 @@ test measure-runs-garbled {a garbled field fails with its file and line and is n
     removeFile garbled_run.txt
 } -match glob -result {1 NONE {*garbled_run.txt line 4: non-numeric field '0.x9'}}
 
+# DISABLE AXIS
+
+test split-arcs-einvp {einvp_1 splits into its driven arcs and its two disable arcs, in order} -body {
+    lassign [::abmis::nldm::split_arcs [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]]] driven disabled
+    list [lmap arc $driven {dict get $arc timing_type}] [lmap arc $disabled {dict get $arc when}]
+} -result {{combinational three_state_enable three_state_enable} {!A A}}
+
+test table-slews-own {a table with its own slew axis gives it, any other the result's} -body {
+    set result {slews {1 2}}
+    list [::abmis::nldm::table_slews $result {values {} slews {1 1.5 2}}] [::abmis::nldm::table_slews $result {values {}}]
+} -result {{1 1.5 2} {1 2}}
+
+# einvp_1's disable cell_rise at 0.90 V in the middles of 1.683 and 3.889 ns:
+# the table reads -0.1392 ns where the transistor run gives -0.1747 ns.
+proc stub_cell_tables {simulated} {
+    rename ::abmis::nldm::cell_tables ::abmis::nldm::saved_cell_tables
+    proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads context tag {disable_load {}}} [list \
+        return [list [dict create cell_rise [dict create values [list [lrepeat 2 $simulated]]] start_rise 0]]]
+}
+
+proc restore_cell_tables {} {
+    rename ::abmis::nldm::cell_tables {}
+    rename ::abmis::nldm::saved_cell_tables ::abmis::nldm::cell_tables
+}
+
+set disable_arc {related TE output Z timing_type three_state_disable when A}
+set disable_table {cell_rise {values {{3.312e-10 3.312e-10 3.312e-10} {-6.095e-10 -6.095e-10 -6.095e-10}}}}
+set between_context [dict create settings {between_limit 0.05 between_limit_s 2e-12}]
+
+test between-disable-bound {a disable table is held to 5% or 2 ps, and its flat rows miss once an interval} -setup {
+    stub_cell_tables -1.747e-10
+} -body {
+    lassign [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] [list $disable_table] {1.683e-9 3.889e-9} \
+        {5e-16 1e-15 2e-15} $between_context disable_between0] misses worst
+    list [llength $misses] [format %.4f [dict get [lindex $misses 0] error]] [dict get [lindex $misses 0] load_interval]
+} -cleanup {
+    restore_cell_tables
+} -result {1 0.2035 0}
+
+# Where the table passes through zero no relative error exists, and the
+# absolute floor alone holds.
+set zero_table {cell_rise {values {{1e-11 1e-11 1e-11} {-1e-11 -1e-11 -1e-11}}}}
+
+test between-disable-floor {at a zero crossing a middle 1.9 ps from the table passes, one 2.1 ps off misses} -setup {
+    stub_cell_tables 1.9e-12
+} -body {
+    set near [llength [lindex [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] [list $zero_table] \
+        {1.683e-9 3.889e-9} {5e-16 1e-15 2e-15} $between_context disable_between0] 0]]
+    restore_cell_tables
+    stub_cell_tables -2.1e-12
+    set far [llength [lindex [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] [list $zero_table] \
+        {1.683e-9 3.889e-9} {5e-16 1e-15 2e-15} $between_context disable_between0] 0]]
+    list $near $far
+} -cleanup {
+    restore_cell_tables
+} -result {0 1}
+
 cleanupTests
