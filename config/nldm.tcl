@@ -25,6 +25,13 @@ set cell_steps {tt_025C_0v90 {sky130_fd_sc_hd__a21oi_2 1250}}
 set step_check_factor 5
 set step_check_limit 0.005
 
+# Steps an output edge spans at least in a table run. A coarser edge runs
+# again with ramp points around it a fifth of its transition apart. fa_1's
+# A->SUM rise at 79.96 ns and 0.5 fF at 0.90 V spans 1.7 steps and reads
+# 0.5108 ns, against 0.4722 ns at sixteen times the steps. Ramp points
+# 0.1 ns apart give 0.4727 ns for 12% more time points.
+set edge_steps 5
+
 # Between-point check at the middle of every grid cell. A miss exceeds both
 # limits, as in signoff's arc check.
 set between_limit 0.05

@@ -599,3 +599,7 @@ transistor runs by ``bin/abmis points tests/cases/points.tcl``.
        crosses zero.
      - Disable tables take their own slew axis, refined to 5% or 2 ps.
      - exists now: the einvp_1 points.
+   * - 2
+     - A slow ramp left fa_1's SUM edge under two steps, 8% long.
+     - Coarse edges run again with ramp points around them.
+     - exists now: the fa_1 points.

@@ -171,6 +171,9 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
         foreach group $batch index [range [llength $batch]] {
             set case [dict get $group case]
             lassign [input_points $case $slew $vdd $history $thresholds] start full points
+            if {[dict exists $extras marks]} {
+                set points [with_marks $points [dict get $extras marks]]
+            }
             lappend alters vin_$index $points
             set window [expr {max($window, $start + 2.0 * $full + $settle * 2 ** $attempt)}]
             lappend active $index $case
@@ -197,20 +200,27 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
 # Only an output that has not crossed inside its window lengthens the
 # window. Any other measurement error fails the stage.
 proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
+    return [lindex [window_grids $kit $cell $corner_name $corner $jobs $context] 0]
+}
+
+# Results, and the run plan and window attempt that gave each. A job may
+# name the attempt it starts from.
+proc ::abmis::nldm::window_grids {kit cell corner_name corner jobs context} {
     set settings [dict get $context settings]
     set vdd [dict get $corner vdd]
     set results [lrepeat [llength $jobs] {}]
+    set kept_plans [lrepeat [llength $jobs] {}]
+    set kept_attempts [lrepeat [llength $jobs] {}]
     set waiting [range [llength $jobs]]
     for {set attempt 0} {$attempt <= [dict get $settings window_retries]} {incr attempt} {
         set sessions {}
         set plans {}
         foreach index $waiting {
             set job [lindex $jobs $index]
-            set steps [expr {[dict exists $job steps] ? [dict get $job steps] : [context_steps $context $corner_name]}]
             set extras [dict merge [expr {[dict exists $job session] ? [dict get $job session] : {}}] \
-                [dict filter $job key shifts window_loads]]
+                [dict filter $job key shifts window_loads marks]]
             lassign [grid_deck $kit $cell $corner_name $corner [dict get $job batch] [dict get $job slews] \
-                [dict get $job loads] $context $steps $attempt $extras] deck transistors plan
+                [dict get $job loads] $context [job_steps $job $context $corner_name] [job_attempt $job $attempt] $extras] deck transistors plan
             lappend sessions [list [dict get $context stage] [dict get $context prefix]/[dict get $job tag] $deck $transistors]
             lappend plans $plan
         }
@@ -226,6 +236,8 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
             try {
                 lset results $index [measure_runs $name $folder $plan [dict get $job batch] \
                     [dict get $job loads] $vdd [dict get $context thresholds] $settings]
+                lset kept_plans $index $plan
+                lset kept_attempts $index [job_attempt $job $attempt]
             } trap {ABMIS UNCROSSED} message {
                 report_retry $name $message "settle time"
                 lappend next $index
@@ -233,11 +245,162 @@ proc ::abmis::nldm::grids {kit cell corner_name corner jobs context} {
             }
         }
         if {![llength $next]} {
-            return $results
+            return [list $results $kept_plans $kept_attempts]
         }
         set waiting $next
     }
     return -code error "abmis: [dict get $context stage] $cell $corner_name: [join $failures {; }] after [expr {[dict get $settings window_retries] + 1}] windows"
+}
+
+proc ::abmis::nldm::job_steps {job context corner_name} {
+    if {[dict exists $job steps]} {
+        return [dict get $job steps]
+    }
+    return [context_steps $context $corner_name]
+}
+
+proc ::abmis::nldm::job_attempt {job attempt} {
+    return [expr {$attempt + ([dict exists $job attempt] ? [dict get $job attempt] : 0)}]
+}
+
+# EDGE RESOLUTION
+
+# Table runs. Where an output edge spans fewer than edge_steps steps of its
+# run, the copies of that slew run again in the same window and step, with
+# collinear points added to every input ramp around their edges. ngspice
+# takes a time point at each ramp point and shortens its step after it, so
+# the edges are resolved without refining the whole window. A slow input
+# ramp fills the window, and a cell whose output stage follows an inner
+# stage still switches in a fraction of it. Sigma runs stay out, since
+# their copies share draws and read-backs within one session.
+proc ::abmis::nldm::resolved_grids {kit cell corner_name corner jobs context} {
+    lassign [window_grids $kit $cell $corner_name $corner $jobs $context] results plans attempts
+    set edge_steps [dict get $context settings edge_steps]
+    set finer {}
+    set targets {}
+    foreach job $jobs measured $results plan $plans attempt $attempts index [range [llength $jobs]] {
+        set steps [job_steps $job $context $corner_name]
+        foreach item $plan {
+            lassign $item slew_index file window after
+            set step [expr {($window - $after) / $steps}]
+            lassign [coarse_edges $measured $slew_index $step $edge_steps] group_indices load_indices fastest
+            if {![llength $group_indices]} {
+                continue
+            }
+            set spacing [expr {$fastest / $edge_steps}]
+            set marks [edge_marks $measured $slew_index $group_indices $load_indices $spacing $after $window]
+            set window_loads [expr {[dict exists $job window_loads] ? [dict get $job window_loads] : [dict get $job loads]}]
+            lappend finer [dict create batch [lmap group_index $group_indices {lindex [dict get $job batch] $group_index}] \
+                slews [list [lindex [dict get $job slews] $slew_index]] loads [lmap load_index $load_indices {lindex [dict get $job loads] $load_index}] \
+                window_loads $window_loads steps $steps attempt $attempt marks $marks tag [dict get $job tag]_edge$slew_index]
+            lappend targets [list $index $slew_index $group_indices $load_indices $spacing]
+            puts [format "  finer step: job %s at %.4g ns: the fastest edge spans %.2f steps; %d groups at %d loads run again with %d ramp points %.4g ns apart around their edges" \
+                [dict get $context stage]/[dict get $context prefix]/[dict get $job tag] [expr {1e9 * [lindex [dict get $job slews] $slew_index]}] \
+                [expr {$fastest / $step}] [llength $group_indices] [llength $load_indices] [llength $marks] [expr {1e9 * $spacing}]]
+            flush stdout
+        }
+    }
+    if {![llength $finer]} {
+        return $results
+    }
+    set fine_results [window_grids $kit $cell $corner_name $corner $finer $context]
+    foreach target $targets fine [lindex $fine_results 0] job $finer {
+        lassign $target index slew_index group_indices load_indices spacing
+        lassign [coarse_edges $fine 0 $spacing [expr {$edge_steps / 2.0}]] coarse_groups coarse_loads fastest
+        if {[llength $coarse_groups]} {
+            return -code error [format "abmis: job %s: an output edge of %.4g s spans %.2f ramp points %.4g s apart, fewer than %g" \
+                [dict get $context stage]/[dict get $context prefix]/[dict get $job tag] $fastest [expr {$fastest / $spacing}] $spacing \
+                [expr {$edge_steps / 2.0}]]
+        }
+        lset results $index [replace_entries [lindex $results $index] $fine $slew_index $group_indices $load_indices]
+    }
+    return $results
+}
+
+# Groups and loads of one slew whose output edge spans fewer than
+# edge_steps steps, and the fastest such edge
+proc ::abmis::nldm::coarse_edges {measured slew_index step edge_steps} {
+    set group_indices {}
+    set load_indices {}
+    set fastest {}
+    foreach result $measured group_index [range [llength $measured]] {
+        dict for {edge values} $result {
+            foreach transition [dict get $values transition $slew_index] load_index [range [llength [dict get $values transition $slew_index]]] {
+                if {$transition eq {} || $transition >= $edge_steps * $step} {
+                    continue
+                }
+                lappend group_indices $group_index
+                lappend load_indices $load_index
+                if {$fastest eq {} || $transition < $fastest} {
+                    set fastest $transition
+                }
+            }
+        }
+    }
+    return [list [lsort -integer -unique $group_indices] [lsort -integer -unique $load_indices] $fastest]
+}
+
+# Times on a grid of the spacing within two transitions of each output's
+# 50% crossing, inside the run
+proc ::abmis::nldm::edge_marks {measured slew_index group_indices load_indices spacing after window} {
+    set indices {}
+    foreach group_index $group_indices {
+        dict for {edge values} [lindex $measured $group_index] {
+            set input [dict get $values input $slew_index]
+            foreach load_index $load_indices {
+                set delay [lindex [dict get $values delay $slew_index] $load_index]
+                set transition [lindex [dict get $values transition $slew_index] $load_index]
+                set middle [expr {$input + $delay}]
+                set first [expr {int(floor(max($middle - 2.0 * $transition, $after) / $spacing)) + 1}]
+                set last [expr {int(ceil(min($middle + 2.0 * $transition, $window) / $spacing)) - 1}]
+                for {set mark $first} {$mark <= $last} {incr mark} {
+                    lappend indices $mark
+                }
+            }
+        }
+    }
+    return [lmap mark [lsort -integer -unique $indices] {expr {$mark * $spacing}}]
+}
+
+# Ramp points with collinear points added at the marks
+proc ::abmis::nldm::with_marks {points marks} {
+    set result {}
+    foreach {time value} $points {next_time next_value} [lrange $points 2 end] {
+        lappend result $time $value
+        if {$next_time eq {}} {
+            break
+        }
+        foreach mark $marks {
+            if {$mark > $time && $mark < $next_time && ($mark - $time) > 1e-15 && ($next_time - $mark) > 1e-15} {
+                lappend result $mark [expr {$value + ($next_value - $value) * ($mark - $time) / ($next_time - $time)}]
+            }
+        }
+    }
+    set last [lindex $points end-1]
+    foreach mark $marks {
+        if {$mark > $last + 1e-15} {
+            lappend result $mark [lindex $points end]
+        }
+    }
+    return $result
+}
+
+# Finer entries in place of a slew's coarse ones
+proc ::abmis::nldm::replace_entries {measured fine slew_index group_indices load_indices} {
+    foreach group_index $group_indices values $fine {
+        set result [lindex $measured $group_index]
+        dict for {edge finer} $values {
+            foreach quantity {delay transition} {
+                set row [dict get $result $edge $quantity $slew_index]
+                foreach load_index $load_indices value [dict get $finer $quantity 0] {
+                    lset row $load_index $value
+                }
+                dict set result $edge $quantity $slew_index $row
+            }
+        }
+        lset measured $group_index $result
+    }
+    return $measured
 }
 
 # Delays and transitions
@@ -278,6 +441,7 @@ proc ::abmis::nldm::measure_runs {job here plan batch loads vdd thresholds setti
             set result [lindex $results $index]
             dict set result $out_edge delay $slew_index $delays
             dict set result $out_edge transition $slew_index $transitions
+            dict set result $out_edge input $slew_index $input_time
             dict set result $out_edge start $start
             lset results $index $result
         }
@@ -310,7 +474,7 @@ proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads co
         lappend jobs [dict create batch $batch slews $slews loads [list $disable_load] tag ${tag}_[llength $jobs]]
     }
     # Run every band
-    foreach job $jobs results [grids $kit $cell $corner_name $corner $jobs $context] {
+    foreach job $jobs results [resolved_grids $kit $cell $corner_name $corner $jobs $context] {
         foreach group [dict get $job batch] result $results {
             set index [lsearch -exact $groups $group]
             lset measured $index [join_band [lindex $measured $index] $result]

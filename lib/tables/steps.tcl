@@ -1,7 +1,9 @@
 # STEP CHECK
 
-# Every group at the smallest slew and load band, where edges are fastest.
-# Disable groups run at the smallest load alone, as in their tables.
+# Every group at the smallest and the largest slew of the first load band.
+# The smallest slew gives the fastest edges, and the largest the longest
+# window for an output edge that an inner stage keeps fast. Disable groups
+# run at the smallest load alone, as in their tables.
 proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads context} {
     set settings [dict get $context settings]
     set band [lindex [bands $loads [dict get $settings load_band_ratio]] 0]
@@ -15,33 +17,36 @@ proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads con
     foreach batch [batches $disabled [lrange $loads 0 0] $transistors] {
         lappend sets $batch [lrange $loads 0 0]
     }
-    set slew [lindex $slews 0]
+    set ends [lsort -real -unique [list [lindex $slews 0] [lindex $slews end]]]
     set steps [context_steps $context $corner_name]
     set fine [expr {$steps * [dict get $settings step_check_factor]}]
     set jobs {}
     foreach {batch batch_loads} $sets {
         set index [expr {[llength $jobs] / 2}]
         foreach count [list $steps $fine] {
-            lappend jobs [dict create batch $batch slews [list $slew] loads $batch_loads tag steps_${count}_$index steps $count]
+            lappend jobs [dict create batch $batch slews $ends loads $batch_loads tag steps_${count}_$index steps $count]
         }
     }
-    set results [grids $kit $cell $corner_name $corner $jobs $context]
+    set results [resolved_grids $kit $cell $corner_name $corner $jobs $context]
 
     set compared {}
     foreach {batch batch_loads} $sets {coarse finer} $results {
         foreach group $batch coarse_result $coarse fine_result $finer {
             set edge [dict get $group case output]
-            foreach quantity {delay transition} {
-                foreach load $batch_loads value [dict get $coarse_result $edge $quantity 0] fine_value [dict get $fine_result $edge $quantity 0] {
-                    if {$value ne {}} {
-                        lappend compared [dict create arc [arc_name [dict get $group arc]] edge $edge load $load \
-                            quantity $quantity value $value fine_value $fine_value]
+            foreach slew $ends slew_index [range [llength $ends]] {
+                foreach quantity {delay transition} {
+                    foreach load $batch_loads value [dict get $coarse_result $edge $quantity $slew_index] \
+                        fine_value [dict get $fine_result $edge $quantity $slew_index] {
+                        if {$value ne {}} {
+                            lappend compared [dict create arc [arc_name [dict get $group arc]] edge $edge slew $slew load $load \
+                                quantity $quantity value $value fine_value $fine_value]
+                        }
                     }
                 }
             }
         }
     }
-    set check [dict merge [largest_difference $compared] [dict create slew $slew steps $steps fine_steps $fine]]
+    set check [dict merge [largest_difference $compared] [dict create slews $ends steps $steps fine_steps $fine]]
     step_verdict $check [dict get $settings step_check_limit] "$cell $corner_name"
     return $check
 }
@@ -67,8 +72,8 @@ proc ::abmis::nldm::largest_difference {comparisons} {
 
 proc ::abmis::nldm::step_verdict {check limit label} {
     if {[dict get $check difference] > $limit} {
-        return -code error [format "abmis: nldm %s: %d steps give a %s of %.4g s against %.4g s at %d steps, %.2f%% apart (limit %.2f%%)" \
+        return -code error [format "abmis: nldm %s: %d steps give a %s of %.4g s against %.4g s at %d steps, %.2f%% apart (limit %.2f%%), at a slew of %.4g s" \
             $label [dict get $check steps] [dict get $check quantity] [dict get $check value] [dict get $check fine_value] \
-            [dict get $check fine_steps] [expr {100 * [dict get $check difference]}] [expr {100 * $limit}]]
+            [dict get $check fine_steps] [expr {100 * [dict get $check difference]}] [expr {100 * $limit}] [dict get $check slew]]
     }
 }

@@ -281,13 +281,13 @@ test largest-difference-garbled {a non-numeric or NaN finer value fails} -body {
 } -result {1 {abmis: step check: 'slow' is not a finite number} 1 {abmis: step check: 'NaN' is not a finite number}}
 
 proc step_result {difference} {
-    return [dict create difference $difference steps 1000 fine_steps 5000 quantity delay value 1.0 fine_value 1.0]
+    return [dict create difference $difference steps 1000 fine_steps 5000 quantity delay value 1.0 fine_value 1.0 slew 8e-8]
 }
 
 test step-verdict-limit {a difference at the limit passes and just past it fails} -body {
     list [catch {::abmis::nldm::step_verdict [step_result 0.005] 0.005 cell} at] \
         [catch {::abmis::nldm::step_verdict [step_result 0.0050001] 0.005 cell} past] $past
-} -match glob -result {0 1 {abmis: nldm cell: 1000 steps give a delay of 1 s against 1 s at 5000 steps, 0.50% apart (limit 0.50%)}}
+} -match glob -result {0 1 {abmis: nldm cell: 1000 steps give a delay of 1 s against 1 s at 5000 steps, 0.50% apart (limit 0.50%), at a slew of 8e-08 s}}
 
 # OPENING AND CLOSING SLEW SELECTION
 
@@ -535,6 +535,101 @@ test measure-runs-garbled {a garbled field fails with its file and line and is n
 } -cleanup {
     removeFile garbled_run.txt
 } -match glob -result {1 NONE {*garbled_run.txt line 4: non-numeric field '0.x9'}}
+
+# EDGE RESOLUTION
+
+# Two groups of one job at two slews. At the second slew the step is
+# 0.28 ns, so edges under 1.4 ns span fewer than five steps: group 0 at
+# its first load and group 1 at its second.
+set edge_context [dict create settings {edge_steps 5} stage nldm prefix tt_025C_0v90/unit_cell]
+set edge_job [dict create batch {first second} slews {1e-9 8e-8} loads {5e-16 1e-15 2e-15} tag grid0_0 steps 1000]
+set edge_results [list [list \
+    {rise {delay {0 {1e-9 2e-9 3e-9} 1 {6e-8 6.1e-8 6.5e-8}} transition {0 {3e-10 4e-10 5e-10} 1 {4.7e-10 2e-9 4e-9}}
+        input {0 1e-9 1 7.33e-8} start 0}} \
+    {fall {delay {0 {1e-9 2e-9 3e-9} 1 {6.2e-8 6.3e-8 6.6e-8}} transition {0 {3e-10 4e-10 5e-10} 1 {3e-9 6e-10 5e-9}}
+        input {0 1e-9 1 7.33e-8} start 1.8}}]]
+set edge_plans [list [list {0 run_0.txt 1e-8 0 {}} {1 run_1.txt 2.8e-7 0 {}}]]
+
+# A finer run gives the transitions named.
+proc stub_window_grids {fine_transitions} {
+    rename ::abmis::nldm::window_grids ::abmis::nldm::saved_window_grids
+    set ::window_calls {}
+    proc ::abmis::nldm::window_grids {kit cell corner_name corner jobs context} [string map [list @FINE@ $fine_transitions] {
+        lappend ::window_calls $jobs
+        if {[llength $::window_calls] == 1} {
+            return [list $::edge_results $::edge_plans {1}]
+        }
+        set transitions {@FINE@}
+        set results [list [list \
+            [dict create rise [dict create delay {0 {5.9e-8 6.0e-8}} transition [list 0 [lrange $transitions 0 1]] start 0]] \
+            [dict create fall [dict create delay {0 {6.1e-8 6.2e-8}} transition [list 0 [lrange $transitions 2 3]] start 1.8]]]]
+        return [list $results [list [list [list 0 run_0.txt 2.8e-7 0 {}]]] {1}]
+    }]
+}
+
+proc restore_window_grids {} {
+    rename ::abmis::nldm::window_grids {}
+    rename ::abmis::nldm::saved_window_grids ::abmis::nldm::window_grids
+}
+
+test coarse-edges-pick {groups and loads under five steps are picked with the fastest edge, in either group order} -body {
+    set measured [lindex $edge_results 0]
+    list [::abmis::nldm::coarse_edges $measured 1 2.8e-10 5] [::abmis::nldm::coarse_edges [lreverse $measured] 1 2.8e-10 5]
+} -result {{{0 1} {0 1} 4.7e-10} {{0 1} {0 1} 4.7e-10}}
+
+test coarse-edges-limit {an edge of exactly five steps stands, one just under it runs again} -body {
+    list [::abmis::nldm::coarse_edges {{rise {transition {0 {5e-10}}}}} 0 1e-10 5] \
+        [::abmis::nldm::coarse_edges {{rise {transition {0 {4.99e-10}}}}} 0 1e-10 5]
+} -result {{{} {} {}} {0 0 4.99e-10}}
+
+test coarse-edges-disable {a disable group has no transition and never runs again} -body {
+    ::abmis::nldm::coarse_edges {{rise {transition {0 {{}}}}}} 0 1e-10 5
+} -result {{} {} {}}
+
+# The 50% crossing lies at 3 ns and the transition is 1 ns, so the marks
+# run from 1 ns to 5 ns, 0.5 ns apart, without either end.
+test edge-marks-hand {marks fill two transitions each side of the crossing, cut at the window} -body {
+    set measured {{rise {delay {0 {2e-9}} transition {0 {1e-9}} input {0 1e-9}}}}
+    concat [::abmis::nldm::edge_marks $measured 0 {0} {0} 5e-10 0 1e-8] [::abmis::nldm::edge_marks $measured 0 {0} {0} 5e-10 0 4e-9]
+} -match close -result {1.5e-9 2e-9 2.5e-9 3e-9 3.5e-9 4e-9 4.5e-9 1.5e-9 2e-9 2.5e-9 3e-9 3.5e-9}
+
+test with-marks-collinear {marks add points on the ramp and after it, and a mark on a point adds nothing} -body {
+    ::abmis::nldm::with_marks {0 0.9 1e-9 0.9 3e-9 0} {5e-10 1e-9 2e-9 4e-9}
+} -match close -result {0 0.9 5e-10 0.9 1e-9 0.9 2e-9 0.45 3e-9 0 4e-9 0}
+
+# Group 1 at the first load is not coarse, yet it runs with the others, so
+# the marks span its crossing at 135.3 ns, six transitions of 3 ns wide,
+# from 129.3 ns to 141.3 ns.
+test resolved-grids-finer {coarse copies run again in the same window, step and attempt, with marks, and their entries are replaced} -setup {
+    stub_window_grids {4.6e-10 1.9e-9 3e-9 5.9e-10}
+} -body {
+    set results [::abmis::nldm::resolved_grids kit unit_cell tt_025C_0v90 {} [list $edge_job] $edge_context]
+    set finer [lindex $::window_calls 1 0]
+    set marks [dict get $finer marks]
+    list [dict get $finer batch] [dict get $finer slews] [dict get $finer loads] [dict get $finer window_loads] \
+        [dict get $finer steps] [dict get $finer attempt] [dict get $finer tag] [expr {[lindex $marks 0] > 1.293e-7 && [lindex $marks 0] < 1.294e-7}] \
+        [expr {[lindex $marks end] > 1.412e-7 && [lindex $marks end] < 1.413e-7}] [expr {$marks eq [lsort -real $marks]}] \
+        [dict get [lindex $results 0 0] rise delay 1] [dict get [lindex $results 0 0] rise transition 1] \
+        [dict get [lindex $results 0 1] fall delay 1] [dict get [lindex $results 0 0] rise delay 0]
+} -cleanup {
+    restore_window_grids
+} -output {*finer step: job nldm/tt_025C_0v90/unit_cell/grid0_0 at 80 ns: the fastest edge spans 1.68 steps; 2 groups at 2 loads run again with * ramp points 0.094 ns apart*} \
+    -match glob -result {{first second} 8e-8 {5e-16 1e-15} {5e-16 1e-15 2e-15} 1000 1 grid0_0_edge1 1 1 1 {5.9e-8 6.0e-8 6.5e-8} {4.6e-10 1.9e-9 4e-9} {6.1e-8 6.2e-8 6.6e-8} {1e-9 2e-9 3e-9}}
+
+test resolved-grids-unresolved {a finer edge under half the intended ramp points fails} -setup {
+    stub_window_grids {2.3e-10 1.9e-9 3e-9 5.9e-10}
+} -body {
+    ::abmis::nldm::resolved_grids kit unit_cell tt_025C_0v90 {} [list $edge_job] $edge_context
+} -cleanup {
+    restore_window_grids
+} -output * -match glob -returnCodes error -result {*unit_cell/grid0_0_edge1: an output edge of 2.3e-10 s spans 2.45 ramp points 9.4e-11 s apart, fewer than 2.5}
+
+test replace-entries-others {entries outside the replaced loads and slew stay} -body {
+    set fine {{rise {delay {0 {40}} transition {0 {9e-10}}}}}
+    set replaced [::abmis::nldm::replace_entries [lindex $edge_results 0] $fine 1 {0} {2}]
+    list [dict get [lindex $replaced 0] rise delay 1] [dict get [lindex $replaced 0] rise transition 1] [lindex $replaced 1] \
+        [dict get [lindex $replaced 0] rise delay 0]
+} -result [list {6e-8 6.1e-8 40} {4.7e-10 2e-9 9e-10} [lindex $edge_results 0 1] {1e-9 2e-9 3e-9}]
 
 # DISABLE AXIS
 

@@ -32,6 +32,7 @@ make runs as many jobs as the smaller of the cores and the free memory in GB. A 
 - An interrupt, a termination or a hangup ends the stage's ngspice sessions and its Yosys and OpenSTA runs, frees its folder and exits non-zero. Every session and tool runs under setpriv with a parent-death signal, so a stage killed outright takes them with it.
 - A stage writes its result under a temporary name and renames it only after all its checks pass, and removes its old result once it holds its folder. The Makefile declares .DELETE_ON_ERROR, so make never takes a failed stage's output as built.
 - A measurement is run again with a longer window only when an output has not crossed its threshold inside the window, and each retry is printed with its reason. Any other read error fails the job with its file and line.
+- A table run whose output edge spans fewer than edge_steps time steps of config/nldm.tcl runs those copies again in the same window, with points added on every input ramp a fifth of the edge's transition apart around each crossing. ngspice takes a time point at each and shortens its step after it, so a slow ramp's edge is resolved without a finer step over the whole window. Each such run is printed.
 - Every field of a data file must be a decimal number that stays finite once read, so inf, NaN, hex and 1e309 fail the job with the file and line. A transition or a path delay of zero or less is a failed measurement and names its file. A selection that finds nothing, such as a gm/ID curve that never reaches the leakage share, fails and names its setting.
 - `abmis budget` counts only runs that completed, names any run folder that did not, and gives the most sessions that ran at once.
 
@@ -101,7 +102,7 @@ The cells are simulated from the kit's own netlist. Arcs come from each output's
 
 Pin capacitance is charge over swing on a ramped input held for twenty slews at each rail, less the plateau's leakage. The leakage is the mean current over the second half of each plateau, since ngspice's trapezoidal steps leave a settled pin current that alternates from one step to the next. A single sample of it put nand3_1's B rise capacitance at 0.60 V 26% high in run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b', past signoff's factor of 1.35, and moved others by up to 17% at 0.90 V.
 
-A disable group is measured at the smallest load and repeats that delay along the load axis, as the kit's tables do, since a larger load adds only the pull resistor's RC. Its tables take a slew axis of their own, refined where the delay bends through zero (doc/three_state.md). Every group keeps its own between-point check, at 5% or 2 ps, whichever is larger, and its step check. The step check runs every group at the smallest slew and load band again with five times the steps of config/nldm.tcl, and a cell that misses it at its corner's count takes a count of its own there in its table runs, while its axes and closing runs, which the other cells read, keep the corner's. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
+A disable group is measured at the smallest load and repeats that delay along the load axis, as the kit's tables do, since a larger load adds only the pull resistor's RC. Its tables take a slew axis of their own, refined where the delay bends through zero (doc/three_state.md). Every group keeps its own between-point check, at 5% or 2 ps, whichever is larger, and its step check. The step check runs every group at the smallest and the largest slew of the first load band again with five times the steps of config/nldm.tcl, and a cell that misses it at its corner's count takes a count of its own there in its table runs, while its axes and closing runs, which the other cells read, keep the corner's. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
 
 `abmis points tests/cases/points.tcl`, which CI runs, reads named points of the committed libraries, off the grid or at a slew axis end, and holds them to transistor runs at five times the steps. Each point that misses must stand on signoff/pending as `points:NAME` with its error, and a listed point that passes fails the stage.
 
