@@ -89,7 +89,7 @@ Four planted faults in signoff/abmis.toml prove that the checks bite: gm/ID take
 
 ## Cells
 
-The cells are simulated from the kit's own netlist. Arcs come from each output's function: one timing group for every output, related pin and sensitizing side-input state, with `when` and `sdf_cond` naming the state and the timing_sense of that state. OpenSTA picks the group from constants on the side inputs and otherwise takes the worst or best group.
+The cells are simulated from the kit's own netlist. That netlist holds no layout parasitics, so the tables leave out the wiring inside each cell, and a laid-out cell is slower than they give. Arcs come from each output's function: one timing group for every output, related pin and sensitizing side-input state, with `when` and `sdf_cond` naming the state and the timing_sense of that state. OpenSTA picks the group from constants on the side inputs and otherwise takes the worst or best group.
 
 | cell | function | groups |
 |---|---|---|

@@ -23,13 +23,13 @@ We follow the kit's timing_sense convention. TE rising enables Z, so the enable 
 
 An enable run starts with Z at the rail opposite to the one it is enabled to. Without that, leakage leaves the undriven Z at 24 to 75% of the supply, depending on A, which is already past 50% for one of the two directions.
 
-We reach that start the way a shared bus does. The run opens with the cell enabled and driving Z, disables it with a fast edge, and pulls Z to the other rail through a switch for ten fanout-of-four transitions. The switch lets go one transition before the table's enable edge. The cell's inner nodes then hold the charge that a real disable leaves behind. An initial condition on Z alone leaves the node between the A and TE nMOS at its DC leakage level instead. At slow enable edges and small loads that moves the delay by several picoseconds. The deck tests/cases/enable_history.sp runs both starts at 1.80 V with a 1.325 ns enable edge and 1.2 fF, and prints -5.2 ps with the initial condition against -9.6 ps with the history. Delay and transition are measured from the table's edge, after the history.
+We reach that start the way a shared bus does. The run opens with the cell enabled and driving Z, disables it with a fast edge, and pulls Z to the other rail through a switch. Every length of this history is counted in einvp_1's own fanout-of-four transition at the corner, the mean of its rise and fall transitions at fanout of four, which reports/full_build.md gives. The switch holds Z for ten such transitions and opens over a tenth of one. One more transition passes before the history ends, and the enable ramp starts a twentieth of its full ramp after that, as every table ramp starts after its own run begins. The cell's inner nodes then hold the charge that a real disable leaves behind. An initial condition on Z alone leaves the node between the A and TE nMOS at its DC leakage level instead. At slow enable edges and small loads that moves the delay by several picoseconds. The deck tests/cases/enable_history.sp runs both starts at 1.80 V with a 1.325 ns enable edge and 1.2 fF, and prints -5.2 ps with the initial condition against -9.6 ps with the history. Delay and transition are measured from the table's edge, after the history.
 
 The history adds simulated time, so enable groups run in sessions of their own, and the step count applies to the part after the history.
 
 ## Disable runs
 
-After the driver lets go, a floating Z moves only by leakage and never crosses 50%. A disable run therefore loads Z with a pull resistor to the rail opposite its driven level, and measures the delay from TE at 50% to a 10% swing of Z.
+After the driver lets go, a floating Z moves only by leakage and never crosses 50%. A disable run therefore loads Z with a pull resistor to the rail opposite its driven level, and measures the delay from TE at 50% to Z crossing a tenth of the supply away from the rail it was driven to, 0.1 VDD when Z rises and 0.9 VDD when it falls. These levels are absolute, so they do not move with the level at which the driver held Z.
 
 Liberty's rise tables of a disable arc describe 0 to Z and its fall tables 1 to Z.
 
