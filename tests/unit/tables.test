@@ -688,4 +688,53 @@ test between-disable-floor {at a zero crossing a middle 1.9 ps from the table pa
     restore_cell_tables
 } -result {0 1}
 
+# STEP CHECK SLEWS
+
+# nand3_1's groups at the two ends of the slew axis in the first load band.
+# The finer run gives the largest slew's transition the share named apart.
+proc stub_resolved_grids {share} {
+    rename ::abmis::nldm::resolved_grids ::abmis::nldm::saved_resolved_grids
+    set ::resolved_calls {}
+    proc ::abmis::nldm::resolved_grids {kit cell corner_name corner jobs context} [string map [list @SHARE@ $share] {
+        lappend ::resolved_calls $jobs
+        lmap job $jobs {
+            set fine [expr {[dict get $job steps] > 1000}]
+            lmap group [dict get $job batch] {
+                set edge [dict get $group case output]
+                set slow [expr {$fine ? 3e-10 * (1 + @SHARE@) : 3e-10}]
+                dict create $edge [dict create delay {0 {1e-9 1e-9} 1 {5e-8 5e-8}} transition [list 0 {1e-9 1e-9} 1 [list $slow $slow]]]
+            }
+        }
+    }]
+}
+
+proc restore_resolved_grids {} {
+    rename ::abmis::nldm::resolved_grids {}
+    rename ::abmis::nldm::saved_resolved_grids ::abmis::nldm::resolved_grids
+}
+
+set step_context [dict create steps 1000 settings {load_band_ratio 6 step_check_factor 5 step_check_limit 0.005}]
+set step_arcs [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__nand3_1]]
+
+test step-check-ends {the check runs both ends of the slew axis in the first band and fails a difference at the largest slew} -constraints kit -setup {
+    stub_resolved_grids 0.006
+} -body {
+    set failed [catch {::abmis::nldm::step_check [::abmis::kit::locate] sky130_fd_sc_hd__nand3_1 tt_025C_0v90 {} $step_arcs \
+        {1e-9 4e-9 8e-8} {5e-16 1e-15 2e-14} $step_context} message]
+    set job [lindex $::resolved_calls 0 0]
+    list $failed [dict get $job slews] [dict get $job loads] [lsort -unique [lmap job [lindex $::resolved_calls 0] {dict get $job steps}]] $message
+} -cleanup {
+    restore_resolved_grids
+} -match glob -result {1 {1e-9 8e-8} {5e-16 1e-15} {1000 5000} {*0.60% apart (limit 0.50%), at a slew of 8e-08 s}}
+
+test step-check-inside {a difference inside the limit at the largest slew passes and names that slew} -constraints kit -setup {
+    stub_resolved_grids 0.004
+} -body {
+    set check [::abmis::nldm::step_check [::abmis::kit::locate] sky130_fd_sc_hd__nand3_1 tt_025C_0v90 {} $step_arcs \
+        {1e-9 4e-9 8e-8} {5e-16 1e-15 2e-14} $step_context]
+    list [dict get $check slew] [dict get $check quantity] [format %.4f [dict get $check difference]] [dict get $check slews]
+} -cleanup {
+    restore_resolved_grids
+} -result {8e-8 transition 0.0040 {1e-9 8e-8}}
+
 cleanupTests
