@@ -26,11 +26,11 @@ set step_check_factor 5
 set step_check_limit 0.005
 
 # Steps an output edge spans at least in a table run. A coarser edge runs
-# again with ramp points around it a fifth of its transition apart. fa_1's
-# A->SUM rise at 79.96 ns and 0.5 fF at 0.90 V spans 1.7 steps and reads
-# 0.5108 ns, against 0.4722 ns at sixteen times the steps. Ramp points
-# 0.1 ns apart give 0.4727 ns for 12% more time points.
-set edge_steps 5
+# again with this many ramp points over its transition. fa_1's A->SUM rise
+# at 79.96 ns and 0.5 fF at 0.90 V spans 1.7 steps and reads 0.5108 ns,
+# against 0.4722 ns at sixteen times the steps. At five steps an edge of
+# 1.42 ns read 1.17% from the finer run of the step check.
+set edge_steps 10
 
 # Between-point check at the middle of every grid cell. A miss exceeds both
 # limits, as in signoff's arc check.

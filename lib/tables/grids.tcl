@@ -267,7 +267,8 @@ proc ::abmis::nldm::job_attempt {job attempt} {
 
 # Table runs. Where an output edge spans fewer than edge_steps steps of its
 # run, the copies of that slew run again in the same window and step, with
-# collinear points added to every input ramp around their edges. ngspice
+# collinear points added to every input ramp around their edges, edge_steps
+# of them over each coarse edge's transition. ngspice
 # takes a time point at each ramp point and shortens its step after it, so
 # the edges are resolved without refining the whole window. A slow input
 # ramp fills the window, and a cell whose output stage follows an inner
@@ -287,16 +288,15 @@ proc ::abmis::nldm::resolved_grids {kit cell corner_name corner jobs context} {
             if {![llength $group_indices]} {
                 continue
             }
-            set spacing [expr {$fastest / $edge_steps}]
-            set marks [edge_marks $measured $slew_index $group_indices $load_indices $spacing $after $window]
+            set marks [edge_marks $measured $slew_index $step $edge_steps $after $window]
             set window_loads [expr {[dict exists $job window_loads] ? [dict get $job window_loads] : [dict get $job loads]}]
             lappend finer [dict create batch [lmap group_index $group_indices {lindex [dict get $job batch] $group_index}] \
                 slews [list [lindex [dict get $job slews] $slew_index]] loads [lmap load_index $load_indices {lindex [dict get $job loads] $load_index}] \
                 window_loads $window_loads steps $steps attempt $attempt marks $marks tag [dict get $job tag]_edge$slew_index]
-            lappend targets [list $index $slew_index $group_indices $load_indices $spacing]
-            puts [format "  finer step: job %s at %.4g ns: the fastest edge spans %.2f steps; %d groups at %d loads run again with %d ramp points %.4g ns apart around their edges" \
+            lappend targets [list $index $slew_index $group_indices $load_indices]
+            puts [format "  finer step: job %s at %.4g ns: the fastest edge spans %.2f steps; %d groups at %d loads run again with %d ramp points around their edges" \
                 [dict get $context stage]/[dict get $context prefix]/[dict get $job tag] [expr {1e9 * [lindex [dict get $job slews] $slew_index]}] \
-                [expr {$fastest / $step}] [llength $group_indices] [llength $load_indices] [llength $marks] [expr {1e9 * $spacing}]]
+                [expr {$fastest / $step}] [llength $group_indices] [llength $load_indices] [llength $marks]]
             flush stdout
         }
     }
@@ -305,13 +305,9 @@ proc ::abmis::nldm::resolved_grids {kit cell corner_name corner jobs context} {
     }
     set fine_results [window_grids $kit $cell $corner_name $corner $finer $context]
     foreach target $targets fine [lindex $fine_results 0] job $finer {
-        lassign $target index slew_index group_indices load_indices spacing
-        lassign [coarse_edges $fine 0 $spacing [expr {$edge_steps / 2.0}]] coarse_groups coarse_loads fastest
-        if {[llength $coarse_groups]} {
-            return -code error [format "abmis: job %s: an output edge of %.4g s spans %.2f ramp points %.4g s apart, fewer than %g" \
-                [dict get $context stage]/[dict get $context prefix]/[dict get $job tag] $fastest [expr {$fastest / $spacing}] $spacing \
-                [expr {$edge_steps / 2.0}]]
-        }
+        lassign $target index slew_index group_indices load_indices
+        shrunk_edges [lindex $results $index] $fine $slew_index $group_indices $load_indices \
+            [dict get $context stage]/[dict get $context prefix]/[dict get $job tag]
         lset results $index [replace_entries [lindex $results $index] $fine $slew_index $group_indices $load_indices]
     }
     return $results
@@ -340,26 +336,60 @@ proc ::abmis::nldm::coarse_edges {measured slew_index step edge_steps} {
     return [list [lsort -integer -unique $group_indices] [lsort -integer -unique $load_indices] $fastest]
 }
 
-# Times on a grid of the spacing within two transitions of each output's
-# 50% crossing, inside the run
-proc ::abmis::nldm::edge_marks {measured slew_index group_indices load_indices spacing after window} {
-    set indices {}
-    foreach group_index $group_indices {
-        dict for {edge values} [lindex $measured $group_index] {
+# Times around each coarse edge, from two transitions before its 50%
+# crossing to two after, edge_steps to a transition, inside the run
+proc ::abmis::nldm::edge_marks {measured slew_index step edge_steps after window} {
+    set marks {}
+    set closest {}
+    foreach result $measured {
+        dict for {edge values} $result {
             set input [dict get $values input $slew_index]
-            foreach load_index $load_indices {
-                set delay [lindex [dict get $values delay $slew_index] $load_index]
-                set transition [lindex [dict get $values transition $slew_index] $load_index]
+            foreach delay [dict get $values delay $slew_index] transition [dict get $values transition $slew_index] {
+                if {$transition eq {} || $transition >= $edge_steps * $step} {
+                    continue
+                }
+                set spacing [expr {$transition / $edge_steps}]
+                if {$closest eq {} || $spacing < $closest} {
+                    set closest $spacing
+                }
                 set middle [expr {$input + $delay}]
-                set first [expr {int(floor(max($middle - 2.0 * $transition, $after) / $spacing)) + 1}]
-                set last [expr {int(ceil(min($middle + 2.0 * $transition, $window) / $spacing)) - 1}]
-                for {set mark $first} {$mark <= $last} {incr mark} {
-                    lappend indices $mark
+                for {set index [expr {-2 * $edge_steps}]} {$index <= 2 * $edge_steps} {incr index} {
+                    set mark [expr {$middle + $index * $spacing}]
+                    if {$mark > $after && $mark < $window} {
+                        lappend marks $mark
+                    }
                 }
             }
         }
     }
-    return [lmap mark [lsort -integer -unique $indices] {expr {$mark * $spacing}}]
+    return [thinned [lsort -real $marks] [expr {0.5 * $closest}]]
+}
+
+# Marks at least the gap apart, the first of each cluster kept
+proc ::abmis::nldm::thinned {marks gap} {
+    set kept {}
+    foreach mark $marks {
+        if {![llength $kept] || $mark - [lindex $kept end] >= $gap} {
+            lappend kept $mark
+        }
+    }
+    return $kept
+}
+
+# A finer run whose edge comes out under half its coarse transition was
+# marked for an edge it did not have, and fails.
+proc ::abmis::nldm::shrunk_edges {measured fine slew_index group_indices load_indices job} {
+    foreach group_index $group_indices values $fine {
+        dict for {edge finer} $values {
+            foreach load_index $load_indices transition [dict get $finer transition 0] {
+                set coarse [lindex [dict get [lindex $measured $group_index] $edge transition $slew_index] $load_index]
+                if {$transition ne {} && $transition < 0.5 * $coarse} {
+                    return -code error [format "abmis: job %s: an output edge of %.4g s in the coarse run gives %.4g s with ramp points around it" \
+                        $job $coarse $transition]
+                }
+            }
+        }
+    }
 }
 
 # Ramp points with collinear points added at the marks
@@ -371,18 +401,23 @@ proc ::abmis::nldm::with_marks {points marks} {
             break
         }
         foreach mark $marks {
-            if {$mark > $time && $mark < $next_time && ($mark - $time) > 1e-15 && ($next_time - $mark) > 1e-15} {
+            if {$mark - $time > [apart $time] && $next_time - $mark > [apart $next_time]} {
                 lappend result $mark [expr {$value + ($next_value - $value) * ($mark - $time) / ($next_time - $time)}]
             }
         }
     }
     set last [lindex $points end-1]
     foreach mark $marks {
-        if {$mark > $last + 1e-15} {
+        if {$mark - $last > [apart $last]} {
             lappend result $mark [lindex $points end]
         }
     }
     return $result
+}
+
+# Closer than this to a ramp point, a mark would print as the same time.
+proc ::abmis::nldm::apart {time} {
+    return [expr {1e-7 * max(abs($time), 1e-12)}]
 }
 
 # Finer entries in place of a slew's coarse ones

@@ -586,20 +586,29 @@ test coarse-edges-disable {a disable group has no transition and never runs agai
     ::abmis::nldm::coarse_edges {{rise {transition {0 {{}}}}}} 0 1e-10 5
 } -result {{} {} {}}
 
-# The 50% crossing lies at 3 ns and the transition is 1 ns, so the marks
-# run from 1 ns to 5 ns, 0.5 ns apart, without either end.
-test edge-marks-hand {marks fill two transitions each side of the crossing, cut at the window} -body {
-    set measured {{rise {delay {0 {2e-9}} transition {0 {1e-9}} input {0 1e-9}}}}
-    concat [::abmis::nldm::edge_marks $measured 0 {0} {0} 5e-10 0 1e-8] [::abmis::nldm::edge_marks $measured 0 {0} {0} 5e-10 0 4e-9]
-} -match close -result {1.5e-9 2e-9 2.5e-9 3e-9 3.5e-9 4e-9 4.5e-9 1.5e-9 2e-9 2.5e-9 3e-9 3.5e-9}
+# The 50% crossing lies at 3 ns and the transition of 1 ns spans two steps
+# of 0.5 ns, so five marks to a transition run from 1 ns to 5 ns, 0.2 ns
+# apart. The second load's edge of 3 ns spans six steps and takes none.
+test edge-marks-hand {marks fill two transitions each side of a coarse crossing, cut at the window} -body {
+    set measured {{rise {delay {0 {2e-9 2e-9}} transition {0 {1e-9 3e-9}} input {0 1e-9}}}}
+    set whole [::abmis::nldm::edge_marks $measured 0 5e-10 5 0 1e-8]
+    set cut [::abmis::nldm::edge_marks $measured 0 5e-10 5 0 4e-9]
+    list [llength $whole] [format %.3g [lindex $whole 0]] [format %.3g [lindex $whole end]] [format %.3g [lindex $whole 1]] \
+        [llength $cut] [format %.3g [lindex $cut end]]
+} -result {21 1e-09 5e-09 1.2e-09 15 3.8e-09}
 
-test with-marks-collinear {marks add points on the ramp and after it, and a mark on a point adds nothing} -body {
-    ::abmis::nldm::with_marks {0 0.9 1e-9 0.9 3e-9 0} {5e-10 1e-9 2e-9 4e-9}
+test thinned-gap {marks closer than the gap to the last kept one are dropped} -body {
+    ::abmis::nldm::thinned {1 1.1 1.5 1.55 1.75 3} 0.2
+} -result {1 1.5 1.75 3}
+
+test with-marks-collinear {marks add points on the ramp and after it, and a mark on or beside a point adds nothing} -body {
+    ::abmis::nldm::with_marks {0 0.9 1e-9 0.9 3e-9 0} {5e-10 1e-9 1.00000001e-9 2e-9 4e-9}
 } -match close -result {0 0.9 5e-10 0.9 1e-9 0.9 2e-9 0.45 3e-9 0 4e-9 0}
 
-# Group 1 at the first load is not coarse, yet it runs with the others, so
-# the marks span its crossing at 135.3 ns, six transitions of 3 ns wide,
-# from 129.3 ns to 141.3 ns.
+# Group 1 at the first load is not coarse, so it runs with the others but
+# takes no marks. Group 0's first edge of 0.47 ns crosses at 133.3 ns and
+# group 1's second of 0.6 ns at 136.3 ns, so the marks run from 132.36 ns
+# to 137.5 ns.
 test resolved-grids-finer {coarse copies run again in the same window, step and attempt, with marks, and their entries are replaced} -setup {
     stub_window_grids {4.6e-10 1.9e-9 3e-9 5.9e-10}
 } -body {
@@ -607,22 +616,25 @@ test resolved-grids-finer {coarse copies run again in the same window, step and 
     set finer [lindex $::window_calls 1 0]
     set marks [dict get $finer marks]
     list [dict get $finer batch] [dict get $finer slews] [dict get $finer loads] [dict get $finer window_loads] \
-        [dict get $finer steps] [dict get $finer attempt] [dict get $finer tag] [expr {[lindex $marks 0] > 1.293e-7 && [lindex $marks 0] < 1.294e-7}] \
-        [expr {[lindex $marks end] > 1.412e-7 && [lindex $marks end] < 1.413e-7}] [expr {$marks eq [lsort -real $marks]}] \
+        [dict get $finer steps] [dict get $finer attempt] [dict get $finer tag] [format %.5g [lindex $marks 0]] \
+        [format %.5g [lindex $marks end]] [expr {$marks eq [lsort -real $marks]}] \
         [dict get [lindex $results 0 0] rise delay 1] [dict get [lindex $results 0 0] rise transition 1] \
         [dict get [lindex $results 0 1] fall delay 1] [dict get [lindex $results 0 0] rise delay 0]
 } -cleanup {
     restore_window_grids
-} -output {*finer step: job nldm/tt_025C_0v90/unit_cell/grid0_0 at 80 ns: the fastest edge spans 1.68 steps; 2 groups at 2 loads run again with * ramp points 0.094 ns apart*} \
-    -match glob -result {{first second} 8e-8 {5e-16 1e-15} {5e-16 1e-15 2e-15} 1000 1 grid0_0_edge1 1 1 1 {5.9e-8 6.0e-8 6.5e-8} {4.6e-10 1.9e-9 4e-9} {6.1e-8 6.2e-8 6.6e-8} {1e-9 2e-9 3e-9}}
+} -output {*finer step: job nldm/tt_025C_0v90/unit_cell/grid0_0 at 80 ns: the fastest edge spans 1.68 steps; 2 groups at 2 loads run again with * ramp points around their edges*} \
+    -match glob -result {{first second} 8e-8 {5e-16 1e-15} {5e-16 1e-15 2e-15} 1000 1 grid0_0_edge1 1.3236e-07 1.375e-07 1 {5.9e-8 6.0e-8 6.5e-8} {4.6e-10 1.9e-9 4e-9} {6.1e-8 6.2e-8 6.6e-8} {1e-9 2e-9 3e-9}}
 
-test resolved-grids-unresolved {a finer edge under half the intended ramp points fails} -setup {
+test resolved-grids-shrunk {a finer edge under half its coarse transition fails, one just above passes} -setup {
     stub_window_grids {2.3e-10 1.9e-9 3e-9 5.9e-10}
 } -body {
-    ::abmis::nldm::resolved_grids kit unit_cell tt_025C_0v90 {} [list $edge_job] $edge_context
+    set failed [catch {::abmis::nldm::resolved_grids kit unit_cell tt_025C_0v90 {} [list $edge_job] $edge_context} message]
+    restore_window_grids
+    stub_window_grids {2.36e-10 1.9e-9 3e-9 5.9e-10}
+    list $failed $message [llength [::abmis::nldm::resolved_grids kit unit_cell tt_025C_0v90 {} [list $edge_job] $edge_context]]
 } -cleanup {
     restore_window_grids
-} -output * -match glob -returnCodes error -result {*unit_cell/grid0_0_edge1: an output edge of 2.3e-10 s spans 2.45 ramp points 9.4e-11 s apart, fewer than 2.5}
+} -output * -match glob -result {1 {*unit_cell/grid0_0_edge1: an output edge of 4.7e-10 s in the coarse run gives 2.3e-10 s with ramp points around it} 1}
 
 test replace-entries-others {entries outside the replaced loads and slew stay} -body {
     set fine {{rise {delay {0 {40}} transition {0 {9e-10}}}}}
