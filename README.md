@@ -32,7 +32,7 @@ make runs as many jobs as the smaller of the cores and the free memory in GB. A 
 - An interrupt, a termination or a hangup ends the stage's ngspice sessions and its Yosys and OpenSTA runs, frees its folder and exits non-zero. Every session and tool runs under setpriv with a parent-death signal, so a stage killed outright takes them with it.
 - A stage writes its result under a temporary name and renames it only after all its checks pass, and removes its old result once it holds its folder. The Makefile declares .DELETE_ON_ERROR, so make never takes a failed stage's output as built.
 - A measurement is run again with a longer window only when an output has not crossed its threshold inside the window, and each retry is printed with its reason. Any other read error fails the job with its file and line.
-- A table run whose output edge spans fewer than edge_steps time steps of config/nldm.tcl runs those copies again in the same window, with points added on every input ramp a fifth of the edge's transition apart around each crossing. ngspice takes a time point at each and shortens its step after it, so a slow ramp's edge is resolved without a finer step over the whole window. Each such run is printed.
+- A table run whose output edge spans fewer than edge_steps time steps of config/nldm.tcl runs those copies again in the same window, with edge_steps points added on every input ramp over each such edge's transition, from two transitions before its crossing to two after. ngspice takes a time point at each and shortens its step after it, so a slow ramp's edge is resolved without a finer step over the whole window. Each such run is printed.
 - Every field of a data file must be a decimal number that stays finite once read, so inf, NaN, hex and 1e309 fail the job with the file and line. A transition or a path delay of zero or less is a failed measurement and names its file. A selection that finds nothing, such as a gm/ID curve that never reaches the leakage share, fails and names its setting.
 - `abmis budget` counts only runs that completed, names any run folder that did not, and gives the most sessions that ran at once.
 
