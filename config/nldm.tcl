@@ -25,6 +25,12 @@ set cell_steps {tt_025C_0v90 {sky130_fd_sc_hd__a21oi_2 1250}}
 set step_check_factor 5
 set step_check_limit 0.005
 
+# A step check difference within this floor counts as none. At the largest
+# slew some delays lie within a picosecond of zero, where mux2i_1 at
+# 1.80 V gave -0.011 ps against 0.0015 ps. The floor is a tenth of the
+# between-point floor, as the relative limit is a tenth of its limit.
+set step_check_limit_s 2e-13
+
 # Steps an output edge spans at least in a table run. A coarser edge runs
 # again with this many ramp points over its transition. fa_1's A->SUM rise
 # at 79.96 ns and 0.5 fF at 0.90 V spans 1.7 steps and reads 0.5108 ns,

@@ -46,25 +46,31 @@ proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads con
             }
         }
     }
-    set check [dict merge [largest_difference $compared] [dict create slews $ends steps $steps fine_steps $fine]]
+    set check [dict merge [largest_difference $compared [dict get $settings step_check_limit_s]] \
+        [dict create slews $ends steps $steps fine_steps $fine]]
     step_verdict $check [dict get $settings step_check_limit] "$cell $corner_name"
     return $check
 }
 
-# Furthest comparison
-proc ::abmis::nldm::largest_difference {comparisons} {
+# Furthest comparison. A difference within the absolute floor counts as
+# none, since a delay near zero has no relative difference to speak of.
+proc ::abmis::nldm::largest_difference {comparisons {floor 0.0}} {
     if {![llength $comparisons]} {
         return -code error "abmis: step check: nothing to compare"
     }
     set largest {}
     foreach comparison $comparisons {
         lassign [::abmis::finite [list [dict get $comparison value] [dict get $comparison fine_value]] "step check"] value fine_value
-        if {$fine_value == 0} {
+        set absolute [expr {abs($value - $fine_value)}]
+        if {$absolute <= $floor} {
+            set difference 0.0
+        } elseif {$fine_value == 0} {
             return -code error "abmis: step check: the finer run gives 0 for [dict get $comparison value], no relative difference"
+        } else {
+            set difference [expr {$absolute / abs($fine_value)}]
         }
-        set difference [expr {abs($value - $fine_value) / abs($fine_value)}]
         if {$largest eq {} || $difference > [dict get $largest difference]} {
-            set largest [dict merge $comparison [list difference $difference]]
+            set largest [dict merge $comparison [list difference $difference absolute $absolute]]
         }
     }
     return $largest

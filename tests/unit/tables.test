@@ -280,6 +280,22 @@ test largest-difference-garbled {a non-numeric or NaN finer value fails} -body {
         [catch {::abmis::nldm::largest_difference {{arc a value 1.0 fine_value NaN}}} nan] $nan
 } -result {1 {abmis: step check: 'slow' is not a finite number} 1 {abmis: step check: 'NaN' is not a finite number}}
 
+# mux2i_1 at 1.80 V and 2.746 ns gave -0.0111 ps against 0.0015 ps.
+test largest-difference-floor {a difference within the floor counts as none, one just past it counts in full, in either order} -body {
+    set zero {arc zero value -1.11e-14 fine_value 1.506e-15}
+    set past {arc past value 1.21e-12 fine_value 1e-12}
+    set within {arc within value 1.19e-12 fine_value 1e-12}
+    list [dict get [::abmis::nldm::largest_difference [list $zero $past] 2e-13] arc] \
+        [dict get [::abmis::nldm::largest_difference [list $past $zero] 2e-13] arc] \
+        [format %.3f [dict get [::abmis::nldm::largest_difference [list $zero $past] 2e-13] difference]] \
+        [dict get [::abmis::nldm::largest_difference [list $zero $within] 2e-13] difference]
+} -result {past past 0.210 0.0}
+
+test largest-difference-zero-floor {a finer run of 0 fails only past the floor} -body {
+    list [dict get [::abmis::nldm::largest_difference {{arc a value 1e-13 fine_value 0}} 2e-13] difference] \
+        [catch {::abmis::nldm::largest_difference {{arc a value 3e-13 fine_value 0}} 2e-13} message] $message
+} -result {0.0 1 {abmis: step check: the finer run gives 0 for 3e-13, no relative difference}}
+
 proc step_result {difference} {
     return [dict create difference $difference steps 1000 fine_steps 5000 quantity delay value 1.0 fine_value 1.0 slew 8e-8]
 }
@@ -725,7 +741,7 @@ proc restore_resolved_grids {} {
     rename ::abmis::nldm::saved_resolved_grids ::abmis::nldm::resolved_grids
 }
 
-set step_context [dict create steps 1000 settings {load_band_ratio 6 step_check_factor 5 step_check_limit 0.005}]
+set step_context [dict create steps 1000 settings {load_band_ratio 6 step_check_factor 5 step_check_limit 0.005 step_check_limit_s 2e-13}]
 set step_arcs [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__nand3_1]]
 
 test step-check-ends {the check runs both ends of the slew axis in the first band and fails a difference at the largest slew} -constraints kit -setup {
