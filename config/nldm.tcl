@@ -20,8 +20,10 @@ set steps {tt_025C_1v80 1000 tt_025C_0v90 1000 tt_025C_0v60 2000}
 # own in its table runs. Its axes and closing runs, which the other cells
 # read, keep the corner's count. With 1000 steps at 0.90 V a21oi_2's step
 # check put a transition 0.53% from the finer run in run 'full build on 8
-# cores, 2026-12-21, commits 340f95a to 4221e35'.
-set cell_steps {tt_025C_0v90 {sky130_fd_sc_hd__a21oi_2 1250}}
+# cores, 2026-12-21, commits 340f95a to 4221e35'. At 1.80 V mux2i_1's step
+# check at the largest slew put a delay of -36.12 ps 0.58% from the finer
+# run with 1000 steps.
+set cell_steps {tt_025C_0v90 {sky130_fd_sc_hd__a21oi_2 1250} tt_025C_1v80 {sky130_fd_sc_hd__mux2i_1 1250}}
 set step_check_factor 5
 set step_check_limit 0.005
 
