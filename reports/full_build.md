@@ -1,6 +1,6 @@
 # Full build
 
-Written by bin/abmis report full_build from build/axes, build/closing and build/nldm of run 'full build on 8 cores, 2026-12-21, commits 340f95a to 5131d73', the run that wrote liberty/.
+Written by bin/abmis report full_build from build/axes, build/closing and build/nldm of run 'full build on 8 cores, 2026-12-22, commits 052c437 to 8e72651', the run that wrote liberty/.
 
 ## Opening and closing slews
 
@@ -14,31 +14,31 @@ The opening slew comes from the runs of every cell at its lightest load, and the
 
 ## Cells
 
-The final grid is slews by loads after the between-point rounds. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, 1000 against 5000 at tt_025C_1v80, 1000 against 5000 at tt_025C_0v90 (a21oi_2 1250 against 6250), 2000 against 10000 at tt_025C_0v60. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores.
+The final grid is slews by loads after the between-point rounds. Disable tables take a slew axis of their own, refined in rounds of their own from the final one. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, at the smallest and the largest slew, 1000 against 5000 at tt_025C_1v80 (mux2i_1 1250 against 6250), 1000 against 5000 at tt_025C_0v90 (a21oi_2 1250 against 6250), 2000 against 10000 at tt_025C_0v60. A difference within 0.2 ps counts as none, so a cell whose every difference lies within it shows 0. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores.
 
-| cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | pairs left out | step check (%) | sessions | core-minutes | table wall (min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| einvp_1 | tt_025C_1v80 | 5 | 0.153 | 98.26 | 14 by 18 | 3 | none | 0.119 | 62 | 9.03 | 9.3 |
-| nand3_1 | tt_025C_1v80 | 3 | 0.1196 | 103.6 | 12 by 16 | 3 | none | 0.044 | 22 | 6.67 | 6.1 |
-| a21oi_2 | tt_025C_1v80 | 5 | 0.1558 | 208.3 | 13 by 20 | 3 | none | 0.103 | 41 | 48.58 | 48.0 |
-| mux2i_1 | tt_025C_1v80 | 6 | 0.1836 | 123.4 | 12 by 17 | 3 | none | 0.082 | 39 | 45.63 | 45.6 |
-| fa_1 | tt_025C_1v80 | 18 | 0.145 | 185 | 9 by 10 | 2 | none | 0.176 | 85 | 111.14 | 84.3 |
-| buf_8 | tt_025C_1v80 | 1 | 0.03186 | 351.6 | 9 by 12 | 2 | none | 0.104 | 19 | 3.36 | 2.9 |
-| einvp_1 | tt_025C_0v90 | 5 | 3.762 | 80.89 | 11 by 13 | 2 | none | 0.433 | 52 | 5.07 | 5.1 |
-| nand3_1 | tt_025C_0v90 | 3 | 1.938 | 76.47 | 13 by 18 | 3 | none | 0.050 | 29 | 13.06 | 13.2 |
-| a21oi_2 | tt_025C_0v90 | 5 | 3.761 | 164.1 | 16 by 18 | 3 | none | 0.311 | 46 | 68.13 | 29.6 |
-| mux2i_1 | tt_025C_0v90 | 6 | 4.332 | 91.09 | 13 by 15 | 3 | none | 0.341 | 39 | 48.61 | 47.2 |
-| fa_1 | tt_025C_0v90 | 18 | 2.839 | 152.5 | 10 by 30 | 4 | none | 0.167 | 386 | 484.69 | 141.7 |
-| buf_8 | tt_025C_0v90 | 1 | 0.6971 | 332.1 | 10 by 14 | 3 | none | 0.025 | 31 | 7.55 | 7.1 |
-| einvp_1 | tt_025C_0v60 | 5 | 311 | 72.23 | 12 by 14 | 3 | none | 0.137 | 74 | 11.36 | 11.4 |
-| nand3_1 | tt_025C_0v60 | 3 | 166.9 | 64.92 | 13 by 15 | 3 | none | 0.029 | 27 | 18.67 | 18.8 |
-| a21oi_2 | tt_025C_0v60 | 5 | 302.4 | 138 | 15 by 21 | 4 | none | 0.210 | 63 | 140.29 | 101.4 |
-| mux2i_1 | tt_025C_0v60 | 6 | 353.8 | 77.9 | 13 by 16 | 3 | none | 0.121 | 39 | 84.87 | 67.7 |
-| buf_8 | tt_025C_0v60 | 1 | 64.8 | 322.5 | 9 by 16 | 3 | none | 0.042 | 32 | 9.59 | 9.0 |
+| cell | corner | groups | FO4 transition (ns) | largest load (fF) | final grid | rounds | disable slews | disable rounds | pairs left out | step check (%) | sessions | core-minutes | table wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| einvp_1 | tt_025C_1v80 | 5 | 0.153 | 98.26 | 14 by 18 | 3 | 14 | 1 | none | 0.000 | 73 | 3.98 | 4.2 |
+| nand3_1 | tt_025C_1v80 | 3 | 0.1196 | 103.6 | 12 by 16 | 3 | none | none | none | 0.082 | 22 | 3.44 | 2.9 |
+| a21oi_2 | tt_025C_1v80 | 5 | 0.1558 | 208.3 | 13 by 20 | 3 | none | none | none | 0.260 | 41 | 16.73 | 14.4 |
+| mux2i_1 | tt_025C_1v80 | 6 | 0.1836 | 123.4 | 12 by 17 | 3 | none | none | none | 0.386 | 63 | 19.29 | 8.9 |
+| fa_1 | tt_025C_1v80 | 18 | 0.145 | 185 | 9 by 10 | 2 | none | none | none | 0.419 | 182 | 57.30 | 38.2 |
+| buf_8 | tt_025C_1v80 | 1 | 0.03186 | 351.6 | 9 by 12 | 2 | none | none | none | 0.000 | 36 | 1.90 | 1.7 |
+| einvp_1 | tt_025C_0v90 | 5 | 3.762 | 80.89 | 11 by 13 | 2 | 13 | 3 | none | 0.433 | 97 | 2.58 | 2.6 |
+| nand3_1 | tt_025C_0v90 | 3 | 1.938 | 76.47 | 13 by 18 | 3 | none | none | none | 0.048 | 29 | 4.04 | 4.1 |
+| a21oi_2 | tt_025C_0v90 | 5 | 3.761 | 164.1 | 16 by 18 | 3 | none | none | none | 0.249 | 135 | 30.68 | 28.9 |
+| mux2i_1 | tt_025C_0v90 | 6 | 4.332 | 91.09 | 13 by 15 | 3 | none | none | none | 0.341 | 132 | 24.47 | 24.1 |
+| fa_1 | tt_025C_0v90 | 18 | 2.839 | 152.5 | 10 by 30 | 4 | none | none | none | 0.175 | 1464 | 254.55 | 67.4 |
+| buf_8 | tt_025C_0v90 | 1 | 0.6971 | 332.1 | 10 by 14 | 3 | none | none | none | 0.038 | 93 | 4.65 | 4.5 |
+| einvp_1 | tt_025C_0v60 | 5 | 311 | 72.23 | 12 by 14 | 3 | 16 | 4 | none | 0.318 | 76 | 7.10 | 7.4 |
+| nand3_1 | tt_025C_0v60 | 3 | 166.9 | 64.92 | 13 by 15 | 3 | none | none | none | 0.070 | 27 | 6.70 | 6.1 |
+| a21oi_2 | tt_025C_0v60 | 5 | 302.4 | 138 | 15 by 21 | 4 | none | none | none | 0.210 | 114 | 56.57 | 39.9 |
+| mux2i_1 | tt_025C_0v60 | 6 | 353.8 | 77.9 | 13 by 16 | 3 | none | none | none | 0.121 | 66 | 38.10 | 33.2 |
+| buf_8 | tt_025C_0v60 | 1 | 64.8 | 322.5 | 9 by 16 | 3 | none | none | none | 0.088 | 32 | 5.64 | 5.1 |
 
 fa_1 at tt_025C_0v60 has no tables, and signoff/pending lists it as left out of the library. The total below counts the axes runs, which the closing slews read.
 
-With the closing runs of every corner, the build ran 1187 sessions for 1127.7 core-minutes.
+With the closing runs of every corner, the build ran 2783 sessions for 543.8 core-minutes.
 
 ## Kit tables
 
@@ -47,7 +47,7 @@ signoff's reference check compares the library with the kit's tables of the same
 | cell | corner | entries | median error (%) |
 |---|---|---|---|
 | a21oi_2 | tt_025C_1v80 | 3240 | 11.52 |
-| buf_8 | tt_025C_1v80 | 336 | 15.62 |
+| buf_8 | tt_025C_1v80 | 336 | 15.74 |
 | einvp_1 | tt_025C_1v80 | 800 | 13.14 |
 | fa_1 | tt_025C_1v80 | 3888 | 23.96 |
 | mux2i_1 | tt_025C_1v80 | 2880 | 10.64 |
