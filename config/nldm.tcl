@@ -53,16 +53,19 @@ set between_rounds 3
 set disable_rounds 6
 
 # Slew and delay thresholds are read from the kit's tt_025C_1v80 header.
-# Three-state disable: swing to measure, and driver current over pull resistor current
+# Three-state disable: the share of the supply Z crosses from its driven
+# rail, and driver current over pull resistor current
 set disable_swing 0.1
 set disable_drive_ratio 20.0
 
-# Enable runs: Z is pulled to the other rail for this many fanout-of-four
-# transitions after the disable and before the edge.
+# Enable runs: Z is pulled to the other rail for this many of the cell's
+# own fanout-of-four transitions, the mean of rise and fall, after the
+# disable and before the edge.
 set enable_pull_transitions 10
 
-# Disable runs need only the 10% swing, a small part of the pull resistor's
-# time constant; a window that misses it is doubled.
+# Disable runs end once Z crosses a tenth of the supply from the rail it was
+# driven to, a small part of the pull resistor's time constant; a window
+# that misses it is doubled.
 set disable_settle 0.3
 
 # Transient window: settle time in estimated output transitions, and retries.

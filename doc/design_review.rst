@@ -128,8 +128,9 @@ Findings
        the cell's inner nodes carry a real history. An initial condition on Z
        alone left the inner nMOS node at its leakage level and moved slow
        enable delays by several picoseconds against signoff's run. Disable
-       runs pull Z to the opposite rail through a resistor and measure to a
-       10% swing. One disable entry per corner is held to a hand calculation.
+       runs pull Z to the opposite rail through a resistor and measure to Z
+       crossing a tenth of the supply from the rail it was driven to. One
+       disable entry per corner is held to a hand calculation.
      - einvp_1 characterised at tt_025C_1v80 and tt_025C_0v90 in CI.
        ``bin/abmis disable CORNER`` checks the disable entry of each of
        these corners in CI.
