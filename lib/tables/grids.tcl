@@ -268,12 +268,12 @@ proc ::abmis::nldm::job_attempt {job attempt} {
 # Table runs. Where an output edge spans fewer than edge_steps steps of its
 # run, the copies of that slew run again in the same window and step, with
 # collinear points added to every input ramp around their edges, edge_steps
-# of them over each coarse edge's transition. ngspice
-# takes a time point at each ramp point and shortens its step after it, so
-# the edges are resolved without refining the whole window. A slow input
-# ramp fills the window, and a cell whose output stage follows an inner
-# stage still switches in a fraction of it. Sigma runs stay out, since
-# their copies share draws and read-backs within one session.
+# of them over each coarse edge's transition. ngspice takes a time point at
+# each ramp point and shortens its step after it, so the edges are resolved
+# without refining the whole window. A slow input ramp fills the window,
+# and a cell whose output stage follows an inner stage still switches in a
+# fraction of it. Sigma runs stay out, since their copies share draws and
+# read-backs within one session.
 proc ::abmis::nldm::resolved_grids {kit cell corner_name corner jobs context} {
     lassign [window_grids $kit $cell $corner_name $corner $jobs $context] results plans attempts
     set edge_steps [dict get $context settings edge_steps]
@@ -294,7 +294,7 @@ proc ::abmis::nldm::resolved_grids {kit cell corner_name corner jobs context} {
                 slews [list [lindex [dict get $job slews] $slew_index]] loads [lmap load_index $load_indices {lindex [dict get $job loads] $load_index}] \
                 window_loads $window_loads steps $steps attempt $attempt marks $marks tag [dict get $job tag]_edge$slew_index]
             lappend targets [list $index $slew_index $group_indices $load_indices]
-            puts [format "  finer step: job %s at %.4g ns: the fastest edge spans %.2f steps; %d groups at %d loads run again with %d ramp points around their edges" \
+            puts [format "  edge run: job %s at %.4g ns: the fastest edge spans %.2f steps; %d groups at %d loads run again with %d ramp points around their edges" \
                 [dict get $context stage]/[dict get $context prefix]/[dict get $job tag] [expr {1e9 * [lindex [dict get $job slews] $slew_index]}] \
                 [expr {$fastest / $step}] [llength $group_indices] [llength $load_indices] [llength $marks]]
             flush stdout

@@ -638,7 +638,7 @@ test resolved-grids-finer {coarse copies run again in the same window, step and 
         [dict get [lindex $results 0 1] fall delay 1] [dict get [lindex $results 0 0] rise delay 0]
 } -cleanup {
     restore_window_grids
-} -output {*finer step: job nldm/tt_025C_0v90/unit_cell/grid0_0 at 80 ns: the fastest edge spans 1.68 steps; 2 groups at 2 loads run again with * ramp points around their edges*} \
+} -output {*edge run: job nldm/tt_025C_0v90/unit_cell/grid0_0 at 80 ns: the fastest edge spans 1.68 steps; 2 groups at 2 loads run again with * ramp points around their edges*} \
     -match glob -result {{first second} 8e-8 {5e-16 1e-15} {5e-16 1e-15 2e-15} 1000 1 grid0_0_edge1 1.3236e-07 1.375e-07 1 {5.9e-8 6.0e-8 6.5e-8} {4.6e-10 1.9e-9 4e-9} {6.1e-8 6.2e-8 6.6e-8} {1e-9 2e-9 3e-9}}
 
 test resolved-grids-shrunk {a finer edge under half its coarse transition fails, one just above passes} -setup {
