@@ -641,20 +641,15 @@ proc ::abmis::liberty::read_table {file cell output related timing_type when nam
     if {![file readable $file]} {
         return -code error "abmis: no library $file"
     }
-    set text [string map [list "\\\n" " "] [::abmis::read_file $file]]
-    regsub -all {/\*.*?\*/} $text {} text
     set units [dict create]
     set stack {}
     set timing {}
     set table {}
     set found {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq {}} {
-            continue
-        }
+    if {[catch {statements [::abmis::read_file $file]} statements]} {
+        return -code error "abmis: $file $statements"
+    }
+    foreach {number line} $statements {
         if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $line -> type argument]} {
             lappend stack [list $type [string trim $argument { "}]]
             if {$type eq "timing"} {
@@ -733,6 +728,58 @@ proc ::abmis::liberty::read_table {file cell output related timing_type when nam
         return -code error "abmis: the $name table of $cell $related->$output in $file is not [llength $slews] rows of [llength $loads] values"
     }
     return [dict create slews $slews loads $loads values $values]
+}
+
+# Statements without comments, continued lines joined, each with the
+# number of the line it starts on
+proc ::abmis::liberty::statements {text} {
+    set statements {}
+    set comment 0
+    set pending {}
+    set start 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set kept {}
+        while {$line ne {}} {
+            if {$comment} {
+                set end [string first "*/" $line]
+                if {$end < 0} {
+                    set line {}
+                } else {
+                    set line [string range $line $end+2 end]
+                    set comment 0
+                }
+            } else {
+                set open [string first "/*" $line]
+                if {$open < 0} {
+                    append kept $line
+                    set line {}
+                } else {
+                    append kept [string range $line 0 $open-1]
+                    set line [string range $line $open+2 end]
+                    set comment 1
+                }
+            }
+        }
+        if {$pending eq {}} {
+            set start $number
+        }
+        set kept [string trim $kept]
+        if {[string index $kept end] eq "\\"} {
+            append pending [string range $kept 0 end-1] " "
+            continue
+        }
+        append pending $kept
+        if {$pending ne {}} {
+            lappend statements $start $pending
+        }
+        set pending {}
+    }
+    if {$comment} {
+        return -code error "ends inside a comment"
+    }
+    return $statements
 }
 
 proc ::abmis::liberty::timing_matches {stack timing cell output related timing_type when} {

@@ -141,11 +141,22 @@ test read-table-missing {a group or table the library lacks fails naming it} -bo
     removeFile small.lib
 } -match glob -result {1 {*has no combinational group of unit_cell A->Z when '!TE'} 1 {*has no cell_fall table in the combinational group*}}
 
-test read-table-garbled {a garbled value fails with its line} -body {
+# The values statement starts on line 16 and runs over three lines.
+test read-table-garbled {a garbled value fails with the line its statement starts on} -body {
     ::abmis::liberty::read_table [library_file [string map {"3.0, 8.0" "3.0, 8.x"} $library_text]] unit_cell Z A combinational TE cell_rise
 } -cleanup {
     removeFile small.lib
-} -returnCodes error -match glob -result "*small.lib line *: '8.x' is not a number"
+} -returnCodes error -match glob -result "*small.lib line 16: '8.x' is not a number"
+
+test statements-lines {comments go, continued lines join, and each statement keeps its first line} -body {
+    ::abmis::liberty::statements "/* one\n two */ a : 1;\nb (\"x\", \\\n  \"y\"); /* three */\n\nc : 2;"
+} -result {2 {a : 1;} 3 {b ("x",  "y");} 6 {c : 2;}}
+
+test read-table-open-comment {a library that ends inside a comment fails} -body {
+    ::abmis::liberty::read_table [library_file "$library_text\n/* left open"] unit_cell Z A combinational TE cell_rise
+} -cleanup {
+    removeFile small.lib
+} -returnCodes error -match glob -result "*small.lib ends inside a comment"
 
 test read-table-unclosed {a library that ends inside a group fails} -body {
     ::abmis::liberty::read_table [library_file [string range [string trimright $library_text] 0 end-1]] unit_cell Z A combinational TE cell_rise
