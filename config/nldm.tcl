@@ -27,11 +27,8 @@ set cell_steps {tt_025C_0v90 {sky130_fd_sc_hd__a21oi_2 1250} tt_025C_1v80 {sky13
 set step_check_factor 5
 set step_check_limit 0.005
 
-# A step check difference within this floor counts as none. At the largest
-# slew some delays lie within a picosecond of zero, where mux2i_1 at
-# 1.80 V gave -0.011 ps against 0.0015 ps. The floor is a tenth of the
-# between-point floor, as the relative limit is a tenth of its limit.
-set step_check_limit_s 2e-13
+# A step check difference within between_limit_s times step_check_limit
+# over between_limit, 0.2 ps, counts as none.
 
 # Steps an output edge spans at least in a table run. A coarser edge runs
 # again with this many ramp points over its transition. fa_1's A->SUM rise

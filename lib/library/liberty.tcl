@@ -84,8 +84,8 @@ proc ::abmis::liberty::header_lines {kit name corner_name results} {
         set axes [list [dict get $result slews]]
         foreach arc [dict get $result arcs] {
             dict for {name table} [dict get $arc tables] {
-                if {![string match start_* $name] && [dict exists $table slews]} {
-                    lappend axes [dict get $table slews]
+                if {![string match start_* $name]} {
+                    lappend axes [::abmis::nldm::table_slews $result $table]
                 }
             }
         }

@@ -573,7 +573,7 @@ proc ::abmis::report::full_build {corners cells} {
         }
         set text
     }]
-    puts "The final grid is slews by loads after the between-point rounds. Disable tables take a slew axis of their own, refined in rounds of their own from the final one. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, at the smallest and the largest slew, [join $counts {, }]. A difference within [format %.3g [expr {1e12 * [dict get [::abmis::nldm::settings] step_check_limit_s]}]] ps counts as none, so a cell whose every difference lies within it shows 0. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores."
+    puts "The final grid is slews by loads after the between-point rounds. Disable tables take a slew axis of their own, refined in rounds of their own from the final one. The step check is the largest difference of a delay or transition over every group between the corner's steps an edge and a finer run, at the smallest and the largest slew, [join $counts {, }]. A difference within [format %.3g [expr {1e12 * [::abmis::nldm::step_floor [::abmis::nldm::settings]]}]] ps counts as none, so a cell whose every difference lies within it shows 0. Sessions and core-minutes count the axes and table runs of the cell. The table wall time runs from the start of the cell's first table job to the end of its last, and it includes the waits for a free session while other cells of the build held the cores."
     puts ""
     set sessions 0
     set minutes 0.0

@@ -198,7 +198,6 @@ namespace eval ::abmis::config {
             {cell_steps * *} {whole 1}
             step_check_factor {whole 2}
             step_check_limit {above 0}
-            step_check_limit_s {above 0}
             edge_steps {whole 1}
             between_limit {above 0}
             between_limit_s {above 0}

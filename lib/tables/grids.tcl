@@ -284,11 +284,11 @@ proc ::abmis::nldm::resolved_grids {kit cell corner_name corner jobs context} {
         foreach item $plan {
             lassign $item slew_index file window after
             set step [expr {($window - $after) / $steps}]
-            lassign [coarse_edges $measured $slew_index $step $edge_steps] group_indices load_indices fastest
+            lassign [coarse_edges $measured $slew_index $step $edge_steps] group_indices load_indices fastest edges
             if {![llength $group_indices]} {
                 continue
             }
-            set marks [edge_marks $measured $slew_index $step $edge_steps $after $window]
+            set marks [edge_marks $edges $edge_steps $after $window]
             set window_loads [expr {[dict exists $job window_loads] ? [dict get $job window_loads] : [dict get $job loads]}]
             lappend finer [dict create batch [lmap group_index $group_indices {lindex [dict get $job batch] $group_index}] \
                 slews [list [lindex [dict get $job slews] $slew_index]] loads [lmap load_index $load_indices {lindex [dict get $job loads] $load_index}] \
@@ -314,51 +314,47 @@ proc ::abmis::nldm::resolved_grids {kit cell corner_name corner jobs context} {
 }
 
 # Groups and loads of one slew whose output edge spans fewer than
-# edge_steps steps, and the fastest such edge
+# edge_steps steps, the fastest such edge, and each such edge as its 50%
+# crossing and transition
 proc ::abmis::nldm::coarse_edges {measured slew_index step edge_steps} {
     set group_indices {}
     set load_indices {}
     set fastest {}
+    set edges {}
     foreach result $measured group_index [range [llength $measured]] {
         dict for {edge values} $result {
-            foreach transition [dict get $values transition $slew_index] load_index [range [llength [dict get $values transition $slew_index]]] {
+            set row [dict get $values transition $slew_index]
+            foreach transition $row delay [dict get $values delay $slew_index] load_index [range [llength $row]] {
                 if {$transition eq {} || $transition >= $edge_steps * $step} {
                     continue
                 }
                 lappend group_indices $group_index
                 lappend load_indices $load_index
+                lappend edges [list [expr {[dict get $values input $slew_index] + $delay}] $transition]
                 if {$fastest eq {} || $transition < $fastest} {
                     set fastest $transition
                 }
             }
         }
     }
-    return [list [lsort -integer -unique $group_indices] [lsort -integer -unique $load_indices] $fastest]
+    return [list [lsort -integer -unique $group_indices] [lsort -integer -unique $load_indices] $fastest $edges]
 }
 
 # Times around each coarse edge, from two transitions before its 50%
 # crossing to two after, edge_steps to a transition, inside the run
-proc ::abmis::nldm::edge_marks {measured slew_index step edge_steps after window} {
+proc ::abmis::nldm::edge_marks {edges edge_steps after window} {
     set marks {}
     set closest {}
-    foreach result $measured {
-        dict for {edge values} $result {
-            set input [dict get $values input $slew_index]
-            foreach delay [dict get $values delay $slew_index] transition [dict get $values transition $slew_index] {
-                if {$transition eq {} || $transition >= $edge_steps * $step} {
-                    continue
-                }
-                set spacing [expr {$transition / $edge_steps}]
-                if {$closest eq {} || $spacing < $closest} {
-                    set closest $spacing
-                }
-                set middle [expr {$input + $delay}]
-                for {set index [expr {-2 * $edge_steps}]} {$index <= 2 * $edge_steps} {incr index} {
-                    set mark [expr {$middle + $index * $spacing}]
-                    if {$mark > $after && $mark < $window} {
-                        lappend marks $mark
-                    }
-                }
+    foreach edge $edges {
+        lassign $edge middle transition
+        set spacing [expr {$transition / $edge_steps}]
+        if {$closest eq {} || $spacing < $closest} {
+            set closest $spacing
+        }
+        for {set index [expr {-2 * $edge_steps}]} {$index <= 2 * $edge_steps} {incr index} {
+            set mark [expr {$middle + $index * $spacing}]
+            if {$mark > $after && $mark < $window} {
+                lappend marks $mark
             }
         }
     }
@@ -542,11 +538,11 @@ proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads co
 }
 
 # Groups that drive their output, and disable groups
-proc ::abmis::nldm::split_disable {groups} {
+proc ::abmis::nldm::split_disable {groups {path arc}} {
     set driven {}
     set disabled {}
     foreach group $groups {
-        if {[dict get $group arc timing_type] eq "three_state_disable"} {
+        if {[dict get $group {*}$path timing_type] eq "three_state_disable"} {
             lappend disabled $group
         } else {
             lappend driven $group

@@ -273,35 +273,17 @@ proc ::abmis::nldm::characterise {kit cell corner_name} {
     dict set context steps [table_steps $settings $corner_name $cell]
 
     # BETWEEN-POINT ROUNDS
-    lassign [split_arcs $arcs] driven disabled
-    set rounds {}
-    for {set round 0} {$round <= [dict get $settings between_rounds]} {incr round} {
-        set tables [cell_tables $kit $cell $corner_name $corner $driven $slews $loads $context grid$round]
-        lassign [between_check $kit $cell $corner_name $corner $driven $tables $slews $loads $context between$round] misses worst
-        lappend rounds [dict create slews $slews loads $loads misses $misses worst $worst]
-        print_round [lindex $rounds end]
-        if {![llength $misses]} {
-            break
-        }
-        lassign [refine $slews $loads $misses] slews loads
-    }
+    lassign [split_disable $arcs {}] driven disabled
+    lassign [refinement_rounds $kit $cell $corner_name $corner $driven $slews $loads $context \
+        [dict get $settings between_rounds] {} {}] tables slews loads rounds misses
 
     # DISABLE ROUNDS
     set disable_slews $slews
     set disable_rounds {}
     set disable_tables {}
     if {[llength $disabled]} {
-        for {set round 0} {$round <= [dict get $settings disable_rounds]} {incr round} {
-            set disable_tables [cell_tables $kit $cell $corner_name $corner $disabled $disable_slews $loads $context disable$round]
-            lassign [between_check $kit $cell $corner_name $corner $disabled $disable_tables $disable_slews $loads $context \
-                disable_between$round] disable_misses worst
-            lappend disable_rounds [dict create slews $disable_slews loads $loads misses $disable_misses worst $worst]
-            print_round [lindex $disable_rounds end] " of the disable tables"
-            if {![llength $disable_misses]} {
-                break
-            }
-            set disable_slews [lindex [refine $disable_slews $loads $disable_misses] 0]
-        }
+        lassign [refinement_rounds $kit $cell $corner_name $corner $disabled $slews $loads $context \
+            [dict get $settings disable_rounds] disable_ " of the disable tables"] disable_tables disable_slews - disable_rounds disable_misses
         lappend misses {*}$disable_misses
     }
 
@@ -358,18 +340,22 @@ proc ::abmis::nldm::disable_point {kit cell corner_name corner arcs slews loads 
     return [dict create slew $slew load $load arcs $arc_tables]
 }
 
-# Arcs that drive their output, and disable arcs
-proc ::abmis::nldm::split_arcs {arcs} {
-    set driven {}
-    set disabled {}
-    foreach arc $arcs {
-        if {[dict get $arc timing_type] eq "three_state_disable"} {
-            lappend disabled $arc
-        } else {
-            lappend driven $arc
+# Tables on a grid refined where its middles miss, for at most the
+# given rounds after the first. A disable miss refines the slews alone.
+# The last round's misses leave the grid of its tables as it is.
+proc ::abmis::nldm::refinement_rounds {kit cell corner_name corner arcs slews loads context count prefix label} {
+    set rounds {}
+    for {set round 0} {$round <= $count} {incr round} {
+        set tables [cell_tables $kit $cell $corner_name $corner $arcs $slews $loads $context ${prefix}grid$round]
+        lassign [between_check $kit $cell $corner_name $corner $arcs $tables $slews $loads $context ${prefix}between$round] misses worst
+        lappend rounds [dict create slews $slews loads $loads misses $misses worst $worst]
+        print_round [lindex $rounds end] $label
+        if {![llength $misses] || $round == $count} {
+            break
         }
+        lassign [refine $slews $loads $misses] slews loads
     }
-    return [list $driven $disabled]
+    return [list $tables $slews $loads $rounds $misses]
 }
 
 # A disable table has a slew axis of its own.

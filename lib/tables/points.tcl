@@ -20,6 +20,7 @@ proc ::abmis::points::check {kit file} {
 
     # Runs by cell and corner
     set simulated [dict create]
+    set found [dict create]
     dict for {unit names} [units $rows] {
         lassign $unit cell corner_name
         set corner [::abmis::config::corner $corner_name]
@@ -28,7 +29,8 @@ proc ::abmis::points::check {kit file} {
         set arcs [::abmis::arcs::derive [::abmis::config::cell $cell]]
         set jobs [lmap name $names {
             set row [dict get $rows $name]
-            dict create batch [::abmis::nldm::groups_of [list [row_arc $arcs $row]]] slews [list [dict get $row slew]] \
+            dict set found $name [row_arc $arcs $row]
+            dict create batch [::abmis::nldm::groups_of [list [dict get $found $name]]] slews [list [dict get $row slew]] \
                 loads [list [dict get $row load]] tag $name steps $steps
         }]
         foreach name $names job $jobs results [::abmis::nldm::grids $kit $cell $corner_name $corner $jobs $context] {
@@ -41,7 +43,7 @@ proc ::abmis::points::check {kit file} {
     set checked {}
     set failures {}
     dict for {name row} $rows {
-        set read [library_value $row]
+        set read [library_value $row [dict get $found $name]]
         set outcome [verdict $read [dict get $simulated $name] [dict get $settings between_limit] [dict get $settings between_limit_s]]
         set entry [dict merge $row $outcome [dict create name $name listed [expr {$name in $listed}]]]
         lappend checked $entry
@@ -140,17 +142,12 @@ proc ::abmis::points::run_value {row batch results} {
     return -code error "abmis points: [dict get $row arc] has no $edge output edge"
 }
 
-# The committed library's value by bilinear reading, as OpenSTA reads it.
-# A disable group is written once for both side-input states, without when.
-proc ::abmis::points::library_value {row} {
-    set cell [dict get $row cell]
-    set spec [lindex [dict get $row arc] 0]
-    lassign [split $spec >] related output
-    set related [string trimright $related -]
-    set type [lindex [dict get $row arc] 1]
-    set when [expr {$type eq "three_state_disable" ? {} : [lindex [dict get $row arc] 3]}]
-    set table [::abmis::liberty::read_table [::abmis::liberty::committed_file [dict get $row corner]] $cell $output $related $type $when \
-        [dict get $row table]]
+# The committed library's value by bilinear reading, as OpenSTA reads it,
+# from the timing group that the Liberty writer makes of the arc
+proc ::abmis::points::library_value {row arc} {
+    set group [lindex [::abmis::liberty::written_groups [list [dict merge [dict remove $arc cases] {tables {}}]]] 0]
+    set table [::abmis::liberty::read_table [::abmis::liberty::committed_file [dict get $row corner]] [dict get $row cell] \
+        [dict get $group output] [dict get $group related] [dict get $group timing_type] [dict get $group when] [dict get $row table]]
     set read [::abmis::nldm::interpolate [dict get $table slews] [dict get $table loads] [dict get $table values] \
         [dict get $row slew] [dict get $row load]]
     return $read

@@ -46,10 +46,18 @@ proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads con
             }
         }
     }
-    set check [dict merge [largest_difference $compared [dict get $settings step_check_limit_s]] \
+    set check [dict merge [largest_difference $compared [step_floor $settings]] \
         [dict create slews $ends steps $steps fine_steps $fine]]
     step_verdict $check [dict get $settings step_check_limit] "$cell $corner_name"
     return $check
+}
+
+# The step check's absolute floor, the between-point floor in the
+# proportion of the two relative limits. At the largest slew some delays
+# lie within a picosecond of zero, where mux2i_1 at 1.80 V gave -0.011 ps
+# against 0.0015 ps, and a relative difference says nothing.
+proc ::abmis::nldm::step_floor {settings} {
+    return [expr {[dict get $settings between_limit_s] * [dict get $settings step_check_limit] / [dict get $settings between_limit]}]
 }
 
 # Furthest comparison. A difference within the absolute floor counts as

@@ -136,7 +136,6 @@ set cases {
     nldm {cell_steps tt_025C_0v90 sky130_fd_sc_hd__a21oi_2} 0 1
     nldm step_check_factor 1 2
     nldm step_check_limit 0 1e-4
-    nldm step_check_limit_s 0 1e-15
     nldm edge_steps 0 1
     nldm between_limit 0 1e-3
     nldm between_limit_s 0 1e-15

@@ -588,27 +588,29 @@ proc restore_window_grids {} {
     rename ::abmis::nldm::saved_window_grids ::abmis::nldm::window_grids
 }
 
+# Group 0's first edge crosses at 133.3 ns and group 1's second at
+# 136.3 ns, the input's 73.3 ns plus each delay.
 test coarse-edges-pick {groups and loads under five steps are picked with the fastest edge, in either group order} -body {
     set measured [lindex $edge_results 0]
-    list [::abmis::nldm::coarse_edges $measured 1 2.8e-10 5] [::abmis::nldm::coarse_edges [lreverse $measured] 1 2.8e-10 5]
-} -result {{{0 1} {0 1} 4.7e-10} {{0 1} {0 1} 4.7e-10}}
+    set forward [::abmis::nldm::coarse_edges $measured 1 2.8e-10 5]
+    set backward [::abmis::nldm::coarse_edges [lreverse $measured] 1 2.8e-10 5]
+    list [lrange $forward 0 2] [lrange $backward 0 2] [lmap edge [lindex $forward 3] {format "%.4g %.2g" {*}$edge}]
+} -result {{{0 1} {0 1} 4.7e-10} {{0 1} {0 1} 4.7e-10} {{1.333e-07 4.7e-10} {1.363e-07 6e-10}}}
 
 test coarse-edges-limit {an edge of exactly five steps stands, one just under it runs again} -body {
-    list [::abmis::nldm::coarse_edges {{rise {transition {0 {5e-10}}}}} 0 1e-10 5] \
-        [::abmis::nldm::coarse_edges {{rise {transition {0 {4.99e-10}}}}} 0 1e-10 5]
-} -result {{{} {} {}} {0 0 4.99e-10}}
+    list [::abmis::nldm::coarse_edges {{rise {delay {0 {1e-9}} transition {0 {5e-10}} input {0 0}}}} 0 1e-10 5] \
+        [::abmis::nldm::coarse_edges {{rise {delay {0 {1e-9}} transition {0 {4.99e-10}} input {0 0}}}} 0 1e-10 5]
+} -result {{{} {} {} {}} {0 0 4.99e-10 {{1e-9 4.99e-10}}}}
 
 test coarse-edges-disable {a disable group has no transition and never runs again} -body {
-    ::abmis::nldm::coarse_edges {{rise {transition {0 {{}}}}}} 0 1e-10 5
-} -result {{} {} {}}
+    ::abmis::nldm::coarse_edges {{rise {delay {0 {1e-9}} transition {0 {{}}} input {0 0}}}} 0 1e-10 5
+} -result {{} {} {} {}}
 
-# The 50% crossing lies at 3 ns and the transition of 1 ns spans two steps
-# of 0.5 ns, so five marks to a transition run from 1 ns to 5 ns, 0.2 ns
-# apart. The second load's edge of 3 ns spans six steps and takes none.
+# The 50% crossing lies at 3 ns and the transition is 1 ns, so five marks
+# to a transition run from 1 ns to 5 ns, 0.2 ns apart.
 test edge-marks-hand {marks fill two transitions each side of a coarse crossing, cut at the window} -body {
-    set measured {{rise {delay {0 {2e-9 2e-9}} transition {0 {1e-9 3e-9}} input {0 1e-9}}}}
-    set whole [::abmis::nldm::edge_marks $measured 0 5e-10 5 0 1e-8]
-    set cut [::abmis::nldm::edge_marks $measured 0 5e-10 5 0 4e-9]
+    set whole [::abmis::nldm::edge_marks {{3e-9 1e-9}} 5 0 1e-8]
+    set cut [::abmis::nldm::edge_marks {{3e-9 1e-9}} 5 0 4e-9]
     list [llength $whole] [format %.3g [lindex $whole 0]] [format %.3g [lindex $whole end]] [format %.3g [lindex $whole 1]] \
         [llength $cut] [format %.3g [lindex $cut end]]
 } -result {21 1e-09 5e-09 1.2e-09 15 3.8e-09}
@@ -661,8 +663,8 @@ test replace-entries-others {entries outside the replaced loads and slew stay} -
 
 # DISABLE AXIS
 
-test split-arcs-einvp {einvp_1 splits into its driven arcs and its two disable arcs, in order} -body {
-    lassign [::abmis::nldm::split_arcs [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]]] driven disabled
+test split-disable-arcs {einvp_1's arcs split into its driven arcs and its two disable arcs, in order} -body {
+    lassign [::abmis::nldm::split_disable [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__einvp_1]] {}] driven disabled
     list [lmap arc $driven {dict get $arc timing_type}] [lmap arc $disabled {dict get $arc when}]
 } -result {{combinational three_state_enable three_state_enable} {!A A}}
 
@@ -741,7 +743,12 @@ proc restore_resolved_grids {} {
     rename ::abmis::nldm::saved_resolved_grids ::abmis::nldm::resolved_grids
 }
 
-set step_context [dict create steps 1000 settings {load_band_ratio 6 step_check_factor 5 step_check_limit 0.005 step_check_limit_s 2e-13}]
+set step_context [dict create steps 1000 settings {load_band_ratio 6 step_check_factor 5 step_check_limit 0.005 between_limit 0.05 between_limit_s 2e-12}]
+
+# 2 ps times 0.5% over 5% is 0.2 ps.
+test step-floor-hand {the step check's floor is the between-point floor in the proportion of the relative limits} -body {
+    ::abmis::nldm::step_floor {between_limit 0.05 between_limit_s 2e-12 step_check_limit 0.005}
+} -match close -result 2e-13
 set step_arcs [::abmis::arcs::derive [::abmis::config::cell sky130_fd_sc_hd__nand3_1]]
 
 test step-check-ends {the check runs both ends of the slew axis in the first band and fails a difference at the largest slew} -constraints kit -setup {
@@ -764,5 +771,38 @@ test step-check-inside {a difference inside the limit at the largest slew passes
 } -cleanup {
     restore_resolved_grids
 } -result {8e-8 transition 0.0040 {1e-9 8e-8}}
+
+# REFINEMENT ROUNDS
+
+# A stub of the table runs and the between-point check: every round misses
+# in its last slew interval, so each round adds that middle.
+proc stub_rounds {} {
+    rename ::abmis::nldm::cell_tables ::abmis::nldm::saved_cell_tables
+    rename ::abmis::nldm::between_check ::abmis::nldm::saved_between_check
+    proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads context tag {disable_load {}}} {
+        return [list [dict create cell_rise [dict create values [lrepeat [llength $slews] [lrepeat [llength $loads] 1e-9]]]]]
+    }
+    proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews loads context tag} {
+        set miss [dict create slew_interval [expr {[llength $slews] - 2}] load_interval 0 timing_type three_state_disable \
+            arc {TE->Z three_state_disable} table cell_rise slew 1e-9 load 1e-15 table_value 1e-9 simulated 1.1e-9 error 0.1]
+        return [list [list $miss] {{error 0.1 difference 1e-11}}]
+    }
+}
+
+proc restore_rounds {} {
+    rename ::abmis::nldm::cell_tables {}
+    rename ::abmis::nldm::between_check {}
+    rename ::abmis::nldm::saved_cell_tables ::abmis::nldm::cell_tables
+    rename ::abmis::nldm::saved_between_check ::abmis::nldm::between_check
+}
+
+test refinement-rounds-last {misses of the last round leave the grid its tables were run on} -setup {
+    stub_rounds
+} -body {
+    lassign [::abmis::nldm::refinement_rounds kit cell tt {} {} {1 2 4} {10 20} {} 2 disable_ {}] tables slews loads rounds misses
+    list $slews $loads [llength [dict get [lindex $tables 0] cell_rise values]] [llength $rounds] [llength $misses]
+} -cleanup {
+    restore_rounds
+} -output * -match glob -result {{1 2 3.0 3.5 4} {10 20} 5 3 1}
 
 cleanupTests
