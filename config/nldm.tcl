@@ -22,19 +22,23 @@ set steps {tt_025C_1v80 1000 tt_025C_0v90 1000 tt_025C_0v60 2000}
 # check put a transition 0.53% from the finer run in run 'full build on 8
 # cores, 2026-12-21, commits 340f95a to 4221e35'. At 1.80 V mux2i_1's step
 # check at the largest slew put a delay of -36.12 ps 0.58% from the finer
-# run with 1000 steps.
+# run with 1000 steps, in the first try at mux2i_1 of run 'full build on 8
+# cores, 2026-12-22, commits 052c437 to 8e72651'.
 set cell_steps {tt_025C_0v90 {sky130_fd_sc_hd__a21oi_2 1250} tt_025C_1v80 {sky130_fd_sc_hd__mux2i_1 1250}}
 set step_check_factor 5
 set step_check_limit 0.005
 
 # A step check difference within between_limit_s times step_check_limit
-# over between_limit, 0.2 ps, counts as none.
+# over between_limit, 0.2 ps, counts as none (step_floor in
+# lib/tables/steps.tcl).
 
 # Steps an output edge spans at least in a table run. A coarser edge runs
-# again with this many ramp points over its transition. fa_1's A->SUM rise
-# at 79.96 ns and 0.5 fF at 0.90 V spans 1.7 steps and reads 0.5108 ns,
-# against 0.4722 ns at sixteen times the steps. At five steps an edge of
-# 1.42 ns read 1.17% from the finer run of the step check.
+# again with this many ramp points over its transition. Run alone at 1000
+# steps, fa_1's A->SUM rise at 79.96 ns and 0.5 fF at 0.90 V spans 1.7
+# steps and reads 0.5108 ns, against 0.4722 ns at sixteen times the steps.
+# With five steps an edge, the first try at fa_1 of run 'full build on 8
+# cores, 2026-12-22, commits 052c437 to 8e72651' read an edge of 1.42 ns
+# 1.17% from the finer run of its step check.
 set edge_steps 10
 
 # Between-point check at the middle of every grid cell. A miss exceeds both

@@ -585,7 +585,9 @@ Points off the grid
 -------------------
 
 Named table points are read from the committed libraries and held to
-transistor runs by ``bin/abmis points tests/cases/points.tcl``.
+transistor runs by ``bin/abmis points tests/cases/points.tcl``. The cases
+below are those of the libraries of run 'full build on 8 cores,
+2026-12-21, commits 340f95a to 5131d73'.
 
 .. list-table::
    :header-rows: 1

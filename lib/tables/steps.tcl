@@ -54,8 +54,10 @@ proc ::abmis::nldm::step_check {kit cell corner_name corner arcs slews loads con
 
 # The step check's absolute floor, the between-point floor in the
 # proportion of the two relative limits. At the largest slew some delays
-# lie within a picosecond of zero, where mux2i_1 at 1.80 V gave -0.011 ps
-# against 0.0015 ps, and a relative difference says nothing.
+# lie within a picosecond of zero, where a relative difference says
+# nothing. In the first try at mux2i_1 of run 'full build on 8 cores,
+# 2026-12-22, commits 052c437 to 8e72651', at 1.80 V, one gave -0.011 ps
+# against 0.0015 ps.
 proc ::abmis::nldm::step_floor {settings} {
     return [expr {[dict get $settings between_limit_s] * [dict get $settings step_check_limit] / [dict get $settings between_limit]}]
 }
