@@ -1,18 +1,26 @@
-# Table points that a between-point check of the build does not judge. Each
-# slew and load lies off the grid of the library, or at its last slew.
+# Table points that the build's between-point check does not judge at five
+# times the table's steps. Each slew and load lies off the grid of the
+# library, at its last slew, or at the middle of a disable slew interval,
+# which the build judges at the table's own steps only. The 180 ns point
+# lies where the disable delay of einvp_1 at tt_025C_0v60 passes through
+# zero, and there the bound is the absolute floor alone.
 
 set points {
-    einvp_1.disable.tt_025C_0v90.2786ps {
+    einvp_1.disable.tt_025C_0v90.2510ps {
         cell sky130_fd_sc_hd__einvp_1 corner tt_025C_0v90 arc {TE->Z three_state_disable when A} table cell_rise
-        slew 2.786e-9 load 0.5e-15
+        slew 2.5099246e-9 load 0.5e-15
     }
-    einvp_1.disable.tt_025C_0v60.229ns {
+    einvp_1.disable.tt_025C_0v60.207ns {
         cell sky130_fd_sc_hd__einvp_1 corner tt_025C_0v60 arc {TE->Z three_state_disable when A} table cell_rise
-        slew 229.3e-9 load 0.5e-15
+        slew 207.20488e-9 load 0.5e-15
     }
-    einvp_1.disable.tt_025C_0v60.116ns {
+    einvp_1.disable.tt_025C_0v60.103ns {
         cell sky130_fd_sc_hd__einvp_1 corner tt_025C_0v60 arc {TE->Z three_state_disable when A} table cell_rise
-        slew 115.8e-9 load 0.5e-15
+        slew 103.23815e-9 load 0.5e-15
+    }
+    einvp_1.disable.tt_025C_0v60.180ns {
+        cell sky130_fd_sc_hd__einvp_1 corner tt_025C_0v60 arc {TE->Z three_state_disable when A} table cell_rise
+        slew 179.6e-9 load 0.5e-15
     }
     fa_1.a_sum.tt_025C_0v90.80ns {
         cell sky130_fd_sc_hd__fa_1 corner tt_025C_0v90 arc {A->SUM combinational when B&!CIN} table rise_transition
