@@ -374,7 +374,8 @@ proc ::abmis::nldm::print_round {round {label {}}} {
         $label [llength [dict get $round slews]] [llength [dict get $round loads]] [llength [dict get $round misses]] \
         [expr {100 * $largest}] [expr {1e12 * $largest_s}]]
     foreach miss [dict get $round misses] {
-        puts [format "    %s %s at %.4g ns, %.4g fF: table %.4g ns, ngspice %.4g ns, %.1f%%" [dict get $miss arc] [dict get $miss table] \
+        puts [format "    %s %s, %s at %.4g ns, %.4g fF: table %.4g ns, ngspice %.4g ns, %.1f%%" [dict get $miss arc] [dict get $miss table] \
+            [expr {[dict get $miss point] eq "crossing" ? "zero crossing" : "middle"}] \
             [expr {1e9 * [dict get $miss slew]}] [expr {1e15 * [dict get $miss load]}] [expr {1e9 * [dict get $miss table_value]}] \
             [expr {1e9 * [dict get $miss simulated]}] [expr {100 * [dict get $miss error]}]]
     }

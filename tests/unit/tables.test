@@ -52,24 +52,48 @@ test middles-axis {middles lie halfway along each interval} -body {
     ::abmis::nldm::middles {1 2 4}
 } -match close -result {1.5 3}
 
-proc miss {slew_interval load_interval {type combinational}} {
-    return [dict create slew_interval $slew_interval load_interval $load_interval timing_type $type]
+proc miss {slew load {type combinational}} {
+    return [dict create slew $slew load $load timing_type $type]
 }
 
 test refine-concentrated {misses in one slew and one load interval add one middle on each axis} -body {
-    ::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 2 1] [miss 2 1] [miss 2 1]]
+    ::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 6.0 30.0] [miss 6.0 30.0] [miss 6.0 30.0]]
 } -result {{1 2 4 6.0 8} {10 20 30.0 40 80}}
 
 test refine-spread {every interval holding a miss gains its middle once, in either order} -body {
-    set misses [list [miss 0 2] [miss 1 2] [miss 1 0]]
+    set misses [list [miss 1.5 60.0] [miss 3.0 60.0] [miss 3.0 15.0]]
     list [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} $misses] \
         [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [lreverse $misses]]
 } -result {{{1 1.5 2 3.0 4 8} {10 15.0 20 40 60.0 80}} {{1 1.5 2 3.0 4 8} {10 15.0 20 40 60.0 80}}}
 
 test refine-disable {a disable miss adds its slew middle and no load, since its table is flat in load} -body {
-    list [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 1 2 three_state_disable]]] \
-        [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 1 2 three_state_disable] [miss 0 0]]]
+    list [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 3.0 60.0 three_state_disable]]] \
+        [::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 3.0 60.0 three_state_disable] [miss 1.5 15.0]]]
 } -result {{{1 2 3.0 4 8} {10 20 40 80}} {{1 1.5 2 3.0 4 8} {10 15.0 20 40 80}}}
+
+test refine-crossing {a miss at a zero crossing adds the crossing slew, off the middle} -body {
+    ::abmis::nldm::refine {1 2 4 8} {10 20 40 80} [list [miss 5.25 15.0 three_state_disable]]
+} -result {{1 2 4 5.25 8} {10 20 40 80}}
+
+# ZERO CROSSINGS
+
+# From 3 to -1 over 1 to 2 the line reads zero at 1.75, and from -1 to 2
+# over 4 to 8 at 4 + 4/3.
+test crossings-hand {each interval whose ends differ in sign, falling or rising, gives the slew where its line reads zero} -body {
+    concat {*}[::abmis::nldm::crossings {1 2 4 8} {{3 3} {-1 -1} {-1 -1} {2 2}}]
+} -match close -result [list 0 1.75 2 [expr {4 + 4 / 3.0}]]
+
+test crossings-first-load {only the first load column is read} -body {
+    ::abmis::nldm::crossings {1 2} {{1 1} {1 -1}}
+} -result {}
+
+test crossings-zero-end {an interval ending on zero or keeping its sign has no crossing} -body {
+    list [::abmis::nldm::crossings {1 2 4} {{0 0} {-1 -1} {-2 -2}}] [::abmis::nldm::crossings {1 2} {{-1e-12 -1e-12} {-5e-12 -5e-12}}]
+} -result {{} {}}
+
+test crossings-garbled {a value that is not a number fails} -body {
+    ::abmis::nldm::crossings {1 2} {{1 1} {x x}}
+} -returnCodes error -match glob -result {*non-numeric*}
 
 # AXES
 
@@ -674,11 +698,21 @@ test table-slews-own {a table with its own slew axis gives it, any other the res
 } -result {{1 1.5 2} {1 2}}
 
 # einvp_1's disable cell_rise at 0.90 V in the middles of 1.683 and 3.889 ns:
-# the table reads -0.1392 ns where the transistor run gives -0.1747 ns.
-proc stub_cell_tables {simulated} {
+# the table reads -0.1392 ns where the transistor run gives -0.1747 ns. The
+# stub gives the crossing run its own value and records the slews of
+# each call.
+proc stub_cell_tables {middle {crossing {}}} {
     rename ::abmis::nldm::cell_tables ::abmis::nldm::saved_cell_tables
-    proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads context tag {disable_load {}}} [list \
-        return [list [dict create cell_rise [dict create values [list [lrepeat 2 $simulated]]] start_rise 0]]]
+    set ::table_calls {}
+    proc ::abmis::nldm::cell_tables {kit cell corner_name corner arcs slews loads context tag {disable_load {}}} [string map \
+        [list @MIDDLE@ $middle @CROSSING@ $crossing] {
+        lappend ::table_calls [list $tag $slews]
+        set value [expr {[string match *_crossings $tag] ? "@CROSSING@" : "@MIDDLE@"}]
+        if {$value eq {}} {
+            return -code error "no crossing run was expected"
+        }
+        return [list [dict create cell_rise [dict create values [lmap slew $slews {lrepeat [llength $loads] $value}]] start_rise 0]]
+    }]
 }
 
 proc restore_cell_tables {} {
@@ -691,32 +725,59 @@ set disable_table {cell_rise {values {{3.312e-10 3.312e-10 3.312e-10} {-6.095e-1
 set between_context [dict create settings {between_limit 0.05 between_limit_s 2e-12}]
 
 test between-disable-bound {a disable table is held to 5% or 2 ps, and its flat rows miss once an interval} -setup {
-    stub_cell_tables -1.747e-10
+    stub_cell_tables -1.747e-10 1e-12
 } -body {
     lassign [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] [list $disable_table] {1.683e-9 3.889e-9} \
         {5e-16 1e-15 2e-15} $between_context disable_between0] misses worst
-    list [llength $misses] [format %.4f [dict get [lindex $misses 0] error]] [dict get [lindex $misses 0] load_interval]
+    list [llength $misses] [format %.4f [dict get [lindex $misses 0] error]] [dict get [lindex $misses 0] load_interval] \
+        [dict get [lindex $misses 0] point]
 } -cleanup {
     restore_cell_tables
-} -result {1 0.2035 0}
+} -result {1 0.2035 0 middle}
 
 # Where the table passes through zero no relative error exists, and the
 # absolute floor alone holds.
 set zero_table {cell_rise {values {{1e-11 1e-11 1e-11} {-1e-11 -1e-11 -1e-11}}}}
 
 test between-disable-floor {at a zero crossing a middle 1.9 ps from the table passes, one 2.1 ps off misses} -setup {
-    stub_cell_tables 1.9e-12
+    stub_cell_tables 1.9e-12 0
 } -body {
     set near [llength [lindex [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] [list $zero_table] \
         {1.683e-9 3.889e-9} {5e-16 1e-15 2e-15} $between_context disable_between0] 0]]
     restore_cell_tables
-    stub_cell_tables -2.1e-12
-    set far [llength [lindex [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] [list $zero_table] \
-        {1.683e-9 3.889e-9} {5e-16 1e-15 2e-15} $between_context disable_between0] 0]]
-    list $near $far
+    stub_cell_tables -2.1e-12 0
+    set far [lindex [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] [list $zero_table] \
+        {1.683e-9 3.889e-9} {5e-16 1e-15 2e-15} $between_context disable_between0] 0]
+    list $near [llength $far] [dict get [lindex $far 0] point]
 } -cleanup {
     restore_cell_tables
-} -result {0 1}
+} -result {0 1 middle}
+
+# From 0.3 ns at 1 ns to -0.1 ns at 5 ns the line reads zero at 4 ns, away
+# from the middle at 3 ns, where the stub's 0.1 ns matches the table.
+set crossing_table {cell_rise {values {{3e-10 3e-10} {-1e-10 -1e-10}}}}
+
+test between-disable-crossing {the crossing is run and held to 2 ps, a run 1.9 ps from zero passing and 2.1 ps either side missing} -body {
+    set found {}
+    foreach crossing {1.9e-12 2.1e-12 -2.1e-12} {
+        stub_cell_tables 1e-10 $crossing
+        set misses [lindex [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] [list $crossing_table] \
+            {1e-9 5e-9} {5e-16 1e-15} $between_context disable_between0] 0]
+        restore_cell_tables
+        lappend found [lmap miss $misses {list [dict get $miss point] [dict get $miss slew_interval] [format %.4g [dict get $miss slew]]}]
+    }
+    list $found [lindex $::table_calls 1 0] [format %.4g [lindex $::table_calls 1 1 0]]
+} -result {{{} {{crossing 0 4e-09}} {{crossing 0 4e-09}}} disable_between0_crossings 4e-09}
+
+test between-disable-no-crossing {a disable table of one sign runs its middles alone} -setup {
+    stub_cell_tables 1e-10
+} -body {
+    set misses [lindex [::abmis::nldm::between_check kit einvp tt {} [list $disable_arc] \
+        [list {cell_rise {values {{3e-10 3e-10} {1e-10 1e-10}}}}] {1e-9 5e-9} {5e-16 1e-15} $between_context disable_between0] 0]
+    list [llength $misses] [llength $::table_calls]
+} -cleanup {
+    restore_cell_tables
+} -result {1 1}
 
 # STEP CHECK SLEWS
 
@@ -784,7 +845,8 @@ proc stub_rounds {} {
     }
     proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews loads context tag} {
         set miss [dict create slew_interval [expr {[llength $slews] - 2}] load_interval 0 timing_type three_state_disable \
-            arc {TE->Z three_state_disable} table cell_rise slew 1e-9 load 1e-15 table_value 1e-9 simulated 1.1e-9 error 0.1]
+            arc {TE->Z three_state_disable} table cell_rise point middle slew [lindex [::abmis::nldm::middles $slews] end] \
+            load 15.0 table_value 1e-9 simulated 1.1e-9 error 0.1]
         return [list [list $miss] {{error 0.1 difference 1e-11}}]
     }
 }
