@@ -49,8 +49,9 @@ set between_rounds 3
 
 # Disable tables take a slew axis of their own, refined from the final slew
 # axis of the other tables. A disable delay bends through zero at slow TE
-# edges, where the bound is the absolute floor, and each round halves the
-# intervals that miss.
+# edges, where the bound is the absolute floor. Each round adds the middle
+# of an interval that misses, and the slew where an interval's line crosses
+# zero when the table misses there.
 set disable_rounds 6
 
 # Slew and delay thresholds are read from the kit's tt_025C_1v80 header.
