@@ -65,6 +65,15 @@ set disable_drive_ratio 20.0
 # disable and before the edge.
 set enable_pull_transitions 10
 
+# Disable runs move Z on the pull resistor's current, 2 nA at 0.60 V, which
+# ngspice's default reltol of 1e-3 and abstol of 1 pA leave to drift. With
+# them einvp_1's disable delay at 179.66 ns and 0.5 fF at 0.60 V read
+# -4.2 ps with 2000 steps an edge and -87.5 ps with 20000, and with these
+# -96.4 and -96.6 ps. Disable runs alone take them, since a disable delay
+# crosses zero on the pull resistor's current, where its bound is 2 ps.
+set disable_reltol 1e-6
+set disable_abstol 1e-16
+
 # Disable runs end once Z crosses a tenth of the supply from the rail it was
 # driven to, a small part of the pull resistor's time constant; a window
 # that misses it is doubled.

@@ -207,6 +207,8 @@ namespace eval ::abmis::config {
             disable_drive_ratio {above 1}
             enable_pull_transitions {above 0}
             disable_settle {above 0}
+            disable_reltol {inside 0 1}
+            disable_abstol {above 0}
             settle_transitions {above 0}
             {settle_cells *} {above 0}
             window_retries {whole 0}

@@ -159,6 +159,10 @@ proc ::abmis::nldm::grid_deck {kit cell corner_name corner batch slews loads con
         lappend sources "vin_$index in_$index 0 pwl([pwl $points])"
     }
     lappend conditions {*}[dict get $history lines]
+    if {[dict get [lindex $batch 0] arc timing_type] eq "three_state_disable"} {
+        set settings [dict get $context settings]
+        lappend conditions ".option reltol=[dict get $settings disable_reltol] abstol=[dict get $settings disable_abstol]"
+    }
     set transistors [expr {[llength $batch] * [llength $loads] * [dict get [::abmis::kit::cell_netlist $kit $cell] transistors]}]
 
     # One transient a slew

@@ -697,6 +697,22 @@ test table-slews-own {a table with its own slew axis gives it, any other the res
     list [::abmis::nldm::table_slews $result {values {} slews {1 1.5 2}}] [::abmis::nldm::table_slews $result {values {}}]
 } -result {{1 1.5 2} {1 2}}
 
+test disable-tolerances {a disable deck sets the disable tolerances and a driven deck keeps ngspice's own} -constraints kit -body {
+    set kit [::abmis::kit::locate]
+    set cell sky130_fd_sc_hd__einvp_1
+    lassign [::abmis::nldm::split_disable [::abmis::nldm::groups_of [::abmis::arcs::derive [::abmis::config::cell $cell]]]] driven disabled
+    set context [dict create settings [dict merge [::abmis::nldm::settings] {disable_reltol 2e-6 disable_abstol 3e-16}] \
+        thresholds [::abmis::kit::thresholds $kit] transition 3.7e-9 slope 4.6e5 pull {up 3.1e6 down 1.4e7} \
+        output_capacitance 1.1e-15 stage nldm prefix unit]
+    lmap batch [list [lrange $disabled 0 0] [lrange $driven 0 0]] {
+        set deck [lindex [::abmis::nldm::grid_deck $kit $cell tt_025C_0v90 {vdd 0.9 temperature 25} $batch {1e-9} {1e-15} $context 1000 0] 0]
+        lmap line [split $deck \n] {
+            if {![string match .option* $line]} continue
+            set line
+        }
+    }
+} -result {{{.option seed=2000} {.option reltol=2e-6 abstol=3e-16}} {{.option seed=2000}}}
+
 # einvp_1's disable cell_rise at 0.90 V in the middles of 1.683 and 3.889 ns:
 # the table reads -0.1392 ns where the transistor run gives -0.1747 ns. The
 # stub gives the crossing run its own value and records the slews of
