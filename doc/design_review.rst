@@ -585,9 +585,10 @@ Points off the grid
 -------------------
 
 Named table points are read from the committed libraries and held to
-transistor runs by ``bin/abmis points tests/cases/points.tcl``. The cases
-below are those of the libraries of run 'full build on 8 cores,
-2026-12-21, commits 340f95a to 5131d73'.
+transistor runs by ``bin/abmis points tests/cases/points.tcl``. Cases 1
+and 2 are those of the libraries of run 'full build on 8 cores,
+2026-12-21, commits 340f95a to 5131d73', and case 3 that of the libraries
+of commit 7f73059.
 
 .. list-table::
    :header-rows: 1
@@ -606,3 +607,9 @@ below are those of the libraries of run 'full build on 8 cores,
      - A slow ramp left fa_1's SUM edge under two steps, 8% long.
      - Coarse edges run again with ramp points around them.
      - exists now: the fa_1 points.
+   * - 3
+     - einvp_1's disable table at 0.60 V missed 2 ps by 62 times where its
+       delay crosses zero.
+     - Rounds hold an interval that changes sign at its zero crossing, and
+       disable decks take tighter ngspice tolerances.
+     - exists now: the 180 ns point.

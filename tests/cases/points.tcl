@@ -2,8 +2,8 @@
 # times the table's steps. Each slew and load lies off the grid of the
 # library, at its last slew, or at the middle of a disable slew interval,
 # which the build judges at the table's own steps only. The 180 ns point
-# lies where the disable delay of einvp_1 at tt_025C_0v60 passes through
-# zero, and there the bound is the absolute floor alone.
+# lies beside the slew where the disable delay of einvp_1 at tt_025C_0v60
+# passes through zero, where the bound comes down to the absolute floor.
 
 set points {
     einvp_1.disable.tt_025C_0v90.2510ps {

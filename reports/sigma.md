@@ -1,6 +1,6 @@
 # Delay sigma
 
-Written by bin/abmis report sigma from build/sigma, build/response and build/direct of run 'full build on 8 cores, 2026-12-22, commits 052c437 to 8e72651'. Every figure below comes from that run's ngspice sessions. The written sigma is read from each cell's 4 by 4 sigma table by bilinear interpolation, as OpenSTA reads it, and sigma_MC is the direct Monte Carlo's control-variate sigma.
+Written by bin/abmis report sigma from build/sigma, build/response and build/direct of run 'full build on 8 cores, 2026-12-22, commits 7f73059 to 97a500e'. Every figure below comes from that run's ngspice sessions. The written sigma is read from each cell's 4 by 4 sigma table by bilinear interpolation, as OpenSTA reads it, and sigma_MC is the direct Monte Carlo's control-variate sigma.
 
 ## Class gates
 
@@ -11,7 +11,7 @@ The mean of ln(written/sigma_MC) over a class's arcs must lie within +-ln(1 + 0.
 | einvp_1 | tt_025C_0v90 | combinational_delay | 2 | -0.0051 | 0.0937 | pass |
 | einvp_1 | tt_025C_0v90 | combinational_transition | 2 | -0.0425 | 0.0937 | pass |
 | einvp_1 | tt_025C_0v90 | three_state_enable | 2 | +0.0123 | 0.0937 | pass |
-| einvp_1 | tt_025C_0v90 | three_state_disable | 2 | -0.0308 | 0.0937 | pass |
+| einvp_1 | tt_025C_0v90 | three_state_disable | 2 | -0.0310 | 0.0937 | pass |
 | nand3_1 | tt_025C_0v90 | combinational_delay | 6 | +0.0089 | 0.0937 | pass |
 | nand3_1 | tt_025C_0v90 | combinational_transition | 6 | -0.0460 | 0.0937 | pass |
 
@@ -27,10 +27,10 @@ Each arc's written sigma over sigma_MC must lie within 1 +- the bound, for the d
 | einvp_1 | A->Z combinational when TE | rise | transition | between at 47.02 ns, 47.87 fF | 4802 | 5110 | 0.940 | 0.955 | 1.015 | 0.9976 | +747.1, +517.1 | pass |
 | einvp_1 | TE->Z three_state_enable when !A | rise | delay | grid at 1.074 ns, 2.724 fF | 332.1 | 332.6 | 0.998 | 1.02 | 1.026 | 0.9981 | +55.67, +86.97 | pass |
 | einvp_1 | TE->Z three_state_enable when !A | rise | transition | grid at 1.074 ns, 2.724 fF | 344.9 | 347.9 | 0.991 | 1.01 | 1.021 | 0.9978 | +52.68, +80.92 | pass |
-| einvp_1 | TE->Z three_state_disable when !A | fall | delay | grid at 1.074 ns, 2.724 fF | 88.15 | 91.3 | 0.966 | - | 0.991 | 0.9975 | -5.18, -1.897 | pass |
+| einvp_1 | TE->Z three_state_disable when !A | fall | delay | grid at 1.074 ns, 2.724 fF | 88.18 | 91.35 | 0.965 | - | 0.991 | 0.9975 | -5.185, -1.98 | pass |
 | einvp_1 | TE->Z three_state_enable when A | fall | delay | between at 47.02 ns, 47.87 fF | 2900 | 2825 | 1.026 | 1.02 | 1.003 | 0.9999 | +91.28, +151.4 | pass |
 | einvp_1 | TE->Z three_state_enable when A | fall | transition | between at 47.02 ns, 47.87 fF | 591.2 | 396.3 | 1.492 | 1.575 | 0.993 | 0.9991 | +167.9, +140 | MISS |
-| einvp_1 | TE->Z three_state_disable when A | rise | delay | between at 47.02 ns, 47.87 fF | 2725 | 2798 | 0.974 | - | 1.000 | 1.0000 | -9.293, +11.61 | pass |
+| einvp_1 | TE->Z three_state_disable when A | rise | delay | between at 47.02 ns, 47.87 fF | 2725 | 2798 | 0.974 | - | 1.000 | 1.0000 | -9.298, +11.56 | pass |
 | nand3_1 | A->Y combinational when B&C | fall | delay | grid at 1.683 ns, 2.674 fF | 116.2 | 120.3 | 0.966 | 0.979 | 0.996 | 0.9994 | +16.31, -0.346 | pass |
 | nand3_1 | A->Y combinational when B&C | fall | transition | grid at 1.683 ns, 2.674 fF | 76.17 | 77.52 | 0.983 | 1.112 | 1.026 | 0.9993 | +31.49, +24.6 | MISS |
 | nand3_1 | A->Y combinational when B&C | rise | delay | between at 47.02 ns, 44.37 fF | 2306 | 2073 | 1.112 | 1.127 | 1.000 | 1.0000 | +172.5, +21.26 | MISS |
@@ -64,10 +64,10 @@ The sampled sigma of ln(delay) over the first-order sigma from the inner nodes, 
 | einvp_1 | tt_025C_0v90 | A->Z combinational when TE rise_transition | 1.008 to 1.062 | 0.0071 | -0.609 to 0.951 |
 | einvp_1 | tt_025C_0v90 | TE->Z three_state_enable when !A cell_rise | 1.009 to 1.117 | 0.018 | 0.018 to 1.432 |
 | einvp_1 | tt_025C_0v90 | TE->Z three_state_enable when !A rise_transition | 1.008 to 1.045 | 0.0085 | 0.685 to 0.874 |
-| einvp_1 | tt_025C_0v90 | TE->Z three_state_disable when !A cell_fall | 1.000 to 1.043 | 25.1 ps | -0.355 to 0.016 |
+| einvp_1 | tt_025C_0v90 | TE->Z three_state_disable when !A cell_fall | 1.000 to 1.042 | 25.18 ps | -0.353 to 0.012 |
 | einvp_1 | tt_025C_0v90 | TE->Z three_state_enable when A cell_fall | 1.004 to 1.042 | 0.0231 | 0.008 to 1.544 |
 | einvp_1 | tt_025C_0v90 | TE->Z three_state_enable when A fall_transition | 0.993 to 1.493 | 0.0307 | 0.450 to 3.295 |
-| einvp_1 | tt_025C_0v90 | TE->Z three_state_disable when A cell_rise | 0.999 to 1.041 | 0.02392 ps | -0.659 to -0.006 |
+| einvp_1 | tt_025C_0v90 | TE->Z three_state_disable when A cell_rise | 0.999 to 1.041 | 0.02392 ps | -0.661 to -0.006 |
 | nand3_1 | tt_025C_0v90 | A->Y combinational when B&C cell_fall | 1.007 to 1.049 | 0.0206 | 0.008 to 1.399 |
 | nand3_1 | tt_025C_0v90 | A->Y combinational when B&C fall_transition | 1.025 to 1.114 | 0.0221 | -0.462 to 1.599 |
 | nand3_1 | tt_025C_0v90 | A->Y combinational when B&C cell_rise | 1.000 to 1.009 | 0.0051 | 0.006 to 0.638 |
@@ -83,4 +83,4 @@ The sampled sigma of ln(delay) over the first-order sigma from the inner nodes, 
 
 ## Cost of fa_1's response
 
-The response of fa_1 A->COUT at template point 0 of tt_025C_0v90 took 2.78 core-minutes of curves for 4 edges, 10.80 for the step check and 0.01 for the sign session, retried sessions included. The cell has 36 timing-group edges, each at 16 template points and one validation point, so its whole response at tt_025C_0v90 would take about 436 core-minutes, or 55 minutes on 8 cores against the plan's 60, before any device group is dropped by the variance survey.
+The response of fa_1 A->COUT at template point 0 of tt_025C_0v90 took 7.67 core-minutes of curves for 4 edges, 32.42 for the step check and 0.01 for the sign session, retried sessions included. The cell has 36 timing-group edges, each at 16 template points and one validation point, so its whole response at tt_025C_0v90 would take about 1205 core-minutes, or 151 minutes on 8 cores against the plan's 60, before any device group is dropped by the variance survey.
