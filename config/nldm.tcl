@@ -66,10 +66,11 @@ set disable_drive_ratio 20.0
 set enable_pull_transitions 10
 
 # Disable runs move Z on the pull resistor's current, 2 nA at 0.60 V, which
-# ngspice's default reltol of 1e-3 and abstol of 1 pA leave to drift. With
-# them einvp_1's disable delay at 179.66 ns and 0.5 fF at 0.60 V read
-# -4.2 ps with 2000 steps an edge and -87.5 ps with 20000, and with these
-# -96.4 and -96.6 ps. Disable runs alone take them, since a disable delay
+# ngspice's default reltol of 1e-3 and abstol of 1 pA leave to drift. In
+# runs of einvp_1's disable group alone at 179.66 ns and 0.5 fF at 0.60 V,
+# made with the nldm decks of commit b5d0338 on 2026-12-22, the defaults
+# read -4.2 ps with 2000 steps an edge and -87.5 ps with 20000, and these
+# tolerances -96.4 and -96.6 ps. Disable runs alone take them, since a disable delay
 # crosses zero on the pull resistor's current, where its bound is 2 ps.
 set disable_reltol 1e-6
 set disable_abstol 1e-16

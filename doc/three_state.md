@@ -42,7 +42,7 @@ Disable transitions are not tabled.
 
 A disable run takes the smallest load of the axis, and the table repeats that delay along the load axis, as the kit's tables do. Once the driver has let go, a larger load adds only the pull resistor's own RC, which belongs to the measurement and not to the cell. In the libraries of run 'full build of issue 9 on 8 cores, 2026-12-20', which ran the disable groups at every load, einvp_1's cell_fall reached 143.3 ns at 79.6 fF at 0.90 V, where the kit's tables at 1.80 V stay flat between 0.096 and 0.460 ns. The between-point check and the step check run disable groups at that one load too.
 
-Z moves on the pull resistor's current alone, some 2 nA at 0.60 V, which ngspice's default reltol and abstol let drift by tens of picoseconds of delay. Disable decks therefore take the tighter tolerances disable_reltol and disable_abstol of config/nldm.tcl, which names the runs that set them.
+Z moves on the pull resistor's current alone, some 2 nA at 0.60 V with the pull-up that reports/three_state.md gives, which ngspice's default reltol and abstol let drift by tens of picoseconds of delay. Disable decks therefore take the tighter tolerances disable_reltol and disable_abstol of config/nldm.tcl, which names the runs that set them.
 
 The disable tables take a slew axis of their own. It starts from the final slew axis of the cell's other tables and is refined in rounds of its own, up to disable_rounds of config/nldm.tcl. Each round runs the middle of every slew interval and holds the table there to the bound of every other table, 5% or 2 ps. A disable delay bends through zero at slow TE edges, where 5% of the delay is less than the 2 ps floor. Where the two ends of an interval differ in sign, the round also runs the slew at which the table's line reads zero and holds the table there to 2 ps. A miss adds the slew where it was read, the middle or the crossing, so the rounds add slews around the crossing without adding rows to the other tables or moving the sigma template. The Liberty writes these tables with their own index_1 and a template of their size.
 
