@@ -1,9 +1,11 @@
 # Table points that the build's between-point check does not judge at five
 # times the table's steps. Each slew and load lies off the grid of the
 # library, at its last slew, or at the middle of a disable slew interval,
-# which the build judges at the table's own steps only. The 180 ns point
-# lies beside the slew where the disable delay of einvp_1 at tt_025C_0v60
-# passes through zero, where the bound comes down to the absolute floor.
+# which the build judges at the table's own steps only. Two einvp_1 points
+# at tt_025C_0v60 lie where its disable delay bends. At the 82 ns point Z
+# crosses as TE's ramp ends. The 180 ns point lies beside the slew where
+# the delay passes through zero, where the bound comes down to the absolute
+# floor.
 
 set points {
     einvp_1.disable.tt_025C_0v90.2510ps {
@@ -17,6 +19,10 @@ set points {
     einvp_1.disable.tt_025C_0v60.103ns {
         cell sky130_fd_sc_hd__einvp_1 corner tt_025C_0v60 arc {TE->Z three_state_disable when A} table cell_rise
         slew 103.23815e-9 load 0.5e-15
+    }
+    einvp_1.disable.tt_025C_0v60.82ns {
+        cell sky130_fd_sc_hd__einvp_1 corner tt_025C_0v60 arc {TE->Z three_state_disable when A} table cell_rise
+        slew 82.46e-9 load 0.5e-15
     }
     einvp_1.disable.tt_025C_0v60.180ns {
         cell sky130_fd_sc_hd__einvp_1 corner tt_025C_0v60 arc {TE->Z three_state_disable when A} table cell_rise

@@ -104,7 +104,7 @@ Pin capacitance is charge over swing on a ramped input held for twenty slews at 
 
 A disable group is measured at the smallest load and repeats that delay along the load axis, as the kit's tables do, since a larger load adds only the pull resistor's RC. Its tables take a slew axis of their own, refined where the delay bends through zero (doc/three_state.md). Every group keeps its own between-point check, at 5% or 2 ps, whichever is larger, and its step check. The step check runs every group at the smallest and the largest slew of the first load band again with five times the steps of config/nldm.tcl. A difference within 0.2 ps counts as none, since some delays at the largest slew lie within a picosecond of zero. A cell that misses the step check at its corner's count takes a count of its own there in its table runs, while its axes and closing runs, which the other cells read, keep the corner's. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
 
-`abmis points tests/cases/points.tcl`, which CI runs, reads named points of the committed libraries, off the grid, at a slew axis end or at the middle of a disable slew interval, and holds them to transistor runs at five times the steps. Each point that misses must stand on signoff/pending as `points:NAME` with its error, and a listed point that passes fails the stage.
+`abmis points tests/cases/points.tcl`, which CI runs, reads named points of the committed libraries, off the grid, at a slew axis end, at the middle of a disable slew interval or where a disable delay bends, and holds them to transistor runs at five times the steps. Each point that misses must stand on signoff/pending as `points:NAME` with its error, and a listed point that passes fails the stage.
 
 The limits are design rules, as in the kit's libraries, and not the ends of the axes. The kit sets max_transition to 1.5 ns at tt_025C_1v80. Each corner takes the same multiple of the fanout-of-four transition of a reference cell, nand3_1, as config/nldm.tcl names it, so the limit follows the corner's speed. Every input and output carries that max_transition, and the header carries it as default_max_transition. Each output's max_capacitance is the load at which its transition, in its slowest state and edge, reaches max_transition at an input slew of the reference cell's fanout-of-four transition, and at most the end of its load axis. The axes reach past the limits, so that OpenSTA times a net that breaks a limit from the tables and flags it.
 
