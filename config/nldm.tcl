@@ -49,10 +49,14 @@ set between_rounds 3
 
 # Disable tables take a slew axis of their own, refined from the final slew
 # axis of the other tables. A disable delay bends through zero at slow TE
-# edges, where the bound is the absolute floor. Each round adds the middle
-# of an interval that misses, and the slew where an interval's line crosses
-# zero when the table misses there.
+# edges, where the bound is the absolute floor, and it bends where Z
+# crosses just as TE's ramp ends. Each round adds the middle of an interval
+# that misses, the slew where an interval's line crosses zero when the
+# table misses there, and the ramp end when the table misses there. The
+# ramp end is the slew at which the delay equals half of TE's full ramp,
+# found by at most disable_ramp_runs runs of false position.
 set disable_rounds 6
+set disable_ramp_runs 4
 
 # Slew and delay thresholds are read from the kit's tt_025C_1v80 header.
 # Three-state disable: the share of the supply Z crosses from its driven

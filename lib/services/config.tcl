@@ -203,6 +203,7 @@ namespace eval ::abmis::config {
             between_limit_s {above 0}
             between_rounds {whole 0}
             disable_rounds {whole 0}
+            disable_ramp_runs {whole 0}
             disable_swing {inside 0 1}
             disable_drive_ratio {above 1}
             enable_pull_transitions {above 0}

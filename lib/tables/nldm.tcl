@@ -375,7 +375,7 @@ proc ::abmis::nldm::print_round {round {label {}}} {
         [expr {100 * $largest}] [expr {1e12 * $largest_s}]]
     foreach miss [dict get $round misses] {
         puts [format "    %s %s, %s at %.4g ns, %.4g fF: table %.4g ns, ngspice %.4g ns, %.1f%%" [dict get $miss arc] [dict get $miss table] \
-            [expr {[dict get $miss point] eq "crossing" ? "zero crossing" : "middle"}] \
+            [dict get {middle middle crossing {zero crossing} ramp_end {ramp end}} [dict get $miss point]] \
             [expr {1e9 * [dict get $miss slew]}] [expr {1e15 * [dict get $miss load]}] [expr {1e9 * [dict get $miss table_value]}] \
             [expr {1e9 * [dict get $miss simulated]}] [expr {100 * [dict get $miss error]}]]
     }

@@ -141,6 +141,7 @@ set cases {
     nldm between_limit_s 0 1e-15
     nldm between_rounds -1 0
     nldm disable_rounds -1 0
+    nldm disable_ramp_runs -1 0
     nldm disable_swing 0 0.01
     nldm disable_swing 1 0.99
     nldm disable_drive_ratio 1 1.01
