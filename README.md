@@ -102,7 +102,7 @@ The cells are simulated from the kit's own netlist. That netlist holds no layout
 
 Pin capacitance is charge over swing on a ramped input held for twenty slews at each rail, less the plateau's leakage. The leakage is the mean current over the second half of each plateau, since ngspice's trapezoidal steps leave a settled pin current that alternates from one step to the next. A single sample of it put nand3_1's B rise capacitance at 0.60 V 26% high in run 'full build on 8 cores, 2026-12-21, commits 1e5c356 to 5c4b09b', past signoff's factor of 1.35, and moved others by up to 17% at 0.90 V.
 
-A disable group is measured at the smallest load and repeats that delay along the load axis, as the kit's tables do, since a larger load adds only the pull resistor's RC. Its tables take a slew axis of their own, refined where the delay bends through zero (doc/three_state.md). Every group keeps its own between-point check, at 5% or 2 ps, whichever is larger, and its step check. The step check runs every group at the smallest and the largest slew of the first load band again with five times the steps of config/nldm.tcl. A difference within 0.2 ps counts as none, since some delays at the largest slew lie within a picosecond of zero. A cell that misses the step check at its corner's count takes a count of its own there in its table runs, while its axes and closing runs, which the other cells read, keep the corner's. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
+A disable group is measured at the smallest load and repeats that delay along the load axis, as the kit's tables do, since a larger load adds only the pull resistor's RC. Its tables take a slew axis of their own, refined where the delay bends through zero and where TE's ramp ends as Z crosses (doc/three_state.md). Every group keeps its own between-point check, at 5% or 2 ps, whichever is larger, and its step check. The step check runs every group at the smallest and the largest slew of the first load band again with five times the steps of config/nldm.tcl. A difference within 0.2 ps counts as none, since some delays at the largest slew lie within a picosecond of zero. A cell that misses the step check at its corner's count takes a count of its own there in its table runs, while its axes and closing runs, which the other cells read, keep the corner's. When any state of a pin pair still misses the between-point check, every group of that pair stays out of the library and signoff/pending names it with its measured error, because a library that kept only the passing states would time the pair optimistically.
 
 `abmis points tests/cases/points.tcl`, which CI runs, reads named points of the committed libraries, off the grid, at a slew axis end, at the middle of a disable slew interval or where a disable delay bends, and holds them to transistor runs at five times the steps. Each point that misses must stand on signoff/pending as `points:NAME` with its error, and a listed point that passes fails the stage.
 

@@ -44,7 +44,12 @@ A disable run takes the smallest load of the axis, and the table repeats that de
 
 Z moves on the pull resistor's current alone, some 2 nA at 0.60 V with the pull-up that reports/three_state.md gives, which ngspice's default reltol and abstol let drift by tens of picoseconds of delay. Disable decks therefore take the tighter tolerances disable_reltol and disable_abstol of config/nldm.tcl, which names the runs that set them.
 
-The disable tables take a slew axis of their own. It starts from the final slew axis of the cell's other tables and is refined in rounds of its own, up to disable_rounds of config/nldm.tcl. Each round runs the middle of every slew interval and holds the table there to the bound of every other table, 5% or 2 ps. A disable delay bends through zero at slow TE edges, where 5% of the delay is less than the 2 ps floor. Where the two ends of an interval differ in sign, the round also runs the slew at which the table's line reads zero and holds the table there to 2 ps. A miss adds the slew where it was read, the middle or the crossing, so the rounds add slews around the crossing without adding rows to the other tables or moving the sigma template. The Liberty writes these tables with their own index_1 and a template of their size.
+The disable tables take a slew axis of their own. It starts from the final slew axis of the cell's other tables and is refined in rounds of its own, up to disable_rounds of config/nldm.tcl. Each round runs the middle of every slew interval and holds the table there to the bound of every other table, 5% or 2 ps. A disable delay bends in two places that can fall between middles, and each round runs those as well.
+
+- The delay bends through zero at slow TE edges, where 5% of the delay is less than the 2 ps floor. Where the two ends of an interval differ in sign, the round runs the slew at which the table's line reads zero and holds the table there to 2 ps.
+- The delay bends where Z crosses just as TE's ramp reaches the rail. At faster edges Z crosses after the ramp has ended, and at slower ones while TE is still falling, and below threshold the driver's current keeps falling with TE all the way to the rail. Where an interval's ends lie on either side of the time that TE's ramp takes from 50% to the rail, half its full ramp, the round finds the slew at which the delay equals that time from at most disable_ramp_runs runs. It holds the table at the run closest to it.
+
+A miss adds the slew where it was read, so the rounds add slews around the bends without adding rows to the other tables or moving the sigma template. The Liberty writes these tables with their own index_1 and a template of their size.
 
 The pull resistor of each direction is set per corner so that the driver carries 20 times the resistor's current. We take the drive resistance from the fanout-of-four run that also sets the table axes. An RC edge takes RC ln 4 from 20% to 80%, so
 
