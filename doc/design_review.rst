@@ -587,8 +587,8 @@ Points off the grid
 Named table points are read from the committed libraries and held to
 transistor runs by ``bin/abmis points tests/cases/points.tcl``. Cases 1
 and 2 are those of the libraries of run 'full build on 8 cores,
-2026-12-21, commits 340f95a to 5131d73', and case 3 that of the libraries
-of commit 7f73059.
+2026-12-21, commits 340f95a to 5131d73', case 3 that of the libraries of
+commit 7f73059, and case 4 that of the libraries of commit b6b4f28.
 
 .. list-table::
    :header-rows: 1
@@ -613,3 +613,9 @@ of commit 7f73059.
      - Rounds hold an interval that changes sign at its zero crossing, and
        disable decks take tighter ngspice tolerances.
      - exists now: the 180 ns point.
+   * - 4
+     - einvp_1's disable table at 0.60 V read 5.5% short where Z crosses as
+       TE's ramp ends, between checked middles.
+     - Rounds also hold each interval where the delay equals the rest of
+       TE's ramp.
+     - exists now: the 82 ns point.

@@ -1,6 +1,6 @@
 # Timed paths and mapping
 
-Written by bin/abmis report paths from build/paths and build/mapping of run 'full build on 8 cores, 2026-12-22, commits 7f73059 to 97a500e'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance.
+Written by bin/abmis report paths from build/paths and build/mapping of run 'full build on 8 cores, 2026-12-22, commits b6b4f28 to 3823a86'. OpenSTA times each chain on the committed merged library of its corner, and ngspice runs the same chain from the kit's cell netlist with the same input ramp. The last column times the chains through einvp_1 again on a scratch copy of the library without Z's pin capacitance.
 
 ## Chains
 

@@ -1,6 +1,6 @@
 # Delay sigma
 
-Written by bin/abmis report sigma from build/sigma, build/response and build/direct of run 'full build on 8 cores, 2026-12-22, commits 7f73059 to 97a500e'. Every figure below comes from that run's ngspice sessions. The written sigma is read from each cell's 4 by 4 sigma table by bilinear interpolation, as OpenSTA reads it, and sigma_MC is the direct Monte Carlo's control-variate sigma.
+Written by bin/abmis report sigma from build/sigma, build/response and build/direct of run 'full build on 8 cores, 2026-12-22, commits b6b4f28 to 3823a86'. Every figure below comes from that run's ngspice sessions. The written sigma is read from each cell's 4 by 4 sigma table by bilinear interpolation, as OpenSTA reads it, and sigma_MC is the direct Monte Carlo's control-variate sigma.
 
 ## Class gates
 
@@ -83,4 +83,4 @@ The sampled sigma of ln(delay) over the first-order sigma from the inner nodes, 
 
 ## Cost of fa_1's response
 
-The response of fa_1 A->COUT at template point 0 of tt_025C_0v90 took 7.67 core-minutes of curves for 4 edges, 32.42 for the step check and 0.01 for the sign session, retried sessions included. The cell has 36 timing-group edges, each at 16 template points and one validation point, so its whole response at tt_025C_0v90 would take about 1205 core-minutes, or 151 minutes on 8 cores against the plan's 60, before any device group is dropped by the variance survey.
+The response of fa_1 A->COUT at template point 0 of tt_025C_0v90 took 2.13 core-minutes of curves for 4 edges, 8.90 for the step check and 0.00 for the sign session, retried sessions included. The cell has 36 timing-group edges, each at 16 template points and one validation point, so its whole response at tt_025C_0v90 would take about 335 core-minutes, or 42 minutes on 8 cores against the plan's 60, before any device group is dropped by the variance survey.

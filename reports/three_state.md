@@ -1,6 +1,6 @@
 # Three-state disable entries
 
-Written by make reports/three_state.md from build/nldm/ of run 'full build on 8 cores, 2026-12-22, commits 7f73059 to 97a500e', the run that wrote liberty/.
+Written by make reports/three_state.md from build/nldm/ of run 'full build on 8 cores, 2026-12-22, commits b6b4f28 to 3823a86', the run that wrote liberty/.
 Each block is the output of bin/abmis disable for one corner.
 
 ```
@@ -20,7 +20,7 @@ sky130_fd_sc_hd__einvp_1 tt_025C_0v90 three_state_disable cell_rise at 0.03541 n
 ```
 sky130_fd_sc_hd__einvp_1 tt_025C_0v60 three_state_disable cell_rise at 3.281 ns, 72.23 fF: run 2384 ns, hand 2306 ns (threshold 0.6938 V, pull-up 3.082e+05 kohm), 3.4% apart, limit 25%
   table entry at 3.281 ns, measured at 0.5 fF and repeated along the load axis: 116.8 ns
-  cell_rise: 140 of 252 entries negative; least -2508 ns at 6061 ns, 0.5 fF
-  cell_fall: 0 of 252 entries negative; least 404.1 ns at 3.281 ns, 0.5 fF
+  cell_rise: 140 of 266 entries negative; least -2508 ns at 6061 ns, 0.5 fF
+  cell_fall: 0 of 266 entries negative; least 404.1 ns at 3.281 ns, 0.5 fF
 ```
 
