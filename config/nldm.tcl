@@ -53,8 +53,9 @@ set between_rounds 3
 # crosses just as TE's ramp ends. Each round adds the middle of an interval
 # that misses, the slew where an interval's line crosses zero when the
 # table misses there, and the ramp end when the table misses there. The
-# ramp end is the slew at which the delay equals half of TE's full ramp,
-# found by at most disable_ramp_runs runs of false position.
+# ramp end is the slew at which the delay equals the time that TE's ramp
+# takes from its delay threshold to the rail, found by at most
+# disable_ramp_runs runs.
 set disable_rounds 6
 set disable_ramp_runs 4
 

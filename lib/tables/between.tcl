@@ -203,11 +203,13 @@ proc ::abmis::nldm::ramp_end_runs {kit cell corner_name corner arcs tables slews
     # Runs toward each ramp end
     for {set run 0} {$run < $count} {incr run} {
         set wanted {}
-        foreach search $searches {
+        set searches [lmap search $searches {
             if {![dict get $search done]} {
-                lappend wanted [next_ramp_end [dict get $search points]]
+                dict set search next [next_ramp_end [dict get $search points]]
+                lappend wanted [dict get $search next]
             }
-        }
+            set search
+        }]
         if {![llength $wanted]} {
             break
         }
@@ -218,7 +220,7 @@ proc ::abmis::nldm::ramp_end_runs {kit cell corner_name corner arcs tables slews
             if {[dict get $search done]} {
                 set search
             } else {
-                set slew [next_ramp_end [dict get $search points]]
+                set slew [dict get $search next]
                 set values [dict get [lindex $results [dict get $search disabled]] [dict get $search table] values]
                 set simulated [lindex $values [lsearch -exact -real $run_slews $slew] 0]
                 lassign [::abmis::finite [list $simulated] "ramp end run"] simulated
@@ -239,7 +241,7 @@ proc ::abmis::nldm::ramp_end_runs {kit cell corner_name corner arcs tables slews
             continue
         }
         dict create arc [dict get $search arc] table [dict get $search table] interval [dict get $search interval] \
-            closest [closest_run [dict get $search runs]] runs [llength [dict get $search runs]]
+            closest [closest_run [dict get $search runs]]
     }]
 }
 
