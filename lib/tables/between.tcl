@@ -1,11 +1,10 @@
 # BETWEEN-POINT CHECK
 
 # Middle of every grid cell. A disable table is flat in load, so its
-# middles are read at the first load interval alone. A disable table whose
-# slew interval runs from one sign to the other is also read where its
-# line crosses zero, since there the bound is the absolute floor alone. A
-# disable table is also read where the enable ramp ends as Z crosses,
-# since there the delay bends.
+# middles are read at the first load interval alone. A disable table is
+# also read at its bends. Where a slew interval runs from one sign to the
+# other it is read where its line crosses zero, since there the bound is
+# the absolute floor alone, and where the enable ramp ends as Z crosses.
 proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews loads context tag} {
     set settings [dict get $context settings]
     set limit [dict get $settings between_limit]
@@ -15,23 +14,10 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
     set first_load [lindex $loads 0]
     set all_points [cell_tables $kit $cell $corner_name $corner $arcs $middle_slews $middle_loads $context $tag $first_load]
 
-    # Runs at the zero crossings
-    lassign [split_disable $arcs {}] - disabled
-    set crossing_slews [lsort -real -unique [concat {*}[lmap arc $arcs table $tables {
-        if {[dict get $arc timing_type] ne "three_state_disable"} continue
-        concat {*}[lmap {name entry} $table {
-            if {[string match start_* $name]} continue
-            lmap crossing [crossings $slews [dict get $entry values]] {lindex $crossing 1}
-        }]
-    }]]]
-    set crossing_points {}
-    if {[llength $crossing_slews]} {
-        set crossing_points [cell_tables $kit $cell $corner_name $corner $disabled $crossing_slews [list $first_load] \
-            $context ${tag}_crossings $first_load]
-    }
-
-    # Runs at the ramp ends
-    set ramp_ends [ramp_end_runs $kit $cell $corner_name $corner $arcs $tables $slews $first_load $context $tag]
+    # Runs at the bends of disable tables
+    set entries [disable_entries $arcs $tables]
+    set bends [concat [crossing_runs $kit $cell $corner_name $corner $arcs $entries $slews $first_load $context $tag] \
+        [ramp_end_runs $kit $cell $corner_name $corner $arcs $entries $slews $first_load $context $tag]]
 
     set misses {}
     set worst {}
@@ -53,19 +39,11 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
                 }
             }
 
-            # Zero crossings
-            if {$disable} {
-                foreach crossing [crossings $slews [dict get $entry values]] {
-                    lassign $crossing slew_index slew
-                    set crossing_values [dict get [lindex $crossing_points [lsearch -exact $disabled $arc]] $name values]
-                    set simulated [lindex $crossing_values [lsearch -exact -real $crossing_slews $slew] 0]
-                    lappend checks [list crossing $slew_index 0 $slew $first_load $simulated]
-                }
-                foreach search $ramp_ends {
-                    if {[dict get $search arc] == $arc_index && [dict get $search table] eq $name} {
-                        lassign [dict get $search closest] slew simulated
-                        lappend checks [list ramp_end [dict get $search interval] 0 $slew $first_load $simulated]
-                    }
+            # Bends
+            foreach bend $bends {
+                if {[dict get $bend arc] == $arc_index && [dict get $bend table] eq $name} {
+                    lappend checks [list [dict get $bend point] [dict get $bend interval] 0 [dict get $bend slew] $first_load \
+                        [dict get $bend simulated]]
                 }
             }
 
@@ -94,25 +72,16 @@ proc ::abmis::nldm::between_check {kit cell corner_name corner arcs tables slews
 # Slew intervals whose ends, at the first load, differ in sign, each with
 # the slew at which the line between them reads zero
 proc ::abmis::nldm::crossings {slews values} {
-    set found {}
-    set column [lmap row $values {lindex $row 0}]
-    foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] below [lrange $column 0 end-1] above [lrange $column 1 end] \
-        index [range [expr {[llength $slews] - 1}]] {
-        if {$below * $above < 0} {
-            lappend found [list $index [zero_between $low $below $high $above]]
-        }
-    }
-    return $found
+    return [lmap interval [sign_changes $slews $values 0.0 0.0] {
+        lassign $interval index ends
+        list $index [zero_between {*}[lindex $ends 0] {*}[lindex $ends 1]]
+    }]
 }
 
-# RAMP ENDS
-
-# Slew intervals of a disable table over which its delay at the first load
-# passes the rest of the enable ramp after its delay threshold, each with
-# its ends and their delays less that rest. Ratio is the rest over the
-# slew. An end within the floor of the rest already puts the ramp end on
-# the grid.
-proc ::abmis::nldm::ramp_ends {slews values ratio floor} {
+# Slew intervals over which a table's first load column, less ratio times
+# the slew, changes sign with both ends past the floor, each with its ends
+# as slews and those differences
+proc ::abmis::nldm::sign_changes {slews values ratio floor} {
     set found {}
     set column [lmap row $values {lindex $row 0}]
     foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] below [lrange $column 0 end-1] above [lrange $column 1 end] \
@@ -125,6 +94,53 @@ proc ::abmis::nldm::ramp_ends {slews values ratio floor} {
     }
     return $found
 }
+
+# Disable tables by arc, each with its arc's index, its group's index among
+# the disable groups, its name, its values and the input edge of its case
+proc ::abmis::nldm::disable_entries {arcs tables} {
+    lassign [split_disable $arcs {}] - disabled
+    set entries {}
+    foreach arc $arcs table $tables arc_index [range [llength $arcs]] {
+        if {[dict get $arc timing_type] ne "three_state_disable"} {
+            continue
+        }
+        foreach case [dict get $arc cases] {
+            set name cell_[dict get $case output]
+            if {![dict exists $table $name values]} {
+                return -code error "abmis: disable tables: [arc_name $arc] has no $name table"
+            }
+            lappend entries [dict create arc $arc_index disabled [lsearch -exact $disabled $arc] table $name \
+                values [dict get $table $name values] input [dict get $case input]]
+        }
+    }
+    return $entries
+}
+
+# The run at each zero crossing of a disable table, where the bound is the
+# absolute floor alone
+proc ::abmis::nldm::crossing_runs {kit cell corner_name corner arcs entries slews first_load context tag} {
+    set found {}
+    foreach entry $entries {
+        foreach crossing [crossings $slews [dict get $entry values]] {
+            lassign $crossing index slew
+            lappend found [dict create arc [dict get $entry arc] disabled [dict get $entry disabled] \
+                table [dict get $entry table] point crossing interval $index slew $slew]
+        }
+    }
+    if {![llength $found]} {
+        return {}
+    }
+    lassign [split_disable $arcs {}] - disabled
+    set run_slews [lsort -real -unique [lmap bend $found {dict get $bend slew}]]
+    set results [cell_tables $kit $cell $corner_name $corner $disabled $run_slews [list $first_load] $context \
+        ${tag}_crossings $first_load]
+    return [lmap bend $found {
+        set values [dict get [lindex $results [dict get $bend disabled]] [dict get $bend table] values]
+        dict set bend simulated [lindex $values [lsearch -exact -real $run_slews [dict get $bend slew]] 0]
+    }]
+}
+
+# RAMP ENDS
 
 # The next slew to run. Points are slews with their delays less the rest
 # of the ramp, the interval's ends first and then the runs in order. The
@@ -171,32 +187,24 @@ proc ::abmis::nldm::zero_between {low_slew below high_slew above} {
     return [expr {$low_slew + ($high_slew - $low_slew) * $below / double($below - $above)}]
 }
 
-# Runs toward the slew of each interval where the delay equals the rest of
-# the enable ramp, at most disable_ramp_runs of them, each search ending
-# once a run lies within the absolute floor of that rest. Each search keeps
-# its run closest to it.
-proc ::abmis::nldm::ramp_end_runs {kit cell corner_name corner arcs tables slews first_load context tag} {
+# Runs toward the slew of each interval where a disable delay equals the
+# rest of the enable ramp after its delay threshold, at most
+# disable_ramp_runs of them, each search ending once a run lies within the
+# absolute floor of that rest. Each search keeps its run closest to it. An
+# interval end within the floor already puts the ramp end on the grid.
+proc ::abmis::nldm::ramp_end_runs {kit cell corner_name corner arcs entries slews first_load context tag} {
     set count [dict get $context settings disable_ramp_runs]
     set floor [dict get $context settings between_limit_s]
     lassign [split_disable $arcs {}] - disabled
 
     # Intervals holding a ramp end
     set searches {}
-    foreach arc $arcs table $tables arc_index [range [llength $arcs]] {
-        if {[dict get $arc timing_type] ne "three_state_disable"} {
-            continue
-        }
-        foreach case [dict get $arc cases] {
-            set name cell_[dict get $case output]
-            if {![dict exists $table $name values]} {
-                return -code error "abmis: ramp end: [arc_name $arc] has no $name table"
-            }
-            set ratio [ramp_rest [dict get $case input] [dict get $context thresholds]]
-            foreach interval [ramp_ends $slews [dict get $table $name values] $ratio $floor] {
-                lassign $interval index points
-                lappend searches [dict create arc $arc_index disabled [lsearch -exact $disabled $arc] table $name \
-                    interval $index ratio $ratio points $points runs {} done 0]
-            }
+    foreach entry $entries {
+        set ratio [ramp_rest [dict get $entry input] [dict get $context thresholds]]
+        foreach interval [sign_changes $slews [dict get $entry values] $ratio $floor] {
+            lassign $interval index ends
+            lappend searches [dict create arc [dict get $entry arc] disabled [dict get $entry disabled] \
+                table [dict get $entry table] interval $index ratio $ratio ends $ends runs {}]
         }
     }
 
@@ -204,8 +212,10 @@ proc ::abmis::nldm::ramp_end_runs {kit cell corner_name corner arcs tables slews
     for {set run 0} {$run < $count} {incr run} {
         set wanted {}
         set searches [lmap search $searches {
-            if {![dict get $search done]} {
-                dict set search next [next_ramp_end [dict get $search points]]
+            dict set search next {}
+            set runs [dict get $search runs]
+            if {![llength $runs] || abs([lindex $runs end 1]) > $floor} {
+                dict set search next [next_ramp_end [concat [dict get $search ends] [lmap entry $runs {lrange $entry 0 1}]]]
                 lappend wanted [dict get $search next]
             }
             set search
@@ -217,21 +227,13 @@ proc ::abmis::nldm::ramp_end_runs {kit cell corner_name corner arcs tables slews
         set results [cell_tables $kit $cell $corner_name $corner $disabled $run_slews [list $first_load] $context \
             ${tag}_ramp_ends$run $first_load]
         set searches [lmap search $searches {
-            if {[dict get $search done]} {
-                set search
-            } else {
-                set slew [dict get $search next]
+            set slew [dict get $search next]
+            if {$slew ne {}} {
                 set values [dict get [lindex $results [dict get $search disabled]] [dict get $search table] values]
-                set simulated [lindex $values [lsearch -exact -real $run_slews $slew] 0]
-                lassign [::abmis::finite [list $simulated] "ramp end run"] simulated
-                set distance [expr {$simulated - [dict get $search ratio] * $slew}]
-                dict lappend search points [list $slew $distance]
-                dict lappend search runs [list $slew $simulated $distance]
-                if {abs($distance) <= $floor} {
-                    dict set search done 1
-                }
-                set search
+                lassign [::abmis::finite [list [lindex $values [lsearch -exact -real $run_slews $slew] 0]] "ramp end run"] simulated
+                dict lappend search runs [list $slew [expr {$simulated - [dict get $search ratio] * $slew}] $simulated]
             }
+            set search
         }]
     }
 
@@ -240,8 +242,9 @@ proc ::abmis::nldm::ramp_end_runs {kit cell corner_name corner arcs tables slews
         if {![llength [dict get $search runs]]} {
             continue
         }
-        dict create arc [dict get $search arc] table [dict get $search table] interval [dict get $search interval] \
-            closest [closest_run [dict get $search runs]]
+        lassign [closest_run [dict get $search runs]] slew simulated
+        dict create arc [dict get $search arc] table [dict get $search table] point ramp_end interval [dict get $search interval] \
+            slew $slew simulated $simulated
     }]
 }
 
@@ -252,16 +255,16 @@ proc ::abmis::nldm::ramp_rest {edge thresholds} {
     return [expr {$full * ($edge eq "fall" ? $share : 1.0 - $share)}]
 }
 
-# Slew and delay of the run whose delay lies closest to the rest of the ramp
+# Slew and delay of the run whose delay lies closest to the rest of the
+# ramp. Each run is its slew, its delay less that rest, and its delay.
 proc ::abmis::nldm::closest_run {runs} {
     set closest {}
     foreach run $runs {
-        lassign $run slew simulated distance
-        if {$closest eq {} || abs($distance) < abs([lindex $closest 2])} {
+        if {$closest eq {} || abs([lindex $run 1]) < abs([lindex $closest 1])} {
             set closest $run
         }
     }
-    return [lrange $closest 0 1]
+    return [list [lindex $closest 0] [lindex $closest 2]]
 }
 
 # A miss is past both the relative limit and the absolute floor, as
